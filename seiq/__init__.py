@@ -1,0 +1,1 @@
+"""seiq: quadrature clock generator on SKY130, model and measurement code."""
