@@ -31,13 +31,28 @@ loop-step:
 	$(PYTHON) -m benches.loop --corner tt --step-cycles 150 --plot doc/img/step_tt.png --record
 
 osc-bands:
-	for c in $(CORNERS); do $(PYTHON) -m benches.osc --corner $$c --record || exit 1; done
+	$(PYTHON) -m benches.osc --corner tt --record --plot doc/img/tuning_tt.png
+	for c in ss_hot ff_cold; do $(PYTHON) -m benches.osc --corner $$c --record || exit 1; done
+
+osc-start:
+	$(PYTHON) -m benches.osc_start --record
 
 pdcp-runs:
 	for c in $(CORNERS); do $(PYTHON) -m benches.pdcp --corner $$c --record || exit 1; done
 
 loop-corners:
 	for c in ss_hot ff_cold; do $(PYTHON) -m benches.loop --corner $$c --record || exit 1; done
+
+clock-path:
+	$(PYTHON) -m benches.clock_path --block div8 --record
+	$(PYTHON) -m benches.clock_path --block trim --record
+	$(PYTHON) -m benches.clock_path --block obuf --record
+
+qed-ripple:
+	$(PYTHON) -m benches.qed_ripple --part qed --corner tt
+
+sacmp-runs:
+	$(PYTHON) -m benches.qed_ripple --part sacmp
 
 icp-temp:
 	$(PYTHON) -m benches.icp_temp --record

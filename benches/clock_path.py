@@ -210,6 +210,14 @@ def run_trim(corners, workdir):
         sigma_delay, sigma_duty = trim_mismatch(corner, workdir)
         got["mismatch_delay_sigma_ps"] = sigma_delay * 1e12
         got["mismatch_duty_sigma_pct"] = sigma_duty
+        # Uncalibrated spread of trim and obuf alone (the ring's own errors come on top): the
+        # offset from the input duty plus 3 sigma, and 3 sigma of the difference of two phases.
+        duty_spread = abs(got["mid_duty_pct"] - got["input_duty_pct"]) + 3 * sigma_duty
+        delay_spread = 3 * math.sqrt(2) * got["mismatch_delay_sigma_ps"]
+        got["duty_spread_pct"] = duty_spread
+        got["delay_spread_ps"] = delay_spread
+        got["duty_range_over_twice_spread"] = duty["range"] / 2 / (2 * duty_spread)
+        got["delay_range_over_twice_spread"] = delay["range"] / 2 / (2 * delay_spread)
         for name, value in got.items():
             figures[f"{corner}.{name}"] = value
         if delay["step_max"] > TRIM_LSB_DELAY_MAX_PS:
@@ -405,15 +413,19 @@ def run_obuf(corners, workdir):
 
 
 NOTES = {
-    "div8": "Clock from 50 ohm with 100 ps edges through two kit inverters; ref and rst_n the same "
-            "way; div loaded by a sky130_fd_sc_hd__buf_2 input and 5 fF, ready by two "
-            "sky130_fd_sc_hd__dfrtp_1 RESET_B pins and 5 fF. restart figures are from the ref "
-            "edge that releases the divider to the first div rise, in ps and in clock periods.",
+    "div8": "Clock, ref and rst_n come from 50 ohm with 100 ps edges through two kit inverters. "
+            "div is loaded by a sky130_fd_sc_hd__buf_2 input and 5 fF, and ready by two "
+            "sky130_fd_sc_hd__dfrtp_1 RESET_B pins and 5 fF. The restart figures run from the "
+            "ref edge that releases the divider to the first div rise, in ps and in clock periods.",
     "trim": "600 MHz from 50 ohm with 100 ps edges through two kit inverters, trim loaded by an "
             "obuf with two sky130_fd_sc_hd__mux2i_2 S pins and 50 fF. Delay and duty are taken "
-            "at the obuf output; each code is swept 0 to 31 with the other at 16.",
+            "at the obuf output; each code is swept 0 to 31 with the other at 16. The mismatch "
+            "figures come from 8 copies at mid-code with the kit's mismatch switch on (seed 1). "
+            "Spreads count trim and obuf only, and the range figures compare half the range "
+            "with twice the spread.",
     "obuf": "obuf behind a trim (duty 16, delay 0, 16 and 31) at 600 MHz, loaded by two "
-            "sky130_fd_sc_hd__mux2i_2 S pins and 50 fF; 10-90% edges, worst of the three codes.",
+            "sky130_fd_sc_hd__mux2i_2 S pins and 50 fF. Edges are 10-90%, the worst of the "
+            "three codes.",
 }
 
 

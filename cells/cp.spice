@@ -1,7 +1,7 @@
 * seiq cp: steered charge pump with replica loop and window comparator
 .subckt cp vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid
 
-* enable
+* enable, minimum inverter (static)
 xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

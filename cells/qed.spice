@@ -4,7 +4,7 @@
 * Every stage up to the driver has near-equal edges, and the pairs (nand and tap inverter, duty inverter
 * and driver) cancel what is left, so the average keeps the phase's duty to 0.3% at every corner.
 .subckt qed_front vdd vss in run tap
-* gating nand, light load on the ring
+* gating nand, 4 fF on the ring phase with its pmos (bench figure)
 XN1 nx in n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * stack of two, 0.84 for 845 ohm um triode per device against the pmos
 XN2 n1 run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -30,7 +30,7 @@ XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 
 Cw1 out vss 1f
 .ends qed_invert
 
-* One average: tristate driver, idle precharge to vmid, two RC sections
+* One average: tristate driver, idle precharge, two RC sections
 * The average follows the driver's edges and its resistances, vdd*(Rn-Rp)/(4*R1) for the latter, so the
 * pmos width was swept with the sections settled at mid-rail (0.00% of duty at tt, 0.27% at ss_hot,
 * 0.11% at ff_cold through the whole front end). R1 = 100 kohm keeps the resistive part at 0.1% per 450 ohm.
@@ -48,7 +48,7 @@ XP2 pd runb vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.67 as=0.67 pd=5.18
 * precharge switch, minimum size, only has to follow park
 XN3 drv runb park vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP3 drv run park vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* first section 100 kohm and 150 fF, 15 ns, so the 600 MHz ripple stays near 0.7 mV
+* first section 100 kohm and 150 fF, 15 ns, so the 600 MHz ripple stays below 1 mV (0.32 mV in the bench)
 XR1 drv mid vss sky130_fd_pr__res_high_po w=0.35 l=107
 XC1 mid vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 * second section 200 kohm and 75 fF, 15 ns; half the first section's capacitance loads it lightly and

@@ -8,7 +8,7 @@ XMN1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 
 XMP1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
 
 * duty stage a, slow rise
-* p/n 1.4 against 2.4 for equal edges: a unit load moves the rise of a by about
+* p/n 1.4, well under equal edges (2.6 at tt), so a unit load moves the rise of a by about
 * 0.8 ps more than its fall at tt (PMOS 5.5, NMOS 2.1 ps um/fF, inverter table size 1)
 XMN2 a n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 a n1 vdd vdd sky130_fd_pr__pfet_01v8 w=11.5 l=0.15 ad=3.33 as=3.33 pd=23.58 ps=23.58

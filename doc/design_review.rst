@@ -42,7 +42,9 @@ Faults found in the plan
      - high
      - Two RC sections of 10 to 15 ns per average, chopped comparator, sign-sign steps of 8, 4, 2, 1
        then dither.
-     - ``make qed-ripple``: ripple at the sampling edge in every mode at tt. STATE_3 The cal rows and
+     - ``make qed-ripple``: ripple at the sampling edge in every mode at tt is at most 0.32 mV
+       (schematic), met. The one-LSB duty case is a listed miss (the detector's own 0.09% duty offset
+       at tt is close to the half-LSB test signal). The cal rows and
        the cold-start row need the logic and the model (pending).
    * - 4
      - Spacing at ss_hot has a 2.7° floor, XOR input asymmetry enters the spacing directly, and one
@@ -50,20 +52,24 @@ Faults found in the plan
      - high
      - Three delay codes and four duty codes, three XOR balances, XOR inputs ordered so the asymmetry
        cancels, delay LSB ≤ 0.5°, equal loads on all four phases.
-     - ``make qed-ripple`` with the XOR inputs in both orders at tt. STATE_4 The cal bench is not built
+     - ``make qed-ripple`` with the XOR inputs in both orders at tt: avg_p − avg_n in the
+       spacing modes is 0.03 to 0.12 mV in either order for exact quadrature (schematic), met. The
+       cal bench is not built
        yet (pending).
    * - 5
      - A lock window from a fixed bias follows the free-running spread (154 to 377 ps), so the flag
        rises with more than 300 ps of error at ss_hot and chatters at ff_cold.
      - medium
      - Window from a replica ring stage on irep plus a short fixed delay, about 250 ps.
-     - ``make lockdet-sweep``: threshold over 100 to 400 ps of up/dn skew at three corners. STATE_5
+     - ``make lockdet-sweep``: threshold over 100 to 400 ps of up/dn skew at three corners, with irep from the oscillator
+       near 600 MHz: 270, 250 and 290 ps at tt, ss_hot and ff_cold (schematic), met.
    * - 6
      - Icp from the beta multiplier goes as 1/(µCox·R²), so damping spans 0.83 to 1.24 with
        temperature and peaking reaches 2.2 dB at ff_cold with C2 = C1/20.
      - medium
      - Icp as a voltage across a res_high_po of the filter's type, C2 ≤ C1/40 with parasitics.
-     - ``make icp-temp``: Icp and Icp·R from -40 to 125 °C. STATE_6 The damping and peaking rows
+     - ``make icp-temp``: Icp·R moves by 0.03% or less from -40 to 125 °C at each corner, and by
+       10% over the corners with the supply (schematic). The damping and peaking rows
        need the model (pending).
    * - 7
      - With the logic clocked from the reference, a lost reference leaves no clock: ref_lost is never
@@ -71,8 +77,8 @@ Faults found in the plan
      - medium
      - refdet in the always-on bias raises ref_lost about 100 ns after the last edge, the pump is
        switched off, enable and stby are level pins.
-     - refdet delay in the bias block run (``make icp-temp``). STATE_7 The logic cases are not built
-       yet (pending).
+     - refdet delay in the bias block run (``make icp-temp``): 107, 108 and 98 ns (schematic). The
+       logic cases are not built yet (pending).
    * - 8
      - CI would take about 75 minutes: the whole calibration on transistors 24 times, and the block
        characterisation repeated in the model and loop benches.

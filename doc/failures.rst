@@ -37,3 +37,83 @@ Loop: preset band too slow in the whole deck
   trims as loads. In the whole deck (obuf, serializer loads, qed, div8, lockdet) band 8 ran near
   560 MHz at vmid, 7% low, beyond the fine port's reach, and the loop drove vctrl to the top of its
   range. The presets are now read from the oscillator bench, which carries the real loads.
+
+Phase detector: reset delay spread too wide
+  A reset delay of MIM-loaded inverters and kit gates spread 2.0:1 between ss_hot and ff_cold (the
+  kit's hvt pfets, and the MIM's own corners), wider than the 1.75:1 that 200 to 350 ps allows. The
+  reset path is now our own nand, inverter and nor taking up and dn, loaded by MOS gates, which
+  spreads 1.55:1.
+
+Charge pump: replica amplifier input range
+  With this kit's thresholds neither an nfet nor a pfet pair with a tail works over 0.45 to 1.35 V,
+  and a complementary pair leaves a gap near vmid. The amplifier now has nfet and pfet pairs without
+  tails, each into its own mirror.
+
+Charge pump: amplifier referred to the dump node
+  When one side pumped for long, the dump node ran to a rail and the up current fell to 12 to 19 µA.
+  The replica amplifier now compares against vctrl itself.
+
+Charge pump: amplifier on the pfet gate
+  Driving the pfet sources put the amplifier's output near 0.65 V, so its nfet input went into triode
+  above about 1.25 V and the up/dn mismatch reached 3.5% at ss_hot. The amplifier now drives the dn
+  sources (gate near 0.85 V), and mismatch is at most 0.28%.
+
+pdcp bench: charge carried between offsets
+  Alternating the phase offset every two cycles carried about 1 fC (25 ps) over from the cycle
+  before. Each offset is now held three cycles, and the settling is reported for each vctrl level.
+
+Benches: shared netlist overwritten
+  Benches running at the same time wrote the same header and cells files under build/runs, so one
+  run could simulate another's cell list. Each process now writes its own inputs.
+
+Trim: duty step of 2.3 LSB at code 15 to 16
+  Shared minimum inverters drove the switch gates, so the large switches bootstrapped their gates
+  through the overlap capacitance. Each bit now has its own gate driver, scaled with the bit.
+
+Trim: the delay code moved the duty cycle
+  Behind an NMOS alone the MIM follows the node only up to vdd − Vt, so it loaded the rise about
+  three times more than the fall, and the delay code moved the duty by 1.2% over its range. The delay
+  bank now switches its MIM units through transmission gates, with a 1.0 µm unit and a stronger stage
+  to keep the LSB under 2.3 ps at ss_hot.
+
+Trim: mid-code duty -2.6% at ss_hot
+  The input stage (p/n 2.4) driving 20 µm of gate set most of it. It is now p/n 2.0 and slightly
+  wider, and the delay stage p/n 2.1, which keeps the offset within ±0.4% at every corner.
+
+Trim: mismatch of the binary bits overstated
+  The kit scales mismatch with 1/√(w·l·mult), so ``m=`` without ``mult=`` gave each large bit a single
+  unit's sigma. Every multiplied device now carries ``mult=`` as well.
+
+Trim: duty range short at tt
+  At tt the duty range is 0.94 of twice the spread estimated from 8 mismatch samples of trim and obuf
+  (the plan asks for at least 1). The duty LSB cannot grow, because ss_hot's largest step is already
+  0.240% against 0.25%. Most of the spread is the obuf's own mismatch (0.25% sigma), so larger obuf
+  devices are the lever. Not fixed yet.
+
+Comparator kickback on the averages
+  Feeding the averages (100 kΩ, about 100 fF) straight into the StrongARM moved them by about 100 mV
+  every cycle and left 15 mV of false difference in the duty modes. A static preamplifier now stands
+  between them, and carries the offset budget too.
+
+Detector: 52.5% read for a 50% input
+  The gating NAND's pull-up was too weak, and the average's driver was sized by its resistance when
+  its edges set the result. Each stage is now sized for equal edges, with the driver's PMOS width
+  swept (2.3 µm).
+
+Comparator: kit delay cell fails at ss_hot
+  dlygate4sd3_1 fails the model check at ss_hot (its W 0.42 µm, L 0.5 µm hvt PMOS has a negative
+  Dsub). The chop capture uses dlygate4sd1_1.
+
+Comparator: chop-capture race
+  With two delay gates, chop changed only 0.13 ns after the latch had reset. Four delay gates give
+  0.29 to 0.52 ns.
+
+Detector: idle disturbed vmid
+  Parking the averages on vmid dumped about 150 fC into it at every entry to idle. The averages are
+  now parked on a local divider that is on only while idle.
+
+Detector: one-LSB duty case misses at tt
+  The qed bench's duty one-LSB case takes two wrong decisions before its step, because the
+  detector's own duty offset at tt (about 0.09%) is close to the ±0.125% test signal. The case stays
+  in as a listed miss. Its offset biases the end point of the sign-sign search, which the cal bench
+  will show once it is built.
