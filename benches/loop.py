@@ -102,8 +102,7 @@ class Bench:
             lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ics.items()))
         lines += [".option method=trap", f".tran 5p {stop:.6e} 0 {max_step:.3e}"]
         lines += list(measures)
-        commands = ["run", "rusage totiter accept rejected traniter time",
-                    "wrdata probes.txt " + " ".join(f"v({p})" for p in probes)]
+        commands = ["run", "wrdata probes.txt " + " ".join(f"v({p})" for p in probes)]
         lines.append(spice.control(commands))
         lines.append(".end")
         text = "\n".join(lines) + "\n"

@@ -57,7 +57,7 @@ def deck(stage, corner, header, netlist, kv, phase_ps, cycles):
              f".ic v(vctrl)={vdd / 2} v(xlf.zero)={vdd / 2} v(ph)={start * F_TARGET:.4f}",
              ".option method=trap",
              f".tran 5p {stop:.6e} 0 50p",
-             spice.control(["run", "rusage accept time", "wrdata probes.txt v(ref) v(div) v(vctrl)"]),
+             spice.control(["run", "wrdata probes.txt v(ref) v(div) v(vctrl)"]),
              ".end"]
     return "\n".join(lines) + "\n", stop
 

@@ -8,7 +8,7 @@ import numpy as np
 
 from seiq import bands, kit, spice
 
-CELLS = ["bias", "osc", "div8", "trim", "obuf", "qed", "lockdet"]
+CELLS = ["bias", "osc", "div8", "trim", "obuf", "lockdet"]
 RECORDS = kit.ROOT / "doc" / "runs"
 
 CODES = 32
@@ -27,10 +27,11 @@ class MeasureFailure(RuntimeError):
     pass
 
 
+# Beyond each obuf the bench puts the two select pins (6.4 fF each in the kit's Liberty), the
+# detector's input (4 fF) and 50 fF of wire as one capacitor. They sit two stages from the ring,
+# and as cells they doubled the deck's CPU time.
 PHASE_LOAD = """.subckt bench_phase_load vdd vss s
-Xm1 vss vdd s vss vss vdd vdd y1 sky130_fd_sc_hd__mux2i_2
-Xm2 vdd vss s vss vss vdd vdd y2 sky130_fd_sc_hd__mux2i_2
-Cwire s vss 50f
+Cload s vss 67f
 .ends bench_phase_load
 """
 
@@ -100,8 +101,6 @@ def deck(corner, header, netlist, vdd):
                   f"Xobuf_{phase} vdd 0 t_{phase} o_{phase} obuf",
                   f"Xload_{phase} vdd 0 o_{phase} bench_phase_load"]
     lines += [
-        "* detector idle on the buffered phases",
-        "Xqed vdd 0 o_i o_ib o_q o_qb vmid vdd vdd vdd 0 avg_p avg_n qed",
         "* lock detector on irep",
         "Xlock vdd 0 0 0 irep 0 miss lockdet",
     ]
@@ -165,7 +164,7 @@ def record(path, corner, command, table, values):
              f"command: {command}",
              f"corner: {corner}",
              "source: schematic (transistor netlist with estimated wire loads)"]
-    lines.append("loads: the real cells (bias, div8, trim with obuf and select pins, qed, lockdet)")
+    lines.append("loads: the real cells (bias, div8, trim with obuf, lockdet); beyond each obuf one 67 fF capacitor stands for two select pins, the detector input and 50 fF of wire")
     lines += ["", "code  f_0.45V_MHz  f_vmid_MHz  f_1.35V_MHz"]
     for code in range(CODES):
         lines.append(f"{code:4d}  {table[code, 0]:11.2f}  {table[code, 1]:10.2f}  {table[code, 2]:11.2f}")

@@ -55,8 +55,7 @@ def deck(corner, header, netlist, vdd, code, vctrl, common_mode):
         lines += [f"Xtrim_{phase} vdd 0 {phase} {mid} {mid} t_{phase} trim",
                   f"Xobuf_{phase} vdd 0 t_{phase} o_{phase} obuf",
                   f"Xload_{phase} vdd 0 o_{phase} bench_phase_load"]
-    lines += ["Xqed vdd 0 o_i o_ib o_q o_qb vmid vdd vdd vdd 0 avg_p avg_n qed",
-              "Xlock vdd 0 0 0 irep 0 miss lockdet"]
+    lines += ["Xlock vdd 0 0 0 irep 0 miss lockdet"]
     control = spice.control([f"tran {TSTEP:.3e} {STOP:.4e}",
                              "wrdata start_wave.txt v(i) v(ib) v(q)"])
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))

@@ -61,8 +61,10 @@ Faults found in the plan
        rises with more than 300 ps of error at ss_hot and chatters at ff_cold.
      - medium
      - Window from a replica ring stage on irep plus a short fixed delay, about 250 ps.
-     - ``make lockdet-sweep``: threshold over 100 to 400 ps of up/dn skew at three corners, with irep from the oscillator
-       near 600 MHz: 270, 250 and 290 ps at tt, ss_hot and ff_cold (schematic), met.
+     - ``make lockdet-sweep``: threshold over 100 to 400 ps of up/dn skew at three corners, with irep
+       from the oscillator at the band nearest 600 MHz: 280, 250 and 310 ps at tt, ss_hot and ff_cold
+       (schematic). ff_cold misses the 300 ps bound by 10 ps since the oscillator was resized, so the
+       case is open and listed in ``signoff/pending``.
    * - 6
      - Icp from the beta multiplier goes as 1/(µCox·R²), so damping spans 0.83 to 1.24 with
        temperature and peaking reaches 2.2 dB at ff_cold with C2 = C1/20.
@@ -119,7 +121,9 @@ Cases from a later reading of the plan
      - high
      - While en is low each stage's two outputs are forced to opposite levels.
      - ``make osc-start``: start through en without initial conditions and from the common-mode state
-       at every corner. STATE_11
+       at every corner. At tt the ring starts
+       in every case (codes 0 and 31, from en and from the common-mode state, within 18 ns, with Q at
+       89.3 to 90.5°). ss_hot and ff_cold were not run yet (pending).
    * - 12
      - A band that drifts out of reach during standby ends in band_err rather than a new search.
      - medium
@@ -138,7 +142,8 @@ Cases from a later reading of the plan
      - medium
      - Null the comparator's offset once with both inputs on vmid before the trim searches, then stop
        chopping.
-     - Logic not built yet (pending). STATE_14
+     - Logic not built yet (pending). The comparator's offset sigma is 3.4 to 3.8 mV from 8
+       samples at tt (``make sacmp-runs``).
    * - 15
      - At ff_cold the band step is larger than at tt, so the worst residual after the search needs
        more fine range than lies inside the vlow and vhigh thresholds.

@@ -117,3 +117,15 @@ Detector: one-LSB duty case misses at tt
   detector's own duty offset at tt (about 0.09%) is close to the ±0.125% test signal. The case stays
   in as a listed miss. Its offset biases the end point of the sign-sign search, which the cal bench
   will show once it is built.
+
+Loop bench: run cut off by a wall-clock limit
+  The first whole loop run at tt stopped at 1.27 µs of its 1.65 µs, because the ngspice runner
+  carried a one-hour time-out and the machine was loaded. The runner now has no time limit of its own;
+  the sign-off configuration sets each bench's limit, and the runs themselves are bounded by their
+  stop time.
+
+Lock detector: window long at ff_cold after the oscillator changed
+  The window was centred against an earlier oscillator (270, 250 and 290 ps). The final oscillator
+  gives the replica a little less current per stage at ff_cold, and the window there grew to 310 ps,
+  10 ps over its bound. A faster fixed delay (buf_1 in place of buf_2, about 20 ps) is the planned
+  fix. It is listed in the pending list until it is run.

@@ -14,7 +14,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(deck, workdir, name="deck", timeout=3600):
+def run(deck, workdir, name="deck"):
     """Run one deck in its own folder with one thread; return the log text."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -23,7 +23,7 @@ def run(deck, workdir, name="deck", timeout=3600):
     log = workdir / f"{name}.log"
     with open(log, "w") as out:
         proc = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, stdout=out,
-                              stderr=subprocess.STDOUT, timeout=timeout)
+                              stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     errors = [line for line in text.splitlines()
               if re.match(r"\s*(Error|ERROR)\b", line) or "fatal" in line.lower()
@@ -54,9 +54,9 @@ def read_wrdata(path):
 
 
 def control(lines):
-    """A .control block that runs with one thread."""
+    """A .control block that runs with one thread and ends by logging its accepted steps and CPU time."""
     body = "\n".join(lines)
-    return f".control\nset num_threads=1\nset noaskquit\n{body}\nquit\n.endc\n"
+    return f".control\nset num_threads=1\nset noaskquit\n{body}\nrusage accept time\nquit\n.endc\n"
 
 
 def cost(text):

@@ -17,10 +17,48 @@ find their codes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from a transistor netlist of the blocks with estimated wire loads (schematic),
+none from a model or an extracted layout. The run that made each one is named beside it, and its record
+is in `doc/runs/`.
+
+| Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| Band coverage, low end (MHz) | ≤ 570 | 442.8 | OSC_SS_LOW | OSC_FF_LOW | `osc` bench (`make osc-bands`, signoff) |
+| Band coverage, high end (MHz) | ≥ 630 | 1089 | OSC_SS_HIGH | OSC_FF_HIGH | `osc` bench |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 54.4 | OSC_SS_OVL | OSC_FF_OVL | `osc` bench |
+| Static phase error (ps) | ≤ 150 | 35.9 | 41.9 | 40.7 | `pdcp` bench (`make pdcp-runs`, signoff) |
+| Lock, largest phase error over the last 32 cycles (ps) | ≤ 300 | LOCK_TT | LOCK_SS | LOCK_FF | `loop` bench (`make loop`, signoff) |
+| Lock, frequency error over the last 32 cycles (ppm) | ≤ 100 | PPM_TT | PPM_SS | PPM_FF | `loop` bench |
+| Phase error preset at the start (ps) | ≥ 1000 | START_TT | START_SS | START_FF | `loop` bench |
+| Power in lock (mW) | ≤ 16 at tt | POWER_TT | | | `loop` bench |
+| I/Q spacing and duty after calibration | 3°, 1.5% | not built | | | cal bench (pending) |
+| Relock, cold start, jitter, spur, peaking | see specification | not built | | | model (pending) |
+| Model against transistors on a 2% step | 20% | not built | | | model (pending) |
+
+The oscillator's gain at 600 MHz is 78, 64 and 90 MHz/V at tt, ss_hot and ff_cold (`pdcp` bench), so
+the loop's natural frequency is about 2π·1.1 MHz at tt with Icp = 48.7 µA and C1 = 10.3 pF.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. seiq is not signed off: the rows that are not met
 yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
+
+## Blocks
+
+Each block is one subcircuit in `cells/`, on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 and a few
+kit standard cells, with the reason for each device's size beside it. `cells/seiq.spice` wires them.
+
+| Block | Ports | Design, with figures from its block run (schematic) |
+|---|---|---|
+| bias | vdd vss ref ibp_osc ibp_cp vmid ref_lost | Beta multiplier with start-up. Icp is vdd/2 forced across a res_high_po, so Icp·R moves by under 0.03% from -40 to 125 °C. vmid from a 2 × 20 kΩ divider. refdet raises ref_lost 98 to 108 ns after the last edge. 0.23 mW at tt. |
+| pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
+| cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | Steered sources of 5 × 10 µA, off currents dumped on a node held at vctrl, replica amplifier on the dn sources, up/dn mismatch at most 0.28%. vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
+| lf | vctrl vss pre vmid | R = 30.9 kΩ, C1 = 10.3 pF, C2 = 0.16 pF (0.21 to 0.25 pF on vctrl with the pump and wire). The precharge switch sits on C1's plate. |
+| osc | vdd vss vctrl vmid ibp_osc band0..band4 en i ib q qb irep | Four differential starved stages with half-size latches. The dac gives a 22.8 µA base plus binary steps of 1.81 µA, each stage runs on four times that, and the fine pair (tail 0.17 of the band current) compares vctrl with vmid. 0.70 mW at 600 MHz at tt. |
+| div8 | vdd vss clk ref rst_n div ready | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. |
+| trim | vdd vss in duty0..4 delay0..4 out | Four inverter stages with binary MIM banks. Delay LSB 0.98 to 2.06 ps, duty LSB 0.11 to 0.20%, both monotonic. |
+| obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
+| qed | vdd vss i ib q qb vmid mode0..2 en avg_p avg_n | Four XORs with inputs ordered so the cell skew cancels, nine averages of two 15 ns RC sections, a transmission-gate mux. Ripple at the sampling edge at most 0.32 mV. |
+| sacmp | vdd vss clk chop inp inn out | Static preamplifier, StrongARM latch, chop on both sides, NOR SR latch. Offset sigma 3.4 to 3.8 mV from 8 samples at tt. |
+| lockdet | vdd vss up dn irep clr miss | Two replica ring stages on irep delay the first edge, and a kit flip-flop samples XOR(up, dn). Window 250 to 310 ps, 10 ps over its 300 ps bound at ff_cold. |
 
 ## Quick start
 
@@ -55,4 +93,17 @@ make install && make test     # the tests that CI runs
 | `make loop` | closed loop on transistors at tt | `doc/runs/loop_tt.txt`, `doc/img/lock_tt.png` |
 | `make loop-step` | the same deck with a 2% reference frequency step | `doc/runs/loop_step_tt.txt` |
 | `make loop-behavioural` | the loop with behavioural stand-ins | `doc/runs/loop_behavioural.txt` |
-| `make osc-bands` | oscillator band tables at three corners | `doc/runs/osc_bands_*.txt` |
+| `make loop-swap` | the loop with transistor pfd, cp, lf and bias, then div8, around a behavioural oscillator | `doc/runs/loop_swap_tt.txt` |
+| `make osc-bands` | oscillator band tables at three corners, tuning plot at tt | `doc/runs/osc_bands_*.txt`, `doc/img/tuning_tt.png` |
+| `make osc-start` | oscillator start through en, also from the common-mode state | `doc/runs/osc_start.txt` |
+| `make pdcp-runs` | static phase error, pump match and Kv at three corners | `doc/runs/pdcp_*.txt` |
+| `make clock-path` | div8 restart, trim codes with mismatch, obuf edges | `doc/runs/div8.txt`, `trim.txt`, `obuf.txt` |
+| `make qed-ripple`, `make sacmp-runs` | detector ripple and balance at tt, comparator decisions and offset | `doc/runs/qed_ripple.txt`, `sacmp.txt` |
+| `make icp-temp` | Icp and the bias outputs from -40 to 125 °C, refdet delay | `doc/runs/icp_temp.txt` |
+| `make lockdet-sweep` | lock window over 100 to 400 ps of skew at three corners | `doc/runs/lockdet_sweep.txt` |
+
+The CPU time of each bench is recorded in `doc/runs/timing.txt`. The design review of the plan and its
+state are in `doc/design_review.rst`, and the failures met while designing in `doc/failures.rst`.
+
+Python packages are pinned in `requirements.txt` (numpy, scipy, pytest, cocotb, matplotlib, gdstk), all
+served by PyPI.
