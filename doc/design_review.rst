@@ -150,4 +150,7 @@ Cases from a later reading of the plan
      - medium
      - Thresholds at the ends of the fine range, and the ff_cold step limited so that the worst
        residual plus the drift allowance stays inside them.
-     - STATE_15
+     - Open and listed (band-residual). In open-loop runs of the whole deck at ff_cold the step near
+       600 MHz is about 29 MHz (4.8%), so the worst residual of about 3.2% needs 0.21 V of vctrl. It fits
+       inside vlow and vhigh (0.571 and 1.326 V at ff_cold, because the thresholds follow vdd) but
+       leaves about 2.4% for drift against the plan's 2.6%.
