@@ -264,7 +264,7 @@ def plot(path, time, values, error, ref_lock, corner):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--phase-ps", type=float, default=1500)
+    parser.add_argument("--phase-ps", type=float, default=2000)
     parser.add_argument("--settle-cycles", type=int, default=120)
     parser.add_argument("--step-cycles", type=int, default=0)
     parser.add_argument("--band", type=int)

@@ -26,7 +26,9 @@ Faults found in the plan
      - Band centres about 440 to 1000 MHz at tt (2.3:1), and every block the ring drives works up to the
        top band at ff_cold (about 1.4 GHz).
      - ``osc`` bench rows at all three corners, band tables in ``doc/runs/osc_bands_*.txt``
-       (``make osc-bands``). STATE_1
+       (``make osc-bands``): 443 to 1089 MHz at tt, 458 to 931 MHz at ss_hot and 455 to
+       1259 MHz at ff_cold, overlaps at least 52% (schematic), met. The vlow/vhigh search and a
+       logic case that needs code 31 come with the logic (pending).
    * - 2
      - A five-step binary search ends next to the crossing, up to a step plus a count away, and on a
        middle code no error is ever raised.
@@ -87,14 +89,20 @@ Faults found in the plan
      - medium
      - Short cal runs with the last decisions on transistors, a CPU budget for every bench, timed runs
        recorded, the two-run scheme ready for a slow loop corner.
-     - Timed runs in ``doc/runs/timing.txt``. CI prints its wall time.
+     - Timed runs in ``doc/runs/timing.txt``. CI prints its wall time. The whole transistor loop
+       takes about an hour a corner, over the 30 minutes after which the two-run scheme should take
+       its place; that scheme is not built yet (pending, loop-two-run).
    * - 9
      - The phase detector has no reset, so up stays latched while the divider is held, and wake starts
        with a frequency kick of up to 1.3%.
      - low
      - pfd rst_n, held until the divider restarts on a reference edge.
      - ``make loop-reset``: the loop on transistors started from divider and detector reset at tt.
-       STATE_9
+       The loop bench itself starts this way: rst_n is released before a reference edge, the
+       divider restarts on it and the detector leaves reset with it. At tt the loop run
+       (``make loop``, schematic) starts 1.68 ns off with the reference shifted 1.5 ns on purpose and
+       locks to 55 ps and 26 ppm over the last 32 cycles; a run without the shift, to show the wake
+       kick alone, is not run yet.
 
 Cases from a later reading of the plan
 --------------------------------------

@@ -129,3 +129,9 @@ Lock detector: window long at ff_cold after the oscillator changed
   gives the replica a little less current per stage at ff_cold, and the window there grew to 310 ps,
   10 ps over its bound. A faster fixed delay (buf_1 in place of buf_2, about 20 ps) is the planned
   fix. It is listed in the pending list until it is run.
+
+Loop bench: start error under 1 ns at ss_hot
+  The reference was shifted 1.5 ns late after the divider's release, but the divider's restart
+  latency (its release flip-flop and the TSPC chain, about 0.7 ns at ss_hot) comes off that shift, so
+  the run at ss_hot started from 798 ps and missed the 1000 ps start row while it locked well (70 ps,
+  40 ppm). The shift is now 2.0 ns, which leaves 1.3 to 1.5 ns over the corners.
