@@ -27,18 +27,17 @@ is in `doc/runs/`.
 | Band coverage, high end (MHz) | ≥ 630 | 1089 | 930.9 | 1259.0 | `osc` bench |
 | Overlap of neighbouring bands (%) | ≥ 33.34 | 54.4 | 51.9 | 56.4 | `osc` bench |
 | Static phase error (ps) | ≤ 150 | 35.9 | 41.9 | 40.7 | `pdcp` bench under `signoff run` in this session's CI run |
-| Lock, largest phase error over the last 32 cycles (ps) | ≤ 300 | 54.6 | 70.4 | not finished | `loop` bench, `make loop` and `python3 -m benches.loop --corner ss_hot` |
-| Lock, frequency error over the last 32 cycles (ppm) | ≤ 100 | 25.8 | 40.4 | not finished | `loop` bench |
-| Phase error preset at the start (ps) | ≥ 1000 | 1681 | 798 | not finished | `loop` bench |
+| Lock, largest phase error over the last 32 cycles (ps) | ≤ 300 | 54.6 | 70.4 | 46.8 | `loop` bench, `make loop` and `python3 -m benches.loop --corner ss_hot` |
+| Lock, frequency error over the last 32 cycles (ppm) | ≤ 100 | 25.8 | 40.4 | 11.9 | `loop` bench |
+| Phase error preset at the start (ps) | ≥ 1000 | 1681 | 798 | 998 | `loop` bench |
 | Power in lock (mW) | ≤ 16 at tt | 5.24 | | | `loop` bench |
 | I/Q spacing and duty after calibration | 3°, 1.5% | not built | | | cal bench (pending) |
 | Relock, cold start, jitter, spur, peaking | see specification | not built | | | model (pending) |
 | Model against transistors on a 2% step | 20% | not built | | | model (pending) |
 
-The loop figures at tt and ss_hot come from runs whose reference was shifted by 1.5 ns after the divider's
-release, which left only 798 ps at the start at ss_hot because the divider's own restart latency comes off the
-shift. The bench now shifts by 2.0 ns; the next `signoff run` gives the figures for that setting. The
-ff_cold loop run had not finished when these figures were written.
+The loop figures come from runs whose reference was shifted by 1.5 ns after the divider's
+release, which left only 798 and 998 ps at the start at ss_hot and ff_cold because the divider's own restart latency comes off the
+shift. The bench now shifts by 2.0 ns; the next `signoff run` gives the figures for that setting.
 
 The oscillator's gain at 600 MHz is 78, 64 and 90 MHz/V at tt, ss_hot and ff_cold (`pdcp` bench), so
 the loop's natural frequency is about 2π·1.1 MHz at tt with Icp = 48.7 µA and C1 = 10.3 pF.
