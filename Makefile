@@ -2,8 +2,8 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables loop loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
-        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-reset loop-corners signoff plots clean
+.PHONY: all install test tables loop loop-two-run loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
+        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-corners signoff clean
 
 all: test
 
@@ -20,15 +20,21 @@ tables:
 loop:
 	$(PYTHON) -m benches.loop --corner tt --plot doc/img/lock_tt.png --record
 
+# the two runs that stand for the whole loop in CI (loop bench), recorded at three corners
+loop-two-run:
+	for c in $(CORNERS); do $(PYTHON) -m benches.loop_two_run --corner $$c --record || exit 1; done
+
 loop-behavioural:
 	$(PYTHON) -m benches.loop_behavioural --record
 
 loop-swap:
 	$(PYTHON) -m benches.loop_swap --corner tt --record
 
-# a 2% reference frequency step in the closed transistor loop, after lock
+# a 2% reference frequency step in the closed transistor loop, started near lock: vctrl at the lock
+# point and the reference shifted by the divider's latency at tt (doc/runs/loop_two_run_tt.txt)
 loop-step:
-	$(PYTHON) -m benches.loop --corner tt --step-cycles 150 --plot doc/img/step_tt.png --record
+	$(PYTHON) -m benches.loop --corner tt --vctrl 0.89 --phase-ps -800 --settle-cycles 40 \
+	    --step-cycles 120 --plot doc/img/step_tt.png --record
 
 osc-bands:
 	$(PYTHON) -m benches.osc --corner tt --record --plot doc/img/tuning_tt.png

@@ -36,6 +36,18 @@ Cload s vss 67f
 """
 
 
+def ring_loads():
+    """The ring's loads besides the divider: the trims at mid-code, each with its obuf and the
+    serializer's load beyond it, and the lock detector on irep."""
+    lines = ["* trims at mid-code, each with its obuf and the serializer's select pins"]
+    mid = "0 0 0 0 vdd"
+    for phase in ["i", "ib", "q", "qb"]:
+        lines += [f"Xtrim_{phase} vdd 0 {phase} {mid} {mid} t_{phase} trim",
+                  f"Xobuf_{phase} vdd 0 t_{phase} o_{phase} obuf",
+                  f"Xload_{phase} vdd 0 o_{phase} bench_phase_load"]
+    return lines + ["* lock detector on irep", "Xlock vdd 0 0 0 irep 0 miss lockdet"]
+
+
 def supply(corner):
     env = os.environ.get("SIGNOFF_VDD")
     return float(env) if env else float(kit.corner(corner)["vdd"])
@@ -93,17 +105,8 @@ def deck(corner, header, netlist, vdd):
         "Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en i ib q qb irep osc",
         "* divider on i, held in reset",
         "Xdiv vdd 0 i 0 0 div ready div8",
-        "* trims at mid-code, each with its obuf and the serializer's select pins",
     ]
-    mid = "0 0 0 0 vdd"
-    for phase in ["i", "ib", "q", "qb"]:
-        lines += [f"Xtrim_{phase} vdd 0 {phase} {mid} {mid} t_{phase} trim",
-                  f"Xobuf_{phase} vdd 0 t_{phase} o_{phase} obuf",
-                  f"Xload_{phase} vdd 0 o_{phase} bench_phase_load"]
-    lines += [
-        "* lock detector on irep",
-        "Xlock vdd 0 0 0 irep 0 miss lockdet",
-    ]
+    lines += ring_loads()
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
     control = spice.control([f"tran {TSTEP:.3e} {segments[-1][4]:.5e}", "wrdata osc_wave.txt v(i) i(Vosc)"])
     return "\n".join(lines) + "\n" + control + ".end\n", levels, segments

@@ -50,12 +50,7 @@ def deck(corner, header, netlist, vdd, code, vctrl, common_mode):
                   f"Xbb{bit} b{bit}_src 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2"]
     lines += ["Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en i ib q qb irep osc",
               "Xdiv vdd 0 i 0 0 div ready div8"]
-    mid = "0 0 0 0 vdd"
-    for phase in ["i", "ib", "q", "qb"]:
-        lines += [f"Xtrim_{phase} vdd 0 {phase} {mid} {mid} t_{phase} trim",
-                  f"Xobuf_{phase} vdd 0 t_{phase} o_{phase} obuf",
-                  f"Xload_{phase} vdd 0 o_{phase} bench_phase_load"]
-    lines += ["Xlock vdd 0 0 0 irep 0 miss lockdet"]
+    lines += osc.ring_loads()
     control = spice.control([f"tran {TSTEP:.3e} {STOP:.4e}",
                              "wrdata start_wave.txt v(i) v(ib) v(q)"])
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))

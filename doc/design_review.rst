@@ -90,19 +90,22 @@ Faults found in the plan
      - Short cal runs with the last decisions on transistors, a CPU budget for every bench, timed runs
        recorded, the two-run scheme ready for a slow loop corner.
      - Timed runs in ``doc/runs/timing.txt``. CI prints its wall time. The whole transistor loop
-       takes about an hour a corner, over the 30 minutes after which the two-run scheme should take
-       its place; that scheme is not built yet (pending, loop-two-run).
+       takes about an hour a corner, over the 30 minutes after which the two-run scheme takes its
+       place: the ``loop`` bench in CI is now the settling run with a fitted behavioural oscillator
+       and divider and ten cycles on transistors from lock (``make loop-two-run``, about 9 to 13 CPU
+       minutes a corner). The whole loop stays as ``make loop`` and ``make loop-corners``.
    * - 9
      - The phase detector has no reset, so up stays latched while the divider is held, and wake starts
        with a frequency kick of up to 1.3%.
      - low
      - pfd rst_n, held until the divider restarts on a reference edge.
-     - ``make loop-reset``: the loop on transistors started from divider and detector reset at tt.
-       The loop bench itself starts this way: rst_n is released before a reference edge, the
-       divider restarts on it and the detector leaves reset with it. At tt the loop run
-       (``make loop``, schematic) starts 1.68 ns off with the reference shifted 1.5 ns on purpose and
-       locks to 55 ps and 26 ppm over the last 32 cycles; a run without the shift, to show the wake
-       kick alone, is not run yet.
+     - Every transistor loop run starts from divider and detector reset: rst_n is released before a
+       reference edge, the divider restarts on it and the detector leaves reset with it. The
+       ``loop`` bench's ten cycles on transistors start this way at the lock vctrl, with no shift
+       beyond about 100 ps (``make loop-two-run``, schematic): the error goes from 201 to 21 ps at tt,
+       211 to 86 ps at ss_hot and 175 to 14 ps at ff_cold, with no kick. The whole loop at tt
+       (``make loop``) starts 1.68 ns off with the reference shifted on purpose and locks to 55 ps
+       and 26 ppm over the last 32 cycles.
 
 Cases from a later reading of the plan
 --------------------------------------

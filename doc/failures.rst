@@ -135,3 +135,19 @@ Loop bench: start error under 1 ns at ss_hot
   latency (its release flip-flop and the TSPC chain, about 0.7 ns at ss_hot) comes off that shift, so
   the run at ss_hot started from 798 ps and missed the 1000 ps start row while it locked well (70 ps,
   40 ppm). The shift is now 2.0 ns, which leaves 1.3 to 1.5 ns over the corners.
+
+CI: the whole loop bench did not finish at tt and ff_cold
+  In the first CI run on a clean clone, signoff ran the nine bench corners side by side on the
+  eight cores, and the whole transistor loop (about 1500 MOSFETs, 25 to 60 ms a step) had not
+  finished at tt and ff_cold after the bench's 110 minutes; alone it had taken 78 and 96 CPU
+  minutes. The run of CI took 6859 s. ngspice's KLU solver was tried on 40 ns of the same deck:
+  76 s against 93 s, too little, because the device evaluation dominates. The loop bench in CI is
+  now the specification's two runs (benches/loop_two_run.py): the settling run with the oscillator
+  and divider behavioural and fitted at the corner, and ten reference cycles on transistors from
+  lock. The whole transistor loop stays a make target (make loop, make loop-corners).
+
+Loop bench: the divider's first edge depends on the ring's phase at release
+  The ten-cycle transistor run first took its reference shift from the divider latency measured at
+  the preset vctrl, and started 365 ps early instead of 150 ps late at tt: the ring had run at the
+  lock vctrl for 27 ns before the release, so the clock edge that followed the release came at
+  another point of its period. The latency is now measured again at the lock vctrl.

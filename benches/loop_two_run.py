@@ -1,0 +1,342 @@
+"""The closed loop in two runs, where the whole transistor loop takes over 30 minutes a corner.
+
+fit        the oscillator with its real loads and the divider, on transistors at the corner:
+           frequency at three vctrl levels on the preset band, and the divider's latency from
+           its release edge to its first output edge.
+settle     transistor bias, pfd, cp and lf around a behavioural oscillator and divider fitted
+           from the fit run: lock from the preset vctrl and a reference shifted by 2 ns.
+           start_error_ps, lock_error_ps and lock_ppm come from this run.
+transistor the whole transistor deck (benches.loop) started in lock, for ten reference
+           cycles: eight output cycles in every reference cycle, and a start error that the
+           pump corrects with the right sign. power_mw comes from this run.
+"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import loop, osc
+from seiq import kit, measure, spice
+
+F_REF = loop.F_REF
+N_DIV = loop.N_DIV
+F_TARGET = loop.F_TARGET
+PERIOD = 1 / F_REF
+EDGE = 100e-12
+T_RESET = 20e-9                 # rst_n rises; the divider restarts on the next reference edge
+T_RELEASE = 2 * PERIOD
+FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
+FIT_LEVEL_NS = 18e-9
+FIT_SETTLE = 6e-9
+TRANSISTOR_CYCLES = 10
+TRANSISTOR_START_PS = 100       # inside the lock detector's window, three times the static error
+
+RUNS = {
+    "fit": "oscillator with its loads and the divider on transistors, vctrl stepped",
+    "settle": "transistor bias, pfd, cp and lf; behavioural oscillator and divider fitted at the corner",
+    "transistor": "every block on transistors, started in lock, ten reference cycles",
+}
+
+
+class CheckFailure(RuntimeError):
+    pass
+
+
+def reference_lines(vdd, edges):
+    """The reference through 50 ohm with 100 ps edges."""
+    pwl = ["0 0"]
+    for edge in edges:
+        pwl += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}",
+                f"{edge + 0.5 * PERIOD:.6e} {vdd}", f"{edge + 0.5 * PERIOD + EDGE:.6e} 0"]
+    body = "\n+ ".join(" ".join(pwl[k:k + 4]) for k in range(0, len(pwl), 4))
+    return [f"vref ref_src 0 pwl(\n+ {body} )", "rref ref_src ref 50"]
+
+
+def ramp(vdd, at):
+    return f"pwl(0 0 {at - EDGE:.4e} 0 {at:.4e} {vdd})"
+
+
+# fit run
+
+def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
+    """With steps, vctrl at the preset and 0.15 V either side; without, vctrl held until the
+    divider's first edge, for its latency alone."""
+    levels = [vctrl, vctrl - FIT_STEP_V, vctrl + FIT_STEP_V] if steps else [vctrl] * 3
+    first_end = T_RELEASE + PERIOD + 1.5e-9 + 4e-9
+    level_ns = FIT_LEVEL_NS if steps else 0.0
+    bounds = [0.0, first_end, first_end + level_ns, first_end + 2 * level_ns]
+    points = [f"0 {levels[0]:.4f}"]
+    for k in (1, 2) if steps else ():
+        points += [f"{bounds[k] - EDGE:.5e} {levels[k - 1]:.4f}", f"{bounds[k]:.5e} {levels[k]:.4f}"]
+    lines = [f"* oscillator and divider fit at {corner}", f".include {header}", f".include {netlist}",
+             osc.PHASE_LOAD, f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
+             *reference_lines(vdd, [PERIOD * k for k in range(1, 8)]),
+             "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
+             "* the pump's bias input: its mirror diode, 2/1 as in cp",
+             "xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "* fine port through 1 kohm",
+             f"vctrl vctrl_src 0 pwl({' '.join(points)})", "rctrl vctrl_src vctrl 1k",
+             "* enable, reset and band code through kit buffers",
+             f"ven en_src 0 {ramp(vdd, 1e-9)}",
+             "xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+             f"vrst rst_src 0 {ramp(vdd, T_RESET + EDGE)}",
+             "xbrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2"]
+    for bit in range(5):
+        level = vdd if (band >> bit) & 1 else 0.0
+        lines += [f"vb{bit} b{bit}_src 0 {level}", f"xbb{bit} b{bit}_src 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2"]
+    lines += ["xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en i ib q qb irep osc",
+              "xdiv vdd 0 i ref rst_n div ready div8",
+              "* the pfd's div input: a buf_2 pin, as the full deck's status buffer",
+              "xrdiv div 0 0 vdd vdd r_div sky130_fd_sc_hd__buf_2"]
+    lines += osc.ring_loads()
+    lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
+    control = spice.control([f"tran 35p {bounds[3]:.5e}", "wrdata fit.txt v(i) v(ref) v(div)"])
+    return "\n".join(lines) + "\n" + control + ".end\n", levels, bounds
+
+
+def latency(time, values, vdd):
+    """Release edge of the reference to the divider's first output edge."""
+    ref = measure.crossings(time, values[:, 1], vdd / 2, "rise")
+    div = measure.crossings(time, values[:, 2], vdd / 2, "rise")
+    release = ref[np.argmin(np.abs(ref - T_RELEASE))]
+    after = div[div > release]
+    if after.size == 0:
+        raise CheckFailure("fit: the divider gave no edge after its release")
+    return float(after[0] - release)
+
+
+def fit_latency(corner, header, netlist, vdd, band, vctrl, workdir):
+    """The divider's latency depends on where the ring's phase stands at the release, and so on the
+    vctrl it started at: measured again at the vctrl of the transistor run."""
+    text, _, _ = fit_deck(corner, header, netlist, vdd, band, vctrl, steps=False)
+    log = spice.run(text, workdir / "latency", "fit")
+    time, values = spice.read_wrdata(workdir / "latency" / "fit.txt")
+    return latency(time, values, vdd), spice.cost(log)
+
+
+def fit(corner, header, netlist, vdd, band, vctrl, workdir):
+    text, levels, bounds = fit_deck(corner, header, netlist, vdd, band, vctrl)
+    log = spice.run(text, workdir / "fit", "fit")
+    time, values = spice.read_wrdata(workdir / "fit" / "fit.txt")
+    ring = measure.crossings(time, values[:, 0], vdd / 2, "rise")
+    freqs = []
+    for k in range(3):
+        start = (T_RELEASE + 1e-9) if k == 0 else bounds[k] + FIT_SETTLE
+        inside = ring[(ring >= start) & (ring <= bounds[k + 1] - 0.2e-9)]
+        if inside.size < 6:
+            raise CheckFailure(f"fit level {k}: {inside.size} ring edges, 6 needed")
+        freqs.append(measure.frequency(inside))
+    order = np.argsort(levels)
+    coeffs = np.polyfit(np.array(levels)[order], np.array(freqs)[order], 2)
+    return {"levels": levels, "freqs": freqs, "coeffs": coeffs, "latency": latency(time, values, vdd),
+            **spice.cost(log)}
+
+
+def lock_vctrl(coeffs, low, high):
+    """vctrl at which the fitted curve gives the target frequency."""
+    roots = np.roots(coeffs - np.array([0, 0, F_TARGET]))
+    real = [r.real for r in roots if abs(r.imag) < 1e-9 and low - 0.2 <= r.real <= high + 0.2]
+    if not real:
+        raise CheckFailure("the fitted curve does not reach 600 MHz near the preset")
+    return float(min(real, key=lambda r: abs(r - (low + high) / 2)))
+
+
+# settling run
+
+def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles):
+    a2, a1, a0 = fitted["coeffs"]
+    f_start = np.polyval(fitted["coeffs"], vctrl)
+    edges = [PERIOD, T_RELEASE] + [T_RELEASE + (1 + k) * PERIOD + phase_ps * 1e-12 for k in range(cycles)]
+    stop = edges[-1] + 0.6 * PERIOD
+    first_div = T_RELEASE + fitted["latency"]
+    # behavioural divider: output rises where the phase in oscillator cycles passes a multiple of 8
+    phase0 = (-f_start * first_div) % N_DIV
+    ready_at = T_RELEASE + 0.3e-9
+    arm_at = first_div - 0.5 * N_DIV / f_start
+    lines = [f"* seiq settling run, {corner}", f".include {header}", f".include {netlist}",
+             f"vdd vdd 0 {vdd}", f"vlogic vlogic 0 {vdd}",
+             *reference_lines(vdd, edges),
+             "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
+             "* the oscillator's bias input: its reference diode, 2/1 as in osc",
+             "xosc_load ibp_osc ibp_osc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "xpfd vdd 0 ref div ready up dn upb dnb pfd",
+             f"vl_cp_en l_cp_en 0 {vdd}",
+             "xb_cp_en l_cp_en 0 0 vlogic vlogic cp_en sky130_fd_sc_hd__buf_2",
+             "xcp vdd 0 up dn upb dnb cp_en vctrl vlow vhigh ibp_cp vmid cp",
+             "vl_pre l_pre 0 0",
+             "xb_pre l_pre 0 0 vlogic vlogic pre sky130_fd_sc_hd__buf_2",
+             "xlf vctrl 0 pre vmid lf",
+             "* vctrl's other loads: the fine pair's gate (0.8 x 1 um at about 8.4 fF/um2) and the top-level wire",
+             "cfp vctrl 0 7f", "cw_vctrl vctrl 0 20f",
+             f"* behavioural oscillator fitted at {corner}: f = {a0:.6e} + {a1:.6e} v + {a2:.6e} v^2",
+             f"bph 0 ph i = {a0:.9e} + {a1:.9e}*v(vctrl) + {a2:.9e}*v(vctrl)*v(vctrl)",
+             "cph ph 0 1",
+             "* behavioural divider: first edge at the fitted latency after release, 8 cycles a period;",
+             "* held low until half a period before that edge, as div8 gates its output until its first count",
+             f"varm arm 0 pwl(0 0 {arm_at:.4e} 0 {arm_at + EDGE:.4e} 1)",
+             f"bdiv div_raw 0 v = v(arm)*{vdd / 2}*(1 + tanh(40*sin(2*pi*v(ph)/{N_DIV})))",
+             "rdiv div_raw div 50",
+             "xrdiv div 0 0 vlogic vlogic r_div sky130_fd_sc_hd__buf_2",
+             f"vready ready_raw 0 pwl(0 0 {ready_at:.4e} 0 {ready_at + EDGE:.4e} {vdd})",
+             "rready ready_raw ready 50",
+             f".ic v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f} v(ph)={phase0:.6f}",
+             ".option method=trap",
+             f".tran 5p {stop:.6e} 0 50p",
+             spice.control(["run", "wrdata settle.txt v(ref) v(div) v(vctrl)"]),
+             ".end"]
+    text = "\n".join(lines) + "\n"
+    extra = kit.bench_cells(text, netlist)
+    if extra:
+        text = text.replace(f".include {netlist}\n", f".include {netlist}\n{extra}", 1)
+    return text, edges, stop
+
+
+def settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, workdir):
+    text, edges, stop = settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles)
+    log = spice.run(text, workdir / "settle", "settle")
+    time, values = spice.read_wrdata(workdir / "settle" / "settle.txt")
+    ref = measure.crossings(time, values[:, 0], vdd / 2, "rise")
+    div = measure.crossings(time, values[:, 1], vdd / 2, "rise")
+    ref = ref[(ref > T_RELEASE + 0.5 * PERIOD) & (ref < stop - 0.55 * PERIOD)]
+    locked = measure.phase_error(ref, div)
+    return {"start_error_ps": measure.worst(locked.errors[:3])[0] * 1e12,
+            "lock_error_ps": locked.lock_error * 1e12, "lock_ppm": abs(locked.ppm),
+            "settle_vctrl_end_v": float(values[-1, 2]), **spice.cost(log)}, (time, values, ref, locked)
+
+
+# ten cycles on transistors
+
+def counts_per_cycle(ref, out):
+    """Output edges in each reference cycle. The gates are the reference edges moved by one fixed
+    offset, which puts the first gate in the middle of the output period that the first reference
+    edge falls in; a count other than 8 then needs the output to slip by half a period against the
+    reference, and an output edge next to a reference edge is neither counted twice nor missed."""
+    ref = np.asarray(ref, dtype=float)
+    out = np.asarray(out, dtype=float)
+    if ref.size < 2 or out.size < 2:
+        raise ValueError(f"{ref.size} reference and {out.size} output edges; two of each needed")
+    if ref[0] < out[0] or ref[-1] >= out[-1]:
+        raise ValueError("the output edges do not span the reference edges")
+    k = np.searchsorted(out, ref[0], "right") - 1
+    gates = ref + 0.5 * (out[k] + out[k + 1]) - ref[0]
+    if gates[-1] >= out[-1]:
+        raise ValueError("the output edges end before the last gate")
+    return [measure.count_edges(out, a, b) for a, b in zip(gates[:-1], gates[1:])]
+
+
+def transistor(corner, band, vctrl, lag, workdir):
+    bench = loop.Bench(corner, workdir / "transistor")
+    vdd = bench.vdd
+    levels = loop.base_levels(band)
+    levels["cp_en"] = 1
+    cycles = TRANSISTOR_CYCLES + 1
+    waves = {"osc_en": f"0 0 1n 0 1.1n {vdd}",
+             "rst_n": f"0 0 {T_RESET:.3e} 0 {T_RESET + 0.1e-9:.3e} {vdd}",
+             "clr": loop.clear_pulses(vdd, cycles + 4)}
+    # the first reference edge after release, placed so that div starts TRANSISTOR_START_PS late
+    shift = lag - PERIOD - TRANSISTOR_START_PS * 1e-12
+    edges = [PERIOD, T_RELEASE] + [T_RELEASE + (1 + k) * PERIOD + shift for k in range(cycles)]
+    stop = edges[-1] + 0.6 * PERIOD
+    window = (edges[-9], edges[-1])
+    meas = [f".meas tran power_w avg par('-v(vdd)*i(vdd)') from={window[0]:.6e} to={window[1]:.6e}"]
+    ics = {"xtop.vctrl": vctrl, **loop.filter_nodes(vctrl)}
+    log, time, values = bench.run("ten", levels, waves, edges, stop, ics,
+                                  ["ref", "div", "xtop.xlf.zero", "out_i"], meas)
+    power = spice.measures(log, ["power_w"])["power_w"]
+    half = vdd / 2
+    ref = measure.crossings(time, values[:, 0], half, "rise")
+    div = measure.crossings(time, values[:, 1], half, "rise")
+    out = measure.crossings(time, values[:, 3], half, "rise")
+    ref = ref[(ref > T_RELEASE + 0.5 * PERIOD) & (ref < stop - 0.55 * PERIOD)]
+    if ref.size < TRANSISTOR_CYCLES + 1:
+        raise CheckFailure(f"transistor run: {ref.size} reference edges, {TRANSISTOR_CYCLES + 1} needed")
+    errors = measure.phase_error(ref, div, cycles=TRANSISTOR_CYCLES).errors
+    counts = counts_per_cycle(ref, out)
+    # C1's step over the first reference cycle: the start error's charge, before the loop moves on
+    zero = values[:, 2]
+    at = np.searchsorted(time, [ref[0], ref[1]])
+    zero_step = float(zero[at[1]] - zero[at[0]])
+    found = {"ten_start_error_ps": errors[0] * 1e12, "ten_end_error_ps": errors[-1] * 1e12,
+             "ten_counts_min": min(counts), "ten_counts_max": max(counts),
+             "ten_c1_first_step_mv": zero_step * 1e3, "power_mw": power * 1e3, **spice.cost(log)}
+    problems = []
+    if min(counts) != N_DIV or max(counts) != N_DIV:
+        problems.append(f"out_i counts per reference cycle {counts}, {N_DIV} expected")
+    # div late (positive error) must raise C1 and speed the ring up, and the error must shrink
+    if np.sign(zero_step) != np.sign(errors[0]):
+        problems.append(f"C1 moved by {zero_step * 1e3:.2f} mV in the first cycle against a start error of "
+                        f"{errors[0] * 1e12:.0f} ps")
+    if abs(errors[-1]) >= abs(errors[0]):
+        problems.append(f"the error went from {errors[0] * 1e12:.0f} to {errors[-1] * 1e12:.0f} ps")
+    return found, problems
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--phase-ps", type=float, default=2000)
+    parser.add_argument("--settle-cycles", type=int, default=120)
+    parser.add_argument("--record", action="store_true")
+    args = parser.parse_args(argv)
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"loop_two_run_{args.corner}"))
+    header, netlist = kit.bench_inputs(args.corner, workdir=workdir / "inputs")
+    vdd = float(kit.corner(args.corner)["vdd"])
+    band, vctrl = loop.preset(args.corner)
+    try:
+        fitted = fit(args.corner, header, netlist, vdd, band, vctrl, workdir)
+        v_lock = lock_vctrl(fitted["coeffs"], min(fitted["levels"]), max(fitted["levels"]))
+        settled, _ = settle(args.corner, header, netlist, vdd, fitted, vctrl, args.phase_ps,
+                            args.settle_cycles, workdir)
+        lag, lag_cost = fit_latency(args.corner, header, netlist, vdd, band, v_lock, workdir)
+        ten, problems = transistor(args.corner, band, v_lock, lag, workdir)
+    except (spice.SimulationError, CheckFailure, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
+    result = {
+        "start_error_ps": abs(settled["start_error_ps"]),
+        "lock_error_ps": settled["lock_error_ps"],
+        "lock_ppm": settled["lock_ppm"],
+        "power_mw": ten["power_mw"],
+        "band": band,
+        "vctrl_preset_v": vctrl,
+        "fit_f_preset_mhz": fitted["freqs"][0] / 1e6,
+        "fit_kv_mhz_per_v": (fitted["freqs"][2] - fitted["freqs"][1]) / (2 * FIT_STEP_V) / 1e6,
+        "fit_latency_ns": fitted["latency"] * 1e9,
+        "vctrl_lock_v": v_lock,
+        "fit_latency_lock_ns": lag * 1e9,
+        "settle_vctrl_end_v": settled["settle_vctrl_end_v"],
+        **{k: v for k, v in ten.items() if k.startswith("ten_")},
+        "fit_cpu_min": fitted["cpu_min"] + lag_cost["cpu_min"], "settle_cpu_min": settled["cpu_min"],
+        "ten_cpu_min": ten["cpu_min"],
+        "accepted_steps": fitted["accepted_steps"] + lag_cost["accepted_steps"] + settled["accepted_steps"]
+        + ten["accepted_steps"],
+        "cpu_min": fitted["cpu_min"] + lag_cost["cpu_min"] + settled["cpu_min"] + ten["cpu_min"],
+    }
+    text = "\n".join(f"{name} = {value:.6g}" for name, value in result.items())
+    print(text)
+    print("runs: start_error_ps, lock_error_ps and lock_ppm from the settling run (behavioural oscillator "
+          "and divider fitted at this corner); power_mw and ten_* from the ten cycles on transistors",
+          file=sys.stderr)
+    if args.record:
+        out = kit.ROOT / "doc" / "runs" / f"loop_two_run_{args.corner}.txt"
+        out.write_text(f"Written by `python3 -m benches.loop_two_run --corner {args.corner} --record`.\n"
+                       "Schematic (transistor netlists with estimated wire loads). The runs:\n"
+                       + "".join(f"  {name}: {about}\n" for name, about in RUNS.items())
+                       + "start_error_ps, lock_error_ps and lock_ppm come from the settling run; power_mw\n"
+                       "and the ten_* figures from the ten cycles on transistors; fit_* from the fit run.\n"
+                       + ("The ten-cycle checks failed: " + "; ".join(problems) + "\n" if problems else
+                          "The ten-cycle checks passed: eight out_i cycles in every reference cycle, C1 moved\n"
+                          "with the sign of the start error in the first cycle, and the error shrank.\n")
+                       + "\n" + text + "\n")
+    if problems:
+        print("loop bench failed: " + "; ".join(problems), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -17,30 +17,48 @@ find their codes.
 
 ## Results
 
-Every figure below comes from a transistor netlist of the blocks with estimated wire loads (schematic),
-none from a model or an extracted layout. The run that made each one is named beside it, and its record
-is in `doc/runs/`.
+Every figure below comes from transistor netlists of the blocks with estimated wire loads (schematic),
+none from a model or an extracted layout; in the loop bench's settling run the oscillator and divider
+are behavioural, fitted to a transistor run at the same corner. The run that made each figure is named
+beside it, and its record is in `doc/runs/`.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
 |---|---|---|---|---|---|
 | Band coverage, low end (MHz) | ≤ 570 | 442.8 | 457.7 | 455.4 | `osc` bench, `make osc-bands` (tt with the first form of the bench) |
 | Band coverage, high end (MHz) | ≥ 630 | 1089 | 930.9 | 1259.0 | `osc` bench |
 | Overlap of neighbouring bands (%) | ≥ 33.34 | 54.4 | 51.9 | 56.4 | `osc` bench |
-| Static phase error (ps) | ≤ 150 | 35.9 | 41.9 | 40.7 | `pdcp` bench under `signoff run` in this session's CI run |
-| Lock, largest phase error over the last 32 cycles (ps) | ≤ 300 | 54.6 | 70.4 | 46.8 | `loop` bench, `make loop` and `python3 -m benches.loop --corner ss_hot` |
-| Lock, frequency error over the last 32 cycles (ppm) | ≤ 100 | 25.8 | 40.4 | 11.9 | `loop` bench |
-| Phase error preset at the start (ps) | ≥ 1000 | 1681 | 798 | 998 | `loop` bench |
-| Power in lock (mW) | ≤ 16 at tt | 5.24 | | | `loop` bench |
+| Static phase error (ps) | ≤ 150 | 35.9 | 41.9 | 44.6 | `pdcp` bench, `make pdcp-runs` |
+| Lock, largest phase error over the last 32 cycles (ps) | ≤ 300 | 41.1 | 59.3 | 49.7 | `loop` bench, settling run |
+| Lock, frequency error over the last 32 cycles (ppm) | ≤ 100 | 26.6 | 58.0 | 33.1 | `loop` bench, settling run |
+| Phase error preset at the start (ps) | ≥ 1000 | 2340 | 1467 | 1644 | `loop` bench, settling run |
+| Power in lock (mW) | ≤ 16 at tt | 5.24 | 5.03 | 5.52 | `loop` bench, ten cycles on transistors |
 | I/Q spacing and duty after calibration | 3°, 1.5% | not built | | | cal bench (pending) |
 | Relock, cold start, jitter, spur, peaking | see specification | not built | | | model (pending) |
 | Model against transistors on a 2% step | 20% | not built | | | model (pending) |
 
-The loop figures come from runs whose reference was shifted by 1.5 ns after the divider's
-release, which left only 798 and 998 ps at the start at ss_hot and ff_cold because the divider's own restart latency comes off the
-shift. The bench now shifts by 2.0 ns; the next `signoff run` gives the figures for that setting.
+The whole transistor loop takes about an hour a corner, so the `loop` bench that CI runs is the
+specification's two runs, each figure from the run named in the table (`make loop-two-run`, records
+`doc/runs/loop_two_run_*.txt`):
 
-The oscillator's gain at 600 MHz is 78, 64 and 90 MHz/V at tt, ss_hot and ff_cold (`pdcp` bench), so
-the loop's natural frequency is about 2π·1.1 MHz at tt with Icp = 48.7 µA and C1 = 10.3 pF.
+- a fit run of the oscillator with its loads and the divider on transistors, at the preset band and
+  three vctrl levels, which also measures the divider's latency from its release;
+- the settling run: transistor bias, pfd, cp and lf around a behavioural oscillator and divider
+  fitted from that run, locking from the preset vctrl and a reference shifted by 2 ns;
+- ten reference cycles of the whole transistor deck, started at the fitted lock vctrl about 100 ps
+  from lock. The bench fails unless every reference cycle holds eight out_i cycles, C1 moves with the
+  sign of the start error in the first cycle, and the error shrinks.
+
+The whole transistor loop, with every block on transistors for the whole lock, is `make loop` (tt,
+with the lock plot) and `make loop-corners`. Its recorded runs, with the reference shifted by 1.5 ns,
+locked at all three corners: lock errors of 54.6, 70.4 and 46.8 ps and 25.8, 40.4 and 11.9 ppm at tt,
+ss_hot and ff_cold, and 5.24 mW at tt (`doc/runs/loop_*.txt`). At ss_hot and ff_cold those runs
+started from 798 and 998 ps, under the start row's 1000 ps (`doc/failures.rst`); the bench now shifts
+by 2.0 ns, and the whole loop has not been run again with that shift.
+
+Near the lock point the oscillator's gain is steeper than its mean over 0.45 to 1.35 V (78, 64 and
+90 MHz/V at tt, ss_hot and ff_cold in the `pdcp` bench): the fit runs give 153, 122 and 184 MHz/V at tt, ss_hot and ff_cold over ±0.15 V
+around the preset. The loop's natural frequency and damping are higher than the plan's by the
+square root of that ratio; the model (pending) takes the fitted gain.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. seiq is not signed off: the rows that are not met
 yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
@@ -94,8 +112,10 @@ make install && make test     # the tests that CI runs
 | Target | What it runs | Record |
 |---|---|---|
 | `make tables` | kit sweeps for gm/ID and inverter delay at three corners | `tables/`, `doc/tables.rst` |
-| `make loop` | closed loop on transistors at tt | `doc/runs/loop_tt.txt`, `doc/img/lock_tt.png` |
-| `make loop-step` | the same deck with a 2% reference frequency step | `doc/runs/loop_step_tt.txt` |
+| `make loop` | the whole closed loop on transistors at tt | `doc/runs/loop_tt.txt`, `doc/img/lock_tt.png` |
+| `make loop-corners` | the same at ss_hot and ff_cold | `doc/runs/loop_ss_hot.txt`, `loop_ff_cold.txt` |
+| `make loop-two-run` | the `loop` bench's two runs (with the fit run) at three corners | `doc/runs/loop_two_run_*.txt` |
+| `make loop-step` | the whole transistor deck from near lock, then a 2% reference frequency step | `doc/runs/loop_step_tt.txt` |
 | `make loop-behavioural` | the loop with behavioural stand-ins | `doc/runs/loop_behavioural.txt` |
 | `make loop-swap` | the loop with transistor pfd, cp, lf and bias, then div8, around a behavioural oscillator | `doc/runs/loop_swap_tt.txt` |
 | `make osc-bands` | oscillator band tables at three corners, tuning plot at tt | `doc/runs/osc_bands_*.txt`, `doc/img/tuning_tt.png` |
