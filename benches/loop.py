@@ -243,16 +243,25 @@ def figures(bench, time, values, t_step, window, power, step_cycles):
             "lock_ppm": abs(locked.ppm), "power_mw": power * 1e3}, locked.errors, ref_lock
 
 
-def plot(path, time, values, error, ref_lock, corner):
+def plot(path, time, values, error, ref_lock, corner, t_step=None):
+    """Phase error before any step and vctrl; with a step, also the divider's frequency per cycle."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    rows = 3 if t_step is not None else 2
+    fig, axes = plt.subplots(rows, 1, figsize=(6, 1.6 + 1.5 * rows), sharex=True)
+    top, bottom = axes[0], axes[-1]
     top.plot(ref_lock[:len(error)] * 1e6, error * 1e12, ".-", ms=2, lw=0.6)
     top.axhline(300, color="grey", lw=0.5, ls="--")
     top.axhline(-300, color="grey", lw=0.5, ls="--")
     top.set_ylabel("phase error (ps)")
     top.set_title(f"seiq closed loop on transistors, {corner} (schematic)")
+    if t_step is not None:
+        div = measure.crossings(time, values[:, 1], values[:, 1].max() / 2, "rise")
+        mid, freq = loopfit.cycle_frequency(div[div > 2.5 / F_REF])
+        axes[1].plot(mid * 1e6, freq / 1e6, lw=0.6)
+        axes[1].axvline(t_step * 1e6, color="grey", lw=0.5, ls="--")
+        axes[1].set_ylabel("div (MHz)")
     bottom.plot(time * 1e6, values[:, 2], lw=0.6)
     bottom.set_ylabel("vctrl (V)")
     bottom.set_xlabel("time (us)")
@@ -292,7 +301,7 @@ def main(argv=None):
     text = "\n".join(f"{name} = {value:.6g}" for name, value in result.items())
     print(text)
     if args.plot:
-        plot(args.plot, time, values, error, ref_lock, args.corner)
+        plot(args.plot, time, values, error, ref_lock, args.corner, t_step if args.step_cycles else None)
     if args.record:
         name = f"loop_step_{args.corner}" if args.step_cycles else f"loop_{args.corner}"
         out = kit.ROOT / "doc" / "runs" / f"{name}.txt"

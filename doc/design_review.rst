@@ -74,7 +74,9 @@ Faults found in the plan
      - Icp as a voltage across a res_high_po of the filter's type, C2 ≤ C1/40 with parasitics.
      - ``make icp-temp``: Icp·R moves by 0.03% or less from -40 to 125 °C at each corner, and by
        10% over the corners with the supply (schematic). The damping and peaking rows
-       need the model (pending).
+       need the model (pending). The oscillator's gain near lock is 122 to 184 MHz/V over the
+       corners (fit runs of ``make loop-two-run``), about twice the loop's design value and ±20%,
+       and the transistor step at tt fits ζ = 2.0 (``make loop-step``): open and listed (kv-local).
    * - 7
      - With the logic clocked from the reference, a lost reference leaves no clock: ref_lost is never
        set, and a loss in lock drags vctrl down at about 5 V/µs.
@@ -132,9 +134,9 @@ Cases from a later reading of the plan
      - high
      - While en is low each stage's two outputs are forced to opposite levels.
      - ``make osc-start``: start through en without initial conditions and from the common-mode state
-       at every corner. At tt the ring starts
-       in every case (codes 0 and 31, from en and from the common-mode state, within 18 ns, with Q at
-       89.3 to 90.5°). ss_hot and ff_cold were not run yet (pending).
+       at every corner. At tt, ss_hot and ff_cold the ring starts in every case (codes 0 and 31, from
+       en and from the common-mode state, within 18 ns, at the band's frequency, with Q at 89.3 to
+       91.0°; schematic), met.
    * - 12
      - A band that drifts out of reach during standby ends in band_err rather than a new search.
      - medium

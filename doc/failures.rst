@@ -151,3 +151,12 @@ Loop bench: the divider's first edge depends on the ring's phase at release
   the preset vctrl, and started 365 ps early instead of 150 ps late at tt: the ring had run at the
   lock vctrl for 27 ns before the release, so the clock edge that followed the release came at
   another point of its period. The latency is now measured again at the lock vctrl.
+
+Oscillator: gain near lock twice the mean gain
+  The loop was sized for the gain between vctrl 0.45 and 1.35 V (78, 64 and 90 MHz/V at tt, ss_hot
+  and ff_cold in the pdcp bench). The fit runs of the loop bench measure the slope over ±0.15 V
+  around the lock point: 153, 122 and 184 MHz/V. The fine pair is steepest near the middle of its
+  range, where the loop sits. The step in the whole transistor deck at tt fits fn 1.47 MHz and
+  zeta 2.0 against 1 MHz and 1. It locks well, but the damping, bandwidth and jitter move with
+  it. A lower fine-pair gain, judged with the model's jitter and peaking, is the planned fix; it
+  stays listed (kv-local).

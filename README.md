@@ -36,6 +36,13 @@ beside it, and its record is in `doc/runs/`.
 | Relock, cold start, jitter, spur, peaking | see specification | not built | | | model (pending) |
 | Model against transistors on a 2% step | 20% | not built | | | model (pending) |
 
+The table's figures are from the project's own runs of each bench, whose model setup is the
+project's (`seiq/kit.py`). Under `signoff run` the same benches get signoff's model setup, and their
+figures differ a little: in the CI run of `.ci/run` on a clean clone (3494 s, SIGNOFF OPEN) the worst
+over the three corners were 458.7 and 931.4 MHz for the band ends, 52.0% overlap, 41.9 ps static
+phase error (40.7 ps at ff_cold against 44.6 ps here), 54.3 ps and 49.1 ppm in lock, 1468 ps at the
+start, and 5.24 mW at tt.
+
 The whole transistor loop takes about an hour a corner, so the `loop` bench that CI runs is the
 specification's two runs, each figure from the run named in the table (`make loop-two-run`, records
 `doc/runs/loop_two_run_*.txt`):
@@ -57,8 +64,11 @@ by 2.0 ns, and the whole loop has not been run again with that shift.
 
 Near the lock point the oscillator's gain is steeper than its mean over 0.45 to 1.35 V (78, 64 and
 90 MHz/V at tt, ss_hot and ff_cold in the `pdcp` bench): the fit runs give 153, 122 and 184 MHz/V at tt, ss_hot and ff_cold over ±0.15 V
-around the preset. The loop's natural frequency and damping are higher than the plan's by the
-square root of that ratio; the model (pending) takes the fitted gain.
+around the preset. The loop's natural frequency and damping are higher than the plan's: the 2% reference
+frequency step in the whole transistor deck at tt (`make loop-step`, started near lock, plot
+`doc/img/step_tt.png`) fits fn = 1.47 MHz and ζ = 2.0 against the plan's 1 MHz and 1, and the
+divider's frequency is within 10% of the step 33 ns after it. This stands in `signoff/pending`
+(kv-local); the model (pending) takes the fitted gain.
 
 Only `SIGNOFF PASS` from `signoff run` is a sign-off. seiq is not signed off: the rows that are not met
 yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
