@@ -32,6 +32,16 @@ def bits(value, prefix):
     return {f"{prefix}{b}": (value >> b) & 1 for b in range(5)}
 
 
+def reference_lines(vdd, edges):
+    """The reference through 50 ohm with 100 ps edges, rising at each of edges."""
+    pwl = ["0 0"]
+    for edge in edges:
+        pwl += [f"{edge:.6e} 0", f"{edge + 100e-12:.6e} {vdd}",
+                f"{edge + 0.5 / F_REF:.6e} {vdd}", f"{edge + 0.5 / F_REF + 100e-12:.6e} 0"]
+    body = "\n+ ".join(" ".join(pwl[k:k + 4]) for k in range(0, len(pwl), 4))
+    return [f"vref ref_src 0 pwl(\n+ {body} )", "rref ref_src ref 50"]
+
+
 class Bench:
     """One transistor deck of the whole top level, with the logic's drivers and the serializer's loads."""
 
@@ -68,13 +78,7 @@ class Bench:
             lines.append(f"xb_held{level} l_held{level} 0 0 vlogic vlogic d_held{level} sky130_fd_sc_hd__buf_2")
         lines.append("")
 
-        # reference through 50 ohm with 100 ps edges
-        pwl = ["0 0"]
-        for edge in ref_edges:
-            pwl += [f"{edge:.6e} 0", f"{edge + 100e-12:.6e} {vdd}",
-                    f"{edge + 0.5 / F_REF:.6e} {vdd}", f"{edge + 0.5 / F_REF + 100e-12:.6e} 0"]
-        body = "\n+ ".join(" ".join(pwl[k:k + 4]) for k in range(0, len(pwl), 4))
-        lines += ["* reference", f"vref ref_src 0 pwl(\n+ {body} )", "rref ref_src ref 50", ""]
+        lines += ["* reference", *reference_lines(vdd, ref_edges), ""]
 
         # device under test
         nodes = []

@@ -44,16 +44,6 @@ class CheckFailure(RuntimeError):
     pass
 
 
-def reference_lines(vdd, edges):
-    """The reference through 50 ohm with 100 ps edges."""
-    pwl = ["0 0"]
-    for edge in edges:
-        pwl += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}",
-                f"{edge + 0.5 * PERIOD:.6e} {vdd}", f"{edge + 0.5 * PERIOD + EDGE:.6e} 0"]
-    body = "\n+ ".join(" ".join(pwl[k:k + 4]) for k in range(0, len(pwl), 4))
-    return [f"vref ref_src 0 pwl(\n+ {body} )", "rref ref_src ref 50"]
-
-
 def ramp(vdd, at):
     return f"pwl(0 0 {at - EDGE:.4e} 0 {at:.4e} {vdd})"
 
@@ -72,7 +62,7 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
         points += [f"{bounds[k] - EDGE:.5e} {levels[k - 1]:.4f}", f"{bounds[k]:.5e} {levels[k]:.4f}"]
     lines = [f"* oscillator and divider fit at {corner}", f".include {header}", f".include {netlist}",
              osc.PHASE_LOAD, f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
-             *reference_lines(vdd, [PERIOD * k for k in range(1, 8)]),
+             *loop.reference_lines(vdd, [PERIOD * k for k in range(1, 8)]),
              "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
              "* the pump's bias input: its mirror diode, 2/1 as in cp",
              "xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -157,7 +147,7 @@ def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles):
     arm_at = first_div - 0.5 * N_DIV / f_start
     lines = [f"* seiq settling run, {corner}", f".include {header}", f".include {netlist}",
              f"vdd vdd 0 {vdd}", f"vlogic vlogic 0 {vdd}",
-             *reference_lines(vdd, edges),
+             *loop.reference_lines(vdd, edges),
              "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
              "* the oscillator's bias input: its reference diode, 2/1 as in osc",
              "xosc_load ibp_osc ibp_osc 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -186,11 +176,8 @@ def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles):
              f".tran 5p {stop:.6e} 0 50p",
              spice.control(["run", "wrdata settle.txt v(ref) v(div) v(vctrl)"]),
              ".end"]
-    text = "\n".join(lines) + "\n"
-    extra = kit.bench_cells(text, netlist)
-    if extra:
-        text = text.replace(f".include {netlist}\n", f".include {netlist}\n{extra}", 1)
-    return text, edges, stop
+    lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
+    return "\n".join(lines) + "\n", edges, stop
 
 
 def settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, workdir):
