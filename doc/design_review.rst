@@ -75,8 +75,9 @@ Faults found in the plan
      - ``make icp-temp``: Icp·R moves by 0.03% or less from -40 to 125 °C at each corner, and by
        10% over the corners with the supply (schematic). The damping and peaking rows
        need the model (pending). The oscillator's gain near lock is 122 to 184 MHz/V over the
-       corners (fit runs of ``make loop-two-run``), about twice the loop's design value and ±20%,
-       and the transistor step at tt fits ζ = 2.0 (``make loop-step``): open and listed (kv-local).
+       corners (fit runs of ``make loop-two-run``, schematic), about twice the loop's design value and
+       ±20%, and the transistor step at tt fits ζ = 2.0 (``make loop-step``, schematic): open and
+       listed (kv-local).
    * - 7
      - With the logic clocked from the reference, a lost reference leaves no clock: ref_lost is never
        set, and a loss in lock drags vctrl down at about 5 V/µs.

@@ -154,9 +154,23 @@ Loop bench: the divider's first edge depends on the ring's phase at release
 
 Oscillator: gain near lock twice the mean gain
   The loop was sized for the gain between vctrl 0.45 and 1.35 V (78, 64 and 90 MHz/V at tt, ss_hot
-  and ff_cold in the pdcp bench). The fit runs of the loop bench measure the slope over ±0.15 V
+  and ff_cold in the pdcp bench, schematic). The fit runs of the loop bench (make loop-two-run,
+  schematic) measure the slope over ±0.15 V
   around the lock point: 153, 122 and 184 MHz/V. The fine pair is steepest near the middle of its
   range, where the loop sits. The step in the whole transistor deck at tt fits fn 1.47 MHz and
   zeta 2.0 against 1 MHz and 1. It locks well, but the damping, bandwidth and jitter move with
   it. A lower fine-pair gain, judged with the model's jitter and peaking, is the planned fix; it
   stays listed (kv-local).
+
+Loop bench: a false first edge of the behavioural divider at ss_hot
+  The first settling run at ss_hot started from 499 ps, under the start row's 1000 ps. The
+  behavioural divider ran from time zero, and one of its edges fell 0.2 ns after the detector's
+  release, where div8 gives no edge until its first full count. The stand-in's output is now held
+  low until half a period before its fitted first edge; ss_hot then started from 1467 ps.
+
+Loop bench: output edges counted twice next to a reference edge
+  The ten-cycle run's count first gated the output edges from one reference edge to the next, and
+  found 9 in the first cycle at tt, ss_hot and ff_cold, because an out_i edge sat within 10 ps of
+  the reference edge. Gates moved per cycle to the middle of the output period also found 9 when the
+  phase drifted across an edge. The gates are now the reference edges moved by one fixed offset,
+  so a count other than 8 needs a slip of half an output period (tests/test_loop_two_run.py).
