@@ -29,7 +29,7 @@ SOURCE_OHMS = 50
 def loads():
     """The oscillator (standby) as the ibp_osc load; the pump if it has a netlist, else a diode of its size."""
     text = """Ven en 0 0
-Xosc vdd 0 vmid vmid osc_in 0 0 0 0 0 en i ib q qb irep osc
+Xosc vdd 0 vmid vmid osc_in 0 0 0 0 0 en 0 i ib q qb irep osc
 Rirep irep 0 1meg
 """
     if (kit.ROOT / "cells" / "cp.spice").exists():

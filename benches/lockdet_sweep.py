@@ -37,7 +37,7 @@ Vref ref 0 0
 Xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias
 XLcp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Ven en 0 {vdd}
-Xosc vdd 0 vmid vmid ibp_osc band0 band1 band2 band3 band4 en i ib q qb irep osc
+Xosc vdd 0 vmid vmid ibp_osc band0 band1 band2 band3 band4 en 0 i ib q qb irep osc
 {trims}
 Virep irep irep_in 0
 Xlockdet vdd 0 up dn irep_in clr miss lockdet

@@ -124,7 +124,7 @@ class Bench:
 
 
 def base_levels(band):
-    levels = {"osc_en": 1, "cp_en": 0, "pre": 0, "rst_n": 0, "qed_en": 0,
+    levels = {"osc_en": 1, "bias_fast": 0, "cp_en": 0, "pre": 0, "rst_n": 0, "qed_en": 0,
               "mode0": 1, "mode1": 1, "mode2": 1, "cmp_clk": 0, "chop": 0, "clr": 0}
     levels.update(bits(band, "band"))
     for port in TRIM_PORTS:

@@ -102,7 +102,7 @@ def deck(corner, header, netlist, vdd):
                   f"Xbb{bit} b{bit}_src 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2"]
     lines += [
         "* ring",
-        "Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en i ib q qb irep osc",
+        "Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en vdd i ib q qb irep osc",
         "* divider on i, held in reset",
         "Xdiv vdd 0 i 0 0 div ready div8",
     ]

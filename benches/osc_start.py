@@ -48,7 +48,7 @@ def deck(corner, header, netlist, vdd, code, vctrl, common_mode):
     for bit in range(5):
         lines += [f"Vb{bit} b{bit}_src 0 {vdd if (code >> bit) & 1 else 0}",
                   f"Xbb{bit} b{bit}_src 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2"]
-    lines += ["Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en i ib q qb irep osc",
+    lines += ["Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en 0 i ib q qb irep osc",
               "Xdiv vdd 0 i 0 0 div ready div8"]
     lines += osc.ring_loads()
     control = spice.control([f"tran {TSTEP:.3e} {STOP:.4e}",

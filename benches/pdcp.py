@@ -122,7 +122,7 @@ def deck(corner, header, netlist, vdd, level):
         "vam out vctrl 0",
         "xlf vctrl 0 pre vmid lf",
         "* oscillator held off, as the load on vctrl",
-        "xosc vdd 0 vctrl vmid ibp_osc 0 0 0 0 0 0 i ib q qb irep osc",
+        "xosc vdd 0 vctrl vmid ibp_osc 0 0 0 0 0 0 0 i ib q qb irep osc",
         "* top-level wire on vctrl",
         "cw_vctrl vctrl 0 20f",
         "* the filter starts at the level, C1's plate too: the precharge nfet can't pass 1.35 V",
@@ -294,7 +294,7 @@ def osc_deck(corner, header, netlist, vdd, segments, tag):
         lines += [f"vb{b} b{b}_src 0 {held([vdd * ((s[1] >> b) & 1) for s in segments])}",
                   f"xbb{b} b{b}_src 0 0 vdd vdd band{b} sky130_fd_sc_hd__buf_2"]
     lines += [
-        "xosc vdd 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en i ib q qb irep osc",
+        "xosc vdd 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en vdd i ib q qb irep osc",
         "* a kit inverter on each phase and a diode on irep as the next stages",
     ]
     for phase in ["i", "ib", "q", "qb"]:

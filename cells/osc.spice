@@ -43,7 +43,7 @@ XDP vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.7 as=0.7 pd=5.38 ps
 Cw in vss 3f
 .ends osc_dummy
 
-.subckt osc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 en i ib q qb irep
+.subckt osc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep
 
 * enable
 * minimum inverter, static
@@ -54,15 +54,22 @@ XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * 20 uA at gm/ID 16, L 1 (1.22 uA/um at tt): low VDSAT for the tail copies
 XREF ibp_osc ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=16.4 l=1 ad=4.76 as=4.76 pd=33.38 ps=33.38
 
+* band-bias filter
+* 800 kohm and 20 pF: pole near 10 kHz, a hundredth of the loop's fn
+XRBF ibp_osc vbias vss sky130_fd_pr__res_high_po_0p35 l=800
+XCBF vbias vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* bypass, closed while the band moves
+XBF ibp_osc bias_fast vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * band current: base and binary dac into the sum node
 * base 22.8 uA, 1.14 x the reference: code 0 near 440 MHz at tt
-XB0 sum ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=18.7 l=1 ad=5.42 as=5.42 pd=37.98 ps=37.98
+XB0 sum vbias vss vss sky130_fd_pr__nfet_01v8 w=18.7 l=1 ad=5.42 as=5.42 pd=37.98 ps=37.98
 * LSB 1.81 uA: code 31 near 1 GHz at tt, about 3% a step at the 600 MHz band
-XD0 d0 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54
-XD1 d1 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54 m=2
-XD2 d2 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54 m=4
-XD3 d3 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54 m=8
-XD4 d4 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54 m=16
+XD0 d0 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54
+XD1 d1 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54 m=2
+XD2 d2 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54 m=4
+XD3 d3 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54 m=8
+XD4 d4 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.48 l=1 ad=0.43 as=0.43 pd=3.54 ps=3.54 m=16
 * band switches, a few mV at the bit current
 XS0 sum band0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS1 sum band1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
@@ -72,13 +79,13 @@ XS4 sum band4 d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * fine tail: the band current again, scaled by 0.17
 * base copy 3.9 uA
-XT0 cs ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=3.18 l=1 ad=0.92 as=0.92 pd=6.94 ps=6.94
+XT0 cs vbias vss vss sky130_fd_pr__nfet_01v8 w=3.18 l=1 ad=0.92 as=0.92 pd=6.94 ps=6.94
 * bit copies 0.31 uA per LSB; the LSB is made long instead of narrow
-XTD0 t0 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.66 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTD1 t1 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=0.505 l=1 ad=0.15 as=0.15 pd=1.59 ps=1.59
-XTD2 t2 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=0.505 l=1 ad=0.15 as=0.15 pd=1.59 ps=1.59 m=2
-XTD3 t3 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=0.505 l=1 ad=0.15 as=0.15 pd=1.59 ps=1.59 m=4
-XTD4 t4 ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=0.505 l=1 ad=0.15 as=0.15 pd=1.59 ps=1.59 m=8
+XTD0 t0 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.66 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTD1 t1 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.505 l=1 ad=0.15 as=0.15 pd=1.59 ps=1.59
+XTD2 t2 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.505 l=1 ad=0.15 as=0.15 pd=1.59 ps=1.59 m=2
+XTD3 t3 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.505 l=1 ad=0.15 as=0.15 pd=1.59 ps=1.59 m=4
+XTD4 t4 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.505 l=1 ad=0.15 as=0.15 pd=1.59 ps=1.59 m=8
 XTS0 cs band0 t0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTS1 cs band1 t1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTS2 cs band2 t2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2

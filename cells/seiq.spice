@@ -1,6 +1,6 @@
 * seiq top level: the leaf blocks wired as in the block diagram
 .subckt seiq vdd vss ref
-+ band0 band1 band2 band3 band4 osc_en cp_en pre rst_n qed_en mode0 mode1 mode2 cmp_clk chop clr
++ band0 band1 band2 band3 band4 osc_en bias_fast cp_en pre rst_n qed_en mode0 mode1 mode2 cmp_clk chop clr
 + duty_i0 duty_i1 duty_i2 duty_i3 duty_i4 duty_ib0 duty_ib1 duty_ib2 duty_ib3 duty_ib4
 + duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 duty_qb0 duty_qb1 duty_qb2 duty_qb3 duty_qb4
 + delay_q0 delay_q1 delay_q2 delay_q3 delay_q4 delay_ib0 delay_ib1 delay_ib2 delay_ib3 delay_ib4
@@ -16,7 +16,7 @@ xcp vdd vss up dn upb dnb cp_en vctrl vlow vhigh ibp_cp vmid cp
 xlf vctrl vss pre vmid lf
 
 * ring with band dac and fine port
-xosc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 osc_en i ib q qb irep osc
+xosc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 osc_en bias_fast i ib q qb irep osc
 
 * divider
 xdiv vdd vss i ref rst_n div ready div8
