@@ -1,0 +1,537 @@
+"""Loop model of seiq: the linear loop, the fitted parameters and the sampled plant."""
+import math
+import tomllib
+from dataclasses import dataclass, field, fields
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize, signal
+
+PHASES = ("i", "ib", "q", "qb")
+DELAYED = ("q", "ib", "qb")
+
+
+class Loop:
+    """Continuous-time charge-pump loop: pfd and pump, R in series with C1, C2 across, ring, divider."""
+
+    def __init__(self, f_ref, n, icp, kv, r, c1, c2):
+        self.f_ref, self.n, self.icp, self.kv = f_ref, n, icp, kv
+        self.r, self.c1, self.c2 = r, c1, c2
+
+    def impedance(self, s):
+        c_series = self.c1 * self.c2 / (self.c1 + self.c2)
+        return (1 + s * self.r * self.c1) / (s * (self.c1 + self.c2) * (1 + s * self.r * c_series))
+
+    def open_loop(self, f):
+        # icp/2pi A/rad into Z(s), then 2pi kv / s rad/V, then 1/N
+        s = 2j * np.pi * np.asarray(f, dtype=float)
+        return self.icp * self.kv * self.impedance(s) / (self.n * s)
+
+    def closed_loop(self, f):
+        """Phase transfer from the reference to the divider, 1 at low frequency (N times it at the ring)."""
+        g = self.open_loop(f)
+        return g / (1 + g)
+
+    def error_transfer(self, f):
+        return 1 / (1 + self.open_loop(f))
+
+    def crossover_hz(self):
+        return math.exp(optimize.brentq(lambda x: abs(self.open_loop(math.exp(x))) - 1,
+                                        math.log(1.0), math.log(1e4 * self.f_ref)))
+
+    def phase_margin_deg(self):
+        return 180 + math.degrees(np.angle(self.open_loop(self.crossover_hz())))
+
+    def _grid(self):
+        return np.logspace(math.log10(self.natural_frequency_hz()) - 3,
+                           math.log10(self.natural_frequency_hz()) + 3, 6001)
+
+    def bandwidth_hz(self):
+        """Frequency where the closed loop falls 3 dB below its low-frequency gain."""
+        f = self._grid()
+        gain = 20 * np.log10(abs(self.closed_loop(f)))
+        peak = int(np.argmax(gain))
+        below = np.nonzero(gain[peak:] < -3.0103)[0]
+        if not below.size:
+            raise ValueError("closed loop does not fall 3 dB inside the search range")
+        k = peak + below[0]
+        return math.exp(optimize.brentq(lambda x: 20 * math.log10(abs(self.closed_loop(math.exp(x)))) + 3.0103,
+                                        math.log(f[k - 1]), math.log(f[k])))
+
+    def peaking_db(self):
+        f = self._grid()
+        return max(0.0, float(np.max(20 * np.log10(abs(self.closed_loop(f))))))
+
+    def omega_n(self):
+        return math.sqrt(self.icp * self.kv / (self.n * self.c1))
+
+    def natural_frequency_hz(self):
+        return self.omega_n() / (2 * math.pi)
+
+    def damping(self):
+        return self.r * self.c1 * self.omega_n() / 2
+
+    def frequency_step_error(self, t):
+        """Ring frequency error after a unit reference frequency step, from 1 - H at s (no sampling)."""
+        # 1 - H = 1/(1 + G) with G = icp kv (1 + s R C1) / (N s^2 (C1 + C2)(1 + s R Cs))
+        c_total = self.c1 + self.c2
+        tau_z = self.r * self.c1
+        tau_p = self.r * self.c1 * self.c2 / c_total
+        k = self.icp * self.kv / (self.n * c_total)
+        den = np.polyadd([tau_p, 1, 0, 0], [k * tau_z, k])
+        # the error's transform is (1 - H)/s times s for a frequency step, so (1 - H) itself
+        t = np.asarray(t, dtype=float)
+        _, y = signal.impulse(signal.lti([tau_p, 1, 0], den), T=t)
+        return y
+
+
+def settling_time(t, error, fraction=0.01):
+    """Time from the step until |error| stays within fraction (error is per unit of the step)."""
+    t = np.asarray(t, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if t.size < 2 or t.size != error.size or not np.all(np.isfinite(error)) or np.any(np.diff(t) <= 0):
+        raise ValueError("need increasing times and finite errors of the same length")
+    outside = np.nonzero(np.abs(error) > fraction)[0]
+    if not outside.size:
+        return float(t[0])
+    k = outside[-1]
+    if k == t.size - 1:
+        raise ValueError("error has not settled by the end of the record")
+    # interpolate the last crossing into the band
+    e0, e1 = abs(error[k]), abs(error[k + 1])
+    return float(t[k] + (t[k + 1] - t[k]) * (e0 - fraction) / (e0 - e1))
+
+
+def settling_from_frequency(t, freq, f_before, f_after, fraction=0.01):
+    """Settling time of a measured per-cycle frequency after a step from f_before to f_after at t = 0."""
+    step = f_after - f_before
+    if step == 0:
+        raise ValueError("no step")
+    t = np.asarray(t, dtype=float)
+    keep = t >= 0
+    return settling_time(t[keep], (np.asarray(freq, dtype=float)[keep] - f_after) / step, fraction)
+
+
+def step_agreement_pct(t_model, t_transistor):
+    return 100 * abs(t_model - t_transistor) / t_transistor
+
+
+@dataclass
+class Fit:
+    """One corner's parameters in SI units, as the model bench fits them."""
+    corner: str
+    f_ref: float
+    n: int
+    vdd: float
+    vmid: float
+    vlow: float
+    vhigh: float
+    icp: float
+    r: float
+    c1: float
+    c2: float
+    updn_mismatch: float
+    reset_delay: float
+    div_delay: float
+    lockdet_window: float
+    band_vctrl: list
+    band_freq: list
+    count_divide: int
+    duty_code: list
+    delay_code: list
+    interval_uncal: list
+    detector_gain: list
+    comparator_offset: float
+    comparator_sigma: float
+    bias_start: float
+    ring_start: float
+    bias_tau: float = 0.0
+    bias_tau_fast: float = 0.0
+    source: str = ""
+
+    @classmethod
+    def load(cls, path):
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        names = {f.name for f in fields(cls)}
+        unknown = set(table) - names
+        if unknown:
+            raise ValueError(f"{path}: unknown keys {sorted(unknown)}")
+        fit = cls(**table)
+        fit.check()
+        return fit
+
+    def check(self):
+        if len(self.band_freq) != 32 or any(len(row) != len(self.band_vctrl) for row in self.band_freq):
+            raise ValueError("band_freq needs 32 rows, one value per band_vctrl point")
+        if np.any(np.diff(self.band_vctrl) <= 0):
+            raise ValueError("band_vctrl must increase")
+        if len(self.duty_code) != 4 or any(len(row) != 32 for row in self.duty_code):
+            raise ValueError("duty_code needs 4 rows of 32")
+        if len(self.delay_code) != 3 or any(len(row) != 32 for row in self.delay_code):
+            raise ValueError("delay_code needs 3 rows of 32")
+        if len(self.interval_uncal) != 4 or len(self.detector_gain) != 2:
+            raise ValueError("interval_uncal needs 4 values and detector_gain 2")
+        for name in ("f_ref", "vdd", "icp", "r", "c1", "c2", "lockdet_window"):
+            if not getattr(self, name) > 0:
+                raise ValueError(f"{name} must be positive")
+
+    def dump(self, path, header=""):
+        lines = [f"# {line}" if line else "#" for line in header.splitlines()]
+        for f in fields(self):
+            lines.append(f"{f.name} = {_toml(getattr(self, f.name))}")
+        Path(path).write_text("\n".join(lines) + "\n")
+
+    def loop(self, band, vctrl):
+        """Linear loop at one band and vctrl, with the table's local gain."""
+        return Loop(self.f_ref, self.n, self.icp, Ring(self).kv(band, vctrl), self.r, self.c1, self.c2)
+
+
+def _toml(value):
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, int):
+        return str(value)
+    if isinstance(value, float):
+        # twelve digits, so a value read from a record prints as typed
+        return repr(float(f"{value:.12g}"))
+    if isinstance(value, (list, tuple)):
+        if any(isinstance(v, (list, tuple)) for v in value):
+            rows = "".join(f"  {_toml(v)},\n" for v in value)
+            return f"[\n{rows}]"
+        return "[" + ", ".join(_toml(v) for v in value) + "]"
+    raise TypeError(f"cannot write {value!r} to TOML")
+
+
+class Ring:
+    """Frequency against band code and vctrl, from the fitted table, extended by the end slopes."""
+
+    def __init__(self, fit):
+        self.v = np.asarray(fit.band_vctrl, dtype=float)
+        self.f = np.asarray(fit.band_freq, dtype=float)
+
+    def _piece(self, vctrl):
+        return int(np.clip(np.searchsorted(self.v, vctrl) - 1, 0, self.v.size - 2))
+
+    def frequency(self, band, vctrl):
+        """band may be fractional while the band bias settles; the bands are blended linearly."""
+        low = int(np.clip(math.floor(band), 0, 31))
+        high = min(low + 1, 31)
+        weight = band - low if high != low else 0.0
+        k = self._piece(vctrl)
+        v0, v1 = self.v[k], self.v[k + 1]
+        rows = self.f[[low, high]]
+        at = rows[:, k] + (rows[:, k + 1] - rows[:, k]) * (vctrl - v0) / (v1 - v0)
+        return max(0.0, float((1 - weight) * at[0] + weight * at[1]))
+
+    def kv(self, band, vctrl):
+        low = int(np.clip(math.floor(band), 0, 31))
+        high = min(low + 1, 31)
+        weight = band - low if high != low else 0.0
+        k = self._piece(vctrl)
+        slopes = (self.f[[low, high], k + 1] - self.f[[low, high], k]) / (self.v[k + 1] - self.v[k])
+        return float((1 - weight) * slopes[0] + weight * slopes[1])
+
+
+@dataclass
+class Cycle:
+    """What one reference period shows, times in s after its ref edge.
+
+    cnt_clk is div8's first stage, so count_edges is empty while the ring is off or the divider is
+    held. phase_error (div edge less ref edge) is given in the period where the pfd resets, else nan.
+    miss is lockdet's held flag at the period's end. freq is the ring's frequency at the end, and
+    mean_freq its mean over the period.
+    """
+    count_edges: list = field(default_factory=list)
+    div_edges: list = field(default_factory=list)
+    miss: bool = False
+    vlow: bool = False
+    vhigh: bool = False
+    phase_error: float = math.nan
+    freq: float = 0.0
+    mean_freq: float = 0.0
+    vctrl: float = 0.0
+
+
+class Filter:
+    """R in series with C1, C2 across both, charged by a constant current over a time."""
+
+    def __init__(self, r, c1, c2):
+        self.r, self.c1, self.c2 = r, c1, c2
+        self.c_total = c1 + c2
+        self.tau = r * c1 * c2 / self.c_total
+
+    def step(self, v1, v2, current, dt, precharge=None):
+        """New (v1, v2) and the integral of v2 over dt. precharge holds C1's plate at that voltage."""
+        if precharge is not None:
+            # C1 held, so v2 settles on R C2 toward precharge + i R
+            tau = self.r * self.c2
+            d_end = current * self.r
+            d0 = v2 - precharge
+            decay = math.exp(-dt / tau)
+            d = d_end + (d0 - d_end) * decay
+            area = (precharge + d_end) * dt + (d0 - d_end) * tau * (1 - decay)
+            return precharge, precharge + d, area
+
+        # total charge q ramps with i, the difference d = v2 - v1 settles on R Cs
+        q0 = self.c1 * v1 + self.c2 * v2
+        d0 = v2 - v1
+        d_end = current * self.r * self.c1 / self.c_total
+        decay = math.exp(-dt / self.tau)
+        q = q0 + current * dt
+        d = d_end + (d0 - d_end) * decay
+        q_area = q0 * dt + current * dt * dt / 2
+        d_area = d_end * dt + (d0 - d_end) * self.tau * (1 - decay)
+        v1_new = (q - self.c2 * d) / self.c_total
+        v2_new = (q + self.c1 * d) / self.c_total
+        return v1_new, v2_new, (q_area + self.c1 * d_area) / self.c_total
+
+
+
+def detector(fit, pins):
+    """The qed's differential average (V) for the pins' mode and trim codes."""
+    period = sum(fit.interval_uncal)
+    gain_duty, gain_spacing = fit.detector_gain
+    duty = {p: fit.duty_code[k][pins[f"duty_{p}"]] / 100 for k, p in enumerate(PHASES)}
+    mid_duty = {p: fit.duty_code[k][16] / 100 for k, p in enumerate(PHASES)}
+
+    # rising edges at mid-code, then the delay codes; a duty code widens the pulse about its centre
+    rise = dict(zip(("i", "q", "ib", "qb"), np.cumsum([0.0] + list(fit.interval_uncal[:3]))))
+    for k, p in enumerate(DELAYED):
+        rise[p] += fit.delay_code[k][pins[f"delay_{p}"]] - fit.delay_code[k][16]
+    pulse = {p: (rise[p] - (duty[p] - mid_duty[p]) * period / 2, duty[p] * period) for p in PHASES}
+
+    def xor(a, b):
+        return (pulse[a][1] + pulse[b][1] - 2 * _overlap(pulse[a], pulse[b], period)) / period
+
+    mode = pins["mode"]
+    if mode < 4:
+        return gain_duty * (100 * duty[PHASES[mode]] - 50)
+    pairs = {4: (("i", "q"), ("i", "qb")), 5: (("ib", "qb"), ("ib", "q")), 6: (("i", "q"), ("q", "ib"))}
+    if mode not in pairs:
+        return 0.0
+    positive, negative = pairs[mode]
+    # half a period per unit of average difference, as for one of two 50% phases moved alone
+    return gain_spacing * (xor(*positive) - xor(*negative)) * period / 2
+
+
+def _overlap(a, b, period):
+    """Overlap in time of two pulses (start, width) repeating with the period."""
+    start_a, start_b = a[0] % period, b[0] % period
+    total = 0.0
+    for wrap in (-period, 0.0, period):
+        total += max(0.0, min(start_a + a[1], start_b + wrap + b[1]) - max(start_a, start_b + wrap))
+    return total
+
+
+class Plant:
+    """The sampled loop and the analog blocks as the logic sees them, one reference period a step.
+
+    The logic's pins are applied just after a ref edge and hold over the period that follows.
+    Between events (ref edge, div edge, pfd reset) the pump current is constant and the filter
+    is solved exactly. The ring's phase uses the table's slope at the start of each piece.
+    """
+
+    def __init__(self, fit, seed=1):
+        self.fit = fit
+        self.ring = Ring(fit)
+        self.filter = Filter(fit.r, fit.c1, fit.c2)
+        self.rng = np.random.default_rng(seed)
+        self.f_ref = fit.f_ref
+        self.t = 0.0
+
+        self.pins = {"band": 0, "osc_en": 0, "cp_en": 0, "pre": 1, "div_rst_n": 0, "bias_fast": 1,
+                     "qed_en": 0, "mode": 7, "chop": 0, "clr": 0}
+        self.pins.update({f"duty_{p}": 16 for p in PHASES})
+        self.pins.update({f"delay_{p}": 16 for p in DELAYED})
+        self.rst_n_at_edge = 0
+
+        self.v1 = self.v2 = fit.vmid
+        self.band = 0.0
+        self.ring_on_at = None
+        self.theta = 0.0
+
+        self.div_running = False
+        self.next_div = self.next_count = math.inf
+
+        self.up = self.dn = False
+        self.up_rise = self.dn_rise = None
+        self.reset_at = None
+        self.pair_checked = False
+        self.miss = False
+
+    # pins
+
+    def apply(self, pins):
+        unknown = set(pins) - set(self.pins) - {"cmp_clk"}
+        if unknown:
+            raise KeyError(f"unknown pins {sorted(unknown)}")
+        before = dict(self.pins)
+        self.pins.update({name: int(value) for name, value in pins.items() if name in self.pins})
+
+        if self.pins["osc_en"] and not before["osc_en"]:
+            self.ring_on_at = self.t + self.fit.ring_start
+        if not self.pins["osc_en"]:
+            self.ring_on_at = None
+
+        # divider and pfd reset at once, release waits for a ref edge
+        if not self.pins["div_rst_n"]:
+            self._hold_divider()
+
+        # reset wins: a rising clr clears the flag before this period's pulses are judged
+        if self.pins["clr"] and not before["clr"]:
+            self.miss = False
+
+        self._settle_band(0.0)
+
+    def _hold_divider(self):
+        self.div_running = False
+        self.next_div = self.next_count = math.inf
+        self._clear_pfd()
+
+    def _clear_pfd(self):
+        self.up = self.dn = False
+        self.up_rise = self.dn_rise = None
+        self.reset_at = None
+        self.pair_checked = False
+
+    # ring
+
+    def ring_running(self, t=None):
+        t = self.t if t is None else t
+        return self.ring_on_at is not None and t >= self.ring_on_at
+
+    def frequency(self):
+        return self.ring.frequency(self.band, self.v2) if self.ring_running() else 0.0
+
+    def _settle_band(self, dt):
+        target = float(self.pins["band"])
+        tau = self.fit.bias_tau_fast if self.pins["bias_fast"] else self.fit.bias_tau
+        self.band = target if tau == 0 else target + (self.band - target) * math.exp(-dt / tau)
+
+    # one reference period
+
+    def ref_cycle(self):
+        return self._advance(1 / self.f_ref, ref_edge=True)
+
+    def idle(self, duration):
+        """Advance by duration with no ref edge, as while the reference is stopped."""
+        return self._advance(duration, ref_edge=False)
+
+    def _advance(self, period, ref_edge):
+        start, end = self.t, self.t + period
+        theta_start = self.theta
+        cycle = Cycle()
+
+        if ref_edge:
+            # the release flop on ref sees the rst_n of the period before, and ready comes too
+            # late for the pfd to take this same edge
+            if self.rst_n_at_edge and not self.div_running:
+                self._release()
+            elif self.div_running and not self.up:
+                self._rise("up")
+        self.rst_n_at_edge = self.pins["div_rst_n"]
+
+        while self.t < end:
+            t_next = end
+            if self.reset_at is not None:
+                t_next = min(t_next, self.reset_at)
+            if self.ring_on_at is not None and self.t < self.ring_on_at < t_next:
+                t_next = self.ring_on_at
+            if self._run_to(t_next, start, cycle):
+                cycle.div_edges.append(self.t - start)
+                self.next_div += self.fit.n
+                if not self.dn:
+                    self._rise("dn")
+                continue
+            if self.reset_at is not None and self.t >= self.reset_at:
+                cycle.phase_error = self.dn_rise - self.up_rise
+                self._clear_pfd()
+
+        # a pulse whose partner has not come within the window by the period's end
+        first = self.up_rise if self.dn_rise is None else self.dn_rise
+        if first is not None and not self.pair_checked and end - first > self.fit.lockdet_window:
+            self.miss = True
+            self.pair_checked = True
+
+        self._settle_band(period)
+        cycle.miss = self.miss
+        cycle.vctrl = self.v2
+        cycle.vlow = self.v2 < self.fit.vlow
+        cycle.vhigh = self.v2 > self.fit.vhigh
+        cycle.freq = self.frequency()
+        cycle.mean_freq = (self.theta - theta_start) / period
+        return cycle
+
+    def _release(self):
+        self.div_running = True
+        self._clear_pfd()
+        # first div edge N ring cycles after the releasing edge, plus the divider's own offset
+        self.next_div = self.theta + self.fit.n + self.fit.div_delay * self.frequency()
+        self.next_count = self.theta + self.fit.count_divide
+
+    def _rise(self, pulse):
+        setattr(self, pulse, True)
+        setattr(self, f"{pulse}_rise", self.t)
+        if self.up and self.dn:
+            self.reset_at = self.t + self.fit.reset_delay
+            if not self.pair_checked and abs(self.dn_rise - self.up_rise) > self.fit.lockdet_window:
+                self.miss = True
+            self.pair_checked = True
+
+    def _current(self):
+        if not self.pins["cp_en"]:
+            return 0.0
+        m = self.fit.updn_mismatch
+        return self.fit.icp * ((1 + m / 2) * self.up - (1 - m / 2) * self.dn)
+
+    def _run_to(self, t_end, start, cycle):
+        """Run to t_end, or stop at a div edge before it and return True."""
+        dt = t_end - self.t
+        if dt <= 0:
+            return False
+        precharge = self.fit.vmid if self.pins["pre"] else None
+        current = self._current()
+        v1, v2 = self.v1, self.v2
+        if self.ring_running():
+            f0, kv = self.ring.frequency(self.band, v2), self.ring.kv(self.band, v2)
+        else:
+            f0 = kv = 0.0
+
+        def phase(tau):
+            _, _, area = self.filter.step(v1, v2, current, tau, precharge)
+            return max(0.0, f0 * tau + kv * (area - v2 * tau))
+
+        hit = self.div_running and phase(dt) >= self.next_div - self.theta
+        if hit:
+            dt = _crossing(phase, self.next_div - self.theta, dt)
+        if self.div_running:
+            while phase(dt) >= self.next_count - self.theta:
+                cycle.count_edges.append(self.t + _crossing(phase, self.next_count - self.theta, dt) - start)
+                self.next_count += self.fit.count_divide
+
+        self.v1, self.v2, _ = self.filter.step(v1, v2, current, dt, precharge)
+        self.v1 = min(max(self.v1, 0.0), self.fit.vdd)
+        self.v2 = min(max(self.v2, 0.0), self.fit.vdd)
+        self.theta = self.next_div if hit else self.theta + phase(dt)
+        self.t += dt
+        return hit
+
+    # comparator
+
+    def comparator(self):
+        """Decision at a rising cmp_clk: chop swaps both sides, so it flips the offset, not the answer."""
+        diff = detector(self.fit, self.pins) if self.pins["qed_en"] and self.ring_running() else 0.0
+        offset = self.fit.comparator_offset * (-1 if self.pins["chop"] else 1)
+        return int(diff + offset + self.rng.normal(0.0, self.fit.comparator_sigma) > 0)
+
+
+def _crossing(phase, target, span):
+    """Time within span at which the phase reaches target."""
+    if target <= 0:
+        return 0.0
+    if phase(span) <= target:
+        return span
+    return optimize.brentq(lambda tau: phase(tau) - target, 0.0, span, xtol=1e-18, rtol=1e-15)
