@@ -7,6 +7,8 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize, signal
 
+from seiq.loopfit import cycle_frequency
+
 PHASES = ("i", "ib", "q", "qb")
 DELAYED = ("q", "ib", "qb")
 
@@ -535,3 +537,37 @@ def _crossing(phase, target, span):
     if phase(span) <= target:
         return span
     return optimize.brentq(lambda tau: phase(tau) - target, 0.0, span, xtol=1e-18, rtol=1e-15)
+
+
+def step_run(fit, step, band=None, lock_cycles=400, cycles=600, seed=1):
+    """Lock the plant, then step the reference frequency by the fraction step.
+
+    Returns the div edges (s, absolute), the time of the step and the divider's frequency
+    before and after, so that a transistor run can be judged on the same definition.
+    """
+    if band is None:
+        band = int(np.argmin([abs(Ring(fit).frequency(code, fit.vmid) - fit.n * fit.f_ref) for code in range(32)]))
+    plant = Plant(fit, seed=seed)
+    plant.apply({"band": band, "osc_en": 1, "pre": 1, "div_rst_n": 0, "cp_en": 0, "bias_fast": 0})
+    for _ in range(max(2, math.ceil(fit.ring_start * fit.f_ref) + 1)):
+        plant.ref_cycle()
+    plant.apply({"div_rst_n": 1})
+    for _ in range(2):
+        plant.ref_cycle()
+    plant.apply({"pre": 0, "cp_en": 1})
+
+    edges = []
+    for k in range(lock_cycles + cycles):
+        if k == lock_cycles:
+            t_step = plant.t
+            plant.f_ref = fit.f_ref * (1 + step)
+        start = plant.t
+        edges += [start + t for t in plant.ref_cycle().div_edges]
+    return {"div_edges": np.array(edges), "t_step": t_step,
+            "f_before": fit.f_ref, "f_after": fit.f_ref * (1 + step)}
+
+
+def settling_from_edges(div_edges, t_step, f_before, f_after, fraction=0.01):
+    """Settling of the divider's per-period frequency after a step, from its edge times."""
+    mid, freq = cycle_frequency(div_edges)
+    return settling_from_frequency(mid - t_step, freq, f_before, f_after, fraction)

@@ -5,8 +5,11 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy import optimize
 
-from seiq.model import Fit, Loop, Plant, detector
+from seiq.loopfit import cycle_frequency, step_error
+from seiq.model import (Fit, Loop, Plant, detector, settling_from_frequency, settling_time, step_agreement_pct,
+                        step_run)
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -229,3 +232,144 @@ def test_comparator_noise_is_seeded():
         runs.append([plant.comparator() for _ in range(200)])
     assert runs[0] == runs[1]
     assert 60 < sum(runs[0]) < 140
+
+
+# linear loop
+
+def third_order(b, fc=1e6, n=8, r=10e3):
+    """A loop whose crossover sits at the geometric mean of its zero and pole."""
+    omega_z = 2 * math.pi * fc / math.sqrt(b)
+    c1 = 1 / (r * omega_z)
+    c2 = c1 / (b - 1)
+    omega_c = 2 * math.pi * fc
+    gain = n * omega_c ** 2 * (c1 + c2) / math.sqrt(b)
+    return Loop(75e6, n, gain / 100e6, 100e6, r, c1, c2)
+
+
+@pytest.mark.parametrize("b", [11.0, 41.0, 81.0])
+def test_phase_margin_of_the_third_order_loop(b):
+    loop = third_order(b)
+    assert loop.crossover_hz() == pytest.approx(1e6, rel=1e-6)
+    assert loop.phase_margin_deg() == pytest.approx(math.degrees(math.atan((b - 1) / (2 * math.sqrt(b)))), abs=0.01)
+
+
+def test_phase_margin_falls_with_a_larger_c2():
+    loop = third_order(41.0)
+    bigger = Loop(loop.f_ref, loop.n, loop.icp, loop.kv, loop.r, loop.c1, 2 * loop.c2)
+    assert bigger.phase_margin_deg() < loop.phase_margin_deg() - 5
+
+
+def critical(fn=1e6, c2_ratio=1e-4, icp=50e-6, n=8):
+    c1 = icp * 100e6 / (n * (2 * math.pi * fn) ** 2)
+    r = 2 / (c1 * 2 * math.pi * fn)
+    return Loop(75e6, n, icp, 100e6, r, c1, c1 * c2_ratio)
+
+
+def test_natural_frequency_and_damping_of_the_textbook_loop():
+    loop = critical(fn=1e6)
+    assert loop.natural_frequency_hz() == pytest.approx(1e6, rel=1e-9)
+    assert loop.damping() == pytest.approx(1.0, rel=1e-9)
+    half = Loop(loop.f_ref, loop.n, loop.icp / 2, loop.kv, loop.r, loop.c1, loop.c2)
+    assert loop.natural_frequency_hz() / half.natural_frequency_hz() == pytest.approx(math.sqrt(2), rel=1e-9)
+    assert half.damping() == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_bandwidth_and_peaking_of_the_critically_damped_loop():
+    # |H|^2 = (1 + 4x^2) / (1 + x^2)^2 with x = f/fn: -3 dB at x^2 = 3 + sqrt(10), peak 4/3 at x^2 = 1/2
+    loop = critical(fn=1e6)
+    assert loop.bandwidth_hz() == pytest.approx(1e6 * math.sqrt(3 + math.sqrt(10)), rel=1e-3)
+    assert loop.peaking_db() == pytest.approx(10 * math.log10(4 / 3), abs=0.01)
+    assert abs(loop.closed_loop(1.0)) == pytest.approx(1.0, abs=1e-6)
+    assert abs(loop.error_transfer(1e3)) == pytest.approx((1e3 / 1e6) ** 2, rel=0.01)
+
+
+def test_continuous_frequency_step_of_the_critically_damped_loop():
+    loop = critical(fn=1e6)
+    omega = 2 * math.pi * 1e6
+    t = np.linspace(0, 5e-6, 501)
+    assert loop.frequency_step_error(t) == pytest.approx((1 - omega * t) * np.exp(-omega * t), abs=2e-3)
+
+
+def textbook_fit(fn, icp=20e-6, kv=100e6, zeta=1.0):
+    """Typed fit with a straight tuning line of gain kv, no mismatch and a tiny C2."""
+    fit = typed()
+    c1 = icp * kv / (fit.n * (2 * math.pi * fn) ** 2)
+    r = 2 * zeta / (c1 * 2 * math.pi * fn)
+    vctrl = [0.0, 1.8]
+    freq = [[600e6 + kv * (v - 0.9) for v in vctrl] for _ in range(32)]
+    return dataclasses.replace(fit, icp=icp, r=r, c1=c1, c2=c1 * 1e-4, updn_mismatch=0.0, reset_delay=0.0,
+                               band_vctrl=vctrl, band_freq=freq, vlow=0.0, vhigh=1.8)
+
+
+def test_sampled_frequency_step_is_critically_damped():
+    # f_ref / fn = 375, so the sampled loop should follow the continuous answer closely
+    t, error = sampled_step_error(textbook_fit(200e3))
+    omega = 2 * math.pi * 200e3
+    expect = (1 - omega * t) * np.exp(-omega * t)
+    assert np.max(np.abs(error - expect)) < 0.03
+    # a factor of 2 in omega_n or a swapped sign would not fit
+    assert np.max(np.abs(error - (1 - 2 * omega * t) * np.exp(-2 * omega * t))) > 0.1
+    assert np.max(np.abs(error + expect)) > 0.5
+
+
+def sampled_step_error(fit, cycles=600):
+    run = step_run(fit, 1e-3, band=5, lock_cycles=300, cycles=cycles)
+    mid, freq = cycle_frequency(run["div_edges"])
+    t = mid - run["t_step"]
+    after = t > 0
+    return t[after], (freq[after] - run["f_after"]) / (run["f_before"] - run["f_after"])
+
+
+def test_halving_icp_moves_the_sampled_omega_n_by_root_two():
+    # omega_n goes as sqrt(icp) and zeta with omega_n, so half the pump gives 1/sqrt(2) of each
+    fit = textbook_fit(200e3, icp=20e-6)
+    t, error = sampled_step_error(dataclasses.replace(fit, icp=10e-6))
+    omega = 2 * math.pi * 200e3
+    assert np.max(np.abs(error - step_error(t, omega / math.sqrt(2), 1 / math.sqrt(2)))) < 0.03
+    assert np.max(np.abs(error - step_error(t, omega, 1 / math.sqrt(2)))) > 0.1
+    assert np.max(np.abs(error - step_error(t, omega / 2, 0.5))) > 0.1
+
+
+# settling time
+
+def test_settling_time_of_an_exponential():
+    tau = 100e-9
+    t = np.linspace(0, 1e-6, 20001)
+    assert settling_time(t, np.exp(-t / tau), 0.01) == pytest.approx(tau * math.log(100), rel=1e-4)
+    assert settling_time(t, -np.exp(-t / tau), 0.01) == pytest.approx(tau * math.log(100), rel=1e-4)
+    assert settling_time(t, np.exp(-t / tau), 0.02) == pytest.approx(tau * math.log(50), rel=1e-4)
+
+
+def test_settling_time_of_the_critically_damped_step():
+    # (1 - x) e^-x last leaves 1% on its tail, where (x - 1) e^-x = 0.01
+    omega = 2 * math.pi * 1e6
+    t = np.linspace(0, 3e-6, 30001)
+    x = optimize.brentq(lambda x: (x - 1) * math.exp(-x) - 0.01, 3, 20)
+    assert settling_time(t, (1 - omega * t) * np.exp(-omega * t)) == pytest.approx(x / omega, rel=1e-4)
+
+
+def test_settling_from_a_frequency_record():
+    tau = 200e-9
+    t = np.arange(-50, 400) / 75e6
+    freq = np.where(t < 0, 600e6, 612e6 - 12e6 * np.exp(-t / tau))
+    assert settling_from_frequency(t, freq, 600e6, 612e6) == pytest.approx(tau * math.log(100), rel=0.01)
+    assert settling_from_frequency(t, 1200e6 - freq, 600e6, 588e6) == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settling_fails_on_bad_records():
+    t = np.linspace(0, 1e-6, 100)
+    with pytest.raises(ValueError):
+        settling_time(t, np.ones(100))                       # never settles
+    with pytest.raises(ValueError):
+        settling_time(t, np.r_[np.exp(-t[:-1] / 1e-7), np.nan])
+    with pytest.raises(ValueError):
+        settling_time(t[::-1], np.exp(-t / 1e-7))
+    with pytest.raises(ValueError):
+        settling_time(t[:50], np.exp(-t / 1e-7))
+    with pytest.raises(ValueError):
+        settling_from_frequency(t, np.ones(100), 1.0, 1.0)
+
+
+def test_step_agreement():
+    assert step_agreement_pct(1.2e-6, 1.0e-6) == pytest.approx(20.0)
+    assert step_agreement_pct(0.8e-6, 1.0e-6) == pytest.approx(20.0)
