@@ -539,23 +539,33 @@ def _crossing(phase, target, span):
     return optimize.brentq(lambda tau: phase(tau) - target, 0.0, span, xtol=1e-18, rtol=1e-15)
 
 
+def nearest_band(fit):
+    """Band whose frequency at vmid is nearest N f_ref."""
+    ring = Ring(fit)
+    return int(np.argmin([abs(ring.frequency(code, fit.vmid) - fit.n * fit.f_ref) for code in range(32)]))
+
+
+def closed_loop(fit, band=None, seed=1):
+    """A plant taken through the wake sequence at a held band: ring on, divider released, loop closed."""
+    plant = Plant(fit, seed=seed)
+    plant.apply({"band": nearest_band(fit) if band is None else band, "osc_en": 1, "pre": 1,
+                 "div_rst_n": 0, "cp_en": 0, "bias_fast": 0})
+    for _ in range(math.ceil(fit.ring_start * fit.f_ref) + 1):
+        plant.ref_cycle()
+    plant.apply({"div_rst_n": 1})
+    for _ in range(2):
+        plant.ref_cycle()
+    plant.apply({"pre": 0, "cp_en": 1})
+    return plant
+
+
 def step_run(fit, step, band=None, lock_cycles=400, cycles=600, seed=1):
     """Lock the plant, then step the reference frequency by the fraction step.
 
     Returns the div edges (s, absolute), the time of the step and the divider's frequency
     before and after, so that a transistor run can be judged on the same definition.
     """
-    if band is None:
-        band = int(np.argmin([abs(Ring(fit).frequency(code, fit.vmid) - fit.n * fit.f_ref) for code in range(32)]))
-    plant = Plant(fit, seed=seed)
-    plant.apply({"band": band, "osc_en": 1, "pre": 1, "div_rst_n": 0, "cp_en": 0, "bias_fast": 0})
-    for _ in range(max(2, math.ceil(fit.ring_start * fit.f_ref) + 1)):
-        plant.ref_cycle()
-    plant.apply({"div_rst_n": 1})
-    for _ in range(2):
-        plant.ref_cycle()
-    plant.apply({"pre": 0, "cp_en": 1})
-
+    plant = closed_loop(fit, band, seed)
     edges = []
     for k in range(lock_cycles + cycles):
         if k == lock_cycles:

@@ -8,7 +8,7 @@ import pytest
 from scipy import optimize
 
 from seiq.loopfit import cycle_frequency, step_error
-from seiq.model import (Fit, Loop, Plant, detector, settling_from_frequency, settling_time, step_agreement_pct,
+from seiq.model import (Fit, Loop, Plant, closed_loop, detector, settling_from_frequency, settling_time, step_agreement_pct,
                         step_run)
 
 CASES = Path(__file__).parent / "cases"
@@ -20,14 +20,7 @@ def typed(corner="tt", **changes):
 
 
 def locked(fit, cycles=400, band=5, seed=1):
-    plant = Plant(fit, seed=seed)
-    plant.apply({"band": band, "osc_en": 1, "pre": 1, "div_rst_n": 0, "cp_en": 0})
-    for _ in range(3):
-        plant.ref_cycle()
-    plant.apply({"div_rst_n": 1})
-    for _ in range(3):
-        plant.ref_cycle()
-    plant.apply({"pre": 0, "cp_en": 1})
+    plant = closed_loop(fit, band, seed)
     last = []
     for k in range(cycles):
         # clr every fourth period, as the logic reads miss
@@ -71,9 +64,7 @@ def test_garbled_fit_file_fails(tmp_path):
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_plant_locks_at_each_typed_corner(corner):
-    fit = typed(corner)
-    band = int(np.argmin([abs(row[1] - 600e6) for row in fit.band_freq]))
-    plant, last = locked(fit, band=band)
+    plant, last = locked(typed(corner), band=None)
     tail = last[-32:]
     assert max(abs(c.phase_error) for c in tail) < 5e-12
     assert all(abs(c.mean_freq / 600e6 - 1) < 1e-5 for c in tail)
