@@ -77,6 +77,16 @@ def ring_phase_noise(f, gamma_rms, gamma_dc, white, flicker_1hz, q_max):
 
 # bias chain
 
+def log_sensitivity(current, frequency, at):
+    """d ln f / d ln I at the current at, from the two table points either side of it."""
+    x = np.log(np.asarray(current, dtype=float))
+    y = np.log(np.asarray(frequency, dtype=float))
+    if x.size < 2 or x.size != y.size or np.any(np.diff(x) <= 0) or not np.all(np.isfinite(y)):
+        raise ValueError("need increasing currents and positive frequencies")
+    k = int(np.clip(np.searchsorted(x, math.log(at)) - 1, 0, x.size - 2))
+    return float((y[k + 1] - y[k]) / (x[k + 1] - x[k]))
+
+
 def bias_phase_noise(f, current_noise, f_carrier, sensitivity):
     """L(f) of the ring from its bias current's fractional noise S_I/I^2 (1/Hz).
 

@@ -1,7 +1,7 @@
 """Loop model of seiq: the linear loop, the fitted parameters and the sampled plant."""
 import math
 import tomllib
-from dataclasses import dataclass, field, fields
+from dataclasses import MISSING, dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +11,9 @@ from seiq.loopfit import cycle_frequency
 
 PHASES = ("i", "ib", "q", "qb")
 DELAYED = ("q", "ib", "qb")
+
+# logic outputs that the analog blocks do not take
+STATUS_PINS = {"cmp_clk", "lock", "band_err", "cal_err", "rdata"}
 
 
 class Loop:
@@ -156,9 +159,10 @@ class Fit:
         with open(path, "rb") as handle:
             table = tomllib.load(handle)
         names = {f.name for f in fields(cls)}
-        unknown = set(table) - names
-        if unknown:
-            raise ValueError(f"{path}: unknown keys {sorted(unknown)}")
+        required = {f.name for f in fields(cls) if f.default is MISSING}
+        unknown, missing = set(table) - names, required - set(table)
+        if unknown or missing:
+            raise ValueError(f"{path}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
         fit = cls(**table)
         fit.check()
         return fit
@@ -227,6 +231,10 @@ class Ring:
         rows = self.f[[low, high]]
         at = rows[:, k] + (rows[:, k + 1] - rows[:, k]) * (vctrl - v0) / (v1 - v0)
         return max(0.0, float((1 - weight) * at[0] + weight * at[1]))
+
+    def vctrl_at(self, band, frequency):
+        """vctrl where the band runs at frequency, on the table's straight pieces and end slopes."""
+        return optimize.brentq(lambda v: self.frequency(band, v) - frequency, -10.0, 10.0)
 
     def kv(self, band, vctrl):
         low = int(np.clip(math.floor(band), 0, 31))
@@ -367,7 +375,7 @@ class Plant:
     # pins
 
     def apply(self, pins):
-        unknown = set(pins) - set(self.pins) - {"cmp_clk"}
+        unknown = set(pins) - set(self.pins) - STATUS_PINS
         if unknown:
             raise KeyError(f"unknown pins {sorted(unknown)}")
         before = dict(self.pins)

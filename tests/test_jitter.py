@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from seiq.jitter import (BOLTZMANN, bias_phase_noise, grid, isf_from_kicks, isf_moments, jitter_estimate,
+from seiq.jitter import (BOLTZMANN, bias_phase_noise, grid, isf_from_kicks, isf_moments, jitter_estimate, log_sensitivity,
                          ring_phase_noise, rms_jitter, shaped_sources, spectrum, spur_dbc, white_l)
 from seiq.model import Loop
 
@@ -87,6 +87,17 @@ def test_bias_noise_as_frequency_noise():
     l = bias_phase_noise([1e6], 4e-13, F0, 0.83)
     assert 10 * math.log10(l[0]) == pytest.approx(10 * math.log10(F0 ** 2 * 0.83 ** 2 * 4e-13 / 2e12), abs=1e-9)
     assert 10 * math.log10(l[0]) == pytest.approx(-73.0, abs=0.1)
+
+
+def test_log_sensitivity_of_a_power_law():
+    current = np.linspace(20e-6, 90e-6, 32)
+    assert log_sensitivity(current, 1e13 * current ** 0.83, 45e-6) == pytest.approx(0.83, rel=1e-9)
+    # a ring that saturates: the slope falls toward the top
+    bent = np.r_[current[:16] ** 0.9, current[15] ** 0.9 * (current[16:] / current[15]) ** 0.4]
+    assert log_sensitivity(current, bent, 30e-6) == pytest.approx(0.9, rel=1e-9)
+    assert log_sensitivity(current, bent, 80e-6) == pytest.approx(0.4, rel=1e-9)
+    with pytest.raises(ValueError):
+        log_sensitivity(current[::-1], bent, 50e-6)
 
 
 def test_shaping_at_the_band_edges():

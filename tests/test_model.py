@@ -8,7 +8,7 @@ import pytest
 from scipy import optimize
 
 from seiq.loopfit import cycle_frequency, step_error
-from seiq.model import (Fit, Loop, Plant, closed_loop, detector, settling_from_frequency, settling_time, step_agreement_pct,
+from seiq.model import (Fit, Loop, Plant, Ring, closed_loop, detector, settling_from_frequency, settling_time, step_agreement_pct,
                         step_run)
 
 CASES = Path(__file__).parent / "cases"
@@ -43,7 +43,7 @@ def test_typed_fits_load_and_round_trip(tmp_path):
 def test_fit_with_a_missing_key_fails(tmp_path):
     text = (CASES / "fit_tt.toml").read_text()
     (tmp_path / "short.toml").write_text("\n".join(l for l in text.splitlines() if not l.startswith("icp ")))
-    with pytest.raises(TypeError):
+    with pytest.raises(ValueError, match="icp"):
         Fit.load(tmp_path / "short.toml")
 
 
@@ -52,6 +52,12 @@ def test_fit_with_a_short_band_table_fails(tmp_path):
     fit.dump(tmp_path / "bands.toml")
     with pytest.raises(ValueError):
         Fit.load(tmp_path / "bands.toml")
+
+
+def test_fit_with_an_unknown_key_fails(tmp_path):
+    (tmp_path / "extra.toml").write_text((CASES / "fit_tt.toml").read_text() + "icp_typo = 1.0\n")
+    with pytest.raises(ValueError, match="icp_typo"):
+        Fit.load(tmp_path / "extra.toml")
 
 
 def test_garbled_fit_file_fails(tmp_path):
@@ -70,6 +76,18 @@ def test_plant_locks_at_each_typed_corner(corner):
     assert all(abs(c.mean_freq / 600e6 - 1) < 1e-5 for c in tail)
     assert not any(c.miss or c.vlow or c.vhigh for c in tail)
     assert all(len(c.div_edges) == 1 for c in tail)
+
+
+def test_lock_point_and_local_gain_from_the_table():
+    fit = typed()
+    ring = Ring(fit)
+    # band 5 at tt: 570.93, 602.14 and 642.69 MHz at 0.45, 0.9 and 1.35 V
+    assert ring.vctrl_at(5, 600e6) == pytest.approx(0.45 + 0.45 * (600 - 570.93) / (602.14 - 570.93), rel=1e-9)
+    assert ring.kv(5, 0.6) == pytest.approx((602.14e6 - 570.93e6) / 0.45, rel=1e-9)
+    assert ring.kv(5, 1.2) == pytest.approx((642.69e6 - 602.14e6) / 0.45, rel=1e-9)
+    assert ring.frequency(5.5, 0.9) == pytest.approx((602.14e6 + 625.54e6) / 2, rel=1e-9)
+    _, last = locked(fit)
+    assert last[-1].vctrl == pytest.approx(ring.vctrl_at(5, 600e6), abs=2e-3)
 
 
 def test_static_phase_error_from_mismatch_and_reset_delay():
