@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all install test tables loop loop-two-run loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
-        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-corners signoff clean
+        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-corners bias-noise signoff clean
 
 all: test
 
@@ -65,6 +65,10 @@ icp-temp:
 
 lockdet-sweep:
 	$(PYTHON) -m benches.lockdet_sweep --record
+
+# .noise of the bias chain at a ring stage, three corners, with the first cut for comparison
+bias-noise:
+	$(PYTHON) -m benches.bias_noise --record
 
 signoff:
 	signoff run signoff/seiq.toml

@@ -55,9 +55,21 @@ XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 XREF ibp_osc ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=16.4 l=1 ad=4.76 as=4.76 pd=33.38 ps=33.38
 
 * band-bias filter
-* 800 kohm and 20 pF: pole near 10 kHz, a hundredth of the loop's fn
-XRBF ibp_osc vbias vss sky130_fd_pr__res_high_po_0p35 l=800
-XCBF vbias vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* 5 Mohm and 15 pF: pole near 2 kHz, far below the loop's fn. Above the pole the resistor's own
+* noise falls as 1/(R C^2), which sets the size; the ten bars fold under the capacitor.
+XRBF0 ibp_osc rbf1 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF1 rbf1 rbf2 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF2 rbf2 rbf3 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF3 rbf3 rbf4 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF4 rbf4 rbf5 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF5 rbf5 rbf6 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF6 rbf6 rbf7 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF7 rbf7 rbf8 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF8 rbf8 rbf9 vss sky130_fd_pr__res_high_po_0p35 l=500
+XRBF9 rbf9 vbias vss sky130_fd_pr__res_high_po_0p35 l=500
+XCBF0 vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCBF1 vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCBF2 vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * bypass, closed while the band moves
 XBF ibp_osc bias_fast vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -174,3 +174,17 @@ Loop bench: output edges counted twice next to a reference edge
   the reference edge. Gates moved per cycle to the middle of the output period also found 9 when the
   phase drifted across an edge. The gates are now the reference edges moved by one fixed offset,
   so a count other than 8 needs a slip of half an output period (tests/test_loop_two_run.py).
+
+Bias noise: the ring's current came through the beta multiplier unfiltered
+  A .noise run of the first cut's bias chain at tt (make bias-noise, schematic) gives 4.3e-13 /Hz
+  of fractional noise at 1 MHz on a ring stage's starve pfet current, 73% of it from the beta
+  multiplier and the reference mirror. The loop of about 1 MHz removes none of it. The gate line of
+  the dac and the fine tail now passes a 5 Mohm, 15 pF filter (pole near 2 kHz), bypassed while the
+  band moves (bias_fast). The upstream chain then adds under 1e-16, and the total is 4.9e-14 /Hz,
+  set by the unfiltered dac, sum mirror and starve devices (listed as bias-noise).
+
+Bias-noise bench: a noise share split by a warning
+  The first form of the bench read each device's share from the ngspice log, where stdout and
+  stderr share one file. At ss_hot a model warning on stderr cut a line after "1.01", and the parser
+  took 1.01 V^2/Hz for the pump resistor. The check that the shares sum to onoise_spectrum caught
+  it. The deck now prints the shares and the operating point into files of their own.

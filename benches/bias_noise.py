@@ -1,0 +1,256 @@
+"""Fractional noise of a ring stage's starve current from the bias chain, per device, at each corner."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from benches import loop
+from seiq import kit, spice
+
+DECK = kit.ROOT / "benches" / "bias_noise.spice"
+RECORD = kit.ROOT / "doc" / "runs" / "bias_noise.txt"
+CORNERS = ["tt", "ss_hot", "ff_cold"]
+LIMIT = 2e-15
+SPOT = 1e6
+POINTS = [10e3, 30e3, 100e3, 300e3, 1e6, 3e6, 10e6, 30e6]
+OUTPUTS = ("p", "n")
+# the netlist before the band-bias filter, for the record's first table
+FIRST_CUT = "38eb01d"
+
+NUMBER = spice.NUMBER
+MOS_LINE = re.compile(rf"^onoise\.m\.(\S+?)\s*=\s*({NUMBER})\s*$", re.M)
+RES_LINE = re.compile(rf"^onoise_r\.(\S+?)\s*=\s*({NUMBER})\s*$", re.M)
+TOTAL_LINE = re.compile(rf"^onoise_spectrum\s*=\s*({NUMBER})\s*$", re.M)
+
+
+class MeasureFailure(RuntimeError):
+    pass
+
+
+def probe_text(osc_text):
+    """Copies of the stage's starve devices on the osc's vbp and vbn, each drain through a sense source."""
+    stage = re.search(r"^\.subckt\s+osc_stage\b.*?^\.ends", osc_text, re.M | re.S | re.I)
+    if not stage:
+        raise MeasureFailure("no osc_stage subcircuit in the osc netlist")
+    lines = []
+    for name, drain, gate, rail in (("XSP", "dp_s", "xosc.vbp", "vdd"), ("XSN", "dn_s", "xosc.vbn", "0")):
+        match = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)$", stage.group(0), re.M)
+        if not match:
+            raise MeasureFailure(f"no starve device {name} in osc_stage")
+        lines.append(f"xprobe_{name[-1].lower()} {drain} {gate} {rail} {rail} {match.group(1)} {match.group(2)}")
+    lines += ["vsense_p dp_s dp 0", "vsense_n dn dn_s 0"]
+    return "* copies of XSP and XSN in osc_stage\n" + "\n".join(lines) + "\n"
+
+
+def device_name(path):
+    """The project's instance a noise source belongs to: kit model and resistor segments dropped."""
+    parts = path.split(".")
+    while parts and (parts[-1].startswith("msky130") or parts[-1] in ("rbody", "rhead", "x0")):
+        parts.pop()
+    if not parts:
+        raise MeasureFailure(f"noise source {path} names no device")
+    return ".".join(part[1:] if part.startswith("x") else part for part in parts)
+
+
+def shares(block):
+    """Each device's total and flicker noise at the output (V^2/Hz) from one `print all` block."""
+    table = {}
+    for match in MOS_LINE.finditer(block):
+        key, value = match.group(1), float(match.group(2))
+        parts = key.split(".")
+        if parts[-1].startswith("msky130"):
+            kind = "total"
+        elif len(parts) > 1 and parts[-2].startswith("msky130"):
+            kind = parts[-1]
+        else:
+            raise MeasureFailure(f"unparsed noise source onoise.m.{key}")
+        base = parts if kind == "total" else parts[:-1]
+        entry = table.setdefault(device_name(".".join(base)), {"total": 0.0, "flicker": 0.0})
+        if kind == "total":
+            entry["total"] += value
+        elif kind == "1overf":
+            entry["flicker"] += value
+    for match in RES_LINE.finditer(block):
+        key, value = match.group(1), float(match.group(2))
+        base, _, kind = key.rpartition("_")
+        if kind in ("1overf", "thermal") and base:
+            if kind == "1overf":
+                table.setdefault(device_name(base), {"total": 0.0, "flicker": 0.0})["flicker"] += value
+            continue
+        table.setdefault(device_name(key), {"total": 0.0, "flicker": 0.0})["total"] += value
+    totals = TOTAL_LINE.findall(block)
+    if len(totals) != 1 or not table:
+        raise MeasureFailure("a noise share block without exactly one onoise_spectrum or without sources")
+    total = float(totals[0])
+    summed = sum(entry["total"] for entry in table.values())
+    if total <= 0 or abs(summed - total) > 1e-3 * total:
+        raise MeasureFailure(f"device shares sum to {summed:.4e} against onoise_spectrum {total:.4e}")
+    return table, total
+
+
+def parse_outputs(folder):
+    """Stage currents and the share tables of both outputs from the files the deck prints."""
+    folder = Path(folder)
+    values = spice.measures((folder / "bias_noise_op.txt").read_text(), required=["ip", "in"])
+    result = {}
+    for out in OUTPUTS:
+        current = values[f"i{out}"]
+        if current <= 0:
+            raise MeasureFailure(f"starve current {out} is {current:.3e} A")
+        table, total = shares((folder / f"bias_noise_shares_{out}.txt").read_text())
+        result[out] = {"current": current, "total": total / current ** 2,
+                       "devices": {name: {"total": e["total"] / current ** 2,
+                                          "flicker": e["flicker"] / current ** 2}
+                                   for name, e in table.items()}}
+    return result
+
+
+def read_spectrum(path):
+    """Frequency and S_I/I^2 of both outputs from the deck's wrdata file."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)) or np.any(data[:, 1:] <= 0):
+        raise MeasureFailure(f"{path}: expected rows of frequency and two positive spectra")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureFailure(f"{path}: frequencies do not rise")
+    return data[:, 0], data[:, 1], data[:, 2]
+
+
+def at(freq, spectrum, points):
+    """Log-log interpolation of a spectrum at points inside its range."""
+    points = np.asarray(points, dtype=float)
+    if points.min() < freq[0] or points.max() > freq[-1]:
+        raise MeasureFailure(f"points outside the swept {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    return np.exp(np.interp(np.log(points), np.log(freq), np.log(spectrum)))
+
+
+def cells_text(first_cut):
+    """The cells netlist; with first_cut, the osc of the netlist before the filter, given the new port unused."""
+    text = kit.cells_netlist()
+    if not first_cut:
+        return text
+    old = subprocess.run(["git", "show", f"{FIRST_CUT}:cells/osc.spice"], cwd=kit.ROOT, check=True,
+                         capture_output=True, text=True).stdout
+    old = re.sub(r"^(\.subckt\s+osc\s+.*?\ben)\b", r"\1 bias_fast", old, count=1, flags=re.M)
+    current = (kit.ROOT / "cells" / "osc.spice").read_text()
+    if current not in text:
+        raise MeasureFailure("the cells netlist does not hold cells/osc.spice verbatim")
+    return text.replace(current, old)
+
+
+def run(corner, band, vctrl, workdir, first_cut=False):
+    """The deck at one corner in its own folder; the parsed shares and spectra."""
+    folder = Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = kit.bench_inputs(corner, workdir=folder / "inputs")
+    if first_cut:
+        netlist = folder / "inputs" / "cells_first_cut.spice"
+        netlist.write_text(cells_text(True))
+    for name, target in (("header.spice", header), ("cells.spice", netlist)):
+        link = folder / name
+        if link.is_symlink() or link.exists():
+            link.unlink()
+        os.symlink(Path(target).resolve(), link)
+    (folder / "params.spice").write_text(f".param band={int(band)} vctrl={float(vctrl):.4f}\n")
+    osc_text = Path(netlist).read_text()
+    (folder / "probe.spice").write_text(probe_text(osc_text))
+    for stale in folder.glob("bias_noise_*.txt"):
+        stale.unlink()
+    log = spice.run(DECK.read_text(), folder, "bias_noise")
+    result = parse_outputs(folder)
+    freq, sii_p, sii_n = read_spectrum(folder / "bias_noise_spectrum.txt")
+    result["p"]["spectrum"], result["n"]["spectrum"] = sii_p, sii_n
+    result["freq"] = freq
+    result["cpu_s"] = float(re.findall(rf"Total analysis time \(seconds\)\s*=\s*({NUMBER})", log)[-1])
+    spot = at(freq, sii_p, [SPOT])[0]
+    if abs(spot - result["p"]["total"]) > 0.02 * spot:
+        raise MeasureFailure(f"spectrum at 1 MHz {spot:.3e} disagrees with the share run {result['p']['total']:.3e}")
+    return result
+
+
+def table_lines(result, out, rows=12):
+    entry = result[out]
+    devices = sorted(entry["devices"].items(), key=lambda item: -item[1]["total"])
+    lines = [f"{'device':28s} {'S_I/I2 /Hz':>11s} {'flicker':>10s} {'thermal':>10s} {'share':>6s}"]
+    for name, e in devices[:rows]:
+        lines.append(f"{name:28s} {e['total']:11.2e} {e['flicker']:10.2e} {e['total'] - e['flicker']:10.2e} "
+                     f"{100 * e['total'] / entry['total']:5.1f}%")
+    rest = sum(e["total"] for _, e in devices[rows:])
+    lines.append(f"{'other ' + str(len(devices) - rows) + ' devices':28s} {rest:11.2e}")
+    lines.append(f"{'total':28s} {entry['total']:11.2e}")
+    return lines
+
+
+def report(corner, band, vctrl, result):
+    own = result["p"]["devices"].get("probe_p", {"total": float("nan")})["total"]
+    lines = [f"{corner}: band {band}, vctrl {vctrl:.3f} V, stage current {1e6 * result['p']['current']:.1f} uA "
+             f"(pfet copy), {1e6 * result['n']['current']:.1f} uA (nfet copy)",
+             f"starve pfet at 1 MHz: {result['p']['total']:.2e} /Hz, of which the stage's own pfet "
+             f"(probe_p) {own:.2e} and the shared chain {result['p']['total'] - own:.2e}"]
+    for out, label in (("p", "starve pfet"), ("n", "starve nfet")):
+        lines += ["", f"{label} current, each device's share at 1 MHz"] + table_lines(result, out)
+    lines += ["", "S_I/I2 (/Hz)  " + " ".join(f"{f / 1e6:>8.2g}M" for f in POINTS)]
+    for out, label in (("p", "starve pfet "), ("n", "starve nfet ")):
+        values = at(result["freq"], result[out]["spectrum"], POINTS)
+        lines.append(f"{label:13s} " + " ".join(f"{v:9.2e}" for v in values))
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", nargs="+", default=CORNERS)
+    parser.add_argument("--band", type=int, help="band code (default: the loop preset of the corner)")
+    parser.add_argument("--vctrl", type=float, help="fine port level in V (default: vdd/2)")
+    parser.add_argument("--workdir", default=str(kit.ROOT / "build" / "bias_noise"))
+    parser.add_argument("--record", action="store_true",
+                        help=f"also run the first cut, and write {RECORD.relative_to(kit.ROOT)}")
+    args = parser.parse_args(argv)
+
+    sections = {False: [], True: []}
+    met, figures = True, []
+    for first_cut in ([False, True] if args.record else [False]):
+        for corner in args.corner:
+            band = args.band if args.band is not None else loop.preset(corner)[0]
+            vctrl = args.vctrl if args.vctrl is not None else float(kit.corner(corner)["vdd"]) / 2
+            tag = f"{corner}_first_cut" if first_cut else corner
+            try:
+                result = run(corner, band, vctrl, Path(args.workdir) / tag, first_cut)
+            except (MeasureFailure, spice.SimulationError, OSError, ValueError, KeyError) as error:
+                print(f"bias-noise {tag}: {error}", file=sys.stderr)
+                return 1
+            sections[first_cut].append(report(corner, band, vctrl, result))
+            if first_cut:
+                continue
+            met &= result["p"]["total"] <= LIMIT
+            figures.append(f"bias_noise_{corner} = {result['p']['total']:.4e}")
+            figures.append(f"bias_noise_nfet_{corner} = {result['n']['total']:.4e}")
+            figures.append(f"bias_noise_cpu_s_{corner} = {result['cpu_s']:.2f}")
+            print("\n".join(sections[False][-1]) + "\n")
+    print("\n".join(figures))
+    verdict = "met" if met else "not met"
+    print(f"S_I/I2 of the starve pfet at 1 MHz at most {LIMIT:.0e} /Hz at every corner run: {verdict}")
+    if args.record:
+        command = "python3 -m benches.bias_noise --corner " + " ".join(args.corner) + " --record"
+        write_record(command, sections, verdict)
+    return 0 if met else 1
+
+
+def write_record(command, sections, verdict):
+    body = ["bias-noise", f"command: {command}",
+            "source: schematic (.noise of bias and osc with copies of one stage's starve devices on vbp and vbn)",
+            "output: a starve device's drain current over its dc current squared; the band nearest 600 MHz",
+            "(loop presets), vctrl at vdd/2, bias_fast low", ""]
+    for first_cut, title in ((False, "with the band-bias filter"),
+                             (True, f"first cut ({FIRST_CUT}, no filter)")):
+        body += [f"== {title}", ""]
+        for section in sections[first_cut]:
+            body += section + [""]
+    body.append(f"limit: S_I/I2 of the starve pfet at 1 MHz at most {LIMIT:.0e} /Hz: {verdict}")
+    RECORD.write_text("\n".join(body) + "\n")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
