@@ -152,6 +152,7 @@ class Fit:
     ring_start: float
     bias_tau: float = 0.0
     bias_tau_fast: float = 0.0
+    detector_tau: float = 0.0
     source: str = ""
 
     @classmethod
@@ -372,6 +373,9 @@ class Plant:
         self.pair_checked = False
         self.miss = False
 
+        # each mode's average as two equal RC sections
+        self.averages = np.zeros((8, 2))
+
     # pins
 
     def apply(self, pins):
@@ -467,6 +471,7 @@ class Plant:
             self.pair_checked = True
 
         self._settle_band(period)
+        self._settle_averages(period)
         cycle.miss = self.miss
         cycle.vctrl = self.v2
         cycle.vlow = self.v2 < self.fit.vlow
@@ -531,9 +536,27 @@ class Plant:
 
     # comparator
 
+    def _detector_inputs(self):
+        if not (self.pins["qed_en"] and self.ring_running()):
+            return np.zeros(8)
+        return np.array([detector(self.fit, dict(self.pins, mode=mode)) for mode in range(8)])
+
+    def _settle_averages(self, dt):
+        tau = self.fit.detector_tau
+        if tau == 0:
+            return
+        target = self._detector_inputs()
+        first, second = self.averages[:, 0] - target, self.averages[:, 1] - target
+        decay = math.exp(-dt / tau)
+        self.averages[:, 0] = target + first * decay
+        self.averages[:, 1] = target + (second + first * dt / tau) * decay
+
     def comparator(self):
         """Decision at a rising cmp_clk: chop swaps both sides, so it flips the offset, not the answer."""
-        diff = detector(self.fit, self.pins) if self.pins["qed_en"] and self.ring_running() else 0.0
+        if self.fit.detector_tau == 0:
+            diff = self._detector_inputs()[self.pins["mode"]]
+        else:
+            diff = self.averages[self.pins["mode"], 1]
         offset = self.fit.comparator_offset * (-1 if self.pins["chop"] else 1)
         return int(diff + offset + self.rng.normal(0.0, self.fit.comparator_sigma) > 0)
 

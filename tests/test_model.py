@@ -221,15 +221,40 @@ def test_detector_spacing_response_and_sign():
 def test_comparator_chop_flips_the_offset_only():
     fit = typed(comparator_offset=3e-3, comparator_sigma=1e-5)
     plant, _ = locked(fit, cycles=5)
-    plant.apply(pins(mode=7, chop=0))
-    assert plant.comparator() == 1
-    plant.apply(pins(mode=7, chop=1))
-    assert plant.comparator() == 0
+
+    def decide(**codes):
+        plant.apply(pins(**codes))
+        for _ in range(8):
+            plant.ref_cycle()
+        return plant.comparator()
+
+    assert decide(mode=7, chop=0) == 1
+    assert decide(mode=7, chop=1) == 0
     for chop in (0, 1):
-        plant.apply(pins(mode=0, duty_i=31, chop=chop))
-        assert plant.comparator() == 1
-        plant.apply(pins(mode=0, duty_i=0, chop=chop))
-        assert plant.comparator() == 0
+        assert decide(mode=0, duty_i=31, chop=chop) == 1
+        assert decide(mode=0, duty_i=0, chop=chop) == 0
+
+
+def test_detector_averages_settle_as_two_rc_sections():
+    fit = typed(comparator_offset=0.0, comparator_sigma=1e-6)
+    plant, _ = locked(fit, cycles=5)
+    plant.apply(pins(mode=0, duty_i=0))
+    for _ in range(40):
+        plant.ref_cycle()
+    low = detector(fit, pins(mode=0, duty_i=0))
+    high = detector(fit, pins(mode=0, duty_i=31))
+    assert plant.averages[0, 1] == pytest.approx(low, rel=1e-6)
+    assert plant.comparator() == 0
+
+    plant.apply(pins(mode=0, duty_i=31))
+    plant.ref_cycle()
+    x = (1 / 75e6) / fit.detector_tau
+    assert plant.averages[0, 1] == pytest.approx(high + (low - high) * (1 + x) * math.exp(-x), rel=1e-6)
+    # the other modes keep their own averages, so a mode change reads a settled value
+    assert plant.averages[1, 1] == pytest.approx(detector(fit, pins(mode=1)), rel=1e-6)
+    for _ in range(8):
+        plant.ref_cycle()
+    assert plant.comparator() == 1
 
 
 def test_comparator_noise_is_seeded():
@@ -238,6 +263,7 @@ def test_comparator_noise_is_seeded():
     for _ in range(2):
         plant, _ = locked(fit, cycles=5, seed=7)
         plant.apply(pins(mode=7))
+        plant.ref_cycle()
         runs.append([plant.comparator() for _ in range(200)])
     assert runs[0] == runs[1]
     assert 60 < sum(runs[0]) < 140

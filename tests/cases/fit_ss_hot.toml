@@ -10,6 +10,7 @@
 # phase. interval_uncal: a quarter period each, not measured. detector_gain: a rail-to-rail XOR average.
 # comparator_offset: one sigma of the sacmp run at tt, taken positive. comparator_sigma: assumed.
 # bias_start: icp-temp start-up of the pump and ring bias. ring_start: the slowest en start of osc-start.
+# detector_tau: each of the qed cell's two RC sections.
 corner = "ss_hot"
 f_ref = 75000000.0
 n = 8
@@ -80,4 +81,5 @@ bias_start = 9.184e-07
 ring_start = 1.416e-08
 bias_tau = 0.0
 bias_tau_fast = 0.0
+detector_tau = 1.5e-08
 source = "typed from the recorded runs at ss_hot"
