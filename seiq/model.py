@@ -84,7 +84,7 @@ class Loop:
         tau_p = self.r * self.c1 * self.c2 / c_total
         k = self.icp * self.kv / (self.n * c_total)
         den = np.polyadd([tau_p, 1, 0, 0], [k * tau_z, k])
-        # the error's transform is (1 - H)/s times s for a frequency step, so (1 - H) itself
+        # a unit frequency step gives the frequency error (1 - H)/s, taken here as an impulse response
         t = np.asarray(t, dtype=float)
         _, y = signal.impulse(signal.lti([tau_p, 1, 0], den), T=t)
         return y
@@ -150,6 +150,7 @@ class Fit:
     comparator_sigma: float
     bias_start: float
     ring_start: float
+    # band bias settling with its filter in and bypassed, each qed RC section, 0 for none
     bias_tau: float = 0.0
     bias_tau_fast: float = 0.0
     detector_tau: float = 0.0
@@ -179,7 +180,7 @@ class Fit:
             raise ValueError("delay_code needs 3 rows of 32")
         if len(self.interval_uncal) != 4 or len(self.detector_gain) != 2:
             raise ValueError("interval_uncal needs 4 values and detector_gain 2")
-        for name in ("f_ref", "vdd", "icp", "r", "c1", "c2", "lockdet_window"):
+        for name in ("f_ref", "n", "vdd", "icp", "r", "c1", "c2", "lockdet_window", "count_divide"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
 
@@ -298,7 +299,6 @@ class Filter:
         v1_new = (q - self.c2 * d) / self.c_total
         v2_new = (q + self.c1 * d) / self.c_total
         return v1_new, v2_new, (q_area + self.c1 * d_area) / self.c_total
-
 
 
 def detector(fit, pins):
@@ -531,7 +531,7 @@ class Plant:
         self.v1 = min(max(self.v1, 0.0), self.fit.vdd)
         self.v2 = min(max(self.v2, 0.0), self.fit.vdd)
         self.theta = self.next_div if hit else self.theta + phase(dt)
-        self.t += dt
+        self.t = self.t + dt if hit else t_end
         return hit
 
     # comparator
@@ -576,7 +576,7 @@ def nearest_band(fit):
     return int(np.argmin([abs(ring.frequency(code, fit.vmid) - fit.n * fit.f_ref) for code in range(32)]))
 
 
-def closed_loop(fit, band=None, seed=1):
+def wake(fit, band=None, seed=1):
     """A plant taken through the wake sequence at a held band: ring on, divider released, loop closed."""
     plant = Plant(fit, seed=seed)
     plant.apply({"band": nearest_band(fit) if band is None else band, "osc_en": 1, "pre": 1,
@@ -596,7 +596,7 @@ def step_run(fit, step, band=None, lock_cycles=400, cycles=600, seed=1):
     Returns the div edges (s, absolute), the time of the step and the divider's frequency
     before and after, so that a transistor run can be judged on the same definition.
     """
-    plant = closed_loop(fit, band, seed)
+    plant = wake(fit, band, seed)
     edges = []
     for k in range(lock_cycles + cycles):
         if k == lock_cycles:

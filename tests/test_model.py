@@ -8,8 +8,8 @@ import pytest
 from scipy import optimize
 
 from seiq.loopfit import cycle_frequency, step_error
-from seiq.model import (Fit, Loop, Plant, Ring, closed_loop, detector, settling_from_frequency, settling_time, step_agreement_pct,
-                        step_run)
+from seiq.model import (Fit, Loop, Plant, Ring, detector, settling_from_frequency, settling_time, step_agreement_pct,
+                        step_run, wake)
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -20,7 +20,7 @@ def typed(corner="tt", **changes):
 
 
 def locked(fit, cycles=400, band=5, seed=1):
-    plant = closed_loop(fit, band, seed)
+    plant = wake(fit, band, seed)
     last = []
     for k in range(cycles):
         # clr every fourth period, as the logic reads miss
