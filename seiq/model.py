@@ -270,22 +270,21 @@ class Cycle:
 class Filter:
     """R in series with C1, C2 across both, charged by a constant current over a time."""
 
-    def __init__(self, r, c1, c2):
-        self.r, self.c1, self.c2 = r, c1, c2
+    def __init__(self, r, c1, c2, vdd):
+        self.r, self.c1, self.c2, self.vdd = r, c1, c2, vdd
         self.c_total = c1 + c2
         self.tau = r * c1 * c2 / self.c_total
 
-    def step(self, v1, v2, current, dt, precharge=None):
-        """New (v1, v2) and the integral of v2 over dt. precharge holds C1's plate at that voltage."""
+    def _free(self, v1, v2, current, dt, precharge):
+        """(v1, v2) after dt and the integral of v2, with the pump in compliance."""
         if precharge is not None:
             # C1 held, so v2 settles on R C2 toward precharge + i R
             tau = self.r * self.c2
             d_end = current * self.r
             d0 = v2 - precharge
             decay = math.exp(-dt / tau)
-            d = d_end + (d0 - d_end) * decay
             area = (precharge + d_end) * dt + (d0 - d_end) * tau * (1 - decay)
-            return precharge, precharge + d, area
+            return precharge, precharge + d_end + (d0 - d_end) * decay, area
 
         # total charge q ramps with i, the difference d = v2 - v1 settles on R Cs
         q0 = self.c1 * v1 + self.c2 * v2
@@ -296,9 +295,27 @@ class Filter:
         d = d_end + (d0 - d_end) * decay
         q_area = q0 * dt + current * dt * dt / 2
         d_area = d_end * dt + (d0 - d_end) * self.tau * (1 - decay)
-        v1_new = (q - self.c2 * d) / self.c_total
-        v2_new = (q + self.c1 * d) / self.c_total
-        return v1_new, v2_new, (q_area + self.c1 * d_area) / self.c_total
+        return (q - self.c2 * d) / self.c_total, (q + self.c1 * d) / self.c_total, (q_area + self.c1 * d_area) / self.c_total
+
+    def step(self, v1, v2, current, dt, precharge=None):
+        """New (v1, v2) and the integral of v2 over dt. precharge holds C1's plate at that voltage.
+
+        A pump driving vctrl into a rail leaves compliance there: vctrl stays on the rail and C1
+        relaxes toward it through R.
+        """
+        v1_end, v2_end, area = self._free(v1, v2, current, dt, precharge)
+        if 0.0 <= v2_end <= self.vdd:
+            return v1_end, v2_end, area
+        rail = 0.0 if v2_end < 0 else self.vdd
+        if v2 == rail:
+            reach = 0.0
+        else:
+            reach = optimize.brentq(lambda tau: self._free(v1, v2, current, tau, precharge)[1] - rail, 0.0, dt)
+        v1, _, area = self._free(v1, v2, current, reach, precharge)
+        rest = dt - reach
+        if precharge is None:
+            v1 = rail + (v1 - rail) * math.exp(-rest / (self.r * self.c1))
+        return v1, rail, area + rail * rest
 
 
 def detector(fit, pins):
@@ -348,7 +365,7 @@ class Plant:
     def __init__(self, fit, seed=1):
         self.fit = fit
         self.ring = Ring(fit)
-        self.filter = Filter(fit.r, fit.c1, fit.c2)
+        self.filter = Filter(fit.r, fit.c1, fit.c2, fit.vdd)
         self.rng = np.random.default_rng(seed)
         self.f_ref = fit.f_ref
         self.t = 0.0
@@ -528,8 +545,6 @@ class Plant:
                 self.next_count += self.fit.count_divide
 
         self.v1, self.v2, _ = self.filter.step(v1, v2, current, dt, precharge)
-        self.v1 = min(max(self.v1, 0.0), self.fit.vdd)
-        self.v2 = min(max(self.v2, 0.0), self.fit.vdd)
         self.theta = self.next_div if hit else self.theta + phase(dt)
         self.t = self.t + dt if hit else t_end
         return hit

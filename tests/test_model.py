@@ -408,3 +408,31 @@ def test_settling_fails_on_bad_records():
 def test_step_agreement():
     assert step_agreement_pct(1.2e-6, 1.0e-6) == pytest.approx(20.0)
     assert step_agreement_pct(0.8e-6, 1.0e-6) == pytest.approx(20.0)
+
+
+def test_stopped_reference_leaves_dn_on_until_the_pump_is_off():
+    # icp R is 1.5 V, so a dn held on puts vctrl on ground and C1 drains through R
+    fit = typed(updn_mismatch=0.0)
+    plant, _ = locked(fit, cycles=200)
+    plant.idle(40e-9)
+    first = plant.v1
+    second = plant.idle(100e-9)
+    assert second.vctrl == 0.0 and second.vlow and second.miss
+    assert plant.v1 == pytest.approx(first * math.exp(-100e-9 / (fit.r * fit.c1)), rel=1e-6)
+    assert second.div_edges
+
+    plant.apply({"cp_en": 0})
+    plant.idle(100e-9)
+    # with the pump off vctrl rejoins C1's plate on R C2 and stays there
+    held = plant.idle(100e-9).vctrl
+    assert held == pytest.approx(plant.v1, rel=1e-6)
+    assert plant.idle(100e-9).vctrl == pytest.approx(held, rel=1e-9)
+
+
+def test_filter_charge_is_kept_inside_the_rails():
+    fit = typed()
+    plant = Plant(fit)
+    v1, v2, _ = plant.filter.step(0.9, 0.9, 10e-6, 20e-9)
+    assert (fit.c1 * v1 + fit.c2 * v2) == pytest.approx(fit.c1 * 0.9 + fit.c2 * 0.9 + 10e-6 * 20e-9, rel=1e-9)
+    assert v2 - v1 == pytest.approx(10e-6 * fit.r * fit.c1 / (fit.c1 + fit.c2)
+                                    * (1 - math.exp(-20e-9 / plant.filter.tau)), rel=1e-9)
