@@ -188,3 +188,17 @@ Bias-noise bench: a noise share split by a warning
   stderr share one file. At ss_hot a model warning on stderr cut a line after "1.01", and the parser
   took 1.01 V^2/Hz for the pump resistor. The check that the shares sum to onoise_spectrum caught
   it. The deck now prints the shares and the operating point into files of their own.
+
+Loop model: vctrl clipped at the rails without its charge
+  The first plant clipped vctrl to 0 and vdd after each piece and went on integrating the full pump
+  current into C1. With the reference stopped and dn held, icp·R (1.5 V at tt) put vctrl on ground
+  at once, and the clip then kept C1 falling at icp/(C1+C2) with no current path to carry it. The
+  filter now finds the time vctrl reaches a rail, holds it there, and lets C1 drain through R
+  (tests/test_model.py).
+
+Loop model: spacing gain defined for two phases moving
+  The detector's spacing gain was first taken as the response to Q and Qb moving in opposite
+  directions, 4·vdd/T, while one delay code moves one phase. The known-answer test of one delay
+  code in mode 4 read half the expected difference. detector_gain is now the response to one phase
+  moved alone (2·vdd/T), the way the qed bench steps Q, and a phase common to both sides of a mode
+  counts twice.
