@@ -190,9 +190,12 @@ class Fit:
             lines.append(f"{f.name} = {_toml(getattr(self, f.name))}")
         Path(path).write_text("\n".join(lines) + "\n")
 
-    def loop(self, band, vctrl):
-        """Linear loop at one band and vctrl, with the table's local gain."""
-        return Loop(self.f_ref, self.n, self.icp, Ring(self).kv(band, vctrl), self.r, self.c1, self.c2)
+    def loop(self, band=None, vctrl=None):
+        """Linear loop with the table's local gain, by default at the nearest band's lock point."""
+        ring = Ring(self)
+        band = nearest_band(self) if band is None else band
+        vctrl = ring.vctrl_at(band, self.n * self.f_ref) if vctrl is None else vctrl
+        return Loop(self.f_ref, self.n, self.icp, ring.kv(band, vctrl), self.r, self.c1, self.c2)
 
 
 def _toml(value):
@@ -318,10 +321,9 @@ class Filter:
         return v1, rail, area + rail * rest
 
 
-def detector(fit, pins):
-    """The qed's differential average (V) for the pins' mode and trim codes."""
+def phase_pulses(fit, pins):
+    """Each phase's high time as (rising edge, width) in s for the pins' trim codes, and the period."""
     period = sum(fit.interval_uncal)
-    gain_duty, gain_spacing = fit.detector_gain
     duty = {p: fit.duty_code[k][pins[f"duty_{p}"]] / 100 for k, p in enumerate(PHASES)}
     mid_duty = {p: fit.duty_code[k][16] / 100 for k, p in enumerate(PHASES)}
 
@@ -329,14 +331,28 @@ def detector(fit, pins):
     rise = dict(zip(("i", "q", "ib", "qb"), np.cumsum([0.0] + list(fit.interval_uncal[:3]))))
     for k, p in enumerate(DELAYED):
         rise[p] += fit.delay_code[k][pins[f"delay_{p}"]] - fit.delay_code[k][16]
-    pulse = {p: (rise[p] - (duty[p] - mid_duty[p]) * period / 2, duty[p] * period) for p in PHASES}
+    pulses = {p: (float(rise[p] - (duty[p] - mid_duty[p]) * period / 2), duty[p] * period) for p in PHASES}
+    return pulses, period
+
+
+def intervals(fit, pins):
+    """The four rising-edge intervals I to Q to Ib to Qb to I, in s."""
+    pulses, period = phase_pulses(fit, pins)
+    order = ("i", "q", "ib", "qb", "i")
+    return [(pulses[b][0] - pulses[a][0]) % period for a, b in zip(order, order[1:])]
+
+
+def detector(fit, pins):
+    """The qed's differential average (V) for the pins' mode and trim codes."""
+    pulse, period = phase_pulses(fit, pins)
+    gain_duty, gain_spacing = fit.detector_gain
 
     def xor(a, b):
         return (pulse[a][1] + pulse[b][1] - 2 * _overlap(pulse[a], pulse[b], period)) / period
 
     mode = pins["mode"]
     if mode < 4:
-        return gain_duty * (100 * duty[PHASES[mode]] - 50)
+        return gain_duty * (100 * pulse[PHASES[mode]][1] / period - 50)
     pairs = {4: (("i", "q"), ("i", "qb")), 5: (("ib", "qb"), ("ib", "q")), 6: (("i", "q"), ("q", "ib"))}
     if mode not in pairs:
         return 0.0

@@ -8,7 +8,7 @@ import pytest
 from scipy import optimize
 
 from seiq.loopfit import cycle_frequency, step_error
-from seiq.model import (Fit, Loop, Plant, Ring, detector, settling_from_frequency, settling_time, step_agreement_pct,
+from seiq.model import (Fit, Loop, Plant, Ring, detector, intervals, settling_from_frequency, settling_time, step_agreement_pct,
                         step_run, wake)
 
 CASES = Path(__file__).parent / "cases"
@@ -88,6 +88,13 @@ def test_lock_point_and_local_gain_from_the_table():
     assert ring.frequency(5.5, 0.9) == pytest.approx((602.14e6 + 625.54e6) / 2, rel=1e-9)
     _, last = locked(fit)
     assert last[-1].vctrl == pytest.approx(ring.vctrl_at(5, 600e6), abs=2e-3)
+
+
+def test_linear_loop_at_the_lock_point():
+    # band 5 at tt crosses 600 MHz on its lower piece, 31.21 MHz over 0.45 V
+    loop = typed().loop()
+    assert loop.kv == pytest.approx((602.14e6 - 570.93e6) / 0.45, rel=1e-9)
+    assert typed().loop(band=5, vctrl=1.0).kv == pytest.approx((642.69e6 - 602.14e6) / 0.45, rel=1e-9)
 
 
 def test_static_phase_error_from_mismatch_and_reset_delay():
@@ -216,6 +223,17 @@ def test_detector_spacing_response_and_sign():
     assert detector(fit, pins(mode=6, delay_q=20)) == pytest.approx(2 * gain * 4 * lsb, rel=1e-4)
     assert detector(fit, pins(mode=6, delay_ib=20)) == pytest.approx(-gain * 4 * lsb, rel=1e-4)
     assert detector(fit, pins(mode=7, delay_q=31)) == 0
+
+
+def test_intervals_from_the_delay_codes():
+    fit = typed(duty_code=[[50.0] * 32] * 4)
+    quarter = 1 / 600e6 / 4
+    lsb = fit.delay_code[0][17] - fit.delay_code[0][16]
+    assert intervals(fit, pins()) == pytest.approx([quarter] * 4, rel=1e-9)
+    late_q = intervals(fit, pins(delay_q=20))
+    assert late_q == pytest.approx([quarter + 4 * lsb, quarter - 4 * lsb, quarter, quarter], rel=1e-6)
+    late_qb = intervals(fit, pins(delay_qb=12))
+    assert late_qb == pytest.approx([quarter, quarter, quarter - 4 * lsb, quarter + 4 * lsb], rel=1e-6)
 
 
 def test_comparator_chop_flips_the_offset_only():
