@@ -24,7 +24,7 @@ def rms_jitter(f, l, f_carrier):
         raise ValueError("need increasing offsets and one L value for each")
     if not np.all(np.isfinite(l)) or np.any(l < 0):
         raise ValueError("L must be finite and not negative")
-    # trapezoids in log f, so a steep spectrum on a log grid stays exact to second order
+    # trapezoids in log f keep a steep spectrum accurate on a log grid
     x = np.log(f)
     y = l * f
     return math.sqrt(2 * float(np.sum((y[1:] + y[:-1]) / 2 * np.diff(x)))) / (2 * math.pi * f_carrier)
@@ -59,6 +59,22 @@ def isf_moments(gamma):
     if gamma.size < 4 or not np.all(np.isfinite(gamma)):
         raise ValueError("need at least four finite ISF samples")
     return float(np.sqrt(np.mean(gamma ** 2))), float(np.mean(gamma))
+
+
+def weighted_isf(gamma, density):
+    """ISF moments with a noise density that changes over the cycle, and that density's peak.
+
+    The density at each ISF sample (A^2/Hz) is taken as its peak times alpha^2, and the moments
+    are those of gamma times alpha, so the peak density then goes into ring_phase_noise.
+    """
+    density = np.asarray(density, dtype=float)
+    if density.shape != np.shape(gamma) or np.any(density < 0) or not np.all(np.isfinite(density)):
+        raise ValueError("need one finite, non-negative density per ISF sample")
+    peak = float(density.max())
+    if peak == 0:
+        raise ValueError("noise density is zero over the whole cycle")
+    gamma_rms, gamma_dc = isf_moments(np.asarray(gamma, dtype=float) * np.sqrt(density / peak))
+    return gamma_rms, gamma_dc, peak
 
 
 def ring_phase_noise(f, gamma_rms, gamma_dc, white, flicker_1hz, q_max):

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from seiq.jitter import (BOLTZMANN, bias_phase_noise, grid, isf_from_kicks, isf_moments, jitter_estimate, log_sensitivity,
+                         weighted_isf,
                          ring_phase_noise, rms_jitter, shaped_sources, spectrum, spur_dbc, white_l)
 from seiq.model import Loop
 
@@ -74,6 +75,23 @@ def test_ring_nodes_add_in_power():
     one = ring_phase_noise([1e6], 0.3, 0.05, 1e-23, 1e-16, 10e-15)
     eight = ring_phase_noise([1e6], [0.3] * 8, [0.05] * 8, [1e-23] * 8, [1e-16] * 8, [10e-15] * 8)
     assert eight[0] == pytest.approx(8 * one[0], rel=1e-12)
+
+
+def test_noise_that_flows_half_the_cycle_halves_the_isf_power():
+    x = np.linspace(0, 2 * np.pi, 400, endpoint=False)
+    gamma = 0.2 + np.cos(x)
+    steady = weighted_isf(gamma, np.full(400, 3e-23))
+    assert steady == pytest.approx((*isf_moments(gamma), 3e-23), rel=1e-12)
+    half = np.where(x < np.pi, 3e-23, 0.0)
+    gamma_rms, gamma_dc, peak = weighted_isf(gamma, half)
+    assert peak == 3e-23
+    assert gamma_rms ** 2 == pytest.approx(np.mean(np.where(x < np.pi, gamma, 0.0) ** 2), rel=1e-12)
+    assert gamma_dc == pytest.approx(np.mean(np.where(x < np.pi, gamma, 0.0)), rel=1e-12)
+    assert gamma_dc == pytest.approx(0.1, abs=0.005)          # 0.2 over half the cycle, the cosine's half nearly cancels
+    with pytest.raises(ValueError):
+        weighted_isf(gamma, np.zeros(400))
+    with pytest.raises(ValueError):
+        weighted_isf(gamma, np.ones(399))
 
 
 def test_isf_from_kicks():
