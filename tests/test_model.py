@@ -8,8 +8,8 @@ import pytest
 from scipy import optimize
 
 from seiq.loopfit import cycle_frequency, step_error
-from seiq.model import (Fit, Loop, Plant, Ring, detector, intervals, settling_from_frequency, settling_time, step_agreement_pct,
-                        step_run, wake)
+from seiq.model import (Fit, Loop, Plant, Ring, detector, intervals, settling_from_frequency, settling_time,
+                        step_agreement_pct, step_run, wake)
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
