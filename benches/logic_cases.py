@@ -1,0 +1,358 @@
+"""cocotb cases of the logic bench, each closing the logic's loops around the plant."""
+import copy
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from seiq.cosim import (BAND_OVERRIDE, CAL_EN, OUTPUTS, REGISTERS, TRIM_OVERRIDE, Harness, best_band,
+                        locked_in_frequency, residuals)
+from seiq.model import Fit, Ring
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ("tt", "ss_hot", "ff_cold")
+US = 1e-6
+
+# the specification's cold start limit, and the residuals that a 10 mV offset left uncorrected
+# would exceed (0.55% of duty and about 1 deg of spacing at the fitted detector gains)
+COLD_START_LIMIT = 30 * US
+OFFSET_DUTY_PCT = 0.3
+OFFSET_SPACING_DEG = 0.75
+
+
+def fit_of(corner):
+    return Fit.load(ROOT / "tests" / "cases" / f"fit_{corner}.toml")
+
+
+def record(name, passed, detail):
+    with open(os.environ["SEIQ_RESULTS"], "a") as handle:
+        handle.write(json.dumps({"case": name, "pass": bool(passed), "detail": detail}) + "\n")
+    assert passed, f"{name}: {detail}"
+
+
+def in_window(harness):
+    return harness.fit.vlow <= harness.cycle.vctrl <= harness.fit.vhigh
+
+
+async def start(dut, fit, ctrl=CAL_EN, seed=1):
+    harness = Harness(dut, fit, seed)
+    await harness.reset()
+    if ctrl != CAL_EN:
+        await harness.write("ctrl", ctrl)
+    dut.enable.value = 1
+    harness.enabled_at = harness.plant.t
+    return harness
+
+
+def watch_lock(harness):
+    """Hook that keeps whether the lock flag was ever up."""
+    harness.ever_locked = False
+
+    def hook(h):
+        h.ever_locked = h.ever_locked or bool(h.lock)
+    harness.hooks.append(hook)
+
+
+async def settle_in_lock(harness, limit):
+    return await harness.run_until(lambda h: locked_in_frequency(h) or h.output("band_err"), limit)
+
+
+# cold start at each corner's fit
+
+async def cold_start(dut, corner):
+    harness = await start(dut, fit_of(corner))
+    ok = await harness.run_until(locked_in_frequency, 2 * COLD_START_LIMIT)
+    time = harness.plant.t - harness.enabled_at
+    duty, spacing = residuals(harness.fit, harness.codes())
+    passed = ok and time <= COLD_START_LIMIT and not harness.output("cal_err") and in_window(harness)
+    record(f"cold_start_{corner}", passed,
+           f"lock in {time / US:.2f} us, band {harness.output('band')}, vctrl {harness.cycle.vctrl:.3f} V, "
+           f"duty error {duty:.2f}%, spacing error {spacing:.2f} deg (model tables)")
+
+
+@cocotb.test()
+async def cold_start_tt(dut):
+    await cold_start(dut, "tt")
+
+
+@cocotb.test()
+async def cold_start_ss_hot(dut):
+    await cold_start(dut, "ss_hot")
+
+
+@cocotb.test()
+async def cold_start_ff_cold(dut):
+    await cold_start(dut, "ff_cold")
+
+
+# reference across one band step
+
+@cocotb.test()
+async def band_step_sweep(dut):
+    fit = fit_of("tt")
+    ring = Ring(fit)
+    band = best_band(fit)
+    low = ring.frequency(band, fit.vmid)
+    high = ring.frequency(band + 1, fit.vmid)
+    bad = []
+    points = 0
+    ratio = 1.0
+    while low * ratio <= high:
+        f_ref = low * ratio / fit.n
+        ratio *= 1.001
+        points += 1
+        trial = copy.deepcopy(fit)
+        trial.f_ref = f_ref
+        harness = await start(dut, trial, ctrl=0)
+        ok = await settle_in_lock(harness, 25 * US)
+        locked_inside = ok and harness.lock and in_window(harness)
+        if not (locked_inside or harness.output("band_err")):
+            bad.append(f"{f_ref * fit.n / 1e6:.2f} MHz")
+    record("band_step_sweep", not bad,
+           f"{points} references from band {band} to {band + 1} in 0.1% steps; neither lock nor band_err: "
+           + (", ".join(bad) if bad else "none"))
+
+
+# bands at the ends of the dac
+
+async def end_code(dut, code):
+    fit = fit_of("tt")
+    fit.f_ref = Ring(fit).frequency(code, fit.vmid) / fit.n
+    harness = await start(dut, fit, ctrl=0)
+    ok = await settle_in_lock(harness, 25 * US)
+    passed = ok and harness.lock and harness.output("band") == code and in_window(harness)
+    record(f"band_code_{code}", passed,
+           f"band {harness.output('band')}, lock {harness.lock}, band_err {harness.output('band_err')}")
+
+
+@cocotb.test()
+async def band_code_0(dut):
+    await end_code(dut, 0)
+
+
+@cocotb.test()
+async def band_code_31(dut):
+    await end_code(dut, 31)
+
+
+@cocotb.test()
+async def unreachable_reference(dut):
+    fit = fit_of("tt")
+    fit.f_ref = 1.1 * Ring(fit).frequency(31, fit.vhigh) / fit.n
+    harness = await start(dut, fit, ctrl=0)
+    watch_lock(harness)
+    await harness.run_until(lambda h: h.output("band_err"), 40 * US)
+    await harness.periods_for(400)
+    passed = harness.output("band_err") and not harness.ever_locked
+    record("unreachable_reference", passed,
+           f"reference at {fit.f_ref * fit.n / 1e6:.1f} MHz: band_err {harness.output('band_err')}, "
+           f"lock flag seen {harness.ever_locked}")
+
+
+# calibration that cannot succeed: duty_i's table moved 5% up, beyond its range
+
+@cocotb.test()
+async def calibration_out_of_range(dut):
+    fit = fit_of("tt")
+    fit.duty_code[0] = [value + 5 for value in fit.duty_code[0]]
+    harness = await start(dut, fit)
+    ok = await settle_in_lock(harness, 2 * COLD_START_LIMIT)
+    passed = ok and harness.output("cal_err") == 1 and harness.output("duty_i") == 0
+    record("calibration_out_of_range", passed,
+           f"cal_err {harness.output('cal_err')}, duty_i {harness.output('duty_i')}, lock {harness.lock}")
+
+
+# reference stopped for 1 us
+
+async def reference_stop(dut, state):
+    fit = fit_of("tt")
+    harness = await start(dut, fit)
+    harness.ref_lost_status = False
+
+    def hook(h):
+        h.ref_lost_status = h.ref_lost_status or bool(h.output("rdata") & 8)
+    harness.hooks.append(hook)
+    await harness.run_until(lambda h: h.state == state, 2 * COLD_START_LIMIT)
+    reached = harness.state == state
+    await harness.periods_for(20)
+    await harness.stop_reference(1 * US)
+    pump_off = harness.output("cp_en") == 0 and harness.output("lock") == 0
+    ok = await settle_in_lock(harness, 2 * COLD_START_LIMIT)
+    passed = reached and pump_off and ok and harness.lock and harness.ref_lost_status
+    record(f"reference_stop_{state}", passed,
+           f"stopped in {state if reached else 'never reached'}, pump and flag off while stopped {pump_off}, "
+           f"ref_lost in STATUS {harness.ref_lost_status}, lock after {harness.lock}")
+
+
+@cocotb.test()
+async def reference_stop_search(dut):
+    await reference_stop(dut, "search")
+
+
+@cocotb.test()
+async def reference_stop_cal(dut):
+    await reference_stop(dut, "cal")
+
+
+@cocotb.test()
+async def reference_stop_locked(dut):
+    await reference_stop(dut, "locked")
+
+
+@cocotb.test()
+async def reference_absent_at_reset(dut):
+    fit = fit_of("tt")
+    harness = Harness(dut, fit)
+    await harness.reset()
+    dut.por_n.value = 0
+    dut.enable.value = 1
+    await harness.periods_for(2)
+    await harness.stop_reference(1 * US)
+    dut.por_n.value = 1
+    await harness.stop_reference(1 * US)
+    ok = await settle_in_lock(harness, 2 * COLD_START_LIMIT)
+    record("reference_absent_at_reset", ok and harness.lock,
+           f"lock {harness.lock}, band_err {harness.output('band_err')}")
+
+
+# band drift after lock (review cases 12 and 19)
+
+@cocotb.test()
+async def band_drift(dut):
+    fit = fit_of("tt")
+    ring = Ring(fit)
+    band = best_band(fit)
+    low, high = ring.frequency(band, fit.vmid), ring.frequency(band + 1, fit.vmid)
+    count = 1 / 512
+    # half a step plus a count above the lower band, so the kept band is about half a step away
+    fit.f_ref = low * (1 + (high / low - 1) / 2 + count) / fit.n
+    harness = await start(dut, fit, ctrl=0)
+    ok = await settle_in_lock(harness, 25 * US)
+    kept = harness.output("band")
+    searches = sum(1 for _, state in harness.trace if state == "search")
+
+    # drift the table away from the reference, 0.25% a step, 1 us a step
+    sign = 1 if ring.frequency(kept, fit.vmid) > fit.n * fit.f_ref else -1
+    drift, first_loss = 0.0, None
+    while drift < 0.10 and not harness.output("band_err"):
+        drift += 0.0025
+        harness.plant.ring.f = ring.f * (1 + sign * drift)
+        for _ in range(75):
+            await harness.period()
+            if first_loss is None and harness.state != "locked":
+                first_loss = drift
+        if first_loss is not None and harness.lock:
+            break
+    ok = ok and harness.lock and not harness.output("band_err")
+    again = sum(1 for _, state in harness.trace if state == "search") > searches
+    passed = ok and again and first_loss is not None and first_loss > 0.026
+    record("band_drift", passed,
+           f"kept band {kept}, first loss at {100 * first_loss if first_loss else float('nan'):.2f}% of drift, "
+           f"new search {again}, lock {harness.lock}, band_err {harness.output('band_err')}")
+
+
+# comparator offset of 10 mV (review case 14)
+
+@cocotb.test()
+async def comparator_offset(dut):
+    fit = fit_of("tt")
+    fit.comparator_offset = 0.010
+    harness = await start(dut, fit)
+    ok = await settle_in_lock(harness, 2 * COLD_START_LIMIT)
+    duty, spacing = residuals(fit, harness.codes())
+    passed = ok and duty <= OFFSET_DUTY_PCT and spacing <= OFFSET_SPACING_DEG
+    record("comparator_offset", passed,
+           f"duty error {duty:.2f}% (at most {OFFSET_DUTY_PCT}), spacing error {spacing:.2f} deg "
+           f"(at most {OFFSET_SPACING_DEG}), codes {harness.codes()}")
+
+
+# lockdet handshake: a miss in each of the four reference cycles of a logic cycle is read once
+
+@cocotb.test()
+async def lockdet_handshake(dut):
+    harness = await start(dut, fit_of("tt"), ctrl=0)
+    await settle_in_lock(harness, 25 * US)
+    await harness.periods_for(64)
+    reads = []
+    for slot in range(4):
+        injected = []
+
+        def inject(h, slot=slot, injected=injected):
+            if not injected and h.slot == slot:
+                h.plant.miss = True
+                injected.append(h.periods)
+        harness.hooks.append(inject)
+        before = harness.miss_reads
+        await harness.periods_for(64)
+        harness.hooks.remove(inject)
+        reads.append(harness.miss_reads - before)
+    passed = reads == [1, 1, 1, 1] and harness.lock
+    record("lockdet_handshake", passed,
+           f"reads of one miss put in reference cycle 0, 1, 2, 3 of a logic cycle: {reads}, lock {harness.lock}")
+
+
+# registers
+
+@cocotb.test()
+async def registers(dut):
+    harness = Harness(dut, fit_of("tt"))
+    await harness.reset()
+    problems = []
+    names = [name for name in REGISTERS if name != "status"]
+    before = {name: await harness.read(name) for name in names}
+    await harness.write(12, 0xFF)
+    if await harness.read(12) != 0:
+        problems.append("address 12 reads nonzero")
+    after = {name: await harness.read(name) for name in names}
+    changed = [name for name in names if before[name] != after[name]]
+    if changed:
+        problems.append("a write to address 12 changed " + ", ".join(changed))
+
+    await harness.write("band", 0xFF)
+    await harness.write("duty_q", 0xE7)
+    await harness.write("ctrl", 0xF0 | BAND_OVERRIDE | TRIM_OVERRIDE)
+    if harness.output("band") != 31 or await harness.read("band") != 0x1F:
+        problems.append("band override not taken as written with bits 7:5 reading 0")
+    if harness.output("duty_q") != 7 or await harness.read("duty_q") != 7:
+        problems.append("duty_q override not taken as written with bits 7:5 reading 0")
+    if await harness.read("ctrl") != BAND_OVERRIDE | TRIM_OVERRIDE:
+        problems.append("CTRL bits 7:4 do not read 0")
+    record("registers", not problems, "; ".join(problems) if problems else "every register check met")
+
+
+# standby pin: synchronized, holds the codes
+
+@cocotb.test()
+async def standby_holds_codes(dut):
+    fit = fit_of("tt")
+    harness = await start(dut, fit)
+    await settle_in_lock(harness, 2 * COLD_START_LIMIT)
+    before = {**harness.codes(), "band": harness.output("band")}
+    dut.stby.value = 1
+    await harness.periods_for(150)
+    after = {**harness.codes(), "band": harness.output("band")}
+    dut.stby.value = 0
+    record("standby_holds_codes", before == after and harness.lock, f"codes {after}, lock {harness.lock}")
+
+
+# reset test: no unknown output with por_n low and no clock, nor after release
+
+@cocotb.test()
+async def reset_outputs(dut):
+    from cocotb.triggers import Timer
+    for name in ("por_n", "enable", "stby", "vlow", "vhigh", "ref_lost", "miss", "cmp", "we", "ref_clk",
+                 "cnt_clk"):
+        getattr(dut, name).value = 0
+    dut.addr.value = REGISTERS["status"]
+    dut.wdata.value = 0
+    await Timer(1000, unit="ns")
+    unknown = {name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable}
+    harness = Harness(dut, fit_of("tt"))
+    harness.now = 1000 * 1000
+    harness.plant.t = 1e-6
+    dut.por_n.value = 1
+    await harness.periods_for(40)
+    unknown |= {name for name in OUTPUTS if not getattr(dut, name).value.is_resolvable}
+    with open(os.environ["SEIQ_RESULTS"], "a") as handle:
+        handle.write(json.dumps({"reset": sorted(unknown)}) + "\n")

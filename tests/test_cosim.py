@@ -1,0 +1,109 @@
+import json
+from types import SimpleNamespace
+
+import pytest
+
+from benches.logic import summarize
+from seiq.cosim import CODES, best_band, locked_in_frequency, residuals
+from seiq.model import Fit
+
+PERIOD = 1 / 600e6
+
+
+def flat_fit():
+    fit = Fit.load("tests/cases/fit_tt.toml")
+    fit.duty_code = [[50 + 0.15 * (c - 16) for c in range(32)] for _ in range(4)]
+    fit.delay_code = [[1e-12 * (c - 16) for c in range(32)] for _ in range(3)]
+    fit.interval_uncal = [PERIOD / 4] * 4
+    return fit
+
+
+def mid():
+    return {name: 16 for name in CODES}
+
+
+def test_residuals_at_mid_code_are_zero():
+    duty, spacing = residuals(flat_fit(), mid())
+    assert duty == pytest.approx(0, abs=1e-9)
+    assert spacing == pytest.approx(0, abs=1e-9)
+
+
+def test_delay_code_moves_one_interval():
+    codes = {**mid(), "delay_q": 21}
+    duty, spacing = residuals(flat_fit(), codes)
+    assert duty == pytest.approx(0, abs=1e-9)
+    assert spacing == pytest.approx(5e-12 / PERIOD * 360, rel=1e-6)
+
+
+def test_duty_code_moves_the_rising_edge_earlier():
+    # duty_i 4 codes up is 0.6% wider about its centre, so I rises 0.3% of a period (1.08 deg) early
+    codes = {**mid(), "duty_i": 20}
+    duty, spacing = residuals(flat_fit(), codes)
+    assert duty == pytest.approx(0.6, rel=1e-6)
+    assert spacing == pytest.approx(1.08, rel=1e-6)
+
+    # Q 5 ps later lengthens I->Q further, 5 ps earlier restores it
+    _, spacing = residuals(flat_fit(), {**codes, "delay_q": 21})
+    assert spacing == pytest.approx(2.16, rel=1e-6)
+    _, spacing = residuals(flat_fit(), {**codes, "delay_q": 11})
+    assert spacing == pytest.approx(1.08, rel=1e-6)
+
+
+@pytest.mark.parametrize("first,second", [("duty_i", "duty_qb"), ("duty_qb", "duty_i")])
+def test_residuals_take_the_worst_phase_in_either_order(first, second):
+    codes = {**mid(), first: 26, second: 18}
+    duty, _ = residuals(flat_fit(), codes)
+    assert duty == pytest.approx(1.5, rel=1e-6)
+
+
+def test_residuals_need_every_code():
+    codes = mid()
+    del codes["delay_ib"]
+    with pytest.raises(KeyError):
+        residuals(flat_fit(), codes)
+    with pytest.raises(IndexError):
+        residuals(flat_fit(), {**mid(), "duty_q": 40})
+
+
+def harness(lock, freq):
+    return SimpleNamespace(lock=lock, cycle=SimpleNamespace(mean_freq=freq),
+                           fit=SimpleNamespace(n=8), plant=SimpleNamespace(f_ref=75e6))
+
+
+@pytest.mark.parametrize("ppm,expected", [(99, True), (-99, True), (101, False), (-101, False)])
+def test_lock_needs_frequency_within_100_ppm(ppm, expected):
+    assert locked_in_frequency(harness(1, 600e6 * (1 + ppm * 1e-6))) is expected
+
+
+def test_lock_needs_the_flag():
+    assert not locked_in_frequency(harness(0, 600e6))
+
+
+def test_best_band_is_nearest_at_vmid():
+    fit = Fit.load("tests/cases/fit_tt.toml")
+    assert best_band(fit) == 5
+    assert best_band(fit, fit.band_freq[0][1] / 8) == 0
+
+
+def lines(*entries):
+    return [json.dumps(entry) for entry in entries]
+
+
+def test_summary_counts_failed_and_missing_cases():
+    failed, details, unknown = summarize(
+        lines({"case": "a", "pass": True, "detail": ""}, {"case": "b", "pass": False, "detail": "x"},
+              {"reset": ["lock"]}), cases=("a", "b", "c"))
+    assert failed == ["b", "c"]
+    assert unknown == ["lock"]
+
+
+def test_summary_without_reset_record_is_undecided():
+    _, _, unknown = summarize(lines({"case": "a", "pass": True, "detail": ""}), cases=("a",))
+    assert unknown is None
+
+
+def test_summary_rejects_garbled_input():
+    with pytest.raises(json.JSONDecodeError):
+        summarize(["{case: a"], cases=("a",))
+    with pytest.raises(ValueError):
+        summarize(lines({"case": "z", "pass": True, "detail": ""}), cases=("a",))
