@@ -127,33 +127,42 @@ def at(freq, spectrum, points):
     return np.exp(np.interp(np.log(points), np.log(freq), np.log(spectrum)))
 
 
-def cells_text(first_cut):
-    """The cells netlist; with first_cut, the osc of the netlist before the filter, given the new port unused."""
+def cells_text(osc_text=None):
+    """The cells netlist, with another osc subcircuit in place of cells/osc.spice where given."""
     text = kit.cells_netlist()
-    if not first_cut:
+    if osc_text is None:
         return text
-    old = subprocess.run(["git", "show", f"{FIRST_CUT}:cells/osc.spice"], cwd=kit.ROOT, check=True,
-                         capture_output=True, text=True).stdout
-    old = re.sub(r"^(\.subckt\s+osc\s+.*?\ben)\b", r"\1 bias_fast", old, count=1, flags=re.M)
     current = (kit.ROOT / "cells" / "osc.spice").read_text()
     if current not in text:
         raise MeasureFailure("the cells netlist does not hold cells/osc.spice verbatim")
-    return text.replace(current, old)
+    return text.replace(current, osc_text)
 
 
-def run(corner, band, vctrl, workdir, first_cut=False):
-    """The deck at one corner in its own folder; the parsed shares and spectra."""
-    folder = Path(workdir)
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = kit.bench_inputs(corner, workdir=folder / "inputs")
-    if first_cut:
-        netlist = folder / "inputs" / "cells_first_cut.spice"
-        netlist.write_text(cells_text(True))
+def first_cut_osc():
+    """The osc before the band-bias filter, given the new port unused."""
+    old = subprocess.run(["git", "show", f"{FIRST_CUT}:cells/osc.spice"], cwd=kit.ROOT, check=True,
+                         capture_output=True, text=True).stdout
+    return re.sub(r"^(\.subckt\s+osc\s+.*?\ben)\b", r"\1 bias_fast", old, count=1, flags=re.M)
+
+
+def link_inputs(folder, header, netlist):
+    """The corner's header and the cells netlist, linked into the run folder under the names the decks include."""
     for name, target in (("header.spice", header), ("cells.spice", netlist)):
         link = folder / name
         if link.is_symlink() or link.exists():
             link.unlink()
         os.symlink(Path(target).resolve(), link)
+
+
+def run(corner, band, vctrl, workdir, osc_text=None):
+    """The deck at one corner in its own folder, with another osc where given; the parsed shares and spectra."""
+    folder = Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = kit.bench_inputs(corner, workdir=folder / "inputs")
+    if osc_text is not None:
+        netlist = folder / "inputs" / "cells_other_osc.spice"
+        netlist.write_text(cells_text(osc_text))
+    link_inputs(folder, header, netlist)
     (folder / "params.spice").write_text(f".param band={int(band)} vctrl={float(vctrl):.4f}\n")
     osc_text = Path(netlist).read_text()
     (folder / "probe.spice").write_text(probe_text(osc_text))
@@ -169,6 +178,46 @@ def run(corner, band, vctrl, workdir, first_cut=False):
     if abs(spot - result["p"]["total"]) > 0.02 * spot:
         raise MeasureFailure(f"spectrum at 1 MHz {spot:.3e} disagrees with the share run {result['p']['total']:.3e}")
     return result
+
+
+SETTLE_DECK = kit.ROOT / "benches" / "bias_fast.spice"
+SETTLE_POINTS = ["i_peak", "i_low", "i_10u", "i_50u", "i_100u", "i_end"]
+
+
+def dac_probe_text(osc_text):
+    """A copy of the dac's base device XB0 on vbias, its drain through a sense source."""
+    body = re.search(r"^\.subckt\s+osc\s.*?^\.ends", osc_text, re.M | re.S | re.I)
+    match = body and re.search(r"^XB0\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)$", body.group(0), re.M)
+    if not match:
+        raise MeasureFailure("no dac base device XB0 in osc")
+    return f"xprobe_b db_s xosc.vbias 0 0 {match.group(1)} {match.group(2)}\nvsense_b db db_s 0\n"
+
+
+def settle(corner, band, workdir):
+    """Fractional change of the dac copy's current after bias_fast falls, from the transient deck."""
+    folder = Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = kit.bench_inputs(corner, workdir=folder / "inputs")
+    link_inputs(folder, header, netlist)
+    (folder / "params.spice").write_text(f".param band={int(band)}\n")
+    (folder / "probe.spice").write_text(dac_probe_text(Path(netlist).read_text()))
+    for stale in folder.glob("bias_fast_*.txt"):
+        stale.unlink()
+    log = spice.run(SETTLE_DECK.read_text(), folder, "bias_fast")
+    values = spice.measures((folder / "bias_fast_measures.txt").read_text(), required=["i_before"] + SETTLE_POINTS)
+    if values["i_before"] <= 0:
+        raise MeasureFailure(f"dac copy current {values['i_before']:.3e} A before bias_fast falls")
+    steps = {name: values[name] / values["i_before"] - 1 for name in SETTLE_POINTS}
+    steps["cpu_s"] = spice.cost(log)["cpu_min"] * 60
+    return steps
+
+
+def settle_lines(steps):
+    labels = {"i_peak": "peak to 3 us", "i_low": "low to 3 us", "i_10u": "10 us", "i_50u": "50 us",
+              "i_100u": "100 us", "i_end": "398 us"}
+    return ["", "dac base copy after bias_fast falls (ring in standby), change of its current in ppm",
+            "  ".join(f"{labels[k]} {1e6 * steps[k]:+.0f}" for k in SETTLE_POINTS),
+            f"(transient {steps['cpu_s']:.1f} s of CPU)"]
 
 
 def table_lines(result, out, rows=12):
@@ -204,10 +253,14 @@ def main(argv=None):
     parser.add_argument("--corner", nargs="+", default=CORNERS)
     parser.add_argument("--band", type=int, help="band code (default: the loop preset of the corner)")
     parser.add_argument("--vctrl", type=float, help="fine port level in V (default: vdd/2)")
+    parser.add_argument("--osc", help="an osc netlist to measure in place of cells/osc.spice (not recorded)")
     parser.add_argument("--workdir", default=str(kit.ROOT / "build" / "bias_noise"))
     parser.add_argument("--record", action="store_true",
                         help=f"also run the first cut, and write {RECORD.relative_to(kit.ROOT)}")
     args = parser.parse_args(argv)
+    if args.osc and args.record:
+        parser.error("--osc runs are not recorded")
+    other = Path(args.osc).read_text() if args.osc else None
 
     sections = {False: [], True: []}
     met, figures = True, []
@@ -215,15 +268,23 @@ def main(argv=None):
         for corner in args.corner:
             band = args.band if args.band is not None else loop.preset(corner)[0]
             vctrl = args.vctrl if args.vctrl is not None else float(kit.corner(corner)["vdd"]) / 2
-            tag = f"{corner}_first_cut" if first_cut else corner
+            tag = f"{corner}_first_cut" if first_cut else f"{corner}_other" if other else corner
             try:
-                result = run(corner, band, vctrl, Path(args.workdir) / tag, first_cut)
-            except (MeasureFailure, spice.SimulationError, OSError, ValueError, KeyError) as error:
+                result = run(corner, band, vctrl, Path(args.workdir) / tag, first_cut_osc() if first_cut else other)
+            except (MeasureFailure, spice.SimulationError, subprocess.CalledProcessError, OSError, ValueError,
+                    KeyError) as error:
                 print(f"bias-noise {tag}: {error}", file=sys.stderr)
                 return 1
             sections[first_cut].append(report(corner, band, vctrl, result))
             if first_cut:
                 continue
+            if args.record and other is None:
+                try:
+                    steps = settle(corner, band, Path(args.workdir) / f"{corner}_settle")
+                except (MeasureFailure, spice.SimulationError, OSError) as error:
+                    print(f"bias-fast {corner}: {error}", file=sys.stderr)
+                    return 1
+                sections[False][-1] += settle_lines(steps)
             met &= result["p"]["total"] <= LIMIT
             figures.append(f"bias_noise_{corner} = {result['p']['total']:.4e}")
             figures.append(f"bias_noise_nfet_{corner} = {result['n']['total']:.4e}")

@@ -70,7 +70,8 @@ XRBF9 rbf9 vbias vss sky130_fd_pr__res_high_po_0p35 l=500
 XCBF0 vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCBF1 vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XCBF2 vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* bypass, closed while the band moves
+* bypass, closed from power-up to the end of the band search; the filter alone takes about
+* 0.4 ms to charge
 XBF ibp_osc bias_fast vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * band current: base and binary dac into the sum node

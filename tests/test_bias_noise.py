@@ -118,3 +118,14 @@ def test_table_puts_the_largest_share_first(order):
     lines = bias_noise.table_lines(result, "p", rows=2)
     assert lines[1].startswith("b ") and lines[2].startswith("a ")
     assert "75.0%" in lines[1]
+
+
+def test_dac_probe_copies_the_base_device():
+    osc = (".subckt osc vdd vss a\nXB0 sum vbias vss vss sky130_fd_pr__nfet_01v8 w=18.7 l=1\n.ends osc\n")
+    text = bias_noise.dac_probe_text(osc)
+    assert text.startswith("xprobe_b db_s xosc.vbias 0 0 sky130_fd_pr__nfet_01v8 w=18.7 l=1\n")
+    with pytest.raises(bias_noise.MeasureFailure):
+        bias_noise.dac_probe_text(osc.replace("XB0", "XB9"))
+    # a device of that name in another subcircuit is not the dac
+    with pytest.raises(bias_noise.MeasureFailure):
+        bias_noise.dac_probe_text(osc.replace(".subckt osc ", ".subckt osc_stage "))
