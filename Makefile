@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all install test tables loop loop-two-run loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
-        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-corners bias-noise signoff clean
+        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-corners bias-noise logic signoff clean
 
 all: test
 
@@ -69,6 +69,10 @@ lockdet-sweep:
 # .noise of the bias chain at a ring stage, three corners, with the first cut for comparison
 bias-noise:
 	$(PYTHON) -m benches.bias_noise --record
+
+# the logic bench: cocotb cases in Icarus around the loop model, and the reset test
+logic:
+	$(PYTHON) -m benches.logic
 
 signoff:
 	signoff run signoff/seiq.toml

@@ -1,4 +1,5 @@
 """Logic bench: the cocotb cases around the plant and the reset test, in one Icarus run."""
+import argparse
 import json
 import os
 import resource
@@ -9,9 +10,9 @@ from seiq import cosim
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ("cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "band_step_sweep", "band_code_0",
-         "band_code_31", "unreachable_reference", "calibration_out_of_range", "reference_stop_search",
-         "reference_stop_cal", "reference_stop_locked", "reference_absent_at_reset", "band_drift",
-         "comparator_offset", "lockdet_handshake", "registers", "standby_holds_codes")
+         "band_code_31", "unreachable_reference", "lock_timeout", "calibration_out_of_range",
+         "reference_stop_search", "reference_stop_cal", "reference_stop_locked", "reference_absent_at_reset",
+         "band_drift", "comparator_offset", "lockdet_handshake", "registers", "standby_holds_codes")
 
 
 def summarize(lines, cases=CASES):
@@ -35,6 +36,12 @@ def summarize(lines, cases=CASES):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--case", action="append", choices=CASES,
+                        help="run only this case (repeatable), without the reset test; exits 1 if one fails")
+    args = parser.parse_args()
+    cases = tuple(args.case or CASES)
+
     base = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build"
     work = base / "logic"
     work.mkdir(parents=True, exist_ok=True)
@@ -42,10 +49,11 @@ def main():
     results.unlink(missing_ok=True)
     results.touch()
 
-    cosim.simulate("benches.logic_cases", None, {}, work, env={"SEIQ_RESULTS": str(results)})
-    failed, details, unknown = summarize(results.read_text().splitlines())
+    testcases = list(cases) if args.case else None
+    cosim.simulate("benches.logic_cases", testcases, {}, work, env={"SEIQ_RESULTS": str(results)})
+    failed, details, unknown = summarize(results.read_text().splitlines(), cases)
 
-    for case in CASES:
+    for case in cases:
         state = "miss" if case in failed else "pass"
         print(f"{state:5} {case:28} {details.get(case, 'no record: the case did not finish')}")
     if failed:
@@ -55,11 +63,13 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"CPU time of the simulation: {cpu.ru_utime + cpu.ru_stime:.1f} s")
     print(f"failures = {len(failed)}")
+    if args.case:
+        return 1 if failed else 0
     if unknown is None:
         print("the reset test left no record")
         return 1
     print(f"unknown_outputs = {len(unknown)}")
-    return 1 if len(details) < len(CASES) else 0
+    return 1 if len(details) < len(cases) else 0
 
 
 if __name__ == "__main__":

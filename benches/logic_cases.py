@@ -150,6 +150,27 @@ async def unreachable_reference(dut):
            f"lock flag seen {harness.ever_locked}")
 
 
+# a loop that cannot lock: one repeated search, then band_err
+
+@cocotb.test()
+async def lock_timeout(dut):
+    fit = fit_of("tt")
+    fit.icp = 1e-9
+    harness = await start(dut, fit, ctrl=0)
+    watch_lock(harness)
+    searches = []
+
+    def count_searches(h):
+        if h.slot == 0 and int(h.dut.search_start.value):
+            searches.append(h.plant.t)
+    harness.hooks.append(count_searches)
+    await harness.run_until(lambda h: h.output("band_err"), 40 * US)
+    passed = harness.output("band_err") and not harness.ever_locked and len(searches) == 2
+    record("lock_timeout", passed,
+           f"pump at 1 nA: band_err {harness.output('band_err')}, searches {len(searches)}, "
+           f"lock flag seen {harness.ever_locked}")
+
+
 # calibration that cannot succeed: duty_i's table moved 5% up, beyond its range
 
 @cocotb.test()

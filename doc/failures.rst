@@ -202,3 +202,18 @@ Loop model: spacing gain defined for two phases moving
   code in mode 4 read half the expected difference. detector_gain is now the response to one phase
   moved alone (2·vdd/T), the way the qed bench steps Q, and a phase common to both sides of a mode
   counts twice.
+
+Logic: repeated search never started
+  A search that ended outside the count limit asked for one more search from inside the SEARCH
+  state, but the search's start pulse was only given on entering SEARCH, so the sequencer waited
+  there for ever and a reference that no band reaches never raised band_err (logic bench case
+  unreachable_reference). The start pulse now also fires when the search reports done and the
+  sequencer stays in SEARCH.
+
+Logic: comparator chop one decision late
+  sacmp takes chop a short delay after cmp_clk falls and its chop flop has no reset. The first
+  calibration set chop with the mode at the start of each search, so the first decision of every
+  search in the other chop state was made in the old one, and the very first decision in an unknown
+  state. The plant applied chop at once and could not show it. The co-simulation now takes chop at
+  the falling cmp_clk as the cell does, the calibration sets chop with the last decision of the search
+  before, and one comparator clock while the detector warms up loads chop low.

@@ -68,8 +68,10 @@ module seiq_cal #(
     assign up       = cmp ^ !rising;
     assign moved    = up ? $signed({2'b00, code}) + $signed({3'b000, step})
                          : $signed({2'b00, code}) - $signed({3'b000, step});
-    assign low      = search == 4'd8 && $signed({2'b00, base}) > 7'sd15 ? $signed({2'b00, base}) - 7'sd15 : 7'sd0;
-    assign high     = search == 4'd8 && $signed({2'b00, base}) < 7'sd15 ? $signed({2'b00, base}) + 7'sd16 : 7'sd31;
+    logic signed [6:0] paired;
+    assign paired   = $signed({2'b00, base});
+    assign low      = search == 4'd8 && paired > 7'sd15 ? paired - 7'sd15 : 7'sd0;
+    assign high     = search == 4'd8 && paired < 7'sd15 ? paired + 7'sd16 : 7'sd31;
     assign next     = moved < low ? low : moved > high ? high : moved;
     assign reversal = decisions >= 4'd4 && up != last_up;
     assign last_decision = decisions == 4'd9 || (reversal && reversals == 2'd1);
@@ -92,8 +94,7 @@ module seiq_cal #(
     assign corrected_qb   = clamp($signed({3'b000, code}) - quarter_delay);
     assign corrected_q    = clamp($signed({3'b000, delay_q}) + quarter_delay);
 
-    assign qed_en = state == WARM || state == DECIDE || state == FINISH;
-    assign done   = state == DONE;
+    assign done = state == DONE;
 
     task automatic set_code(input logic [3:0] which, input logic [4:0] value);
         case (which)
@@ -107,9 +108,18 @@ module seiq_cal #(
         endcase
     endtask
 
+    // sacmp takes chop a short delay after cmp_clk falls and has no reset, so one clock during WARM
+    // loads chop low before the first decision, and each search's chop is set with the last
+    // decision of the search before it
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) cmp_clk <= 1'b0;
-        else        cmp_clk <= state == DECIDE && phase == 2'd1 && run && !start;
+        else        cmp_clk <= run && !start &&
+                               (state == DECIDE ? phase == 2'd1 : state == WARM && timer == 4'd2);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) qed_en <= 1'b0;
+        else        qed_en <= start ||
+                              (run && state != IDLE && state != DONE && !(state == FINISH && search == 4'd8));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -147,6 +157,7 @@ module seiq_cal #(
                         if (search == 4'd8) delay_q <= 5'(base + 5'd16 - next[4:0]);
                         if (last_decision) begin
                             state <= FINISH;
+                            chop  <= search == 4'd0 || search == 4'd5;
                             if (reversals == 2'd0 && !reversal && at_end) error <= 1'b1;
                         end
                     end
@@ -182,12 +193,10 @@ module seiq_cal #(
                     if (search == 4'd8) begin
                         state <= DONE;
                         mode  <= 3'd7;
-                        chop  <= 1'b0;
                     end else begin
                         state     <= DECIDE;
                         search    <= search + 4'd1;
                         mode      <= mode_of(search + 4'd1);
-                        chop      <= search == 4'd0 || search == 4'd5;
                         code      <= search == 4'd0 || search == 4'd5 ? code : 5'd16;
                         base      <= delay_q;
                         step      <= 4'd8;

@@ -66,9 +66,11 @@ module seiq_logic (
 
     // The logic clock stops with the reference, and refdet may drop ref_lost again before the
     // clock has run twice, so ref_lost sets this flag asynchronously and the flag is synchronized.
-    logic lost, lost_s, lost_clear;
-    always_ff @(posedge clk or posedge ref_lost)
-        if (ref_lost)        lost <= 1'b1;
+    // Reset sets it too, and it is cleared in OFF.
+    logic lost, lost_set, lost_s, lost_clear;
+    assign lost_set = ref_lost || !rst_n;
+    always_ff @(posedge clk or posedge lost_set)
+        if (lost_set)        lost <= 1'b1;
         else if (lost_clear) lost <= 1'b0;
     seiq_sync lost_sync (.clk(clk), .rst_n(rst_n), .d(lost), .q(lost_s));
 
@@ -146,7 +148,7 @@ module seiq_logic (
     logic       band_held, calibrated, retried, ring_on;
     logic       active, cal_wanted, standby;
 
-    assign active     = (state == BIAS || state == RING || state == SEARCH || state == CLOSE || state == ACQUIRE || state == CAL || state == LOCKED);
+    assign active     = state != OFF && state != HOLD && state != ERROR;
     assign cal_wanted = cal_en && !trim_override && !calibrated;
     assign standby    = stby_s || stby_request;
 
@@ -160,7 +162,7 @@ module seiq_logic (
         else if (active && lost_s) state_next = HOLD;
         else
             case (state)
-                OFF:     if (!ref_lost_s) state_next = BIAS;
+                OFF:     if (!ref_lost_s && !lost_s) state_next = BIAS;
                 BIAS:    if (timer == 0) state_next = RING;
                 RING:    if (timer == 0) state_next = band_override || band_held ? CLOSE : SEARCH;
                 SEARCH:  if (search_done) state_next = !out_of_range ? CLOSE : retry_state;
@@ -172,7 +174,8 @@ module seiq_logic (
                 LOCKED:  if (standby) state_next = LOCKED;
                          else if (drifted) state_next = retry_state;
                          else if (missing) state_next = ACQUIRE;
-                HOLD:    if (timer == 0) state_next = !ring_on ? BIAS : band_override || band_held ? CLOSE : SEARCH;
+                HOLD:    if (timer == 0)
+                             state_next = !ring_on ? BIAS : band_override || band_held ? CLOSE : SEARCH;
                 default: ;
             endcase
     end
@@ -201,7 +204,8 @@ module seiq_logic (
                 default: timer <= '0;
             endcase
 
-            if (state_next == OFF) {band_held, calibrated, retried, ring_on, band_err, cal_err, ref_lost_flag} <= '0;
+            if (state_next == OFF)
+                {band_held, calibrated, retried, ring_on, band_err, cal_err, ref_lost_flag} <= '0;
             if (state_next == RING) ring_on <= 1'b1;
             if (search_start) begin
                 band_held <= 1'b0;
@@ -222,7 +226,10 @@ module seiq_logic (
         end
 
     // analog controls, registered so that they never glitch
-    logic cp_on, locked;
+    logic cp_on, locked, counting, closed;
+    assign counting = state_next == RING || state_next == SEARCH;
+    assign closed   = state_next == ACQUIRE || state_next == CAL || state_next == LOCKED;
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             osc_en    <= 1'b0;
@@ -232,11 +239,12 @@ module seiq_logic (
             cp_on     <= 1'b0;
             locked    <= 1'b0;
         end else begin
-            osc_en    <= (state_next == RING || state_next == SEARCH || state_next == CLOSE || state_next == ACQUIRE || state_next == CAL || state_next == LOCKED) || (state_next == HOLD && ring_on);
-            bias_fast <= (state_next == OFF || state_next == BIAS || state_next == RING || state_next == SEARCH || state_next == ERROR) || (state_next == HOLD && !band_held);
-            pre       <= !((state_next == ACQUIRE || state_next == CAL || state_next == LOCKED));
-            div_rst_n <= (state_next == RING || state_next == SEARCH || state_next == ACQUIRE || state_next == CAL || state_next == LOCKED);
-            cp_on     <= (state_next == ACQUIRE || state_next == CAL || state_next == LOCKED);
+            osc_en    <= counting || state_next == CLOSE || closed || (state_next == HOLD && ring_on);
+            bias_fast <= counting || state_next == OFF || state_next == BIAS || state_next == ERROR ||
+                         (state_next == HOLD && !band_held);
+            pre       <= !closed;
+            div_rst_n <= counting || closed;
+            cp_on     <= closed;
             locked    <= state_next == LOCKED;
         end
 

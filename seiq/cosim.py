@@ -24,6 +24,8 @@ STATES = ("off", "bias", "ring", "search", "close", "acquire", "cal", "locked", 
 REGISTERS = {"ctrl": 0, "status": 1, "band": 2, "duty_i": 3, "duty_ib": 4, "duty_q": 5, "duty_qb": 6,
              "delay_q": 7, "delay_ib": 8, "delay_qb": 9}
 CAL_EN, BAND_OVERRIDE, TRIM_OVERRIDE, STBY_REQUEST = 1, 2, 4, 8
+# state of seiq_cal in which a comparator clock is a decision of a search
+CAL_DECIDE = 2
 
 # refdet raises ref_lost this long after the last ref edge
 REF_LOST_DELAY = 100e-9
@@ -54,6 +56,7 @@ class Harness:
         self.miss_reads = 0
         self.logic_clock = 0
         self.slot = 0
+        self.chop = None
 
     # time
 
@@ -115,10 +118,17 @@ class Harness:
         before = self.pins
         self.pins = self.read_pins()
         self.plant.apply(self.pins)
+        # sacmp takes chop just after cmp_clk falls, and holds no known chop before its first clock
+        if before.get("cmp_clk") and not self.pins["cmp_clk"]:
+            self.chop = self.pins["chop"]
         if self.pins["cmp_clk"] and not before.get("cmp_clk"):
+            chop = self.chop if self.chop is not None else int(self.plant.rng.integers(2))
+            self.plant.pins["chop"] = chop
             decision = self.plant.comparator()
-            self.decisions.append({**{name: self.pins[name] for name in ("mode", "chop") + CODES},
-                                   "decision": decision, "time": start})
+            self.plant.pins["chop"] = self.pins["chop"]
+            self.decisions.append({**{name: self.pins[name] for name in ("mode",) + CODES}, "chop": chop,
+                                   "decision": decision, "time": start,
+                                   "counted": int(self.dut.cal.state.value) == CAL_DECIDE})
             self._schedule(edge + 1000, "cmp", decision)
         self._schedule(edge + 1000, "miss", int(self.plant.miss))
 
@@ -321,8 +331,8 @@ def runner(build_dir):
     key = str(build_dir)
     if key not in _built:
         simulator.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel=TOP,
-                        build_dir=build_dir, build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
-                        log_file=Path(build_dir) / "build.log")
+                        build_dir=build_dir, build_args=["-g2012"], timescale=("1ps", "1ps"),
+                        always=True, log_file=Path(build_dir) / "build.log")
         _built[key] = simulator
     return _built[key]
 
@@ -332,15 +342,16 @@ def simulate(module, testcase, job, work, paths=(), env=None):
     work = Path(work)
     build_dir = work / "sim_build"
     simulator = runner(build_dir)
-    env = {"SEIQ_JOB": str(work / f"{testcase or 'all'}.job.json"), **(env or {})}
+    name = testcase if isinstance(testcase, str) else "cases" if testcase else "all"
+    env = {"SEIQ_JOB": str(work / f"{name}.job.json"), **(env or {})}
     Path(env["SEIQ_JOB"]).write_text(json.dumps(job))
     # the runner hands its own sys.path to the simulator's Python
     for path in (str(ROOT),) + tuple(str(p) for p in paths):
         if path not in sys.path:
             sys.path.insert(0, path)
     simulator.test(test_module=module, hdl_toplevel=TOP, testcase=testcase, build_dir=build_dir,
-                   test_dir=work, extra_env=env, seed=1, log_file=work / f"{testcase or 'all'}.log",
-                   results_xml=str(work / f"{testcase or 'all'}.xml"))
+                   test_dir=work, extra_env=env, seed=1, log_file=work / f"{name}.log",
+                   results_xml=str(work / f"{name}.xml"))
 
 
 def _fit_file(fit, work):
