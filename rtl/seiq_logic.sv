@@ -82,11 +82,10 @@ module seiq_logic (
 
     logic       search_start, search_done, out_of_range;
     logic [4:0] band_found;
-    logic [11:0] band_error;
     seiq_search search (
         .clk(clk), .rst_n(rst_n), .start(search_start), .busy(busy_s), .count(count),
         .gate(gate), .band(band_found), .done(search_done), .out_of_range(out_of_range),
-        .error(band_error)
+        .error()
     );
 
     // lock watch

@@ -76,7 +76,7 @@ class Harness:
     def _schedule(self, when, name, value):
         self.queue.append((when, name, value))
 
-    def _count_clock(self, start, cycle, period):
+    def _count_clock(self, start, cycle):
         """cnt_clk edges of one period; each falls half a count period after it rises."""
         half = 0.5 * self.fit.count_divide / cycle.freq if cycle.freq > 0 else 0.5e-9
         half = min(half, 0.5 / self.plant.f_ref)
@@ -144,7 +144,7 @@ class Harness:
 
         cycle = self.plant.ref_cycle()
         self._schedule(edge + ps(period / 2), "ref_clk", 0)
-        self._count_clock(start, cycle, period)
+        self._count_clock(start, cycle)
         late = edge + ps(period) - 300
         self._schedule(late, "miss", int(cycle.miss))
         self._schedule(late, "vlow", int(cycle.vlow))
@@ -189,7 +189,7 @@ class Harness:
             start = self.plant.t
             await self._drain(ps(start))
             cycle = self.plant.idle(min(period, end - start))
-            self._count_clock(start, cycle, period)
+            self._count_clock(start, cycle)
 
     # reset and registers
 
