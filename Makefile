@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all install test tables loop loop-two-run loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
-        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-corners bias-noise logic signoff clean
+        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
 
@@ -73,6 +73,11 @@ bias-noise:
 # the logic bench: cocotb cases in Icarus around the loop model, and the reset test
 logic:
 	$(PYTHON) -m benches.logic
+
+# the logic through Yosys: no latch, no initial block, no delay
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv; synth -top seiq_logic; check -assert; select -assert-none t:\$$_DLATCH*"
+	! grep -nE '^\s*initial\b|#\s*[0-9]' rtl/*.sv
 
 signoff:
 	signoff run signoff/seiq.toml

@@ -1,6 +1,7 @@
 """cocotb cases of the logic bench, each closing the logic's loops around the plant."""
 import copy
 import json
+import math
 import os
 from pathlib import Path
 
@@ -237,6 +238,24 @@ async def reference_absent_at_reset(dut):
            f"lock {harness.lock}, band_err {harness.output('band_err')}")
 
 
+# enable dropped in lock: back to OFF with every flag cleared, then a whole cold start
+
+@cocotb.test()
+async def enable_cycle(dut):
+    harness = await start(dut, fit_of("tt"), ctrl=0)
+    first = await settle_in_lock(harness, 25 * US)
+    dut.enable.value = 0
+    await harness.run_until(lambda h: h.state == "off", 1 * US)
+    off = harness.state == "off" and not harness.lock and harness.output("osc_en") == 0
+    await harness.periods_for(75)
+    dut.enable.value = 1
+    searches = sum(1 for _, state in harness.trace if state == "search")
+    again = await settle_in_lock(harness, 25 * US)
+    searched = sum(1 for _, state in harness.trace if state == "search") > searches
+    record("enable_cycle", first and off and again and searched and harness.lock,
+           f"off with ring and flag off {off}, new search {searched}, lock {harness.lock}")
+
+
 # band drift after lock (review cases 12 and 19)
 
 @cocotb.test()
@@ -269,7 +288,7 @@ async def band_drift(dut):
     again = sum(1 for _, state in harness.trace if state == "search") > searches
     passed = ok and again and first_loss is not None and first_loss > 0.026
     record("band_drift", passed,
-           f"kept band {kept}, first loss at {100 * first_loss if first_loss else float('nan'):.2f}% of drift, "
+           f"kept band {kept}, first loss at {100 * (first_loss or math.nan):.2f}% of drift, "
            f"new search {again}, lock {harness.lock}, band_err {harness.output('band_err')}")
 
 
@@ -310,7 +329,8 @@ async def lockdet_handshake(dut):
         reads.append(harness.miss_reads - before)
     passed = reads == [1, 1, 1, 1] and harness.lock
     record("lockdet_handshake", passed,
-           f"reads of one miss put in reference cycle 0, 1, 2, 3 of a logic cycle: {reads}, lock {harness.lock}")
+           f"reads of one miss put in reference cycle 0, 1, 2, 3 of a logic cycle: {reads}, "
+           f"lock {harness.lock}")
 
 
 # registers
