@@ -89,9 +89,8 @@ async def cold_start_ff_cold(dut):
 
 # reference across one band step
 
-@cocotb.test()
-async def band_step_sweep(dut):
-    fit = fit_of("tt")
+async def band_step_sweep(dut, corner):
+    fit = fit_of(corner)
     ring = Ring(fit)
     band = best_band(fit)
     low = ring.frequency(band, fit.vmid)
@@ -110,9 +109,19 @@ async def band_step_sweep(dut):
         locked_inside = ok and harness.lock and in_window(harness)
         if not (locked_inside or harness.output("band_err")):
             bad.append(f"{f_ref * fit.n / 1e6:.2f} MHz")
-    record("band_step_sweep", not bad,
+    record(f"band_step_sweep_{corner}", not bad,
            f"{points} references from band {band} to {band + 1} in 0.1% steps; neither lock nor band_err: "
            + (", ".join(bad) if bad else "none"))
+
+
+@cocotb.test()
+async def band_step_sweep_tt(dut):
+    await band_step_sweep(dut, "tt")
+
+
+@cocotb.test()
+async def band_step_sweep_ff_cold(dut):
+    await band_step_sweep(dut, "ff_cold")
 
 
 # bands at the ends of the dac
@@ -258,9 +267,8 @@ async def enable_cycle(dut):
 
 # band drift after lock (review cases 12 and 19)
 
-@cocotb.test()
-async def band_drift(dut):
-    fit = fit_of("tt")
+async def band_drift(dut, corner):
+    fit = fit_of(corner)
     ring = Ring(fit)
     band = best_band(fit)
     low, high = ring.frequency(band, fit.vmid), ring.frequency(band + 1, fit.vmid)
@@ -287,9 +295,24 @@ async def band_drift(dut):
     ok = ok and harness.lock and not harness.output("band_err")
     again = sum(1 for _, state in harness.trace if state == "search") > searches
     passed = ok and again and first_loss is not None and first_loss > 0.026
-    record("band_drift", passed,
+    record(f"band_drift_{corner}", passed,
            f"kept band {kept}, first loss at {100 * (first_loss or math.nan):.2f}% of drift, "
            f"new search {again}, lock {harness.lock}, band_err {harness.output('band_err')}")
+
+
+@cocotb.test()
+async def band_drift_tt(dut):
+    await band_drift(dut, "tt")
+
+
+@cocotb.test()
+async def band_drift_ss_hot(dut):
+    await band_drift(dut, "ss_hot")
+
+
+@cocotb.test()
+async def band_drift_ff_cold(dut):
+    await band_drift(dut, "ff_cold")
 
 
 # comparator offset of 10 mV (review case 14)
