@@ -1,13 +1,11 @@
 // Band-search counter on cnt_clk: counts while the synchronized gate is high, and returns the gate
 // as its acknowledge, so the logic reads a count that has stopped
-module seiq_counter #(
-    parameter int WIDTH = 12
-) (
-    input  logic             cnt_clk,
-    input  logic             por_n,
-    input  logic             gate,
-    output logic             busy,
-    output logic [WIDTH-1:0] count
+module seiq_counter (
+    input  logic        cnt_clk,
+    input  logic        por_n,
+    input  logic        gate,
+    output logic        busy,
+    output logic [11:0] count
 );
     logic rst_n;
     logic gate_seen;
@@ -19,8 +17,21 @@ module seiq_counter #(
         if (!rst_n) gate_seen <= 1'b0;
         else        gate_seen <= busy;
 
+    // cnt_clk reaches 630 MHz on the top band at ff_cold, so the carry out of the low four bits is
+    // registered and the high bits take it one clock later. The count is whole one clock after busy
+    // falls, long before the logic reads it.
+    logic [3:0] low;
+    logic [7:0] high;
+    logic       carry;
+
     always_ff @(posedge cnt_clk or negedge rst_n)
-        if (!rst_n)                  count <= '0;
-        else if (busy && !gate_seen) count <= WIDTH'(1);
-        else if (busy)               count <= count + WIDTH'(1);
+        if (!rst_n) {high, low, carry} <= '0;
+        else if (busy && !gate_seen) {high, low, carry} <= {8'd0, 4'd1, 1'b0};
+        else begin
+            low   <= busy ? low + 4'd1 : low;
+            carry <= busy && low == 4'd15;
+            high  <= high + {7'd0, carry};
+        end
+
+    assign count = {high, low};
 endmodule
