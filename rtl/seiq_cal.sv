@@ -142,8 +142,9 @@ module seiq_cal #(
                     if (timer == 0) state <= DECIDE;
                     else timer <= timer - 4'd1;
 
-                // a decision takes three logic cycles: the code settles for two, then cmp_clk is
-                // high for one and the comparator's answer is taken at its end
+                // A decision takes three logic cycles: the code settles for two, then cmp_clk is
+                // high for one and the comparator's answer is taken at its end. cmp needs no
+                // synchronizer because the comparator was clocked a whole logic cycle earlier.
                 DECIDE:
                     if (phase != 2'd2) phase <= phase + 2'd1;
                     else begin
