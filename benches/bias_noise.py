@@ -208,7 +208,8 @@ def settle(corner, band, workdir):
     if values["i_before"] <= 0:
         raise MeasureFailure(f"dac copy current {values['i_before']:.3e} A before bias_fast falls")
     steps = {name: values[name] / values["i_before"] - 1 for name in SETTLE_POINTS}
-    steps["cpu_s"] = spice.cost(log)["cpu_min"] * 60
+    cost = spice.cost(log)
+    steps["cpu_s"], steps["accepted"] = cost["cpu_min"] * 60, cost["accepted_steps"]
     return steps
 
 
@@ -217,7 +218,7 @@ def settle_lines(steps):
               "i_100u": "100 us", "i_end": "398 us"}
     return ["", "dac base copy after bias_fast falls (ring in standby), change of its current in ppm",
             "  ".join(f"{labels[k]} {1e6 * steps[k]:+.0f}" for k in SETTLE_POINTS),
-            f"(transient {steps['cpu_s']:.1f} s of CPU)"]
+            f"(transient: {steps['accepted']} accepted steps, {steps['cpu_s']:.1f} s of CPU)"]
 
 
 def table_lines(result, out, rows=12):
