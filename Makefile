@@ -79,6 +79,15 @@ logic-synth:
 	yosys -q -p "read_slang rtl/*.sv; synth -top seiq_logic; check -assert; select -assert-none t:\$$_DLATCH*"
 	! grep -nE '^\s*initial\b|#\s*[0-9]' rtl/*.sv
 
+# the cal bench through signoff: 8 mismatch samples at each corner, recorded in doc/runs/cal_<corner>.txt
+.PHONY: cal
+cal:
+	status=0; for c in $(CORNERS); do \
+	    signoff sim signoff/seiq.toml cal --corner $$c --samples 8 -j 2 --out build/signoff/cal_$$c; \
+	    $(PYTHON) -m benches.cal --corner $$c --record-from build/signoff/cal_$$c \
+	        --command "signoff sim signoff/seiq.toml cal --corner $$c --samples 8 -j 2" || status=1; \
+	done; exit $$status
+
 signoff:
 	signoff run signoff/seiq.toml
 
