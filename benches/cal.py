@@ -395,6 +395,16 @@ def lsb_volts(fit, mode):
     return abs(table[31] - table[0]) / 31 * fit.detector_gain[1]
 
 
+def balanced_last_search(decisions, codes):
+    """Whether the last spacing search (mode 6) moved delay_q and delay_qb by equal and opposite
+    amounts at every decision and at its end."""
+    last = [d for d in decisions if d["mode"] == 6]
+    if not last:
+        return False
+    start_q, start_qb = last[0]["delay_q"], last[0]["delay_qb"]
+    return all(d["delay_q"] - start_q == start_qb - d["delay_qb"] for d in last + [codes])
+
+
 def residual_lsb(fit, codes, views, offset_common):
     """How far the plant's detector is from the measured outputs at the given codes, in code steps of
     each mode's search."""
@@ -419,9 +429,13 @@ def setup(workdir, corner, seed):
                           .replace(".option seed=1", f".option seed={seed}"))
     for name, target in (("header.spice", header), ("cells.spice", netlist), ("cal.sp", DECK)):
         link = workdir / name
+        target = Path(target).resolve()
+        # signoff writes its header and netlist into the run folder under these names already
+        if link.exists() and link.resolve() == target:
+            continue
         if link.is_symlink() or link.exists():
             link.unlink()
-        link.symlink_to(Path(target).resolve())
+        link.symlink_to(target)
     (workdir / "bench_cells.spice").write_text(kit.bench_cells(DECK.read_text(), netlist))
 
 
@@ -487,6 +501,8 @@ def run_sample(corner, seed, workdir, vdd):
     figures["cal_err"] = calibration.cal_err
     figures["cal_finished"] = int(calibration.finished)
     figures["decisions"] = len(calibration.decisions)
+    figures["last_search_decisions"] = sum(d["mode"] == 6 for d in calibration.decisions)
+    figures["last_search_balanced"] = int(balanced_last_search(calibration.decisions, codes))
     figures["comparator_offset_mv_chop0"] = offsets[0] * 1e3
     figures["comparator_offset_mv_chop1"] = offsets[1] * 1e3
     figures["comparator_runs"] = decisions

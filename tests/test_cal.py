@@ -224,3 +224,16 @@ def test_reanchored_fit_meets_the_outputs_at_the_codes():
     # the slopes stay
     assert np.diff(moved.duty_code[1]) == pytest.approx(np.diff(fit.duty_code[1]))
     assert moved.delay_code == fit.delay_code
+
+
+def test_last_search_balance():
+    def step(mode, q, qb):
+        return {"mode": mode, "delay_q": q, "delay_qb": qb}
+
+    decisions = [step(4, 16, 16), step(4, 20, 16), step(5, 20, 16), step(6, 20, 16), step(6, 24, 12),
+                 step(6, 22, 14)]
+    assert cal.balanced_last_search(decisions, {"delay_q": 21, "delay_qb": 15})
+    assert not cal.balanced_last_search(decisions, {"delay_q": 21, "delay_qb": 16})
+    decisions[4] = step(6, 24, 16)
+    assert not cal.balanced_last_search(decisions, {"delay_q": 21, "delay_qb": 15})
+    assert not cal.balanced_last_search(decisions[:3], {"delay_q": 20, "delay_qb": 16})
