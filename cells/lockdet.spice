@@ -29,9 +29,23 @@ XCNA outp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XCPB outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCNB outn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* next stage's inverter gates, half width
+XGNA vss outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGPA vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGNB vss outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGPB vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* phase loads, half the ring's osc_dummy (a trim input)
+XPNA vss outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPPA vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
+XPNB vss outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPPB vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
+
 * wire estimates
-Cwp outp vss 2f
-Cwn outn vss 2f
+* Half the ring's per-node estimates (3 fF on the stage, 3 fF on the phase route), as every
+* device here is half. Once the ring is drawn, half its extracted node capacitance goes here.
+Cwp outp vss 3f
+Cwn outn vss 3f
 .ends lockdet_stage
 
 .subckt lockdet vdd vss up dn irep clr miss
@@ -44,6 +58,10 @@ XDN irep irep vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.5
 XMN vbp irep vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.5 ad=0.26 as=0.26 pd=2.34 ps=2.34
 * a quarter of the ring's vbp diode (5/0.5) for a quarter of the current
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+* About 250 fF on each rail. Without them one switching stage kicked vbp down by 90 mV at
+* ss_hot, as the ring's rails with four stages on them are not kicked.
+XKN vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XKP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * first edge and skew
 Xfirst up dn vss vss vdd vdd first sky130_fd_sc_hd__or2_1
@@ -51,28 +69,52 @@ Xfirstb up dn vss vss vdd vdd firstb sky130_fd_sc_hd__nor2_1
 Xskew up dn vss vss vdd vdd skew sky130_fd_sc_hd__xor2_1
 
 * window
-* Two replica stages delay the first edge; A only gives B a ring-like input edge.
-* skew is then sampled, and it is high only while one pulse has started and the other has not,
-* so a short first pulse that the stages swallow can't set miss either.
-XSA vdd vss vbp irep firstb first arise afall lockdet_stage
-XSB vdd vss vbp irep arise afall bfall brise lockdet_stage
+* One replica stage, loaded as a ring node, delays the first edge and clocks the flop, which
+* samples skew, high while one pulse has started and the other has not. The gates and the
+* flop's setup make the short fixed part. A buffer on the clock would add about 70 ps.
+XS vdd vss vbp irep firstb first rise fall lockdet_stage
+* two gate loads on fall for the two clock pins on rise
+Xfallload1 fall vss vss vdd vdd fallload1 sky130_fd_sc_hd__inv_1
+Xfallload2 fall vss vss vdd vdd fallload2 sky130_fd_sc_hd__inv_1
+
+* hit
+* skew sampled once a reference cycle; it stands until the next sample
+Xhit rise skew vss vss vdd vdd hit sky130_fd_sc_hd__dfxtp_1
+
+* late set
+* A hit is added to miss about 2 ns after the sample (3 ns at ss_hot), well clear of the clear
+* pulse and of the logic's sampling edge, which both sit near a reference edge as the pulses do.
+* A one-shot: armed rises with rise and falls when its delayed copy arrives, so the chain carries
+* a wide pulse. Delaying the short sampling pulse itself lost it at ss_hot.
+Xarm rise vdd lateb vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
+Xlate1 armed vss vss vdd vdd late1 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xlate2 late1 vss vss vdd vdd late2 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xlate3 late2 vss vss vdd vdd late3 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xlate4 late3 vss vss vdd vdd late4 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xlate5 late4 vss vss vdd vdd late sky130_fd_sc_hd__clkdlybuf4s50_1
+Xlateb late vss vss vdd vdd lateb sky130_fd_sc_hd__inv_1
 
 * flag
-* buf_2 on the clock is the fixed part of the window, about 20 ps more than buf_1
-Xclk brise vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-Xclkdummy bfall vss vss vdd vdd clkdummy sky130_fd_sc_hd__buf_2
-Xdata skew miss vss vss vdd vdd data sky130_fd_sc_hd__or2_1
-Xclrb clr vss vss vdd vdd clrb sky130_fd_sc_hd__inv_1
-Xflag clk data clrb vss vss vdd vdd miss sky130_fd_sc_hd__dfrtp_1
+Xhold hit miss vss vss vdd vdd held sky130_fd_sc_hd__or2_1
+Xflag late held clearb vss vss vdd vdd miss sky130_fd_sc_hd__dfrtp_1
+
+* clear pulse
+* clearb is low for about 1 ns after clr rises, so the level of clr does not matter
+Xcd1 clr vss vss vdd vdd cd1 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xcd2 cd1 vss vss vdd vdd cd2 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xcd3 cd2 vss vss vdd vdd cd3 sky130_fd_sc_hd__clkdlybuf4s50_1
+Xcdb cd3 vss vss vdd vdd cdb sky130_fd_sc_hd__inv_1
+Xclear clr cdb vss vss vdd vdd clearb sky130_fd_sc_hd__nand2_1
 
 * wire estimates
-Cwskew skew vss 3f
 Cwfirst first vss 3f
 Cwfirstb firstb vss 3f
-Cwarise arise vss 2f
-Cwafall afall vss 2f
-Cwclk clk vss 2f
-Cwdata data vss 2f
+Cwskew skew vss 3f
+Cwhit hit vss 2f
+Cwarmed armed vss 2f
+Cwlate late vss 2f
+Cwheld held vss 2f
+Cwclearb clearb vss 2f
 Cwmiss miss vss 5f
 Cwirep irep vss 5f
 .ends lockdet
