@@ -3,7 +3,7 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all install test tables loop loop-two-run loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
-        icp-temp lockdet-sweep qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
+        icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
 
@@ -65,6 +65,10 @@ icp-temp:
 
 lockdet-sweep:
 	$(PYTHON) -m benches.lockdet_sweep --record
+
+# the clear handshake: a skewed reference cycle in each place of a logic cycle, read once
+lockdet-clear:
+	$(PYTHON) -m benches.lockdet_clear --record
 
 # .noise of the bias chain at a ring stage, three corners, with the first cut for comparison
 bias-noise:

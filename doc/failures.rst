@@ -217,3 +217,26 @@ Logic: comparator chop one decision late
   state. The plant applied chop at once and could not show it. The co-simulation now takes chop at
   the falling cmp_clk as the cell does, the calibration sets chop with the last decision of the search
   before, and one comparator clock while the detector warms up loads chop low.
+
+Lock detector: second edge cut short in its replica stage
+  A window taken between two replica paths, the first edge through two stages and the second edge
+  (the AND of up and dn) through one, missed at every corner. The AND lasts only the pump's reset
+  time after the second edge (350 ps on the bench), so its stage turned back before it finished its
+  swing, and the flop saw the end of the pulse rather than the second edge. The window is again one
+  replica stage on the first edge, and the flop samples the XOR of up and dn as a level.
+
+Lock detector: late set lost in its delay chain
+  The first late set passed the sampling clock itself, a pulse about 1 ns wide, through eight kit
+  delay cells. At ss_hot the chain narrowed the pulse until it vanished for small skews, so miss
+  followed the chain and not the window. A one-shot now hands the chain a pulse as wide as its delay.
+
+Lock detector: replica bias kicked by its own stage
+  The replica's vbp carries only its own gates, and one stage switching pulled it down by 90 mV at
+  ss_hot, which sped the stage up and moved the window. About 250 fF of MOS capacitance on vbp and
+  on irep now holds both within about 12 mV.
+
+Lock detector benches: case number rounded down by the solver
+  The sweep deck's behavioural sources took the case number as floor(time / cycle) and used it in
+  further sources as a node voltage. Solved to within its tolerance, 31 could read as 30.99999, so
+  the first dn-leading case ran as a copy of the last up-leading one. The number is now held half way
+  between integers.
