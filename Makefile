@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables loop loop-two-run loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -16,9 +16,23 @@ test:
 tables:
 	$(PYTHON) -m seiq.tables
 
-# main job: the closed loop on transistors at tt, with its lock plot
+# the loop model fitted to its block runs, with jitter and cold start, at three corners; model-fit
+# also writes the fits that the logic bench and the tests read
+model:
+	for c in $(CORNERS); do $(PYTHON) -m benches.model --corner $$c --record || exit 1; done
+
+model-fit:
+	for c in $(CORNERS); do \
+	    $(PYTHON) -m benches.model --corner $$c --record --fit-out tests/cases/fit_$$c.toml || exit 1; done
+
+# main job: the loop bench at tt (the model's fit, then the settling run with a 2% step and ten cycles
+# on transistors), with its lock plot
 loop:
-	$(PYTHON) -m benches.loop --corner tt --plot doc/img/lock_tt.png --record
+	$(PYTHON) -m benches.model --loop --corner tt --plot doc/img/lock_tt.png --record
+
+# the whole closed loop on transistors at tt, about an hour
+loop-whole:
+	$(PYTHON) -m benches.loop --corner tt --plot doc/img/lock_whole_tt.png --record
 
 # the two runs that stand for the whole loop in CI (loop bench), recorded at three corners
 loop-two-run:

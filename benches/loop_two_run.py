@@ -4,8 +4,9 @@ fit        the oscillator with its real loads and the divider, on transistors at
            frequency at three vctrl levels on the preset band, and the divider's latency from
            its release edge to its first output edge.
 settle     transistor bias, pfd, cp and lf around a behavioural oscillator and divider fitted
-           from the fit run: lock from the preset vctrl and a reference shifted by 2 ns.
-           start_error_ps, lock_error_ps and lock_ppm come from this run.
+           from the fit run: lock from the preset vctrl and a reference shifted by 2 ns, then a
+           2% reference frequency step. start_error_ps, lock_error_ps and lock_ppm come from
+           this run before the step, and the step's settling time after it.
 transistor the whole transistor deck (benches.loop) started in lock, for ten reference
            cycles: eight output cycles in every reference cycle, and a start error that the
            pump corrects with the right sign. power_mw comes from this run.
@@ -31,6 +32,8 @@ FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
 FIT_LEVEL_NS = 18e-9
 FIT_SETTLE = 6e-9
 TRANSISTOR_CYCLES = 10
+STEP = 0.02
+STEP_CYCLES = 100
 TRANSISTOR_START_PS = 100       # inside the lock detector's window, three times the static error
 
 RUNS = {
@@ -135,10 +138,17 @@ def lock_vctrl(coeffs, low, high):
 
 # settling run
 
-def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles):
+def settle_edges(cycles, phase_ps, step_cycles=0, step=STEP):
+    """Reference edges: release, cycles at f_ref with the preset shift, then step_cycles at f_ref (1 + step)."""
+    edges = [PERIOD, T_RELEASE] + [T_RELEASE + (1 + k) * PERIOD + phase_ps * 1e-12 for k in range(cycles)]
+    edges += [edges[-1] + (1 + k) * PERIOD / (1 + step) for k in range(step_cycles)]
+    return edges
+
+
+def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, step_cycles=0):
     a2, a1, a0 = fitted["coeffs"]
     f_start = np.polyval(fitted["coeffs"], vctrl)
-    edges = [PERIOD, T_RELEASE] + [T_RELEASE + (1 + k) * PERIOD + phase_ps * 1e-12 for k in range(cycles)]
+    edges = settle_edges(cycles, phase_ps, step_cycles)
     stop = edges[-1] + 0.6 * PERIOD
     first_div = T_RELEASE + fitted["latency"]
     # behavioural divider: output rises where the phase in oscillator cycles passes a multiple of 8
@@ -180,17 +190,25 @@ def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles):
     return "\n".join(lines) + "\n", edges, stop
 
 
-def settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, workdir):
-    text, edges, stop = settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles)
+def settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, workdir, step_cycles=0):
+    """Lock figures from the cycles before the step; with step_cycles, the divider's edges after it."""
+    text, edges, stop = settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, step_cycles)
     log = spice.run(text, workdir / "settle", "settle")
     time, values = spice.read_wrdata(workdir / "settle" / "settle.txt")
     ref = measure.crossings(time, values[:, 0], vdd / 2, "rise")
     div = measure.crossings(time, values[:, 1], vdd / 2, "rise")
-    ref = ref[(ref > T_RELEASE + 0.5 * PERIOD) & (ref < stop - 0.55 * PERIOD)]
-    locked = measure.phase_error(ref, div)
-    return {"start_error_ps": measure.worst(locked.errors[:3])[0] * 1e12,
-            "lock_error_ps": locked.lock_error * 1e12, "lock_ppm": abs(locked.ppm),
-            "settle_vctrl_end_v": float(values[-1, 2]), **spice.cost(log)}, (time, values, ref, locked)
+    t_step = edges[cycles + 1] if step_cycles else stop
+    ref = ref[(ref > T_RELEASE + 0.5 * PERIOD) & (ref < min(stop - 0.55 * PERIOD, t_step + 0.5 * PERIOD))]
+    locked = measure.phase_error(ref, div[div < t_step + 0.5 * PERIOD])
+    at_step = int(np.searchsorted(time, t_step))
+    found = {"start_error_ps": measure.worst(locked.errors[:3])[0] * 1e12,
+             "lock_error_ps": locked.lock_error * 1e12, "lock_ppm": abs(locked.ppm),
+             "settle_vctrl_end_v": float(values[at_step - 1, 2]), **spice.cost(log)}
+    if step_cycles:
+        found["step_time"] = t_step
+        found["step_div_edges"] = div[div > t_step - 4 * PERIOD]
+        found["step_vctrl_end_v"] = float(values[-1, 2])
+    return found, (time, values, ref, locked)
 
 
 # ten cycles on transistors
@@ -260,28 +278,19 @@ def transistor(corner, band, vctrl, lag, workdir):
     return found, problems
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--phase-ps", type=float, default=2000)
-    parser.add_argument("--settle-cycles", type=int, default=120)
-    parser.add_argument("--record", action="store_true")
-    args = parser.parse_args(argv)
-
-    workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"loop_two_run_{args.corner}"))
-    header, netlist = kit.bench_inputs(args.corner, workdir=workdir / "inputs")
-    vdd = float(kit.corner(args.corner)["vdd"])
-    band, vctrl = loop.preset(args.corner)
-    try:
-        fitted = fit(args.corner, header, netlist, vdd, band, vctrl, workdir)
-        v_lock = lock_vctrl(fitted["coeffs"], min(fitted["levels"]), max(fitted["levels"]))
-        settled, _ = settle(args.corner, header, netlist, vdd, fitted, vctrl, args.phase_ps,
-                            args.settle_cycles, workdir)
-        lag, lag_cost = fit_latency(args.corner, header, netlist, vdd, band, v_lock, workdir)
-        ten, problems = transistor(args.corner, band, v_lock, lag, workdir)
-    except (spice.SimulationError, CheckFailure, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        return 1
+def two_runs(corner, workdir, phase_ps=2000, settle_cycles=120, step_cycles=0):
+    """The fit, settling and ten-cycle runs at a corner: the figures, the ten-cycle problems, the
+    settling run's own results (with the step's divider edges when step_cycles is given) and its
+    waveforms."""
+    header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
+    vdd = float(kit.corner(corner)["vdd"])
+    band, vctrl = loop.preset(corner)
+    fitted = fit(corner, header, netlist, vdd, band, vctrl, workdir)
+    v_lock = lock_vctrl(fitted["coeffs"], min(fitted["levels"]), max(fitted["levels"]))
+    settled, wave = settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, settle_cycles, workdir,
+                           step_cycles)
+    lag, lag_cost = fit_latency(corner, header, netlist, vdd, band, v_lock, workdir)
+    ten, problems = transistor(corner, band, v_lock, lag, workdir)
 
     result = {
         "start_error_ps": abs(settled["start_error_ps"]),
@@ -303,6 +312,24 @@ def main(argv=None):
         + ten["accepted_steps"],
         "cpu_min": fitted["cpu_min"] + lag_cost["cpu_min"] + settled["cpu_min"] + ten["cpu_min"],
     }
+    return result, problems, settled, wave
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--phase-ps", type=float, default=2000)
+    parser.add_argument("--settle-cycles", type=int, default=120)
+    parser.add_argument("--record", action="store_true")
+    args = parser.parse_args(argv)
+
+    workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"loop_two_run_{args.corner}"))
+    try:
+        result, problems, _, _ = two_runs(args.corner, workdir, args.phase_ps, args.settle_cycles)
+    except (spice.SimulationError, CheckFailure, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+
     text = "\n".join(f"{name} = {value:.6g}" for name, value in result.items())
     print(text)
     print("runs: start_error_ps, lock_error_ps and lock_ppm from the settling run (behavioural oscillator "

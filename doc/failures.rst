@@ -240,3 +240,19 @@ Lock detector benches: case number rounded down by the solver
   further sources as a node voltage. Solved to within its tolerance, 31 could read as 30.99999, so
   the first dn-leading case ran as a copy of the last up-leading one. The number is now held half way
   between integers.
+
+Model bench: kick pulse held for the whole run
+  The first impulse-sensitivity run gave its kick source a pulse width of 0, which ngspice reads as
+  the whole run, so the kicked copy's i was held near 2.6 V and that ring stopped. The kicks now have
+  a 1 ps top between their 5 ps edges.
+
+Model bench: noise spectra read from the wrong plot
+  After each .noise analysis ngspice makes the integrated-noise plot the current one, so writing
+  onoise_spectrum failed. The deck now selects each analysis's spectrum plot by name before writing
+  it, and the bench squares the densities, which ngspice gives per root hertz.
+
+Model bench: detector averages not started at their levels
+  A 60 ns transient of qed with .ic on both RC sections of each average still started every average
+  at 0 V and read 88% of the duty gain and 66% of the spacing gain. The cause was not found. The
+  averages pass DC exactly, so the gains now come from the operating point of qed with i and q high
+  and ib and qb low: the swing of a phase average and of an XOR average.

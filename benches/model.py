@@ -1,0 +1,857 @@
+"""Model and loop benches: block runs at the corner, the loop model fitted to them, and its figures."""
+import argparse
+import math
+import os
+import re
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from scipy.optimize import least_squares
+
+from benches.loop import F_REF, F_TARGET, MID_CODE, N_DIV
+from seiq import kit, measure, spice
+from seiq.model import Fit, Loop
+
+DECKS = Path(__file__).resolve().parent
+RECORDS = kit.ROOT / "doc" / "runs"
+
+CODES = 32
+EDGE = 100e-12
+SOURCE_OHMS = 50
+
+# band table
+RING_STEP = 35e-12
+RING_START = 60e-9
+RING_SETTLE = 2.5e-9
+RING_CYCLES = 3
+TUNING_POINTS = np.linspace(0.45, 1.35, 7)
+TUNING_CODES = 3
+
+
+class MeasureFailure(RuntimeError):
+    pass
+
+
+class RunFolder:
+    """A run folder per deck, holding links to the corner's header and netlist beside the deck."""
+
+    def __init__(self, root, header, netlist):
+        self.root = Path(root)
+        self.header, self.netlist = Path(header).resolve(), Path(netlist).resolve()
+
+    def run(self, deck, name, stimulus):
+        folder = self.root / name
+        folder.mkdir(parents=True, exist_ok=True)
+        for link, target in (("header.spice", self.header), ("cells.spice", self.netlist)):
+            path = folder / link
+            if path.is_symlink() or path.exists():
+                path.unlink()
+            path.symlink_to(target)
+        (folder / "stimulus.spice").write_text(stimulus)
+        log = spice.run((DECKS / deck).read_text(), folder, Path(deck).stem)
+        return folder, log
+
+
+def pwl(points):
+    body = " ".join(f"{t:.6e} {v:.5g}" for t, v in points)
+    return f"pwl({body})"
+
+
+def held(values, starts):
+    """A PWL holding values[k] from starts[k], with real edges at each change."""
+    points = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            points += [(starts[k] - EDGE, values[k - 1]), (starts[k], values[k])]
+    return pwl(points)
+
+
+# band table, tuning curves and the trim's codes
+
+TRIM_CODES = [0, 8, 16, 24, 31]
+
+
+def ring_segments(points):
+    """(code, vctrl, duty, delay, start, measure from, end) for each point of (code, vctrl, duty,
+    delay), long enough at a fifth below each code's rough frequency."""
+    segments, t = [], 1e-9
+    for code, vctrl, duty, delay in points:
+        guess = 0.8 * (430e6 + 20e6 * code)
+        settle = RING_SETTLE + (RING_START if not segments else 0.0)
+        end = t + settle + (RING_CYCLES + 1.5) / guess
+        segments.append((code, vctrl, duty, delay, t, t + settle, end))
+        t = end
+    return segments
+
+
+def ring_stimulus(segments, vdd, bias_fast=True):
+    starts = [s[4] for s in segments]
+    lines = ["* vctrl through 1 kohm, codes through 50 ohm, en rising at 1 ns",
+             f"vctrl vctrl_source 0 {held([s[1] for s in segments], starts)}",
+             "rctrl vctrl_source vctrl 1k",
+             f"ven en_source 0 {pwl([(0, 0), (0.9e-9, 0), (1e-9, vdd)])}",
+             f"ren en_source en {SOURCE_OHMS}",
+             f"vfast fast_source 0 {vdd if bias_fast else 0}",
+             f"rfast fast_source bias_fast {SOURCE_OHMS}"]
+    for index, name in ((0, "band"), (2, "duty"), (3, "delay")):
+        for bit in range(5):
+            values = [vdd * ((s[index] >> bit) & 1) for s in segments]
+            lines += [f"v{name}{bit} {name}{bit}_source 0 {held(values, starts)}",
+                      f"r{name}{bit} {name}{bit}_source {name}{bit} {SOURCE_OHMS}"]
+    lines.append(f".tran {RING_STEP:.3e} {segments[-1][6]:.6e} 0 {RING_STEP:.3e}")
+    return "\n".join(lines) + "\n"
+
+
+def segment_edges(edges, segment, what):
+    inside = edges[(edges >= segment[5]) & (edges <= segment[6])]
+    if inside.size < RING_CYCLES + 1:
+        raise MeasureFailure(f"{what} at code {segment[0]}, {segment[1]:.3f} V: {inside.size} rising edges, "
+                             f"{RING_CYCLES + 1} needed")
+    return inside[:RING_CYCLES + 1]
+
+
+def ring_table(time, values, segments, vdd):
+    """Frequency and mean ring supply current of each segment, and the time the ring starts running."""
+    edges = measure.crossings(time, values[:, 0], vdd / 2, "rise")
+    freqs, amps = [], []
+    for segment in segments:
+        inside = segment_edges(edges, segment, "ring")
+        freqs.append(RING_CYCLES / (inside[-1] - inside[0]))
+        window = (time >= inside[0]) & (time <= inside[-1])
+        amps.append(-np.trapezoid(values[window, 1], time[window]) / (inside[-1] - inside[0]))
+    # the ring runs from the first of two periods within a tenth of the first segment's
+    periods = np.diff(edges)
+    regular = np.abs(periods * freqs[0] - 1) < 0.1
+    running = np.nonzero(regular[:-1] & regular[1:])[0]
+    return np.array(freqs), np.array(amps), float(edges[running[0]])
+
+
+def trim_response(time, values, segments, vdd):
+    """Duty (%) of the q trim's obuf output and its delay after the ring's q, per segment, and the
+    four rising-edge intervals i, q, ib, qb at the ring in the first."""
+    half = vdd / 2
+    ring = {name: measure.crossings(time, values[:, k], half, "rise") for name, k in
+            (("i", 0), ("q", 2), ("ib", 4), ("qb", 5))}
+    out_rise = measure.crossings(time, values[:, 3], half, "rise")
+    out_fall = measure.crossings(time, values[:, 3], half, "fall")
+    duty, delay = [], []
+    for segment in segments:
+        q = segment_edges(ring["q"], segment, "ring q")
+        period = (q[-1] - q[0]) / RING_CYCLES
+        rises = np.array([out_rise[out_rise > t][0] for t in q[:-1]])
+        falls = np.array([out_fall[out_fall > r][0] for r in rises])
+        duty.append(100 * float(np.mean(falls - rises)) / period)
+        delay.append(float(np.mean(rises - q[:-1])))
+    first = segments[0]
+    i = segment_edges(ring["i"], first, "ring i")[:RING_CYCLES]
+    marks = [i]
+    for name in ("q", "ib", "qb"):
+        marks.append(np.array([ring[name][ring[name] > t][0] for t in i]))
+    marks.append(i + np.median(np.diff(segment_edges(ring["i"], first, "ring i"))))
+    intervals = [float(np.mean(b - a)) for a, b in zip(marks[:-1], marks[1:])]
+    return np.array(duty), np.array(delay), intervals
+
+
+def run_ring(folder, name, points, vdd):
+    segments = ring_segments(points)
+    path, log = folder.run("model_ring.spice", name, ring_stimulus(segments, vdd))
+    time, values = spice.read_wrdata(path / "ring.txt")
+    freqs, amps, first = ring_table(time, values, segments, vdd)
+    return freqs, amps, first, (time, values, segments), spice.cost(log)
+
+
+def tuning_points(vdd):
+    points = list(TUNING_POINTS)
+    if min(abs(p - vdd / 2) for p in points) > 1e-3:
+        points.append(vdd / 2)
+    return sorted(points)
+
+
+def band_table(folder, vdd):
+    """Every code at vmid, then the codes around 600 MHz over the fine range, then the q trim's codes.
+
+    Codes outside the tuning set take the relative tuning curve of the nearest code in it, scaled to
+    their own frequency at vmid."""
+    vmid = vdd / 2
+    f_mid, i_mid, first_edge, _, cost_mid = run_ring(
+        folder, "bands", [(c, vmid, MID_CODE, MID_CODE) for c in range(CODES)], vdd)
+    nearest = int(np.argmin(np.abs(f_mid - F_TARGET)))
+    first = int(np.clip(nearest - TUNING_CODES // 2, 0, CODES - TUNING_CODES))
+    codes = list(range(first, first + TUNING_CODES))
+    levels = tuning_points(vdd)
+    points = [(c, v, MID_CODE, MID_CODE) for c in codes for v in levels]
+    trims = [(nearest, vmid, d, MID_CODE) for d in TRIM_CODES] + [(nearest, vmid, MID_CODE, d) for d in TRIM_CODES]
+    freqs, amps, _, (time, values, segments), cost_tune = run_ring(folder, "tuning", points + trims, vdd)
+    count = len(points)
+    f_tune = freqs[:count].reshape(len(codes), len(levels))
+    duty, delay, intervals = trim_response(time, values, segments[count:], vdd)
+
+    table = np.empty((CODES, len(levels)))
+    at_mid = levels.index(min(levels, key=lambda v: abs(v - vmid)))
+    for code in range(CODES):
+        if code in codes:
+            table[code] = f_tune[codes.index(code)]
+        else:
+            shape = f_tune[codes.index(min(codes, key=lambda c: abs(c - code)))]
+            table[code] = f_mid[code] * shape / shape[at_mid]
+    repeat = float(np.max(np.abs(f_tune[:, at_mid] / f_mid[codes] - 1)))
+    return {"levels": levels, "table": table, "f_mid": f_mid, "i_mid": i_mid, "codes": codes,
+            "f_tune": f_tune, "nearest": nearest, "repeat_error": repeat, "ring_start": first_edge - 1e-9,
+            "trim_duty": duty[:len(TRIM_CODES)], "trim_delay": delay[len(TRIM_CODES):],
+            "trim_duty_delay": delay[:len(TRIM_CODES)], "intervals": intervals,
+            "cost": [cost_mid, cost_tune]}
+
+
+# impulse sensitivity
+
+KICKS = 24
+KICK_SPACING = 3                # cycles between kicks; the amplitude has settled by the next
+KICK_CHARGE = 1e-15
+KICK_EDGE = 5e-12
+KICK_TOP = 1e-12
+ISF_STEPS_PER_CYCLE = 200
+ISF_LEAD_CYCLES = 6
+BIAS_POINTS = 8
+ISF_START = 15e-9
+START_KICK = 40e-15
+
+
+def lock_point(bands):
+    """The band nearest 600 MHz at vmid and the vctrl that gives 600 MHz on its tuning curve."""
+    code = bands["nearest"]
+    curve = bands["f_tune"][bands["codes"].index(code)]
+    levels = np.asarray(bands["levels"])
+    if not curve.min() <= F_TARGET <= curve.max():
+        raise MeasureFailure(f"band {code} does not reach 600 MHz between {levels[0]} and {levels[-1]} V")
+    k = int(np.nonzero(np.diff(np.sign(curve - F_TARGET)) != 0)[0][0])
+    vctrl = levels[k] + (F_TARGET - curve[k]) * (levels[k + 1] - levels[k]) / (curve[k + 1] - curve[k])
+    return code, float(vctrl)
+
+
+def isf_schedule(period, start):
+    first = ISF_LEAD_CYCLES * period + start
+    spacing = (KICK_SPACING + 1 / KICKS) * period
+    centres = first + KICK_EDGE + KICK_TOP / 2 + spacing * np.arange(KICKS)
+    stop = first + spacing * KICKS + 3 * period
+    return first, spacing, centres, stop
+
+
+def isf_stimulus(code, vctrl, vdd, period, start):
+    first, spacing, _, stop = isf_schedule(period, start)
+    amplitude = KICK_CHARGE / (KICK_EDGE + KICK_TOP)
+    step = period / ISF_STEPS_PER_CYCLE
+    # en is high from the operating point, so the rails need not recover from standby, and one
+    # common kick starts both copies out of their balanced point alike
+    lines = ["* codes and vctrl straight from sources, so that no shared node couples the two copies",
+             f"vctrl vctrl 0 {vctrl:.5f}",
+             f"ven en 0 {vdd}",
+             f"istart_clean 0 i pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)",
+             f"istart_kicked 0 ki pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
+    # a pulse width of 0 would read as the whole run, so the top is 1 ps
+    lines += [f"* kicks of {KICK_CHARGE * 1e15:g} fC on the kicked copy's i, {KICKS} over one period's phases",
+              f"ikick 0 ki pulse(0 {amplitude:.5e} {first:.6e} {KICK_EDGE:.3e} {KICK_EDGE:.3e} {KICK_TOP:.3e} "
+              f"{spacing:.6e})",
+              f".tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
+    return "\n".join(lines) + "\n"
+
+
+def isf_from_edges(clean, kicked, centres, charge):
+    """Phase of each kick in the kicked copy's cycle (0 at i rising) and the phase step it caused,
+    per coulomb: the lead of the kicked copy's rising edges over the clean copy's, settled just before
+    the next kick, less the lead before this one."""
+    clean = np.asarray(clean, dtype=float)
+    kicked = np.asarray(kicked, dtype=float)
+    centres = np.asarray(centres, dtype=float)
+    if clean.size < 4 or kicked.size < 4 or centres.size < 2:
+        raise MeasureFailure("too few edges or kicks for the impulse sensitivity")
+    count = min(clean.size, kicked.size)
+    clean, kicked = clean[:count], kicked[:count]
+    period = float(np.median(np.diff(clean)))
+    if np.max(np.abs(clean - kicked)) > 0.25 * period:
+        raise MeasureFailure("the kicked copy lost its edge count against the clean one")
+    if np.any(np.diff(centres) < 2 * period):
+        raise MeasureFailure("kicks closer than two periods")
+
+    def lead_before(t):
+        picks = np.nonzero(clean < t - 0.05 * period)[0][-2:]
+        if picks.size < 2:
+            raise MeasureFailure("no settled edges before a kick")
+        return float(np.mean(clean[picks] - kicked[picks]))
+
+    bounds = list(centres[1:]) + [clean[-1] + 0.1 * period]
+    if np.any(kicked[-2:] < centres[-1] + 1.5 * period):
+        raise MeasureFailure("the run ends too soon after the last kick")
+    leads = [lead_before(centres[0])] + [lead_before(t) for t in bounds]
+    phases, steps = [], []
+    for j, t in enumerate(centres):
+        before = kicked[kicked <= t]
+        if before.size == 0:
+            raise MeasureFailure("a kick before the first edge")
+        phases.append(((t - before[-1]) / period) % 1.0)
+        steps.append(2 * math.pi * (leads[j + 1] - leads[j]) / period / charge)
+    order = np.argsort(phases)
+    return np.asarray(phases)[order], np.asarray(steps)[order], period
+
+
+def run_isf(folder, code, vctrl, vdd, period):
+    start = ISF_START
+    path, log = folder.run("model_isf.spice", "isf", isf_stimulus(code, vctrl, vdd, period, start))
+    time, values = spice.read_wrdata(path / "isf.txt")
+    half = vdd / 2
+    clean = measure.crossings(time, values[:, 0], half, "rise")
+    kicked = measure.crossings(time, values[:, 1], half, "rise")
+    _, _, centres, _ = isf_schedule(period, start)
+    phases, sensitivity, measured = isf_from_edges(clean, kicked, centres, KICK_CHARGE)
+
+    # bias points: one clean cycle before the first kick, at evenly spaced phases; columns outp,
+    # outn, inp, inn and the stage's own rails
+    start = clean[(clean < centres[0] - 2 * measured)][-1]
+    at = start + measured * np.arange(BIAS_POINTS) / BIAS_POINTS
+    points = np.column_stack([np.interp(at, time, values[:, k]) for k in (0, 2, 3, 4, 5, 6)])
+    return {"phases": phases, "sensitivity": sensitivity, "period": measured, "bias_points": points,
+            "cost": spice.cost(log)}
+
+
+# operating points, vctrl impedance and noise at the lock point
+
+def stage_core(netlist_text):
+    """osc_stage without its starve devices, its rails vp and vn made ports."""
+    stage = re.search(r"^\.subckt\s+osc_stage\s+vdd\s+vss\s+vbp\s+vbn\s+(.*?)$(.*?)^\.ends", netlist_text,
+                      re.M | re.S | re.I)
+    if not stage:
+        raise MeasureFailure("no osc_stage subcircuit with ports vdd vss vbp vbn in the netlist")
+    body = [line for line in stage.group(2).splitlines() if not re.match(r"\s*XS[PN]\s", line, re.I)]
+    if any(re.search(r"\bvb[pn]\b", line, re.I) for line in body if not line.startswith("*")):
+        raise MeasureFailure("osc_stage uses vbp or vbn beyond its starve devices")
+    return (f".subckt model_stage_core vdd vss vp vn {stage.group(1).strip()}\n"
+            + "\n".join(body).strip("\n") + "\n.ends model_stage_core\n")
+
+
+def static_stimulus(code, vctrl, isf, netlist_text):
+    lines = [f".param vctrl={vctrl:.5f}"]
+    lines.append(".param " + " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(5)))
+    for k, (outp, outn, inp, inn, vp, vn) in enumerate(isf["bias_points"]):
+        lines.append(f".param inp{k}={inp:.5f} inn{k}={inn:.5f} outp{k}={outp:.5f} outn{k}={outn:.5f} "
+                     f"vp{k}={vp:.5f} vn{k}={vn:.5f}")
+    return "\n".join(lines) + "\n" + stage_core(netlist_text)
+
+
+def read_columns(path, columns):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != columns or not np.all(np.isfinite(data)):
+        raise MeasureFailure(f"{path}: expected rows of {columns} finite values")
+    return data
+
+
+def vctrl_network(freq, z):
+    """R, C1 and C2 of R in series with C1, C2 across both, fitted to the impedance seen on vctrl."""
+    omega = 2 * np.pi * np.asarray(freq)
+    y = 1 / np.asarray(z)
+    c_total = float(np.imag(y[0]) / omega[0])
+
+    def admittance(p):
+        r, c2 = p[0] * 1e4, p[1] * 1e-13
+        c1 = c_total - c2
+        return 1j * omega * c2 + 1 / (r + 1 / (1j * omega * c1))
+
+    def residual(p):
+        error = (admittance(p) - y) / np.abs(y)
+        return np.concatenate([error.real, error.imag])
+
+    fit = least_squares(residual, [3.0, 2.0], bounds=([0.1, 0.01], [100.0, 100.0]))
+    r, c2 = fit.x[0] * 1e4, fit.x[1] * 1e-13
+    worst = float(np.max(np.abs(admittance(fit.x) - y) / np.abs(y)))
+    return r, c_total - c2, c2, worst
+
+
+def stage_shares(text, point, spot=1e6):
+    """White density (A^2/Hz) and flicker at 1 Hz (A^2) of each device of one stage point, from a
+    one-point noise analysis at spot."""
+    from benches.bias_noise import shares
+    table, _ = shares(text)
+    prefix = f"point{point}."
+    found = {name[len(prefix):]: (entry["total"] - entry["flicker"], entry["flicker"] * spot)
+             for name, entry in table.items() if name.startswith(prefix)}
+    if not found:
+        raise MeasureFailure(f"no noise sources of stage point {point}")
+    return found
+
+
+def run_static(folder, code, vctrl, isf):
+    stimulus = static_stimulus(code, vctrl, isf, folder.netlist.read_text())
+    path, log = folder.run("model_static.spice", "static", stimulus)
+    text = (path / "model_static_op.txt").read_text()
+    numbers = {}
+    for name in ("i(vpump_up)", "i(vpump_dn)", "v(xqed.a_i)", "v(xqed.a_ib)", "v(xqed.a_iq)", "v(xqed.a_iqb)"):
+        found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({spice.NUMBER})", text, re.I | re.M)
+        if len(found) != 1:
+            raise MeasureFailure(f"no {name} in the operating point")
+        numbers[name] = float(found[0])
+    up, dn = -numbers["i(vpump_up)"], numbers["i(vpump_dn)"]
+    if up <= 0 or dn <= 0:
+        raise MeasureFailure(f"pump currents {up:.3e} and {dn:.3e} A flow the wrong way")
+
+    z = read_columns(path / "model_static_z.txt", 3)
+    r, c1, c2, worst = vctrl_network(z[:, 0], z[:, 1] + 1j * z[:, 2])
+
+    # the pump's spectrum comes as a density per root hertz, squared here
+    pump = read_columns(path / "model_static_pump.txt", 2)
+    stages = [stage_shares((path / f"model_static_stage{k}.txt").read_text(), k) for k in range(BIAS_POINTS)]
+    cmp = read_columns(path / "model_static_cmp.txt", 3)
+    # the averages' swing for a phase and for an XOR: duty in V per %, spacing in V per s of the
+    # model's half-period measure
+    duty_swing = numbers["v(xqed.a_i)"] - numbers["v(xqed.a_ib)"]
+    xor_swing = numbers["v(xqed.a_iqb)"] - numbers["v(xqed.a_iq)"]
+    if duty_swing <= 0 or xor_swing <= 0:
+        raise MeasureFailure(f"detector swings {duty_swing:.3f} and {xor_swing:.3f} V")
+    gain = [duty_swing / 100, xor_swing * 2 * F_TARGET]
+    return {"icp": (up + dn) / 2, "updn_mismatch": (up - dn) / ((up + dn) / 2), "detector_gain": gain,
+            "r": r, "c1": c1, "c2": c2, "network_error": worst,
+            "pump_freq": pump[:, 0], "pump_noise": pump[:, 1] ** 2,
+            "stage_noise": stages,
+            "cmp": cmp, "cost": spice.cost(log)}
+
+
+# pfd overlap, divider latency, detector gain, comparator offset, bias start-up
+
+TIMING_REF = [5e-9 + k / F_REF for k in range(4)]
+DIV_RELEASE = TIMING_REF[1]
+TIMING_STOP = 60e-9
+CLOCK_EDGE = 40e-12
+CMP_PERIOD = 4e-9
+CMP_DECISIONS = 12
+CMP_SPAN = 3e-3
+BIAS_RAMP = 1e-6
+BIAS_SETTLED = 0.98
+
+
+def clock_points(rises, width, vdd, edge=CLOCK_EDGE):
+    points = [(0.0, 0.0)]
+    for t in rises:
+        points += [(t, 0.0), (t + edge, vdd), (t + width, vdd), (t + width + edge, 0.0)]
+    return points
+
+
+def source(name, node, points):
+    body = "\n+ ".join(" ".join(f"{t:.6e} {v:.5g}" for t, v in points[k:k + 4]) for k in range(0, len(points), 4))
+    return f"v{name} {node}_source 0 pwl(\n+ {body} )\nr{name} {node}_source {node} {SOURCE_OHMS}\n"
+
+
+def timing_stimulus(vdd, netlist):
+    period = 1 / F_TARGET
+    half_ref = 0.5 / F_REF
+    text = f".param ramp={BIAS_RAMP:.3e}\n"
+    for name in ("pref", "pdiv", "dref"):
+        text += source(name, name, clock_points(TIMING_REF, half_ref, vdd, EDGE))
+    clocks = 2e-9 + period * np.arange(int((TIMING_STOP - 3e-9) / period))
+    text += source("dclk", "dclk", clock_points(clocks, period / 2, vdd))
+    text += source("drst", "drst", [(0.0, 0.0), (DIV_RELEASE - 3e-9, 0.0), (DIV_RELEASE - 3e-9 + EDGE, vdd)])
+
+    decisions = 2e-9 + CMP_PERIOD * np.arange(CMP_DECISIONS)
+    text += source("cclk", "cclk", clock_points(decisions, CMP_PERIOD / 2, vdd, EDGE))
+    ramp = [(0.0, vdd / 2 - CMP_SPAN / 2), (decisions[-1] + CMP_PERIOD, vdd / 2 + CMP_SPAN / 2)]
+    text += source("cinp", "cinp", ramp)
+    text += f"vcinn cinn 0 {vdd / 2}\n"
+    text += kit.bench_cells(text + (DECKS / "model_timing.spice").read_text(), netlist)
+    return text, decisions
+
+
+def run_timing(folder, vdd):
+    stimulus, decisions = timing_stimulus(vdd, folder.netlist)
+    path, log = folder.run("model_timing.spice", "timing", stimulus)
+    half = vdd / 2
+    time, fast = spice.read_wrdata(path / "timing_fast.txt")
+
+    # pfd: both pulses' width at zero phase error, from the third ref edge
+    widths = []
+    for k in (2, 3):
+        rises = measure.crossings(time, fast[:, k], half, "rise")
+        falls = measure.crossings(time, fast[:, k], half, "fall")
+        rise = rises[rises > TIMING_REF[2] - 1e-9][0]
+        widths.append(falls[falls > rise][0] - rise)
+    ref_buf = fast[:, 4]
+    at = np.searchsorted(time, measure.crossings(time, ref_buf, half, "rise")[-1])
+    slope = float((ref_buf[at] - ref_buf[at - 1]) / (time[at] - time[at - 1]))
+
+    # divider: first div edge after the releasing ref edge, less eight clock periods
+    clocks = measure.crossings(time, fast[:, 5], half, "rise")
+    refs = measure.crossings(time, fast[:, 6], half, "rise")
+    release = refs[refs > DIV_RELEASE - 1e-9][0]
+    divs = measure.crossings(time, fast[:, 7], half, "rise")
+    after = divs[divs > release]
+    if after.size < 2:
+        raise MeasureFailure("the divider gave fewer than two edges after its release")
+    clock_period = float(np.median(np.diff(clocks)))
+    div_delay = float(after[0] - release - N_DIV * clock_period)
+    if abs(after[1] - after[0] - N_DIV * clock_period) > 0.02 * clock_period:
+        raise MeasureFailure("the divider's second period is not eight clock periods")
+
+    # comparator: the decision held just before each next clock edge, against the ramp
+    levels = np.interp(decisions + CMP_PERIOD - EDGE, time, fast[:, 9]) > half
+    diff = np.interp(decisions + EDGE, time, fast[:, 10] - fast[:, 11])
+    flips = np.nonzero(levels[1:] != levels[:-1])[0]
+    if flips.size != 1:
+        raise MeasureFailure(f"the comparator's decisions flipped {flips.size} times over the ramp")
+    offset = -0.5 * (diff[flips[0]] + diff[flips[0] + 1])
+
+    time_s, start = spice.read_wrdata(path / "timing_start.txt")
+    current = np.abs(start[:, 0])
+    below = np.nonzero(current < BIAS_SETTLED * current[-1])[0]
+    bias_start = float(time_s[below[-1] + 1]) if below.size else 0.0
+    return {"reset_delay": float(np.mean(widths)), "ref_slope": slope, "div_delay": div_delay,
+            "comparator_offset": float(offset),
+            "bias_start": bias_start, "cost": spice.cost(log)}
+
+
+# fit
+
+# Not measured here: the lock detector's window from its own sweep (lockdet bench record, 250 to 310 ps
+# over the corners), and vlow and vhigh as the pump's 11:14:11 divider of vdd.
+LOCKDET_WINDOW = 280e-12
+VLOW_SHARE, VHIGH_SHARE = 11 / 36, 25 / 36
+
+
+def code_table(codes, values):
+    """Values at the measured codes, straight between them, for all 32 codes."""
+    return [float(v) for v in np.interp(np.arange(CODES), codes, values)]
+
+
+def comparator_sigma(cmp):
+    """Input-referred rms noise of the preamplifier, from its output and input noise spectra."""
+    freq, out, inp = cmp[:, 0], cmp[:, 1], cmp[:, 2]
+    gain = out[0] / inp[0]
+    if not gain > 1:
+        raise MeasureFailure(f"preamplifier gain {gain:.3g} at {freq[0]:.3g} Hz")
+    variance = np.trapezoid(out ** 2, freq)
+    return float(math.sqrt(variance) / gain)
+
+
+def make_fit(corner, vdd, bands, static, timing):
+    trim_codes = np.array(TRIM_CODES, dtype=float)
+    duty = code_table(trim_codes, bands["trim_duty"])
+    delay = np.interp(np.arange(CODES), trim_codes, bands["trim_delay"])
+    delay = [float(v) for v in delay - delay[MID_CODE]]
+    return Fit(corner=corner, f_ref=F_REF, n=N_DIV, vdd=vdd, vmid=vdd / 2,
+               vlow=VLOW_SHARE * vdd, vhigh=VHIGH_SHARE * vdd,
+               icp=static["icp"], r=static["r"], c1=static["c1"], c2=static["c2"],
+               updn_mismatch=static["updn_mismatch"], reset_delay=timing["reset_delay"],
+               div_delay=timing["div_delay"], lockdet_window=LOCKDET_WINDOW,
+               band_vctrl=[float(v) for v in bands["levels"]],
+               band_freq=[[float(f) for f in row] for row in bands["table"]],
+               count_divide=2, duty_code=[duty] * 4, delay_code=[delay] * 3,
+               interval_uncal=bands["intervals"], detector_gain=static["detector_gain"],
+               comparator_offset=timing["comparator_offset"], comparator_sigma=comparator_sigma(static["cmp"]),
+               bias_start=timing["bias_start"], ring_start=bands["ring_start"],
+               source=f"model bench at {corner} (schematic)")
+
+
+# jitter
+
+Q_NOMINAL = 1e-15               # cancels between the ISF and the phase noise formula
+RING_NODES = 8
+ISF_GRID = 48
+# Reference path: kT/C on each switching node over the edge rate at the pfd's input buffer, for six
+# gate edges (ref buffer and flip-flop, the divider's last stage, div buffer and flip-flop).
+REF_NODE_F = 5e-15
+REF_EDGES = 6
+
+
+def periodic(phases, values, grid):
+    phases = np.asarray(phases, dtype=float)
+    order = np.argsort(phases)
+    x = np.concatenate([phases[order] - 1, phases[order], phases[order] + 1])
+    y = np.tile(np.asarray(values, dtype=float)[order], 3)
+    return np.interp(grid, x, y)
+
+
+def ring_noise(isf, static):
+    """Free-running L(f) of the ring, and the ISF moments behind it. White noise is taken as the node's
+    total over the cycle, flicker device by device, since only the ISF's mean over each device's own
+    cycle turns it into phase noise."""
+    from seiq import jitter
+    grid = np.arange(ISF_GRID) / ISF_GRID
+    gamma = jitter.isf_from_kicks(periodic(isf["phases"], isf["sensitivity"], grid), 1.0, Q_NOMINAL)
+    points = np.arange(BIAS_POINTS) / BIAS_POINTS
+    devices = sorted(set().union(*static["stage_noise"]))
+    white = sum(periodic(points, [p.get(d, (0.0, 0.0))[0] for p in static["stage_noise"]], grid) for d in devices)
+    rms_w, _, white_peak = jitter.weighted_isf(gamma, white)
+    rms, dc, white_l, flicker_l = [rms_w], [0.0], [white_peak], [0.0]
+    for device in devices:
+        flicker = periodic(points, [p.get(device, (0.0, 0.0))[1] for p in static["stage_noise"]], grid)
+        if flicker.max() > 0:
+            _, dc_d, peak_d = jitter.weighted_isf(gamma, flicker)
+            rms.append(0.0)
+            dc.append(dc_d)
+            white_l.append(0.0)
+            flicker_l.append(peak_d)
+    q = [Q_NOMINAL] * len(rms)
+
+    def l_ring(f):
+        return RING_NODES * jitter.ring_phase_noise(f, rms, dc, white_l, flicker_l, q)
+    flicker_1mhz = float(np.sum(np.square(dc[1:]) * np.array(flicker_l[1:])))
+    return l_ring, {"isf_rms_w": rms_w, "node_white_a2hz": white_peak,
+                    "flicker_weighted_1hz": flicker_1mhz}
+
+
+def jitter_parts(fit, band, vctrl, bands, isf, static, timing, bias, temp_c):
+    from seiq import jitter
+    loop = fit.loop(band, vctrl)
+    f_carrier = N_DIV * F_REF
+    l_ring, ring_info = ring_noise(isf, static)
+
+    # the band's two neighbours, where the ring current rises with the code
+    near = slice(max(band - 1, 0), min(band + 2, CODES))
+    sensitivity = jitter.log_sensitivity(bands["i_mid"][near], bands["f_mid"][near], bands["i_mid"][band])
+    bias_points = jitter.bias_phase_noise(bias["freq"], bias["p"]["spectrum"], f_carrier, sensitivity)
+    l_bias = jitter.spectrum(bias["freq"], bias_points)
+
+    pump = jitter.spectrum(static["pump_freq"], static["pump_noise"])
+    sigma_ref = math.sqrt(REF_EDGES * jitter.BOLTZMANN * (temp_c + 273.15) / REF_NODE_F) / timing["ref_slope"]
+    l_ref = jitter.white_l((2 * math.pi * F_REF * sigma_ref) ** 2 / F_REF)
+
+    parts = jitter.jitter_estimate(loop, l_ring, l_bias, pump, l_ref, temp_c + 273.15,
+                                   pump_on_fraction=timing["reset_delay"] * F_REF)
+    spot = 1e6
+    info = {**ring_info, "dlnf_dlni": sensitivity, "sigma_ref_ps": sigma_ref * 1e12,
+            "ring_free_dbc_1mhz": 10 * math.log10(float(l_ring(np.array([spot]))[0])),
+            "bias_free_dbc_1mhz": 10 * math.log10(float(l_bias(np.array([spot]))[0])),
+            "bias_sii_1mhz": float(np.exp(np.interp(math.log(spot), np.log(bias["freq"]),
+                                                    np.log(bias["p"]["spectrum"]))))}
+    return parts, info, loop
+
+
+# the bench
+
+def supply(corner):
+    env = os.environ.get("SIGNOFF_VDD")
+    return float(env) if env else float(kit.corner(corner)["vdd"])
+
+
+def temperature(corner):
+    env = os.environ.get("SIGNOFF_TEMP")
+    return float(env) if env else float(kit.corner(corner)["temp"])
+
+
+def block_runs(corner, workdir, jitter_runs=True):
+    """Every block run the model needs at the corner, two decks at a time."""
+    from benches import bias_noise
+    header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
+    vdd = supply(corner)
+    folder = RunFolder(workdir, header, netlist)
+    with ThreadPoolExecutor(max_workers=1) as side:
+        timing_job = side.submit(run_timing, folder, vdd)
+        bands = band_table(folder, vdd)
+        code, vctrl = lock_point(bands)
+        bias_job = side.submit(bias_noise.run, corner, code, vctrl, workdir / "bias_noise") if jitter_runs else None
+        isf = run_isf(folder, code, vctrl, vdd, 1 / F_TARGET) if jitter_runs else None
+        static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
+        timing = timing_job.result()
+        bias = bias_job.result() if bias_job else None
+    return {"vdd": vdd, "band": code, "vctrl": vctrl, "bands": bands, "isf": isf, "static": static,
+            "timing": timing, "bias": bias}
+
+
+def dummy_points(vdd):
+    """Stage bias points for the static deck when the jitter runs are left out: every node at vmid."""
+    points = np.full((BIAS_POINTS, 6), vdd / 2)
+    points[:, 4], points[:, 5] = vdd, 0.0
+    return {"bias_points": points}
+
+
+def cpu_minutes(runs):
+    costs = list(runs["bands"]["cost"]) + [runs["static"]["cost"], runs["timing"]["cost"]]
+    if runs["isf"]:
+        costs.append(runs["isf"]["cost"])
+    total = sum(c["cpu_min"] for c in costs)
+    if runs["bias"]:
+        total += runs["bias"]["cpu_s"] / 60
+    return total
+
+
+def model_figures(corner, runs, fit):
+    band, vctrl = runs["band"], runs["vctrl"]
+    loop = fit.loop(band, vctrl)
+    from seiq import jitter
+    figures = {"peaking_db": loop.peaking_db(), "bandwidth_mhz": loop.bandwidth_hz() / 1e6,
+               "damping": loop.damping(), "fn_mhz": loop.natural_frequency_hz() / 1e6,
+               "phase_margin_deg": loop.phase_margin_deg(), "kv_mhz_per_v": loop.kv / 1e6,
+               "spur_dbc": jitter.spur_dbc(F_REF, N_DIV, fit.icp, loop.kv, fit.r, fit.c1, fit.c2,
+                                           fit.updn_mismatch, fit.reset_delay)}
+    info = {}
+    if runs["isf"]:
+        parts, info, _ = jitter_parts(fit, band, vctrl, runs["bands"], runs["isf"], runs["static"],
+                                      runs["timing"], runs["bias"], temperature(corner))
+        figures.update(parts)
+    return figures, info
+
+
+def describe(corner, runs, fit):
+    bands, static, timing = runs["bands"], runs["static"], runs["timing"]
+    return {"band": runs["band"], "vctrl_lock_v": runs["vctrl"],
+            "f_band_vmid_mhz": bands["f_mid"][runs["band"]] / 1e6,
+            "band_repeat_pct": 100 * bands["repeat_error"],
+            "icp_ua": fit.icp * 1e6, "updn_mismatch_pct": 100 * fit.updn_mismatch,
+            "r_kohm": fit.r / 1e3, "c1_pf": fit.c1 * 1e12, "c2_pf": fit.c2 * 1e12,
+            "vctrl_fit_error_pct": 100 * static["network_error"],
+            "reset_overlap_ps": fit.reset_delay * 1e12, "div_delay_ps": fit.div_delay * 1e12,
+            "trim_duty_lsb_pct": (bands["trim_duty"][-1] - bands["trim_duty"][0]) / 31,
+            "trim_delay_lsb_ps": (bands["trim_delay"][-1] - bands["trim_delay"][0]) / 31 * 1e12,
+            "detector_duty_mv_per_pct": fit.detector_gain[0] * 1e3,
+            "comparator_offset_mv": fit.comparator_offset * 1e3,
+            "comparator_sigma_mv": fit.comparator_sigma * 1e3,
+            "bias_start_us": fit.bias_start * 1e6, "ring_start_ns": fit.ring_start * 1e9}
+
+
+def cold_start_us(fit):
+    from seiq import cosim
+    result = cosim.run_cold_start(fit, seed=1)
+    if not math.isfinite(result.time):
+        raise MeasureFailure("cold start: no lock flag with the ring within 100 ppm in the time allowed")
+    return result.time * 1e6
+
+
+def write_record(path, command, corner, lines):
+    text = [f"Written by `{command}`.",
+            f"Corner {corner}. Block runs on the schematic (transistor netlists with estimated wire loads);",
+            "every figure below the block runs is the loop model's, fitted to them in the same command.",
+            "Jitter and spur are estimates from simulated sensitivities and device noise (ngspice has no",
+            "periodic noise analysis and its devices are silent in transient).", ""]
+    path.write_text("\n".join(text + lines) + "\n")
+
+
+# the loop bench: the model fitted without its jitter runs, then the two runs with the step
+
+def step_settling(fit, band, settled):
+    """Settling time of the 2% step in the model and in the settling run, on one definition."""
+    from seiq.model import settling_from_edges, step_run
+    from benches.loop_two_run import STEP
+    f_after = F_REF * (1 + STEP)
+    t_run = settling_from_edges(settled["step_div_edges"], settled["step_time"], F_REF, f_after)
+    model = step_run(fit, STEP, band=band)
+    t_model = settling_from_edges(model["div_edges"], model["t_step"], model["f_before"], model["f_after"])
+    return t_model, t_run, model
+
+
+def lock_plot(path, corner, wave, settled, model, fit):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from seiq.loopfit import cycle_frequency
+    time, values, ref, locked = wave
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6))
+    top.plot(1e6 * time, values[:, 2], lw=0.8)
+    top.axvline(1e6 * settled["step_time"], color="grey", ls=":", lw=0.8)
+    top.set_ylabel("vctrl (V)")
+    top.set_title(f"seiq settling run at {corner}: lock, then a 2% reference step (schematic)")
+    for edges, t_step, label in ((settled["step_div_edges"], settled["step_time"], "settling run"),
+                                 (model["div_edges"], model["t_step"], "model")):
+        mid, freq = cycle_frequency(edges)
+        keep = mid > t_step - 0.1e-6
+        bottom.plot(1e9 * (mid[keep] - t_step), (freq[keep] - F_REF) / (0.02 * F_REF), lw=0.9, label=label)
+    bottom.axhline(1.01, color="grey", lw=0.5)
+    bottom.axhline(0.99, color="grey", lw=0.5)
+    bottom.set_xlabel("time after the step (ns)")
+    bottom.set_ylabel("div frequency change / step")
+    bottom.legend()
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+
+
+def loop_main(corner, workdir, plot=None, record=False):
+    from benches import loop_two_run
+    from seiq.model import step_agreement_pct
+    try:
+        runs = block_runs(corner, workdir / "model", jitter_runs=False)
+        fit = make_fit(corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
+        fit.check()
+        result, problems, settled, wave = loop_two_run.two_runs(corner, workdir / "two_run",
+                                                                step_cycles=loop_two_run.STEP_CYCLES)
+        t_model, t_run, model = step_settling(fit, result["band"], settled)
+    except (spice.SimulationError, MeasureFailure, loop_two_run.CheckFailure, FileNotFoundError,
+            ValueError, RuntimeError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    figures = {name: result[name] for name in ("lock_error_ps", "lock_ppm", "start_error_ps", "power_mw")}
+    figures["step_agreement_pct"] = step_agreement_pct(t_model, t_run)
+    extra = {"step_settle_model_ns": t_model * 1e9, "step_settle_run_ns": t_run * 1e9,
+             "step_vctrl_end_v": settled["step_vctrl_end_v"],
+             **{k: v for k, v in result.items() if k not in figures},
+             "model_spice_cpu_min": cpu_minutes(runs)}
+    text = "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+    rest = "\n".join(f"{name} = {value:.6g}" for name, value in extra.items())
+    print(text)
+    print(rest)
+    if plot:
+        lock_plot(plot, corner, wave, settled, model, fit)
+    if record:
+        command = f"python3 -m benches.model --loop --corner {corner} --record"
+        (RECORDS / f"loop_two_run_{corner}.txt").write_text(
+            f"Written by `{command}`.\n"
+            "Schematic (transistor netlists with estimated wire loads). The runs:\n"
+            + "".join(f"  {name}: {about}\n" for name, about in loop_two_run.RUNS.items())
+            + "  model: the loop model fitted to the model bench's block runs at this corner (no jitter runs)\n"
+            "start_error_ps, lock_error_ps and lock_ppm come from the settling run before the step;\n"
+            "step_settle_run_ns from its divider after the 2% reference step and step_settle_model_ns\n"
+            "from the model's, both the time until the divider's per-period frequency stays within 1% of\n"
+            "the step; power_mw and the ten_* figures from the ten cycles on transistors.\n"
+            + ("The ten-cycle checks failed: " + "; ".join(problems) + "\n" if problems else
+               "The ten-cycle checks passed: eight out_i cycles in every reference cycle, C1 moved\n"
+               "with the sign of the start error in the first cycle, and the error shrank.\n")
+            + "\n" + text + "\n" + rest + "\n")
+    if problems:
+        print("loop bench failed: " + "; ".join(problems), file=sys.stderr)
+        return 1
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--loop", action="store_true", help="the loop bench: the fit, then the two runs with a 2%% step")
+    parser.add_argument("--plot", type=Path, help="with --loop, the settling run's lock and step plot")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--fit-out", type=Path, help="write the fitted parameters to this TOML file")
+    parser.add_argument("--record", action="store_true", help="write doc/runs/model_<corner>.txt")
+    args = parser.parse_args(argv)
+
+    if args.loop:
+        workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"loop_{args.corner}"))
+        return loop_main(args.corner, workdir, args.plot, args.record)
+    workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"model_{args.corner}"))
+    started = clock.process_time()
+    try:
+        runs = block_runs(args.corner, workdir)
+        fit = make_fit(args.corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
+        fit.check()
+        figures, info = model_figures(args.corner, runs, fit)
+        figures["cold_start_us"] = cold_start_us(fit)
+    except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError, RuntimeError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    blocks = describe(args.corner, runs, fit)
+    blocks.update(info)
+    blocks["spice_cpu_min"] = cpu_minutes(runs)
+    blocks["python_cpu_min"] = (clock.process_time() - started) / 60
+    text = "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+    extra = "\n".join(f"{name} = {value:.6g}" for name, value in blocks.items())
+    print(text)
+    print(extra)
+    if args.fit_out:
+        fit.dump(args.fit_out, header=f"Fitted by `python3 -m benches.model --corner {args.corner} --fit-out "
+                                      f"{args.fit_out}` (make model-fit) from its block runs on the schematic.\n"
+                                      "Not measured: lockdet_window (the lock detector's sweep), vlow and vhigh "
+                                      "(the pump's divider), bias_tau.")
+    if args.record:
+        command = f"python3 -m benches.model --corner {args.corner} --record"
+        write_record(RECORDS / f"model_{args.corner}.txt", command, args.corner,
+                     ["Model figures:", text, "", "Block runs and fit:", extra])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
