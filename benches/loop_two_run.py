@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from benches import loop, osc
+from benches import loop
 from seiq import kit, measure, spice
 
 F_REF = loop.F_REF
@@ -47,6 +47,27 @@ class CheckFailure(RuntimeError):
     pass
 
 
+# Beyond each obuf the fit run puts the two select pins (6.4 fF each in the kit's Liberty), the
+# detector's input (4 fF) and 50 fF of wire as one capacitor. They sit two stages from the ring,
+# and as cells they doubled the deck's CPU time.
+PHASE_LOAD = """.subckt bench_phase_load vdd vss s
+Cload s vss 67f
+.ends bench_phase_load
+"""
+
+
+def ring_loads():
+    """The ring's loads besides the divider: the trims at mid-code, each with its obuf and the
+    serializer's load beyond it, and the lock detector on irep."""
+    lines = ["* trims at mid-code, each with its obuf and the serializer's select pins"]
+    mid = "0 0 0 0 vdd"
+    for phase in ["i", "ib", "q", "qb"]:
+        lines += [f"Xtrim_{phase} vdd 0 {phase} {mid} {mid} t_{phase} trim",
+                  f"Xobuf_{phase} vdd 0 t_{phase} o_{phase} obuf",
+                  f"Xload_{phase} vdd 0 o_{phase} bench_phase_load"]
+    return lines + ["* lock detector on irep", "Xlock vdd 0 0 0 irep 0 miss lockdet"]
+
+
 def ramp(vdd, at):
     return f"pwl(0 0 {at - EDGE:.4e} 0 {at:.4e} {vdd})"
 
@@ -64,7 +85,7 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
     for k in (1, 2) if steps else ():
         points += [f"{bounds[k] - EDGE:.5e} {levels[k - 1]:.4f}", f"{bounds[k]:.5e} {levels[k]:.4f}"]
     lines = [f"* oscillator and divider fit at {corner}", f".include {header}", f".include {netlist}",
-             osc.PHASE_LOAD, f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
+             PHASE_LOAD, f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
              *loop.reference_lines(vdd, [PERIOD * k for k in range(1, 8)]),
              "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
              "* the pump's bias input: its mirror diode, 2/1 as in cp",
@@ -83,7 +104,7 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
               "xdiv vdd 0 i ref rst_n div ready div8",
               "* the pfd's div input: a buf_2 pin, as the full deck's status buffer",
               "xrdiv div 0 0 vdd vdd r_div sky130_fd_sc_hd__buf_2"]
-    lines += osc.ring_loads()
+    lines += ring_loads()
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
     control = spice.control([f"tran 35p {bounds[3]:.5e}", "wrdata fit.txt v(i) v(ref) v(div)"])
     return "\n".join(lines) + "\n" + control + ".end\n", levels, bounds
