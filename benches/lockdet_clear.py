@@ -80,7 +80,7 @@ def wrong(rows):
 def run_corner(corner, workdir):
     workdir, netlist = lockdet_sweep.place(corner, workdir)
     vdd = float(kit.corner(corner)["vdd"])
-    code, found = lockdet_sweep.pick_band(workdir, netlist)
+    code, _, band_min = lockdet_sweep.pick_band(workdir, netlist)
     log = lockdet_sweep.run("lockdet_clear", workdir, netlist, code=code)
     values = spice.measures(log, required=["f_mhz", "irep_ua"])
     data = np.loadtxt(workdir / "lockdet_clear.txt", ndmin=2)
@@ -91,7 +91,7 @@ def run_corner(corner, workdir):
     set_after, clear_after = timing(time, data[:, 1], data[:, 7], data[:, 9], vdd)
     return {"code": code, "f_mhz": values["f_mhz"], "irep_ua": values["irep_ua"], "rows": rows,
             "events": events, "wrong": len(wrong(rows)), "set_ns": set_after * 1e9,
-            "clear_ps": clear_after * 1e12, "cost": spice.cost(log)}
+            "clear_ps": clear_after * 1e12, "cost": spice.cost(log), "band_min": band_min}
 
 
 def write_record(command, results):
@@ -106,12 +106,13 @@ def write_record(command, results):
              "read: miss held high or low from 200 ps before to 100 ps after each clr edge; a skewed cycle must"
              " be read at the first clr edge at least half a reference cycle after it, and at no other",
              "set_ns: latest rise of miss after its reference edge; clear_ps: earliest fall of miss after a clr edge",
+             "steps and cpu_min: the clear deck; band_min: the band pick's runs",
              "",
-             "corner   code  f_MHz   irep_uA  skewed_cycles  reads  wrong  set_ns  clear_ps  steps  cpu_min"]
+             "corner   code  f_MHz   irep_uA  skewed_cycles  reads  wrong  set_ns  clear_ps  steps  cpu_min  band_min"]
     for corner, r in results.items():
         lines.append(f"{corner:8s} {r['code']:4d}  {r['f_mhz']:6.1f}  {r['irep_ua']:7.2f}  {r['events']:13d}"
                      f"  {len(r['rows']):5d}  {r['wrong']:5d}  {r['set_ns']:6.2f}  {r['clear_ps']:8.0f}"
-                     f"  {r['cost']['accepted_steps']:5d}  {r['cost']['cpu_min']:7.1f}")
+                     f"  {r['cost']['accepted_steps']:5d}  {r['cost']['cpu_min']:7.1f}  {r['band_min']:8.1f}")
     lines += ["", "reads (clr edge in reference cycle n: skewed cycles read, as cycle/skew ps/place 0 to 3;"
               " expected; read)"]
     for corner, r in results.items():

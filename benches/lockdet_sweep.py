@@ -60,16 +60,21 @@ def run(name, workdir, netlist, **params):
 def band(workdir, netlist, code):
     log = run("lockdet_band", workdir, netlist, code=code)
     values = spice.measures(log, required=["f_mhz", "irep_ua"])
-    return values["f_mhz"], values["irep_ua"]
+    return values["f_mhz"], values["irep_ua"], spice.cost(log)["cpu_min"]
 
 
 def pick_band(workdir, netlist):
-    """Bisection for the lowest code at or above 600 MHz, then the nearer of it and the code below."""
-    found = {}
+    """Bisection for the lowest code at or above 600 MHz, then the nearer of it and the code below.
+
+    Returns the code, MHz and irep of every code run, and their CPU minutes.
+    """
+    found, minutes = {}, []
 
     def frequency(code):
         if code not in found:
-            found[code] = band(workdir, netlist, code)
+            f_mhz, irep_ua, cpu_min = band(workdir, netlist, code)
+            found[code] = (f_mhz, irep_ua)
+            minutes.append(cpu_min)
         return found[code][0]
 
     low, high = 0, 31
@@ -81,7 +86,7 @@ def pick_band(workdir, netlist):
             high = middle
     codes = [c for c in (low - 1, low) if 0 <= c <= 31]
     code = min(codes, key=lambda c: abs(frequency(c) - TARGET_MHZ))
-    return code, found
+    return code, found, sum(minutes)
 
 
 # sweep
@@ -103,7 +108,7 @@ def measure_sweep(path, vdd):
 def run_corner(corner, workdir):
     workdir, netlist = place(corner, workdir)
     vdd = float(kit.corner(corner)["vdd"])
-    code, found = pick_band(workdir, netlist)
+    code, found, band_min = pick_band(workdir, netlist)
     log = run("lockdet_sweep", workdir, netlist, code=code)
     values = spice.measures(log, required=["f_mhz", "irep_ua"])
     skew, flags = measure_sweep(workdir / "lockdet_sweep.txt", vdd)
@@ -112,7 +117,7 @@ def run_corner(corner, workdir):
     return {
         "code": code, "codes": found, "f_mhz": values["f_mhz"], "irep_ua": values["irep_ua"],
         "up_ps": up_ps, "dn_ps": dn_ps, "monotonic": up_clean and dn_clean,
-        "skew_ps": skew * 1e12, "flags": flags, "cost": spice.cost(log),
+        "skew_ps": skew * 1e12, "flags": flags, "cost": spice.cost(log), "band_min": band_min,
     }
 
 
@@ -129,14 +134,15 @@ def write_record(command, results):
              "pulses: up and dn through 50 ohm with 100 ps edges, the later one skew after the earlier,"
              " both ending 350 ps after the later; clr rises before each case and reads the case before",
              f"limit: threshold within {LIMIT_PS[0]:.0f} to {LIMIT_PS[1]:.0f} ps at every corner",
+             "steps and cpu_min: the sweep deck; band_min: the band pick's runs",
              "",
-             "corner   code  f_MHz   irep_uA  up_leads_ps  dn_leads_ps  monotonic  steps  cpu_min"]
+             "corner   code  f_MHz   irep_uA  up_leads_ps  dn_leads_ps  monotonic  steps  cpu_min  band_min"]
     for corner, r in results.items():
         up = f"{r['up_ps']:.0f}" if r["up_ps"] is not None else "none"
         dn = f"{r['dn_ps']:.0f}" if r["dn_ps"] is not None else "none"
         lines.append(f"{corner:8s} {r['code']:4d}  {r['f_mhz']:6.1f}  {r['irep_ua']:7.2f}  {up:>11s}  {dn:>11s}"
                      f"  {'yes' if r['monotonic'] else 'no':>9s}  {r['cost']['accepted_steps']:5d}"
-                     f"  {r['cost']['cpu_min']:7.1f}")
+                     f"  {r['cost']['cpu_min']:7.1f}  {r['band_min']:8.1f}")
     lines += ["", "band pick (code: MHz, irep uA)"]
     for corner, r in results.items():
         lines.append(f"{corner}: " + ", ".join(f"{c}: {f:.1f}, {i:.1f}" for c, (f, i) in sorted(r["codes"].items())))
