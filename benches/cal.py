@@ -414,7 +414,7 @@ def residual_lsb(fit, codes, views, offset_common):
 
 # one sample
 
-def setup(workdir, corner, seed):
+def setup(workdir, corner, seed, mismatch=True):
     """Run folder with the deck and the header, netlist and bench cells it includes."""
     workdir.mkdir(parents=True, exist_ok=True)
     if os.environ.get("SIGNOFF_HEADER") and os.environ.get("SIGNOFF_NETLIST"):
@@ -425,7 +425,8 @@ def setup(workdir, corner, seed):
         text = header.read_text()
         if ".param MC_MM_SWITCH=0" not in text or ".option seed=1" not in text:
             raise MeasureFailure(f"{header}: no mismatch switch or seed line to set")
-        header.write_text(text.replace(".param MC_MM_SWITCH=0", ".param MC_MM_SWITCH=1")
+        switch = ".param MC_MM_SWITCH=1" if mismatch else ".param MC_MM_SWITCH=0"
+        header.write_text(text.replace(".param MC_MM_SWITCH=0", switch)
                           .replace(".option seed=1", f".option seed={seed}"))
     for name, target in (("header.spice", header), ("cells.spice", netlist), ("cal.sp", DECK)):
         link = workdir / name
@@ -439,12 +440,12 @@ def setup(workdir, corner, seed):
     (workdir / "bench_cells.spice").write_text(kit.bench_cells(DECK.read_text(), netlist))
 
 
-def run_sample(corner, seed, workdir, vdd):
+def run_sample(corner, seed, workdir, vdd, mismatch=True):
     from seiq.cosim import run_calibration
 
     spent = {}
     mark = cpu_seconds()
-    setup(workdir, corner, seed)
+    setup(workdir, corner, seed, mismatch)
     bench = Bench(workdir, vdd)
     segments = characterise(bench)
     spent["cpu_s_characterise"], mark = cpu_seconds() - mark, cpu_seconds()
@@ -598,6 +599,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"), choices=CORNERS)
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED", "1")))
+    parser.add_argument("--nominal", action="store_true",
+                        help="the kit's mismatch off, outside signoff only (the detector's own offsets)")
     parser.add_argument("--record-from", type=Path, metavar="FOLDER",
                         help="write doc/runs/cal_<corner>.txt from a signoff sim output folder")
     parser.add_argument("--command", default="", help="the signoff sim command, for the record")
@@ -610,11 +613,15 @@ def main(argv=None):
             print(f"cal record failed: {error}", file=sys.stderr)
             return 1
         return int(bool(failed) or any(s[n] > limit for s in samples.values() for n, limit in ROWS.items()))
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or kit.ROOT / "build" / "cal" / f"{args.corner}_{args.seed}")
+    if args.nominal and os.environ.get("SIGNOFF_HEADER"):
+        print("cal bench: --nominal is for runs outside signoff, whose header sets the mismatch", file=sys.stderr)
+        return 1
+    name = f"{args.corner}_nominal" if args.nominal else f"{args.corner}_{args.seed}"
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or kit.ROOT / "build" / "cal" / name)
     # the logic's co-simulation builds in the same folder
     os.environ.setdefault("SIGNOFF_DIR", str(workdir))
     try:
-        figures = run_sample(args.corner, args.seed, workdir, supply(args.corner))
+        figures = run_sample(args.corner, args.seed, workdir, supply(args.corner), not args.nominal)
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"cal bench failed: {error}", file=sys.stderr)
         return 1
