@@ -69,6 +69,8 @@ Xfirstb up dn vss vss vdd vdd firstb sky130_fd_sc_hd__nor2_1
 Xskew up dn vss vss vdd vdd skew sky130_fd_sc_hd__xor2_1
 
 * window
+* Window 250, 260 and 250 ps at tt, ss_hot and ff_cold, up or dn leading (make lockdet-sweep,
+* schematic, on the first-cut ring).
 * One replica stage, loaded as a ring node, delays the first edge and clocks the flop, which
 * samples skew, high while one pulse has started and the other has not. The gates and the
 * flop's setup make the short fixed part. A buffer on the clock would add about 70 ps.
