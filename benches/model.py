@@ -3,9 +3,8 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
-import time as clock
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -638,20 +637,19 @@ def temperature(corner):
 
 
 def block_runs(corner, workdir, jitter_runs=True):
-    """Every block run the model needs at the corner, two decks at a time."""
+    """Every block run the model needs at the corner, one deck at a time."""
     from benches import bias_noise
     header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
     vdd = supply(corner)
     folder = RunFolder(workdir, header, netlist)
-    with ThreadPoolExecutor(max_workers=1) as side:
-        timing_job = side.submit(run_timing, folder, vdd)
-        bands = band_table(folder, vdd)
-        code, vctrl = lock_point(bands)
-        bias_job = side.submit(bias_noise.run, corner, code, vctrl, workdir / "bias_noise") if jitter_runs else None
-        isf = run_isf(folder, code, vctrl, vdd, 1 / F_TARGET) if jitter_runs else None
-        static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
-        timing = timing_job.result()
-        bias = bias_job.result() if bias_job else None
+    timing = run_timing(folder, vdd)
+    bands = band_table(folder, vdd)
+    code, vctrl = lock_point(bands)
+    isf = bias = None
+    if jitter_runs:
+        bias = bias_noise.run(corner, code, vctrl, workdir / "bias_noise")
+        isf = run_isf(folder, code, vctrl, vdd, 1 / F_TARGET)
+    static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
     return {"vdd": vdd, "band": code, "vctrl": vctrl, "bands": bands, "isf": isf, "static": static,
             "timing": timing, "bias": bias}
 
@@ -707,6 +705,13 @@ def describe(corner, runs, fit):
             "bias_start_us": fit.bias_start * 1e6, "ring_start_ns": fit.ring_start * 1e9}
 
 
+def total_cpu_minutes():
+    """CPU of this process and every run it waited for (ngspice, Icarus), in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def cold_start_us(fit):
     from seiq import cosim
     result = cosim.run_cold_start(fit, seed=1)
@@ -735,6 +740,16 @@ def step_settling(fit, band, settled):
     model = step_run(fit, STEP, band=band)
     t_model = settling_from_edges(model["div_edges"], model["t_step"], model["f_before"], model["f_after"])
     return t_model, t_run, model
+
+
+def step_cycles(fit, band):
+    """Reference cycles after the step in the settling run: half as long again as the model takes
+    to settle, and never fewer than the loop bench's own count."""
+    from benches.loop_two_run import STEP, STEP_CYCLES
+    from seiq.model import settling_from_edges, step_run
+    model = step_run(fit, STEP, band=band)
+    t_model = settling_from_edges(model["div_edges"], model["t_step"], model["f_before"], model["f_after"])
+    return max(STEP_CYCLES, math.ceil(1.5 * t_model * F_REF) + 20)
 
 
 def lock_plot(path, corner, wave, settled, model, fit):
@@ -769,9 +784,10 @@ def loop_main(corner, workdir, plot=None, record=False):
         runs = block_runs(corner, workdir / "model", jitter_runs=False)
         fit = make_fit(corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
         fit.check()
-        result, problems, settled, wave = loop_two_run.two_runs(corner, workdir / "two_run",
-                                                                step_cycles=loop_two_run.STEP_CYCLES)
-        t_model, t_run, model = step_settling(fit, result["band"], settled)
+        band, _ = loop_two_run.loop.preset(corner)
+        cycles = step_cycles(fit, band)
+        result, problems, settled, wave = loop_two_run.two_runs(corner, workdir / "two_run", step_cycles=cycles)
+        t_model, t_run, model = step_settling(fit, band, settled)
     except (spice.SimulationError, MeasureFailure, loop_two_run.CheckFailure, FileNotFoundError,
             ValueError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -780,8 +796,9 @@ def loop_main(corner, workdir, plot=None, record=False):
     figures["step_agreement_pct"] = step_agreement_pct(t_model, t_run)
     extra = {"step_settle_model_ns": t_model * 1e9, "step_settle_run_ns": t_run * 1e9,
              "step_vctrl_end_v": settled["step_vctrl_end_v"],
-             **{k: v for k, v in result.items() if k not in figures},
-             "model_spice_cpu_min": cpu_minutes(runs)}
+             **{k: v for k, v in result.items() if k not in figures and k != "cpu_min"},
+             "two_run_spice_cpu_min": result["cpu_min"], "model_spice_cpu_min": cpu_minutes(runs),
+             "cpu_min": total_cpu_minutes()}
     text = "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
     rest = "\n".join(f"{name} = {value:.6g}" for name, value in extra.items())
     print(text)
@@ -822,7 +839,6 @@ def main(argv=None):
         workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"loop_{args.corner}"))
         return loop_main(args.corner, workdir, args.plot, args.record)
     workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"model_{args.corner}"))
-    started = clock.process_time()
     try:
         runs = block_runs(args.corner, workdir)
         fit = make_fit(args.corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
@@ -835,17 +851,18 @@ def main(argv=None):
 
     blocks = describe(args.corner, runs, fit)
     blocks.update(info)
-    blocks["spice_cpu_min"] = cpu_minutes(runs)
-    blocks["python_cpu_min"] = (clock.process_time() - started) / 60
+    blocks["spice_analysis_cpu_min"] = cpu_minutes(runs)
+    blocks["cpu_min"] = total_cpu_minutes()
     text = "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
     extra = "\n".join(f"{name} = {value:.6g}" for name, value in blocks.items())
     print(text)
     print(extra)
+    header = (f"Fitted by the model bench (benches/model.py) at {args.corner} from its block runs on the "
+              "schematic;\nmake model-fit writes it here. Not measured by the bench: lockdet_window (the lock "
+              "detector's sweep),\nvlow and vhigh (the pump's divider of vdd), bias_tau.")
+    fit.dump(workdir / f"fit_{args.corner}.toml", header=header)
     if args.fit_out:
-        fit.dump(args.fit_out, header=f"Fitted by `python3 -m benches.model --corner {args.corner} --fit-out "
-                                      f"{args.fit_out}` (make model-fit) from its block runs on the schematic.\n"
-                                      "Not measured: lockdet_window (the lock detector's sweep), vlow and vhigh "
-                                      "(the pump's divider), bias_tau.")
+        fit.dump(args.fit_out, header=header)
     if args.record:
         command = f"python3 -m benches.model --corner {args.corner} --record"
         write_record(RECORDS / f"model_{args.corner}.txt", command, args.corner,
