@@ -588,9 +588,9 @@ def write_record(corner, samples, failed, command):
     if samples:
         names = [n for n in next(iter(samples.values())) if all(n in s for s in samples.values())]
         width = max(len(n) for n in names) + 2
-        lines += ["", f"{'figure':<{width}}" + "".join(f"{f's{k}':>10}" for k in samples)]
+        lines += ["", f"{'figure':<{width}}" + "".join(f" {f's{k}':>10}" for k in samples)]
         for name in names:
-            lines.append(f"{name:<{width}}" + "".join(f"{s[name]:>10.4g}" for s in samples.values()))
+            lines.append(f"{name:<{width}}" + "".join(f" {s[name]:>10.4g}" for s in samples.values()))
     RECORDS.mkdir(parents=True, exist_ok=True)
     (RECORDS / f"cal_{corner}.txt").write_text("\n".join(lines) + "\n")
 

@@ -256,3 +256,26 @@ Model bench: detector averages not started at their levels
   at 0 V and read 88% of the duty gain and 66% of the spacing gain. The cause was not found. The
   averages pass DC exactly, so the gains now come from the operating point of qed with i and q high
   and ib and qb low: the swing of a phase average and of an XOR average.
+
+Cal bench: comparator search over its CPU budget
+  The first search for the comparator's trip point ran every decision at ngspice's default largest
+  step, which is the 5 ps printing step, and tried both ends of the range before bisecting: 18
+  decisions of about 6 s, near half of a sample's 4 minutes. Decisions now run with a 200 ps step
+  (ngspice still shortens it at the clock edges), a search that ends against a side of its range
+  fails in place of the end tries, and the second chop state is searched in a 4 mV window about the
+  mirror image of the first.
+
+Cal bench: one sample's runs 0.2 ps apart
+  The last run repeats the first run's mid-code segment to show that both see one mismatch draw. At
+  ff_cold its edges came out 0.11 and 0.21 ps from the first run's. The last run's code and clock
+  sources were written with six or eight digits, so their breakpoints sat a fraction of a
+  femtosecond from the deck's, and ngspice placed its 10 ps steps differently near them. Times are
+  now written with twelve digits, and the segment agrees to about 1e-11 ps.
+
+Cal bench: plant two code steps off at the final codes
+  The first fit took each trim's duty and delay with the other codes at mid-code, so it left out the
+  delay code's pull on duty and the duty code's pull on the pulse centre. At the codes the logic
+  chose, the plant's detector was up to 2.2 code steps from the transistors' (ff_cold), so the codes
+  were not the ones the logic would find on the circuit. A second pass now moves the plant onto the
+  detector's measured outputs at the first pass's codes and calibrates again from mid-code, which
+  leaves 0.2 code steps.
