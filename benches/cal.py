@@ -1,7 +1,6 @@
 """Quadrature calibration of one mismatch sample: trims, detector and comparator on transistors, the
 logic's searches in Icarus against them, and the final codes back on transistors."""
 import argparse
-import math
 import os
 import resource
 import sys
@@ -543,14 +542,17 @@ NOTES = [
     "obuf two sky130_fd_sc_hd__mux2i_2 select pins, 50 fF and the qed; the sacmp is clocked at 18.75 MHz.",
     "The ring itself is not in the bench, so its own phase and duty errors are not in these figures.",
     "First run: mid-code, then every duty code and every delay code at 4 and 28, two periods each, with the",
-    "qed on; each trim's duty and delay are fitted through codes 4, 16 and 28, and the qed's averages give",
-    "its output in every mode at mid-code. The comparator's trip point in each chop state is bisected in",
-    "mode 7 (six decisions each, 0.5 mV). The logic (rtl/, Icarus) then calibrates from mid-code in its own",
-    "order against the fit, with the measured detector and comparator offsets in it. The final run repeats",
-    "the first run's mid-code segment (repeat_delta_ps: largest edge difference, same sample), then the final",
-    "codes with the qed on and off. spacing_error_deg and duty_error_pct are taken at the final codes with",
-    "the qed off, as in service, the uncal figures at mid-code with the qed on; detector_on_shift_ps is the",
-    "largest edge shift between the qed on and off at the final codes.",
+    "qed on. Each trim's duty and delay are fitted through codes 4, 16 and 28, and the qed's averages give",
+    "its output in every mode and segment. The comparator's trip point is bisected in mode 7, six decisions",
+    "in chop 0 and three in chop 1 about the mirror image (0.5 mV). The logic (rtl/, Icarus) calibrates from",
+    "mid-code in its own order against a plant that gives the measured detector outputs and comparator",
+    "offsets. The last run repeats the first run's mid-code segment (repeat_delta_ps: largest edge",
+    "difference, same sample), then runs the codes found with the qed on and off. The plant is then moved",
+    "onto the qed's outputs at those codes and the logic calibrates once more from mid-code; its codes, run",
+    "again if they changed, are the final ones. spacing_error_deg and duty_error_pct are taken at the final",
+    "codes with the qed off, as in service, the uncal figures at mid-code with the qed on;",
+    "detector_on_shift_ps is the largest edge shift between the qed on and off at the final codes, and",
+    "fit_residual_lsb the plant's distance from the qed's outputs there, in code steps.",
 ]
 
 
