@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands pdcp-runs osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-tuning osc-headroom pdcp-runs osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -47,12 +47,21 @@ loop-swap:
 # a 2% reference frequency step in the closed transistor loop, started near lock: vctrl at the lock
 # point and the reference shifted by the divider's latency at tt (doc/runs/loop_two_run_tt.txt)
 loop-step:
-	$(PYTHON) -m benches.loop --corner tt --vctrl 0.89 --phase-ps -800 --settle-cycles 40 \
-	    --step-cycles 120 --plot doc/img/step_tt.png --record
+	$(PYTHON) -m benches.loop --corner tt --vctrl 0.90 --phase-ps -800 --settle-cycles 30 \
+	    --step-cycles 100 --plot doc/img/step_tt.png --record
 
 osc-bands:
-	$(PYTHON) -m benches.osc --corner tt --record --plot doc/img/tuning_tt.png
-	for c in ss_hot ff_cold; do $(PYTHON) -m benches.osc --corner $$c --record || exit 1; done
+	for c in $(CORNERS); do $(PYTHON) -m benches.osc --corner $$c --record || exit 1; done
+
+# the four bands nearest 600 MHz at each corner (doc/runs/osc_bands_<corner>.txt)
+osc-tuning:
+	$(PYTHON) -m benches.osc_tuning --corner tt --codes 1,2,3,4 --record --plot doc/img/tuning_tt.png
+	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 0,1,2,3 --record
+	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 3,4,5,6 --record
+
+# every ring node's capacitance raised to model an extraction ratio of 0.6
+osc-headroom:
+	$(PYTHON) -m benches.osc --corner ss_hot --extraction 0.6 --record
 
 osc-start:
 	$(PYTHON) -m benches.osc_start --record

@@ -1,51 +1,36 @@
-"""Band table of the ring with its real loads: 32 codes at vctrl 0.45 V, vmid and 1.35 V."""
+"""Band table of the ring with its real loads: every code at vctrl 0.45 and 1.35 V, one run of
+benches/osc_bands.spice for each level."""
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from seiq import bands, kit, spice
+from seiq import bands, kit, measure, spice
 
 CELLS = ["bias", "osc", "div8", "trim", "obuf", "lockdet"]
+BENCHES = kit.ROOT / "benches"
 RECORDS = kit.ROOT / "doc" / "runs"
 
 CODES = 32
-VCTRL_LOW, VCTRL_HIGH = 0.45, 1.35
+LEVELS = (0.45, 1.35)
 TARGET_MHZ = 600.0
-EDGE = 100e-12
-TSTEP = 35e-12
-EN_RISE = 1e-9
-START = 30e-9
-SETTLE = 6e-9
-MEASURED_CYCLES = 4
+
+# segment timing of osc_bands.spice
+START = 45e-9
+SEGMENT = 16e-9
+GUARD = 1e-9
+MEASURED_CYCLES = 2
 DRIFT_MAX = 0.003
+
+RING_NODES = ["i", "ib", "q", "qb", "xosc.s2a", "xosc.s2b", "xosc.s4a", "xosc.s4b"] + \
+             [f"xosc.xst{k}.{rail}" for k in range(1, 5) for rail in ("vp", "vn")]
 
 
 class MeasureFailure(RuntimeError):
     pass
-
-
-# Beyond each obuf the bench puts the two select pins (6.4 fF each in the kit's Liberty), the
-# detector's input (4 fF) and 50 fF of wire as one capacitor. They sit two stages from the ring,
-# and as cells they doubled the deck's CPU time.
-PHASE_LOAD = """.subckt bench_phase_load vdd vss s
-Cload s vss 67f
-.ends bench_phase_load
-"""
-
-
-def ring_loads():
-    """The ring's loads besides the divider: the trims at mid-code, each with its obuf and the
-    serializer's load beyond it, and the lock detector on irep."""
-    lines = ["* trims at mid-code, each with its obuf and the serializer's select pins"]
-    mid = "0 0 0 0 vdd"
-    for phase in ["i", "ib", "q", "qb"]:
-        lines += [f"Xtrim_{phase} vdd 0 {phase} {mid} {mid} t_{phase} trim",
-                  f"Xobuf_{phase} vdd 0 t_{phase} o_{phase} obuf",
-                  f"Xload_{phase} vdd 0 o_{phase} bench_phase_load"]
-    return lines + ["* lock detector on irep", "Xlock vdd 0 0 0 irep 0 miss lockdet"]
 
 
 def supply(corner):
@@ -53,177 +38,197 @@ def supply(corner):
     return float(env) if env else float(kit.corner(corner)["vdd"])
 
 
-def f_guess(code):
-    """A low guess of a band's frequency, only to size its window."""
-    return 0.8 * (440e6 + 18e6 * code)
+def prepare(folder, corner, extra_lines=()):
+    """Link the header, netlist and shared decks into the run folder, and write the two small
+    includes the decks expect: the kit cells the bench places, and the ring's added capacitance."""
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = kit.bench_inputs(corner, CELLS, workdir=folder)
+    for name, target in (("header.spice", header), ("cells.spice", netlist)):
+        link = folder / name
+        if link.resolve() != Path(target).resolve():
+            link.unlink(missing_ok=True)
+            link.symlink_to(Path(target).resolve())
+    for deck in ("osc_ring.spice", "osc_bands.spice", "osc_nodecap.spice", "osc_tuning.spice"):
+        link = folder / deck
+        link.unlink(missing_ok=True)
+        link.symlink_to(BENCHES / deck)
+    ring = (BENCHES / "osc_ring.spice").read_text()
+    (folder / "bench_cells.spice").write_text("* kit cells placed by the bench\n" + kit.bench_cells(ring, netlist))
+    (folder / "ring_extra.spice").write_text("* added ring capacitance\n" + "".join(f"{line}\n" for line in extra_lines))
 
 
-def schedule(vdd):
-    """Segments of the single transient: (level index, code, start, measure from, end)."""
-    levels = [VCTRL_LOW, vdd / 2, VCTRL_HIGH]
-    orders = [range(CODES), range(CODES - 1, -1, -1), range(CODES)]
-    segments, t = [], EN_RISE
-    for index, order in enumerate(orders):
-        for code in order:
-            settle = SETTLE + (START if not segments else 0.0)
-            end = t + settle + (MEASURED_CYCLES + 1.5) / f_guess(code)
-            segments.append((index, code, t, t + settle, end))
-            t = end
-    return levels, segments
+def run_deck(folder, deck):
+    """Run a copy of a deck linked into the folder, so the run never writes through the link; return its log."""
+    return spice.run((folder / deck).read_text(), folder, Path(deck).stem + "_run")
 
 
-def stepped(values, segments):
-    """A PWL that holds values[k] over segment k, with real edges at the boundaries."""
-    points = [(0.0, values[0])]
-    for k in range(1, len(segments)):
-        if values[k] != values[k - 1]:
-            t = segments[k][2]
-            points += [(t - EDGE, values[k - 1]), (t, values[k])]
-    return "pwl(" + " ".join(f"{t:.5e} {v:.4g}" for t, v in points) + ")"
+def node_capacitance(log):
+    """Capacitance of each ring node from the echo lines of osc_nodecap.spice."""
+    found = {int(k): float(v) for k, v in re.findall(r"^nodecap\s+(\d+)\s+(\S+)\s*$", log, re.M)}
+    missing = [k for k in range(1, len(RING_NODES) + 1) if k not in found]
+    if missing:
+        raise MeasureFailure(f"no node capacitance for ring node {missing[0]} in the log")
+    caps = np.array([found[k] for k in range(1, len(RING_NODES) + 1)])
+    if not np.all(np.isfinite(caps)) or np.any(caps <= 0):
+        raise MeasureFailure("a ring node's capacitance is not a positive number")
+    return dict(zip(RING_NODES, caps))
 
 
-def deck(corner, header, netlist, vdd):
-    """One transient: en rises, then the code steps through 0..31 at each fine-port level."""
-    levels, segments = schedule(vdd)
-    lines = [f"* osc band table at {corner}", f".include {header}", f".include {netlist}", PHASE_LOAD,
-             "Vdd vdd 0 {vdd}", "Vosc vdd_osc 0 {vdd}",
-             "* bias with ref held low",
-             "Xbias vdd 0 0 ibp_osc ibp_cp vmid ref_lost bias",
-             "XNcp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "* fine port through 1 kohm",
-             f"Vctrl vctrl_src 0 {stepped([levels[s[0]] for s in segments], segments)}",
-             "Rctrl vctrl_src vctrl 1k",
-             "* enable and band code through kit buffers",
-             f"Ven en_src 0 pwl(0 0 {EN_RISE - EDGE:.4e} 0 {EN_RISE:.4e} {vdd})",
-             "Xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2"]
-    for bit in range(5):
-        values = [vdd if (s[1] >> bit) & 1 else 0.0 for s in segments]
-        lines += [f"Vb{bit} b{bit}_src 0 {stepped(values, segments)}",
-                  f"Xbb{bit} b{bit}_src 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2"]
-    lines += [
-        "* ring",
-        "Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en vdd i ib q qb irep osc",
-        "* divider on i, held in reset",
-        "Xdiv vdd 0 i 0 0 div ready div8",
-    ]
-    lines += ring_loads()
-    lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
-    control = spice.control([f"tran {TSTEP:.3e} {segments[-1][4]:.5e}", "wrdata osc_wave.txt v(i) i(Vosc)"])
-    return "\n".join(lines) + "\n" + control + ".end\n", levels, segments
+def extraction_lines(caps, ratio):
+    """Capacitors that slow each ring node by an extraction ratio: 1/ratio - 1 of its own."""
+    if not 0 < ratio <= 1:
+        raise ValueError("the extraction ratio must lie in (0, 1]")
+    share = 1 / ratio - 1
+    return [f"Cext{k} {node} 0 {share * cap:.4e}" for k, (node, cap) in enumerate(caps.items(), 1)]
 
 
-def crossings(time, wave, level):
-    """Rising crossings of a level, by linear interpolation."""
-    above = wave >= level
-    k = np.flatnonzero(~above[:-1] & above[1:])
-    return time[k] + (level - wave[k]) * (time[k + 1] - time[k]) / (wave[k + 1] - wave[k])
+def reused_folder(top, name):
+    """The one run folder of this name below top that holds a band waveform."""
+    found = [path.parent for path in sorted(Path(top).rglob("osc_bands_wave.txt")) if path.parent.name == name]
+    if len(found) != 1:
+        raise FileNotFoundError(f"{len(found)} band waveforms in folders {name} below {top}, one expected")
+    return found[0]
 
 
-def band_table(time, wave, current, segments, vdd):
-    """Frequency, mean ring supply current and period drift of each segment over a fixed count
-    of cycles after its settling time."""
-    edges = crossings(time, wave, vdd / 2)
-    table = np.full((CODES, 3), np.nan)
-    amps = np.full((CODES, 3), np.nan)
-    drift = np.full((CODES, 3), np.nan)
-    for index, code, start, measure, end in segments:
-        inside = edges[(edges >= measure) & (edges <= end)]
-        if inside.size < MEASURED_CYCLES + 1:
-            raise MeasureFailure(f"code {code} at level {index}: {inside.size} rising edges in its "
-                                 f"window, {MEASURED_CYCLES + 1} needed")
-        inside = inside[:MEASURED_CYCLES + 1]
-        span = inside[-1] - inside[0]
-        half = MEASURED_CYCLES // 2
-        drift[code, index] = abs((inside[half] - inside[0]) / (inside[-1] - inside[half]) - 1)
-        table[code, index] = MEASURED_CYCLES / span / 1e6
-        window = (time >= inside[0]) & (time <= inside[-1])
-        amps[code, index] = -np.trapezoid(current[window], time[window]) / span
-    worst = np.unravel_index(np.argmax(drift), drift.shape)
-    if drift[worst] > DRIFT_MAX:
-        raise MeasureFailure(f"code {worst[0]} at level {worst[1]}: the period drifts by "
-                             f"{100 * drift[worst]:.2f}% within the measured cycles")
-    return table, amps, float(drift.max())
+def segments(level):
+    """(code, level index, start, end) of each segment of one run of osc_bands.spice."""
+    return [(code, level, START + code * SEGMENT, START + (code + 1) * SEGMENT) for code in range(CODES)]
+
+
+def segment_frequency(edges, start, end, label):
+    """Frequency over the last MEASURED_CYCLES periods of a segment, and how far its period drifts."""
+    inside = edges[(edges > start + GUARD) & (edges < end)]
+    if inside.size < MEASURED_CYCLES + 1:
+        raise MeasureFailure(f"{label}: {inside.size} rising edges, {MEASURED_CYCLES + 1} needed")
+    inside = inside[-(MEASURED_CYCLES + 1):]
+    periods = np.diff(inside)
+    return 1 / periods.mean(), abs(periods[-1] / periods[0] - 1)
+
+
+def band_table(runs, vdd):
+    """Frequency (MHz) and mean ring supply current (A) of each code at each level, from one
+    (time, wave, current, schedule) run a level."""
+    table = np.full((CODES, len(LEVELS)), np.nan)
+    amps = np.full((CODES, len(LEVELS)), np.nan)
+    for time, wave, current, schedule in runs:
+        edges = measure.crossings(time, wave, vdd / 2, "rise")
+        measure_run(time, edges, current, schedule, table, amps)
+    if np.isnan(table).any():
+        raise MeasureFailure("a code was not measured at both levels")
+    return table, amps
+
+
+def measure_run(time, edges, current, schedule, table, amps):
+    for code, level, start, end in schedule:
+        label = f"code {code} at {LEVELS[level]} V"
+        freq, drift = segment_frequency(edges, start, end, label)
+        if drift > DRIFT_MAX:
+            raise MeasureFailure(f"{label}: the period drifts by {100 * drift:.2f}% over the measured cycles")
+        table[code, level] = freq / 1e6
+        window = (time > end - MEASURED_CYCLES / freq) & (time <= end)
+        amps[code, level] = -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def nearest_code(table, target=TARGET_MHZ):
+    """The code whose band centre (mean of its two ends) lies nearest the target."""
+    centre = table.mean(axis=1)
+    return int(np.argmin(np.abs(centre - target)))
+
+
+def step_pct(table, code):
+    """Band step from a code to the next one up, in % of the code's centre."""
+    centre = table.mean(axis=1)
+    upper = min(code + 1, CODES - 1)
+    lower = upper - 1
+    return 100 * (centre[upper] - centre[lower]) / centre[lower]
 
 
 def figures(table, current, vdd):
-    low, mid, high = table[:, 0], table[:, 1], table[:, 2]
-    nearest = int(np.argmin(np.abs(mid - TARGET_MHZ)))
+    low, high = table[:, 0], table[:, 1]
+    code = nearest_code(table)
     return {
         "cover_low_mhz": bands.cover_low(low, high, TARGET_MHZ),
         "cover_high_mhz": bands.cover_high(low, high, TARGET_MHZ),
         "overlap_min_pct": bands.overlap_min_pct(low, high),
-        "kv_mhz_per_v": (high[nearest] - low[nearest]) / (VCTRL_HIGH - VCTRL_LOW),
-        "code_600": nearest,
-        "f_code_600_mid_mhz": mid[nearest],
-        "f_code0_mid_mhz": mid[0],
-        "f_code31_mid_mhz": mid[-1],
-        "fine_range_pct": 100 * (high[nearest] - low[nearest]) / mid[nearest],
-        "power_600_mw": current[nearest, 1] * vdd * 1e3,
+        "code_600": code,
+        "kv_600_mhz_per_v": (high[code] - low[code]) / (LEVELS[1] - LEVELS[0]),
+        "step_600_pct": step_pct(table, code),
+        "f_code0_low_mhz": low[0],
+        "f_code31_high_mhz": high[-1],
+        "power_600_mw": current[code].mean() * vdd * 1e3,
     }
 
 
-def record(path, corner, command, table, values):
-    lines = [f"osc band table at {corner}",
-             f"command: {command}",
-             f"corner: {corner}",
-             "source: schematic (transistor netlist with estimated wire loads)"]
-    lines.append("loads: the real cells (bias, div8, trim with obuf, lockdet); beyond each obuf one 67 fF capacitor stands for two select pins, the detector input and 50 fF of wire")
-    lines += ["", "code  f_0.45V_MHz  f_vmid_MHz  f_1.35V_MHz"]
-    for code in range(CODES):
-        lines.append(f"{code:4d}  {table[code, 0]:11.2f}  {table[code, 1]:10.2f}  {table[code, 2]:11.2f}")
-    lines.append("")
-    lines += [f"{name} = {value:.4g}" for name, value in values.items()]
+def record(path, corner, command, table, values, source, caps=None, ratio=None):
+    lines = [f"osc band table at {corner}", f"command: {command}", f"source: {source}",
+             "deck: benches/osc_bands.spice with benches/osc_ring.spice: bias, osc, div8 on i, a trim at "
+             "mid-code with its obuf on each phase, lockdet on irep; beyond each obuf one 67 fF capacitor "
+             "stands for two select pins, the detector input and 50 fF of wire",
+             f"one run a level, each code for 16 ns, frequency over its last {MEASURED_CYCLES} periods"]
+    if caps is not None:
+        lines += ["", f"added capacitance for an extraction ratio of {ratio:g}: {1 / ratio - 1:.3f} x each ring "
+                  "node's own, from benches/osc_nodecap.spice at the operating point (code 0, vctrl at vmid)",
+                  "node            own_fF   added_fF"]
+        lines += [f"{node:14s}  {cap * 1e15:7.2f}  {cap * 1e15 * (1 / ratio - 1):8.2f}" for node, cap in caps.items()]
+    lines += ["", "code  f_0.45V_MHz  f_1.35V_MHz"]
+    lines += [f"{code:4d}  {table[code, 0]:11.2f}  {table[code, 1]:11.2f}" for code in range(CODES)]
+    lines += [""] + [f"{name} = {value:.4g}" for name, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--record", action="store_true", help="write doc/runs/osc_bands_<corner>.txt")
-    parser.add_argument("--plot", type=Path, help="write a PNG of the tuning curves")
+    parser.add_argument("--extraction", type=float,
+                        help="raise every ring node's capacitance to model this extraction ratio")
+    parser.add_argument("--record", action="store_true", help="write the table to doc/runs")
+    parser.add_argument("--reuse", type=Path, help="measure the waveform of an earlier run below this folder")
+    parser.add_argument("--command", help="the command that made the reused run, for the record")
     args = parser.parse_args(argv)
 
-    # our own folder, so that a parallel bench at the same corner keeps its own netlist
-    workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"osc_{args.corner}"))
-    os.environ.setdefault("SIGNOFF_DIR", str(workdir))
+    name = f"osc_headroom_{args.corner}" if args.extraction else f"osc_{args.corner}"
+    folder = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / name)).resolve()
+    caps = None
     try:
-        header, netlist = kit.bench_inputs(args.corner, CELLS)
         vdd = supply(args.corner)
-        text, levels, segments = deck(args.corner, header, netlist, vdd)
-        spice.run(text, workdir, "osc_bands")
-        time, columns = spice.read_wrdata(workdir / "osc_wave.txt")
-        table, current, drift = band_table(time, columns[:, 0], columns[:, 1], segments, vdd)
+        extra = []
+        if args.extraction and not args.reuse:
+            prepare(folder / "nodecap", args.corner)
+            caps = node_capacitance(run_deck(folder / "nodecap", "osc_nodecap.spice"))
+            extra = extraction_lines(caps, args.extraction)
+        runs, steps, cpu = [], 0, 0.0
+        for index, level in enumerate(LEVELS):
+            if args.reuse:
+                sub = reused_folder(args.reuse, f"level{index}")
+            else:
+                sub = folder / f"level{index}"
+                prepare(sub, args.corner, extra)
+                (sub / "bands_level.spice").write_text(f".param level={level}\n")
+                run_deck(sub, "osc_bands.spice")
+            cost = spice.cost((sub / "osc_bands_run.log").read_text(errors="replace"))
+            steps, cpu = steps + cost["accepted_steps"], cpu + cost["cpu_min"]
+            time, columns = spice.read_wrdata(sub / "osc_bands_wave.txt")
+            runs.append((time, columns[:, 0], columns[:, 1], segments(index)))
+        table, current = band_table(runs, vdd)
         values = figures(table, current, vdd)
-        values["period_drift_max_pct"] = 100 * drift
+        values.update({"accepted_steps": steps, "cpu_min": cpu})
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
     if args.record:
         RECORDS.mkdir(parents=True, exist_ok=True)
-        command = "python3 -m benches.osc --corner " + args.corner + " --record"
-        record(RECORDS / f"osc_bands_{args.corner}.txt", args.corner, command, table, values)
-    if args.plot:
-        plot(args.plot, args.corner, table, levels)
+        command = " ".join(["python3 -m benches.osc"] + (sys.argv[1:] if argv is None else argv))
+        if args.reuse:
+            command = f"{args.command or 'an earlier run'}, measured by {command}"
+        source = "schematic (transistor netlist with estimated wire loads)"
+        if args.extraction:
+            source += f", every ring node's capacitance raised for an extraction ratio of {args.extraction:g}"
+        path = RECORDS / (f"{name}.txt" if args.extraction else f"osc_bands_{args.corner}.txt")
+        record(path, args.corner, command, table, values, source, caps, args.extraction)
     return 0
-
-
-def plot(path, corner, table, levels):
-    import matplotlib
-    matplotlib.use("Agg")
-    from matplotlib import pyplot
-
-    figure, axes = pyplot.subplots(figsize=(5, 3.6), dpi=90)
-    for code in range(CODES):
-        axes.plot(levels, table[code], color="tab:blue", linewidth=0.8)
-    axes.axhline(TARGET_MHZ, color="tab:red", linewidth=0.6)
-    axes.set_xlabel("vctrl (V)")
-    axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"osc tuning, 32 bands, {corner}, schematic")
-    figure.tight_layout()
-    figure.savefig(path)
 
 
 if __name__ == "__main__":

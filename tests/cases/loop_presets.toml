@@ -1,15 +1,15 @@
 # Band code and vctrl that the loop bench starts from at each corner, as the logic would hold them
-# after its band search. Taken from open-loop runs of the whole top-level deck (pump off, vctrl held
-# on the filter): the band nearest 600 MHz at vmid, and vctrl moved toward 600 MHz by
-# the oscillator gain that the pdcp bench measured at that corner.
+# after its band search: the band nearest 600 MHz at vmid and vctrl moved toward 600 MHz by that
+# band's gain. Taken from the oscillator's tuning curves with trim-input loads on its phases
+# (0.6, 0.9 and 1.2 V) in the design runs of the second cut.
 [tt]
-band = 5         # 604.8 MHz at vmid, Kv 78 MHz/V
-vctrl = 0.84
+band = 2         # 600 MHz at 0.9 V, Kv 85 MHz/V
+vctrl = 0.90
 
 [ss_hot]
-band = 5         # 602.2 MHz at vmid, Kv 64 MHz/V
-vctrl = 0.82
+band = 0         # 596.5 MHz at 0.9 V, Kv 70 MHz/V
+vctrl = 0.95
 
 [ff_cold]
-band = 4         # 606.1 MHz at vmid, Kv 90 MHz/V
-vctrl = 0.877
+band = 4         # 592.2 MHz at 0.9 V, Kv 98 MHz/V
+vctrl = 0.98

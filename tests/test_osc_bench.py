@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from benches import osc, osc_tuning
+
+VDD = 1.8
+
+
+def sine(time, freqs, schedule):
+    """A sine whose frequency is freqs[k] (Hz) in segment k, phase-continuous, rail to rail."""
+    phase = freqs[0] * np.minimum(time, schedule[0][2])
+    for k, (_, _, start, end) in enumerate(schedule):
+        span = np.clip(time - start, 0.0, end - start)
+        phase = phase + freqs[k] * span
+    return 0.5 * VDD * (1 - np.cos(2 * np.pi * phase))
+
+
+def known_table():
+    low = 500e6 + 20e6 * np.arange(osc.CODES)
+    return low, low + 70e6
+
+
+def runs_for(low, high, step=5e-12):
+    runs = []
+    for level, freqs in enumerate((low, high)):
+        schedule = osc.segments(level)
+        time = np.arange(0, schedule[-1][3], step)
+        runs.append((time, sine(time, freqs, schedule), -1e-3 * np.ones_like(time), schedule))
+    return runs
+
+
+def test_band_table_reads_each_segment():
+    low, high = known_table()
+    table, amps = osc.band_table(runs_for(low, high), VDD)
+    assert table[:, 0] == pytest.approx(low / 1e6, rel=2e-3)
+    assert table[:, 1] == pytest.approx(high / 1e6, rel=2e-3)
+    assert amps == pytest.approx(np.full_like(amps, 1e-3), rel=1e-6)
+
+
+def test_band_table_levels_not_swapped():
+    low, high = known_table()
+    table, _ = osc.band_table(runs_for(high, low), VDD)
+    assert np.all(table[:, 0] > table[:, 1])
+
+
+def test_band_table_fails_on_a_dead_segment():
+    low, high = known_table()
+    runs = runs_for(low, high)
+    time, wave, current, schedule = runs[1]
+    _, _, start, end = schedule[5]
+    wave[(time > start) & (time < end)] = 0.0
+    with pytest.raises(osc.MeasureFailure, match="code 5 at 1.35"):
+        osc.band_table(runs, VDD)
+
+
+def test_band_table_needs_both_levels():
+    low, high = known_table()
+    with pytest.raises(osc.MeasureFailure):
+        osc.band_table(runs_for(low, high)[:1], VDD)
+
+
+def test_segment_frequency_flags_drift():
+    edges = np.cumsum([0, 2.0e-9, 2.0e-9, 2.1e-9])
+    freq, drift = osc.segment_frequency(edges, -1.0, 1.0, "x")
+    assert drift == pytest.approx(0.05)
+    assert freq == pytest.approx(2 / 4.1e-9)
+
+
+def test_node_capacitance_parses_every_node():
+    log = "\n".join(f"nodecap {k} {k * 1e-15:.5E}" for k in range(1, len(osc.RING_NODES) + 1))
+    caps = osc.node_capacitance("noise\n" + log + "\n")
+    assert caps["i"] == pytest.approx(1e-15)
+    assert caps["xosc.xst4.vn"] == pytest.approx(16e-15)
+
+
+@pytest.mark.parametrize("log", ["", "nodecap 1 4e-14\n", "nodecap 1 nan\n" * 16,
+                                 "\n".join(f"nodecap {k} -1e-15" for k in range(1, 17))])
+def test_node_capacitance_rejects_missing_or_garbled(log):
+    with pytest.raises((osc.MeasureFailure, ValueError)):
+        osc.node_capacitance(log)
+
+
+def test_extraction_capacitors_for_a_ratio():
+    lines = osc.extraction_lines({"i": 30e-15, "ib": 60e-15}, 0.6)
+    assert lines[0].split()[1:3] == ["i", "0"]
+    assert float(lines[0].split()[3]) == pytest.approx(20e-15)
+    assert float(lines[1].split()[3]) == pytest.approx(40e-15)
+    with pytest.raises(ValueError):
+        osc.extraction_lines({"i": 30e-15}, 1.6)
+
+
+def test_nearest_code_and_step():
+    table = np.column_stack([np.linspace(400, 1000, 32), np.linspace(460, 1060, 32)])
+    code = osc.nearest_code(table)
+    assert abs(table[code].mean() - 600) <= 10
+    assert osc.step_pct(table, code) == pytest.approx(100 * (600 / 31) / table[code].mean())
+
+
+def test_tuning_kv_and_worst_deviation_either_side():
+    levels = osc_tuning.LEVELS
+    freqs = 550 + 80 * (levels - 0.45)
+    figures = osc_tuning.code_figures(freqs, 0.9)
+    assert figures["kv_mid"] == pytest.approx(80)
+    assert figures["kv_dev_pct"] == pytest.approx(0, abs=1e-9)
+    # one interval 20% steeper inside the window, then one 30% shallower: the shallower is the worst
+    bent = np.cumsum(np.r_[550, 8, 8, 9.6, 8, 8, 8, 5.6, 8, 8])
+    assert osc_tuning.code_figures(bent, 0.9)["kv_dev_pct"] == pytest.approx(-30)
+    bent = np.cumsum(np.r_[550, 8, 8, 5.6, 8, 8, 8, 9.6, 8, 8])
+    assert osc_tuning.code_figures(bent, 0.9)["kv_dev_pct"] == pytest.approx(-30)
+
+
+def test_residual_margin_of_a_known_band_set():
+    levels = osc_tuning.LEVELS
+    curves = {c: 600 + 24 * (c - 2) + 80 * (levels - 0.9) for c in range(4)}
+    result = osc_tuning.residual_margin(curves, 0.9)
+    assert result["code_600"] == 2
+    assert result["step_600_pct"] == pytest.approx(4.0)
+    assert result["reach_up_pct"] == pytest.approx(100 * 80 * 0.35 / 600)
+    assert result["residual_margin_pct"] == pytest.approx(100 * 28 / 600 - (2.0 + 0.2 + 2.6))
+
+
+def test_residual_margin_needs_a_neighbour():
+    curves = {3: 600 + 80 * (osc_tuning.LEVELS - 0.9)}
+    with pytest.raises(ValueError):
+        osc_tuning.residual_margin(curves, 0.9)
