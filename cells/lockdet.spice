@@ -4,16 +4,16 @@
 .subckt lockdet_stage vdd vss vbp vbn inp inn outp outn
 
 * starve devices
-* half the ring stage's 20 and 14 um, so 2 x irep at the ring's current density
-XSP vp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSN vn vbn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* half the ring stage's 80 and 56 um, so 2 x irep at the ring's current density
+XSP vp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSN vn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * inverters
-* half the ring's 4/2 um at L 0.15
-XMPA outp inp vp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNA outp inp vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB outn inn vp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB outn inn vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* half the ring's 8/4 um at L 0.15
+XMPA outp inp vp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA outp inp vn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB outn inn vp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB outn inn vn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch
 * half the ring's 2/1 um latch
@@ -30,16 +30,16 @@ XCPB outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XCNB outn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * next stage's inverter gates, half width
-XGNA vss outp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGPA vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XGNB vss outn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XGPB vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGNA vss outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGPA vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XGNB vss outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XGPB vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * phase loads, half the ring's osc_dummy (a trim input)
-XPNA vss outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPPA vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
-XPNB vss outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XPPB vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.78 ps=2.78
+XPNA vss outp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XPPA vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XPNB vss outn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+XPPB vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * wire estimates
 * Half the ring's per-node estimates (3 fF on the stage, 3 fF on the phase route), as every
@@ -52,12 +52,12 @@ Cwn outn vss 3f
 
 * starve bias
 * The ring's own diodes at its current density, so the replica rails sit where the ring's do.
-* the ring's vbn diode, 3.5/0.5 at isum = irep
-XDN irep irep vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+* the ring's vbn diode, 14/0.5 at isum = irep
+XDN irep irep vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * a quarter of irep, to save power in the vbp branch
-XMN vbp irep vss vss sky130_fd_pr__nfet_01v8 w=0.88 l=0.5 ad=0.26 as=0.26 pd=2.34 ps=2.34
-* a quarter of the ring's vbp diode (5/0.5) for a quarter of the current
-XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.5 ad=0.36 as=0.36 pd=3.08 ps=3.08
+XMN vbp irep vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* a quarter of the ring's vbp diode (20/0.5) for a quarter of the current
+XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * About 250 fF on each rail. Without them one switching stage kicked vbp down by 90 mV at
 * ss_hot, as the ring's rails with four stages on them are not kicked.
 XKN vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -69,8 +69,8 @@ Xfirstb up dn vss vss vdd vdd firstb sky130_fd_sc_hd__nor2_1
 Xskew up dn vss vss vdd vdd skew sky130_fd_sc_hd__xor2_1
 
 * window
-* Window 250, 260 and 250 ps at tt, ss_hot and ff_cold, up or dn leading (make lockdet-sweep,
-* schematic, on the first-cut ring).
+* With the first-cut ring and its replica the window was 250, 260 and 250 ps at tt, ss_hot and
+* ff_cold, up or dn leading (make lockdet-sweep, schematic).
 * One replica stage, loaded as a ring node, delays the first edge and clocks the flop, which
 * samples skew, high while one pulse has started and the other has not. The gates and the
 * flop's setup make the short fixed part. A buffer on the clock would add about 70 ps.

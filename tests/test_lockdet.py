@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -210,3 +212,51 @@ def test_deck_parameter_is_replaced_once():
 def test_deck_unknown_parameter_fails():
     with pytest.raises(ValueError, match="no .param nokit"):
         lockdet_sweep.deck("lockdet_sweep", nokit=1)
+
+
+# replica against the ring
+
+CELLS = lockdet_sweep.kit.ROOT / "cells"
+
+
+def devices(cell, subckt):
+    """Name: (w, l) of each MOSFET, and name: value of each capacitor, in one subcircuit."""
+    text = (CELLS / f"{cell}.spice").read_text()
+    body = re.search(rf"^\.subckt\s+{subckt}\b.*?^\.ends", text, re.M | re.S | re.I)
+    assert body, f"no subckt {subckt} in {cell}.spice"
+    mos, caps = {}, {}
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if line.startswith("X") and "fet_" in line:
+            size = dict(f.split("=") for f in fields if f.startswith(("w=", "l=")))
+            mos[fields[0]] = (float(size["w"]), float(size["l"]))
+        elif line.startswith("C"):
+            caps[fields[0]] = float(fields[3].rstrip("f"))
+    return mos, caps
+
+
+def test_replica_stage_is_the_ring_stage_at_half_width():
+    ring, ring_caps = devices("osc", "osc_stage")
+    replica, replica_caps = devices("lockdet", "lockdet_stage")
+    dummy, dummy_caps = devices("osc", "osc_dummy")
+    for name, (w, l) in ring.items():
+        # the clamps sit at minimum width in both
+        expected = w if name.startswith("XC") else w / 2
+        assert replica[name] == pytest.approx((expected, l)), name
+    for side in "AB":
+        assert replica[f"XGN{side}"] == pytest.approx((ring[f"XMN{side}"][0] / 2, ring[f"XMN{side}"][1]))
+        assert replica[f"XGP{side}"] == pytest.approx((ring[f"XMP{side}"][0] / 2, ring[f"XMP{side}"][1]))
+        assert replica[f"XPN{side}"] == pytest.approx((dummy["XDN"][0] / 2, dummy["XDN"][1]))
+        assert replica[f"XPP{side}"] == pytest.approx((dummy["XDP"][0] / 2, dummy["XDP"][1]))
+    assert replica_caps["Cwp"] == pytest.approx((ring_caps["Cwp"] + dummy_caps["Cw"]) / 2)
+    assert replica_caps["Cwn"] == pytest.approx((ring_caps["Cwn"] + dummy_caps["Cw"]) / 2)
+
+
+def test_replica_bias_is_the_rings_at_its_density():
+    ring, _ = devices("osc", "osc")
+    replica, _ = devices("lockdet", "lockdet")
+    # irep is a copy of the sum current, so the vbn diode is the ring's and the vbp branch a quarter
+    assert ring["XRP"] == pytest.approx(ring["XDP"])
+    assert replica["XDN"] == pytest.approx(ring["XDN"])
+    assert replica["XMN"] == pytest.approx((ring["XDN"][0] / 4, ring["XDN"][1]), rel=0.01)
+    assert replica["XDP"] == pytest.approx((ring["XDP"][0] / 4, ring["XDP"][1]))
