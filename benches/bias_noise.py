@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -138,6 +139,16 @@ def cells_text(osc_text=None):
     return text.replace(current, osc_text)
 
 
+def first_cut_band(corner):
+    """The band nearest 600 MHz in the first cut, from its loop presets."""
+    text = subprocess.run(["git", "show", f"{FIRST_CUT}:tests/cases/loop_presets.toml"], cwd=kit.ROOT, check=True,
+                          capture_output=True, text=True).stdout
+    table = tomllib.loads(text)
+    if corner not in table:
+        raise KeyError(f"no first-cut loop preset for corner {corner}")
+    return int(table[corner]["band"])
+
+
 def first_cut_osc():
     """The osc before the band-bias filter, given the new port unused."""
     old = subprocess.run(["git", "show", f"{FIRST_CUT}:cells/osc.spice"], cwd=kit.ROOT, check=True,
@@ -267,7 +278,12 @@ def main(argv=None):
     met, figures = True, []
     for first_cut in ([False, True] if args.record else [False]):
         for corner in args.corner:
-            band = args.band if args.band is not None else loop.preset(corner)[0]
+            try:
+                band = args.band if args.band is not None else \
+                    first_cut_band(corner) if first_cut else loop.preset(corner)[0]
+            except (subprocess.CalledProcessError, KeyError) as error:
+                print(f"bias-noise {corner}: {error}", file=sys.stderr)
+                return 1
             vctrl = args.vctrl if args.vctrl is not None else float(kit.corner(corner)["vdd"]) / 2
             tag = f"{corner}_first_cut" if first_cut else f"{corner}_other" if other else corner
             try:
@@ -304,7 +320,7 @@ def write_record(command, sections, verdict):
     body = ["bias-noise", f"command: {command}",
             "source: schematic (.noise of bias and osc with copies of one stage's starve devices on vbp and vbn)",
             "output: a starve device's drain current over its dc current squared; the band nearest 600 MHz",
-            "(loop presets), vctrl at vdd/2, bias_fast low", ""]
+            "(the loop presets of each netlist), vctrl at vdd/2, bias_fast low", ""]
     for first_cut, title in ((False, "with the band-bias filter"),
                              (True, f"first cut ({FIRST_CUT}, no filter)")):
         body += [f"== {title}", ""]
