@@ -53,6 +53,9 @@ CLOCK_LOW = 5e-9
 DECISION_READ = 2.5e-9
 
 REPEAT_TOLERANCE = 0.01e-12
+# the plant's largest distance from the detector at the final codes, in code steps, beyond which
+# the codes are not the ones the logic would find on this circuit
+RESIDUAL_LIMIT = 1.0
 
 
 class MeasureFailure(RuntimeError):
@@ -394,6 +397,14 @@ def lsb_volts(fit, mode):
     return abs(table[31] - table[0]) / 31 * fit.detector_gain[1]
 
 
+def check_residual(residuals):
+    for mode, value in enumerate(residuals):
+        if not value <= RESIDUAL_LIMIT:
+            raise MeasureFailure(f"the plant is {value:.2f} code steps from the detector at the final codes "
+                                 f"(mode {mode}), so they are not the logic's codes on this circuit")
+    return max(residuals)
+
+
 def balanced_last_search(decisions, codes):
     """Whether the last spacing search (mode 6) moved delay_q and delay_qb by equal and opposite
     amounts at every decision and at its end."""
@@ -481,6 +492,7 @@ def run_sample(corner, seed, workdir, vdd, mismatch=True):
     uncal = phase_figures(mid["rise"], mid["duty"], PERIOD)
     final = phase_figures(off["rise"], off["duty"], PERIOD)
     residuals = residual_lsb(anchored, codes, on["views"], offset_common)
+    check_residual(residuals)
     en_shift = max(abs(((off[kind][p] - on[kind][p]) + PERIOD / 2) % PERIOD - PERIOD / 2)
                    for kind in ("rise", "fall") for p in PHASES)
 

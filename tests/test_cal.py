@@ -237,3 +237,11 @@ def test_last_search_balance():
     decisions[4] = step(6, 24, 16)
     assert not cal.balanced_last_search(decisions, {"delay_q": 21, "delay_qb": 15})
     assert not cal.balanced_last_search(decisions[:3], {"delay_q": 20, "delay_qb": 16})
+
+
+def test_residual_beyond_a_code_step_fails():
+    assert cal.check_residual([0.2, 0.57, 0.1]) == 0.57
+    with pytest.raises(cal.MeasureFailure):
+        cal.check_residual([0.2, 17.5, 0.1])
+    with pytest.raises(cal.MeasureFailure):
+        cal.check_residual([0.2, float("nan")])
