@@ -272,7 +272,9 @@ def isf_from_edges(clean, kicked, centres, charge):
     clean, kicked = clean[:count], kicked[:count]
     period = float(np.median(np.diff(clean)))
     if np.max(np.abs(clean - kicked)) > 0.25 * period:
-        raise MeasureFailure("the kicked copy lost its edge count against the clean one")
+        worst = int(np.argmax(np.abs(clean - kicked)))
+        raise MeasureFailure(f"the kicked copy lost its edge count against the clean one at {clean[worst] * 1e9:.2f} ns "
+                             f"({clean.size} and {kicked.size} edges)")
     if np.any(np.diff(centres) < 2 * period):
         raise MeasureFailure("kicks closer than two periods")
 
@@ -297,13 +299,27 @@ def isf_from_edges(clean, kicked, centres, charge):
     return np.asarray(phases)[order], np.asarray(steps)[order], period
 
 
+def whole_cycles(edges):
+    """Rising edges less any within 0.4 of a period of the one kept before it, as a kick on a slow
+    edge can cross the threshold twice."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        return edges
+    least = 0.4 * np.median(np.diff(edges))
+    kept = [edges[0]]
+    for t in edges[1:]:
+        if t - kept[-1] > least:
+            kept.append(t)
+    return np.array(kept)
+
+
 def run_isf(folder, code, vctrl, vdd, period):
     start = ISF_START
     path, log = folder.run("model_isf.spice", "isf", isf_stimulus(code, vctrl, vdd, period, start))
     time, values = spice.read_wrdata(path / "isf.txt")
     half = vdd / 2
-    clean = measure.crossings(time, values[:, 0], half, "rise")
-    kicked = measure.crossings(time, values[:, 1], half, "rise")
+    clean = whole_cycles(measure.crossings(time, values[:, 0], half, "rise"))
+    kicked = whole_cycles(measure.crossings(time, values[:, 1], half, "rise"))
     _, _, centres, _ = isf_schedule(period, start)
     phases, sensitivity, measured = isf_from_edges(clean, kicked, centres, KICK_CHARGE)
 

@@ -132,3 +132,9 @@ def test_settle_edges_step_of_two_percent():
     after = np.diff(edges[6:])
     assert before == pytest.approx(np.full(4, loop_two_run.PERIOD))
     assert after == pytest.approx(np.full(4, loop_two_run.PERIOD / 1.02))
+
+
+def test_whole_cycles_drops_a_double_crossing():
+    edges = np.array([0.0, 1.0, 1.05, 2.0, 3.0]) * PERIOD
+    assert model.whole_cycles(edges) == pytest.approx(np.array([0.0, 1.0, 2.0, 3.0]) * PERIOD)
+    assert model.whole_cycles(edges[[0, 1, 3, 4]]).size == 4
