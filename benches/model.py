@@ -217,6 +217,7 @@ ISF_LEAD_CYCLES = 6
 BIAS_POINTS = 8
 ISF_START = 15e-9
 START_KICK = 40e-15
+GOLDEN = (math.sqrt(5) - 1) / 2
 
 
 def lock_point(bands):
@@ -233,7 +234,9 @@ def lock_point(bands):
 
 def isf_schedule(period, start):
     first = ISF_LEAD_CYCLES * period + start
-    spacing = (KICK_SPACING + 1 / KICKS) * period
+    # the golden-ratio step spreads the kicks over the cycle even when the ring runs a percent or two
+    # off the period assumed here, where a step of 1/KICKS would bunch them
+    spacing = (KICK_SPACING + GOLDEN) * period
     centres = first + KICK_EDGE + KICK_TOP / 2 + spacing * np.arange(KICKS)
     stop = first + spacing * KICKS + 3 * period
     return first, spacing, centres, stop
@@ -271,12 +274,23 @@ def isf_from_edges(clean, kicked, centres, charge):
     count = min(clean.size, kicked.size)
     clean, kicked = clean[:count], kicked[:count]
     period = float(np.median(np.diff(clean)))
+    if np.any(np.diff(centres) < 2 * period):
+        raise MeasureFailure("kicks closer than two periods")
+
+    # A constant drift of the lead between kicks is a frequency offset, not a kick's phase step
+    # (seen at ss_hot from the first kick on), so it is taken out before the steps are read.
+    lead = clean - kicked
+    slopes = []
+    for low, high in zip(centres[:-1], centres[1:]):
+        inside = np.nonzero((clean > low + 1.2 * period) & (clean < high - 0.05 * period))[0]
+        if inside.size >= 2:
+            slopes.append((lead[inside[-1]] - lead[inside[0]]) / (clean[inside[-1]] - clean[inside[0]]))
+    drift = float(np.median(slopes)) if slopes else 0.0
+    kicked = kicked + drift * np.clip(clean - centres[0], 0.0, None)
     if np.max(np.abs(clean - kicked)) > 0.25 * period:
         worst = int(np.argmax(np.abs(clean - kicked)))
         raise MeasureFailure(f"the kicked copy lost its edge count against the clean one at {clean[worst] * 1e9:.2f} ns "
                              f"({clean.size} and {kicked.size} edges)")
-    if np.any(np.diff(centres) < 2 * period):
-        raise MeasureFailure("kicks closer than two periods")
 
     def lead_before(t):
         picks = np.nonzero(clean < t - 0.05 * period)[0][-2:]
@@ -296,7 +310,7 @@ def isf_from_edges(clean, kicked, centres, charge):
         phases.append(((t - before[-1]) / period) % 1.0)
         steps.append(2 * math.pi * (leads[j + 1] - leads[j]) / period / charge)
     order = np.argsort(phases)
-    return np.asarray(phases)[order], np.asarray(steps)[order], period
+    return np.asarray(phases)[order], np.asarray(steps)[order], period, drift
 
 
 def whole_cycles(edges):
@@ -321,7 +335,7 @@ def run_isf(folder, code, vctrl, vdd, period):
     clean = whole_cycles(measure.crossings(time, values[:, 0], half, "rise"))
     kicked = whole_cycles(measure.crossings(time, values[:, 1], half, "rise"))
     _, _, centres, _ = isf_schedule(period, start)
-    phases, sensitivity, measured = isf_from_edges(clean, kicked, centres, KICK_CHARGE)
+    phases, sensitivity, measured, drift = isf_from_edges(clean, kicked, centres, KICK_CHARGE)
 
     # bias points: one clean cycle before the first kick, at evenly spaced phases; columns outp,
     # outn, inp, inn and the stage's own rails
@@ -329,7 +343,7 @@ def run_isf(folder, code, vctrl, vdd, period):
     at = start + measured * np.arange(BIAS_POINTS) / BIAS_POINTS
     points = np.column_stack([np.interp(at, time, values[:, k]) for k in (0, 2, 3, 4, 5, 6)])
     return {"phases": phases, "sensitivity": sensitivity, "period": measured, "bias_points": points,
-            "cost": spice.cost(log)}
+            "drift_ppm": 1e6 * drift, "cost": spice.cost(log)}
 
 
 # operating points, vctrl impedance and noise at the lock point
@@ -610,7 +624,7 @@ def ring_noise(isf, static):
         return RING_NODES * jitter.ring_phase_noise(f, rms, dc, white_l, flicker_l, q)
     flicker_1mhz = float(np.sum(np.square(dc[1:]) * np.array(flicker_l[1:])))
     return l_ring, {"isf_rms_w": rms_w, "node_white_a2hz": white_peak,
-                    "flicker_weighted_1hz": flicker_1mhz}
+                    "flicker_weighted_1hz": flicker_1mhz, "isf_drift_ppm": isf["drift_ppm"]}
 
 
 def jitter_parts(fit, band, vctrl, bands, isf, static, timing, bias, temp_c):

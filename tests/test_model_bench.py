@@ -23,7 +23,7 @@ def test_isf_from_edges_known_steps():
     phases = [0.1, 0.6, 0.35]
     steps = [2e-12, -1e-12, 0.5e-12]
     clean, kicked, centres = kicked_edges(steps, phases)
-    found_phases, sensitivity, period = model.isf_from_edges(clean, kicked, centres, 1e-15)
+    found_phases, sensitivity, period, drift = model.isf_from_edges(clean, kicked, centres, 1e-15)
     assert period == pytest.approx(PERIOD)
     order = np.argsort(phases)
     # against the kicked copy's own edges, which the earlier kicks moved by up to 2 ps
@@ -34,8 +34,8 @@ def test_isf_from_edges_known_steps():
 
 def test_isf_sign_follows_the_lead():
     clean, kicked, centres = kicked_edges([1e-12, 1e-12], [0.2, 0.7])
-    _, ahead, _ = model.isf_from_edges(clean, kicked, centres, 1e-15)
-    _, behind, _ = model.isf_from_edges(clean, 2 * clean - kicked, centres, 1e-15)
+    _, ahead, _, _ = model.isf_from_edges(clean, kicked, centres, 1e-15)
+    _, behind, _, _ = model.isf_from_edges(clean, 2 * clean - kicked, centres, 1e-15)
     assert np.all(ahead > 0) and np.all(behind < 0)
 
 
@@ -138,3 +138,13 @@ def test_whole_cycles_drops_a_double_crossing():
     edges = np.array([0.0, 1.0, 1.05, 2.0, 3.0]) * PERIOD
     assert model.whole_cycles(edges) == pytest.approx(np.array([0.0, 1.0, 2.0, 3.0]) * PERIOD)
     assert model.whole_cycles(edges[[0, 1, 3, 4]]).size == 4
+
+
+def test_isf_takes_out_a_frequency_offset():
+    steps = [2e-12, -1e-12, 0.5e-12, 1e-12]
+    clean, kicked, centres = kicked_edges(steps, [0.1, 0.6, 0.35, 0.8])
+    slow = kicked + 3e-3 * np.clip(clean - centres[0], 0.0, None)
+    _, plain, _, _ = model.isf_from_edges(clean, kicked, centres, 1e-15)
+    _, found, _, drift = model.isf_from_edges(clean, slow, centres, 1e-15)
+    assert drift == pytest.approx(-3e-3, rel=1e-2)
+    assert found == pytest.approx(plain, rel=0.05)
