@@ -69,11 +69,11 @@ Xfirstb up dn vss vss vdd vdd firstb sky130_fd_sc_hd__nor2_1
 Xskew up dn vss vss vdd vdd skew sky130_fd_sc_hd__xor2_1
 
 * window
-* With the first-cut ring and its replica the window was 250, 260 and 250 ps at tt, ss_hot and
-* ff_cold, up or dn leading (make lockdet-sweep, schematic).
-* One replica stage, loaded as a ring node, delays the first edge and clocks the flop, which
-* samples skew, high while one pulse has started and the other has not. The gates and the
-* flop's setup make the short fixed part. A buffer on the clock would add about 70 ps.
+* One replica stage, loaded as a ring node, delays the first edge, and buf_2 on its output is the
+* short fixed part. The flop samples skew, high while one pulse has started and the other has not.
+* Clocked straight from the stage, the window was 250, 260 and 250 ps at tt, ss_hot and ff_cold on
+* the first-cut ring, but 190 ps at tt on the second cut, whose stage is faster against its load
+* (make lockdet-sweep, schematic).
 XS vdd vss vbp irep firstb first rise fall lockdet_stage
 * two gate loads on fall for the two clock pins on rise
 Xfallload1 fall vss vss vdd vdd fallload1 sky130_fd_sc_hd__inv_1
@@ -81,7 +81,8 @@ Xfallload2 fall vss vss vdd vdd fallload2 sky130_fd_sc_hd__inv_1
 
 * hit
 * skew sampled once a reference cycle; it stands until the next sample
-Xhit rise skew vss vss vdd vdd hit sky130_fd_sc_hd__dfxtp_1
+Xclk rise vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
+Xhit clk skew vss vss vdd vdd hit sky130_fd_sc_hd__dfxtp_1
 
 * late set
 * A hit is added to miss about 2 ns after the sample (3 ns at ss_hot), well clear of the clear
