@@ -257,6 +257,14 @@ Model bench: detector averages not started at their levels
   averages pass DC exactly, so the gains now come from the operating point of qed with i and q high
   and ib and qb low: the swing of a phase average and of an XOR average.
 
+Model bench: kicks bunched at ss_hot
+  At ss_hot the ring in the kick deck ran 1.2% slower than the band table's 600 MHz point, so kicks
+  spaced 3 1/24 assumed periods apart all fell within a tenth of the cycle, and the kicked copy drifted
+  from the clean one at a steady 0.3% from its first kick on, which the pairing of edges read as a
+  lost edge. The kicks are now a golden-ratio step of a period apart, which spreads them over the
+  cycle for any nearby period, and a constant drift of the lead between kicks is taken out as a
+  frequency offset before each kick's step is read.
+
 Cal bench: comparator search over its CPU budget
   The first search for the comparator's trip point ran every decision at ngspice's default largest
   step, which is the 5 ps printing step, and tried both ends of the range before bisecting: 18
