@@ -47,7 +47,7 @@ loop-swap:
 # a 2% reference frequency step in the closed transistor loop, started near lock: vctrl at the lock
 # point and the reference shifted by the divider's latency at tt (doc/runs/loop_two_run_tt.txt)
 loop-step:
-	$(PYTHON) -m benches.loop --corner tt --vctrl 0.90 --phase-ps -800 --settle-cycles 30 \
+	$(PYTHON) -m benches.loop --corner tt --vctrl 0.90 --phase-ps -800 --settle-cycles 40 \
 	    --step-cycles 100 --plot doc/img/step_tt.png --record
 
 osc-bands:

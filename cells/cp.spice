@@ -23,19 +23,18 @@ xoff_p vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * pump sources
-* Icp 20 uA, two units: the loop filter is sized for it
 * up: 10 uA a unit at gm/ID 11, L 1 (0.85 uA/um at tt), Vsd sat 0.2 V fits 1.71-1.35 V
-xsrc_p xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xsrc_p xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * dn: 10 uA a unit at gm/ID 7, L 1 (9.16 uA/um at tt), so that its gate
 * sits near 0.85 V where the amplifier output still has headroom
-xsrc_n xn vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 m=2 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xsrc_n xn vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 m=5 ad=0.319 as=0.319 pd=2.78 ps=2.78
 
 * steering switches, off currents into the dump node held at vctrl
-* pfet twice the nfet width, two units each to match the sources
-xup_on vctrl upb xp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xup_off dump up xp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn_on vctrl dn xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn_off dump dnb xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet twice the nfet width, both five units to match the replica
+xup_on vctrl upb xp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xup_off dump up xp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_on vctrl dn xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdn_off dump dnb xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica branch, one unit of each source and switch, 10 uA
 xrep_p rep_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58

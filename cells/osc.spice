@@ -97,13 +97,13 @@ XBF ibp_osc bias_fast vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as
 * base 28 uA at the 20 uA reference, less the fold's 6 uA: code 0 near 460 MHz at tt and 560 MHz
 * at ss_hot at vctrl 0.45 V, where the dac and the ring are fastest
 XB0 sum vbias vss vss sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
-* LSB 1.65 uA at ss_hot: code 31 reaches 640 MHz at ss_hot with the node capacitance of an
-* extraction ratio of 0.6, where the ring gives f ~ I^0.6
-XD0 d0 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=1 ad=0.441 as=0.441 pd=3.62 ps=3.62
-XD1 d1 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=1 ad=0.441 as=0.441 pd=3.62 ps=3.62 m=2
-XD2 d2 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=1 ad=0.441 as=0.441 pd=3.62 ps=3.62 m=4
-XD3 d3 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=1 ad=0.441 as=0.441 pd=3.62 ps=3.62 m=8
-XD4 d4 vbias vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=1 ad=0.441 as=0.441 pd=3.62 ps=3.62 m=16
+* LSB 0.82 uA at ss_hot: with every ring node's capacitance raised for an extraction ratio of
+* 0.6, code 31 still reaches 630 MHz at ss_hot at vctrl 0.45 V; the step near 600 MHz is about 3%
+XD0 d0 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
+XD1 d1 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 m=2
+XD2 d2 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 m=4
+XD3 d3 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 m=8
+XD4 d4 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 m=16
 * band switches, a few mV at the bit current
 XS0 sum band0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XS1 sum band1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2

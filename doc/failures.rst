@@ -287,3 +287,62 @@ Cal bench: plant two code steps off at the final codes
   were not the ones the logic would find on the circuit. A second pass now moves the plant onto the
   detector's measured outputs at the first pass's codes and calibrates again from mid-code, which
   leaves 0.2 code steps.
+
+Oscillator: 1.8 V fine pair cut off at the bottom of the window
+  The first degenerated fine pair of nfet_01v8 devices needs about 0.68 V of gate-source voltage at
+  gm/ID 15, so at vctrl 0.55 V its source sat near ground and the tail left saturation; lvt devices
+  (0.5 V) only halved the shortfall. The pair is now of native nfet_03v3_nvt devices, which sit
+  about 0.1 V under their gates and leave the tails 0.3 V at vctrl 0.45 V.
+
+Oscillator: fine pair's vmid side in triode
+  The native pair's drain cannot go on the sum node, which sits near 0.7 V, so the vmid side is
+  folded through a pfet mirror. A pfet_01v8 diode needs about 1.1 V at 6 µA, which left the vmid
+  device 16 mV of drain-source voltage. The fold now uses pfet_01v8_lvt at W 32 µm, L 1 µm, about
+  0.45 V, and the vmid device keeps 0.5 V.
+
+Oscillator: design sweeps without drain areas read 5% slow
+  The first sizing sweeps placed devices without ad, as, pd and ps, and the model then took larger
+  junctions than the cell's. The ring in the cell ran 5% faster than in the sweeps at the same
+  band current, and code 0 at ss_hot sat 20 MHz above 570 MHz at its 0.45 V end. The dac was
+  re-centred from runs of the cell itself.
+
+Oscillator: node capacitance read with the rails floating
+  The first estimate of a ring node's own capacitance grounded only the other phase nodes. The
+  stage rails vp and vn then followed the probe and added to it, 45 to 48 fF against 36 fF with
+  every ring node held at ac ground. The headroom bench holds all sixteen ring nodes.
+
+Oscillator: no start after the wider starve devices
+  With starve devices of 80 and 56 µm the band current alone took about 60 ns to pull vbp (about
+  1.2 pF) down from vdd after en rose. The clamps let go at en, the outputs met across the still
+  floating rails, and at some codes the ring stayed at its balanced point for the whole run. The
+  clamps are now released about 15 ns after en from an RC delay, and until then a kick of about
+  50 µA from the reference adds to the band current. The ring starts 16 ns after en and runs within
+  1% of its band after 40 ns at every corner.
+
+Oscillator benches: fine path slower than the bench segments
+  The fine path has poles near 30 to 50 MHz (the fold mirror, vbp and vbn), and a 0.1 V step of
+  vctrl needs about 25 ns to settle to 0.1%. The first tuning deck held each level 12 ns and its
+  drift check failed, and the first band deck, which toggled vctrl between 0.45 and 1.35 V every
+  16 ns, could not settle at all. The tuning deck now holds each level 30 ns, and the band deck runs
+  once for each level with only the code stepping, which settles through vbp alone.
+
+Oscillator: dac span sized against the pessimistic node capacitance
+  The LSB was first sized so that code 31 reached 630 MHz at ss_hot with the 45 fF node capacitance
+  read with floating rails. With the correct 36 fF the extraction model left code 31 at 807 MHz, the
+  dac spanned twice what it needed, and the step near 600 MHz on the schematic was 6%. The LSB is now
+  0.75 µm (0.82 µA at ss_hot): the headroom run still covers 395 to 701 MHz at ss_hot and the step
+  near 600 MHz is about 3%.
+
+Loop filter: Kv taken in rad/s/V
+  The resized filter took Kv as 2π·86 MHz/V in ωn = √(Icp·Kv/(N·C1)), where the pump's gain of
+  Icp/2π per radian leaves Kv in Hz/V. C1 came out 2π too large for Icp: 32.9 pF at 20 µA. The
+  transistor step at tt showed it, a loop near 0.4 MHz and underdamped against 1 MHz and 1. The
+  filter is now R 23.4 kΩ, C1 13.6 pF and C2 0.18 pF at the first cut's Icp of 50 µA.
+
+Loop bench: step run without its figures
+  The first step run at tt started from band 3 at 0.845 V, read from runs with the trim-input dummy
+  on each phase; with the real loads the ring runs about 5% faster and band 3 needed vctrl near
+  0.5 V, so it was stopped. The second started from band 2 at 0.90 V with 30 settling cycles to save
+  run time. The lock-error measure needs 32 reference cycles before the step, so the bench stopped
+  after 89 CPU minutes of simulation without its figures, and the start was not locked either. The
+  target keeps 40 settling cycles.

@@ -1,15 +1,14 @@
 # Band code and vctrl that the loop bench starts from at each corner, as the logic would hold them
-# after its band search: the band nearest 600 MHz at vmid and vctrl moved toward 600 MHz by that
-# band's gain. Taken from the oscillator's tuning curves with trim-input loads on its phases
-# (0.6, 0.9 and 1.2 V) in the design runs of the second cut.
+# after its band search: the band nearest 600 MHz at vmid and vctrl at vmid. They are estimates from
+# the design runs of the second cut, scaled to the re-centred dac.
 [tt]
-band = 2         # 600 MHz at 0.9 V, Kv 85 MHz/V
+band = 6
 vctrl = 0.90
 
 [ss_hot]
-band = 0         # 596.5 MHz at 0.9 V, Kv 70 MHz/V
-vctrl = 0.95
+band = 0
+vctrl = 0.855
 
 [ff_cold]
-band = 4         # 592.2 MHz at 0.9 V, Kv 98 MHz/V
-vctrl = 0.98
+band = 9
+vctrl = 0.945
