@@ -26,6 +26,9 @@ SOURCE_OHMS = 50
 RING_STEP = 35e-12
 RING_START = 60e-9
 RING_SETTLE = 2.5e-9
+# The degenerated fine pair's source nodes settle in a few ns, so a step of vctrl gets extra time in
+# proportion: the jump from 1.35 back to 0.45 V at the next tuning code read 30 MHz high with none.
+VCTRL_SETTLE = 30e-9            # s per V of vctrl step
 RING_CYCLES = 3
 TUNING_POINTS = np.linspace(0.45, 1.35, 7)
 TUNING_CODES = 3
@@ -80,7 +83,7 @@ def ring_segments(points):
     segments, t = [], 1e-9
     for code, vctrl, duty, delay in points:
         guess = 0.8 * (430e6 + 20e6 * code)
-        settle = RING_SETTLE + (RING_START if not segments else 0.0)
+        settle = RING_SETTLE + (RING_START if not segments else VCTRL_SETTLE * abs(vctrl - segments[-1][1]))
         end = t + settle + (RING_CYCLES + 1.5) / guess
         segments.append((code, vctrl, duty, delay, t, t + settle, end))
         t = end

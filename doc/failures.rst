@@ -346,3 +346,10 @@ Loop bench: step run without its figures
   run time. The lock-error measure needs 32 reference cycles before the step, so the bench stopped
   after 89 CPU minutes of simulation without its figures, and the start was not locked either. The
   target keeps 40 settling cycles.
+
+Model bench: tuning points read before the fine port settled
+  The model bench's tuning run stepped each code from vctrl 1.35 V straight back to 0.45 V for the next
+  code with 2.5 ns of settling, and on the second cut the first point of every later code read 30 to
+  50 MHz high, because the degenerated fine pair's source nodes take a few ns to follow. The fitted
+  curve then fell through 600 MHz with a negative slope, and the loop's ωn became the square root of a
+  negative number at tt and ss_hot. Each point now gets 30 ns of extra settling per volt of vctrl step.
