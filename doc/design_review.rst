@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner with real loads. The first table holds the faults found then, the second the cases of a later
-reading of the plan. Each row gives the failing case, its severity, the fix taken into the design and
+reading of the plan, and the third the findings of the review of the first loop. Each row gives the failing case, its severity, the fix taken into the design and
 the run or test that covers it, with its state in this repository. A run named here writes its record
 under ``doc/runs/``.
 
@@ -27,17 +27,21 @@ Faults found in the plan
        top band at ff_cold (about 1.4 GHz).
      - ``osc`` bench rows at all three corners, band tables in ``doc/runs/osc_bands_*.txt``
        (``make osc-bands``): 443 to 1089 MHz at tt, 458 to 931 MHz at ss_hot and 455 to
-       1259 MHz at ff_cold, overlaps at least 52% (schematic), met. The vlow/vhigh search and a
-       logic case that needs code 31 come with the logic (pending).
+       1259 MHz at ff_cold, overlaps at least 52% (schematic), met on the first cut. The second cut
+       covers 550.9 to 1055.5 MHz at ss_hot with 71.2% overlap (``osc`` bench, schematic). The logic
+       bench's ``band_code_31`` and ``band_code_0`` cases lock on the end codes (``make logic``,
+       model), met.
    * - 2
      - A five-step binary search ends next to the crossing, up to a step plus a count away, and on a
        middle code no error is ever raised.
      - high
      - Count the neighbour across the target and keep the nearer, band_err from the final count and
        after 5 µs without lock, vctrl window comparator (0.55 and 1.25 V) restarts the search.
-     - The comparator is in ``cp`` (thresholds checked in the pump's block run). The search and
-       band_err belong to the logic, which is not built yet (pending). The loop bench's own band pick
-       follows the same rule.
+     - The comparator is in ``cp`` (thresholds checked in the pump's block run). The logic bench
+       (``make logic``, RTL around the model with each corner's fit) sweeps the reference across one
+       band step in 0.1% steps at tt and ff_cold: every case ends in lock with vctrl inside vlow and
+       vhigh. ``unreachable_reference`` ends in band_err with no lock flag, and ``lock_timeout``
+       searches twice before band_err. Met.
    * - 3
      - First-order RC averages ripple 12.5 to 25 mV at the one sampling point, worth 1.6 to 1.9% of
        duty error, and a longer time constant pushes cold start past 30 µs.
@@ -46,8 +50,9 @@ Faults found in the plan
        then dither.
      - ``make qed-ripple``: ripple at the sampling edge in every mode at tt is at most 0.32 mV
        (schematic), met. The one-LSB duty case is a listed miss (the detector's own 0.09% duty offset
-       at tt is close to the half-LSB test signal). The cal rows and
-       the cold-start row need the logic and the model (pending).
+       at tt is close to the half-LSB test signal). The cal bench (``make cal``, 8 mismatch samples
+       at three corners, schematic) meets the duty row in all 24 samples (worst 0.99%). The model
+       bench's cold start is 23.5 µs at tt (model).
    * - 4
      - Spacing at ss_hot has a 2.7° floor, XOR input asymmetry enters the spacing directly, and one
        spacing code cannot correct Q/Qb and I/Ib skew.
@@ -56,28 +61,27 @@ Faults found in the plan
        cancels, delay LSB ≤ 0.5°, equal loads on all four phases.
      - ``make qed-ripple`` with the XOR inputs in both orders at tt: avg_p − avg_n in the
        spacing modes is 0.03 to 0.12 mV in either order for exact quadrature (schematic), met. The
-       cal bench is not built
-       yet (pending).
+       cal bench reports all four intervals: after calibration the worst is 2.99° at tt and 1.94° at
+       ff_cold, and 4.59° at ss_hot (3 of 8 samples over 3°). The detector's own mismatch passes to
+       the phases, because the calibration nulls the detector's view. Open (pending row
+       iq_spacing_error).
    * - 5
      - A lock window from a fixed bias follows the free-running spread (154 to 377 ps), so the flag
        rises with more than 300 ps of error at ss_hot and chatters at ff_cold.
      - medium
      - Window from a replica ring stage on irep plus a short fixed delay, about 250 ps.
      - ``make lockdet-sweep``: threshold over 100 to 400 ps of up/dn skew at three corners, with irep
-       from the oscillator at the band nearest 600 MHz: 280, 250 and 310 ps at tt, ss_hot and ff_cold
-       (schematic). ff_cold misses the 300 ps bound by 10 ps since the oscillator was resized, so the
-       case is open and listed in ``signoff/pending``.
+       from the oscillator at the band nearest 600 MHz. The redesigned detector gave 250, 260 and
+       250 ps at tt, ss_hot and ff_cold on the first-cut ring, and 240 ps at tt on the second cut
+       (schematic). ss_hot and ff_cold are not rerun on the second cut (pending row lockdet-window).
    * - 6
      - Icp from the beta multiplier goes as 1/(µCox·R²), so damping spans 0.83 to 1.24 with
        temperature and peaking reaches 2.2 dB at ff_cold with C2 = C1/20.
      - medium
      - Icp as a voltage across a res_high_po of the filter's type, C2 ≤ C1/40 with parasitics.
      - ``make icp-temp``: Icp·R moves by 0.03% or less from -40 to 125 °C at each corner, and by
-       10% over the corners with the supply (schematic). The damping and peaking rows
-       need the model (pending). The oscillator's gain near lock is 122 to 184 MHz/V over the
-       corners (fit runs of ``make loop-two-run``, schematic), about twice the loop's design value and
-       ±20%, and the transistor step at tt fits ζ = 2.0 (``make loop-step``, schematic): open and
-       listed (kv-local).
+       10% over the corners with the supply (schematic). The damping and peaking rows are printed by
+       the model bench. The loop's sizing is finding 16.
    * - 7
      - With the logic clocked from the reference, a lost reference leaves no clock: ref_lost is never
        set, and a loss in lock drags vctrl down at about 5 V/µs.
@@ -85,14 +89,18 @@ Faults found in the plan
      - refdet in the always-on bias raises ref_lost about 100 ns after the last edge, the pump is
        switched off, enable and stby are level pins.
      - refdet delay in the bias block run (``make icp-temp``): 107, 108 and 98 ns (schematic). The
-       logic cases are not built yet (pending).
+       logic bench stops the reference for 1 µs in the search, in calibration and in lock, and starts
+       with the reference absent at reset. Each sets ref_lost and ends in lock (model), met. The
+       reference stopped in standby waits for standby (pending row logic).
    * - 8
      - CI would take about 75 minutes: the whole calibration on transistors 24 times, and the block
        characterisation repeated in the model and loop benches.
      - medium
      - Short cal runs with the last decisions on transistors, a CPU budget for every bench, timed runs
        recorded, the two-run scheme ready for a slow loop corner.
-     - Timed runs in ``doc/runs/timing.txt``. CI prints its wall time. The whole transistor loop
+     - Timed runs in ``doc/runs/timing.txt``. CI prints its wall time. The cal bench measures each
+       trim's response in one short run and puts only the final codes on transistors, 2.6 to 3.7 CPU
+       minutes a sample. The whole transistor loop
        takes about an hour a corner, over the 30 minutes after which the two-run scheme takes its
        place: the ``loop`` bench in CI is now the settling run with a fitted behavioural oscillator
        and divider and ten cycles on transistors from lock (``make loop-two-run``, about 9 to 13 CPU
@@ -128,7 +136,9 @@ Cases from a later reading of the plan
      - high
      - The last search steps delay_q and delay_qb by equal and opposite amounts, which keeps the first
        two balances, and the cal bench follows the logic's order and decisions from mid-code.
-     - Logic and cal bench not built yet (pending, rule kept in the pending row).
+     - The cal bench runs the logic's calibration from mid-code in its own order against each
+       mismatch sample, and the last search stepped delay_q and delay_qb by equal and opposite amounts
+       in all 24 samples (``make cal``), met.
    * - 11
      - The crossed four-stage ring has a stable common-mode DC state, and nothing defined the node
        levels while en is low.
@@ -143,28 +153,115 @@ Cases from a later reading of the plan
      - medium
      - A failed lock from a held code, or a loss with vlow or vhigh asserted, runs the search once
        before band_err is set.
-     - Logic not built yet (pending, with a cocotb case of drift during standby).
+     - The logic bench's ``lock_timeout`` case searches again before band_err, and ``band_drift``
+       runs a new search and locks without band_err (model), met. Drift during standby waits for
+       standby (pending row logic).
    * - 13
      - A reference loss during the search or calibration leaves wrong codes in use.
      - medium
      - Search-done and calibration-done flags, and an unfinished search or calibration restarts after
        a loss or standby.
-     - Logic not built yet (pending).
+     - The logic bench stops the reference for 1 µs in the search and in calibration, and both
+       restart from their beginning and end in lock (model), met.
    * - 14
      - Chopping on alternate decisions leaves a dead zone of about the offset, worth 0.75% of duty and
        more than 3° of spacing with a 10 mV offset.
      - medium
      - Null the comparator's offset once with both inputs on vmid before the trim searches, then stop
        chopping.
-     - Logic not built yet (pending). The comparator's offset sigma is 3.4 to 3.8 mV from 8
-       samples at tt (``make sacmp-runs``).
+     - sacmp has no offset trim, so the logic cannot null it on vmid. Instead the first code of each
+       kind is searched in both chop states, and half the difference is taken off the later codes of
+       that kind, with chopping then stopped. The logic bench's ``comparator_offset`` case (10 mV)
+       ends at 0.05% of duty and 0.64° (model), and the cal bench meets the duty row in every sample
+       with offsets of −9.25 to +8.25 mV, met.
    * - 15
      - At ff_cold the band step is larger than at tt, so the worst residual after the search needs
        more fine range than lies inside the vlow and vhigh thresholds.
      - medium
      - Thresholds at the ends of the fine range, and the ff_cold step limited so that the worst
        residual plus the drift allowance stays inside them.
-     - Open and listed (band-residual). In open-loop runs of the whole deck at ff_cold the step near
+     - Finding 19 below. In open-loop runs of the whole deck at ff_cold the step near
        600 MHz is about 29 MHz (4.8%), so the worst residual of about 3.2% needs 0.21 V of vctrl. It fits
        inside vlow and vhigh (0.571 and 1.326 V at ff_cold, because the thresholds follow vdd) but
        leaves about 2.4% for drift against the plan's 2.6%.
+
+Findings of the review of the first loop
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 16
+     - The fine pair was undegenerated, so f(vctrl) was an S-curve with 122 to 184 MHz/V near vmid
+       against a mean of 64 to 90 MHz/V, and the transistor step at tt fitted fn 1.47 MHz and ζ 2.0.
+     - high
+     - A native pair degenerated by 215 kΩ of res_high_po, and the loop resized from the measured
+       gain: Icp 50 µA, R 23.4 kΩ, C1 13.6 pF, C2 0.18 pF.
+     - ``make osc-tuning`` at tt: Kv 86 MHz/V near 600 MHz and within 8% of it over 0.55 to 1.25 V
+       (schematic, before the dac's LSB was halved). By the formula the resized loop has fn 0.76,
+       1.00 and 1.27 MHz at ss_hot, tt and ff_cold, because the pair's gain follows 1/R as Icp does,
+       so ss_hot and ff_cold sit just outside 0.8 to 1.25. The tuning runs at ss_hot and ff_cold and
+       the transistor step of the resized loop are not run. Open (pending rows kv-local and
+       loop-sizing).
+   * - 17
+     - The ring's current came through the beta multiplier and the mirrors with no filtering, about
+       4e-13 /Hz of S_I/I² at 1 MHz, which integrates to tens of ps through the loop.
+     - high
+     - The dac's gate line is low-passed by 5 MΩ and 15.5 pF (a pole near 2 kHz) behind a switch
+       that the logic closes while the band moves (bias_fast).
+     - ``make bias-noise`` at three corners: the filter removes the beta multiplier and the reference
+       mirror, and S_I/I² at 1 MHz is 9.3e-14, 1.0e-13 and 8.6e-14 /Hz at tt, ss_hot and ff_cold
+       (schematic), against 2e-15, now set by the unfiltered dac base device (63% at tt) and the
+       starve devices. The model bench prints the bias line apart (jitter_bias_ps). Open (pending
+       rows bias-noise and jitter).
+   * - 18
+     - At ss_hot the first-cut ring was near its top speed, so an extraction ratio of 0.6 would have
+       left no band at 600 MHz.
+     - high
+     - Ring inverters doubled against the fixed loads, the latch cut to a quarter of the inverter,
+       wide starve devices.
+     - ``make osc-headroom`` at ss_hot with every ring node's capacitance raised for a ratio of 0.6:
+       the bands cover 394.9 to 701.5 MHz with 70% overlap, and 600 MHz falls on code 19 (schematic),
+       met. The drawn stage's ratio waits for the layout.
+   * - 19
+     - At ff_cold the worst residual after the search plus 2.6% of drift did not fit inside vlow and
+       vhigh.
+     - high
+     - The search counts div8's ÷2 tap, so a 128-cycle window resolves 0.2%, and the dac's LSB was
+       halved for a band step near 3%.
+     - The second cut's step near 600 MHz is 2.84% at ss_hot (``osc`` bench), where half a step and a
+       count plus 2.6% needs 4.22% against 4.20% inside the window. The logic bench's band-drift
+       cases with the typed fits are listed misses. Open (pending rows band-residual and
+       logic_bench).
+   * - 20
+     - lockdet held its miss flip-flop in reset while clr was high, a whole logic cycle, so misses
+       were lost and the flag could rise on an unreachable reference.
+     - high
+     - clr acts on its rising edge through a pulse of about 1 ns made in lockdet, miss is set about
+       3 ns after its reference edge, and the logic takes it through two flip-flops.
+     - ``make lockdet-clear`` at three corners (first-cut ring): a 400 ps skew in each of the four
+       reference cycles of a logic cycle is read exactly once (schematic). The logic bench's
+       ``lockdet_handshake`` case reads [1, 1, 1, 1], and the ``late_clr`` fault is caught. The
+       clear run on the second-cut ring waits (pending row lockdet-window).
+   * - 21
+     - The replica stages of lockdet would keep their small wire estimates while the extraction
+       loads the ring, shrinking the window by about the extraction ratio.
+     - medium
+     - The replica carries half the ring's per-node wiring, taken from the extraction once the ring
+       is drawn.
+     - A pytest case holds the replica to half the ring stage and its wire estimates. The extracted
+       wiring waits for the layout (pending row osc-layout).
+   * - 22
+     - The oscillator bench took 26 to 54 CPU minutes a corner, and new benches would push CI past
+       an hour.
+     - medium
+     - No vmid level in the osc bench, plain decks, a CPU budget for every bench.
+     - The osc bench of the second cut took 22.4 CPU minutes at ss_hot on a loaded machine, over its
+       15. The model and loop benches are over their 10 and 25 (pending row model-time). CI prints
+       its wall time.

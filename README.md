@@ -12,93 +12,160 @@ find their codes.
              │    ▲ └──► lockdet ◄─irep─────────────── ▲ band[4:0]  │                         │ duty x4, delay x3
              │    └────── div8 ◄──── i ────────────────┼────────────┘           qed + sacmp ◄─┘
              │             │ div (75 MHz)              │                               │ cmp
-             └─► bias (+ refdet) ─► all blocks   logic (18.75 MHz, not built yet)
+             └─► bias (+ refdet) ─► all blocks   logic (18.75 MHz = ref/4)
 ```
 
 ## Results
 
-Every figure below comes from transistor netlists of the blocks with estimated wire loads (schematic),
-none from a model or an extracted layout; in the loop bench's settling run the oscillator and divider
-are behavioural, fitted to a transistor run at the same corner. The run that made each figure is named
-beside it, and its record is in `doc/runs/`.
+seiq is not signed off. Only `SIGNOFF PASS` from `signoff run` is a sign-off, and the rows that are not
+met, with the parts not built yet, are listed in `signoff/pending` with their reasons.
 
-| Row of the specification | Limit | tt | ss_hot | ff_cold | Run |
+The oscillator now stands in its second cut (a degenerated fine pair, a faster ring with headroom for
+its extraction, a band-bias filter, the dac re-centred), and the loop's pump and filter were resized
+from its measured gain. The first cut met the band, static-error, lock and power rows at every corner.
+On the second cut the band rows are met where run and the loop model is close to its plan, but the
+`loop` bench fails at tt and ss_hot (see below), so the lock rows are listed as missed.
+
+Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
+model. None is from an extracted layout. Each names its run, and its record is in `doc/runs/`.
+
+| Row of the specification | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Band coverage, low end (MHz) | ≤ 570 | 442.8 | 457.7 | 455.4 | `osc` bench, `make osc-bands` (tt with the first form of the bench) |
-| Band coverage, high end (MHz) | ≥ 630 | 1089 | 930.9 | 1259.0 | `osc` bench |
-| Overlap of neighbouring bands (%) | ≥ 33.34 | 54.4 | 51.9 | 56.4 | `osc` bench |
-| Static phase error (ps) | ≤ 150 | 35.9 | 41.9 | 44.6 | `pdcp` bench, `make pdcp-runs` |
-| Lock, largest phase error over the last 32 cycles (ps) | ≤ 300 | 41.1 | 59.3 | 49.7 | `loop` bench, settling run |
-| Lock, frequency error over the last 32 cycles (ppm) | ≤ 100 | 26.6 | 58.0 | 33.1 | `loop` bench, settling run |
-| Phase error preset at the start (ps) | ≥ 1000 | 2340 | 1467 | 1644 | `loop` bench, settling run |
-| Power in lock (mW) | ≤ 16 at tt | 5.24 | 5.03 | 5.52 | `loop` bench, ten cycles on transistors |
-| I/Q spacing and duty after calibration | 3°, 1.5% | not built | | | cal bench (pending) |
-| Relock, cold start, jitter, spur, peaking | see specification | not built | | | model (pending) |
-| Model against transistors on a 2% step | 20% | not built | | | model (pending) |
+| Band coverage, low end (MHz) | ≤ 570 | 450.3 | 550.9 | FFLOW | schematic, `signoff sim signoff/seiq.toml osc` |
+| Band coverage, high end (MHz) | ≥ 630 | 1005.9 | 1055.5 | FFHIGH | schematic, `osc` bench |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 77.3 | 71.2 | FFOVL | schematic, `osc` bench |
+| Static phase error (ps) | ≤ 150 | 35.9 | 41.9 | 44.6 | schematic, `pdcp` bench (tt rerun on the second cut, ss_hot and ff_cold on the first) |
+| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | fails | fails | 40.2, 9.8, 2466, 5.75 | schematic, `loop` bench; met on the first cut (41.1 ps, 26.6 ppm, 5.24 mW at tt) |
+| Cold start (µs) | ≤ 30 | 20.2 | 21.6 | 19.9 | model, `signoff sim signoff/seiq.toml model` |
+| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 45.9 | 58.8 | 48.6 | model estimate, `model` bench |
+| Reference spur (dBc), stretch | ≤ −35 | −132.3 | −127.3 | −132.1 | model estimate, `model` bench |
+| Closed-loop peaking (dB), stretch | ≤ 1.5 | 1.37 | 1.59 | 1.49 | model, `model` bench |
+| Bandwidth (MHz) and damping, reported | | 2.56, 0.99 | 1.61, 0.89 | 3.10, 0.93 | model, `model` bench |
+| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 2.99 | 4.59 | 1.94 | schematic with mismatch, `signoff sim signoff/seiq.toml cal --samples 8` |
+| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.94 | 0.99 | 0.63 | schematic with mismatch, `cal` bench |
+| I/Q spacing and duty before calibration, reported | | 1.39°, 1.49% | 1.86°, 0.99% | 1.14°, 1.03% | schematic with mismatch, `cal` bench |
+| Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
+| Model against transistors on a 2% step (%) | ≤ 20 | fails | fails | 31.1 | schematic and model, `loop` bench (the bench fails before its step at tt and ss_hot) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 3, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
 
-The table's figures are from the project's own runs of each bench, whose model setup is the
-project's (`seiq/kit.py`). Under `signoff run` the same benches get signoff's model setup, and their
-figures differ a little: in the CI run of `.ci/run` on a clean clone (3494 s, SIGNOFF OPEN) the worst
-over the three corners were 458.7 and 931.4 MHz for the band ends, 52.0% overlap, 41.9 ps static
-phase error (40.7 ps at ff_cold against 44.6 ps here), 54.3 ps and 49.1 ppm in lock, 1468 ps at the
-start, and 5.24 mW at tt.
+The jitter row is far from its limit. The bias chain's noise into the ring's current (about 9e-14 /Hz
+of S_I/I² at 1 MHz, `make bias-noise`) gives 42.6 ps of the 45.9 ps at tt, although the band-bias
+filter removed the beta multiplier and the reference mirror (4.3e-13 /Hz before it). What is left comes
+from the unfiltered dac base device and the starve devices. The ring's own flicker gives 16.9 ps.
 
-The whole transistor loop takes about an hour a corner, so the `loop` bench that CI runs is the
-specification's two runs, each figure from the run named in the table (`make loop-two-run`, records
-`doc/runs/loop_two_run_*.txt`):
+The calibrated spacing misses at ss_hot because the detector's own mismatch passes to the phases: the
+calibration nulls the detector's view, and its spacing modes read up to 4.8° off an ideal detector on
+the same edges in a sample (`cal` bench).
 
-- a fit run of the oscillator with its loads and the divider on transistors, at the preset band and
-  three vctrl levels, which also measures the divider's latency from its release;
-- the settling run: transistor bias, pfd, cp and lf around a behavioural oscillator and divider
-  fitted from that run, locking from the preset vctrl and a reference shifted by 2 ns;
-- ten reference cycles of the whole transistor deck, started at the fitted lock vctrl about 100 ps
-  from lock. The bench fails unless every reference cycle holds eight out_i cycles, C1 moves with the
-  sign of the start error in the first cycle, and the error shrinks.
-
-The whole transistor loop, with every block on transistors for the whole lock, is `make loop` (tt,
-with the lock plot) and `make loop-corners`. Its recorded runs, with the reference shifted by 1.5 ns,
-locked at all three corners: lock errors of 54.6, 70.4 and 46.8 ps and 25.8, 40.4 and 11.9 ppm at tt,
-ss_hot and ff_cold, and 5.24 mW at tt (`doc/runs/loop_*.txt`). At ss_hot and ff_cold those runs
-started from 798 and 998 ps, under the start row's 1000 ps (`doc/failures.rst`); the bench now shifts
-by 2.0 ns, and the whole loop has not been run again with that shift.
-
-Near the lock point the oscillator's gain is steeper than its mean over 0.45 to 1.35 V (78, 64 and
-90 MHz/V at tt, ss_hot and ff_cold in the `pdcp` bench): the fit runs give 153, 122 and 184 MHz/V at tt, ss_hot and ff_cold over ±0.15 V
-around the preset. The loop's natural frequency and damping are higher than the plan's: the 2% reference
-frequency step in the whole transistor deck at tt (`make loop-step`, started near lock, plot
-`doc/img/step_tt.png`) fits fn = 1.47 MHz and ζ = 2.0 against the plan's 1 MHz and 1, and the
-divider's frequency is within 10% of the step 33 ns after it. This stands in `signoff/pending`
-(kv-local); the model (pending) takes the fitted gain.
-
-Only `SIGNOFF PASS` from `signoff run` is a sign-off. seiq is not signed off: the rows that are not met
-yet, and the parts not built yet, are listed in `signoff/pending` with their reasons.
+The `loop` bench fails on the second cut. Its fit run steps vctrl by 0.15 V with 6 ns to settle, but the
+degenerated fine pair's source nodes take a few ns to follow, so the behavioural oscillator and the lock
+point are fitted off. At tt the settling run had not settled by the end of its record, and at ss_hot the
+ten cycles on transistors lost an output edge in two cycles. The model bench met the same fault in its
+tuning points and now gives each point settling in proportion to its vctrl step (`doc/failures.rst`).
 
 ## Blocks
 
 Each block is one subcircuit in `cells/`, on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1 and a few
-kit standard cells, with the reason for each device's size beside it. `cells/seiq.spice` wires them.
+kit standard cells, with the reason for each device's size beside it. The oscillator's fine port is the
+exception: it uses a native nfet_03v3_nvt pair and pfet_01v8_lvt folding devices, outside that device set
+(listed in `signoff/pending` as device-set). `cells/seiq.spice` wires the blocks.
 
 | Block | Ports | Design, with figures from its block run (schematic) |
 |---|---|---|
 | bias | vdd vss ref ibp_osc ibp_cp vmid ref_lost | Beta multiplier with start-up. Icp is vdd/2 forced across a res_high_po, so Icp·R moves by under 0.03% from -40 to 125 °C. vmid from a 2 × 20 kΩ divider. refdet raises ref_lost 98 to 108 ns after the last edge. 0.23 mW at tt. |
 | pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
 | cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | Steered sources of 5 × 10 µA, off currents dumped on a node held at vctrl, replica amplifier on the dn sources, up/dn mismatch at most 0.28%. vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
-| lf | vctrl vss pre vmid | R = 30.9 kΩ, C1 = 10.3 pF, C2 = 0.16 pF (0.21 to 0.25 pF on vctrl with the pump and wire). The precharge switch sits on C1's plate. |
-| osc | vdd vss vctrl vmid ibp_osc band0..band4 en i ib q qb irep | Four differential starved stages with half-size latches. The dac gives a 22.8 µA base plus binary steps of 1.81 µA, each stage runs on four times that, and the fine pair (tail 0.17 of the band current) compares vctrl with vmid. 0.70 mW at 600 MHz at tt. |
+| lf | vctrl vss pre vmid | R = 23.4 kΩ, C1 = 13.6 pF, C2 = 0.18 pF (about 0.32 pF on vctrl with the pump, the fine pair and wire), sized for fn 1.0 MHz and ζ 1.0 at tt from Kv 86 MHz/V. The precharge switch sits on C1's plate. |
+| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep | Four differential starved stages (inverters 4/8 µm, latch a quarter of the inverter, starve devices 80/56 µm at L 0.5). The dac gives a 23 µm base device and binary steps of 0.75 µm, about a 3% band step near 600 MHz. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a switch while bias_fast is high. The fine port is a native pair degenerated by 215 kΩ, Kv 86 MHz/V within 8% over 0.55 to 1.25 V at tt. The clamps release about 15 ns after en, with a wake kick until then. 0.74 mW at ss_hot near 600 MHz. |
 | div8 | vdd vss clk ref rst_n div ready | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. |
 | trim | vdd vss in duty0..4 delay0..4 out | Four inverter stages with binary MIM banks. Delay LSB 0.98 to 2.06 ps, duty LSB 0.11 to 0.20%, both monotonic. |
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
 | qed | vdd vss i ib q qb vmid mode0..2 en avg_p avg_n | Four XORs with inputs ordered so the cell skew cancels, nine averages of two 15 ns RC sections, a transmission-gate mux. Ripple at the sampling edge at most 0.32 mV. |
 | sacmp | vdd vss clk chop inp inn out | Static preamplifier, StrongARM latch, chop on both sides, NOR SR latch. Offset sigma 3.4 to 3.8 mV from 8 samples at tt. |
-| lockdet | vdd vss up dn irep clr miss | Two replica ring stages on irep delay the first edge, and a kit flip-flop samples XOR(up, dn). Window 250 to 310 ps, 10 ps over its 300 ps bound at ff_cold. |
+| lockdet | vdd vss up dn irep clr miss | One replica ring stage at half the ring's widths on irep delays the first edge, a kit flip-flop samples XOR(up, dn), and a one-shot sets the held miss about 3 ns after the reference edge. clr acts on its rising edge through a pulse of about 1 ns. Window 240 ps at tt on the second-cut ring (250 to 260 ps at three corners on the first cut). |
+
+## Logic
+
+The control logic is SystemVerilog in `rtl/` (one module a file) for sky130_fd_sc_hd. It runs at
+18.75 MHz from a ÷4 register on `ref_clk`. `enable`, `stby`, `miss`, `vlow`, `vhigh`, `ref_lost` and `we`
+enter through two flip-flops, and `ref_lost` also sets a flag asynchronously, because the logic clock
+stops with the reference.
+
+On `enable` the sequencer waits 1.17 µs for the bias, turns the ring on with `bias_fast` high, and finds
+the band by counting `cnt_clk` (div8's ÷2 tap, f_vco/2): three windows of 16 reference cycles, then two
+of 128, then the neighbour across the target, keeping the nearer band. It then closes the loop
+(`bias_fast` low, the divider restarted on a ref edge, `pre` low and `cp_en` high). After 32 reference
+cycles without a lockdet miss it calibrates the trims (when `cal_en` is set) and raises `lock`.
+
+A final count more than 3.1% off, 5 µs without 32 clean cycles, or `vlow` or `vhigh` held for 8 logic
+cycles runs the search once more, and the next failure sets `band_err`. Misses in 8 consecutive logic
+cycles drop `lock` and the loop re-acquires. `ref_lost` turns the pump and the flag off at once and
+holds the sequencer. When the reference returns, an unfinished search or calibration restarts from its
+beginning, and otherwise the loop is closed again. `stby` (pin or CTRL bit 3) only holds the sequencer
+and its codes for now, because standby is not built.
+
+Each trim code starts at mid-code 16 and moves by 8, 4, 2 and 1 LSB on the comparator's sign, then
+dithers to two reversals or ten decisions, three logic cycles a decision. A code that ends at 0 or 31
+without a reversal sets `cal_err`. The order is `duty_i`, `duty_ib`, `duty_q`, `duty_qb`, then
+`delay_q`, `delay_ib`, and `delay_qb` with `delay_q` moved by the opposite step. sacmp has no offset
+trim, so `duty_i` and `delay_q` are each searched in both chop states, and half the difference is taken
+off the later codes of the same kind.
+
+| Port | Dir | Meaning |
+|---|---|---|
+| `ref_clk` | in | 75 MHz reference; the logic clock is ref/4 |
+| `por_n` | in | power-on reset, active low, asynchronous |
+| `enable`, `stby` | in | level pins, synchronized |
+| `cnt_clk` | in | div8's ÷2 tap (f_vco/2), counted during the band search |
+| `vlow`, `vhigh`, `ref_lost`, `miss` | in | from cp, bias and lockdet, synchronized |
+| `cmp` | in | sacmp output, taken one logic cycle after `cmp_clk` rises |
+| `addr[3:0]`, `wdata[7:0]`, `we` | in | register port; one write per rising edge of `we`, held for three logic cycles |
+| `band[4:0]` | out | band code to the oscillator's dac |
+| `osc_en`, `bias_fast`, `pre`, `cp_en`, `div_rst_n` | out | ring enable, band-bias bypass, precharge, pump enable, divider and pfd reset |
+| `qed_en`, `mode[2:0]`, `cmp_clk`, `chop` | out | detector and comparator controls during calibration |
+| `clr` | out | lockdet clear, high for one reference cycle |
+| `duty_i`, `duty_ib`, `duty_q`, `duty_qb`, `delay_q`, `delay_ib`, `delay_qb` [4:0] | out | trim codes |
+| `lock`, `band_err`, `cal_err` | out | flags |
+| `rdata[7:0]` | out | register read, combinational from `addr` |
+
+| Addr | Register | Contents | Reset |
+|---|---|---|---|
+| 0 | CTRL | bit 0 `cal_en`, bit 1 band override, bit 2 trim override, bit 3 stby request; bits 7:4 read 0 | 0x01 |
+| 1 | STATUS (read only) | bit 0 `lock`, bit 1 `band_err`, bit 2 `cal_err`, bit 3 `ref_lost` (lost and not locked since), bits 7:4 state | |
+| 2 | BAND | band code in use, or the written value while band override is set; bits 7:5 read 0 | 16 |
+| 3 to 9 | DUTY_I, DUTY_IB, DUTY_Q, DUTY_QB, DELAY_Q, DELAY_IB, DELAY_QB | code in use, or the written value while trim override is set | 16 |
+| 10 to 15 | none | a write changes nothing, and a read gives 0 | |
+
+The states in STATUS bits 7:4 are 0 OFF, 1 BIAS, 2 RING, 3 SEARCH, 4 CLOSE, 5 ACQUIRE, 6 CAL, 7 LOCKED,
+8 HOLD (reference lost) and 9 ERROR.
+
+## Loop model
+
+The model (`seiq/model.py`) steps once per reference period. Inside a period the pfd is event-driven:
+up rises on a ref edge and dn on a div edge, both reset one reset delay after the later one, and the
+pump gives icp·(1 + m/2)·up − icp·(1 − m/2)·dn. Between events the current is constant, and the filter
+(R in series with C1, C2 across both) is solved exactly. The ring's frequency is the fitted band table,
+linear in vctrl between its points. The linear loop is G(s) = icp·kv·Z(s)/(N·s) with
+Z(s) = (1 + s·R·C1)/(s·(C1 + C2)·(1 + s·R·Cs)), Cs = C1·C2/(C1 + C2). We quote ωn = √(icp·kv/(N·C1))
+and ζ = R·C1·ωn/2, and take bandwidth, peaking and phase margin from G itself. The settling time of a
+frequency step is the time until the divider's per-period frequency error stays within 1% of the step,
+on the same definition for the model and the transistor run.
+
+Jitter (`seiq/jitter.py`) is an estimate, because ngspice has no periodic noise analysis and its devices
+are silent in transient. The ring's phase noise comes from its impulse sensitivity (charge kicks in one
+transient) and the device noise at its bias points (.noise), the bias chain's from the bias-noise deck
+scaled by (∂ln f/∂ln I)², and the pump's and R's from .noise and 4kTR. The ring and bias sources are
+shaped by |1 − H|², the pump and reference path by |H|², and each is integrated from 10 kHz to 30 MHz and
+printed apart (`jitter_ring_ps`, `jitter_bias_ps`, `jitter_cp_ps`, `jitter_r_ps`, `jitter_ref_ps`).
 
 ## Quick start
 
-seiq needs `signoff` (the project's sign-off command), ngspice 45, the SKY130 PDK under `$PDK_ROOT`
-(sky130A with sky130_fd_pr and sky130_fd_sc_hd) and Python 3.11. On a fresh machine:
+seiq needs `signoff` (the project's sign-off command), ngspice 45 with its shared library, Icarus
+Verilog, the SKY130 PDK under `$PDK_ROOT` (sky130A with sky130_fd_pr and sky130_fd_sc_hd) and Python 3.11.
+On a fresh machine:
 
 ```
-make install && make loop     # the closed loop on transistors at tt, with its lock plot (doc/img/lock_tt.png)
+make install && make loop     # the loop bench at tt: model fit, settling run with a 2% step, ten cycles on transistors
 make install && make test     # the tests that CI runs
 ```
 
@@ -110,31 +177,37 @@ make install && make test     # the tests that CI runs
 | Path | Contents |
 |---|---|
 | `cells/` | one block a file as a SPICE subcircuit, and `seiq.spice`, the top level that wires them |
-| `benches/` | the testbenches, each a Python script that writes and runs its own ngspice decks |
-| `seiq/` | kit models and corners, the measurement code, the loop fit, the kit tables |
+| `rtl/` | the control logic in SystemVerilog, one module a file |
+| `benches/` | the testbenches: plain ngspice decks, and the Python that sweeps, measures and fits them |
+| `seiq/` | kit models and corners, the measurement code, the loop model, the jitter estimate, the co-simulation |
 | `tables/` | gm/ID and inverter-delay tables of the kit (generated by `make tables`) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | the design notes, the review table, design failures, run records and plots |
-| `tests/` | pytest cases with known answers, and the inputs they use in `tests/cases/` |
+| `tests/` | pytest cases with known answers, the inputs they use in `tests/cases/`, the planted faults in `tests/faults/` |
 
 ## Block runs
 
 | Target | What it runs | Record |
 |---|---|---|
 | `make tables` | kit sweeps for gm/ID and inverter delay at three corners | `tables/`, `doc/tables.rst` |
-| `make loop` | the whole closed loop on transistors at tt | `doc/runs/loop_tt.txt`, `doc/img/lock_tt.png` |
-| `make loop-corners` | the same at ss_hot and ff_cold | `doc/runs/loop_ss_hot.txt`, `loop_ff_cold.txt` |
-| `make loop-two-run` | the `loop` bench's two runs (with the fit run) at three corners | `doc/runs/loop_two_run_*.txt` |
+| `make loop` | the `loop` bench at tt, with its lock and step plot | `doc/runs/loop_two_run_tt.txt`, `doc/img/lock_tt.png` |
+| `make loop-whole`, `make loop-corners` | the whole closed loop on transistors at tt, then at ss_hot and ff_cold | `doc/runs/loop_*.txt`, `doc/img/lock_whole_tt.png` |
+| `make loop-two-run` | the earlier two-run loop script at three corners | `doc/runs/loop_two_run_*.txt` |
 | `make loop-step` | the whole transistor deck from near lock, then a 2% reference frequency step | `doc/runs/loop_step_tt.txt` |
-| `make loop-behavioural` | the loop with behavioural stand-ins | `doc/runs/loop_behavioural.txt` |
-| `make loop-swap` | the loop with transistor pfd, cp, lf and bias, then div8, around a behavioural oscillator | `doc/runs/loop_swap_tt.txt` |
-| `make osc-bands` | oscillator band tables at three corners, tuning plot at tt | `doc/runs/osc_bands_*.txt`, `doc/img/tuning_tt.png` |
+| `make loop-behavioural`, `make loop-swap` | the loop with behavioural stand-ins, and with transistor blocks swapped in | `doc/runs/loop_behavioural.txt`, `loop_swap_tt.txt` |
+| `make model`, `make model-fit` | the model bench at three corners; model-fit also writes `tests/cases/fit_*.toml` | `doc/runs/model_*.txt` |
+| `make osc-bands` | oscillator band tables at three corners | `doc/runs/osc_bands_*.txt` |
+| `make osc-tuning` | tuning curves of the bands around 600 MHz at ten vctrl points | `doc/runs/osc_tuning_*.txt`, `doc/img/tuning_tt.png` |
+| `make osc-headroom` | band table at ss_hot with every ring node's capacitance raised for an extraction ratio of 0.6 | `doc/runs/osc_headroom_ss_hot.txt` |
 | `make osc-start` | oscillator start through en, also from the common-mode state | `doc/runs/osc_start.txt` |
+| `make bias-noise` | .noise of the bias chain at a ring stage's current, per device, at three corners | `doc/runs/bias_noise.txt` |
 | `make pdcp-runs` | static phase error, pump match and Kv at three corners | `doc/runs/pdcp_*.txt` |
 | `make clock-path` | div8 restart, trim codes with mismatch, obuf edges | `doc/runs/div8.txt`, `trim.txt`, `obuf.txt` |
 | `make qed-ripple`, `make sacmp-runs` | detector ripple and balance at tt, comparator decisions and offset | `doc/runs/qed_ripple.txt`, `sacmp.txt` |
+| `make cal` | the cal bench, 8 mismatch samples at three corners | `doc/runs/cal_*.txt` |
 | `make icp-temp` | Icp and the bias outputs from -40 to 125 °C, refdet delay | `doc/runs/icp_temp.txt` |
-| `make lockdet-sweep` | lock window over 100 to 400 ps of skew at three corners | `doc/runs/lockdet_sweep.txt` |
+| `make lockdet-sweep`, `make lockdet-clear` | lock window over 100 to 400 ps of skew, and the clear handshake, at three corners | `doc/runs/lockdet_sweep.txt`, `lockdet_clear.txt` |
+| `make logic`, `make logic-synth` | the logic bench in Icarus around the model, and a Yosys synthesis check | `doc/runs/logic.txt` |
 
 The CPU time of each bench is recorded in `doc/runs/timing.txt`. The design review of the plan and its
 state are in `doc/design_review.rst`, and the failures met while designing in `doc/failures.rst`.
