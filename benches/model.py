@@ -776,13 +776,16 @@ def step_settling(fit, band, settled):
 
 
 def step_cycles(fit, band):
-    """Reference cycles after the step in the settling run: half as long again as the model takes
-    to settle, and never fewer than the loop bench's own count."""
+    """Reference cycles after the step in the settling run: three times as long as the model takes
+    to settle, and never fewer than the loop bench's own count.
+
+    At ff_cold the settling run took 1.45 times the model's time, so a record of 1.5 times left the
+    transistor side no room to be slower and the bench stopped instead of printing the difference."""
     from benches.loop_two_run import STEP, STEP_CYCLES
     from seiq.model import settling_from_edges, step_run
     model = step_run(fit, STEP, band=band)
     t_model = settling_from_edges(model["div_edges"], model["t_step"], model["f_before"], model["f_after"])
-    return max(STEP_CYCLES, math.ceil(1.5 * t_model * F_REF) + 20)
+    return max(STEP_CYCLES, math.ceil(3 * t_model * F_REF) + 20)
 
 
 def lock_plot(path, corner, wave, settled, model, fit):
