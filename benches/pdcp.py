@@ -248,8 +248,12 @@ def pump_currents(sweep, data):
 # the one nearer 600 MHz at vmid gives the gain. If 600 MHz is not between
 # those two, the guess moves and that run repeats.
 
-KV_START = 20e-9
+# The second cut's ring starts about 16 ns after en and is within 1% of its band by about 40 ns,
+# and its degenerated fine pair takes a few ns to follow a step of vctrl, so each segment settles
+# for a time in proportion to its vctrl step.
+KV_START = 50e-9
 KV_SETTLE = 6e-9
+VCTRL_SETTLE = 30e-9            # s per V of vctrl step
 KV_CYCLES = 5
 KV_ANCHORS = [0, 8, 16, 24, 31]
 KV_STEP = 1 / (50 * 1.5e9)
@@ -257,11 +261,12 @@ KV_TRIES = 4
 
 
 def build_segments(points):
-    """(vctrl, code, start, end, f_guess) per segment, long enough at a third below its guess."""
+    """(vctrl, code, start, end, settle) per segment, long enough at a third below its guess."""
     segments, t = [], 1e-9
     for vctrl, code, f_guess in points:
-        length = KV_SETTLE + (KV_CYCLES + 2) / (0.75 * f_guess) + (KV_START if not segments else 0.0)
-        segments.append((vctrl, code, t, t + length))
+        settle = KV_SETTLE + (VCTRL_SETTLE * abs(vctrl - segments[-1][0]) if segments else KV_START)
+        length = settle + (KV_CYCLES + 2) / (0.75 * f_guess)
+        segments.append((vctrl, code, t, t + length, settle))
         t += length
     return segments
 
@@ -311,9 +316,8 @@ def osc_deck(corner, header, netlist, vdd, segments, tag):
 def segment_frequencies(time, wave, segments, vdd):
     edges = crossings(time, wave, vdd / 2)
     freqs = []
-    for index, (vctrl, code, start, end) in enumerate(segments):
-        settle = start + KV_SETTLE + (KV_START if index == 0 else 0.0)
-        inside = edges[(edges >= settle) & (edges <= end)]
+    for vctrl, code, start, end, settle in segments:
+        inside = edges[(edges >= start + settle) & (edges <= end)]
         if inside.size < KV_CYCLES + 1:
             raise MeasureFailure(f"osc code {code} at {vctrl} V: {inside.size} rising edges, "
                                  f"{KV_CYCLES + 1} needed")

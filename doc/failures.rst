@@ -353,3 +353,10 @@ Model bench: tuning points read before the fine port settled
   50 MHz high, because the degenerated fine pair's source nodes take a few ns to follow. The fitted
   curve then fell through 600 MHz with a negative slope, and the loop's ωn became the square root of a
   negative number at tt and ss_hot. Each point now gets 30 ns of extra settling per volt of vctrl step.
+
+Pdcp bench: no pair of codes around 600 MHz on the second cut
+  The pdcp bench's gain runs measured the first segment 26 ns after en and stepped vctrl between
+  codes with 6 ns of settling. The second cut's ring is within 1% of its band only about 40 ns after
+  en, and its fine pair follows a step of vctrl in a few ns, so the code search read wrong frequencies
+  and gave up after four runs at tt and ff_cold. The first segment now waits 50 ns, and each later one
+  30 ns more per volt of vctrl step.

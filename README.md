@@ -34,7 +34,7 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Band coverage, low end (MHz) | ≤ 570 | 450.3 | 550.9 | FFLOW | schematic, `signoff sim signoff/seiq.toml osc` |
 | Band coverage, high end (MHz) | ≥ 630 | 1005.9 | 1055.5 | FFHIGH | schematic, `osc` bench |
 | Overlap of neighbouring bands (%) | ≥ 33.34 | 77.3 | 71.2 | FFOVL | schematic, `osc` bench |
-| Static phase error (ps) | ≤ 150 | 35.9 | 41.9 | 44.6 | schematic, `pdcp` bench (tt rerun on the second cut, ss_hot and ff_cold on the first) |
+| Static phase error (ps) | ≤ 150 | 38.9 | 42.9 | 42.2 | schematic, `signoff sim signoff/seiq.toml pdcp` on the second cut |
 | Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | fails | fails | 40.2, 9.8, 2466, 5.75 | schematic, `loop` bench; met on the first cut (41.1 ps, 26.6 ppm, 5.24 mW at tt) |
 | Cold start (µs) | ≤ 30 | 20.2 | 21.6 | 19.9 | model, `signoff sim signoff/seiq.toml model` |
 | Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 45.9 | 58.8 | 48.6 | model estimate, `model` bench |
