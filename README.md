@@ -59,8 +59,9 @@ the same edges in a sample (`cal` bench).
 
 The `loop` bench fails on the second cut. Its fit run steps vctrl by 0.15 V with 6 ns to settle, but the
 degenerated fine pair's source nodes take a few ns to follow, so the behavioural oscillator and the lock
-point are fitted off. At tt the settling run had not settled by the end of its record, and at ss_hot the
-ten cycles on transistors lost an output edge in two cycles. The model bench met the same fault in its
+point are fitted off. At ss_hot the ten cycles on transistors lost an output edge in two cycles. At tt
+the settling run's step record, 1.5 times the model's settling time, ended before the run settled. The
+record is now three times as long, and tt has not been rerun. The model bench met the same fault in its
 tuning points and now gives each point settling in proportion to its vctrl step (`doc/failures.rst`).
 
 ## Blocks
