@@ -31,9 +31,9 @@ model. None is from an extracted layout. Each names its run, and its record is i
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Band coverage, low end (MHz) | ≤ 570 | 450.3 | 550.9 | FFLOW | schematic, `signoff sim signoff/seiq.toml osc` |
-| Band coverage, high end (MHz) | ≥ 630 | 1005.9 | 1055.5 | FFHIGH | schematic, `osc` bench |
-| Overlap of neighbouring bands (%) | ≥ 33.34 | 77.3 | 71.2 | FFOVL | schematic, `osc` bench |
+| Band coverage, low end (MHz) | ≤ 570 | 450.3 | 550.9 | fails | schematic, `signoff sim signoff/seiq.toml osc` |
+| Band coverage, high end (MHz) | ≥ 630 | 1005.9 | 1055.5 | fails | schematic, `osc` bench |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 77.3 | 71.2 | fails | schematic, `osc` bench |
 | Static phase error (ps) | ≤ 150 | 38.9 | 42.9 | 42.2 | schematic, `signoff sim signoff/seiq.toml pdcp` on the second cut |
 | Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | fails | fails | 40.2, 9.8, 2466, 5.75 | schematic, `loop` bench; met on the first cut (41.1 ps, 26.6 ppm, 5.24 mW at tt) |
 | Cold start (µs) | ≤ 30 | 20.2 | 21.6 | 19.9 | model, `signoff sim signoff/seiq.toml model` |
@@ -47,6 +47,10 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
 | Model against transistors on a 2% step (%) | ≤ 20 | fails | fails | 31.1 | schematic and model, `loop` bench (the bench fails before its step at tt and ss_hot) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 3, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
+
+The osc bench fails at ff_cold on the second cut: code 25 at vctrl 0.45 V drifts by 0.35% within its
+measured cycles, over the bench's 0.3% check, so no band table is taken there. The first cut met the
+band rows at ff_cold.
 
 The jitter row is far from its limit. The bias chain's noise into the ring's current (about 9e-14 /Hz
 of S_I/I² at 1 MHz, `make bias-noise`) gives 42.6 ps of the 45.9 ps at tt, although the band-bias
