@@ -24,7 +24,8 @@ The oscillator now stands in its second cut (a degenerated fine pair, a faster r
 its extraction, a band-bias filter, the dac re-centred), and the loop's pump and filter were resized
 from its measured gain. The first cut met the band, static-error, lock and power rows at every corner.
 On the second cut the band rows are met where run and the loop model is close to its plan, but the
-`loop` bench fails at tt and ss_hot (see below), so the lock rows are listed as missed.
+`loop` bench fails at ss_hot and its last run at tt stopped after its ten cycles (see below), so the
+lock rows are listed as missed.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
 model. None is from an extracted layout. Each names its run, and its record is in `doc/runs/`.
@@ -35,7 +36,7 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Band coverage, high end (MHz) | ≥ 630 | 1005.9 | 1055.5 | fails | schematic, `osc` bench |
 | Overlap of neighbouring bands (%) | ≥ 33.34 | 77.3 | 71.2 | fails | schematic, `osc` bench |
 | Static phase error (ps) | ≤ 150 | 38.9 | 42.9 | 42.2 | schematic, `signoff sim signoff/seiq.toml pdcp` on the second cut |
-| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | fails | fails | 40.2, 9.8, 2466, 5.75 | schematic, `loop` bench; met on the first cut (41.1 ps, 26.6 ppm, 5.24 mW at tt) |
+| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | not rerun | fails | 40.2, 9.8, 2466, 5.75 | schematic, `loop` bench; met on the first cut (41.1 ps, 26.6 ppm, 5.24 mW at tt) |
 | Cold start (µs) | ≤ 30 | 20.2 | 21.6 | 19.9 | model, `signoff sim signoff/seiq.toml model` |
 | Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 45.9 | 58.8 | 48.6 | model estimate, `model` bench |
 | Reference spur (dBc), stretch | ≤ −35 | −132.3 | −127.3 | −132.1 | model estimate, `model` bench |
@@ -45,7 +46,7 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.94 | 0.99 | 0.63 | schematic with mismatch, `cal` bench |
 | I/Q spacing and duty before calibration, reported | | 1.39°, 1.49% | 1.86°, 0.99% | 1.14°, 1.03% | schematic with mismatch, `cal` bench |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
-| Model against transistors on a 2% step (%) | ≤ 20 | fails | fails | 31.1 | schematic and model, `loop` bench (the bench fails before its step at tt and ss_hot) |
+| Model against transistors on a 2% step (%) | ≤ 20 | not rerun | fails | 31.1 | schematic and model, `loop` bench (the bench failed before its step at tt and ss_hot) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 3, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
 
 The osc bench fails at ff_cold on the second cut: code 25 at vctrl 0.45 V drifts by 0.35% within its
