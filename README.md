@@ -24,8 +24,7 @@ The oscillator now stands in its second cut (a degenerated fine pair, a faster r
 its extraction, a band-bias filter, the dac re-centred), and the loop's pump and filter were resized
 from its measured gain. The first cut met the band, static-error, lock and power rows at every corner.
 On the second cut the band rows are met where run and the loop model is close to its plan, but the
-`loop` bench fails at ss_hot and its last run at tt stopped after its ten cycles (see below), so the
-lock rows are listed as missed.
+`loop` bench fails at tt and ss_hot (see below), so the lock rows are listed as missed.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
 model. None is from an extracted layout. Each names its run, and its record is in `doc/runs/`.
@@ -36,7 +35,7 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Band coverage, high end (MHz) | ≥ 630 | 1005.9 | 1055.5 | fails | schematic, `osc` bench |
 | Overlap of neighbouring bands (%) | ≥ 33.34 | 77.3 | 71.2 | fails | schematic, `osc` bench |
 | Static phase error (ps) | ≤ 150 | 38.9 | 42.9 | 42.2 | schematic, `signoff sim signoff/seiq.toml pdcp` on the second cut |
-| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | not rerun | fails | 40.2, 9.8, 2466, 5.75 | schematic, `loop` bench; met on the first cut (41.1 ps, 26.6 ppm, 5.24 mW at tt) |
+| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | fails | fails | 40.2, 9.8, 2466, 5.75 | schematic, `loop` bench; met on the first cut (41.1 ps, 26.6 ppm, 5.24 mW at tt) |
 | Cold start (µs) | ≤ 30 | 20.2 | 21.6 | 19.9 | model, `signoff sim signoff/seiq.toml model` |
 | Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 45.9 | 58.8 | 48.6 | model estimate, `model` bench |
 | Reference spur (dBc), stretch | ≤ −35 | −132.3 | −127.3 | −132.1 | model estimate, `model` bench |
@@ -46,7 +45,7 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.94 | 0.99 | 0.63 | schematic with mismatch, `cal` bench |
 | I/Q spacing and duty before calibration, reported | | 1.39°, 1.49% | 1.86°, 0.99% | 1.14°, 1.03% | schematic with mismatch, `cal` bench |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
-| Model against transistors on a 2% step (%) | ≤ 20 | not rerun | fails | 31.1 | schematic and model, `loop` bench (the bench failed before its step at tt and ss_hot) |
+| Model against transistors on a 2% step (%) | ≤ 20 | fails | fails | 31.1 | schematic and model, `loop` bench (the bench failed before its step at tt and ss_hot) |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 3, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
 
 The osc bench fails at ff_cold on the second cut: code 25 at vctrl 0.45 V drifts by 0.35% within its
@@ -64,9 +63,10 @@ the same edges in a sample (`cal` bench).
 
 The `loop` bench fails on the second cut. Its fit run steps vctrl by 0.15 V with 6 ns to settle, but the
 degenerated fine pair's source nodes take a few ns to follow, so the behavioural oscillator and the lock
-point are fitted off. At ss_hot the ten cycles on transistors lost an output edge in two cycles. At tt
-the settling run's step record, 1.5 times the model's settling time, ended before the run settled. The
-record is now three times as long, and tt has not been rerun. The model bench met the same fault in its
+point are fitted off. The ten cycles on transistors lost an output edge while the error grew, from 152
+to 1027 ps at tt and from 154 to 3424 ps at ss_hot. At tt the bench stopped even earlier, because the
+settling run's step record (1.5 times the model's settling time) ended before the run settled, so the
+ten cycles were read from that run's probes. The record is now three times as long. The model bench met the same fault in its
 tuning points and now gives each point settling in proportion to its vctrl step (`doc/failures.rst`).
 
 ## Blocks
