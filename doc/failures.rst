@@ -360,3 +360,10 @@ Pdcp bench: no pair of codes around 600 MHz on the second cut
   en, and its fine pair follows a step of vctrl in a few ns, so the code search read wrong frequencies
   and gave up after four runs at tt and ff_cold. The first segment now waits 50 ns, and each later one
   30 ns more per volt of vctrl step.
+
+Osc bench: drift check missed at ff_cold on the second cut
+  The osc bench at ff_cold stopped on code 25 at vctrl 0.45 V, whose period drifted by 0.35% within its
+  measured cycles against the bench's 0.3% check, so no band table was taken. The second cut's ring
+  settles more slowly after a code step than the first (wider starve devices on the same rails), and
+  each code still gets the first cut's settling time. Longer settling after each code step is the
+  planned fix; the band rows at ff_cold are listed until it is run.
