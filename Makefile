@@ -53,11 +53,11 @@ loop-step:
 osc-bands:
 	for c in $(CORNERS); do $(PYTHON) -m benches.osc --corner $$c --record || exit 1; done
 
-# the four bands nearest 600 MHz at each corner (doc/runs/osc_bands_<corner>.txt)
+# the four bands around 600 MHz at each corner (doc/runs/osc_tuning_<corner>.txt)
 osc-tuning:
-	$(PYTHON) -m benches.osc_tuning --corner tt --codes 1,2,3,4 --record --plot doc/img/tuning_tt.png
+	$(PYTHON) -m benches.osc_tuning --corner tt --codes 5,6,7,8 --record --plot doc/img/tuning_tt.png
 	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 0,1,2,3 --record
-	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 3,4,5,6 --record
+	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 8,9,10,11 --record
 
 # every ring node's capacitance raised to model an extraction ratio of 0.6
 osc-headroom:
