@@ -3,8 +3,10 @@
 * cells), bench_cells.spice (kit cells the bench places), ring_extra.spice (empty, or the
 * capacitors that model an extraction ratio) and bands_level.spice (.param level=0.45 or 1.35).
 * Code k is held for 16 ns from 45 ns + k x 16 ns; the ring runs within 1% of its band 40 ns
-* after en. trtol 20 takes a fifth fewer steps than the default and moves no band by more than
-* 0.4%, against margins of 15% or more on the rows.
+* after en, and after the largest carry (15 to 16) vbp settles to 0.3% of the band in 16 ns at ss_hot.
+* The step is held to 18 ps, 50 a cycle at 1.1 GHz, with the default trtol. With 35 ps and trtol 20
+* the edges scattered by about 3 ps, most of the 0.3% drift check at 800 MHz, and each step took
+* about ten Newton iterations at ff_cold.
 .include header.spice
 .include cells.spice
 .include bench_cells.spice
@@ -29,8 +31,7 @@ Vb4 b4_src 0 pulse(0 {vdd} 301n 100p 100p 255.9n 512n)
 .control
 set num_threads=1
 set noaskquit
-option trtol=20
-tran 35p 557n
+tran 18p 557n
 wrdata osc_bands_wave.txt v(i) i(Vosc)
 rusage accept time
 quit

@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -123,3 +125,34 @@ def test_residual_margin_needs_a_neighbour():
     curves = {3: 600 + 80 * (osc_tuning.LEVELS - 0.9)}
     with pytest.raises(ValueError):
         osc_tuning.residual_margin(curves, 0.9)
+
+
+def seconds(text):
+    scale = {"n": 1e-9, "p": 1e-12}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
+
+
+def pulse_high(line, time):
+    """Whether an ngspice pulse source (0 to {vdd}) is high at a time in seconds."""
+    delay, rise, _, width, period = [seconds(f) for f in line.split("pulse(")[1].rstrip(")").split()[2:7]]
+    if time < delay:
+        return False
+    phase = (time - delay) % period
+    return rise <= phase <= rise + width
+
+
+def test_band_deck_holds_each_code_through_its_segment():
+    deck = (osc.BENCHES / "osc_bands.spice").read_text().splitlines()
+    sources = {int(line[2]): line for line in deck if line.startswith("Vb") and "pulse(" in line}
+    assert sorted(sources) == list(range(5))
+    for code, _, start, end in osc.segments(0):
+        for time in (start + osc.GUARD / 2, end - 1e-12):
+            held = sum(pulse_high(sources[bit], time) << bit for bit in range(5))
+            assert held == code, f"code {code} at {time * 1e9:.2f} ns"
+
+
+def test_band_deck_steps_give_fifty_a_cycle_at_1p1_ghz():
+    deck = (osc.BENCHES / "osc_bands.spice").read_text()
+    step = re.search(r"^tran\s+(\d+)p\s", deck, re.M)
+    assert step and float(step.group(1)) * 1e-12 * 1.1e9 <= 1 / 50
+    assert "trtol" not in deck.split(".control")[1]
