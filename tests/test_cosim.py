@@ -80,7 +80,7 @@ def test_lock_needs_the_flag():
 
 
 def test_best_band_is_nearest_at_vmid():
-    fit = Fit.load("tests/cases/fit_tt.toml")
+    fit = Fit.load("tests/cases/fit_typed_tt.toml")
     assert best_band(fit) == 5
     assert best_band(fit, fit.band_freq[0][1] / 8) == 0
 

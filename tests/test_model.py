@@ -15,8 +15,12 @@ CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 
 
-def typed(corner="tt", **changes):
-    return dataclasses.replace(Fit.load(CASES / f"fit_{corner}.toml"), **changes)
+def typed(**changes):
+    return dataclasses.replace(Fit.load(CASES / "fit_typed_tt.toml"), **changes)
+
+
+def measured(corner):
+    return Fit.load(CASES / f"fit_{corner}.toml")
 
 
 def locked(fit, cycles=400, band=5, seed=1):
@@ -69,8 +73,8 @@ def test_garbled_fit_file_fails(tmp_path):
 # plant
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_plant_locks_at_each_typed_corner(corner):
-    plant, last = locked(typed(corner), band=None)
+def test_plant_locks_at_each_measured_corner(corner):
+    plant, last = locked(measured(corner), band=None)
     tail = last[-32:]
     assert max(abs(c.phase_error) for c in tail) < 5e-12
     assert all(abs(c.mean_freq / 600e6 - 1) < 1e-5 for c in tail)

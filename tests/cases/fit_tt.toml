@@ -1,85 +1,75 @@
-# First fit at tt, typed from the recorded schematic runs in doc/runs until the model
-# bench's `make model-fit` writes the measured one over it.
-# band_freq: the osc bench's table at 0.45 V, vmid and 1.35 V. With three levels the gain near vmid is
-# the chord's, about half the local gain of the loop bench's fit run.
-# icp, reset_delay, updn_mismatch (worst over 0.45 to 1.35 V): pdcp. r: icp_r_v over icp_ua of icp-temp.
-# c1, c2: the lf cell, with about 0.07 pF of pump and wire on vctrl.
-# div_delay: the div8 restart at 600 MHz less eight periods. lockdet_window: lockdet sweep (at ff_cold
-# the mean of the two directions). vlow and vhigh: 0.3 and 0.7 of vdd, as in the cp cell.
-# duty_code, delay_code: straight lines through the trim run's mid-code duty and LSB, the same for every
-# phase. interval_uncal: a quarter period each, not measured. detector_gain: a rail-to-rail XOR average.
-# comparator_offset: one sigma of the sacmp run at tt, taken positive. comparator_sigma: assumed.
-# bias_start: icp-temp start-up of the pump and ring bias. ring_start: the slowest en start of osc-start.
-# detector_tau: each of the qed cell's two RC sections.
+# Fitted by the model bench (benches/model.py) at tt from its block runs on the schematic;
+# make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
+# vlow and vhigh (the pump's divider of vdd), bias_tau.
 corner = "tt"
 f_ref = 75000000.0
 n = 8
 vdd = 1.8
 vmid = 0.9
-vlow = 0.54
-vhigh = 1.26
-icp = 4.871e-05
-r = 30863.0
-c1 = 1.03e-11
-c2 = 2.3e-13
-updn_mismatch = 0.00191
-reset_delay = 2.627e-10
-div_delay = -1.47033e-10
+vlow = 0.55
+vhigh = 1.25
+icp = 4.8729155e-05
+r = 23384.7698243
+c1 = 1.36256817924e-11
+c2 = 2.49615067532e-13
+updn_mismatch = 9.21419630608e-05
+reset_delay = 5.73571530678e-10
+div_delay = -8.5311075586e-10
 lockdet_window = 2.8e-10
-band_vctrl = [0.45, 0.9, 1.35]
+band_vctrl = [0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
 band_freq = [
-  [442780000.0, 468510000.0, 501740000.0],
-  [469640000.0, 497060000.0, 532920000.0],
-  [495670000.0, 523660000.0, 560030000.0],
-  [521350000.0, 551180000.0, 589590000.0],
-  [546440000.0, 576020000.0, 614790000.0],
-  [570930000.0, 602140000.0, 642690000.0],
-  [594620000.0, 625540000.0, 666620000.0],
-  [617720000.0, 650310000.0, 693960000.0],
-  [640560000.0, 673190000.0, 717290000.0],
-  [662830000.0, 697230000.0, 743180000.0],
-  [684690000.0, 719410000.0, 764840000.0],
-  [706860000.0, 742240000.0, 788560000.0],
-  [727870000.0, 762970000.0, 808720000.0],
-  [748850000.0, 784070000.0, 830590000.0],
-  [768450000.0, 803420000.0, 848530000.0],
-  [788100000.0, 822580000.0, 868470000.0],
-  [806360000.0, 840220000.0, 884980000.0],
-  [824700000.0, 858470000.0, 904000000.0],
-  [841440000.0, 874970000.0, 919610000.0],
-  [858800000.0, 891470000.0, 937360000.0],
-  [874610000.0, 907380000.0, 952020000.0],
-  [889650000.0, 923200000.0, 967730000.0],
-  [904620000.0, 937840000.0, 980720000.0],
-  [919950000.0, 952520000.0, 995510000.0],
-  [934110000.0, 965120000.0, 1007460000.0],
-  [948460000.0, 978850000.0, 1021210000.0],
-  [961510000.0, 992170000.0, 1031730000.0],
-  [974440000.0, 1004410000.0, 1044680000.0],
-  [986230000.0, 1016380000.0, 1057410000.0],
-  [999050000.0, 1027470000.0, 1069270000.0],
-  [1010310000.0, 1040510000.0, 1078700000.0],
-  [1021660000.0, 1051880000.0, 1088910000.0],
+  [461189018.337, 469181731.3, 479566516.799, 489641006.357, 500031567.891, 511298249.927, 521449566.414],
+  [473779925.962, 481990847.743, 492659147.961, 503008680.858, 513682914.802, 525257188.188, 535685645.463],
+  [489841888.791, 498331175.09, 509361149.224, 520061549.272, 531097658.297, 543064319.664, 553846319.764],
+  [505568137.413, 514329970.079, 525714058.713, 536757992.369, 548148412.853, 560499260.824, 571627414.281],
+  [523895770.405, 532975233.162, 544772012.754, 556216306.218, 568019647.198, 580818232.66, 592349799.024],
+  [537289182.38, 546600761.89, 558699126.526, 570435993.716, 582541087.482, 595666869.186, 607493240.411],
+  [554805331.281, 564420477.322, 576913260.389, 589032760.842, 601532492.416, 615086187.345, 627298109.751],
+  [567715774.156, 578258914.565, 590010607.127, 602876896.742, 617079642.327, 629512992.921, 642966659.704],
+  [583048169.782, 593761166.807, 605775628.551, 618809001.274, 632879702.663, 645345251.834, 658876955.513],
+  [601592125.646, 612645851.541, 625042435.483, 638490337.058, 653008559.732, 665870578.021, 679832660.06],
+  [619338053.364, 630717845.064, 643480106.803, 657324698.226, 672271183.371, 685512608.964, 699886548.287],
+  [633373022.042, 645010693.941, 658062164.363, 672220491.405, 687505682.446, 701047175.172, 715746845.793],
+  [652727283.859, 664720573.287, 678170863.31, 692761832.664, 708514100.102, 722469386.258, 737618241.269],
+  [664573859.789, 676784819.623, 690479223.668, 705335009.631, 721373170.485, 735581736.014, 751005532.896],
+  [681213230.971, 693729924.608, 707767204.42, 722994944.43, 739434663.226, 753998977.92, 769808950.511],
+  [694646814.201, 707410338.108, 721724434.28, 737252466.627, 754016378.085, 768867902.311, 784989648.915],
+  [726104306.179, 739445833.818, 754408152.304, 770639380.783, 788162455.89, 803686540.178, 820538369.615],
+  [726201835.17, 739545154.818, 754509483.015, 770742891.643, 788268320.417, 803794489.871, 820648582.815],
+  [740936655.361, 754550714.363, 769818672.59, 786381461.214, 804262485.401, 820103684.788, 837299751.57],
+  [755056516.323, 768930015.345, 784488931.572, 801367353.483, 819589132.272, 835732213.786, 853255982.093],
+  [772370400.067, 786562026.467, 802477717.664, 819743171.577, 838382786.32, 854896038.053, 872821636.529],
+  [783710622.931, 798110615.945, 814259987.105, 831778938.685, 850692227.025, 867447932.32, 885636720.947],
+  [798893657.037, 813572624.942, 830034862.159, 847893213.043, 867172913.542, 884253231.567, 902794396.428],
+  [810970419.285, 825871287.068, 842582381.593, 860710694.638, 880281843.639, 897620362.412, 916441811.436],
+  [833061091.26, 848367855.701, 865534157.097, 884156281.762, 904260544.947, 922071361.503, 941405503.032],
+  [839782456.071, 855212719.675, 872517523.488, 891289896.55, 911556366.43, 929510885.528, 949001020.201],
+  [854451731.519, 870151530.15, 887758613.36, 906858901.24, 927479384.742, 945747532.427, 965578119.74],
+  [866985544.166, 882915640.574, 900780999.207, 920161466.084, 941084428.085, 959620548.24, 979742027.193],
+  [884597684.633, 900851388.623, 919079668.192, 938853834.258, 960201830.042, 979114497.135, 999644728.363],
+  [895035976.939, 911481475.365, 929924849.449, 949932351.561, 971532254.651, 990668092.063, 1011440580.94],
+  [906919862.952, 923583717.325, 942271974.253, 962545126.998, 984431823.908, 1003821738.38, 1024870035.04],
+  [917468723.963, 934326404.374, 953232034.229, 973740994.656, 995882267.227, 1015497715.97, 1036790836.42],
 ]
 count_divide = 2
 duty_code = [
-  [48.6157, 48.7641, 48.9125, 49.0609, 49.2093, 49.3577, 49.5061, 49.6545, 49.8029, 49.9514, 50.0998, 50.2482, 50.3966, 50.545, 50.6934, 50.8418, 50.9902, 51.1386, 51.287, 51.4354, 51.5838, 51.7322, 51.8806, 52.029, 52.1775, 52.3259, 52.4743, 52.6227, 52.7711, 52.9195, 53.0679, 53.2163],
-  [48.6157, 48.7641, 48.9125, 49.0609, 49.2093, 49.3577, 49.5061, 49.6545, 49.8029, 49.9514, 50.0998, 50.2482, 50.3966, 50.545, 50.6934, 50.8418, 50.9902, 51.1386, 51.287, 51.4354, 51.5838, 51.7322, 51.8806, 52.029, 52.1775, 52.3259, 52.4743, 52.6227, 52.7711, 52.9195, 53.0679, 53.2163],
-  [48.6157, 48.7641, 48.9125, 49.0609, 49.2093, 49.3577, 49.5061, 49.6545, 49.8029, 49.9514, 50.0998, 50.2482, 50.3966, 50.545, 50.6934, 50.8418, 50.9902, 51.1386, 51.287, 51.4354, 51.5838, 51.7322, 51.8806, 52.029, 52.1775, 52.3259, 52.4743, 52.6227, 52.7711, 52.9195, 53.0679, 53.2163],
-  [48.6157, 48.7641, 48.9125, 49.0609, 49.2093, 49.3577, 49.5061, 49.6545, 49.8029, 49.9514, 50.0998, 50.2482, 50.3966, 50.545, 50.6934, 50.8418, 50.9902, 51.1386, 51.287, 51.4354, 51.5838, 51.7322, 51.8806, 52.029, 52.1775, 52.3259, 52.4743, 52.6227, 52.7711, 52.9195, 53.0679, 53.2163],
+  [47.9421608273, 48.091904491, 48.2416481547, 48.3913918184, 48.5411354821, 48.6908791457, 48.8406228094, 48.9903664731, 49.1401101368, 49.2967333623, 49.4533565878, 49.6099798134, 49.7666030389, 49.9232262644, 50.07984949, 50.2364727155, 50.393095941, 50.5362442621, 50.6793925832, 50.8225409043, 50.9656892254, 51.1088375464, 51.2519858675, 51.3951341886, 51.5382825097, 51.676584932, 51.8148873544, 51.9531897767, 52.0914921991, 52.2297946214, 52.3680970438, 52.5063994661],
+  [47.9421608273, 48.091904491, 48.2416481547, 48.3913918184, 48.5411354821, 48.6908791457, 48.8406228094, 48.9903664731, 49.1401101368, 49.2967333623, 49.4533565878, 49.6099798134, 49.7666030389, 49.9232262644, 50.07984949, 50.2364727155, 50.393095941, 50.5362442621, 50.6793925832, 50.8225409043, 50.9656892254, 51.1088375464, 51.2519858675, 51.3951341886, 51.5382825097, 51.676584932, 51.8148873544, 51.9531897767, 52.0914921991, 52.2297946214, 52.3680970438, 52.5063994661],
+  [47.9421608273, 48.091904491, 48.2416481547, 48.3913918184, 48.5411354821, 48.6908791457, 48.8406228094, 48.9903664731, 49.1401101368, 49.2967333623, 49.4533565878, 49.6099798134, 49.7666030389, 49.9232262644, 50.07984949, 50.2364727155, 50.393095941, 50.5362442621, 50.6793925832, 50.8225409043, 50.9656892254, 51.1088375464, 51.2519858675, 51.3951341886, 51.5382825097, 51.676584932, 51.8148873544, 51.9531897767, 52.0914921991, 52.2297946214, 52.3680970438, 52.5063994661],
+  [47.9421608273, 48.091904491, 48.2416481547, 48.3913918184, 48.5411354821, 48.6908791457, 48.8406228094, 48.9903664731, 49.1401101368, 49.2967333623, 49.4533565878, 49.6099798134, 49.7666030389, 49.9232262644, 50.07984949, 50.2364727155, 50.393095941, 50.5362442621, 50.6793925832, 50.8225409043, 50.9656892254, 51.1088375464, 51.2519858675, 51.3951341886, 51.5382825097, 51.676584932, 51.8148873544, 51.9531897767, 52.0914921991, 52.2297946214, 52.3680970438, 52.5063994661],
 ]
 delay_code = [
-  [-2.37797e-11, -2.22934e-11, -2.08072e-11, -1.9321e-11, -1.78348e-11, -1.63485e-11, -1.48623e-11, -1.33761e-11, -1.18898e-11, -1.04036e-11, -8.9174e-12, -7.4312e-12, -5.9449e-12, -4.4587e-12, -2.9725e-12, -1.4862e-12, 0.0, 1.4862e-12, 2.9725e-12, 4.4587e-12, 5.9449e-12, 7.4312e-12, 8.9174e-12, 1.04036e-11, 1.18898e-11, 1.33761e-11, 1.48623e-11, 1.63485e-11, 1.78348e-11, 1.9321e-11, 2.08072e-11, 2.22934e-11],
-  [-2.37797e-11, -2.22934e-11, -2.08072e-11, -1.9321e-11, -1.78348e-11, -1.63485e-11, -1.48623e-11, -1.33761e-11, -1.18898e-11, -1.04036e-11, -8.9174e-12, -7.4312e-12, -5.9449e-12, -4.4587e-12, -2.9725e-12, -1.4862e-12, 0.0, 1.4862e-12, 2.9725e-12, 4.4587e-12, 5.9449e-12, 7.4312e-12, 8.9174e-12, 1.04036e-11, 1.18898e-11, 1.33761e-11, 1.48623e-11, 1.63485e-11, 1.78348e-11, 1.9321e-11, 2.08072e-11, 2.22934e-11],
-  [-2.37797e-11, -2.22934e-11, -2.08072e-11, -1.9321e-11, -1.78348e-11, -1.63485e-11, -1.48623e-11, -1.33761e-11, -1.18898e-11, -1.04036e-11, -8.9174e-12, -7.4312e-12, -5.9449e-12, -4.4587e-12, -2.9725e-12, -1.4862e-12, 0.0, 1.4862e-12, 2.9725e-12, 4.4587e-12, 5.9449e-12, 7.4312e-12, 8.9174e-12, 1.04036e-11, 1.18898e-11, 1.33761e-11, 1.48623e-11, 1.63485e-11, 1.78348e-11, 1.9321e-11, 2.08072e-11, 2.22934e-11],
+  [-2.73612507821e-11, -2.5618956073e-11, -2.38766613638e-11, -2.21343666546e-11, -2.03920719455e-11, -1.86497772363e-11, -1.69074825272e-11, -1.5165187818e-11, -1.34228931089e-11, -1.17450314703e-11, -1.00671698317e-11, -8.38930819305e-12, -6.71144655444e-12, -5.03358491583e-12, -3.35572327722e-12, -1.67786163861e-12, 0.0, 1.54563319503e-12, 3.09126639006e-12, 4.63689958509e-12, 6.18253278012e-12, 7.72816597515e-12, 9.27379917018e-12, 1.08194323652e-11, 1.23650655602e-11, 1.39107245627e-11, 1.54563835652e-11, 1.70020425676e-11, 1.85477015701e-11, 2.00933605725e-11, 2.1639019575e-11, 2.31846785775e-11],
+  [-2.73612507821e-11, -2.5618956073e-11, -2.38766613638e-11, -2.21343666546e-11, -2.03920719455e-11, -1.86497772363e-11, -1.69074825272e-11, -1.5165187818e-11, -1.34228931089e-11, -1.17450314703e-11, -1.00671698317e-11, -8.38930819305e-12, -6.71144655444e-12, -5.03358491583e-12, -3.35572327722e-12, -1.67786163861e-12, 0.0, 1.54563319503e-12, 3.09126639006e-12, 4.63689958509e-12, 6.18253278012e-12, 7.72816597515e-12, 9.27379917018e-12, 1.08194323652e-11, 1.23650655602e-11, 1.39107245627e-11, 1.54563835652e-11, 1.70020425676e-11, 1.85477015701e-11, 2.00933605725e-11, 2.1639019575e-11, 2.31846785775e-11],
+  [-2.73612507821e-11, -2.5618956073e-11, -2.38766613638e-11, -2.21343666546e-11, -2.03920719455e-11, -1.86497772363e-11, -1.69074825272e-11, -1.5165187818e-11, -1.34228931089e-11, -1.17450314703e-11, -1.00671698317e-11, -8.38930819305e-12, -6.71144655444e-12, -5.03358491583e-12, -3.35572327722e-12, -1.67786163861e-12, 0.0, 1.54563319503e-12, 3.09126639006e-12, 4.63689958509e-12, 6.18253278012e-12, 7.72816597515e-12, 9.27379917018e-12, 1.08194323652e-11, 1.23650655602e-11, 1.39107245627e-11, 1.54563835652e-11, 1.70020425676e-11, 1.85477015701e-11, 2.00933605725e-11, 2.1639019575e-11, 2.31846785775e-11],
 ]
-interval_uncal = [4.16666666667e-10, 4.16666666667e-10, 4.16666666667e-10, 4.16666666667e-10]
-detector_gain = [0.018, 2160000000.0]
-comparator_offset = 0.0038
-comparator_sigma = 0.0002
-bias_start = 9.903e-07
-ring_start = 1.761e-08
+interval_uncal = [4.09859074772e-10, 4.08714596576e-10, 4.12909221092e-10, 4.19715509174e-10]
+detector_gain = [0.0179998384683, 2159929469.59]
+comparator_offset = 5.5331e-05
+comparator_sigma = 0.000796062893157
+bias_start = 1e-06
+ring_start = 2.88757332188e-08
 bias_tau = 0.0
 bias_tau_fast = 0.0
-detector_tau = 1.5e-08
-source = "typed from the recorded runs at tt"
+detector_tau = 0.0
+source = "model bench at tt (schematic)"
