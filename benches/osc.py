@@ -159,8 +159,9 @@ def figures(table, current, vdd):
     }
 
 
-def record(path, corner, command, table, values, source, caps=None, ratio=None):
-    lines = [f"osc band table at {corner}", f"command: {command}", f"source: {source}",
+def record(path, corner, command, table, values, source, caps=None, ratio=None, verdict=()):
+    lines = [f"osc band table at {corner}", f"command: {command}",
+             f"{values['cpu_min']:.1f} CPU minutes of ngspice analysis over both levels", f"source: {source}",
              "deck: benches/osc_bands.spice with benches/osc_ring.spice: bias, osc, div8 on i, a trim at "
              "mid-code with its obuf on each phase, lockdet on irep; beyond each obuf one 67 fF capacitor "
              "stands for two select pins, the detector input and 50 fF of wire",
@@ -170,6 +171,8 @@ def record(path, corner, command, table, values, source, caps=None, ratio=None):
                   "node's own, from benches/osc_nodecap.spice at the operating point (code 0, vctrl at vmid)",
                   "node            own_fF   added_fF"]
         lines += [f"{node:14s}  {cap * 1e15:7.2f}  {cap * 1e15 * (1 / ratio - 1):8.2f}" for node, cap in caps.items()]
+    if verdict:
+        lines += ["", "signoff's verdict on the rows:"] + list(verdict)
     lines += ["", "code  f_0.45V_MHz  f_1.35V_MHz"]
     lines += [f"{code:4d}  {table[code, 0]:11.2f}  {table[code, 1]:11.2f}" for code in range(CODES)]
     lines += [""] + [f"{name} = {value:.4g}" for name, value in values.items()]
@@ -184,6 +187,8 @@ def main(argv=None):
     parser.add_argument("--record", action="store_true", help="write the table to doc/runs")
     parser.add_argument("--reuse", type=Path, help="measure the waveform of an earlier run below this folder")
     parser.add_argument("--command", help="the command that made the reused run, for the record")
+    parser.add_argument("--verdict", type=Path, help="signoff's printed output of the reused run, whose row "
+                        "lines go into the record")
     args = parser.parse_args(argv)
 
     name = f"osc_headroom_{args.corner}" if args.extraction else f"osc_{args.corner}"
@@ -196,7 +201,7 @@ def main(argv=None):
             prepare(folder / "nodecap", args.corner)
             caps = node_capacitance(run_deck(folder / "nodecap", "osc_nodecap.spice"))
             extra = extraction_lines(caps, args.extraction)
-        runs, steps, cpu = [], 0, 0.0
+        runs, offsets, steps, cpu = [], [], 0, 0.0
         for index, level in enumerate(LEVELS):
             if args.reuse:
                 sub = reused_folder(args.reuse, f"level{index}")
@@ -208,10 +213,17 @@ def main(argv=None):
             cost = spice.cost((sub / "osc_bands_run.log").read_text(errors="replace"))
             steps, cpu = steps + cost["accepted_steps"], cpu + cost["cpu_min"]
             time, columns = spice.read_wrdata(sub / "osc_bands_wave.txt")
+            if columns.shape[1] < 4:
+                raise MeasureFailure(f"{sub / 'osc_bands_wave.txt'} lacks the vbias and ibp_osc columns")
             runs.append((time, columns[:, 0], columns[:, 1], segments(index)))
+
+            # vbias still holds part of the charge that en put on it, draining through the bypass
+            ends = [end for _, _, _, end in segments(index)]
+            offsets.extend(1e3 * np.interp(ends, time, columns[:, 2] - columns[:, 3]))
         table, current = band_table(runs, vdd)
         values = figures(table, current, vdd)
-        values.update({"accepted_steps": steps, "cpu_min": cpu})
+        values.update({"vbias_offset_max_mv": max(offsets), "vbias_offset_min_mv": min(offsets),
+                       "accepted_steps": steps, "cpu_min": cpu})
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
@@ -227,7 +239,13 @@ def main(argv=None):
         if args.extraction:
             source += f", every ring node's capacitance raised for an extraction ratio of {args.extraction:g}"
         path = RECORDS / (f"{name}.txt" if args.extraction else f"osc_bands_{args.corner}.txt")
-        record(path, args.corner, command, table, values, source, caps, args.extraction)
+        verdict = []
+        if args.verdict:
+            verdict = [line for line in args.verdict.read_text().splitlines() if line.startswith("row ")]
+            if not verdict:
+                print(f"osc bench failed: no row lines in {args.verdict}", file=sys.stderr)
+                return 1
+        record(path, args.corner, command, table, values, source, caps, args.extraction, verdict)
     return 0
 
 

@@ -32,7 +32,7 @@ Vb4 b4_src 0 pulse(0 {vdd} 301n 100p 100p 255.9n 512n)
 set num_threads=1
 set noaskquit
 tran 18p 557n
-wrdata osc_bands_wave.txt v(i) i(Vosc)
+wrdata osc_bands_wave.txt v(i) i(Vosc) v(xosc.vbias) v(ibp_osc)
 rusage accept time
 quit
 .endc
