@@ -12,7 +12,7 @@ from seiq import kit, lockdet, measure, spice
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 CELLS = ["bias", "osc", "trim", "lockdet"]
 BENCHES = kit.ROOT / "benches"
-RECORD = kit.ROOT / "doc" / "runs" / "lockdet_sweep.txt"
+RECORD = kit.ROOT / "doc" / "runs" / "lockdet_sweep_{corner}.txt"
 
 LIMIT_PS = (200.0, 300.0)
 TARGET_MHZ = 600.0
@@ -124,6 +124,12 @@ def run_corner(corner, workdir):
 # record
 
 def write_record(command, results):
+    """One record a corner, so a corner run alone keeps the others' records."""
+    for corner, result in results.items():
+        write_corner(command, corner, result)
+
+
+def write_corner(command, corner, r):
     lines = ["Lock detector window, up/dn skew sweep",
              f"command: {command}",
              "decks: benches/lockdet_band.spice (band pick), benches/lockdet_sweep.spice (sweep), both on"
@@ -137,24 +143,21 @@ def write_record(command, results):
              "steps and cpu_min: the sweep deck; band_min: the band pick's runs",
              "",
              "corner   code  f_MHz   irep_uA  up_leads_ps  dn_leads_ps  monotonic  steps  cpu_min  band_min"]
-    for corner, r in results.items():
-        up = f"{r['up_ps']:.0f}" if r["up_ps"] is not None else "none"
-        dn = f"{r['dn_ps']:.0f}" if r["dn_ps"] is not None else "none"
-        lines.append(f"{corner:8s} {r['code']:4d}  {r['f_mhz']:6.1f}  {r['irep_ua']:7.2f}  {up:>11s}  {dn:>11s}"
-                     f"  {'yes' if r['monotonic'] else 'no':>9s}  {r['cost']['accepted_steps']:5d}"
-                     f"  {r['cost']['cpu_min']:7.1f}  {r['band_min']:8.1f}")
-    lines += ["", "band pick (code: MHz, irep uA)"]
-    for corner, r in results.items():
-        lines.append(f"{corner}: " + ", ".join(f"{c}: {f:.1f}, {i:.1f}" for c, (f, i) in sorted(r["codes"].items())))
-    lines += ["", "miss per skew (ps: up leading / dn leading)"]
-    for corner, r in results.items():
-        pairs = {}
-        for skew, flag in zip(r["skew_ps"], r["flags"]):
-            pairs.setdefault(round(abs(skew)), {})["up" if skew > 0 else "dn"] = int(flag)
-        lines.append(f"{corner}: " + " ".join(f"{s}:{v.get('up', '-')}/{v.get('dn', '-')}"
-                                              for s, v in sorted(pairs.items())))
-    RECORD.parent.mkdir(parents=True, exist_ok=True)
-    RECORD.write_text("\n".join(lines) + "\n")
+    up = f"{r['up_ps']:.0f}" if r["up_ps"] is not None else "none"
+    dn = f"{r['dn_ps']:.0f}" if r["dn_ps"] is not None else "none"
+    lines.append(f"{corner:8s} {r['code']:4d}  {r['f_mhz']:6.1f}  {r['irep_ua']:7.2f}  {up:>11s}  {dn:>11s}"
+                 f"  {'yes' if r['monotonic'] else 'no':>9s}  {r['cost']['accepted_steps']:5d}"
+                 f"  {r['cost']['cpu_min']:7.1f}  {r['band_min']:8.1f}")
+    lines += ["", "band pick (code: MHz, irep uA)",
+              ", ".join(f"{c}: {f:.1f}, {i:.1f}" for c, (f, i) in sorted(r["codes"].items()))]
+    pairs = {}
+    for skew, flag in zip(r["skew_ps"], r["flags"]):
+        pairs.setdefault(round(abs(skew)), {})["up" if skew > 0 else "dn"] = int(flag)
+    lines += ["", "miss per skew (ps: up leading / dn leading)",
+              " ".join(f"{s}:{v.get('up', '-')}/{v.get('dn', '-')}" for s, v in sorted(pairs.items()))]
+    record = Path(str(RECORD).format(corner=corner))
+    record.parent.mkdir(parents=True, exist_ok=True)
+    record.write_text("\n".join(lines) + "\n")
 
 
 def arguments(description, record, argv):

@@ -73,8 +73,8 @@ Xskew up dn vss vss vdd vdd skew sky130_fd_sc_hd__xor2_1
 * short fixed part. The flop samples skew, high while one pulse has started and the other has not.
 * Clocked straight from the stage, the window was 250, 260 and 250 ps at tt, ss_hot and ff_cold on
 * the first-cut ring, but 190 ps at tt on the second cut, whose stage is faster against its load
-* (make lockdet-sweep, schematic). With buf_2 it is 240 ps at tt on the second cut (python3 -m
-* benches.lockdet_sweep --corner tt, schematic); ss_hot and ff_cold are not rerun yet.
+* (make lockdet-sweep, schematic). With buf_2 it is 240, 270 and 230 ps at tt, ss_hot and ff_cold
+* on the second cut (python3 -m benches.lockdet_sweep --corner C, schematic).
 XS vdd vss vbp irep firstb first rise fall lockdet_stage
 * two gate loads on fall for the two on rise (buf_2 and the one-shot's clock)
 Xfallload1 fall vss vss vdd vdd fallload1 sky130_fd_sc_hd__inv_1
