@@ -45,9 +45,10 @@ loop-swap:
 	$(PYTHON) -m benches.loop_swap --corner tt --record
 
 # a 2% reference frequency step in the closed transistor loop, started near lock: vctrl at the lock
-# point and the reference shifted by the divider's latency at tt (doc/runs/loop_two_run_tt.txt)
+# point of the loop bench's fit run at tt (band 6) and the reference shifted by the divider's
+# latency there less one reference period
 loop-step:
-	$(PYTHON) -m benches.loop --corner tt --vctrl 0.90 --phase-ps -800 --settle-cycles 40 \
+	$(PYTHON) -m benches.loop --corner tt --vctrl 0.912 --phase-ps 74 --settle-cycles 40 \
 	    --step-cycles 100 --plot doc/img/step_tt.png --record
 
 osc-bands:
