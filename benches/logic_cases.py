@@ -8,7 +8,7 @@ from pathlib import Path
 import cocotb
 
 from seiq.cosim import (BAND_OVERRIDE, CAL_EN, OUTPUTS, REGISTERS, TRIM_OVERRIDE, Harness, best_band,
-                        locked_in_frequency, residuals)
+                        drift_room, locked_in_frequency, residuals)
 from seiq.model import Fit, Ring
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -117,6 +117,11 @@ async def band_step_sweep(dut, corner):
 @cocotb.test()
 async def band_step_sweep_tt(dut):
     await band_step_sweep(dut, "tt")
+
+
+@cocotb.test()
+async def band_step_sweep_ss_hot(dut):
+    await band_step_sweep(dut, "ss_hot")
 
 
 @cocotb.test()
@@ -295,8 +300,10 @@ async def band_drift(dut, corner):
     ok = ok and harness.lock and not harness.output("band_err")
     again = sum(1 for _, state in harness.trace if state == "search") > searches
     passed = ok and again and first_loss is not None and first_loss > 0.026
+    room = drift_room(fit, kept, fit.n * fit.f_ref)
     record(f"band_drift_{corner}", passed,
-           f"kept band {kept}, first loss at {100 * (first_loss or math.nan):.2f}% of drift, "
+           f"kept band {kept}, first loss at {100 * (first_loss or math.nan):.2f}% of drift "
+           f"(the table's static room {100 * room:.2f}%), "
            f"new search {again}, lock {harness.lock}, band_err {harness.output('band_err')}")
 
 

@@ -255,6 +255,17 @@ def best_band(fit, f_ref=None):
     return min(range(32), key=lambda band: abs(ring.frequency(band, fit.vmid) - target))
 
 
+def drift_room(fit, band, f_vco):
+    """Fraction by which the band table can drift away from f_vco before the band meets f_vco at vlow
+    or vhigh, read from the table's straight pieces. A band above f_vco at vmid sits below vmid, so
+    the table's rise takes it to vlow, and a band below f_vco goes to vhigh as the table falls."""
+    from .model import Ring
+    ring = Ring(fit)
+    if ring.frequency(band, fit.vmid) > f_vco:
+        return f_vco / ring.frequency(band, fit.vlow) - 1
+    return 1 - f_vco / ring.frequency(band, fit.vhigh)
+
+
 # jobs run inside the simulator for run_cold_start and run_calibration
 
 def _job():

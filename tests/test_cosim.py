@@ -4,7 +4,7 @@ from types import SimpleNamespace
 import pytest
 
 from benches.logic import summarize
-from seiq.cosim import CODES, best_band, locked_in_frequency, residuals
+from seiq.cosim import CODES, best_band, drift_room, locked_in_frequency, residuals
 from seiq.model import Fit
 
 PERIOD = 1 / 600e6
@@ -83,6 +83,30 @@ def test_best_band_is_nearest_at_vmid():
     fit = Fit.load("tests/cases/fit_typed_tt.toml")
     assert best_band(fit) == 5
     assert best_band(fit, fit.band_freq[0][1] / 8) == 0
+
+
+def linear_fit():
+    # 600 MHz at vmid on band 10, 100 MHz/V, 3% a band; the window 0.35 V either side of vmid
+    fit = Fit.load("tests/cases/fit_tt.toml")
+    fit.band_vctrl = [0.45, 0.9, 1.35]
+    fit.band_freq = [[600e6 * 1.03 ** (b - 10) + 100e6 * (v - 0.9) for v in fit.band_vctrl] for b in range(32)]
+    fit.vmid, fit.vlow, fit.vhigh = 0.9, 0.55, 1.25
+    return fit
+
+
+def test_drift_room_of_a_band_above_the_target():
+    # band 10 runs at 565 MHz at vlow, so 580 MHz allows 580/565 - 1 of upward drift
+    assert drift_room(linear_fit(), 10, 580e6) == pytest.approx(580 / 565 - 1, rel=1e-9)
+
+
+def test_drift_room_of_a_band_below_the_target():
+    # band 10 runs at 635 MHz at vhigh, so 620 MHz allows 1 - 620/635 of downward drift
+    assert drift_room(linear_fit(), 10, 620e6) == pytest.approx(1 - 620 / 635, rel=1e-9)
+
+
+@pytest.mark.parametrize("band,expected", [(9, 1 - 600 / (600 / 1.03 + 35)), (11, 600 / (618 - 35) - 1)])
+def test_drift_room_of_either_neighbour(band, expected):
+    assert drift_room(linear_fit(), band, 600e6) == pytest.approx(expected, rel=1e-9)
 
 
 def lines(*entries):
