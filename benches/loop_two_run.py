@@ -29,11 +29,22 @@ EDGE = 100e-12
 T_RESET = 20e-9                 # rst_n rises; the divider restarts on the next reference edge
 T_RELEASE = 2 * PERIOD
 FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
-FIT_LEVEL_NS = 18e-9
-FIT_SETTLE = 6e-9
+# The ring's bias follows a vctrl step with a time constant of about 7.5 ns at ss_hot, so each level
+# waits in proportion to its step and is read over its last sixteen periods, whose two halves must
+# agree within FIT_DRIFT. After 6 ns a 0.15 V step still read 1.5% short at ss_hot. The running
+# divider moves single periods by about 300 ppm in a pattern of eight, so each half is eight periods.
+FIT_START = 50e-9
+FIT_SETTLE = 15e-9
+FIT_SETTLE_PER_V = 100e-9
+FIT_CYCLES = 16
+FIT_DRIFT = 300e-6
 TRANSISTOR_CYCLES = 10
 STEP = 0.02
 STEP_CYCLES = 100
+# At ss_hot the 2 ns start leaves a tail on R C1 (0.42 us) that still read 172 ppm over the last 32
+# of 120 cycles, so the lock figures are read after 160.
+SETTLE_CYCLES = 160
+SETTLE_MAX_STEP = 50e-12
 TRANSISTOR_START_PS = 100       # inside the lock detector's window, three times the static error
 
 RUNS = {
@@ -74,16 +85,29 @@ def ramp(vdd, at):
 
 # fit run
 
-def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
-    """With steps, vctrl at the preset and 0.15 V either side; without, vctrl held until the
+def fit_levels(vctrl, steps=True):
+    """(vctrl, start, read from, end) of each level. Without steps, vctrl is held until the
     divider's first edge, for its latency alone."""
-    levels = [vctrl, vctrl - FIT_STEP_V, vctrl + FIT_STEP_V] if steps else [vctrl] * 3
     first_end = T_RELEASE + PERIOD + 1.5e-9 + 4e-9
-    level_ns = FIT_LEVEL_NS if steps else 0.0
-    bounds = [0.0, first_end, first_end + level_ns, first_end + 2 * level_ns]
-    points = [f"0 {levels[0]:.4f}"]
-    for k in (1, 2) if steps else ():
-        points += [f"{bounds[k] - EDGE:.5e} {levels[k - 1]:.4f}", f"{bounds[k]:.5e} {levels[k]:.4f}"]
+    if not steps:
+        return [(vctrl, 0.0, first_end, first_end)]
+    window = (FIT_CYCLES + 1.5) / (0.9 * F_TARGET)
+    levels, start = [], 0.0
+    for level in (vctrl, vctrl - FIT_STEP_V, vctrl + FIT_STEP_V):
+        if levels:
+            read = start + FIT_SETTLE + FIT_SETTLE_PER_V * abs(level - levels[-1][0])
+        else:
+            read = max(FIT_START, first_end)
+        levels.append((level, start, read, read + window))
+        start = read + window
+    return levels
+
+
+def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
+    levels = fit_levels(vctrl, steps)
+    points = [f"0 {levels[0][0]:.4f}"]
+    for before, level in zip(levels, levels[1:]):
+        points += [f"{level[1] - EDGE:.5e} {before[0]:.4f}", f"{level[1]:.5e} {level[0]:.4f}"]
     lines = [f"* oscillator and divider fit at {corner}", f".include {header}", f".include {netlist}",
              PHASE_LOAD, f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
              *loop.reference_lines(vdd, [PERIOD * k for k in range(1, 8)]),
@@ -106,8 +130,8 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
               "xrdiv div 0 0 vdd vdd r_div sky130_fd_sc_hd__buf_2"]
     lines += ring_loads()
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
-    control = spice.control([f"tran 35p {bounds[3]:.5e}", "wrdata fit.txt v(i) v(ref) v(div)"])
-    return "\n".join(lines) + "\n" + control + ".end\n", levels, bounds
+    control = spice.control([f"tran 35p {levels[-1][3]:.5e}", "wrdata fit.txt v(i) v(ref) v(div)"])
+    return "\n".join(lines) + "\n" + control + ".end\n", levels
 
 
 def latency(time, values, vdd):
@@ -124,28 +148,47 @@ def latency(time, values, vdd):
 def fit_latency(corner, header, netlist, vdd, band, vctrl, workdir):
     """The divider's latency depends on where the ring's phase stands at the release, and so on the
     vctrl it started at: measured again at the vctrl of the transistor run."""
-    text, _, _ = fit_deck(corner, header, netlist, vdd, band, vctrl, steps=False)
+    text, _ = fit_deck(corner, header, netlist, vdd, band, vctrl, steps=False)
     log = spice.run(text, workdir / "latency", "fit")
     time, values = spice.read_wrdata(workdir / "latency" / "fit.txt")
     return latency(time, values, vdd), spice.cost(log)
 
 
+def level_frequency(ring, level, index):
+    """Frequency over a level's last FIT_CYCLES periods, and the relative change between their halves."""
+    _, _, read, end = level
+    inside = ring[(ring >= read) & (ring <= end)]
+    if inside.size < FIT_CYCLES + 1:
+        raise CheckFailure(f"fit level {index}: {inside.size} ring edges, {FIT_CYCLES + 1} needed")
+    inside = inside[-(FIT_CYCLES + 1):]
+    half = FIT_CYCLES // 2
+    first, second = measure.frequency(inside[:half + 1]), measure.frequency(inside[half:])
+    return measure.frequency(inside), second / first - 1
+
+
 def fit(corner, header, netlist, vdd, band, vctrl, workdir):
-    text, levels, bounds = fit_deck(corner, header, netlist, vdd, band, vctrl)
+    text, levels = fit_deck(corner, header, netlist, vdd, band, vctrl)
     log = spice.run(text, workdir / "fit", "fit")
     time, values = spice.read_wrdata(workdir / "fit" / "fit.txt")
     ring = measure.crossings(time, values[:, 0], vdd / 2, "rise")
-    freqs = []
-    for k in range(3):
-        start = (T_RELEASE + 1e-9) if k == 0 else bounds[k] + FIT_SETTLE
-        inside = ring[(ring >= start) & (ring <= bounds[k + 1] - 0.2e-9)]
-        if inside.size < 6:
-            raise CheckFailure(f"fit level {k}: {inside.size} ring edges, 6 needed")
-        freqs.append(measure.frequency(inside))
-    order = np.argsort(levels)
-    coeffs = np.polyfit(np.array(levels)[order], np.array(freqs)[order], 2)
-    return {"levels": levels, "freqs": freqs, "coeffs": coeffs, "latency": latency(time, values, vdd),
-            **spice.cost(log)}
+    freqs, drifts = [], []
+    for k, level in enumerate(levels):
+        freq, drift = level_frequency(ring, level, k)
+        if abs(drift) > FIT_DRIFT:
+            raise CheckFailure(f"fit level {k} ({level[0]:.3f} V) has not settled: its frequency moved by "
+                               f"{drift * 1e6:.0f} ppm over its window, {FIT_DRIFT * 1e6:.0f} allowed")
+        freqs.append(freq)
+        drifts.append(drift)
+    volts = np.array([level[0] for level in levels])
+    order = np.argsort(volts)
+    coeffs = np.polyfit(volts[order], np.array(freqs)[order], 2)
+    # the settling run drives the curve a step beyond the levels; a curve that turns over there
+    # runs vctrl into a rail
+    reach = [volts.min() - FIT_STEP_V, volts.max() + FIT_STEP_V]
+    if np.any(np.polyval(np.polyder(coeffs), reach) <= 0):
+        raise CheckFailure(f"the fitted curve turns over between {reach[0]:.2f} and {reach[1]:.2f} V")
+    return {"levels": list(volts), "freqs": freqs, "drifts": drifts, "coeffs": coeffs,
+            "latency": latency(time, values, vdd), **spice.cost(log)}
 
 
 def lock_vctrl(coeffs, low, high):
@@ -204,7 +247,7 @@ def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, s
              "rready ready_raw ready 50",
              f".ic v(vctrl)={vctrl:.4f} v(xlf.zero)={vctrl:.4f} v(ph)={phase0:.6f}",
              ".option method=trap",
-             f".tran 5p {stop:.6e} 0 50p",
+             f".tran 5p {stop:.6e} 0 {SETTLE_MAX_STEP:.3e}",
              spice.control(["run", "wrdata settle.txt v(ref) v(div) v(vctrl)"]),
              ".end"]
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
@@ -299,7 +342,7 @@ def transistor(corner, band, vctrl, lag, workdir):
     return found, problems
 
 
-def two_runs(corner, workdir, phase_ps=2000, settle_cycles=120, step_cycles=0):
+def two_runs(corner, workdir, phase_ps=2000, settle_cycles=SETTLE_CYCLES, step_cycles=0):
     """The fit, settling and ten-cycle runs at a corner: the figures, the ten-cycle problems, the
     settling run's own results (with the step's divider edges when step_cycles is given) and its
     waveforms."""
@@ -323,6 +366,7 @@ def two_runs(corner, workdir, phase_ps=2000, settle_cycles=120, step_cycles=0):
         "fit_f_preset_mhz": fitted["freqs"][0] / 1e6,
         "fit_kv_mhz_per_v": (fitted["freqs"][2] - fitted["freqs"][1]) / (2 * FIT_STEP_V) / 1e6,
         "fit_latency_ns": fitted["latency"] * 1e9,
+        "fit_drift_ppm": max(abs(d) for d in fitted["drifts"]) * 1e6,
         "vctrl_lock_v": v_lock,
         "fit_latency_lock_ns": lag * 1e9,
         "settle_vctrl_end_v": settled["settle_vctrl_end_v"],
@@ -340,7 +384,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--phase-ps", type=float, default=2000)
-    parser.add_argument("--settle-cycles", type=int, default=120)
+    parser.add_argument("--settle-cycles", type=int, default=SETTLE_CYCLES)
     parser.add_argument("--record", action="store_true")
     args = parser.parse_args(argv)
 

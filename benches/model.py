@@ -26,12 +26,17 @@ SOURCE_OHMS = 50
 RING_STEP = 35e-12
 RING_START = 60e-9
 RING_SETTLE = 2.5e-9
-# The degenerated fine pair's source nodes settle in a few ns, so a step of vctrl gets extra time in
-# proportion: the jump from 1.35 back to 0.45 V at the next tuning code read 30 MHz high with none.
-VCTRL_SETTLE = 30e-9            # s per V of vctrl step
+# The ring's bias follows a vctrl step with a time constant of about 7.5 ns at ss_hot, so a tuning
+# point waits TUNING_SETTLE plus VCTRL_SETTLE a volt of step, and its reading must agree with the
+# periods just before it within TUNING_DRIFT. At 2.5 ns plus 30 ns a volt a 0.15 V step still read
+# about 1% toward the level before, and the narrow steps around vmid put Kv there 20 to 40% off.
+# Single periods read from 35 ps steps scatter by about 0.1%, which sets the check's width.
+TUNING_SETTLE = 12e-9
+VCTRL_SETTLE = 75e-9            # s per V of vctrl step
+TUNING_DRIFT = 1e-3
 RING_CYCLES = 3
 TUNING_POINTS = np.linspace(0.45, 1.35, 7)
-TUNING_CODES = 3
+TUNING_CODES = 2
 
 
 class MeasureFailure(RuntimeError):
@@ -77,13 +82,18 @@ def held(values, starts):
 TRIM_CODES = [0, 8, 16, 24, 31]
 
 
-def ring_segments(points):
+def ring_segments(points, settle_base=RING_SETTLE):
     """(code, vctrl, duty, delay, start, measure from, end) for each point of (code, vctrl, duty,
     delay), long enough at a fifth below each code's rough frequency."""
     segments, t = [], 1e-9
     for code, vctrl, duty, delay in points:
         guess = 0.8 * (430e6 + 20e6 * code)
-        settle = RING_SETTLE + (RING_START if not segments else VCTRL_SETTLE * abs(vctrl - segments[-1][1]))
+        if not segments:
+            settle = RING_SETTLE + RING_START
+        elif vctrl != segments[-1][1]:
+            settle = settle_base + VCTRL_SETTLE * abs(vctrl - segments[-1][1])
+        else:
+            settle = RING_SETTLE
         end = t + settle + (RING_CYCLES + 1.5) / guess
         segments.append((code, vctrl, duty, delay, t, t + settle, end))
         t = end
@@ -114,6 +124,22 @@ def segment_edges(edges, segment, what):
         raise MeasureFailure(f"{what} at code {segment[0]}, {segment[1]:.3f} V: {inside.size} rising edges, "
                              f"{RING_CYCLES + 1} needed")
     return inside[:RING_CYCLES + 1]
+
+
+def check_settled(time, values, segments, vdd, limit):
+    """Fail a segment whose reading differs from the same number of periods just before it by more
+    than the fraction limit."""
+    edges = measure.crossings(time, values[:, 0], vdd / 2, "rise")
+    for segment in segments:
+        inside = segment_edges(edges, segment, "ring")
+        before = edges[edges <= inside[0]][-(RING_CYCLES + 1):]
+        if before.size < RING_CYCLES + 1:
+            raise MeasureFailure(f"ring at code {segment[0]}, {segment[1]:.3f} V: too few periods before the reading")
+        moved = (before[-1] - before[0]) / (inside[-1] - inside[0]) - 1
+        if abs(moved) > limit:
+            raise MeasureFailure(f"ring at code {segment[0]}, {segment[1]:.3f} V has not settled: its frequency "
+                                 f"moved by {1e6 * moved:.0f} ppm from the periods before the reading, "
+                                 f"{1e6 * limit:.0f} allowed")
 
 
 def ring_table(time, values, segments, vdd):
@@ -158,8 +184,8 @@ def trim_response(time, values, segments, vdd):
     return np.array(duty), np.array(delay), intervals
 
 
-def run_ring(folder, name, points, vdd):
-    segments = ring_segments(points)
+def run_ring(folder, name, points, vdd, settle_base=RING_SETTLE):
+    segments = ring_segments(points, settle_base)
     path, log = folder.run("model_ring.spice", name, ring_stimulus(segments, vdd))
     time, values = spice.read_wrdata(path / "ring.txt")
     freqs, amps, first = ring_table(time, values, segments, vdd)
@@ -173,33 +199,50 @@ def tuning_points(vdd):
     return sorted(points)
 
 
-def band_table(folder, vdd):
-    """Every code at vmid, then the codes around 600 MHz over the fine range, then the q trim's codes.
+def code_rows(f_mid, codes, f_tune, levels, vmid):
+    """Frequency of every code at every tuning level. Every code of the band run reads low by about
+    the same fraction, because it follows its neighbour's step for only 2.5 ns, so a code outside
+    the tuning set takes its band-run frequency times the tuning codes' mean ratio at vmid, and
+    the shape of the nearest tuning code."""
+    at_mid = levels.index(min(levels, key=lambda v: abs(v - vmid)))
+    lag = float(np.mean(f_tune[:, at_mid] / f_mid[codes]))
+    table = np.empty((len(f_mid), len(levels)))
+    for code in range(len(f_mid)):
+        if code in codes:
+            table[code] = f_tune[codes.index(code)]
+        else:
+            shape = f_tune[codes.index(min(codes, key=lambda c: abs(c - code)))]
+            table[code] = lag * f_mid[code] * shape / shape[at_mid]
+    return table
+
+
+def band_table(folder, vdd, tuned=None):
+    """Every code at vmid, then the two codes either side of 600 MHz (or the code tuned) over the
+    fine range, then the q trim's codes.
 
     Codes outside the tuning set take the relative tuning curve of the nearest code in it, scaled to
     their own frequency at vmid."""
     vmid = vdd / 2
     f_mid, i_mid, first_edge, _, cost_mid = run_ring(
         folder, "bands", [(c, vmid, MID_CODE, MID_CODE) for c in range(CODES)], vdd)
-    nearest = int(np.argmin(np.abs(f_mid - F_TARGET)))
-    first = int(np.clip(nearest - TUNING_CODES // 2, 0, CODES - TUNING_CODES))
-    codes = list(range(first, first + TUNING_CODES))
+    if tuned is None:
+        below = int(np.clip(np.count_nonzero(f_mid < F_TARGET) - 1, 0, CODES - TUNING_CODES))
+        codes = list(range(below, below + TUNING_CODES))
+    else:
+        codes = [tuned]
     levels = tuning_points(vdd)
     points = [(c, v, MID_CODE, MID_CODE) for c in codes for v in levels]
-    trims = [(nearest, vmid, d, MID_CODE) for d in TRIM_CODES] + [(nearest, vmid, MID_CODE, d) for d in TRIM_CODES]
-    freqs, amps, _, (time, values, segments), cost_tune = run_ring(folder, "tuning", points + trims, vdd)
+    trims = [(codes[0], vmid, d, MID_CODE) for d in TRIM_CODES] + [(codes[0], vmid, MID_CODE, d) for d in TRIM_CODES]
+    freqs, amps, _, (time, values, segments), cost_tune = run_ring(folder, "tuning", points + trims, vdd,
+                                                                   TUNING_SETTLE)
     count = len(points)
+    check_settled(time, values, segments[:count], vdd, TUNING_DRIFT)
     f_tune = freqs[:count].reshape(len(codes), len(levels))
     duty, delay, intervals = trim_response(time, values, segments[count:], vdd)
 
-    table = np.empty((CODES, len(levels)))
+    table = code_rows(f_mid, codes, f_tune, levels, vmid)
     at_mid = levels.index(min(levels, key=lambda v: abs(v - vmid)))
-    for code in range(CODES):
-        if code in codes:
-            table[code] = f_tune[codes.index(code)]
-        else:
-            shape = f_tune[codes.index(min(codes, key=lambda c: abs(c - code)))]
-            table[code] = f_mid[code] * shape / shape[at_mid]
+    nearest = int(np.argmin(np.abs(table[:, at_mid] - F_TARGET))) if tuned is None else tuned
     repeat = float(np.max(np.abs(f_tune[:, at_mid] / f_mid[codes] - 1)))
     return {"levels": levels, "table": table, "f_mid": f_mid, "i_mid": i_mid, "codes": codes,
             "f_tune": f_tune, "nearest": nearest, "repeat_error": repeat, "ring_start": first_edge - 1e-9,
@@ -226,7 +269,7 @@ GOLDEN = (math.sqrt(5) - 1) / 2
 def lock_point(bands):
     """The band nearest 600 MHz at vmid and the vctrl that gives 600 MHz on its tuning curve."""
     code = bands["nearest"]
-    curve = bands["f_tune"][bands["codes"].index(code)]
+    curve = bands["table"][code]
     levels = np.asarray(bands["levels"])
     if not curve.min() <= F_TARGET <= curve.max():
         raise MeasureFailure(f"band {code} does not reach 600 MHz between {levels[0]} and {levels[-1]} V")
@@ -669,14 +712,15 @@ def temperature(corner):
     return float(env) if env else float(kit.corner(corner)["temp"])
 
 
-def block_runs(corner, workdir, jitter_runs=True):
-    """Every block run the model needs at the corner, one deck at a time."""
+def block_runs(corner, workdir, jitter_runs=True, band=None):
+    """Every block run the model needs at the corner, one deck at a time. With band, the tuning
+    curve and the lock point are taken on that band instead of the one nearest 600 MHz."""
     from benches import bias_noise
     header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
     vdd = supply(corner)
     folder = RunFolder(workdir, header, netlist)
     timing = run_timing(folder, vdd)
-    bands = band_table(folder, vdd)
+    bands = band_table(folder, vdd, band)
     code, vctrl = lock_point(bands)
     isf = bias = None
     if jitter_runs:
@@ -788,19 +832,26 @@ def step_cycles(fit, band):
     return max(STEP_CYCLES, math.ceil(3 * t_model * F_REF) + 20)
 
 
-def lock_plot(path, corner, wave, settled, model, fit):
+def plot_data(wave, settled, model):
+    """What the lock plot needs from the settling run and the model, kept in the run folder."""
+    time, values, _, _ = wave
+    return {"time": time, "vctrl": values[:, 2], "step_time": settled["step_time"],
+            "run_edges": settled["step_div_edges"], "model_edges": model["div_edges"],
+            "model_step_time": model["t_step"]}
+
+
+def lock_plot(path, corner, data):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from seiq.loopfit import cycle_frequency
-    time, values, ref, locked = wave
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 6))
-    top.plot(1e6 * time, values[:, 2], lw=0.8)
-    top.axvline(1e6 * settled["step_time"], color="grey", ls=":", lw=0.8)
+    top.plot(1e6 * data["time"], data["vctrl"], lw=0.8)
+    top.axvline(1e6 * data["step_time"], color="grey", ls=":", lw=0.8)
     top.set_ylabel("vctrl (V)")
     top.set_title(f"seiq settling run at {corner}: lock, then a 2% reference step (schematic)")
-    for edges, t_step, label in ((settled["step_div_edges"], settled["step_time"], "settling run"),
-                                 (model["div_edges"], model["t_step"], "model")):
+    for edges, t_step, label in ((data["run_edges"], data["step_time"], "settling run"),
+                                 (data["model_edges"], data["model_step_time"], "model")):
         mid, freq = cycle_frequency(edges)
         keep = mid > t_step - 0.1e-6
         bottom.plot(1e9 * (mid[keep] - t_step), (freq[keep] - F_REF) / (0.02 * F_REF), lw=0.9, label=label)
@@ -817,10 +868,10 @@ def loop_main(corner, workdir, plot=None, record=False):
     from benches import loop_two_run
     from seiq.model import step_agreement_pct
     try:
-        runs = block_runs(corner, workdir / "model", jitter_runs=False)
+        band, _ = loop_two_run.loop.preset(corner)
+        runs = block_runs(corner, workdir / "model", jitter_runs=False, band=band)
         fit = make_fit(corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
         fit.check()
-        band, _ = loop_two_run.loop.preset(corner)
         cycles = step_cycles(fit, band)
         result, problems, settled, wave = loop_two_run.two_runs(corner, workdir / "two_run", step_cycles=cycles)
         t_model, t_run, model = step_settling(fit, band, settled)
@@ -839,8 +890,10 @@ def loop_main(corner, workdir, plot=None, record=False):
     rest = "\n".join(f"{name} = {value:.6g}" for name, value in extra.items())
     print(text)
     print(rest)
+    data = plot_data(wave, settled, model)
+    np.savez_compressed(workdir / "lock_plot.npz", **data)
     if plot:
-        lock_plot(plot, corner, wave, settled, model, fit)
+        lock_plot(plot, corner, data)
     if record:
         command = f"python3 -m benches.model --loop --corner {corner} --record"
         (RECORDS / f"loop_two_run_{corner}.txt").write_text(
@@ -866,11 +919,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--loop", action="store_true", help="the loop bench: the fit, then the two runs with a 2%% step")
     parser.add_argument("--plot", type=Path, help="with --loop, the settling run's lock and step plot")
+    parser.add_argument("--plot-from", type=Path, metavar="DIR",
+                        help="with --loop and --plot, draw the plot from a finished loop run's folder instead of running")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--fit-out", type=Path, help="write the fitted parameters to this TOML file")
     parser.add_argument("--record", action="store_true", help="write doc/runs/model_<corner>.txt")
     args = parser.parse_args(argv)
 
+    if args.loop and args.plot_from:
+        if not args.plot:
+            parser.error("--plot-from needs --plot")
+        with np.load(args.plot_from / "lock_plot.npz") as saved:
+            lock_plot(args.plot, args.corner, dict(saved))
+        return 0
     if args.loop:
         workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"loop_{args.corner}"))
         return loop_main(args.corner, workdir, args.plot, args.record)

@@ -2,7 +2,8 @@
 import numpy as np
 import pytest
 
-from benches.loop_two_run import F_TARGET, counts_per_cycle, lock_vctrl
+from benches.loop_two_run import (FIT_CYCLES, FIT_SETTLE, FIT_SETTLE_PER_V, FIT_STEP_V, F_TARGET, CheckFailure,
+                                  counts_per_cycle, fit_levels, level_frequency, lock_vctrl)
 
 T_REF = 1 / 75e6
 T_OUT = T_REF / 8
@@ -53,3 +54,40 @@ def test_lock_vctrl_out_of_reach_fails():
     coeffs = np.polyfit([0.6, 0.8, 1.0], [500e6, 510e6, 520e6], 2)
     with pytest.raises(RuntimeError):
         lock_vctrl(coeffs, 0.6, 1.0)
+
+
+def test_fit_levels_wait_in_proportion_to_the_step():
+    levels = fit_levels(0.9)
+    assert [round(level[0], 6) for level in levels] == [0.9, 0.9 - FIT_STEP_V, 0.9 + FIT_STEP_V]
+    waits = [level[2] - level[1] for level in levels[1:]]
+    assert waits == pytest.approx([FIT_SETTLE + FIT_SETTLE_PER_V * FIT_STEP_V,
+                                   FIT_SETTLE + FIT_SETTLE_PER_V * 2 * FIT_STEP_V])
+    assert all(a[3] == b[1] for a, b in zip(levels, levels[1:]))
+
+
+def divider_pattern(count, start=0.0, trend=0.0):
+    """Ring edges whose periods repeat a pattern of eight, as the running divider makes them, times
+    a slow trend per period."""
+    pattern = T_OUT * (1 + 3e-4 * np.sin(2 * np.pi * np.arange(count) / 8))
+    periods = pattern * (1 + trend) ** np.arange(count)
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_level_frequency_averages_out_the_divider_pattern():
+    ring = divider_pattern(40)
+    level = (0.9, 0.0, ring[3], ring[-1] + 0.1 * T_OUT)
+    freq, drift = level_frequency(ring, level, 0)
+    assert freq == pytest.approx(F_TARGET, rel=5e-5)
+    assert abs(drift) < 1e-6
+
+
+def test_level_frequency_sees_a_moving_ring():
+    ring = divider_pattern(40, trend=-5e-5)
+    _, drift = level_frequency(ring, (0.9, 0.0, ring[3], ring[-1] + 0.1 * T_OUT), 0)
+    assert drift == pytest.approx(8 * 5e-5, rel=0.05)
+
+
+def test_level_frequency_short_level_fails():
+    ring = divider_pattern(FIT_CYCLES - 2)
+    with pytest.raises(CheckFailure):
+        level_frequency(ring, (0.9, 0.0, 0.0, ring[-1] + 0.1 * T_OUT), 0)

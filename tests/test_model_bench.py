@@ -102,12 +102,13 @@ def test_comparator_sigma_known_spectrum():
 
 def test_lock_point_interpolates_600_mhz():
     levels = [0.45, 0.9, 1.35]
-    bands = {"nearest": 5, "codes": [4, 5, 6], "levels": levels,
-             "f_tune": np.array([[560e6, 580e6, 600e6], [570e6, 590e6, 610e6], [600e6, 620e6, 640e6]])}
+    table = np.full((32, 3), np.nan)
+    table[4:7] = [[560e6, 580e6, 600e6], [570e6, 590e6, 610e6], [600e6, 620e6, 640e6]]
+    bands = {"nearest": 5, "levels": levels, "table": table}
     code, vctrl = model.lock_point(bands)
     assert code == 5
     assert vctrl == pytest.approx(1.125)
-    bands["f_tune"][1] = [610e6, 620e6, 630e6]
+    bands["table"][5] = [610e6, 620e6, 630e6]
     with pytest.raises(model.MeasureFailure):
         model.lock_point(bands)
 
@@ -148,3 +149,87 @@ def test_isf_takes_out_a_frequency_offset():
     _, found, _, drift = model.isf_from_edges(clean, slow, centres, 1e-15)
     assert drift == pytest.approx(-3e-3, rel=1e-2)
     assert found == pytest.approx(plain, rel=0.05)
+
+
+def ring_wave(periods, vdd=1.8, start=1e-9, samples=40):
+    """A sine on the ring's i node with the given periods, and a current column."""
+    edges = start + np.concatenate([[0.0], np.cumsum(periods)])
+    time = np.linspace(0.0, edges[-1] + periods[-1], samples * len(periods) + samples)
+    phase = np.interp(time, edges, np.arange(edges.size), right=np.nan)
+    phase = np.where(np.isnan(phase), edges.size - 1 + (time - edges[-1]) / periods[-1], phase)
+    values = np.column_stack([vdd / 2 * (1 - np.cos(2 * math.pi * phase)), np.full(time.size, -1e-4)])
+    return time, values, edges
+
+
+def test_tuning_point_that_still_moves_fails():
+    time, values, edges = ring_wave([PERIOD] * 12)
+    segment = (5, 0.9, 16, 16, 0.0, edges[4] - 0.1 * PERIOD, edges[-1] + 0.1 * PERIOD)
+    model.check_settled(time, values, [segment], 1.8, 1e-3)
+    freqs, _, _ = model.ring_table(time, values, [segment], 1.8)
+    assert freqs[0] == pytest.approx(600e6, rel=1e-4)
+    # each period 0.1% shorter than the one before: 0.3% between the reading and the periods before
+    time, values, edges = ring_wave([PERIOD * 0.999 ** k for k in range(12)])
+    segment = (5, 0.9, 16, 16, 0.0, edges[4] - 0.1 * PERIOD, edges[-1] + 0.1 * PERIOD)
+    with pytest.raises(model.MeasureFailure, match="not settled"):
+        model.check_settled(time, values, [segment], 1.8, 1e-3)
+    # a reading with too few periods before it cannot be judged
+    segment = (5, 0.9, 16, 16, 0.0, 0.0, edges[-1] + 0.1 * PERIOD)
+    with pytest.raises(model.MeasureFailure):
+        model.check_settled(time, values, [segment], 1.8, 1e-3)
+
+
+def test_tuning_points_wait_in_proportion_to_the_step():
+    points = [(5, 0.45, 16, 16), (5, 0.6, 16, 16), (5, 0.9, 16, 16), (5, 0.9, 8, 16)]
+    segments = model.ring_segments(points, model.TUNING_SETTLE)
+    waits = [s[5] - s[4] for s in segments]
+    assert waits[1] == pytest.approx(model.TUNING_SETTLE + 0.15 * model.VCTRL_SETTLE)
+    assert waits[2] == pytest.approx(model.TUNING_SETTLE + 0.3 * model.VCTRL_SETTLE)
+    assert waits[3] == pytest.approx(model.RING_SETTLE)
+
+
+def test_band_run_lag_taken_out_by_the_tuning_codes():
+    # the band run reads every code 1.3% low; codes 5 and 6 are tuned and read true
+    true_mid = 500e6 * 1.03 ** np.arange(32)
+    levels = [0.45, 0.9, 1.35]
+    shape = np.array([0.95, 1.0, 1.06])
+    f_tune = np.array([true_mid[5] * shape, true_mid[6] * shape])
+    table = model.code_rows(true_mid * 0.987, [5, 6], f_tune, levels, 0.9)
+    assert table[:, 1] == pytest.approx(true_mid, rel=1e-9)
+    assert table[20] == pytest.approx(true_mid[20] * shape, rel=1e-9)
+    assert int(np.argmin(np.abs(table[:, 1] - 600e6))) == 6
+
+
+def test_lock_plot_drawn_again_from_the_run_folder(tmp_path):
+    edges = np.cumsum(np.full(200, 1 / 75e6))
+    time = np.linspace(0, edges[-1], 500)
+    data = {"time": time, "vctrl": np.full(time.size, 0.9), "step_time": edges[100], "run_edges": edges,
+            "model_edges": edges, "model_step_time": edges[100]}
+    np.savez_compressed(tmp_path / "lock_plot.npz", **data)
+    assert model.main(["--loop", "--corner", "tt", "--plot-from", str(tmp_path), "--plot", str(tmp_path / "lock.png")]) == 0
+    assert (tmp_path / "lock.png").stat().st_size > 0
+    with pytest.raises(FileNotFoundError):
+        model.main(["--loop", "--plot-from", str(tmp_path / "none"), "--plot", str(tmp_path / "x.png")])
+
+
+def test_band_table_tunes_the_codes_either_side_of_600_mhz(monkeypatch):
+    true_mid = 500e6 * 1.03 ** np.arange(32)
+    runs = []
+
+    def fake_run_ring(folder, name, points, vdd, settle_base=model.RING_SETTLE):
+        runs.append((name, points))
+        if name == "bands":
+            freqs = 0.987 * true_mid
+        else:
+            freqs = np.array([true_mid[c] * (1 + 0.15 * (v - vdd / 2)) for c, v, _, _ in points])
+        return freqs, np.ones(len(points)), 30e-9, (None, None, []), {"cpu_min": 0.0}
+
+    monkeypatch.setattr(model, "run_ring", fake_run_ring)
+    monkeypatch.setattr(model, "check_settled", lambda *args: None)
+    monkeypatch.setattr(model, "trim_response", lambda *args: (np.zeros(10), np.zeros(10), [0.0] * 4))
+    bands = model.band_table(None, 1.8)
+    # the band run reads code 6 at 589.3 MHz and code 7 at 607.0 MHz, 1.3% low, so 7 would look nearest
+    assert bands["codes"] == [6, 7]
+    assert bands["nearest"] == 6
+    assert bands["table"][20][3] == pytest.approx(true_mid[20], rel=1e-9)
+    assert model.lock_point(bands)[0] == 6
+    assert model.band_table(None, 1.8, tuned=9)["codes"] == [9]
