@@ -1,50 +1,75 @@
 * qed: quadrature error detector, XOR and phase averages with a mode multiplexer
 
-* Phase front end: gated copy of one ring phase
-* Every stage up to the driver has near-equal edges, and the pairs (nand and tap inverter, duty inverter
-* and driver) cancel what is left, so the average keeps the phase's duty to 0.3% at every corner.
-.subckt qed_front vdd vss in run tap
-* gating nand, 4 fF on the ring phase with its pmos (bench figure)
-XN1 nx in n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* stack of two, 0.84 for 845 ohm um triode per device against the pmos
-XN2 n1 run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* 1.45 um sets the nand's edge skew so that the tap inverter cancels it (swept at tt, 0.05% of duty)
-XP1 nx in vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48
-* holds nx high when idle
-XP2 nx run vdd vdd sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 ad=0.42 as=0.42 pd=3.48 ps=3.48
-* tap inverter, drives two xnor2 pins and the duty path (about 15 fF)
-XN3 tap nx vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* pmos 2.9x nmos for equal edges, sat current 143 against 426 uA/um
-XP3 tap nx vdd vdd sky130_fd_pr__pfet_01v8 w=2.9 l=0.15 ad=0.84 as=0.84 pd=6.38 ps=6.38
+* Matching
+* The calibration nulls what the detector sees, so the detector's own mismatch is left on the phases.
+* Every device on the signal path is sized from the kit's Vt mismatch, 3.36 mV um/sqrt(WL) for the
+* nfet, scaled up by the model's short and narrow factors (2.6 at 0.84/0.15, 1.2 at 5/0.15), and
+* 5.86 mV um/sqrt(WL) for the pfet. With 0.6 to 0.84 um nfets and the kit's xnor2_1 the offset was
+* about 2.2 deg and 0.45% of duty (one sigma, ss_hot); at the sizes below it is about 0.55 deg and
+* 0.11% (16-copy runs at ss_hot, ideal phases), shared between front end, XOR gates and drivers.
+
+* Phase front end: inverter on the ring phase, then a gating nand
+.subckt qed_front vdd vss in run runb tap
+* header, 12 um so its share of the rising edge stays small; it stops nx rising while idle
+XP1 hdr runb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* one nfet on the phase instead of a nand's stack, 11 mV and 7 mV sigma for about 8 fF on the phase
+XP2 nx in hdr vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XN1 nx in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* nand nmos, 6 mV sigma, drives two XOR pins and the duty inverter (about 45 fF)
+XN2 tap nx n1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* enable, wider than the signal device so the stack's edge is mostly XN2's
+XN3 n1 run vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 6 um sets the front end's skew against the duty inverter's (swept at three corners)
+XP3 tap nx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* holds tap high when idle
+XP4 tap run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * wire estimates
-Cw1 nx vss 1f
-Cw2 tap vss 3f
+Cw1 nx vss 2f
+Cw2 tap vss 5f
 .ends qed_front
 
-* Inverter ahead of the duty driver, pairs with the driver's skew
+* XOR gate, the kit's xnor2 topology on wider devices
+* The kit's xnor2_1 (0.65 um nfets, 32 mV sigma) alone gave about 0.95 deg of offset.
+.subckt qed_xnor vdd vss a b y
+* nand of a and b, b on top of the stack as in the kit cell
+XN1 nd b na vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XN2 na a vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XP1 nd a vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XP2 nd b vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* output: high through a and b both low, or through the nand
+XP3 pa a vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XP4 y b pa vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XP5 y nd vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XN3 y nd nb vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XN4 nb a vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
+XN5 nb b vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
+* wire estimates
+Cw1 nd vss 2f
+Cw2 y vss 3f
+.ends qed_xnor
+
+* Inverter ahead of the duty driver
 .subckt qed_invert vdd vss in out
-* drives one driver input (about 7 fF)
-XN1 out in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
-* 1.7 um pairs this stage's skew with the driver's (swept together)
-XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=1.7 l=0.15 ad=0.49 as=0.49 pd=3.98 ps=3.98
-Cw1 out vss 1f
+* 2.4 um, 10 mV sigma, drives one driver input (about 30 fF)
+XN1 out in vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+* 5.5 um pairs this stage's skew with the front end's and the driver's (swept together)
+XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+Cw1 out vss 2f
 .ends qed_invert
 
 * One average: tristate driver, idle precharge, two RC sections
-* The average follows the driver's edges and its resistances, vdd*(Rn-Rp)/(4*R1) for the latter, so the
-* pmos width was swept with the sections settled at mid-rail (0.00% of duty at tt, 0.27% at ss_hot,
-* 0.11% at ff_cold through the whole front end). R1 = 100 kohm keeps the resistive part at 0.1% per 450 ohm.
-* When idle the driver floats and the precharge switch parks both sections at park, so the next mode
-* starts near mid-rail and draws no static current.
+* The average follows the driver's edges and its resistances, vdd*(Rn-Rp)/(4*R1) for the latter, and the
+* resistive part is under 0.05% of duty at these widths. When idle the driver floats and the precharge
+* switch parks both sections at park, so the next mode starts near mid-rail and draws no static current.
 .subckt qed_average vdd vss in run runb park out
-* driver nmos: two in series at 845 ohm um give 2.4 kohm
-XN1 drv in nd vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* driver nmos, 3.5 um for 7.5 mV sigma; an edge error here is a pulse width error at 1.2 GHz
+XN1 drv in nd vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
 * enable, same size as the signal device
-XN2 nd run vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.2 as=0.2 pd=1.98 ps=1.98
-* driver pmos: 2.3 um gives equal output edges (sweep above), 3.2 kohm for the pair in triode
-XP1 drv in pd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.67 as=0.67 pd=5.18 ps=5.18
+XN2 nd run vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* driver pmos, 11.5 um for equal output edges with the nmos, 4.5 mV sigma
+XP1 drv in pd vdd sky130_fd_pr__pfet_01v8 w=11.5 l=0.15 ad=3.335 as=3.335 pd=23.58 ps=23.58
 * enable, same size as the signal device
-XP2 pd runb vdd vdd sky130_fd_pr__pfet_01v8 w=2.3 l=0.15 ad=0.67 as=0.67 pd=5.18 ps=5.18
+XP2 pd runb vdd vdd sky130_fd_pr__pfet_01v8 w=11.5 l=0.15 ad=3.335 as=3.335 pd=23.58 ps=23.58
 * precharge switch, minimum size, only has to follow park
 XN3 drv runb park vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP3 drv run park vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -56,7 +81,7 @@ XC1 mid vss sky130_fd_pr__cap_mim_m3_1 w=8.51 l=8.51
 XR2 mid out vss sky130_fd_pr__res_high_po w=0.35 l=215
 XC2 out vss sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
 * wire estimates
-Cw1 drv vss 2f
+Cw1 drv vss 4f
 Cw2 mid vss 2f
 Cw3 out vss 3f
 .ends qed_average
@@ -82,8 +107,8 @@ Xd4 en mode2 m1b m0b vss vss vdd vdd d4 sky130_fd_sc_hd__and4_1
 Xd5 en mode2 m1b mode0 vss vss vdd vdd d5 sky130_fd_sc_hd__and4_1
 Xd6 en mode2 mode1 m0b vss vss vdd vdd d6 sky130_fd_sc_hd__and4_1
 Xd7 mode2 mode1 mode0 vss vss vdd vdd n7 sky130_fd_sc_hd__nand3_1
-Xidle en n7 vss vss vdd vdd runb sky130_fd_sc_hd__nand2_1
-Xrun runb vss vss vdd vdd run sky130_fd_sc_hd__inv_2
+Xidle en n7 vss vss vdd vdd runb sky130_fd_sc_hd__nand2_4
+Xrun runb vss vss vdd vdd run sky130_fd_sc_hd__inv_4
 Xp46 d4 d6 vss vss vdd vdd s_iq sky130_fd_sc_hd__or2_1
 Xn56 d5 d6 vss vss vdd vdd s_ibq sky130_fd_sc_hd__or2_1
 Xnref d4 d5 d6 vss vss vdd vdd s_nref sky130_fd_sc_hd__nor3_1
@@ -98,19 +123,19 @@ Xbibq s_ibq vss vss vdd vdd s_ibqb sky130_fd_sc_hd__inv_1
 Xbref s_nref vss vss vdd vdd s_nrefb sky130_fd_sc_hd__inv_1
 
 * phase copies
-Xfi vdd vss i run ti qed_front
-Xfib vdd vss ib run tib qed_front
-Xfq vdd vss q run tq qed_front
-Xfqb vdd vss qb run tqb qed_front
+Xfi vdd vss i run runb ti qed_front
+Xfib vdd vss ib run runb tib qed_front
+Xfq vdd vss q run runb tq qed_front
+Xfqb vdd vss qb run runb tqb qed_front
 
 * XOR gates
 * Pin A always takes the input whose edges start the output pulse and pin B the one that ends it, so
 * every pulse is (tB - tA) plus the same cell skew (dB - dA). Each comparison sets two such pulse widths
 * against each other and the skew cancels. The gates are XNORs because the driver inverts.
-Xiq ti tq vss vss vdd vdd xn_iq sky130_fd_sc_hd__xnor2_1
-Xiqb tqb ti vss vss vdd vdd xn_iqb sky130_fd_sc_hd__xnor2_1
-Xibqb tib tqb vss vss vdd vdd xn_ibqb sky130_fd_sc_hd__xnor2_1
-Xibq tq tib vss vss vdd vdd xn_ibq sky130_fd_sc_hd__xnor2_1
+Xiq vdd vss ti tq xn_iq qed_xnor
+Xiqb vdd vss tqb ti xn_iqb qed_xnor
+Xibqb vdd vss tib tqb xn_ibqb qed_xnor
+Xibq vdd vss tq tib xn_ibq qed_xnor
 
 * duty paths
 Xvi vdd vss ti di qed_invert
