@@ -160,7 +160,7 @@ def figures(table, current, vdd):
 
 
 def record(path, corner, command, table, values, source, caps=None, ratio=None, verdict=()):
-    lines = [f"osc band table at {corner}", f"command: {command}",
+    lines = [f"Written by {command}", f"osc band table at {corner}",
              f"{values['cpu_min']:.1f} CPU minutes of ngspice analysis over both levels", f"source: {source}",
              "deck: benches/osc_bands.spice with benches/osc_ring.spice: bias, osc, div8 on i, a trim at "
              "mid-code with its obuf on each phase, lockdet on irep; beyond each obuf one 67 fF capacitor "
@@ -234,7 +234,7 @@ def main(argv=None):
         RECORDS.mkdir(parents=True, exist_ok=True)
         command = " ".join(["python3 -m benches.osc"] + (sys.argv[1:] if argv is None else argv))
         if args.reuse:
-            command = f"{args.command or 'an earlier run'}, measured by {command}"
+            command = f"`{args.command or 'an earlier run'}`, measured by `{command}`"
         source = "schematic (transistor netlist with estimated wire loads)"
         if args.extraction:
             source += f", every ring node's capacitance raised for an extraction ratio of {args.extraction:g}"
