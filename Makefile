@@ -110,9 +110,12 @@ logic-synth:
 # the cal bench through signoff: 8 mismatch samples at each corner, recorded in doc/runs/cal_<corner>.txt
 .PHONY: cal
 cal:
+	mkdir -p build/signoff
 	status=0; for c in $(CORNERS); do \
-	    signoff sim signoff/seiq.toml cal --corner $$c --samples 8 -j 2 --out build/signoff/cal_$$c; \
+	    signoff sim signoff/seiq.toml cal --corner $$c --samples 8 -j 2 --out build/signoff/cal_$$c \
+	        > build/signoff/cal_$$c.out 2>&1; cat build/signoff/cal_$$c.out; \
 	    $(PYTHON) -m benches.cal --corner $$c --record-from build/signoff/cal_$$c \
+	        --verdict build/signoff/cal_$$c.out \
 	        --command "signoff sim signoff/seiq.toml cal --corner $$c --samples 8 -j 2" || status=1; \
 	done; exit $$status
 
