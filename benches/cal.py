@@ -587,11 +587,28 @@ def read_samples(folder, corner):
     return samples, failed
 
 
-def write_record(corner, samples, failed, command):
-    lines = [f"cal bench at {corner}, {len(samples) + len(failed)} mismatch samples", "",
-             f"command: {command}",
-             "source: schematic (transistor netlists of trim, obuf, qed and sacmp with estimated wire loads), "
-             "ngspice; the logic in Icarus", ""] + NOTES + [""]
+def verdict_lines(path):
+    """signoff's verdict on the rows, from the saved output of its sim command."""
+    text = Path(path).read_text(errors="replace")
+    lines = [line.strip() for line in text.splitlines()
+             if line.startswith(("row ", "cal ", "Not a sign-off"))]
+    if not any(line.startswith("row ") for line in lines):
+        raise MeasureFailure(f"{path}: no verdict on a row")
+    return lines
+
+
+def write_record(corner, samples, failed, command, verdict=None):
+    lines = [f"Written from the output of `{command}`" if command else f"cal bench at {corner}",
+             f"cal bench at {corner}, {len(samples) + len(failed)} mismatch samples"]
+    spent = [s["cpu_min"] for s in samples.values() if "cpu_min" in s]
+    if spent:
+        lines.append(f"CPU minutes a sample: {min(spent):.2f} to {max(spent):.2f} over the samples that ran "
+                     f"({sum(spent):.1f} in all)")
+    lines += ["source: schematic (transistor netlists of trim, obuf, qed and sacmp with estimated wire loads), "
+              "ngspice; the logic in Icarus", ""]
+    if verdict:
+        lines += ["signoff's verdict on the rows:"] + verdict + [""]
+    lines += NOTES + [""]
     for number, reason in failed.items():
         lines.append(f"sample {number} failed: {reason}")
     for name, limit in ROWS.items():
@@ -618,11 +635,14 @@ def main(argv=None):
     parser.add_argument("--record-from", type=Path, metavar="FOLDER",
                         help="write doc/runs/cal_<corner>.txt from a signoff sim output folder")
     parser.add_argument("--command", default="", help="the signoff sim command, for the record")
+    parser.add_argument("--verdict", type=Path, metavar="FILE",
+                        help="signoff sim's saved output, whose verdict lines go into the record")
     args = parser.parse_args(argv)
     if args.record_from:
         try:
             samples, failed = read_samples(args.record_from, args.corner)
-            write_record(args.corner, samples, failed, args.command)
+            verdict = verdict_lines(args.verdict) if args.verdict else None
+            write_record(args.corner, samples, failed, args.command, verdict)
         except (MeasureFailure, OSError) as error:
             print(f"cal record failed: {error}", file=sys.stderr)
             return 1

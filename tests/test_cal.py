@@ -205,6 +205,36 @@ def test_record_reads_samples_and_keeps_failures(tmp_path, monkeypatch):
     assert "sample 10 failed" in text and "spacing_error_deg: worst 3.4" in text and "not met" in text
 
 
+def test_record_carries_the_verdict(tmp_path, monkeypatch):
+    output = tmp_path / "sim.out"
+    output.write_text("running 8 samples\n"
+                      "row iq_spacing_error, met on the schematic: 1.4 deg (at most 3) at tt\n"
+                      "row duty_error, not measured: 1 of 8 runs gave no value\n"
+                      "Not a sign-off. Schematic of trim, obuf, qed, sacmp\n")
+    verdict = cal.verdict_lines(output)
+    assert verdict[0].startswith("row iq_spacing_error, met") and len(verdict) == 3
+    monkeypatch.setattr(cal, "RECORDS", tmp_path / "records")
+    samples = {1: {"spacing_error_deg": 1.4, "duty_error_pct": 0.4, "cpu_min": 3.5},
+               2: {"spacing_error_deg": 0.9, "duty_error_pct": 0.6, "cpu_min": 2.5}}
+    cal.write_record("tt", samples, {}, "signoff sim signoff/seiq.toml cal", verdict)
+    text = (tmp_path / "records" / "cal_tt.txt").read_text()
+    assert text.startswith("Written from the output of `signoff sim signoff/seiq.toml cal`")
+    assert "row duty_error, not measured" in text and "2.50 to 3.50" in text
+
+
+@pytest.mark.parametrize("text", ["", "running 8 samples\nNot a sign-off.\n"])
+def test_verdict_without_a_row_fails(tmp_path, text):
+    output = tmp_path / "sim.out"
+    output.write_text(text)
+    with pytest.raises(cal.MeasureFailure):
+        cal.verdict_lines(output)
+
+
+def test_verdict_file_missing_fails(tmp_path):
+    with pytest.raises(OSError):
+        cal.verdict_lines(tmp_path / "none.out")
+
+
 def test_record_without_samples_fails(tmp_path):
     with pytest.raises(cal.MeasureFailure):
         cal.read_samples(tmp_path, "tt")
