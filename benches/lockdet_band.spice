@@ -1,7 +1,8 @@
 * lockdet band: ring frequency and irep at one band code
 .include header.spice
 .include cells.spice
-.param code=4 settle=8n stop=16n
+* The free-running ring slows by 2 to 5% over its first tens of ns, so the period is read at 60 ns.
+.param code=4 settle=60n stop=68n
 .include lockdet_ring.spice
 
 * detector inputs quiet

@@ -28,8 +28,9 @@ Rdn dn_source dn 50
 Rclr clr_source clr 50
 
 .tran 10p {stop} 0 20p
-.meas tran ta when v(i)={vdd/2} rise=1 td={settle}
-.meas tran tb when v(i)={vdd/2} rise=11 td={settle}
+* ring frequency once it has settled, as in the band deck
+.meas tran ta when v(i)={vdd/2} rise=1 td=60n
+.meas tran tb when v(i)={vdd/2} rise=11 td=60n
 .meas tran f_mhz param='10e-6/(tb-ta)'
 .meas tran irep avg i(virep) from={settle} to={stop}
 .meas tran irep_ua param='irep*1e6'
