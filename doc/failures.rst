@@ -363,7 +363,90 @@ Pdcp bench: no pair of codes around 600 MHz on the second cut
 
 Osc bench: drift check missed at ff_cold on the second cut
   The osc bench at ff_cold stopped on code 25 at vctrl 0.45 V, whose period drifted by 0.35% within its
-  measured cycles against the bench's 0.3% check, so no band table was taken. The second cut's ring
-  settles more slowly after a code step than the first (wider starve devices on the same rails), and
-  each code still gets the first cut's settling time. Longer settling after each code step is the
-  planned fix; the band rows at ff_cold are listed until it is run.
+  measured cycles against the bench's 0.3% check. We first blamed the settling after a code step, but
+  the waveform shows the ring settled within six periods and its edges then scattered by about 3 ps
+  from cycle to cycle. The deck ran 35 ps steps at trtol 20, about 35 steps a cycle near 800 MHz, and
+  each step took more than ten Newton iterations at ff_cold. Rerun with 15 ps steps at the default
+  trtol, the same segment moved 0.02% a cycle once settled. The deck now holds the step to 18 ps
+  (50 a cycle at 1.1 GHz) at the default trtol, and the worst drift over the three corners is 0.09%.
+  The check is unchanged. The finer step costs CPU time at tt and ss_hot (45 to 52 CPU minutes a
+  corner), which the model-time row lists.
+
+Osc bench: band bias still carries the enable's charge
+  When en rises, the dac and tail devices leave triode and push about 1 mV onto vbias. With the
+  bypass closed it drains through the minimum bypass switch and the reference diode into the 15 pF
+  filter, with a time constant of about 50 ns at ff_cold and 300 ns at ss_hot, longer than the band
+  run. The band tables therefore read up to about 1% fast, and the tuning runs, with the bypass open
+  as in lock, keep the whole offset (about 2% at ff_cold). Kv and the band step are differences and
+  do not move with it. The bench now prints vbias less ibp_osc at the end of every segment (at most
+  0.69 mV, at ss_hot). In the chip the bias start takes longer than 1.5 µs, five time constants at
+  ss_hot, so the offset has drained before the search begins.
+
+Jitter, attempt two: a quiet dac that disturbed its own filter
+  The second attempt at the jitter row sized the bias chain for noise on a copy of the oscillator:
+  the sum mirror at 3:1, the dac and the fine path at twelve times their current, the dac family at
+  L 4 with source degeneration. It brought S_I/I² at 1 MHz down to 3.8e-15, 5.1e-15 and 3.2e-15 /Hz
+  at tt, ss_hot and ff_cold (``make bias-noise`` on the copy, schematic), against 9e-14 on the second
+  cut and 2e-15 asked. But those dac devices put about 1400 µm² of gate on the filtered node, and in
+  standby and at each band step they move between triode and saturation and dump their channel
+  charge into it. The nfet bypass barely conducts at the higher vbias, so the ring ran 24 to 29% off
+  its steady frequency 70 ns after a wake, and the model bench's band table no longer matched its own
+  impulse-sensitivity run. A smaller dac with ratioed degeneration, an 80 µA reference and a
+  transmission-gate bypass (2.5% at 70 ns) gave 15.7 ps at tt in the model bench (bias line 9.9 ps,
+  ring 11.8 ps), but its band cover at ss_hot with the extraction headroom was not shown in full, so
+  it was not taken into the cells. Two things came out of it for the third attempt. The dac bits
+  should be steered between the sum node and a dump node, so that they never leave saturation. And
+  the model overstates the ring's flicker: a 5 mV offset on every inverter nfet gate moves the ring
+  by 0.34% in a transient, while the model's stage points, which hold the rails with voltage
+  sources, predict 3.75%, about 120 times too much in power. Corrected, the ring line is about 5 ps
+  and the copy's estimate about 11.5 ps. The model's bias line also counts only the pfet side and
+  each stage's own starve device in full. Both model corrections are pending (model row).
+
+Lock detector: window recorded on a stale dac
+  The first second-cut sweep at tt (240 ps) was run before the dac's LSB was halved, as its band pick
+  shows (steps of about 5%), yet it was recorded as the second cut. It was rerun on the committed
+  cells, and the sweep now writes one record a corner, so that a corner run alone keeps the others.
+
+Lock detector: band picked on an unsettled ring
+  The band deck read the ring 8 ns after its start, while the free-running ring was still slowing by
+  2 to 5% (code 0 at ss_hot read 605 MHz at 8 ns and 573 MHz at 60 ns), so the chosen band ran below
+  600 MHz and irep sat below its value in lock. The band and sweep decks now read the ring at 60 ns.
+  The rerun picked the nearer band at each corner and gave the same windows (240, 270 and 230 ps).
+
+Logic: band drift at ss_hot
+  With the second cut's fits the loop leaves the vlow/vhigh window after 2.25% of band drift at
+  ss_hot, short of 2.6%. The fine gain there falls to about 52 MHz/V below 0.6 V, vlow follows vdd
+  down to 0.52 V, and the band step near 600 MHz is about 3%, so half a step leaves only 2.2 to 2.4%
+  below vmid. No band choice of the logic reaches 2.6% (2.16% at best), so the fix belongs to the
+  oscillator (a band step of about 2.3% near 600 MHz at ss_hot, or more fine gain toward vlow). The
+  case stays in as a listed miss.
+
+Calibration: spacing missed at ss_hot by the detector's own mismatch
+  The cal bench missed 3° at ss_hot (worst 4.59°) because the calibration nulls the detector's view
+  and the qed's own mismatch passed to the phases, about 2.2° and 0.45% one sigma at ss_hot. Most of
+  it came from the drivers and the kit's xnor2_1 gates, and the rest from the gating nand's stacked
+  nfets at 0.6 to 0.84 µm, whose mismatch the kit's model raises about 2.6 times for short and narrow
+  devices. The qed now has an inverter with a single nfet on each phase ahead of the gating nand, its
+  own XOR gates on 2.9/4.5 µm devices, and wider duty inverters and drivers. The cal bench then gives
+  a worst spacing of 1.44°, 0.81° and 0.68° at ss_hot, tt and ff_cold, and the calibrated spacing is
+  below the uncalibrated in every sample.
+
+Calibration: qed-ripple's one-LSB duty step reads no sign
+  After the resize, the qed-ripple bench's one-LSB duty test never reads the right sign
+  (duty_lsb_cycles 99). The front end's duty balance was centred over three corners with ideal edges,
+  which leaves -0.14% at tt in that bench, more than half of the test's 0.25% step. Re-centring the
+  front end's skew with real edges is the planned fix (qed-cost row).
+
+Calibration: ss_hot sample 2 stops on the residual check
+  One of the eight mismatch samples at ss_hot stops on the bench's own check that the plant stays within
+  one code step of the detector at the final codes (1.02 steps in mode 5), so signoff reads the cal rows
+  as not measured at ss_hot. The cause is not found, because a failed sample prints no figures. The
+  bench should print the sample's figures before the check fails, and then the delay fit and the
+  detector's gain in that mode can be read.
+
+Calibration: calibrated duty at ff_cold worse than uncalibrated
+  At ff_cold the resized qed's duty modes read a common offset of -0.7 to -1.0% with the obuf's slower
+  edges, and the calibration moves all four phases by that much, so the calibrated duty (worst 1.15%)
+  is worse than the uncalibrated (1.03%). It stays inside 1.5%. Re-centring the input inverter's
+  threshold with real edges at three corners is the planned fix.
+
