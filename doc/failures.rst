@@ -450,3 +450,33 @@ Calibration: calibrated duty at ff_cold worse than uncalibrated
   is worse than the uncalibrated (1.03%). It stays inside 1.5%. Re-centring the input inverter's
   threshold with real edges at three corners is the planned fix.
 
+Loop bench: fit run read an unsettled ring
+  On the second cut the loop bench lost an output edge in its ten transistor cycles at tt and ss_hot.
+  The fit run read its first level while the ring was still starting after en (it needs about 50 ns)
+  and each later level 6 ns after a 0.15 V vctrl step, while the ring's bias follows such a step with
+  a time constant of 6 to 8 ns. At ss_hot the fit read Kv as 43 MHz/V and put the lock vctrl where
+  the whole deck ran at 577 MHz. At tt the three unsettled points gave a quadratic that turned over at
+  0.96 V, and after the 2% step the settling run drove vctrl into the rail. The fit now reads its first
+  level from 50 ns and waits 15 ns plus 100 ns a volt after each step, reads sixteen periods a level
+  in two halves of eight that must agree within 300 ppm, and fails if its curve turns over within a
+  step of the levels. The trial runs then locked at every corner (33, 110 and 43 ps at tt, ss_hot and
+  ff_cold) with step agreement of 2.5%, 13.0% and 3.1%.
+
+Model bench: tuning points read before they settled
+  The model bench gave each tuning point 2.5 ns plus 30 ns a volt of vctrl step, with narrower steps
+  around vmid, so every point leaned toward the one before and the local Kv at the lock point was 20
+  to 40% off (55.8 MHz/V at ss_hot against about 68 in the loop bench's fit). fn and ζ at ss_hot came
+  from that figure. Each point now waits 12 ns plus 75 ns a volt and must read within 0.1% of the
+  periods before it, the two bands either side of 600 MHz are tuned, and the band run's codes are
+  scaled by their settled ratio before the nearest band is picked.
+
+Loop presets out of date
+  The loop bench's presets were first-cut estimates. At ss_hot band 0 reached 600 MHz only at 1.12 V,
+  near vhigh, and at ff_cold band 9 at 0.78 V. They are retaken from the settled fit run: band 6 at
+  0.912 V at tt, band 1 at 0.874 V at ss_hot and band 8 at 0.954 V at ff_cold.
+
+Loop bench: lock frequency read on the filter's tail
+  At ss_hot a trial run read 172 ppm over the last 32 of 120 settling cycles, although the phase error
+  was already 44 ps and falling. The 2 ns start leaves a tail on R·C1 (0.42 µs). The lock figures are
+  now read after 160 cycles, which gives 7.8 ppm there.
+
