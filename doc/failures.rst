@@ -480,3 +480,20 @@ Loop bench: lock frequency read on the filter's tail
   was already 44 ps and falling. The 2 ns start leaves a tail on R·C1 (0.42 µs). The lock figures are
   now read after 160 cycles, which gives 7.8 ppm there.
 
+
+Loop bench: fit level not settled at ff_cold
+  In the clean-clone CI run the loop bench stopped at ff_cold on its own settling check: the fit run's
+  upper level (1.104 V, 0.15 V above the preset) moved by 372 ppm between the two halves of its sixteen
+  read periods, against 300 ppm allowed. The check was added after the trial run at ff_cold, which
+  locked (42.9 ps, 23.7 ppm), and it was not run there before the commit. A slow tail of about 0.05%
+  follows the ring's start and the larger vctrl steps, and it is largest at ff_cold. Its cause is not
+  traced yet. A longer wait before the upper level, or the tail's cause found and removed, is the
+  planned fix. The lock rows at ff_cold are listed until then.
+
+Loop bench: ten cycles at ss_hot start far from lock
+  In the clean-clone CI run the loop bench's settling run at ss_hot locked (32.3 ps, 7.8 ppm), but its
+  ten cycles on the whole transistor deck started 1445 ps from lock instead of the intended 100 ps,
+  and one reference cycle held seven out_i cycles while the error fell to 501 ps, so the bench failed.
+  The trial run before the fit's levels were settled had started 148 ps from lock. The cause is not
+  traced yet. The first suspect is the whole deck's divider latency against the fit deck's at the new
+  lock vctrl, which sets where the ten cycles start.
