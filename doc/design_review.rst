@@ -268,4 +268,6 @@ Findings of the review of the first loop
      - The osc bench needs 50 steps a cycle at the default trtol for its drift check, and the four trims
        with their obufs take two thirds of every step, so it takes 45 to 52 CPU minutes a corner against
        15. The model and loop benches take 21 to 28 and 35 to 39 against 10 and 25 (pending row
-       model-time). CI prints its wall time.
+       model-time). In the clean-clone run of this session the spec check alone took 82 minutes, so
+       CI misses its 60, and the model row's circuit fault is held back until the jitter row can
+       catch it. CI prints its wall time. Open.
