@@ -588,13 +588,11 @@ def read_samples(folder, corner):
 
 
 def verdict_lines(path):
-    """signoff's verdict on the rows, from the saved output of its sim command."""
-    text = Path(path).read_text(errors="replace")
-    lines = [line.strip() for line in text.splitlines()
-             if line.startswith(("row ", "cal ", "Not a sign-off"))]
-    if not any(line.startswith("row ") for line in lines):
-        raise MeasureFailure(f"{path}: no verdict on a row")
-    return lines
+    """signoff's verdict on the rows, with its mismatch summary, from the saved output of its sim command."""
+    try:
+        return kit.verdict_lines(path, ("row ", "cal ", "Not a sign-off"))
+    except ValueError as error:
+        raise MeasureFailure(str(error)) from None
 
 
 def write_record(corner, samples, failed, command, verdict=None):

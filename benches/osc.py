@@ -241,8 +241,9 @@ def main(argv=None):
         path = RECORDS / (f"{name}.txt" if args.extraction else f"osc_bands_{args.corner}.txt")
         verdict = []
         if args.verdict:
-            verdict = [line for line in args.verdict.read_text().splitlines() if line.startswith("row ")]
-            if not verdict:
+            try:
+                verdict = kit.verdict_lines(args.verdict)
+            except ValueError:
                 print(f"osc bench failed: no row lines in {args.verdict}", file=sys.stderr)
                 return 1
         record(path, args.corner, command, table, values, source, caps, args.extraction, verdict)

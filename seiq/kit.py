@@ -120,3 +120,12 @@ def bench_inputs(corner_name, cells=None, workdir=None):
     net = workdir / "cells.spice"
     net.write_text(cells_netlist(cells))
     return head, net
+
+
+def verdict_lines(path, keep=("row ",)):
+    """The lines of signoff sim's saved output that start with keep. At least one must be a row's
+    verdict, or the output is not what the record says it is."""
+    lines = [line.strip() for line in Path(path).read_text(errors="replace").splitlines() if line.startswith(keep)]
+    if not any(line.startswith("row ") for line in lines):
+        raise ValueError(f"{path}: no verdict on a row")
+    return lines
