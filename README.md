@@ -87,7 +87,7 @@ exception: it uses a native nfet_03v3_nvt pair and pfet_01v8_lvt folding devices
 | div8 | vdd vss clk ref rst_n div ready | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. |
 | trim | vdd vss in duty0..4 delay0..4 out | Four inverter stages with binary MIM banks. Delay LSB 0.98 to 2.06 ps, duty LSB 0.11 to 0.20%, both monotonic. |
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
-| qed | vdd vss i ib q qb vmid mode0..2 en avg_p avg_n | A single-nfet inverter on each phase ahead of its gating nand, four XORs of our own on 2.9/4.5 µm devices with inputs ordered so the skew cancels, nine averages of two 15 ns RC sections, a transmission-gate mux. The devices are sized for matching, about 0.55° and 0.11% one sigma at ss_hot. 1.68 mW while calibrating at tt, about 10 fF on each phase. Ripple at the sampling edge at most 0.31 mV. |
+| qed | vdd vss i ib q qb vmid mode0..2 en avg_p avg_n | A single-nfet inverter on each phase ahead of its gating nand, four XORs of our own on 2.9/4.5 µm devices with inputs ordered so the skew cancels, nine averages of two 15 ns RC sections, a transmission-gate mux. The devices are sized for matching, and the cal bench's spacing after calibration is at most 1.44° over the samples at three corners. 1.68 mW while calibrating and about 10 fF on each phase at tt, ripple at the sampling edge at most 0.31 mV (`make qed-ripple`). |
 | sacmp | vdd vss clk chop inp inn out | Static preamplifier, StrongARM latch, chop on both sides, NOR SR latch. Offset sigma 3.4 to 3.8 mV from 8 samples at tt. |
 | lockdet | vdd vss up dn irep clr miss | One replica ring stage at half the ring's widths on irep delays the first edge, a kit flip-flop samples XOR(up, dn), and a one-shot sets the held miss about 3 ns after the reference edge. clr acts on its rising edge through a pulse of about 1 ns. Window 240, 270 and 230 ps at tt, ss_hot and ff_cold on the second-cut ring (`make lockdet-sweep`). |
 
