@@ -53,7 +53,8 @@ class RunFolder:
     def run(self, deck, name, stimulus):
         folder = self.root / name
         folder.mkdir(parents=True, exist_ok=True)
-        for link, target in (("header.spice", self.header), ("cells.spice", self.netlist)):
+        for link, target in (("header.spice", self.header), ("cells.spice", self.netlist),
+                             ("trim_front.spice", DECKS / "trim_front.spice")):
             path = folder / link
             if path.is_symlink() or path.exists():
                 path.unlink()
