@@ -46,6 +46,12 @@ STEP_CYCLES = 100
 SETTLE_CYCLES = 160
 SETTLE_MAX_STEP = 50e-12
 TRANSISTOR_START_PS = 100       # inside the lock detector's window, three times the static error
+# The divider starts counting on the first clock rise after ready, so a release with ready close to a
+# clock rise can start one ring period early or late in a deck that differs a little from the latency
+# run's. At ss_hot ready rose within about 50 ps of a clock rise, and the ten cycles started 1445 ps
+# early instead of 100 ps late. The release edge is moved until ready lies at least this fraction of
+# a clock period from either rise.
+RELEASE_MARGIN = 0.25
 
 RUNS = {
     "fit": "oscillator with its loads and the divider on transistors, vctrl stepped",
@@ -85,10 +91,10 @@ def ramp(vdd, at):
 
 # fit run
 
-def fit_levels(vctrl, steps=True):
+def fit_levels(vctrl, steps=True, release=T_RELEASE):
     """(vctrl, start, read from, end) of each level. Without steps, vctrl is held until the
     divider's first edge, for its latency alone."""
-    first_end = T_RELEASE + PERIOD + 1.5e-9 + 4e-9
+    first_end = release + PERIOD + 1.5e-9 + 4e-9
     if not steps:
         return [(vctrl, 0.0, first_end, first_end)]
     window = (FIT_CYCLES + 1.5) / (0.9 * F_TARGET)
@@ -103,14 +109,14 @@ def fit_levels(vctrl, steps=True):
     return levels
 
 
-def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
-    levels = fit_levels(vctrl, steps)
+def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True, release=T_RELEASE):
+    levels = fit_levels(vctrl, steps, release)
     points = [f"0 {levels[0][0]:.4f}"]
     for before, level in zip(levels, levels[1:]):
         points += [f"{level[1] - EDGE:.5e} {before[0]:.4f}", f"{level[1]:.5e} {level[0]:.4f}"]
     lines = [f"* oscillator and divider fit at {corner}", f".include {header}", f".include {netlist}",
              PHASE_LOAD, f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
-             *loop.reference_lines(vdd, [PERIOD * k for k in range(1, 8)]),
+             *loop.reference_lines(vdd, [PERIOD, release] + [release + PERIOD * k for k in range(1, 6)]),
              "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
              "* the pump's bias input: its mirror diode, 2/1 as in cp",
              "xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
@@ -130,28 +136,56 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True):
               "xrdiv div 0 0 vdd vdd r_div sky130_fd_sc_hd__buf_2"]
     lines += ring_loads()
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
-    control = spice.control([f"tran 35p {levels[-1][3]:.5e}", "wrdata fit.txt v(i) v(ref) v(div)"])
+    probes = "v(i) v(ref) v(div)" if steps else "v(i) v(ref) v(div) v(ready) v(xdiv.ck)"
+    control = spice.control([f"tran 35p {levels[-1][3]:.5e}", f"wrdata fit.txt {probes}"])
     return "\n".join(lines) + "\n" + control + ".end\n", levels
 
 
-def latency(time, values, vdd):
+def latency(time, values, vdd, release=T_RELEASE):
     """Release edge of the reference to the divider's first output edge."""
     ref = measure.crossings(time, values[:, 1], vdd / 2, "rise")
     div = measure.crossings(time, values[:, 2], vdd / 2, "rise")
-    release = ref[np.argmin(np.abs(ref - T_RELEASE))]
+    release = ref[np.argmin(np.abs(ref - release))]
     after = div[div > release]
     if after.size == 0:
         raise CheckFailure("fit: the divider gave no edge after its release")
     return float(after[0] - release)
 
 
+def release_place(time, ready, clock, vdd, release):
+    """Where ready rises between two rises of the divider's clock, as a fraction of that period, and
+    the move of the release edge that puts it half-way."""
+    rises = measure.crossings(time, ready, vdd / 2, "rise")
+    rises = rises[rises > release]
+    ticks = measure.crossings(time, clock, vdd / 2, "rise")
+    if rises.size == 0:
+        raise CheckFailure("latency run: ready did not rise after the release edge")
+    before, after = ticks[ticks <= rises[0]], ticks[ticks > rises[0]]
+    if before.size == 0 or after.size == 0:
+        raise CheckFailure("latency run: no divider clock rise on both sides of ready")
+    period = after[0] - before[-1]
+    place = (rises[0] - before[-1]) / period
+    return float(place), float((0.5 - place) * period)
+
+
 def fit_latency(corner, header, netlist, vdd, band, vctrl, workdir):
     """The divider's latency depends on where the ring's phase stands at the release, and so on the
-    vctrl it started at: measured again at the vctrl of the transistor run."""
-    text, _ = fit_deck(corner, header, netlist, vdd, band, vctrl, steps=False)
-    log = spice.run(text, workdir / "latency", "fit")
-    time, values = spice.read_wrdata(workdir / "latency" / "fit.txt")
-    return latency(time, values, vdd), spice.cost(log)
+    vctrl it started at: measured again at the vctrl of the transistor run. Where ready rises too
+    close to a clock rise, the release edge is moved half-way between two and the run repeated.
+    Returns the latency, the release edge, ready's place in its clock period and the runs' cost."""
+    release, costs = T_RELEASE, []
+    for attempt in range(2):
+        text, _ = fit_deck(corner, header, netlist, vdd, band, vctrl, steps=False, release=release)
+        folder = workdir / ("latency" if attempt == 0 else "latency_moved")
+        costs.append(spice.cost(spice.run(text, folder, "fit")))
+        time, values = spice.read_wrdata(folder / "fit.txt")
+        place, move = release_place(time, values[:, 3], values[:, 4], vdd, release)
+        if min(place, 1 - place) >= RELEASE_MARGIN:
+            cost = {key: sum(c[key] for c in costs) for key in costs[0]}
+            return latency(time, values, vdd, release), release, place, cost
+        release += move
+    raise CheckFailure(f"latency run: ready still rose at {place:.2f} of a divider clock period after "
+                       "the release edge was moved")
 
 
 def level_frequency(ring, level, index):
@@ -295,7 +329,7 @@ def counts_per_cycle(ref, out):
     return [measure.count_edges(out, a, b) for a, b in zip(gates[:-1], gates[1:])]
 
 
-def transistor(corner, band, vctrl, lag, workdir):
+def transistor(corner, band, vctrl, lag, release, workdir):
     bench = loop.Bench(corner, workdir / "transistor")
     vdd = bench.vdd
     levels = loop.base_levels(band)
@@ -306,7 +340,7 @@ def transistor(corner, band, vctrl, lag, workdir):
              "clr": loop.clear_pulses(vdd, cycles + 4)}
     # the first reference edge after release, placed so that div starts TRANSISTOR_START_PS late
     shift = lag - PERIOD - TRANSISTOR_START_PS * 1e-12
-    edges = [PERIOD, T_RELEASE] + [T_RELEASE + (1 + k) * PERIOD + shift for k in range(cycles)]
+    edges = [PERIOD, release] + [release + (1 + k) * PERIOD + shift for k in range(cycles)]
     stop = edges[-1] + 0.6 * PERIOD
     window = (edges[-9], edges[-1])
     meas = [f".meas tran power_w avg par('-v(vdd)*i(vdd)') from={window[0]:.6e} to={window[1]:.6e}"]
@@ -331,6 +365,11 @@ def transistor(corner, band, vctrl, lag, workdir):
              "ten_counts_min": min(counts), "ten_counts_max": max(counts),
              "ten_c1_first_step_mv": zero_step * 1e3, "power_mw": power * 1e3, **spice.cost(log)}
     problems = []
+    # a start a ring period away from the latency run's means the divider's count began on another
+    # clock edge than there, and the counts below would judge the bench instead of the loop
+    if abs(errors[0] * 1e12 - TRANSISTOR_START_PS) > 0.25e12 / F_TARGET:
+        problems.append(f"the ten cycles started {errors[0] * 1e12:.0f} ps from lock, the latency run put "
+                        f"them {TRANSISTOR_START_PS} ps late")
     if min(counts) != N_DIV or max(counts) != N_DIV:
         problems.append(f"out_i counts per reference cycle {counts}, {N_DIV} expected")
     # div late (positive error) must raise C1 and speed the ring up, and the error must shrink
@@ -353,8 +392,8 @@ def two_runs(corner, workdir, phase_ps=2000, settle_cycles=SETTLE_CYCLES, step_c
     v_lock = lock_vctrl(fitted["coeffs"], min(fitted["levels"]), max(fitted["levels"]))
     settled, wave = settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, settle_cycles, workdir,
                            step_cycles)
-    lag, lag_cost = fit_latency(corner, header, netlist, vdd, band, v_lock, workdir)
-    ten, problems = transistor(corner, band, v_lock, lag, workdir)
+    lag, release, place, lag_cost = fit_latency(corner, header, netlist, vdd, band, v_lock, workdir)
+    ten, problems = transistor(corner, band, v_lock, lag, release, workdir)
 
     result = {
         "start_error_ps": abs(settled["start_error_ps"]),
@@ -369,6 +408,8 @@ def two_runs(corner, workdir, phase_ps=2000, settle_cycles=SETTLE_CYCLES, step_c
         "fit_drift_ppm": max(abs(d) for d in fitted["drifts"]) * 1e6,
         "vctrl_lock_v": v_lock,
         "fit_latency_lock_ns": lag * 1e9,
+        "release_move_ps": (release - T_RELEASE) * 1e12,
+        "release_ready_place": place,
         "settle_vctrl_end_v": settled["settle_vctrl_end_v"],
         **{k: v for k, v in ten.items() if k.startswith("ten_")},
         "fit_cpu_min": fitted["cpu_min"] + lag_cost["cpu_min"], "settle_cpu_min": settled["cpu_min"],

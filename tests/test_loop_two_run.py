@@ -3,7 +3,7 @@ import numpy as np
 import pytest
 
 from benches.loop_two_run import (FIT_CYCLES, FIT_SETTLE, FIT_SETTLE_PER_V, FIT_STEP_V, F_TARGET, CheckFailure,
-                                  counts_per_cycle, fit_levels, level_frequency, lock_vctrl)
+                                  counts_per_cycle, fit_levels, level_frequency, lock_vctrl, release_place)
 
 T_REF = 1 / 75e6
 T_OUT = T_REF / 8
@@ -91,3 +91,25 @@ def test_level_frequency_short_level_fails():
     ring = divider_pattern(FIT_CYCLES - 2)
     with pytest.raises(CheckFailure):
         level_frequency(ring, (0.9, 0.0, 0.0, ring[-1] + 0.1 * T_OUT), 0)
+
+
+def release_waves(ready_at, clock_period=1.2e-9, clock_first=0.1e-9):
+    time = np.arange(0, 12e-9, 5e-12)
+    clock = np.where(((time - clock_first) % clock_period) < clock_period / 2, 1.8, 0.0)
+    clock[time < clock_first] = 0.0
+    ready = np.where(time >= ready_at, 1.8, 0.0)
+    return time, ready, clock
+
+
+def test_release_place_just_after_a_clock_rise():
+    # clock rises at 0.1 + 1.2 k ns; ready at 3.9 ns is 0.2 ns after the rise at 3.7 ns
+    time, ready, clock = release_waves(3.9e-9)
+    place, move = release_place(time, ready, clock, 1.8, 2e-9)
+    assert place == pytest.approx(0.2 / 1.2, abs=0.01)
+    assert 3.9e-9 + move == pytest.approx(3.7e-9 + 0.6e-9, abs=10e-12)
+
+
+def test_release_place_without_ready_fails():
+    time, _, clock = release_waves(3.9e-9)
+    with pytest.raises(CheckFailure):
+        release_place(time, np.zeros_like(time), clock, 1.8, 2e-9)
