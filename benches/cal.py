@@ -62,6 +62,14 @@ class MeasureFailure(RuntimeError):
     pass
 
 
+class SampleFailure(MeasureFailure):
+    """A sample that ran to its end but failed a check on its figures, which it carries."""
+
+    def __init__(self, message, figures):
+        super().__init__(message)
+        self.figures = figures
+
+
 # measurement
 
 def window_edges(time, wave, level, start, period):
@@ -388,13 +396,22 @@ def detector_offsets(true, views):
     return result
 
 
+# the codes each mode's search moves, with their sense: the last search moves delay_q against
+# delay_qb, and its mode sees only Q
+SEARCHED = {0: {"duty_i": 1}, 1: {"duty_ib": 1}, 2: {"duty_q": 1}, 3: {"duty_qb": 1}, 4: {"delay_q": 1},
+            5: {"delay_ib": 1}, 6: {"delay_qb": 1, "delay_q": -1}}
+
+
 def lsb_volts(fit, mode):
-    """One code step of the mode's search, in volts at the detector's output."""
-    if mode < 4:
-        table = fit.duty_code[mode]
-        return abs(table[31] - table[0]) / 31 * fit.detector_gain[0]
-    table = fit.delay_code[mode - 4]
-    return abs(table[31] - table[0]) / 31 * fit.detector_gain[1]
+    """One code step of the mode's search, in volts at the detector's output, as the plant gives it
+    over codes 1 to 31. A phase that takes part in both averages of a spacing mode moves it twice as
+    far as one that takes part in one, so the step is not the same in every mode."""
+    ends = []
+    for reach in (-15, 15):
+        codes = dict(MID_CODES)
+        codes.update({name: 16 + sense * reach for name, sense in SEARCHED[mode].items()})
+        ends.append(detector(fit, pins_at(codes, mode)))
+    return abs(ends[1] - ends[0]) / 30
 
 
 def check_residual(residuals):
@@ -492,7 +509,6 @@ def run_sample(corner, seed, workdir, vdd, mismatch=True):
     uncal = phase_figures(mid["rise"], mid["duty"], PERIOD)
     final = phase_figures(off["rise"], off["duty"], PERIOD)
     residuals = residual_lsb(anchored, codes, on["views"], offset_common)
-    check_residual(residuals)
     en_shift = max(abs(((off[kind][p] - on[kind][p]) + PERIOD / 2) % PERIOD - PERIOD / 2)
                    for kind in ("rise", "fall") for p in PHASES)
 
@@ -530,6 +546,10 @@ def run_sample(corner, seed, workdir, vdd, mismatch=True):
     figures["detector_on_shift_ps"] = en_shift * 1e12
     figures["repeat_delta_ps"] = repeat * 1e12
     figures.update(spent)
+    try:
+        check_residual(residuals)
+    except MeasureFailure as error:
+        raise SampleFailure(str(error), figures) from None
     return figures
 
 
@@ -654,6 +674,14 @@ def main(argv=None):
     os.environ.setdefault("SIGNOFF_DIR", str(workdir))
     try:
         figures = run_sample(args.corner, args.seed, workdir, supply(args.corner), not args.nominal)
+    except SampleFailure as error:
+        # Printed without '=', so that neither signoff nor the record reads them as the sample's figures.
+        error.figures["cpu_min"] = cpu_seconds() / 60
+        print("figures of the failed sample, not measured:")
+        for name, value in error.figures.items():
+            print(f"  {name}: {value:.6g}")
+        print(f"cal bench failed: {error}", file=sys.stderr)
+        return 1
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"cal bench failed: {error}", file=sys.stderr)
         return 1

@@ -275,3 +275,15 @@ def test_residual_beyond_a_code_step_fails():
         cal.check_residual([0.2, 17.5, 0.1])
     with pytest.raises(cal.MeasureFailure):
         cal.check_residual([0.2, float("nan")])
+
+
+def test_code_step_of_each_search():
+    fit = replace(FIT, delay_code=[cal.code_table([4, 16, 28], [-24e-12, 0.0, 24e-12])] * 3,
+                  duty_code=[cal.code_table([4, 16, 28], [47.6, 50.0, 52.4])] * 4,
+                  interval_uncal=[T / 4] * 4)
+    duty_step = 0.2 * fit.detector_gain[0]
+    delay_step = 2e-12 * fit.detector_gain[1]
+    steps = [cal.lsb_volts(fit, m) for m in range(7)]
+    assert steps[:4] == pytest.approx([duty_step] * 4)
+    # Ib sits in both averages of mode 5 and Q in both of mode 6
+    assert steps[4:] == pytest.approx([delay_step, 2 * delay_step, 2 * delay_step])
