@@ -38,12 +38,15 @@ def probe_text(osc_text):
     if not stage:
         raise MeasureFailure("no osc_stage subcircuit in the osc netlist")
     lines = []
-    for name, drain, gate, rail in (("XSP", "dp_s", "xosc.vbp", "vdd"), ("XSN", "dn_s", "xosc.vbn", "0")):
+    for name, side, gate, rail in (("XSP", "p", "xosc.vbp", "vdd"), ("XSN", "n", "xosc.vbn", "0")):
         match = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)$", stage.group(0), re.M)
         if not match:
             raise MeasureFailure(f"no starve device {name} in osc_stage")
-        lines.append(f"xprobe_{name[-1].lower()} {drain} {gate} {rail} {rail} {match.group(1)} {match.group(2)}")
-    lines += ["vsense_p dp_s dp 0", "vsense_n dn dn_s 0"]
+        lines.append(f"xprobe_{side} d{side}_s {gate} {rail} {rail} {match.group(1)} {match.group(2)}")
+        # 1 Tohm into 1 F: the gate sits at the rail's dc level, and no noise reaches it above 1e-12 Hz
+        lines += [f"xquiet_{side} dq{side}_s gq{side} {rail} {rail} {match.group(1)} {match.group(2)}",
+                  f"rquiet_{side} gq{side} {gate} 1e12", f"cquiet_{side} gq{side} {rail} 1"]
+    lines += ["vsense_p dp_s dp 0", "vsense_n dn dn_s 0", "vsense_qp dqp_s dqp 0", "vsense_qn dqn dqn_s 0"]
     return "* copies of XSP and XSN in osc_stage\n" + "\n".join(lines) + "\n"
 
 
@@ -120,6 +123,26 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1], data[:, 2]
 
 
+def read_gates(folder):
+    """Noise of the shared gates and of each starve device alone, referred to its gate (V^2/Hz).
+
+    vbp and vbn move against each other (a larger sum current lowers vbp and raises vbn), so their
+    cross spectrum, from the spectrum of their difference, is kept with them."""
+    folder = Path(folder)
+    data = np.loadtxt(folder / "bias_noise_gates.txt", ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 6 or not np.all(np.isfinite(data)) or np.any(data[:, 1:] <= 0):
+        raise MeasureFailure("bias_noise_gates.txt: expected rows of frequency and five positive spectra")
+    gm = re.findall(rf"^@m\.x(probe|quiet)_([pn])\.\S+\[gm\]\s*=\s*({NUMBER})", (folder / "bias_noise_gm.txt").read_text(),
+                    re.M)
+    gm = {(kind, side): float(value) for kind, side, value in gm}
+    if len(gm) != 4 or min(gm.values()) <= 0:
+        raise MeasureFailure("bias_noise_gm.txt: expected the gm of both probes and both quiet copies")
+    freq, vbp, vbn, diff, own_p, own_n = data.T
+    return {"freq": freq, "vbp": vbp, "vbn": vbn, "cross": (vbp + vbn - diff) / 2,
+            "own_p": own_p / gm["quiet", "p"] ** 2, "own_n": own_n / gm["quiet", "n"] ** 2,
+            "gm_p": gm["probe", "p"], "gm_n": gm["probe", "n"]}
+
+
 def at(freq, spectrum, points):
     """Log-log interpolation of a spectrum at points inside its range."""
     points = np.asarray(points, dtype=float)
@@ -184,6 +207,7 @@ def run(corner, band, vctrl, workdir, osc_text=None):
     freq, sii_p, sii_n = read_spectrum(folder / "bias_noise_spectrum.txt")
     result["p"]["spectrum"], result["n"]["spectrum"] = sii_p, sii_n
     result["freq"] = freq
+    result["gates"] = read_gates(folder)
     result["cpu_s"] = float(re.findall(rf"Total analysis time \(seconds\)\s*=\s*({NUMBER})", log)[-1])
     spot = at(freq, sii_p, [SPOT])[0]
     if abs(spot - result["p"]["total"]) > 0.02 * spot:

@@ -27,14 +27,19 @@ xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.6496 as=0.6496 pd
 xosc vdd 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep osc
 vrep irep 0 0
 
-* starve-device copies on the ring's vbp and vbn, drains held at mid-supply
+* starve-device copies on the ring's vbp and vbn, drains held at mid-supply, and quiet copies
+* whose gates follow vbp and vbn only at dc, for each device's own noise
 .include probe.spice
 vdp dp 0 {vdd / 2}
 vdn dn 0 {vdd / 2}
+vdqp dqp 0 {vdd / 2}
+vdqn dqn 0 {vdd / 2}
 
-* branch currents as voltages, both positive
+* branch currents as voltages, all positive
 hp out_p 0 vsense_p 1
 hn out_n 0 vsense_n 1
+hqp out_qp 0 vsense_qp 1
+hqn out_qn 0 vsense_qn 1
 
 .control
 set num_threads=1
@@ -60,6 +65,24 @@ let sii_p = onoise_spectrum / (op1.ip * op1.ip)
 let sii_n = noise5.onoise_spectrum / (op1.in * op1.in)
 set wr_singlescale
 wrdata bias_noise_spectrum.txt sii_p sii_n
+
+* the shared gates vbp and vbn, their difference for the correlation, and the quiet copies'
+* own noise (plots noise7 to noise16)
+noise v(xosc.vbp) vctrl dec 10 1k 100meg
+noise v(xosc.vbn) vctrl dec 10 1k 100meg
+noise v(xosc.vbp, xosc.vbn) vctrl dec 10 1k 100meg
+noise v(out_qp) vctrl dec 10 1k 100meg
+noise v(out_qn) vctrl dec 10 1k 100meg
+setplot noise7
+let s_vbp = onoise_spectrum
+let s_vbn = noise9.onoise_spectrum
+let s_diff = noise11.onoise_spectrum
+let s_own_p = noise13.onoise_spectrum
+let s_own_n = noise15.onoise_spectrum
+wrdata bias_noise_gates.txt s_vbp s_vbn s_diff s_own_p s_own_n
+setplot op1
+print @m.xprobe_p.msky130_fd_pr__pfet_01v8[gm] @m.xprobe_n.msky130_fd_pr__nfet_01v8[gm] > bias_noise_gm.txt
+print @m.xquiet_p.msky130_fd_pr__pfet_01v8[gm] @m.xquiet_n.msky130_fd_pr__nfet_01v8[gm] >> bias_noise_gm.txt
 rusage accept time
 quit
 .endc

@@ -91,7 +91,7 @@ def ring_segments(points, settle_base=RING_SETTLE):
         guess = 0.8 * (430e6 + 20e6 * code)
         if not segments:
             settle = RING_SETTLE + RING_START
-        elif vctrl != segments[-1][1]:
+        elif vctrl != segments[-1][1] or code != segments[-1][0]:
             settle = settle_base + VCTRL_SETTLE * abs(vctrl - segments[-1][1])
         else:
             settle = RING_SETTLE
@@ -232,13 +232,17 @@ def band_table(folder, vdd, tuned=None):
     else:
         codes = [tuned]
     levels = tuning_points(vdd)
-    points = [(c, v, MID_CODE, MID_CODE) for c in codes for v in levels]
+    # every other code runs its levels downwards, so the next code starts where the last one ended
+    # instead of waiting out the whole fine range as a vctrl step
+    sweeps = [levels if k % 2 == 0 else levels[::-1] for k in range(len(codes))]
+    points = [(c, v, MID_CODE, MID_CODE) for c, sweep in zip(codes, sweeps) for v in sweep]
     trims = [(codes[0], vmid, d, MID_CODE) for d in TRIM_CODES] + [(codes[0], vmid, MID_CODE, d) for d in TRIM_CODES]
     freqs, amps, _, (time, values, segments), cost_tune = run_ring(folder, "tuning", points + trims, vdd,
                                                                    TUNING_SETTLE)
     count = len(points)
     check_settled(time, values, segments[:count], vdd, TUNING_DRIFT)
     f_tune = freqs[:count].reshape(len(codes), len(levels))
+    f_tune[1::2] = f_tune[1::2, ::-1]
     duty, delay, intervals = trim_response(time, values, segments[count:], vdd)
 
     table = code_rows(f_mid, codes, f_tune, levels, vmid)
@@ -259,7 +263,7 @@ KICK_SPACING = 3                # cycles between kicks; the amplitude has settle
 KICK_CHARGE = 1e-15
 KICK_EDGE = 5e-12
 KICK_TOP = 1e-12
-ISF_STEPS_PER_CYCLE = 200
+ISF_STEPS_PER_CYCLE = 100
 ISF_LEAD_CYCLES = 6
 BIAS_POINTS = 8
 ISF_START = 15e-9
@@ -393,6 +397,92 @@ def run_isf(folder, code, vctrl, vdd, period):
             "drift_ppm": 1e6 * drift, "cost": spice.cost(log)}
 
 
+# gate offsets: each device group's slow noise as the ring turns it into frequency
+
+# group and its devices in osc_stage; the deck's copies (columns of offset.txt after the clean one)
+OFFSET_GROUPS = {"mn": ("XMNA", "XMNB"), "mp": ("XMPA", "XMPB"), "ln": ("XLNA", "XLNB"),
+                 "lp": ("XLPA", "XLPB"), "sp": ("XSP",), "sn": ("XSN",)}
+OFFSET_RUNS = ["mn", "ln", "sp", "sn"]
+# The pfets' flicker at the gate is about a fiftieth of the nfets', so the inverter and latch pfets
+# take their nfet partner's response instead of a copy of the ring each (at tt, band 7, the copies
+# gave 0.90 and 0.44 /V against 0.69 and 0.53 /V, and the pfets' share of the ring's flicker 1.5%).
+OFFSET_PARTNER = {"mp": "mn", "lp": "ln"}
+OFFSET = 5e-3
+OFFSET_READ = 15e-9
+OFFSET_STOP = 40e-9
+OFFSET_STEPS_PER_CYCLE = 100
+# the two halves of the read window must agree within this part of the shift, or 20 ppm
+OFFSET_SETTLED = 0.1
+OFFSET_FLOOR = 20e-6
+
+
+def offset_cells(netlist_text):
+    """osc_stage and osc copied as osc_stage_offset and osc_offset, a source in series with the gate
+    of every device of OFFSET_GROUPS, set by the group's parameter."""
+    stage = re.search(r"^\.subckt\s+osc_stage\s(.*?)$(.*?)^\.ends\b.*?$", netlist_text, re.M | re.S | re.I)
+    osc = re.search(r"^\.subckt\s+osc\s(.*?)$(.*?)^\.ends\b.*?$", netlist_text, re.M | re.S | re.I)
+    if not stage or not osc:
+        raise MeasureFailure("no osc_stage or osc subcircuit in the netlist")
+    params = " ".join(f"d{group}=0" for group in OFFSET_GROUPS)
+    body = stage.group(2)
+    for group, devices in OFFSET_GROUPS.items():
+        for device in devices:
+            line = re.search(rf"^{device}\s+(\S+)\s+(\S+)\s+(.*)$", body, re.M)
+            if not line:
+                raise MeasureFailure(f"no device {device} in osc_stage")
+            gate = f"gate_{device.lower()}"
+            body = body.replace(line.group(0), f"{device} {line.group(1)} {gate} {line.group(3)}\n"
+                                f"voff_{device.lower()} {gate} {line.group(2)} {{d{group}}}")
+    text = f".subckt osc_stage_offset {stage.group(1).strip()} params: {params}{body}.ends osc_stage_offset\n"
+    passed = " ".join(f"d{group}={{d{group}}}" for group in OFFSET_GROUPS)
+    ring, count = re.subn(r"^(XST\d\s.*\s)osc_stage[ \t]*$", rf"\1osc_stage_offset {passed}", osc.group(2),
+                          flags=re.M | re.I)
+    if count != 4:
+        raise MeasureFailure(f"osc places {count} ring stages, 4 expected")
+    return text + f".subckt osc_offset {osc.group(1).strip()} params: {params}{ring}.ends osc_offset\n"
+
+
+def offset_stimulus(code, vctrl, vdd, period, netlist_text):
+    step = period / OFFSET_STEPS_PER_CYCLE
+    lines = [offset_cells(netlist_text), f".param offset={OFFSET}",
+             f"vctrl vctrl 0 {vctrl:.5f}", f"ven en 0 {vdd}"]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
+    lines += [f"istart{k} 0 i{k} pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"
+              for k in range(len(OFFSET_RUNS) + 1)]
+    lines.append(f".tran {step:.4e} {OFFSET_STOP:.4e} 0 {step:.4e}")
+    return "\n".join(lines) + "\n"
+
+
+def offset_shift(clean, shifted, start, stop):
+    """Fractional frequency change of a copy against the clean one over the read window, and the
+    same over each half of it."""
+    def freq(edges, low, high):
+        inside = edges[(edges >= low) & (edges <= high)]
+        if inside.size < 4:
+            raise MeasureFailure(f"{inside.size} rising edges between {low * 1e9:.1f} and {high * 1e9:.1f} ns")
+        return (inside.size - 1) / (inside[-1] - inside[0])
+    middle = (start + stop) / 2
+    return [freq(shifted, a, b) / freq(clean, a, b) - 1 for a, b in ((start, stop), (start, middle), (middle, stop))]
+
+
+def run_offsets(folder, code, vctrl, vdd, period):
+    """d ln f / d V for an offset on every gate of each group, all four stages at once."""
+    stimulus = offset_stimulus(code, vctrl, vdd, period, folder.netlist.read_text())
+    path, log = folder.run("model_offset.spice", "offset", stimulus)
+    time, values = spice.read_wrdata(path / "offset.txt")
+    edges = [measure.crossings(time, values[:, k], vdd / 2, "rise") for k in range(values.shape[1])]
+    slopes = {}
+    for k, group in enumerate(OFFSET_RUNS, start=1):
+        whole, first, second = offset_shift(edges[0], edges[k], OFFSET_READ, OFFSET_STOP)
+        if abs(first - second) > max(OFFSET_SETTLED * abs(whole), OFFSET_FLOOR):
+            raise MeasureFailure(f"offset on {group}: the frequency shift moved from {1e6 * first:.0f} to "
+                                 f"{1e6 * second:.0f} ppm between the halves of the read window")
+        slopes[group] = whole / OFFSET
+    slopes.update({group: slopes[partner] for group, partner in OFFSET_PARTNER.items()})
+    clean = edges[0][edges[0] >= OFFSET_READ]
+    return {"dlnf_dv": slopes, "f_clean": (clean.size - 1) / (clean[-1] - clean[0]), "cost": spice.cost(log)}
+
+
 # operating points, vctrl impedance and noise at the lock point
 
 def stage_core(netlist_text):
@@ -458,6 +548,23 @@ def stage_shares(text, point, spot=1e6):
     return found
 
 
+# the stage point's outp devices whose gm the static deck prints, by offset group
+POINT_DEVICES = {"mn": "XMNA", "mp": "XMPA", "ln": "XLNA", "lp": "XLPA"}
+
+
+def stage_gm(text):
+    """gm of each outp device at each stage point, {group: array over the points}."""
+    found = re.findall(rf"^@m\.xpoint(\d)\.xst\.(x\w+)\.\S+\[gm\]\s*=\s*({spice.NUMBER})", text, re.M | re.I)
+    table = {(int(k), device.upper()): float(value) for k, device, value in found}
+    result = {}
+    for group, device in POINT_DEVICES.items():
+        values = [table.get((k, device)) for k in range(BIAS_POINTS)]
+        if any(v is None or not v >= 0 for v in values):
+            raise MeasureFailure(f"no gm of {device} at every stage point")
+        result[group] = np.array(values)
+    return result
+
+
 def run_static(folder, code, vctrl, isf):
     stimulus = static_stimulus(code, vctrl, isf, folder.netlist.read_text())
     path, log = folder.run("model_static.spice", "static", stimulus)
@@ -477,7 +584,9 @@ def run_static(folder, code, vctrl, isf):
 
     # the pump's spectrum comes as a density per root hertz, squared here
     pump = read_columns(path / "model_static_pump.txt", 2)
-    stages = [stage_shares((path / f"model_static_stage{k}.txt").read_text(), k) for k in range(BIAS_POINTS)]
+    block = (path / "model_static_stages.txt").read_text()
+    stages = [stage_shares(block, k) for k in range(BIAS_POINTS)]
+    gm = stage_gm((path / "model_static_gm.txt").read_text())
     cmp = read_columns(path / "model_static_cmp.txt", 3)
     # the averages' swing for a phase and for an XOR: duty in V per %, spacing in V per s of the
     # model's half-period measure
@@ -489,7 +598,7 @@ def run_static(folder, code, vctrl, isf):
     return {"icp": (up + dn) / 2, "updn_mismatch": (up - dn) / ((up + dn) / 2), "detector_gain": gain,
             "r": r, "c1": c1, "c2": c2, "network_error": worst,
             "pump_freq": pump[:, 0], "pump_noise": pump[:, 1] ** 2,
-            "stage_noise": stages,
+            "stage_noise": stages, "stage_gm": gm,
             "cmp": cmp, "cost": spice.cost(log)}
 
 
@@ -630,6 +739,8 @@ def make_fit(corner, vdd, bands, static, timing):
 
 Q_NOMINAL = 1e-15               # cancels between the ISF and the phase noise formula
 RING_NODES = 8
+RING_STAGES = 4
+RING_INSTANCES = 8              # devices of an offset group in the ring, A and B of every stage
 ISF_GRID = 48
 # Reference path: kT/C on each switching node over the edge rate at the pfd's input buffer, for six
 # gate edges (ref buffer and flip-flop, the divider's last stage, div buffer and flip-flop).
@@ -645,10 +756,25 @@ def periodic(phases, values, grid):
     return np.interp(grid, x, y)
 
 
-def ring_noise(isf, static):
-    """Free-running L(f) of the ring, and the ISF moments behind it. White noise is taken as the node's
-    total over the cycle, flicker device by device, since only the ISF's mean over each device's own
-    cycle turns it into phase noise."""
+def gate_flicker(static, group):
+    """Flicker of one device of the group referred to its gate, at 1 Hz (V^2/Hz): its drain flicker
+    over gm^2, both summed over the stage points, so the points where it barely conducts count little."""
+    key = "st." + POINT_DEVICES[group].lower()[1:]
+    flicker = sum(point.get(key, (0.0, 0.0))[1] for point in static["stage_noise"])
+    gm2 = float(np.sum(np.square(static["stage_gm"][group])))
+    if not gm2 > 0:
+        raise MeasureFailure(f"{POINT_DEVICES[group]} conducts at none of the stage points")
+    return flicker / gm2
+
+
+def ring_noise(isf, static, offsets, f_carrier):
+    """Free-running L(f) of the ring, white and flicker apart, and what lies behind them.
+
+    White noise goes through the ISF's rms, taken as the node's total over the cycle. Flicker is a slow
+    offset on each device's gate, so it moves the frequency as the ring's own response to an offset on
+    that group's gates says. The stage points can't give that response, because their rails are held
+    by sources, where the ring's rails are fed by saturated starve devices: there a slow change of an
+    inverter device's current mostly moves its rail and hardly the stage current."""
     from seiq import jitter
     grid = np.arange(ISF_GRID) / ISF_GRID
     gamma = jitter.isf_from_kicks(periodic(isf["phases"], isf["sensitivity"], grid), 1.0, Q_NOMINAL)
@@ -656,47 +782,68 @@ def ring_noise(isf, static):
     devices = sorted(set().union(*static["stage_noise"]))
     white = sum(periodic(points, [p.get(d, (0.0, 0.0))[0] for p in static["stage_noise"]], grid) for d in devices)
     rms_w, _, white_peak = jitter.weighted_isf(gamma, white)
-    rms, dc, white_l, flicker_l = [rms_w], [0.0], [white_peak], [0.0]
-    for device in devices:
-        flicker = periodic(points, [p.get(device, (0.0, 0.0))[1] for p in static["stage_noise"]], grid)
-        if flicker.max() > 0:
-            _, dc_d, peak_d = jitter.weighted_isf(gamma, flicker)
-            rms.append(0.0)
-            dc.append(dc_d)
-            white_l.append(0.0)
-            flicker_l.append(peak_d)
-    q = [Q_NOMINAL] * len(rms)
 
-    def l_ring(f):
-        return RING_NODES * jitter.ring_phase_noise(f, rms, dc, white_l, flicker_l, q)
-    flicker_1mhz = float(np.sum(np.square(dc[1:]) * np.array(flicker_l[1:])))
-    return l_ring, {"isf_rms_w": rms_w, "node_white_a2hz": white_peak,
-                    "flicker_weighted_1hz": flicker_1mhz, "isf_drift_ppm": isf["drift_ppm"]}
+    # every group has RING_INSTANCES independent devices, and the offset moved all of them
+    flicker = {group: gate_flicker(static, group) for group in POINT_DEVICES}
+    flicker_y = sum(offsets[group] ** 2 * flicker[group] for group in POINT_DEVICES) / RING_INSTANCES
+
+    def l_white(f):
+        return RING_NODES * jitter.ring_phase_noise(f, [rms_w], [0.0], [white_peak], [0.0], [Q_NOMINAL])
+
+    def l_flicker(f):
+        return jitter.frequency_noise_l(f, flicker_y / np.asarray(f, dtype=float), f_carrier)
+
+    info = {"isf_rms_w": rms_w, "node_white_a2hz": white_peak, "isf_drift_ppm": isf["drift_ppm"]}
+    info.update({f"gate_flicker_{group}_v2": value for group, value in flicker.items()})
+    return l_white, l_flicker, info
 
 
-def jitter_parts(fit, band, vctrl, bands, isf, static, timing, bias, temp_c):
+def bias_noise_y(bias, offsets):
+    """Fractional frequency noise of the ring from its bias (1/Hz), the p side, the n side and all.
+
+    The shared vbp and vbn move every stage alike and against each other, so they add with their
+    cross spectrum. Each stage's own starve devices are independent, a quarter of the ring each."""
+    gates = bias["gates"]
+    slope_p, slope_n = offsets["sp"], offsets["sn"]
+    p = slope_p ** 2 * (gates["vbp"] + gates["own_p"] / RING_STAGES)
+    n = slope_n ** 2 * (gates["vbn"] + gates["own_n"] / RING_STAGES)
+    return gates["freq"], {"p": p, "n": n, "all": p + n + 2 * slope_p * slope_n * gates["cross"]}
+
+
+def jitter_parts(fit, band, vctrl, isf, offsets, static, timing, bias, temp_c):
     from seiq import jitter
     loop = fit.loop(band, vctrl)
     f_carrier = N_DIV * F_REF
-    l_ring, ring_info = ring_noise(isf, static)
+    slopes = offsets["dlnf_dv"]
+    l_white, l_flicker, ring_info = ring_noise(isf, static, slopes, f_carrier)
 
-    # the band's two neighbours, where the ring current rises with the code
-    near = slice(max(band - 1, 0), min(band + 2, CODES))
-    sensitivity = jitter.log_sensitivity(bands["i_mid"][near], bands["f_mid"][near], bands["i_mid"][band])
-    bias_points = jitter.bias_phase_noise(bias["freq"], bias["p"]["spectrum"], f_carrier, sensitivity)
-    l_bias = jitter.spectrum(bias["freq"], bias_points)
+    def l_ring(f):
+        return l_white(f) + l_flicker(f)
+
+    freq, bias_y = bias_noise_y(bias, slopes)
+    l_bias = {side: jitter.spectrum(freq, jitter.frequency_noise_l(freq, y, f_carrier)) for side, y in bias_y.items()}
 
     pump = jitter.spectrum(static["pump_freq"], static["pump_noise"])
     sigma_ref = math.sqrt(REF_EDGES * jitter.BOLTZMANN * (temp_c + 273.15) / REF_NODE_F) / timing["ref_slope"]
     l_ref = jitter.white_l((2 * math.pi * F_REF * sigma_ref) ** 2 / F_REF)
 
-    parts = jitter.jitter_estimate(loop, l_ring, l_bias, pump, l_ref, temp_c + 273.15,
+    parts = jitter.jitter_estimate(loop, l_ring, l_bias["all"], pump, l_ref, temp_c + 273.15,
                                    pump_on_fraction=timing["reset_delay"] * F_REF)
-    spot = 1e6
-    info = {**ring_info, "dlnf_dlni": sensitivity, "sigma_ref_ps": sigma_ref * 1e12,
-            "ring_free_dbc_1mhz": 10 * math.log10(float(l_ring(np.array([spot]))[0])),
-            "bias_free_dbc_1mhz": 10 * math.log10(float(l_bias(np.array([spot]))[0])),
-            "bias_sii_1mhz": float(np.exp(np.interp(math.log(spot), np.log(bias["freq"]),
+    parts = {**{name: value for name, value in parts.items() if name != "jitter_ps"},
+             "jitter_ring_white_ps": jitter.free_running_jitter_ps(loop, l_white),
+             "jitter_ring_flicker_ps": jitter.free_running_jitter_ps(loop, l_flicker),
+             "jitter_bias_p_ps": jitter.free_running_jitter_ps(loop, l_bias["p"]),
+             "jitter_bias_n_ps": jitter.free_running_jitter_ps(loop, l_bias["n"]),
+             "jitter_ps": parts["jitter_ps"]}
+    spot = np.array([1e6])
+    info = {**ring_info, **{f"dlnf_dv_{group}": value for group, value in slopes.items()},
+            "dlnf_dlnip": -slopes["sp"] * bias["p"]["current"] / bias["gates"]["gm_p"],
+            "dlnf_dlnin": slopes["sn"] * bias["n"]["current"] / bias["gates"]["gm_n"],
+            "f_offset_run_mhz": offsets["f_clean"] / 1e6,
+            "sigma_ref_ps": sigma_ref * 1e12,
+            "ring_free_dbc_1mhz": 10 * math.log10(float(l_ring(spot)[0])),
+            "bias_free_dbc_1mhz": 10 * math.log10(float(l_bias["all"](spot)[0])),
+            "bias_sii_1mhz": float(np.exp(np.interp(math.log(1e6), np.log(bias["freq"]),
                                                     np.log(bias["p"]["spectrum"]))))}
     return parts, info, loop
 
@@ -723,13 +870,14 @@ def block_runs(corner, workdir, jitter_runs=True, band=None):
     timing = run_timing(folder, vdd)
     bands = band_table(folder, vdd, band)
     code, vctrl = lock_point(bands)
-    isf = bias = None
+    isf = bias = offsets = None
     if jitter_runs:
         bias = bias_noise.run(corner, code, vctrl, workdir / "bias_noise")
         isf = run_isf(folder, code, vctrl, vdd, 1 / F_TARGET)
+        offsets = run_offsets(folder, code, vctrl, vdd, 1 / F_TARGET)
     static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
-    return {"vdd": vdd, "band": code, "vctrl": vctrl, "bands": bands, "isf": isf, "static": static,
-            "timing": timing, "bias": bias}
+    return {"vdd": vdd, "band": code, "vctrl": vctrl, "bands": bands, "isf": isf, "offsets": offsets,
+            "static": static, "timing": timing, "bias": bias}
 
 
 def dummy_points(vdd):
@@ -739,14 +887,18 @@ def dummy_points(vdd):
     return {"bias_points": points}
 
 
-def cpu_minutes(runs):
-    costs = list(runs["bands"]["cost"]) + [runs["static"]["cost"], runs["timing"]["cost"]]
+def block_cpu(runs):
+    """CPU minutes of each block run, as ngspice reports its analyses."""
+    costs = {"bands": runs["bands"]["cost"][0]["cpu_min"], "tuning": runs["bands"]["cost"][1]["cpu_min"],
+             "static": runs["static"]["cost"]["cpu_min"], "timing": runs["timing"]["cost"]["cpu_min"]}
     if runs["isf"]:
-        costs.append(runs["isf"]["cost"])
-    total = sum(c["cpu_min"] for c in costs)
-    if runs["bias"]:
-        total += runs["bias"]["cpu_s"] / 60
-    return total
+        costs.update({"isf": runs["isf"]["cost"]["cpu_min"], "offset": runs["offsets"]["cost"]["cpu_min"],
+                      "bias_noise": runs["bias"]["cpu_s"] / 60})
+    return costs
+
+
+def cpu_minutes(runs):
+    return sum(block_cpu(runs).values())
 
 
 def model_figures(corner, runs, fit):
@@ -760,7 +912,7 @@ def model_figures(corner, runs, fit):
                                            fit.updn_mismatch, fit.reset_delay)}
     info = {}
     if runs["isf"]:
-        parts, info, _ = jitter_parts(fit, band, vctrl, runs["bands"], runs["isf"], runs["static"],
+        parts, info, _ = jitter_parts(fit, band, vctrl, runs["isf"], runs["offsets"], runs["static"],
                                       runs["timing"], runs["bias"], temperature(corner))
         figures.update(parts)
     return figures, info
@@ -942,13 +1094,17 @@ def main(argv=None):
         fit = make_fit(args.corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
         fit.check()
         figures, info = model_figures(args.corner, runs, fit)
+        before = total_cpu_minutes()
         figures["cold_start_us"] = cold_start_us(fit)
+        cold_cpu = total_cpu_minutes() - before
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     blocks = describe(args.corner, runs, fit)
     blocks.update(info)
+    blocks.update({f"cpu_{name}_min": value for name, value in block_cpu(runs).items()})
+    blocks["cpu_cold_start_min"] = cold_cpu
     blocks["spice_analysis_cpu_min"] = cpu_minutes(runs)
     blocks["cpu_min"] = total_cpu_minutes()
     text = "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())

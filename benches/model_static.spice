@@ -16,8 +16,9 @@ vb3 band3 0 {vdd * b3}
 vb4 band4 0 {vdd * b4}
 
 * ring stage at one point of its cycle without its starve devices (their noise is the stage
-* current's, in the bias-noise deck): rails, inputs and outputs held, outp's current sensed
-.subckt model_stage_point vdd sense params: vp=0 vn=0 inp=0 inn=0 outp=0 outn=0
+* current's, in the bias-noise deck): rails, inputs and outputs held, outp's current sensed and
+* added to the chain of senses, so one noise run gives every point's devices
+.subckt model_stage_point vdd sense_in sense params: vp=0 vn=0 inp=0 inn=0 outp=0 outn=0
 xst vdd 0 rail_p rail_n vdd 0 in_p in_n out_p out_n model_stage_core
 vrp rail_p 0 {vp}
 vrn rail_n 0 {vn}
@@ -26,17 +27,17 @@ vinn in_n 0 {inn}
 vsense out_p out_hold 0
 vout out_hold 0 {outp}
 voutn out_n 0 {outn}
-hsense sense 0 vsense 1
+hsense sense sense_in vsense 1
 .ends model_stage_point
 
-xpoint0 vdd sense0 model_stage_point vp={vp0} vn={vn0} inp={inp0} inn={inn0} outp={outp0} outn={outn0}
-xpoint1 vdd sense1 model_stage_point vp={vp1} vn={vn1} inp={inp1} inn={inn1} outp={outp1} outn={outn1}
-xpoint2 vdd sense2 model_stage_point vp={vp2} vn={vn2} inp={inp2} inn={inn2} outp={outp2} outn={outn2}
-xpoint3 vdd sense3 model_stage_point vp={vp3} vn={vn3} inp={inp3} inn={inn3} outp={outp3} outn={outn3}
-xpoint4 vdd sense4 model_stage_point vp={vp4} vn={vn4} inp={inp4} inn={inn4} outp={outp4} outn={outn4}
-xpoint5 vdd sense5 model_stage_point vp={vp5} vn={vn5} inp={inp5} inn={inn5} outp={outp5} outn={outn5}
-xpoint6 vdd sense6 model_stage_point vp={vp6} vn={vn6} inp={inp6} inn={inn6} outp={outp6} outn={outn6}
-xpoint7 vdd sense7 model_stage_point vp={vp7} vn={vn7} inp={inp7} inn={inn7} outp={outp7} outn={outn7}
+xpoint0 vdd 0 sense0 model_stage_point vp={vp0} vn={vn0} inp={inp0} inn={inn0} outp={outp0} outn={outn0}
+xpoint1 vdd sense0 sense1 model_stage_point vp={vp1} vn={vn1} inp={inp1} inn={inn1} outp={outp1} outn={outn1}
+xpoint2 vdd sense1 sense2 model_stage_point vp={vp2} vn={vn2} inp={inp2} inn={inn2} outp={outp2} outn={outn2}
+xpoint3 vdd sense2 sense3 model_stage_point vp={vp3} vn={vn3} inp={inp3} inn={inn3} outp={outp3} outn={outn3}
+xpoint4 vdd sense3 sense4 model_stage_point vp={vp4} vn={vn4} inp={inp4} inn={inn4} outp={outp4} outn={outn4}
+xpoint5 vdd sense4 sense5 model_stage_point vp={vp5} vn={vn5} inp={inp5} inn={inn5} outp={outp5} outn={outn5}
+xpoint6 vdd sense5 sense6 model_stage_point vp={vp6} vn={vn6} inp={inp6} inn={inn6} outp={outp6} outn={outn6}
+xpoint7 vdd sense6 sense7 model_stage_point vp={vp7} vn={vn7} inp={inp7} inn={inn7} outp={outp7} outn={outn7}
 vnoise_in noise_in 0 dc 0 ac 1
 rnoise_in noise_in 0 1k
 
@@ -94,24 +95,21 @@ noise v(xcmp.pa1, xcmp.pa2) vcmp_p dec 5 1k 10g
 setplot noise3
 wrdata model_static_cmp.txt onoise_spectrum inoise_spectrum
 
-* each stage point's devices at 1 MHz, thermal and flicker apart, in V^2/Hz of the sensed current
+* every stage point's devices at 1 MHz, thermal and flicker apart, in V^2/Hz of the sensed currents
 set sqrnoise
-noise v(sense0) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stage0.txt
-noise v(sense1) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stage1.txt
-noise v(sense2) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stage2.txt
-noise v(sense3) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stage3.txt
-noise v(sense4) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stage4.txt
-noise v(sense5) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stage5.txt
-noise v(sense6) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stage6.txt
 noise v(sense7) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stage7.txt
+print all > model_static_stages.txt
+
+* gm of each stage point's outp devices, to refer their flicker to the gate
+setplot op1
+print @m.xpoint0.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint0.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint0.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint0.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] > model_static_gm.txt
+print @m.xpoint1.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint1.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint1.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint1.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+print @m.xpoint2.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint2.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint2.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint2.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+print @m.xpoint3.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint3.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint3.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint3.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+print @m.xpoint4.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint4.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint4.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint4.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+print @m.xpoint5.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint5.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint5.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint5.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+print @m.xpoint6.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint6.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint6.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint6.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+print @m.xpoint7.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint7.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint7.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint7.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
 rusage accept time
 quit
 .endc

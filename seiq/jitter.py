@@ -103,13 +103,18 @@ def log_sensitivity(current, frequency, at):
     return float((y[k + 1] - y[k]) / (x[k + 1] - x[k]))
 
 
+def frequency_noise_l(f, s_y, f_carrier):
+    """L(f) from the fractional frequency noise S_y = S_(df/f) (1/Hz)."""
+    f = np.asarray(f, dtype=float)
+    return f_carrier ** 2 * np.asarray(s_y, dtype=float) / (2 * f ** 2)
+
+
 def bias_phase_noise(f, current_noise, f_carrier, sensitivity):
     """L(f) of the ring from its bias current's fractional noise S_I/I^2 (1/Hz).
 
     sensitivity is d ln f / d ln I, so the frequency noise is f_carrier^2 sensitivity^2 S_I/I^2.
     """
-    f = np.asarray(f, dtype=float)
-    return (f_carrier * sensitivity) ** 2 * np.asarray(current_noise, dtype=float) / (2 * f ** 2)
+    return frequency_noise_l(f, sensitivity ** 2 * np.asarray(current_noise, dtype=float), f_carrier)
 
 
 # shaping by the loop
@@ -155,6 +160,13 @@ def jitter_estimate(loop, ring_l, bias_l, pump_noise, ref_l, temperature, pump_o
     result = {f"jitter_{name}_ps": 1e12 * rms_jitter(f, l, f_carrier) for name, l in shaped.items()}
     result["jitter_ps"] = math.sqrt(sum(v ** 2 for v in result.values()))
     return result
+
+
+def free_running_jitter_ps(loop, l, f_low=10e3, f_high=30e6, points=4001):
+    """rms jitter in ps of one free-running source of the ring after the loop, as jitter_estimate."""
+    f = grid(f_low, f_high, points)
+    shaped = l(f) * np.abs(loop.error_transfer(f)) ** 2
+    return 1e12 * rms_jitter(f, shaped, loop.n * loop.f_ref)
 
 
 def white_l(level):

@@ -129,3 +129,38 @@ def test_dac_probe_copies_the_base_device():
     # a device of that name in another subcircuit is not the dac
     with pytest.raises(bias_noise.MeasureFailure):
         bias_noise.dac_probe_text(osc.replace(".subckt osc ", ".subckt osc_stage "))
+
+
+def test_probe_quiet_copies_sit_behind_a_slow_filter():
+    text = bias_noise.probe_text(STAGE)
+    assert "xquiet_p dqp_s gqp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5" in text
+    assert "rquiet_n gqn xosc.vbn 1e12" in text
+    assert "cquiet_n gqn 0 1" in text
+
+
+def write_gates(folder, rows, gm=(1e-3, 2e-3, 1e-3, 2e-3)):
+    np.savetxt(folder / "bias_noise_gates.txt", rows)
+    names = ("probe_p", "probe_n", "quiet_p", "quiet_n")
+    (folder / "bias_noise_gm.txt").write_text(
+        "".join(f"@m.x{name}.msky130_fd_pr__{'p' if name.endswith('p') else 'n'}fet_01v8[gm] = {g:e}\n"
+                for name, g in zip(names, gm)))
+
+
+def test_gates_give_the_cross_spectrum_and_own_noise_at_the_gate(tmp_path):
+    # vbp and vbn fully anticorrelated: their difference carries both amplitudes added
+    rows = [[1e5, 4e-16, 1e-16, 9e-16, 1e-21, 4e-21], [1e6, 4e-17, 1e-17, 9e-17, 1e-22, 4e-22]]
+    write_gates(tmp_path, rows)
+    gates = bias_noise.read_gates(tmp_path)
+    assert gates["cross"] == pytest.approx([-2e-16, -2e-17])
+    assert gates["own_p"] == pytest.approx([1e-15, 1e-16])
+    assert gates["own_n"] == pytest.approx([1e-15, 1e-16])
+    assert gates["gm_n"] == pytest.approx(2e-3)
+
+
+def test_gates_fail_on_missing_columns_or_gm(tmp_path):
+    write_gates(tmp_path, [[1e5, 4e-16, 1e-16, 9e-16, 1e-21], [1e6, 4e-17, 1e-17, 9e-17, 1e-22]])
+    with pytest.raises(bias_noise.MeasureFailure):
+        bias_noise.read_gates(tmp_path)
+    write_gates(tmp_path, [[1e5, 4e-16, 1e-16, 9e-16, 1e-21, 1e-21]] * 2, gm=(1e-3, 2e-3, 0.0, 2e-3))
+    with pytest.raises(bias_noise.MeasureFailure):
+        bias_noise.read_gates(tmp_path)

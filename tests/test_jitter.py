@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from seiq.jitter import (BOLTZMANN, bias_phase_noise, grid, isf_from_kicks, isf_moments, jitter_estimate, log_sensitivity,
-                         weighted_isf,
+from seiq.jitter import (BOLTZMANN, bias_phase_noise, free_running_jitter_ps, frequency_noise_l, grid, isf_from_kicks,
+                         isf_moments, jitter_estimate, log_sensitivity, weighted_isf,
                          ring_phase_noise, rms_jitter, shaped_sources, spectrum, spur_dbc, white_l)
 from seiq.model import Loop
 
@@ -198,3 +198,17 @@ def test_spur_from_a_measured_static_error():
     assert rise == pytest.approx(20.0 + apart, abs=0.02)
     with pytest.raises(ValueError):
         spur_dbc(*args, static_error=30e-12)
+
+
+def test_frequency_noise_of_a_white_fm_source():
+    # S_y of 1e-14 /Hz at 600 MHz: L = (600 MHz)^2 1e-14 / (2 f^2), -110.5 dBc/Hz at 1 MHz
+    level = frequency_noise_l(np.array([1e6]), 1e-14, F0)[0]
+    assert level == pytest.approx(F0 ** 2 * 1e-14 / 2e12)
+    assert bias_phase_noise(np.array([1e6]), 1e-14, F0, 2.0)[0] == pytest.approx(4 * level)
+
+
+def test_one_source_alone_matches_its_part_of_the_estimate():
+    loop = design_loop()
+    ring = lambda f: 1e-9 * (1e6 / f) ** 2
+    result = jitter_estimate(loop, ring, white_l(0.0), white_l(0.0), white_l(0.0), 0.0)
+    assert free_running_jitter_ps(loop, ring) == pytest.approx(result["jitter_ring_ps"], rel=1e-12)

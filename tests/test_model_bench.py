@@ -233,3 +233,84 @@ def test_band_table_tunes_the_codes_either_side_of_600_mhz(monkeypatch):
     assert bands["table"][20][3] == pytest.approx(true_mid[20], rel=1e-9)
     assert model.lock_point(bands)[0] == 6
     assert model.band_table(None, 1.8, tuned=9)["codes"] == [9]
+
+
+OSC = """.subckt osc_stage vdd vss vbp vbn en enb inp inn outp outn
+XSP vp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5
+XSN vn vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5
+XMPA outp inp vp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XMNA outp inp vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XMPB outn inn vp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15
+XMNB outn inn vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+XLPA outp outn vp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XLNA outp outn vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+XLPB outn outp vp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+XLNB outn outp vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends osc_stage
+.subckt osc vdd vss vctrl i ib
+XST1 vdd vss vbp vbn holdb hold s4b s4a i ib osc_stage
+XST2 vdd vss vbp vbn holdb hold ib i s2b s2a osc_stage
+XST3 vdd vss vbp vbn holdb hold s2a s2b q qb osc_stage
+XST4 vdd vss vbp vbn holdb hold qb q s4b s4a osc_stage
+.ends osc
+"""
+
+
+def test_offset_cells_put_a_source_on_every_grouped_gate():
+    text = model.offset_cells(OSC)
+    assert "XMNA outp gate_xmna vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15\nvoff_xmna gate_xmna inp {dmn}" in text
+    assert "XLPB outn gate_xlpb vp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\nvoff_xlpb gate_xlpb outp {dlp}" in text
+    assert "voff_xsn gate_xsn vbn {dsn}" in text
+    assert text.count("osc_stage_offset dmn={dmn}") == 4
+    assert ".subckt osc_offset vdd vss vctrl i ib params: dmn=0" in text
+    with pytest.raises(model.MeasureFailure):
+        model.offset_cells(OSC.replace("XLNB", "XQNB"))
+    with pytest.raises(model.MeasureFailure):
+        model.offset_cells(OSC.replace("XST4", "* XST4"))
+
+
+def test_offset_shift_reads_each_half():
+    clean = PERIOD * np.arange(60)
+    faster = clean / 1.002
+    whole, first, second = model.offset_shift(clean, faster, 5 * PERIOD, 55 * PERIOD)
+    assert whole == pytest.approx(0.002, rel=1e-3)
+    assert first == pytest.approx(0.002, rel=1e-3) and second == pytest.approx(0.002, rel=1e-3)
+    with pytest.raises(model.MeasureFailure):
+        model.offset_shift(clean, faster, 70 * PERIOD, 80 * PERIOD)
+
+
+def test_stage_gm_by_group():
+    text = "".join(f"@m.xpoint{k}.xst.x{d}.msky130_fd_pr__nfet_01v8[gm] = {k + 1:e}\n"
+                   for k in range(8) for d in ("mna", "mpa", "lna", "lpa"))
+    gm = model.stage_gm(text)
+    assert gm["ln"] == pytest.approx(np.arange(1, 9))
+    with pytest.raises(model.MeasureFailure):
+        model.stage_gm(text.replace("xpoint7.xst.xlpa", "xpoint7.xst.xqpa"))
+
+
+def test_gate_flicker_weights_points_by_gm_squared():
+    # drain flicker gm^2 times 1e-9 V^2 where the device conducts, nothing where it is off
+    gm = np.array([1e-3, 2e-3, 0, 0, 0, 0, 0, 0])
+    static = {"stage_noise": [{"st.mna": (0.0, 1e-9 * g ** 2)} for g in gm],
+              "stage_gm": {"mn": gm}}
+    assert model.gate_flicker(static, "mn") == pytest.approx(1e-9)
+    static["stage_gm"]["mn"] = np.zeros(8)
+    with pytest.raises(model.MeasureFailure):
+        model.gate_flicker(static, "mn")
+
+
+def test_bias_noise_adds_sides_with_their_correlation():
+    freq = np.array([1e5, 1e6])
+    gates = {"freq": freq, "vbp": np.full(2, 4e-16), "vbn": np.full(2, 1e-16), "cross": np.full(2, -2e-16),
+             "own_p": np.full(2, 4e-16), "own_n": np.zeros(2)}
+    _, parts = model.bias_noise_y({"gates": gates}, {"sp": -2.0, "sn": 4.0})
+    # shared: (-2 * 2e-8 + 4 * -1e-8)^2 = 64e-16 exactly as the coherent sum; own pfets a quarter
+    assert parts["p"] == pytest.approx(4 * (4e-16 + 1e-16))
+    assert parts["n"] == pytest.approx(16 * 1e-16)
+    assert parts["all"] == pytest.approx(64e-16 + 4 * 1e-16)
+
+
+def test_tuning_code_change_waits_like_a_level_change():
+    points = [(5, 1.35, 16, 16), (6, 1.35, 16, 16)]
+    segments = model.ring_segments(points, model.TUNING_SETTLE)
+    assert segments[1][5] - segments[1][4] == pytest.approx(model.TUNING_SETTLE)
