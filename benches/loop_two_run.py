@@ -30,13 +30,15 @@ T_RESET = 20e-9                 # rst_n rises; the divider restarts on the next 
 T_RELEASE = 2 * PERIOD
 FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
 # The ring's bias follows a vctrl step with a time constant of about 7.5 ns at ss_hot, so each level
-# waits in proportion to its step and is read over its last sixteen periods, whose two halves must
-# agree within FIT_DRIFT. After 6 ns a 0.15 V step still read 1.5% short at ss_hot. The running
-# divider moves single periods by about 300 ppm in a pattern of eight, so each half is eight periods.
+# waits in proportion to its step and is read over its last 32 periods, whose two halves must agree
+# within FIT_DRIFT. After 6 ns a 0.15 V step still read 1.5% short at ss_hot. The running divider
+# moves single periods in a pattern of eight, so each half holds two whole patterns. Single periods
+# also scatter by about 300 ppm (rms) from the 35 ps time step: halves of eight periods then differed
+# by up to 385 ppm on a settled level at ff_cold, halves of sixteen by at most 268.
 FIT_START = 50e-9
 FIT_SETTLE = 15e-9
 FIT_SETTLE_PER_V = 100e-9
-FIT_CYCLES = 16
+FIT_CYCLES = 32
 FIT_DRIFT = 300e-6
 TRANSISTOR_CYCLES = 10
 STEP = 0.02

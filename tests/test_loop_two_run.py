@@ -84,7 +84,7 @@ def test_level_frequency_averages_out_the_divider_pattern():
 def test_level_frequency_sees_a_moving_ring():
     ring = divider_pattern(40, trend=-5e-5)
     _, drift = level_frequency(ring, (0.9, 0.0, ring[3], ring[-1] + 0.1 * T_OUT), 0)
-    assert drift == pytest.approx(8 * 5e-5, rel=0.05)
+    assert drift == pytest.approx(FIT_CYCLES // 2 * 5e-5, rel=0.05)
 
 
 def test_level_frequency_short_level_fails():
