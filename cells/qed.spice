@@ -4,32 +4,32 @@
 * The calibration nulls what the detector sees, so the detector's own mismatch is left on the phases.
 * Every device on the signal path is sized from the kit's Vt mismatch, 3.36 mV um/sqrt(WL) for the
 * nfet, scaled up by the model's short and narrow factors (2.6 at 0.84/0.15, 1.2 at 5/0.15), and
-* 5.86 mV um/sqrt(WL) for the pfet. With 0.6 to 0.84 um nfets and the kit's xnor2_1 the offset was
-* about 2.2 deg and 0.45% of duty (one sigma, ss_hot); at the sizes below it is about 0.55 deg and
-* 0.11% (16-copy runs at ss_hot, ideal phases), shared between front end, XOR gates and drivers.
+* 5.86 mV um/sqrt(WL) for the pfet. With 0.6 to 0.84 um nfets and the kit's xnor2_1 the calibrated
+* spacing reached 4.6 deg at ss_hot in the cal bench. At the sizes below the detector offsets in the cal
+* records stay within 1.5 deg in the spacing modes and spread over about 0.5% of duty between samples.
 
-* Phase front end: inverter on the ring phase, then a gating nand
+* Phase front end: two inverters, the first gated by its header
+* A gating nand here, its nfet stacked on the enable, left the detector's duty balance 0.7% lower at
+* ff_cold than at ss_hot. With plain inverters the difference is 0.5%, which XP3 centres on zero.
 .subckt qed_front vdd vss in run runb tap
 * header, 12 um so its share of the rising edge stays small; it stops nx rising while idle
 XP1 hdr runb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* one nfet on the phase instead of a nand's stack, 11 mV and 7 mV sigma for about 8 fF on the phase
+* one nfet on the phase, 11 mV and 7 mV sigma for about 8 fF on the phase
 XP2 nx in hdr vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 XN1 nx in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* nand nmos, 6 mV sigma, drives two XOR pins and the duty inverter (about 45 fF)
-XN2 tap nx n1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* enable, wider than the signal device so the stack's edge is mostly XN2's
-XN3 n1 run vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 6 um sets the front end's skew against the duty inverter's (swept at three corners)
-XP3 tap nx vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* holds tap high when idle
-XP4 tap run vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* holds nx low while idle, so tap stays high and nothing behind it toggles
+XN3 nx runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* 6 mV sigma, drives two XOR pins and the duty inverter (about 45 fF)
+XN2 tap nx vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* balance with the obuf's edges, +0.23% at ss_hot and -0.27% at ff_cold without mismatch
+XP3 tap nx vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
 * wire estimates
 Cw1 nx vss 2f
 Cw2 tap vss 5f
 .ends qed_front
 
 * XOR gate, the kit's xnor2 topology on wider devices
-* The kit's xnor2_1 (0.65 um nfets, 32 mV sigma) alone gave about 0.95 deg of offset.
+* The kit's xnor2_1 has 0.65 um nfets, 32 mV sigma at minimum length.
 .subckt qed_xnor vdd vss a b y
 * nand of a and b, b on top of the stack as in the kit cell
 XN1 nd b na vss sky130_fd_pr__nfet_01v8 w=2.9 l=0.15 ad=0.841 as=0.841 pd=6.38 ps=6.38
