@@ -277,6 +277,12 @@ def report(corner, band, vctrl, result):
              f"(probe_p) {own:.2e} and the shared chain {result['p']['total'] - own:.2e}"]
     for out, label in (("p", "starve pfet"), ("n", "starve nfet")):
         lines += ["", f"{label} current, each device's share at 1 MHz"] + table_lines(result, out)
+    gates = result["gates"]
+    spot = {name: at(gates["freq"], np.abs(gates[name]), [SPOT])[0] for name in ("vbp", "vbn", "cross", "own_p", "own_n")}
+    correlation = np.sign(np.interp(SPOT, gates["freq"], gates["cross"])) * spot["cross"] / np.sqrt(spot["vbp"] * spot["vbn"])
+    lines += ["", f"gates at 1 MHz (V^2/Hz): shared vbp {spot['vbp']:.2e}, shared vbn {spot['vbn']:.2e}, "
+              f"correlation {correlation:+.2f}; one starve pfet's own {spot['own_p']:.2e}, one starve nfet's own "
+              f"{spot['own_n']:.2e}"]
     lines += ["", "S_I/I2 (/Hz)  " + " ".join(f"{f / 1e6:>8.2g}M" for f in POINTS)]
     for out, label in (("p", "starve pfet "), ("n", "starve nfet ")):
         values = at(result["freq"], result[out]["spectrum"], POINTS)
@@ -344,7 +350,9 @@ def write_record(command, sections, verdict):
     body = ["bias-noise", f"command: {command}",
             "source: schematic (.noise of bias and osc with copies of one stage's starve devices on vbp and vbn)",
             "output: a starve device's drain current over its dc current squared; the band nearest 600 MHz",
-            "(the loop presets of each netlist), vctrl at vdd/2, bias_fast low", ""]
+            "(the loop presets of each netlist), vctrl at vdd/2, bias_fast low",
+            "gates: the noise of vbp and vbn and their correlation (from the noise of their difference), and a",
+            "starve device's own noise referred to its gate (a copy whose gate follows its rail only at dc)", ""]
     for first_cut, title in ((False, "with the band-bias filter"),
                              (True, f"first cut ({FIRST_CUT}, no filter)")):
         body += [f"== {title}", ""]

@@ -91,7 +91,7 @@ def ring_segments(points, settle_base=RING_SETTLE):
         guess = 0.8 * (430e6 + 20e6 * code)
         if not segments:
             settle = RING_SETTLE + RING_START
-        elif vctrl != segments[-1][1] or code != segments[-1][0]:
+        elif vctrl != segments[-1][1]:
             settle = settle_base + VCTRL_SETTLE * abs(vctrl - segments[-1][1])
         else:
             settle = RING_SETTLE
@@ -232,17 +232,13 @@ def band_table(folder, vdd, tuned=None):
     else:
         codes = [tuned]
     levels = tuning_points(vdd)
-    # every other code runs its levels downwards, so the next code starts where the last one ended
-    # instead of waiting out the whole fine range as a vctrl step
-    sweeps = [levels if k % 2 == 0 else levels[::-1] for k in range(len(codes))]
-    points = [(c, v, MID_CODE, MID_CODE) for c, sweep in zip(codes, sweeps) for v in sweep]
+    points = [(c, v, MID_CODE, MID_CODE) for c in codes for v in levels]
     trims = [(codes[0], vmid, d, MID_CODE) for d in TRIM_CODES] + [(codes[0], vmid, MID_CODE, d) for d in TRIM_CODES]
     freqs, amps, _, (time, values, segments), cost_tune = run_ring(folder, "tuning", points + trims, vdd,
                                                                    TUNING_SETTLE)
     count = len(points)
     check_settled(time, values, segments[:count], vdd, TUNING_DRIFT)
     f_tune = freqs[:count].reshape(len(codes), len(levels))
-    f_tune[1::2] = f_tune[1::2, ::-1]
     duty, delay, intervals = trim_response(time, values, segments[count:], vdd)
 
     table = code_rows(f_mid, codes, f_tune, levels, vmid)

@@ -309,8 +309,3 @@ def test_bias_noise_adds_sides_with_their_correlation():
     assert parts["n"] == pytest.approx(16 * 1e-16)
     assert parts["all"] == pytest.approx(64e-16 + 4 * 1e-16)
 
-
-def test_tuning_code_change_waits_like_a_level_change():
-    points = [(5, 1.35, 16, 16), (6, 1.35, 16, 16)]
-    segments = model.ring_segments(points, model.TUNING_SETTLE)
-    assert segments[1][5] - segments[1][4] == pytest.approx(model.TUNING_SETTLE)
