@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-tuning osc-headroom pdcp-runs osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-tuning osc-headroom pdcp-runs osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -51,8 +51,18 @@ loop-step:
 	$(PYTHON) -m benches.loop --corner tt --vctrl 0.912 --phase-ps 74 --settle-cycles 40 \
 	    --step-cycles 100 --plot doc/img/step_tt.png --record
 
+# the band table on the loads cut to what moves, each code compared with the whole loads' table
 osc-bands:
-	for c in $(CORNERS); do $(PYTHON) -m benches.osc --corner $$c --record || exit 1; done
+	for c in $(CORNERS); do $(PYTHON) -m benches.osc --corner $$c --against doc/runs/osc_bands_whole_$$c.txt \
+	    --record || exit 1; done
+
+# the same with the whole divider, lock detector and trims, about 50 CPU minutes a corner
+osc-bands-whole:
+	for c in $(CORNERS); do $(PYTHON) -m benches.osc --corner $$c --whole --record || exit 1; done
+
+# what the whole trim adds beyond the devices of trim_front.spice (the model decks' phase load)
+osc-frontcap:
+	$(PYTHON) -m benches.osc --front-caps --record
 
 # the four bands around 600 MHz at each corner (doc/runs/osc_tuning_<corner>.txt)
 osc-tuning:

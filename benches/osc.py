@@ -1,4 +1,4 @@
-"""Band table of the ring with its real loads: every code at vctrl 0.45 and 1.35 V, one run of
+"""Band table of the ring with its loads: every code at vctrl 0.45 and 1.35 V, one run of
 benches/osc_bands.spice for each level."""
 import argparse
 import os
@@ -13,6 +13,19 @@ from seiq import bands, kit, measure, spice
 CELLS = ["bias", "osc", "div8", "trim", "obuf", "lockdet"]
 BENCHES = kit.ROOT / "benches"
 RECORDS = kit.ROOT / "doc" / "runs"
+
+# the ring's loads: each block's input stage, or the whole blocks
+LOADS = {"fronts": "osc_fronts.spice", "whole": "osc_loads.spice"}
+LOAD_TEXT = {
+    "fronts": "the loads cut to what moves, from benches/osc_fronts.spice: each trim at mid-code with its code "
+              "drivers replaced by their levels and its obuf and 67 fF load, the divider's buffer and first stage "
+              "held in reset, the lock detector's starve bias on irep",
+    "whole": "the whole loads from benches/osc_loads.spice: div8 on i, a trim at mid-code with its obuf on "
+             "each phase, lockdet on irep; beyond each obuf one 67 fF capacitor stands for two select pins, "
+             "the detector input and 50 fF of wire",
+}
+DECKS = ("osc_ring.spice", "osc_bands.spice", "osc_nodecap.spice", "osc_tuning.spice", "osc_frontcap.spice",
+         "osc_loads.spice", "osc_fronts.spice", "trim_front.spice")
 
 CODES = 32
 LEVELS = (0.45, 1.35)
@@ -38,9 +51,10 @@ def supply(corner):
     return float(env) if env else float(kit.corner(corner)["vdd"])
 
 
-def prepare(folder, corner, extra_lines=()):
-    """Link the header, netlist and shared decks into the run folder, and write the two small
-    includes the decks expect: the kit cells the bench places, and the ring's added capacitance."""
+def prepare(folder, corner, extra_lines=(), loads="fronts"):
+    """Link the header, netlist and shared decks into the run folder, with ring_loads.spice on the
+    loads asked for, and write the two small includes the decks expect: the kit cells the bench
+    places, and the ring's added capacitance."""
     folder.mkdir(parents=True, exist_ok=True)
     header, netlist = kit.bench_inputs(corner, CELLS, workdir=folder)
     for name, target in (("header.spice", header), ("cells.spice", netlist)):
@@ -48,12 +62,12 @@ def prepare(folder, corner, extra_lines=()):
         if link.resolve() != Path(target).resolve():
             link.unlink(missing_ok=True)
             link.symlink_to(Path(target).resolve())
-    for deck in ("osc_ring.spice", "osc_bands.spice", "osc_nodecap.spice", "osc_tuning.spice"):
-        link = folder / deck
+    for name, deck in [(deck, deck) for deck in DECKS] + [("ring_loads.spice", LOADS[loads])]:
+        link = folder / name
         link.unlink(missing_ok=True)
         link.symlink_to(BENCHES / deck)
-    ring = (BENCHES / "osc_ring.spice").read_text()
-    (folder / "bench_cells.spice").write_text("* kit cells placed by the bench\n" + kit.bench_cells(ring, netlist))
+    placed = "".join((BENCHES / deck).read_text() for deck in ("osc_ring.spice", *LOADS.values()))
+    (folder / "bench_cells.spice").write_text("* kit cells placed by the bench\n" + kit.bench_cells(placed, netlist))
     (folder / "ring_extra.spice").write_text("* added ring capacitance\n" + "".join(f"{line}\n" for line in extra_lines))
 
 
@@ -159,13 +173,24 @@ def figures(table, current, vdd):
     }
 
 
-def record(path, corner, command, table, values, source, caps=None, ratio=None, verdict=()):
+def read_table(path):
+    """The code table of an earlier band record."""
+    rows = re.findall(r"^\s*(\d+)\s+(\d+\.\d+)\s+(\d+\.\d+)(?:\s+[+-]\d+\.\d+){0,2}\s*$",
+                      Path(path).read_text(), re.M)
+    table = np.array([[float(low), float(high)] for _, low, high in rows])
+    if table.shape != (CODES, len(LEVELS)) or [int(code) for code, _, _ in rows] != list(range(CODES)):
+        raise MeasureFailure(f"{path}: no table of {CODES} codes")
+    return table
+
+
+def record(path, corner, command, table, values, source, loads, caps=None, ratio=None, verdict=(), against=None,
+           note=None):
     lines = [f"Written by {command}", f"osc band table at {corner}",
              f"{values['cpu_min']:.1f} CPU minutes of ngspice analysis over both levels", f"source: {source}",
-             "deck: benches/osc_bands.spice with benches/osc_ring.spice: bias, osc, div8 on i, a trim at "
-             "mid-code with its obuf on each phase, lockdet on irep; beyond each obuf one 67 fF capacitor "
-             "stands for two select pins, the detector input and 50 fF of wire",
+             f"deck: benches/osc_bands.spice with benches/osc_ring.spice (bias, osc) and {LOAD_TEXT[loads]}",
              f"one run a level, each code for 16 ns, frequency over its last {MEASURED_CYCLES} periods"]
+    if note:
+        lines.append(note)
     if caps is not None:
         lines += ["", f"added capacitance for an extraction ratio of {ratio:g}: {1 / ratio - 1:.3f} x each ring "
                   "node's own, from benches/osc_nodecap.spice at the operating point (code 0, vctrl at vmid)",
@@ -173,10 +198,65 @@ def record(path, corner, command, table, values, source, caps=None, ratio=None, 
         lines += [f"{node:14s}  {cap * 1e15:7.2f}  {cap * 1e15 * (1 / ratio - 1):8.2f}" for node, cap in caps.items()]
     if verdict:
         lines += ["", "signoff's verdict on the rows:"] + list(verdict)
-    lines += ["", "code  f_0.45V_MHz  f_1.35V_MHz"]
-    lines += [f"{code:4d}  {table[code, 0]:11.2f}  {table[code, 1]:11.2f}" for code in range(CODES)]
+    if against is None:
+        lines += ["", "code  f_0.45V_MHz  f_1.35V_MHz"]
+        lines += [f"{code:4d}  {table[code, 0]:11.2f}  {table[code, 1]:11.2f}" for code in range(CODES)]
+    else:
+        name, other = against
+        diff = 100 * (table / other - 1)
+        worst = np.unravel_index(np.argmax(np.abs(diff)), diff.shape)
+        lines += ["", f"against the whole loads ({name}): largest difference {diff[worst]:+.3f}% at code "
+                  f"{worst[0]}, {LEVELS[worst[1]]} V", "",
+                  "code  f_0.45V_MHz  f_1.35V_MHz  whole_0.45V_%  whole_1.35V_%"]
+        lines += [f"{code:4d}  {table[code, 0]:11.2f}  {table[code, 1]:11.2f}  {diff[code, 0]:+13.3f}  "
+                  f"{diff[code, 1]:+13.3f}" for code in range(CODES)]
     lines += [""] + [f"{name} = {value:.4g}" for name, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
+
+
+def front_capacitance(log):
+    """Capacitance of n1 and a in the whole trim and the front, input low and high, from the echo
+    lines of osc_frontcap.spice: {(circuit, node, state): farad}."""
+    found = {int(k): float(v) for k, v in re.findall(r"^frontcap\s+(\d+)\s+(\S+)\s*$", log, re.M)}
+    keys = [(circuit, node, state) for circuit in ("whole", "front") for state in (0, 1) for node in ("n1", "a")]
+    if sorted(found) != list(range(1, len(keys) + 1)) or not all(np.isfinite(list(found.values()))):
+        raise MeasureFailure("the log lacks a node of osc_frontcap.spice")
+    return {key: found[k] for k, key in enumerate(keys, 1)}
+
+
+def front_lines(corner, caps):
+    """What the whole trim adds beyond the front's own devices, each node and input state."""
+    front = (BENCHES / "trim_front.spice").read_text()
+    placed = {node: spice_value(re.search(rf"^c\w+\s+{node}\s+vss\s+(\S+)", front, re.M | re.I).group(1))
+              for node in ("n1", "a")}
+    lines = []
+    for node in ("n1", "a"):
+        added = [caps["whole", node, state] - (caps["front", node, state] - placed[node]) for state in (0, 1)]
+        lines.append(f"{corner:8s} {node:3s}  {1e15 * caps['whole', node, 0]:9.2f}  {1e15 * caps['whole', node, 1]:9.2f}  "
+                     f"{1e15 * added[0]:8.2f}  {1e15 * added[1]:8.2f}  {1e15 * np.mean(added):7.2f}  "
+                     f"{1e15 * placed[node]:7.2f}")
+    return lines
+
+
+def spice_value(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1].lower()] if text[-1].lower() in scale else float(text)
+
+
+def front_caps(corners, record_path=None, command=""):
+    lines = ["corner   node  whole_lo  whole_hi  added_lo  added_hi  mean_fF  placed"]
+    for corner in corners:
+        folder = kit.ROOT / "build" / "runs" / f"osc_frontcap_{corner}"
+        prepare(folder, corner)
+        lines += front_lines(corner, front_capacitance(run_deck(folder, "osc_frontcap.spice")))
+    print("\n".join(lines))
+    if record_path:
+        head = [f"Written by {command}", "trim front capacitors: what the whole trim at mid-code adds on n1 and a "
+                "beyond the front's own devices, with the trim's input low (lo) and high (hi)",
+                "source: schematic (transistor netlist with estimated wire loads), ac at 100 MHz by "
+                "benches/osc_frontcap.spice", "whole: the node in the whole trim; added: whole less the front's "
+                "devices; placed: the front's capacitor (fF)", ""]
+        record_path.write_text("\n".join(head + lines) + "\n")
 
 
 def main(argv=None):
@@ -184,21 +264,39 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--extraction", type=float,
                         help="raise every ring node's capacitance to model this extraction ratio")
+    parser.add_argument("--whole", action="store_true",
+                        help="place the whole divider, lock detector and trims in place of their input stages")
     parser.add_argument("--record", action="store_true", help="write the table to doc/runs")
     parser.add_argument("--reuse", type=Path, help="measure the waveform of an earlier run below this folder")
     parser.add_argument("--command", help="the command that made the reused run, for the record")
     parser.add_argument("--verdict", type=Path, help="signoff's printed output of the reused run, whose row "
                         "lines go into the record")
+    parser.add_argument("--against", type=Path, help="a record of the whole loads to compare with, in the record")
+    parser.add_argument("--note", help="a line for the record on how the reused run differs from today's deck")
+    parser.add_argument("--front-caps", action="store_true",
+                        help="measure the trim's n1 and a at tt, ss_hot and ff_cold for trim_front.spice")
     args = parser.parse_args(argv)
+    command = " ".join(["python3 -m benches.osc"] + (sys.argv[1:] if argv is None else argv))
 
+    if args.front_caps:
+        try:
+            front_caps(("tt", "ss_hot", "ff_cold"), RECORDS / "osc_frontcap.txt" if args.record else None, command)
+        except (spice.SimulationError, MeasureFailure) as error:
+            print(f"osc bench failed: {error}", file=sys.stderr)
+            return 1
+        return 0
+
+    loads = "whole" if args.whole else "fronts"
     name = f"osc_headroom_{args.corner}" if args.extraction else f"osc_{args.corner}"
+    if args.whole:
+        name = name.replace("osc_", "osc_whole_", 1)
     folder = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / name)).resolve()
     caps = None
     try:
         vdd = supply(args.corner)
         extra = []
         if args.extraction and not args.reuse:
-            prepare(folder / "nodecap", args.corner)
+            prepare(folder / "nodecap", args.corner, loads=loads)
             caps = node_capacitance(run_deck(folder / "nodecap", "osc_nodecap.spice"))
             extra = extraction_lines(caps, args.extraction)
         runs, offsets, steps, cpu = [], [], 0, 0.0
@@ -207,7 +305,7 @@ def main(argv=None):
                 sub = reused_folder(args.reuse, f"level{index}")
             else:
                 sub = folder / f"level{index}"
-                prepare(sub, args.corner, extra)
+                prepare(sub, args.corner, extra, loads)
                 (sub / "bands_level.spice").write_text(f".param level={level}\n")
                 run_deck(sub, "osc_bands.spice")
             cost = spice.cost((sub / "osc_bands_run.log").read_text(errors="replace"))
@@ -224,6 +322,7 @@ def main(argv=None):
         values = figures(table, current, vdd)
         values.update({"vbias_offset_max_mv": max(offsets), "vbias_offset_min_mv": min(offsets),
                        "accepted_steps": steps, "cpu_min": cpu})
+        against = ("make osc-bands-whole", read_table(args.against)) if args.against else None
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError) as error:
         print(f"osc bench failed: {error}", file=sys.stderr)
         return 1
@@ -232,13 +331,14 @@ def main(argv=None):
         print(f"{key} = {value:.6g}")
     if args.record:
         RECORDS.mkdir(parents=True, exist_ok=True)
-        command = " ".join(["python3 -m benches.osc"] + (sys.argv[1:] if argv is None else argv))
         if args.reuse:
             command = f"`{args.command or 'an earlier run'}`, measured by `{command}`"
         source = "schematic (transistor netlist with estimated wire loads)"
         if args.extraction:
             source += f", every ring node's capacitance raised for an extraction ratio of {args.extraction:g}"
-        path = RECORDS / (f"{name}.txt" if args.extraction else f"osc_bands_{args.corner}.txt")
+        stem = f"osc_headroom_{args.corner}" if args.extraction else f"osc_bands_{args.corner}"
+        if args.whole:
+            stem = stem.replace("osc_", "osc_whole_", 1) if args.extraction else f"osc_bands_whole_{args.corner}"
         verdict = []
         if args.verdict:
             try:
@@ -246,7 +346,8 @@ def main(argv=None):
             except ValueError:
                 print(f"osc bench failed: no row lines in {args.verdict}", file=sys.stderr)
                 return 1
-        record(path, args.corner, command, table, values, source, caps, args.extraction, verdict)
+        record(RECORDS / f"{stem}.txt", args.corner, command, table, values, source, loads, caps, args.extraction,
+               verdict, against, args.note)
     return 0
 
 

@@ -1,13 +1,14 @@
 * osc ring nodes: each node's own capacitance at the operating point
-* Run from a folder that holds header.spice, cells.spice and bench_cells.spice. The ring sits at
-* its dc operating point with en high, band code 0 and vctrl at vmid. For node k every other ring
-* node is held at ac ground by 1 F, 1 A of ac current goes into node k, and its capacitance is
-* Im(1/v)/(2 pi f) at 100 MHz: the capacitance of every device and wire on the node, each to
-* ground.
+* Run from a folder that holds header.spice, cells.spice, bench_cells.spice and ring_loads.spice
+* (the loads of the band deck). The ring sits at its dc operating point with en high, band code 0
+* and vctrl at vmid. For node k every other ring node is held at ac ground by 1 F, 1 A of ac
+* current goes into node k, and its capacitance is Im(1/v)/(2 pi f) at 100 MHz: the capacitance of
+* every device and wire on the node, each to ground.
 .include header.spice
 .include cells.spice
 .include bench_cells.spice
 .include osc_ring.spice
+.include ring_loads.spice
 
 * operating point
 Vctrl vctrl_src vmid 0

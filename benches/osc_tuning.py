@@ -78,7 +78,8 @@ def run_code(folder, corner, code):
 def record(path, corner, command, curves, per_code, values, vmid):
     lines = [f"osc tuning curves at {corner}", f"command: {command}",
              "source: schematic (transistor netlist with estimated wire loads)",
-             "deck: benches/osc_tuning.spice with benches/osc_ring.spice (the oscillator bench's loads); "
+             "deck: benches/osc_tuning.spice with benches/osc_ring.spice and the whole loads of "
+             "benches/osc_loads.spice; "
              f"each level held 30 ns, frequency over its last {osc.MEASURED_CYCLES} periods", f"vmid = {vmid:g} V", "",
              "vctrl_V  " + "  ".join(f"code{c:<3d}MHz" for c in curves)]
     for k, level in enumerate(LEVELS):

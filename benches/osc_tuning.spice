@@ -9,6 +9,7 @@
 .include ring_extra.spice
 .include tuning_code.spice
 .include osc_ring.spice
+.include osc_loads.spice
 
 * fine port staircase
 Vctrl vctrl_src 0 pwl(

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -156,3 +157,93 @@ def test_band_deck_steps_give_fifty_a_cycle_at_1p1_ghz():
     step = re.search(r"^tran\s+(\d+)p\s", deck, re.M)
     assert step and float(step.group(1)) * 1e-12 * 1.1e9 <= 1 / 50
     assert "trtol" not in deck.split(".control")[1]
+
+
+def band_record(tmp_path, table):
+    values = {"cpu_min": 1.0}
+    path = tmp_path / "bands.txt"
+    osc.record(path, "tt", "cmd", table, values, "schematic", "whole")
+    return path
+
+
+def test_band_record_reads_back(tmp_path):
+    table = np.column_stack([np.linspace(400, 1000, 32), np.linspace(460, 1060, 32)])
+    assert osc.read_table(band_record(tmp_path, table)) == pytest.approx(np.round(table, 2))
+
+
+def test_band_record_compares_with_the_whole_loads(tmp_path):
+    whole = np.column_stack([np.linspace(400, 1000, 32), np.linspace(460, 1060, 32)])
+    fronts = whole.copy()
+    fronts[7, 1] *= 1.0015
+    path = tmp_path / "fronts.txt"
+    osc.record(path, "tt", "cmd", fronts, {"cpu_min": 1.0}, "schematic", "fronts",
+               against=("make osc-bands-whole", whole))
+    text = path.read_text()
+    assert "largest difference +0.150% at code 7, 1.35 V" in text
+    assert osc.read_table(path) == pytest.approx(np.round(fronts, 2))
+
+
+def test_read_table_needs_every_code(tmp_path):
+    path = tmp_path / "short.txt"
+    path.write_text("code  f_0.45V_MHz  f_1.35V_MHz\n" + "".join(f"{k:4d}  500.00  560.00\n" for k in range(31)))
+    with pytest.raises(osc.MeasureFailure):
+        osc.read_table(path)
+
+
+def test_front_capacitance_parses_and_subtracts():
+    values = [26e-15, 130e-15, 27e-15, 55e-15, 27e-15, 90e-15, 28e-15, 94e-15]
+    caps = osc.front_capacitance("".join(f"frontcap {k} {v:.5E}\n" for k, v in enumerate(values, 1)))
+    assert caps["whole", "a", 0] == pytest.approx(130e-15)
+    assert caps["front", "n1", 1] == pytest.approx(28e-15)
+    line = osc.front_lines("tt", caps)[1].split()
+    placed = float(line[-1]) * 1e-15
+    assert float(line[4]) * 1e-15 == pytest.approx(130e-15 - (90e-15 - placed), abs=1e-17)
+    with pytest.raises(osc.MeasureFailure):
+        osc.front_capacitance("frontcap 1 2e-14\n")
+
+
+def loaded_nodes(deck):
+    ring = {"i", "ib", "q", "qb", "irep"}
+    text = (osc.BENCHES / deck).read_text()
+    return sorted(sorted(set(line.split()) & ring) for line in text.splitlines() if re.match(r"X(trim|div|lock)", line))
+
+
+def test_fronts_load_the_ring_nodes_that_the_whole_blocks_load():
+    assert loaded_nodes("osc_fronts.spice") == loaded_nodes("osc_loads.spice")
+    assert {node for nodes in loaded_nodes("osc_fronts.spice") for node in nodes} == {"i", "ib", "q", "qb", "irep"}
+
+
+def devices(text, subckt):
+    body = re.search(rf"^\.subckt {subckt} .*?^\.ends", text, re.M | re.S | re.I).group(0)
+    found = {}
+    for line in body.splitlines():
+        fields = line.split()
+        if fields and fields[0][0] in "xX":
+            params = dict(field.split("=") for field in fields if "=" in field)
+            found[fields[0].lower()] = (fields[1:-len(params) or None], params)
+    return found
+
+
+def test_trim_mid_holds_the_trims_units_at_mid_code():
+    trim = devices((osc.BENCHES.parent / "cells" / "trim.spice").read_text(), "trim")
+    mid = devices((osc.BENCHES / "osc_fronts.spice").read_text(), "trim_mid")
+    for bank, on_bits in (("a", range(4)), ("b", [4]), ("d", [4])):
+        units = {bit: int(trim[f"xs{bank}{bit}"][1].get("m", 1)) for bit in range(5)}
+        on = sum(units[bit] for bit in on_bits)
+        assert int(mid[f"xs{bank}on"][1]["m"]) == on
+        assert int(mid[f"xs{bank}off"][1]["m"]) == sum(units.values()) - on
+        assert mid[f"xs{bank}on"][1]["w"] == trim[f"xs{bank}0"][1]["w"]
+    for stage in range(1, 5):
+        for kind in "np":
+            assert mid[f"x{kind}{stage}"][1] == trim[f"xm{kind}{stage}"][1]
+
+
+def test_prepare_links_the_loads_asked_for(tmp_path, monkeypatch):
+    monkeypatch.setattr(osc.kit, "bench_inputs", lambda corner, cells, workdir: (
+        tmp_path / "h.spice", tmp_path / "n.spice"))
+    (tmp_path / "h.spice").write_text("* header\n")
+    (tmp_path / "n.spice").write_text("* netlist\n")
+    osc.prepare(tmp_path / "a", "tt")
+    osc.prepare(tmp_path / "b", "tt", loads="whole")
+    assert (tmp_path / "a" / "ring_loads.spice").resolve().name == "osc_fronts.spice"
+    assert (tmp_path / "b" / "ring_loads.spice").resolve().name == "osc_loads.spice"
