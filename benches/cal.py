@@ -2,6 +2,7 @@
 logic's searches in Icarus against them, and the final codes back on transistors."""
 import argparse
 import os
+import re
 import resource
 import sys
 from dataclasses import replace
@@ -168,8 +169,10 @@ def seen_rises(fit, targets, codes=MID_CODES):
         return (np.array(outputs) - targets) / fit.detector_gain[1]
 
     start = np.cumsum(fit.interval_uncal[:3])
-    rises, _, status, message = optimize.fsolve(error, start, full_output=True, xtol=1e-12)
-    if status != 1 or np.max(np.abs(error(rises))) > 1e-15:
+    # The solution is judged by its error alone: fsolve can report no progress once it has reached
+    # the rounding floor, some 1e-26 s here, short of its own step tolerance.
+    rises, _, _, message = optimize.fsolve(error, start, full_output=True, xtol=1e-12)
+    if not np.max(np.abs(error(rises))) <= 1e-15:
         raise MeasureFailure(f"no edges reproduce the detector's spacing outputs: {message}")
     return rises
 
@@ -588,6 +591,12 @@ NOTES = [
 ]
 
 
+# a failed sample's figures as its log gives them, and those of them the record repeats
+UNCHECKED = re.compile(r"^  (\w+): (\S+)$", re.M)
+FAILED_FIGURES = ["spacing_error_deg", "duty_error_pct", "spacing_error_uncal_deg", "duty_error_uncal_pct",
+                  "fit_residual_lsb", "fit_residual_lsb_first_pass", "codes_moved_second_pass"]
+
+
 def read_samples(folder, corner):
     """Figures of each sample of one corner from a signoff sim output folder, and the samples that
     printed none, with the last line of their log."""
@@ -603,7 +612,13 @@ def read_samples(folder, corner):
         try:
             samples[number] = spice.measures(text, required=list(ROWS))
         except spice.SimulationError:
-            failed[number] = (text.strip().splitlines() or ["no log"])[-1]
+            lines = text.strip().splitlines() or ["no log"]
+            reasons = [line for line in lines if line.startswith("cal bench failed")]
+            failed[number] = (reasons or lines)[-1]
+            unchecked = dict(UNCHECKED.findall(text))
+            if unchecked:
+                failed[number] += " (unchecked: " + ", ".join(
+                    f"{name} {unchecked[name]}" for name in FAILED_FIGURES if name in unchecked) + ")"
     return samples, failed
 
 
@@ -680,6 +695,7 @@ def main(argv=None):
         print("figures of the failed sample, not measured:")
         for name, value in error.figures.items():
             print(f"  {name}: {value:.6g}")
+        sys.stdout.flush()
         print(f"cal bench failed: {error}", file=sys.stderr)
         return 1
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError, RuntimeError) as error:

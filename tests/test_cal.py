@@ -193,12 +193,15 @@ def test_record_reads_samples_and_keeps_failures(tmp_path, monkeypatch):
     folder = tmp_path / "spec" / "cal"
     for number, text in ((1, "spacing_error_deg = 1.2\nduty_error_pct = 0.4\n"),
                          (2, "spacing_error_deg = 3.4\nduty_error_pct = 0.3\n"),
-                         (10, "cal bench failed: no trip point\n")):
+                         (10, "cal bench failed: no trip point\n"),
+                         (11, "figures of the failed sample, not measured:\n  spacing_error_deg: 0.83\n"
+                              "  fit_residual_lsb: 1.02\n  cpu_min: 3.5\ncal bench failed: residual\n")):
         (folder / f"tt_sample_{number}").mkdir(parents=True)
         (folder / f"tt_sample_{number}" / "command.log").write_text(text)
     samples, failed = cal.read_samples(tmp_path, "tt")
     assert sorted(samples) == [1, 2] and samples[2]["spacing_error_deg"] == 3.4
-    assert failed == {10: "cal bench failed: no trip point"}
+    assert failed == {10: "cal bench failed: no trip point",
+                      11: "cal bench failed: residual (unchecked: spacing_error_deg 0.83, fit_residual_lsb 1.02)"}
     monkeypatch.setattr(cal, "RECORDS", tmp_path / "records")
     cal.write_record("tt", samples, failed, "signoff sim")
     text = (tmp_path / "records" / "cal_tt.txt").read_text()
@@ -287,3 +290,19 @@ def test_code_step_of_each_search():
     assert steps[:4] == pytest.approx([duty_step] * 4)
     # Ib sits in both averages of mode 5 and Q in both of mode 6
     assert steps[4:] == pytest.approx([delay_step, 2 * delay_step, 2 * delay_step])
+
+
+def test_seen_rises_judged_by_their_error(monkeypatch):
+    fit = skewed(FIT)
+    targets = [detector(fit, cal.pins_at(cal.MID_CODES, m)) for m in (4, 5, 6)]
+    solve = cal.optimize.fsolve
+
+    def no_progress(*args, **kwargs):
+        rises, info, _, _ = solve(*args, **kwargs)
+        return rises, info, 5, "The iteration is not making good progress"
+
+    monkeypatch.setattr(cal.optimize, "fsolve", no_progress)
+    rises = cal.seen_rises(fit, targets)
+    assert rises == pytest.approx(np.cumsum(fit.interval_uncal[:3]), abs=1e-18)
+    with pytest.raises(cal.MeasureFailure):
+        cal.seen_rises(fit, [float("nan"), targets[1], targets[2]])
