@@ -404,8 +404,10 @@ OFFSET_RUNS = ["mn", "ln", "sp", "sn"]
 # gave 0.90 and 0.44 /V against 0.69 and 0.53 /V, and the pfets' share of the ring's flicker 1.5%).
 OFFSET_PARTNER = {"mp": "mn", "lp": "ln"}
 OFFSET = 5e-3
-OFFSET_READ = 15e-9
-OFFSET_STOP = 40e-9
+# The copies start from their operating point with a kick; at ff_cold the frequency shift still
+# moved by 20% between 15 and 40 ns, so the reading starts at 30 ns.
+OFFSET_READ = 30e-9
+OFFSET_STOP = 60e-9
 OFFSET_STEPS_PER_CYCLE = 100
 # the two halves of the read window must agree within this part of the shift, or 20 ppm
 OFFSET_SETTLED = 0.1
