@@ -14,7 +14,7 @@ CELLS = ["bias", "osc", "div8", "trim", "obuf", "lockdet"]
 BENCHES = kit.ROOT / "benches"
 RECORDS = kit.ROOT / "doc" / "runs"
 
-# the ring's loads: each block's input stage, or the whole blocks
+# the ring's loads: cut to what moves, or the whole blocks
 LOADS = {"fronts": "osc_fronts.spice", "whole": "osc_loads.spice"}
 LOAD_TEXT = {
     "fronts": "the loads cut to what moves, from benches/osc_fronts.spice: each trim at mid-code with its code "
