@@ -403,7 +403,10 @@ OFFSET_RUNS = ["mn", "ln", "sp", "sn"]
 # take their nfet partner's response instead of a copy of the ring each (at tt, band 7, the copies
 # gave 0.90 and 0.44 /V against 0.69 and 0.53 /V, and the pfets' share of the ring's flicker 1.5%).
 OFFSET_PARTNER = {"mp": "mn", "lp": "ln"}
-OFFSET = 5e-3
+# At ff_cold every copy's shift against the clean one wanders by about 400 ppm over the reading, so
+# the inverter and latch devices take 20 mV, which moves the ring by about 1.5%; the starve devices
+# move it by 4% with 5 mV.
+OFFSET = {"mn": 20e-3, "ln": 20e-3, "sp": 5e-3, "sn": 5e-3}
 # The copies start from their operating point with a kick; at ff_cold the frequency shift still
 # moved by 20% between 15 and 40 ns, so the reading starts at 30 ns.
 OFFSET_READ = 30e-9
@@ -442,7 +445,7 @@ def offset_cells(netlist_text):
 
 def offset_stimulus(code, vctrl, vdd, period, netlist_text):
     step = period / OFFSET_STEPS_PER_CYCLE
-    lines = [offset_cells(netlist_text), f".param offset={OFFSET}",
+    lines = [offset_cells(netlist_text), ".param " + " ".join(f"offset_{g}={OFFSET[g]}" for g in OFFSET_RUNS),
              f"vctrl vctrl 0 {vctrl:.5f}", f"ven en 0 {vdd}"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
     lines += [f"istart{k} 0 i{k} pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"
@@ -475,7 +478,7 @@ def run_offsets(folder, code, vctrl, vdd, period):
         if abs(first - second) > max(OFFSET_SETTLED * abs(whole), OFFSET_FLOOR):
             raise MeasureFailure(f"offset on {group}: the frequency shift moved from {1e6 * first:.0f} to "
                                  f"{1e6 * second:.0f} ppm between the halves of the read window")
-        slopes[group] = whole / OFFSET
+        slopes[group] = whole / OFFSET[group]
     slopes.update({group: slopes[partner] for group, partner in OFFSET_PARTNER.items()})
     clean = edges[0][edges[0] >= OFFSET_READ]
     return {"dlnf_dv": slopes, "f_clean": (clean.size - 1) / (clean[-1] - clean[0]), "cost": spice.cost(log)}

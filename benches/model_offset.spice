@@ -29,10 +29,10 @@ vdd vdd 0 {vdd}
 
 * clean copy, then the inverter nfets, the latch nfets, the starve pfets and the starve nfets
 xclean vdd vctrl band0 band1 band2 band3 band4 en i0 ib0 q0 qb0 model_offset_ring
-xmn vdd vctrl band0 band1 band2 band3 band4 en i1 ib1 q1 qb1 model_offset_ring dmn={offset}
-xln vdd vctrl band0 band1 band2 band3 band4 en i2 ib2 q2 qb2 model_offset_ring dln={offset}
-xsp vdd vctrl band0 band1 band2 band3 band4 en i3 ib3 q3 qb3 model_offset_ring dsp={offset}
-xsn vdd vctrl band0 band1 band2 band3 band4 en i4 ib4 q4 qb4 model_offset_ring dsn={offset}
+xmn vdd vctrl band0 band1 band2 band3 band4 en i1 ib1 q1 qb1 model_offset_ring dmn={offset_mn}
+xln vdd vctrl band0 band1 band2 band3 band4 en i2 ib2 q2 qb2 model_offset_ring dln={offset_ln}
+xsp vdd vctrl band0 band1 band2 band3 band4 en i3 ib3 q3 qb3 model_offset_ring dsp={offset_sp}
+xsn vdd vctrl band0 band1 band2 band3 band4 en i4 ib4 q4 qb4 model_offset_ring dsn={offset_sn}
 
 .include stimulus.spice
 .option method=trap
