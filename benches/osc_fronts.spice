@@ -1,6 +1,6 @@
 * the ring's loads for the band table, cut to the part that moves while the code and vctrl are held
-* The whole blocks took four fifths of every step. Held at code 16 at tt for 61 ns, the ring runs
-* 0.002% slower on these than on the whole loads.
+* The whole blocks took four fifths of every step. The band tables on these agree with those on the
+* whole loads (osc_loads.spice) within 0.032% at tt, ss_hot and ff_cold.
 
 * a trim at mid-code (duty and delay 16) with its code drivers replaced by the levels they hold
 * Each bank's on units and off units are merged into one device each. Every unit has the same
