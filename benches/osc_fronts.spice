@@ -1,6 +1,6 @@
 * the ring's loads for the band table, cut to the part that moves while the code and vctrl are held
-* The whole blocks took four fifths of every step. The band tables on these agree with those on the
-* whole loads (osc_loads.spice) within 0.032% at tt, ss_hot and ff_cold.
+* The band tables on these agree with those on the whole loads (osc_loads.spice) within 0.032% at
+* tt, ss_hot and ff_cold, and take 7.6 CPU minutes at tt where the whole loads take 23.4.
 
 * a trim at mid-code (duty and delay 16) with its code drivers replaced by the levels they hold
 * Each bank's on units and off units are merged into one device each. Every unit has the same
