@@ -2,8 +2,10 @@
 * Run from a folder that holds header.spice, cells.spice and trim_front.spice. As in
 * osc_nodecap.spice, every other probed node is held at ac ground by 1 F, 1 A of ac current goes
 * into node k, and its capacitance is Im(1/v)/(2 pi f) at 100 MHz. Each circuit is placed with its
-* input low and high, because a swings rail to rail and its load differs in the two states. What
-* the whole trim shows beyond the front's own devices is the capacitor the front needs.
+* input low and high, because a swings rail to rail and bank a's NMOS switches are off with a high.
+* What the whole trim shows beyond the front's own devices is what the front's capacitors stand for.
+* They do so only on average: a front with the tt means (75 and 2 fF) ran the ring 0.2% fast at
+* code 16, so the band bench places trim_mid of osc_fronts.spice instead.
 .include header.spice
 .include cells.spice
 .include trim_front.spice
