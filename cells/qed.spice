@@ -6,7 +6,7 @@
 * nfet, scaled up by the model's short and narrow factors (2.6 at 0.84/0.15, 1.2 at 5/0.15), and
 * 5.86 mV um/sqrt(WL) for the pfet. With 0.6 to 0.84 um nfets and the kit's xnor2_1 the calibrated
 * spacing reached 4.6 deg at ss_hot in the cal bench. At the sizes below the detector offsets in the cal
-* records stay within 1.5 deg in the spacing modes and spread over about 0.5% of duty between samples.
+* records stay within 0.9 deg in the spacing modes and spread over 0.4% of duty between samples.
 
 * Phase front end: two inverters, the first gated by its header
 * A gating nand here, its nfet stacked on the enable, left the detector's duty balance 0.7% lower at
@@ -21,7 +21,8 @@ XN1 nx in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=
 XN3 nx runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 6 mV sigma, drives two XOR pins and the duty inverter (about 45 fF)
 XN2 tap nx vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* balance with the obuf's edges, +0.23% at ss_hot and -0.27% at ff_cold without mismatch
+* balances the duty path for the obuf's edges, +0.23% at ss_hot, +0.12% at tt and -0.27% at ff_cold
+* in the cal bench without mismatch (--nominal)
 XP3 tap nx vdd vdd sky130_fd_pr__pfet_01v8 w=7.8 l=0.15 ad=2.262 as=2.262 pd=16.18 ps=16.18
 * wire estimates
 Cw1 nx vss 2f
