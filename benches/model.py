@@ -1114,7 +1114,8 @@ def main(argv=None):
     print(extra)
     header = (f"Fitted by the model bench (benches/model.py) at {args.corner} from its block runs on the "
               "schematic;\nmake model-fit writes it here. Not measured by the bench: lockdet_window (the lock "
-              "detector's sweep),\nvlow and vhigh (the pump's divider of vdd), bias_tau.")
+              "detector's sweep),\nvlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and "
+              "detector_tau (0, settled at once).")
     fit.dump(workdir / f"fit_{args.corner}.toml", header=header)
     if args.fit_out:
         fit.dump(args.fit_out, header=header)

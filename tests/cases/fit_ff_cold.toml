@@ -1,6 +1,6 @@
 # Fitted by the model bench (benches/model.py) at ff_cold from its block runs on the schematic;
 # make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
-# vlow and vhigh (the pump's divider of vdd), bias_tau.
+# vlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and detector_tau (0, settled at once).
 corner = "ff_cold"
 f_ref = 75000000.0
 n = 8
@@ -8,67 +8,67 @@ vdd = 1.89
 vmid = 0.945
 vlow = 0.5775
 vhigh = 1.3125
-icp = 6.046068e-05
-r = 19696.626306
-c1 = 1.20720976176e-11
-c2 = 2.24771548257e-13
-updn_mismatch = 9.98996372519e-05
-reset_delay = 4.52170726906e-10
-div_delay = -9.50861053101e-10
+icp = 6.046604927e-05
+r = 19696.3497099
+c1 = 1.20721108706e-11
+c2 = 2.25333191995e-13
+updn_mismatch = 0.000108093055176
+reset_delay = 4.50746430843e-10
+div_delay = -9.53184219985e-10
 lockdet_window = 2.8e-10
 band_vctrl = [0.45, 0.6, 0.75, 0.9, 0.945, 1.05, 1.2, 1.35]
 band_freq = [
-  [415321483.686, 424663052.514, 435487988.271, 446786441.317, 450446447.631, 457535024.515, 469118406.52, 480608167.892],
-  [426631430.961, 436227387.426, 447347105.557, 458953235.699, 462712910.535, 469994522.053, 481893340.28, 493695988.417],
-  [442804635.168, 452764365.496, 464305621.888, 476351729.724, 480253930.367, 487811581.064, 500161472.52, 512411548.166],
-  [457421389.7, 467709885.632, 479632112.995, 492075856.69, 496106866.98, 503913991.862, 516671546.918, 529325991.295],
-  [475577345.345, 486274211.938, 498669655.981, 511607316.365, 515798325.391, 523915330.432, 537179257.968, 550335982.161],
-  [488603283.886, 499593134.846, 512328086.844, 525620106.347, 529925906.009, 538265233.685, 551892456.712, 565409540.124],
-  [504856094.239, 516211509.593, 529370074.707, 543104237.518, 547553264.513, 556169990.062, 570250506.545, 584217219.749],
-  [519699929.959, 531389218.513, 544934673.241, 559072649.453, 563652487.241, 572522562.724, 587017076.138, 601394440.216],
-  [538046200.85, 550148140.709, 564171772.491, 578808842.751, 583550356.42, 592733560.304, 607739754.121, 622624663.036],
-  [550266975.51, 563205829.351, 577920164.283, 593417708.148, 597990157.921, 607692588.294, 622944654.616, 638465954.273],
-  [566344739.898, 579538677.291, 594650699.152, 609394966.865, 614406849.402, 624695219.027, 639837926.458, 655103269.604],
-  [583283854.789, 596872416.878, 612436432.475, 627621694.564, 632783480.24, 643379570.344, 658975189.302, 674697111.954],
-  [601087344.531, 615090668.359, 631129742.179, 646778501.853, 652097839.975, 663017353.024, 679088994.83, 695290795.48],
-  [613895911.546, 628197632.126, 644578482.485, 660560701.495, 665993389.365, 677145586.259, 693559698.594, 710106743.328],
-  [630160182.016, 644840805.677, 661655642.605, 678061287.033, 683637905.988, 695085563.958, 711934544.09, 728919978.47],
-  [644810005.425, 659831920.952, 677037665.46, 693824704.651, 699530967.6, 711244758.171, 728485439.636, 745865747.607],
-  [674482056.733, 690195231.769, 708192728.467, 725752252.396, 731721098.937, 743973919.907, 762007961.247, 780188054.248],
-  [678154985.978, 693953727.976, 712049231.035, 729704376.321, 735705726.544, 748025270.927, 766157517.634, 784436611.334],
-  [693867596.828, 710032390.082, 728547159.538, 746611368.287, 752751767.67, 765356751.533, 783909115.975, 802611729.802],
-  [708754827.696, 725266443.616, 744178455.498, 762630239.697, 768902384.018, 781777813.288, 800728226.772, 819832113.308],
-  [727829503.104, 744785495.135, 764206484.838, 783154860.779, 789595806.937, 802817751.849, 822278176.654, 841896204.922],
-  [740255717.961, 757501199.218, 777253762.991, 796525644.079, 803076556.35, 816524239.195, 836316911.345, 856269877.718],
-  [756970862.314, 774605750.505, 794804331.711, 814511376.306, 821210209.682, 834961544.299, 855201139.538, 875604648.48],
-  [772505668.887, 790502466.09, 811115569.264, 831227048.351, 838063357.402, 852096901.46, 872751860.371, 893574096.877],
-  [793845455.571, 812339398.398, 833521920.339, 854188961.269, 861214117.319, 875635325.634, 896860859.539, 918258291.934],
-  [802521250.837, 821217310.663, 842631332.605, 863524239.936, 870626172.662, 885204987.788, 906662491.764, 928293772.878],
-  [819380879.295, 838469712.051, 860333606.757, 881665439.107, 888916571.554, 903801663.189, 925709953.414, 947795671.544],
-  [833619595.164, 853040142.356, 875283974.881, 896986499.185, 904363637.52, 919507393.465, 941796392.989, 964265903.655],
-  [850996919.07, 870822299.762, 893529818.944, 915684745.995, 923215665.41, 938675102.457, 961428730.171, 984366631.896],
-  [865749138.1, 885918196.133, 909019355.161, 931558342.752, 939219812.315, 954947242.107, 978095308.97, 1001430844.27],
-  [879764775.055, 900260350.531, 923735494.867, 946639366.758, 954424868.065, 970406909.657, 993929721.22, 1017643036.16],
-  [893393727.882, 914206812.356, 938045623.94, 961304313.162, 969210424.242, 985440053.027, 1009327270.28, 1033407942.1],
+  [417680994.076, 427070353.666, 437294613.545, 448189808.44, 451362388.18, 458796770.659, 470507101.578, 481876368.266],
+  [430525596.708, 440203699.609, 450742377.805, 461972623.734, 465242767.229, 472905773.203, 484976222.369, 496695118.834],
+  [446620155.108, 456660059.475, 467592710.464, 479242782.416, 482635175.356, 490584651.399, 503106336.334, 515263326.296],
+  [461322019.524, 471692417.961, 482984950.498, 495018520.096, 498522583.995, 506733741.284, 519667615.665, 532224790.025],
+  [478863376.439, 489628099.995, 501350020.975, 513841156.287, 517478459.08, 526001838.276, 539427511.655, 552462161.331],
+  [492552898.135, 503625358.561, 515682380.322, 528530606.354, 532271890.654, 541038932.218, 554848412.454, 568255690.584],
+  [508646238.833, 520080473.352, 532531438.098, 545799458.389, 549662982.885, 558716472.844, 572977154.709, 586822493.188],
+  [523753153.435, 535526987.447, 548347748.815, 562009832.473, 565988104.568, 575310485.338, 589994712.855, 604251261.19],
+  [543624096.033, 555844623.641, 569151798.526, 583332215.064, 587461420.888, 597137488.298, 612378828.341, 627176263.259],
+  [556018081.798, 568517222.968, 582127785.685, 596631498.931, 600854845.759, 610751516.049, 626340340.6, 641475139.515],
+  [566354883.288, 581178010.486, 596404761.242, 611677793.573, 615904086.067, 626543974.407, 642267653.42, 657759310.413],
+  [582238671.997, 597477523.377, 613131318.198, 628832692.592, 633177514.189, 644115805.075, 660280464.827, 676206595.351],
+  [600195016.366, 615903836.638, 632040397.28, 648226004.857, 652704821.527, 663980451.251, 680643631.99, 697060927.217],
+  [613762215.963, 629826128.653, 646327450.636, 662878928.243, 667458987.006, 678989498.419, 696029344.562, 712817747.038],
+  [629108531.272, 645574100.927, 662488016.719, 679453342.21, 684147919.306, 695966735.96, 713432640.999, 730640815.353],
+  [643298885.993, 660135857.819, 677431288.807, 694779289.106, 699579758.446, 711665163.761, 729525034.826, 747121361.757],
+  [671306773.93, 688876792.293, 706925230.17, 725028526.116, 730037997.85, 742649576.434, 761287028.929, 779649463.129],
+  [676690416.256, 694401339.936, 712594519.887, 730842997.848, 735892643.769, 748605362.742, 767392280.998, 785901975.411],
+  [692636905.69, 710765194.61, 729387104.367, 748065615.257, 753234258.172, 766246557.623, 785476197.375, 804422080.39],
+  [707117678.841, 725624971.012, 744636204.019, 763705221.503, 768981923.843, 782266267.933, 801897936.581, 821239916.067],
+  [726442133.756, 745455202.185, 764985983.389, 784576128.232, 789997034.853, 803644419.941, 823812592.353, 843683158.836],
+  [739593595.951, 758950875.761, 778835240.986, 798780044.565, 804299090.935, 818193547.416, 838726843.139, 858957145.093],
+  [755798752.706, 775580167.819, 795900217.259, 816282029.312, 821922002.921, 836120899.362, 857104097.947, 877777663.9],
+  [771936795.094, 792140588.934, 812894518.185, 833711528.821, 839471928.843, 853974004.394, 875405242.549, 896520236.703],
+  [794006689.148, 814788115.241, 836135405.272, 857547580.205, 863472671.713, 878389365.757, 900433329.15, 922152007.033],
+  [802577130.765, 823582869.829, 845160580.719, 866803876.872, 872792923.322, 887870626.91, 910152530.995, 932105638.466],
+  [818227852.055, 839643215.259, 861641704.074, 883707057.102, 889812893.444, 905184621.03, 927901035.216, 950282241.064],
+  [832966035.908, 854767139.538, 877161872.225, 899624673.506, 905840490.14, 921489098.239, 944614687.801, 967399031.144],
+  [850195788.055, 872447843.58, 895305807.271, 918233247.543, 924577637.223, 940549933.957, 964153872.166, 987409505.54],
+  [863649406.599, 886253581.802, 909473253.147, 932763500.481, 939208284.682, 955433329.301, 979410779.57, 1003034413.38],
+  [878505383.662, 901498382.275, 925117464.426, 948808336.57, 955363980.068, 971868118.135, 996258014.067, 1020288007.4],
+  [891937137.206, 915281683.228, 939261885.181, 963314974.748, 969970849.604, 986727324.788, 1011490125.74, 1035887521.43],
 ]
 count_divide = 2
 duty_code = [
-  [47.6357445776, 47.7374929678, 47.839241358, 47.9409897482, 48.0427381383, 48.1444865285, 48.2462349187, 48.3479833088, 48.449731699, 48.5565252303, 48.6633187616, 48.7701122929, 48.8769058242, 48.9836993556, 49.0904928869, 49.1972864182, 49.3040799495, 49.395744089, 49.4874082285, 49.579072368, 49.6707365075, 49.762400647, 49.8540647865, 49.945728926, 50.0373930655, 50.1464973489, 50.2556016323, 50.3647059158, 50.4738101992, 50.5829144826, 50.6920187661, 50.8011230495],
-  [47.6357445776, 47.7374929678, 47.839241358, 47.9409897482, 48.0427381383, 48.1444865285, 48.2462349187, 48.3479833088, 48.449731699, 48.5565252303, 48.6633187616, 48.7701122929, 48.8769058242, 48.9836993556, 49.0904928869, 49.1972864182, 49.3040799495, 49.395744089, 49.4874082285, 49.579072368, 49.6707365075, 49.762400647, 49.8540647865, 49.945728926, 50.0373930655, 50.1464973489, 50.2556016323, 50.3647059158, 50.4738101992, 50.5829144826, 50.6920187661, 50.8011230495],
-  [47.6357445776, 47.7374929678, 47.839241358, 47.9409897482, 48.0427381383, 48.1444865285, 48.2462349187, 48.3479833088, 48.449731699, 48.5565252303, 48.6633187616, 48.7701122929, 48.8769058242, 48.9836993556, 49.0904928869, 49.1972864182, 49.3040799495, 49.395744089, 49.4874082285, 49.579072368, 49.6707365075, 49.762400647, 49.8540647865, 49.945728926, 50.0373930655, 50.1464973489, 50.2556016323, 50.3647059158, 50.4738101992, 50.5829144826, 50.6920187661, 50.8011230495],
-  [47.6357445776, 47.7374929678, 47.839241358, 47.9409897482, 48.0427381383, 48.1444865285, 48.2462349187, 48.3479833088, 48.449731699, 48.5565252303, 48.6633187616, 48.7701122929, 48.8769058242, 48.9836993556, 49.0904928869, 49.1972864182, 49.3040799495, 49.395744089, 49.4874082285, 49.579072368, 49.6707365075, 49.762400647, 49.8540647865, 49.945728926, 50.0373930655, 50.1464973489, 50.2556016323, 50.3647059158, 50.4738101992, 50.5829144826, 50.6920187661, 50.8011230495],
+  [47.8859092548, 47.9805148038, 48.0751203528, 48.1697259019, 48.2643314509, 48.3589369999, 48.453542549, 48.548148098, 48.642753647, 48.7232601221, 48.8037665972, 48.8842730723, 48.9647795474, 49.0452860225, 49.1257924976, 49.2062989727, 49.2868054478, 49.3980075685, 49.5092096892, 49.6204118099, 49.7316139307, 49.8428160514, 49.9540181721, 50.0652202928, 50.1764224136, 50.2558379653, 50.335253517, 50.4146690687, 50.4940846204, 50.5735001721, 50.6529157238, 50.7323312755],
+  [47.8859092548, 47.9805148038, 48.0751203528, 48.1697259019, 48.2643314509, 48.3589369999, 48.453542549, 48.548148098, 48.642753647, 48.7232601221, 48.8037665972, 48.8842730723, 48.9647795474, 49.0452860225, 49.1257924976, 49.2062989727, 49.2868054478, 49.3980075685, 49.5092096892, 49.6204118099, 49.7316139307, 49.8428160514, 49.9540181721, 50.0652202928, 50.1764224136, 50.2558379653, 50.335253517, 50.4146690687, 50.4940846204, 50.5735001721, 50.6529157238, 50.7323312755],
+  [47.8859092548, 47.9805148038, 48.0751203528, 48.1697259019, 48.2643314509, 48.3589369999, 48.453542549, 48.548148098, 48.642753647, 48.7232601221, 48.8037665972, 48.8842730723, 48.9647795474, 49.0452860225, 49.1257924976, 49.2062989727, 49.2868054478, 49.3980075685, 49.5092096892, 49.6204118099, 49.7316139307, 49.8428160514, 49.9540181721, 50.0652202928, 50.1764224136, 50.2558379653, 50.335253517, 50.4146690687, 50.4940846204, 50.5735001721, 50.6529157238, 50.7323312755],
+  [47.8859092548, 47.9805148038, 48.0751203528, 48.1697259019, 48.2643314509, 48.3589369999, 48.453542549, 48.548148098, 48.642753647, 48.7232601221, 48.8037665972, 48.8842730723, 48.9647795474, 49.0452860225, 49.1257924976, 49.2062989727, 49.2868054478, 49.3980075685, 49.5092096892, 49.6204118099, 49.7316139307, 49.8428160514, 49.9540181721, 50.0652202928, 50.1764224136, 50.2558379653, 50.335253517, 50.4146690687, 50.4940846204, 50.5735001721, 50.6529157238, 50.7323312755],
 ]
 delay_code = [
-  [-1.8986761177e-11, -1.75964926318e-11, -1.62062240865e-11, -1.48159555412e-11, -1.34256869959e-11, -1.20354184506e-11, -1.06451499054e-11, -9.25488136007e-12, -7.86461281479e-12, -6.88153621295e-12, -5.8984596111e-12, -4.91538300925e-12, -3.9323064074e-12, -2.94922980555e-12, -1.9661532037e-12, -9.83076601849e-13, 0.0, 1.06274170556e-12, 2.12548341112e-12, 3.18822511668e-12, 4.25096682225e-12, 5.31370852781e-12, 6.37645023337e-12, 7.43919193893e-12, 8.50193364449e-12, 9.75943037664e-12, 1.10169271088e-11, 1.22744238409e-11, 1.35319205731e-11, 1.47894173052e-11, 1.60469140374e-11, 1.73044107695e-11],
-  [-1.8986761177e-11, -1.75964926318e-11, -1.62062240865e-11, -1.48159555412e-11, -1.34256869959e-11, -1.20354184506e-11, -1.06451499054e-11, -9.25488136007e-12, -7.86461281479e-12, -6.88153621295e-12, -5.8984596111e-12, -4.91538300925e-12, -3.9323064074e-12, -2.94922980555e-12, -1.9661532037e-12, -9.83076601849e-13, 0.0, 1.06274170556e-12, 2.12548341112e-12, 3.18822511668e-12, 4.25096682225e-12, 5.31370852781e-12, 6.37645023337e-12, 7.43919193893e-12, 8.50193364449e-12, 9.75943037664e-12, 1.10169271088e-11, 1.22744238409e-11, 1.35319205731e-11, 1.47894173052e-11, 1.60469140374e-11, 1.73044107695e-11],
-  [-1.8986761177e-11, -1.75964926318e-11, -1.62062240865e-11, -1.48159555412e-11, -1.34256869959e-11, -1.20354184506e-11, -1.06451499054e-11, -9.25488136007e-12, -7.86461281479e-12, -6.88153621295e-12, -5.8984596111e-12, -4.91538300925e-12, -3.9323064074e-12, -2.94922980555e-12, -1.9661532037e-12, -9.83076601849e-13, 0.0, 1.06274170556e-12, 2.12548341112e-12, 3.18822511668e-12, 4.25096682225e-12, 5.31370852781e-12, 6.37645023337e-12, 7.43919193893e-12, 8.50193364449e-12, 9.75943037664e-12, 1.10169271088e-11, 1.22744238409e-11, 1.35319205731e-11, 1.47894173052e-11, 1.60469140374e-11, 1.73044107695e-11],
+  [-1.76960976281e-11, -1.66074461874e-11, -1.55187947466e-11, -1.44301433059e-11, -1.33414918651e-11, -1.22528404244e-11, -1.11641889836e-11, -1.00755375429e-11, -8.98688610215e-12, -7.86352533938e-12, -6.74016457661e-12, -5.61680381384e-12, -4.49344305108e-12, -3.37008228831e-12, -2.24672152554e-12, -1.12336076277e-12, 0.0, 9.55572185329e-13, 1.91114437066e-12, 2.86671655599e-12, 3.82228874131e-12, 4.77786092664e-12, 5.73343311197e-12, 6.6890052973e-12, 7.64457748263e-12, 8.8960998471e-12, 1.01476222116e-11, 1.1399144576e-11, 1.26506669405e-11, 1.3902189305e-11, 1.51537116694e-11, 1.64052340339e-11],
+  [-1.76960976281e-11, -1.66074461874e-11, -1.55187947466e-11, -1.44301433059e-11, -1.33414918651e-11, -1.22528404244e-11, -1.11641889836e-11, -1.00755375429e-11, -8.98688610215e-12, -7.86352533938e-12, -6.74016457661e-12, -5.61680381384e-12, -4.49344305108e-12, -3.37008228831e-12, -2.24672152554e-12, -1.12336076277e-12, 0.0, 9.55572185329e-13, 1.91114437066e-12, 2.86671655599e-12, 3.82228874131e-12, 4.77786092664e-12, 5.73343311197e-12, 6.6890052973e-12, 7.64457748263e-12, 8.8960998471e-12, 1.01476222116e-11, 1.1399144576e-11, 1.26506669405e-11, 1.3902189305e-11, 1.51537116694e-11, 1.64052340339e-11],
+  [-1.76960976281e-11, -1.66074461874e-11, -1.55187947466e-11, -1.44301433059e-11, -1.33414918651e-11, -1.22528404244e-11, -1.11641889836e-11, -1.00755375429e-11, -8.98688610215e-12, -7.86352533938e-12, -6.74016457661e-12, -5.61680381384e-12, -4.49344305108e-12, -3.37008228831e-12, -2.24672152554e-12, -1.12336076277e-12, 0.0, 9.55572185329e-13, 1.91114437066e-12, 2.86671655599e-12, 3.82228874131e-12, 4.77786092664e-12, 5.73343311197e-12, 6.6890052973e-12, 7.64457748263e-12, 8.8960998471e-12, 1.01476222116e-11, 1.1399144576e-11, 1.26506669405e-11, 1.3902189305e-11, 1.51537116694e-11, 1.64052340339e-11],
 ]
-interval_uncal = [4.13308688144e-10, 4.12386034247e-10, 4.18113683979e-10, 4.2604866901e-10]
-detector_gain = [0.0188999777122, 2267983005.18]
-comparator_offset = 5.3616e-05
-comparator_sigma = 0.000641879665482
-bias_start = 1.001e-06
-ring_start = 1.89516594989e-08
+interval_uncal = [4.13954163679e-10, 4.1247195443e-10, 4.17951300954e-10, 4.24647881737e-10]
+detector_gain = [0.0188999753209, 2267983675.65]
+comparator_offset = 5.35924049999e-05
+comparator_sigma = 0.000641756868154
+bias_start = 1e-06
+ring_start = 1.8733498479e-08
 bias_tau = 0.0
 bias_tau_fast = 0.0
 detector_tau = 0.0

@@ -1,6 +1,6 @@
 # Fitted by the model bench (benches/model.py) at tt from its block runs on the schematic;
 # make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
-# vlow and vhigh (the pump's divider of vdd), bias_tau.
+# vlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and detector_tau (0, settled at once).
 corner = "tt"
 f_ref = 75000000.0
 n = 8
@@ -8,67 +8,67 @@ vdd = 1.8
 vmid = 0.9
 vlow = 0.55
 vhigh = 1.25
-icp = 4.8729155e-05
-r = 23384.7698243
-c1 = 1.36256817924e-11
-c2 = 2.49615067532e-13
-updn_mismatch = 9.21419630608e-05
-reset_delay = 5.73571530678e-10
-div_delay = -8.5311075586e-10
+icp = 4.8738372477e-05
+r = 23384.8937722
+c1 = 1.36256837874e-11
+c2 = 2.4981994828e-13
+updn_mismatch = 0.000102623164168
+reset_delay = 5.73571530504e-10
+div_delay = -8.53110755648e-10
 lockdet_window = 2.8e-10
 band_vctrl = [0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
 band_freq = [
-  [461189018.337, 469181731.3, 479566516.799, 489641006.357, 500031567.891, 511298249.927, 521449566.414],
-  [473779925.962, 481990847.743, 492659147.961, 503008680.858, 513682914.802, 525257188.188, 535685645.463],
-  [489841888.791, 498331175.09, 509361149.224, 520061549.272, 531097658.297, 543064319.664, 553846319.764],
-  [505568137.413, 514329970.079, 525714058.713, 536757992.369, 548148412.853, 560499260.824, 571627414.281],
-  [523895770.405, 532975233.162, 544772012.754, 556216306.218, 568019647.198, 580818232.66, 592349799.024],
-  [537289182.38, 546600761.89, 558699126.526, 570435993.716, 582541087.482, 595666869.186, 607493240.411],
-  [554805331.281, 564420477.322, 576913260.389, 589032760.842, 601532492.416, 615086187.345, 627298109.751],
-  [567715774.156, 578258914.565, 590010607.127, 602876896.742, 617079642.327, 629512992.921, 642966659.704],
-  [583048169.782, 593761166.807, 605775628.551, 618809001.274, 632879702.663, 645345251.834, 658876955.513],
-  [601592125.646, 612645851.541, 625042435.483, 638490337.058, 653008559.732, 665870578.021, 679832660.06],
-  [619338053.364, 630717845.064, 643480106.803, 657324698.226, 672271183.371, 685512608.964, 699886548.287],
-  [633373022.042, 645010693.941, 658062164.363, 672220491.405, 687505682.446, 701047175.172, 715746845.793],
-  [652727283.859, 664720573.287, 678170863.31, 692761832.664, 708514100.102, 722469386.258, 737618241.269],
-  [664573859.789, 676784819.623, 690479223.668, 705335009.631, 721373170.485, 735581736.014, 751005532.896],
-  [681213230.971, 693729924.608, 707767204.42, 722994944.43, 739434663.226, 753998977.92, 769808950.511],
-  [694646814.201, 707410338.108, 721724434.28, 737252466.627, 754016378.085, 768867902.311, 784989648.915],
-  [726104306.179, 739445833.818, 754408152.304, 770639380.783, 788162455.89, 803686540.178, 820538369.615],
-  [726201835.17, 739545154.818, 754509483.015, 770742891.643, 788268320.417, 803794489.871, 820648582.815],
-  [740936655.361, 754550714.363, 769818672.59, 786381461.214, 804262485.401, 820103684.788, 837299751.57],
-  [755056516.323, 768930015.345, 784488931.572, 801367353.483, 819589132.272, 835732213.786, 853255982.093],
-  [772370400.067, 786562026.467, 802477717.664, 819743171.577, 838382786.32, 854896038.053, 872821636.529],
-  [783710622.931, 798110615.945, 814259987.105, 831778938.685, 850692227.025, 867447932.32, 885636720.947],
-  [798893657.037, 813572624.942, 830034862.159, 847893213.043, 867172913.542, 884253231.567, 902794396.428],
-  [810970419.285, 825871287.068, 842582381.593, 860710694.638, 880281843.639, 897620362.412, 916441811.436],
-  [833061091.26, 848367855.701, 865534157.097, 884156281.762, 904260544.947, 922071361.503, 941405503.032],
-  [839782456.071, 855212719.675, 872517523.488, 891289896.55, 911556366.43, 929510885.528, 949001020.201],
-  [854451731.519, 870151530.15, 887758613.36, 906858901.24, 927479384.742, 945747532.427, 965578119.74],
-  [866985544.166, 882915640.574, 900780999.207, 920161466.084, 941084428.085, 959620548.24, 979742027.193],
-  [884597684.633, 900851388.623, 919079668.192, 938853834.258, 960201830.042, 979114497.135, 999644728.363],
-  [895035976.939, 911481475.365, 929924849.449, 949932351.561, 971532254.651, 990668092.063, 1011440580.94],
-  [906919862.952, 923583717.325, 942271974.253, 962545126.998, 984431823.908, 1003821738.38, 1024870035.04],
-  [917468723.963, 934326404.374, 953232034.229, 973740994.656, 995882267.227, 1015497715.97, 1036790836.42],
+  [460924376.255, 470340183.71, 480417446.711, 490505283.145, 500931834.567, 511637508.601, 522566271.172],
+  [473494164.068, 483166748.357, 493518826.629, 503881766.682, 514592658.758, 525590285.351, 536817084.289],
+  [489509084.498, 499508823.121, 510211038.147, 520924482.33, 531997647.265, 543367244.894, 554973766.129],
+  [505264128.893, 515585713.077, 526632383.146, 537690643.788, 549120202.936, 560855735.583, 572835817.315],
+  [523531798.193, 534226556.08, 545672615.111, 557130683.767, 568973475.114, 581133302.337, 593546520.243],
+  [536957294.114, 547926309.323, 559665892.108, 571417792.494, 583564281.434, 596035936.346, 608767479.914],
+  [554864122.132, 566198939.745, 578330022.361, 590473833.354, 603025391.917, 615912960.314, 629069084.316],
+  [565862757.882, 578764864.927, 591518375.878, 604655039.781, 618029874.344, 631278688.345, 644746036.423],
+  [589615072.712, 603058750.843, 616347595.5, 630035676.107, 643971924.682, 657776862.933, 671809508.315],
+  [598675457.013, 612325718.89, 625818768.027, 639717188.017, 653867589.475, 667884662.815, 682132942.371],
+  [616195586.021, 630245320.343, 644133241.124, 658438395.862, 673002906.261, 687430186.717, 702095439.599],
+  [630219559.554, 644589051.282, 658793046.761, 673423772.009, 688319755.585, 703075386.006, 718074404.859],
+  [649534998.287, 664344896.907, 678984227.024, 694063365.643, 709415892.425, 724623764.404, 740082484.365],
+  [661301693.683, 676379882.028, 691284411.925, 706636717.704, 722267364.228, 737750735.446, 753489498.898],
+  [677692128.513, 693144031.406, 708417971.707, 724150786.065, 740168839.873, 756035968.14, 772164818.567],
+  [690912517.858, 706665855.818, 722237759.499, 738277488.933, 754608022.256, 770784685.79, 787228177.148],
+  [722395931.037, 738867115.085, 755148597.28, 771919223.052, 788993904.028, 805907703.695, 823100489.962],
+  [722591062.476, 739066695.671, 755352575.772, 772127731.576, 789207024.713, 806125393.085, 823322823.417],
+  [736930402.452, 753732983.651, 770342046.232, 787450093.867, 804868314.239, 822122416.402, 839661118.322],
+  [751241042.934, 768369917.767, 785301515.994, 802741789.193, 820498258.454, 838087422.451, 855966712.923],
+  [768362825.232, 785882089.899, 803199581.763, 821037341.98, 839198504.786, 857188549.219, 875475332.495],
+  [779709962.764, 797487950.913, 815061186.49, 833162373.712, 851591739.515, 869847459.878, 888404301.306],
+  [794879956.284, 813003831.978, 830918971.446, 849372334.356, 868160260.871, 886771163.511, 905689045.81],
+  [807026848.584, 825427682.785, 843616590.975, 862351947.424, 881426980.084, 900322283.694, 919529258.046],
+  [828766622.891, 847663140.704, 866342023.619, 885582075.075, 905170952.976, 924575260.265, 944299634.117],
+  [835153402.365, 854195543.672, 873018372.908, 892406695.255, 912146532.231, 931700376.228, 951576753.337],
+  [850483874.766, 869875562.661, 889043912.688, 908788136.286, 928890327.083, 948803110.724, 969044348.049],
+  [862624424.172, 882292925.951, 901734901.743, 921760971.627, 942150118.647, 962347154.748, 982877333.168],
+  [879619370.288, 899675369.938, 919500380.712, 939920993.076, 960711835.718, 981306782.579, 1002241435.14],
+  [890711567.088, 911020477.375, 931095485.964, 951773606.813, 972826626.626, 993681280.369, 1014879923.58],
+  [902915696.364, 923502870.205, 943852937.534, 964814380.693, 986155859.515, 1007296254.34, 1028785351.83],
+  [912928177.312, 933743643.437, 954319373.761, 975513259.497, 997091395.131, 1018466216.94, 1040193608.19],
 ]
 count_divide = 2
 duty_code = [
-  [47.9421608273, 48.091904491, 48.2416481547, 48.3913918184, 48.5411354821, 48.6908791457, 48.8406228094, 48.9903664731, 49.1401101368, 49.2967333623, 49.4533565878, 49.6099798134, 49.7666030389, 49.9232262644, 50.07984949, 50.2364727155, 50.393095941, 50.5362442621, 50.6793925832, 50.8225409043, 50.9656892254, 51.1088375464, 51.2519858675, 51.3951341886, 51.5382825097, 51.676584932, 51.8148873544, 51.9531897767, 52.0914921991, 52.2297946214, 52.3680970438, 52.5063994661],
-  [47.9421608273, 48.091904491, 48.2416481547, 48.3913918184, 48.5411354821, 48.6908791457, 48.8406228094, 48.9903664731, 49.1401101368, 49.2967333623, 49.4533565878, 49.6099798134, 49.7666030389, 49.9232262644, 50.07984949, 50.2364727155, 50.393095941, 50.5362442621, 50.6793925832, 50.8225409043, 50.9656892254, 51.1088375464, 51.2519858675, 51.3951341886, 51.5382825097, 51.676584932, 51.8148873544, 51.9531897767, 52.0914921991, 52.2297946214, 52.3680970438, 52.5063994661],
-  [47.9421608273, 48.091904491, 48.2416481547, 48.3913918184, 48.5411354821, 48.6908791457, 48.8406228094, 48.9903664731, 49.1401101368, 49.2967333623, 49.4533565878, 49.6099798134, 49.7666030389, 49.9232262644, 50.07984949, 50.2364727155, 50.393095941, 50.5362442621, 50.6793925832, 50.8225409043, 50.9656892254, 51.1088375464, 51.2519858675, 51.3951341886, 51.5382825097, 51.676584932, 51.8148873544, 51.9531897767, 52.0914921991, 52.2297946214, 52.3680970438, 52.5063994661],
-  [47.9421608273, 48.091904491, 48.2416481547, 48.3913918184, 48.5411354821, 48.6908791457, 48.8406228094, 48.9903664731, 49.1401101368, 49.2967333623, 49.4533565878, 49.6099798134, 49.7666030389, 49.9232262644, 50.07984949, 50.2364727155, 50.393095941, 50.5362442621, 50.6793925832, 50.8225409043, 50.9656892254, 51.1088375464, 51.2519858675, 51.3951341886, 51.5382825097, 51.676584932, 51.8148873544, 51.9531897767, 52.0914921991, 52.2297946214, 52.3680970438, 52.5063994661],
+  [47.891557314, 48.0732041335, 48.254850953, 48.4364977724, 48.6181445919, 48.7997914113, 48.9814382308, 49.1630850502, 49.3447318697, 49.479414311, 49.6140967524, 49.7487791937, 49.8834616351, 50.0181440764, 50.1528265177, 50.2875089591, 50.4221914004, 50.5349188824, 50.6476463644, 50.7603738464, 50.8731013284, 50.9858288104, 51.0985562924, 51.2112837745, 51.3240112565, 51.453501294, 51.5829913315, 51.7124813691, 51.8419714066, 51.9714614441, 52.1009514817, 52.2304415192],
+  [47.891557314, 48.0732041335, 48.254850953, 48.4364977724, 48.6181445919, 48.7997914113, 48.9814382308, 49.1630850502, 49.3447318697, 49.479414311, 49.6140967524, 49.7487791937, 49.8834616351, 50.0181440764, 50.1528265177, 50.2875089591, 50.4221914004, 50.5349188824, 50.6476463644, 50.7603738464, 50.8731013284, 50.9858288104, 51.0985562924, 51.2112837745, 51.3240112565, 51.453501294, 51.5829913315, 51.7124813691, 51.8419714066, 51.9714614441, 52.1009514817, 52.2304415192],
+  [47.891557314, 48.0732041335, 48.254850953, 48.4364977724, 48.6181445919, 48.7997914113, 48.9814382308, 49.1630850502, 49.3447318697, 49.479414311, 49.6140967524, 49.7487791937, 49.8834616351, 50.0181440764, 50.1528265177, 50.2875089591, 50.4221914004, 50.5349188824, 50.6476463644, 50.7603738464, 50.8731013284, 50.9858288104, 51.0985562924, 51.2112837745, 51.3240112565, 51.453501294, 51.5829913315, 51.7124813691, 51.8419714066, 51.9714614441, 52.1009514817, 52.2304415192],
+  [47.891557314, 48.0732041335, 48.254850953, 48.4364977724, 48.6181445919, 48.7997914113, 48.9814382308, 49.1630850502, 49.3447318697, 49.479414311, 49.6140967524, 49.7487791937, 49.8834616351, 50.0181440764, 50.1528265177, 50.2875089591, 50.4221914004, 50.5349188824, 50.6476463644, 50.7603738464, 50.8731013284, 50.9858288104, 51.0985562924, 51.2112837745, 51.3240112565, 51.453501294, 51.5829913315, 51.7124813691, 51.8419714066, 51.9714614441, 52.1009514817, 52.2304415192],
 ]
 delay_code = [
-  [-2.73612507821e-11, -2.5618956073e-11, -2.38766613638e-11, -2.21343666546e-11, -2.03920719455e-11, -1.86497772363e-11, -1.69074825272e-11, -1.5165187818e-11, -1.34228931089e-11, -1.17450314703e-11, -1.00671698317e-11, -8.38930819305e-12, -6.71144655444e-12, -5.03358491583e-12, -3.35572327722e-12, -1.67786163861e-12, 0.0, 1.54563319503e-12, 3.09126639006e-12, 4.63689958509e-12, 6.18253278012e-12, 7.72816597515e-12, 9.27379917018e-12, 1.08194323652e-11, 1.23650655602e-11, 1.39107245627e-11, 1.54563835652e-11, 1.70020425676e-11, 1.85477015701e-11, 2.00933605725e-11, 2.1639019575e-11, 2.31846785775e-11],
-  [-2.73612507821e-11, -2.5618956073e-11, -2.38766613638e-11, -2.21343666546e-11, -2.03920719455e-11, -1.86497772363e-11, -1.69074825272e-11, -1.5165187818e-11, -1.34228931089e-11, -1.17450314703e-11, -1.00671698317e-11, -8.38930819305e-12, -6.71144655444e-12, -5.03358491583e-12, -3.35572327722e-12, -1.67786163861e-12, 0.0, 1.54563319503e-12, 3.09126639006e-12, 4.63689958509e-12, 6.18253278012e-12, 7.72816597515e-12, 9.27379917018e-12, 1.08194323652e-11, 1.23650655602e-11, 1.39107245627e-11, 1.54563835652e-11, 1.70020425676e-11, 1.85477015701e-11, 2.00933605725e-11, 2.1639019575e-11, 2.31846785775e-11],
-  [-2.73612507821e-11, -2.5618956073e-11, -2.38766613638e-11, -2.21343666546e-11, -2.03920719455e-11, -1.86497772363e-11, -1.69074825272e-11, -1.5165187818e-11, -1.34228931089e-11, -1.17450314703e-11, -1.00671698317e-11, -8.38930819305e-12, -6.71144655444e-12, -5.03358491583e-12, -3.35572327722e-12, -1.67786163861e-12, 0.0, 1.54563319503e-12, 3.09126639006e-12, 4.63689958509e-12, 6.18253278012e-12, 7.72816597515e-12, 9.27379917018e-12, 1.08194323652e-11, 1.23650655602e-11, 1.39107245627e-11, 1.54563835652e-11, 1.70020425676e-11, 1.85477015701e-11, 2.00933605725e-11, 2.1639019575e-11, 2.31846785775e-11],
+  [-2.72763519854e-11, -2.56013194834e-11, -2.39262869813e-11, -2.22512544793e-11, -2.05762219772e-11, -1.89011894752e-11, -1.72261569731e-11, -1.55511244711e-11, -1.3876091969e-11, -1.21415804729e-11, -1.04070689768e-11, -8.67255748065e-12, -6.93804598452e-12, -5.20353448839e-12, -3.46902299226e-12, -1.73451149613e-12, 0.0, 1.68094217521e-12, 3.36188435042e-12, 5.04282652563e-12, 6.72376870084e-12, 8.40471087605e-12, 1.00856530513e-11, 1.17665952265e-11, 1.34475374017e-11, 1.49101534487e-11, 1.63727694957e-11, 1.78353855427e-11, 1.92980015897e-11, 2.07606176367e-11, 2.22232336837e-11, 2.36858497307e-11],
+  [-2.72763519854e-11, -2.56013194834e-11, -2.39262869813e-11, -2.22512544793e-11, -2.05762219772e-11, -1.89011894752e-11, -1.72261569731e-11, -1.55511244711e-11, -1.3876091969e-11, -1.21415804729e-11, -1.04070689768e-11, -8.67255748065e-12, -6.93804598452e-12, -5.20353448839e-12, -3.46902299226e-12, -1.73451149613e-12, 0.0, 1.68094217521e-12, 3.36188435042e-12, 5.04282652563e-12, 6.72376870084e-12, 8.40471087605e-12, 1.00856530513e-11, 1.17665952265e-11, 1.34475374017e-11, 1.49101534487e-11, 1.63727694957e-11, 1.78353855427e-11, 1.92980015897e-11, 2.07606176367e-11, 2.22232336837e-11, 2.36858497307e-11],
+  [-2.72763519854e-11, -2.56013194834e-11, -2.39262869813e-11, -2.22512544793e-11, -2.05762219772e-11, -1.89011894752e-11, -1.72261569731e-11, -1.55511244711e-11, -1.3876091969e-11, -1.21415804729e-11, -1.04070689768e-11, -8.67255748065e-12, -6.93804598452e-12, -5.20353448839e-12, -3.46902299226e-12, -1.73451149613e-12, 0.0, 1.68094217521e-12, 3.36188435042e-12, 5.04282652563e-12, 6.72376870084e-12, 8.40471087605e-12, 1.00856530513e-11, 1.17665952265e-11, 1.34475374017e-11, 1.49101534487e-11, 1.63727694957e-11, 1.78353855427e-11, 1.92980015897e-11, 2.07606176367e-11, 2.22232336837e-11, 2.36858497307e-11],
 ]
-interval_uncal = [4.09859074772e-10, 4.08714596576e-10, 4.12909221092e-10, 4.19715509174e-10]
-detector_gain = [0.0179998384683, 2159929469.59]
-comparator_offset = 5.5331e-05
-comparator_sigma = 0.000796062893157
+interval_uncal = [4.23420220668e-10, 4.21324103424e-10, 4.26247697881e-10, 4.32263447155e-10]
+detector_gain = [0.0179998419529, 2159931196.07]
+comparator_offset = 5.5331235e-05
+comparator_sigma = 0.000796063067884
 bias_start = 1e-06
-ring_start = 2.88757332188e-08
+ring_start = 2.88757427499e-08
 bias_tau = 0.0
 bias_tau_fast = 0.0
 detector_tau = 0.0
