@@ -259,7 +259,8 @@ KICK_SPACING = 3                # cycles between kicks; the amplitude has settle
 KICK_CHARGE = 1e-15
 KICK_EDGE = 5e-12
 KICK_TOP = 1e-12
-ISF_STEPS_PER_CYCLE = 100
+# at tt the ISF's rms read 9% low at 100 steps a cycle and 2% high at 200, against 400
+ISF_STEPS_PER_CYCLE = 200
 ISF_LEAD_CYCLES = 6
 BIAS_POINTS = 8
 ISF_START = 15e-9
