@@ -46,7 +46,10 @@ STEP_CYCLES = 100
 # At ss_hot the 2 ns start leaves a tail on R C1 (0.42 us) that still read 172 ppm over the last 32
 # of 120 cycles, so the lock figures are read after 160.
 SETTLE_CYCLES = 160
-SETTLE_MAX_STEP = 50e-12
+# The step's settling is read against a band of 1% of the step, 2.7 ps of a divider period. At 50 ps
+# the pump's pulses moved the phase error by up to 8 ps from cycle to cycle at ff_cold, all of it
+# numerical (0.8 ps at 25 ps), and the settling time was set by the last noise excursion past the band.
+SETTLE_MAX_STEP = 25e-12
 TRANSISTOR_START_PS = 100       # inside the lock detector's window, three times the static error
 # The divider starts counting on the first clock rise after ready, so a release with ready close to a
 # clock rise can start one ring period early or late in a deck that differs a little from the latency
