@@ -497,3 +497,50 @@ Loop bench: ten cycles at ss_hot start far from lock
   The trial run before the fit's levels were settled had started 148 ps from lock. The cause is not
   traced yet. The first suspect is the whole deck's divider latency against the fit deck's at the new
   lock vctrl, which sets where the ten cycles start.
+
+Cal bench: one code step for every spacing mode
+  At ss_hot sample 2 stopped on the bench's own check that the plant stays within one code step of
+  the detector at the final codes (1.02 steps in mode 5). The check used the mode-4 step for every
+  spacing mode, but Ib takes part in both averages of mode 5 and Q in both of mode 6, so one code of
+  their searches moves the mode twice as far, and the sample sat at half a real step. The residual
+  itself came from the trims' mid-code carry, which the plant's smooth tables miss (delay_qb 16 to 15
+  stepped 1.4 LSB there). Each mode's step now comes from the plant's own response to the code its
+  search moves, the limit stays one step, and a sample that fails the check prints its figures first.
+
+Cal bench: a solved edge set taken for a failure
+  On the new qed front end ss_hot sample 1 stopped with "no edges reproduce the detector's spacing
+  outputs": the solver had stopped with its "not making good progress" flag at an error of 1e-26 s,
+  and the bench failed on any flag but success. The solution is now judged by its error alone.
+
+qed: calibrated duty worse than uncalibrated at ff_cold
+  The first resized qed gave 1.15% of calibrated duty error at ff_cold against 1.03% uncalibrated. Its
+  gating nand, with the nfet stacked on the enable, moved the duty balance by 0.7% from ss_hot to
+  ff_cold, and it had been centred with ideal 50 ps edges, which read about 0.24% higher than the
+  obuf's edges. The front end is now two plain inverters, the first gated by its header and held low
+  while idle, with XP3 sized for the obuf's edges: +0.23, +0.12 and -0.27% at ss_hot, tt and ff_cold
+  without mismatch, and the calibrated duty is below the uncalibrated in all 24 samples.
+
+qed-ripple: one-LSB duty step and mode change on ideal edges
+  On the inverter front end the qed-ripple bench's one-LSB duty step reads high on both sides,
+  because its ideal 40 ps edges put the duty balance at +0.32%, more than half the 0.25% step, and its
+  change to mode 4 no longer settles to the right sign, because the LSB run reads mode 4's midpoint
+  1.9 mV off against a half step of about 1.7 mV. The offset's cause is not found. Driving the bench's
+  phases through trims and obufs as in service is the planned fix (pending row qed-cost).
+
+Oscillator bench: the trim's input stage as the ring's load
+  Placing only the trim's input inverter and stage a, with capacitors taken from the whole trim's node
+  capacitance at mid-code, ran the ring 0.22 to 0.24% fast against the whole loads, beyond the 0.2%
+  allowed: bank a's load is nonlinear, and the stages beyond a reach the ring through each stage's
+  Miller coupling. The band bench now places trim_mid, the trim at mid-code with its code drivers
+  replaced by the levels they hold and each bank's units merged, with the divider and lock detector
+  cut to the parts that move while held. It agrees with the whole loads within 0.032% at three
+  corners and takes 6.6 to 7.6 CPU minutes a corner against 45 to 52.
+
+Oscillator: balanced state after a forced common-mode start
+  The start-up bench releases the ring from a forced common-mode state (stages 1 and 3 high, 2 and 4
+  low) with en already high. The second-cut ring, with its latch at a quarter of the inverter and wide
+  starve devices, settles at a balanced state there and never oscillates at code 31 at tt and at both
+  codes at ss_hot (make osc-start); the first cut left that state within 7 ns. Every start through en
+  from standby runs in the differential mode, because the clamps set each stage before they let go.
+  A latch ratio with no stable balanced state at any code and corner, or a restart of en by the logic
+  when the band search counts no edges, is the planned fix (pending row osc-start).
