@@ -540,7 +540,7 @@ Oscillator: balanced state after a forced common-mode start
   The start-up bench releases the ring from a forced common-mode state (stages 1 and 3 high, 2 and 4
   low) with en already high. The second-cut ring, with its latch at a quarter of the inverter and wide
   starve devices, settles at a balanced state there and never oscillates at code 31 at tt and at both
-  codes at ss_hot (make osc-start); the first cut left that state within 7 ns. Every start through en
+  codes at ss_hot (make osc-start); the first cut left that state within 11 ns at every corner. Every start through en
   from standby runs in the differential mode, because the clamps set each stage before they let go.
   A latch ratio with no stable balanced state at any code and corner, or a restart of en by the logic
   when the band search counts no edges, is the planned fix (pending row osc-start).
