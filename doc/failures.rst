@@ -544,3 +544,21 @@ Oscillator: balanced state after a forced common-mode start
   from standby runs in the differential mode, because the clamps set each stage before they let go.
   A latch ratio with no stable balanced state at any code and corner, or a restart of en by the logic
   when the band search counts no edges, is the planned fix (pending row osc-start).
+
+Jitter, attempt three
+  On a copy of the oscillator (variant t5, not taken into the cells) the bias chain was built from
+  attempt two's lessons: a degenerated vbias family, a 3:1 sum mirror, each dac bit steered between
+  the sum node and a dump diode so that no dac device leaves saturation, the base device and the
+  starve pfets at L 2, a degenerated fold mirror at W 96 and a transmission-gate bypass. S_I/I² at a
+  stage fell to 1.83e-15, 2.34e-15 and 1.59e-15 /Hz at 1 MHz at tt, ss_hot and ff_cold (the
+  bias-noise deck), the woken ring ran 1.1% fast 70 ns after en, and the bands cover 405 to 683 MHz at
+  ss_hot with the extraction headroom. The model bench at tt gave 12.9 ps against 41.6 ps on the
+  second cut: the bias line fell from 41.1 to 7.7 ps, but the ring line rose from 5.6 to 10.0 ps.
+  Every step toward a quiet bias moved the ring. The starve pfets at low gm/ID shrank the swing, and
+  with both starve sides as current sources at L 2 the rails had no single steady state (the woken
+  and the clean ring ended 4.4% apart), so the n side was made the stronger one. The ring then runs
+  on its pfet side alone, with d ln f / d ln I_p at 1.68 against 0.62 and a larger impulse
+  sensitivity (-90.8 dBc/Hz at 1 MHz free-running against the plan's -95). Kv fell to 77 MHz/V and
+  peaking rose to 1.52 dB. The next step keeps the bias chain of t5, gives the ring a defined n rail
+  without making the n side the current source, and resizes the stage for its impulse sensitivity
+  at about 120 µA a stage, because the bias line and the pump already take 8.2 ps of the 10.
