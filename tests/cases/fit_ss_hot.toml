@@ -1,6 +1,6 @@
 # Fitted by the model bench (benches/model.py) at ss_hot from its block runs on the schematic;
 # make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
-# vlow and vhigh (the pump's divider of vdd), bias_tau.
+# vlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and detector_tau (0, settled at once).
 corner = "ss_hot"
 f_ref = 75000000.0
 n = 8
@@ -8,67 +8,67 @@ vdd = 1.71
 vmid = 0.855
 vlow = 0.5225
 vhigh = 1.1875
-icp = 3.927895e-05
-r = 27781.1261128
-c1 = 1.52615252742e-11
-c2 = 2.74353935067e-13
-updn_mismatch = 0.000196033753448
-reset_delay = 7.64573195659e-10
-div_delay = 9.63530227555e-10
+icp = 3.93542166295e-05
+r = 27781.8531695
+c1 = 1.52615341094e-11
+c2 = 2.74796434205e-13
+updn_mismatch = 0.00020092792278
+reset_delay = 7.64530091755e-10
+div_delay = 9.6437829711e-10
 lockdet_window = 2.8e-10
 band_vctrl = [0.45, 0.6, 0.75, 0.855, 0.9, 1.05, 1.2, 1.35]
 band_freq = [
-  [550744219.029, 557752706.613, 569148126.215, 576008176.653, 580629668.955, 589690792.893, 600329391.686, 610504354.727],
-  [565904727.113, 573172949.844, 583674589.109, 591632959.22, 596091872.021, 604468222.257, 615142198.839, 625571146.006],
-  [581881918.822, 589465177.466, 599808053.175, 607669876.929, 611567309.49, 620871352.992, 631471426.63, 641864776.918],
-  [600188556.564, 608010392.769, 618678666.591, 626787831.867, 630807881.893, 640404640.718, 651338204.197, 662058540.584],
-  [619066765.183, 627134627.831, 638138459.365, 646502688.675, 650649184.535, 660547797.858, 671825263.416, 682882795.08],
-  [631347746.99, 639575659.053, 650797783.448, 659327941.465, 663556695.077, 673651676.057, 685152862.798, 696429752.62],
-  [648513556.244, 656965178.252, 668492422.682, 677254508.453, 681598238.286, 691967693.228, 703781587.473, 715365086.356],
-  [661744781.232, 670368836.508, 682131264.248, 691072117.49, 695504469.783, 706085486.365, 718140412.26, 729960242.177],
-  [686897650.402, 695849505.369, 708059022.099, 717339716.497, 721940542.166, 732923742.389, 745436875.108, 757705975.868],
-  [693893153.647, 702936176.097, 715270036.991, 724645247.84, 729292929.239, 740387984.573, 753028553.541, 765422605.281],
-  [709137536.721, 718379228.516, 730984056.344, 740565234.502, 745315022.451, 756653828.963, 769572103.042, 782238444.07],
-  [723547609.508, 732977097.668, 745838062.672, 755613935.748, 760460242.054, 772029459.479, 785210240.139, 798133968.326],
-  [741599078.128, 751263818.409, 764445645.929, 774465412.929, 779432627.583, 791290480.286, 804800102.401, 818046258.954],
-  [752596488.389, 762404550.199, 775781855.262, 785950208.596, 790991083.667, 803024780.266, 816734740.894, 830177328.945],
-  [767611573.976, 777615316.858, 791259513.121, 801630735.719, 806772181.51, 819045962.918, 833029451.573, 846740233.289],
-  [780542527.473, 790714790.395, 804588832.681, 815134765.774, 820362822.813, 832843364.647, 847062414.942, 861004164.359],
-  [813743880.692, 824348833.549, 838813025.586, 849807543.14, 855257982.128, 868269399.428, 883093274.822, 897628053.998],
-  [809647005.944, 820198567.108, 834589937.727, 845529102.286, 850952100.495, 863898010.517, 878647253.631, 893108856.011],
-  [823563684.731, 834296612.201, 848935349.983, 860062543.199, 865578755.023, 878747186.798, 893749948.393, 908460125.119],
-  [835523738.855, 846412533.317, 861263859.511, 872552645.37, 878148965.379, 891508633.315, 906729269.791, 921653072.389],
-  [852095151.753, 863199909.807, 878345790.718, 889858473.426, 895565788.402, 909190426.156, 924712942.088, 939932736.869],
-  [860959471.688, 872179752.203, 887483195.252, 899115644.047, 904882332.047, 918648706.493, 934332702.686, 949710828.529],
-  [876318743.803, 887739190.931, 903315643.052, 915155611.426, 921025175.499, 935037138.15, 951000932.375, 966653399.609],
-  [887401912.365, 898966798.65, 914740252.656, 926729966.046, 932673764.944, 946862942.73, 963028637.717, 978879068.23],
-  [909527161.99, 921380391.124, 937547118.575, 949835766.866, 955927760.209, 970470711.292, 987039459.317, 1003285082.5],
-  [913531892.498, 925437312.474, 941675223.491, 954017979.813, 960136796.755, 974743781.769, 991385483.494, 1007702637.63],
-  [927848330.145, 939940326.205, 956432710.045, 968968896.179, 975183604.312, 990019503.053, 1006922005.62, 1023494874.44],
-  [938177752.817, 950404364.992, 967080352.983, 979756100.251, 986039994.634, 1001041056.43, 1018131728.86, 1034889097.84],
-  [954168405.698, 966603412.829, 983563632.603, 996455430.053, 1002846429.48, 1018103175.0, 1035485147.25, 1052528135.1],
-  [962510305.226, 975054026.479, 992162522.436, 1005167027.54, 1011613900.83, 1027004029.76, 1044537965.4, 1061729953.04],
-  [975363321.076, 988074546.664, 1005411503.31, 1018589665.89, 1025122628.41, 1040718271.57, 1058486349.07, 1075907912.32],
-  [985438711.854, 998281242.938, 1015797288.35, 1029111579.83, 1035712027.1, 1051468771.46, 1069420391.15, 1087021917.15],
+  [555364769.989, 565269337.728, 575118205.339, 582136546.133, 584877546.981, 595091879.903, 605109514.485, 615236668.149],
+  [569353542.608, 579507590.964, 589604536.194, 596799658.049, 599609700.435, 610081316.477, 620351279.654, 630733520.528],
+  [582636723.579, 593116090.419, 603564747.751, 610722652.274, 613809755.694, 624652932.542, 635136201.768, 645575644.405],
+  [599667841.202, 610453531.557, 621207614.731, 628574752.742, 631752095.619, 642912230.552, 653701937.365, 664446536.488],
+  [618371656.52, 629493755.711, 640583261.884, 648180183.083, 651456628.214, 662964851.019, 674091091.942, 685170818.254],
+  [630657287.771, 642000357.648, 653310186.959, 661058041.616, 664399582.222, 676136447.107, 687483741.003, 698783596.149],
+  [647865158.927, 659517731.428, 671136156.372, 679095415.999, 682528132.592, 694585245.038, 706242156.813, 717850335.441],
+  [660785002.774, 672669952.977, 684520074.648, 692638059.266, 696139231.712, 708436789.269, 720326165.281, 732165836.301],
+  [686074422.672, 698414231.104, 710717878.054, 719146552.413, 722781720.969, 735549927.975, 747894331.599, 760187127.933],
+  [693025546.986, 705490379.088, 717918683.33, 726432754.785, 730104753.906, 743002325.003, 755471798.854, 767889142.545],
+  [708040357.942, 720775248.051, 733472818.901, 742171352.782, 745922907.95, 759099912.601, 771839545.025, 784525917.857],
+  [722407813.216, 735401117.922, 748356346.092, 757231389.398, 761059070.595, 774503461.169, 787501604.422, 800445407.345],
+  [740102243.94, 753413802.583, 766686352.054, 775778777.891, 779700213.112, 793473906.379, 806790422.081, 820051266.46],
+  [751311180.711, 764824344.497, 778297908.314, 787528040.025, 791508865.85, 805491163.345, 819009359.265, 832471040.714],
+  [766479329.74, 780265309.488, 794010889.786, 803427367.737, 807488562.071, 821753146.822, 835544260.297, 849277718.336],
+  [780727882.603, 794770138.356, 808771243.65, 818362770.267, 822499460.625, 837029218.463, 851076703.379, 865065461.065],
+  [812474695.6, 827087952.95, 841658386.535, 851639934.321, 855944835.318, 871065418.096, 885684117.242, 900241701.128],
+  [808452650.925, 822993567.346, 837491871.996, 847424007.497, 851707597.671, 866753328.076, 881299659.354, 895785177.915],
+  [821798028.376, 836578976.193, 851316608.833, 861412697.161, 865766997.88, 881061092.801, 895847544.86, 910572180.347],
+  [833816589.248, 848813704.195, 863766870.492, 874010611.221, 878428592.342, 893946359.022, 908949058.708, 923889037.774],
+  [850418573.184, 865714293.201, 880965189.515, 891412891.668, 895918838.478, 911745576.839, 927046992.793, 942284439.306],
+  [860569174.755, 876047464.585, 891480395.696, 902052801.689, 906612531.509, 922628177.922, 938112231.675, 953531552.448],
+  [874610887.811, 890341733.404, 906026480.169, 916771393.726, 921405523.629, 937682493.73, 953419197.295, 969090111.645],
+  [885889114.507, 901822811.499, 917709815.214, 928593285.896, 933287173.536, 949774037.387, 965713667.891, 981586660.819],
+  [908351617.44, 924689327.429, 940979160.19, 952138590.909, 956951496.227, 973856399.109, 990200193.059, 1006475659.78],
+  [913016816.988, 929438435.758, 945811931.408, 957028675.804, 961866299.703, 978858024.411, 995285758.388, 1011644814.21],
+  [925733093.44, 942383428.528, 958984970.248, 970357938.734, 975262939.885, 992491321.207, 1009147856.67, 1025734757.45],
+  [936756867.729, 953605477.608, 970404713.08, 981913112.652, 986876523.322, 1004310062.9, 1021164946.99, 1037949367.18],
+  [952589564.025, 969722942.484, 986806112.03, 998509022.047, 1003556322.33, 1021284516.74, 1038424275.46, 1055492379.32],
+  [961171957.856, 978459700.175, 995696781.221, 1007505129.07, 1012597903.21, 1030485820.5, 1047780000.56, 1065001880.19],
+  [973858342.095, 991374263.086, 1008838854.13, 1020803058.84, 1025963051.85, 1044087069.44, 1061609513.14, 1079058702.13],
+  [985064333.076, 1002781806.23, 1020447358.79, 1032549233.18, 1037768601.19, 1056101168.18, 1073825239.1, 1091475212.37],
 ]
 count_divide = 2
 duty_code = [
-  [46.6716911027, 46.903385794, 47.1350804853, 47.3667751765, 47.5984698678, 47.8301645591, 48.0618592504, 48.2935539416, 48.5252486329, 48.7308062321, 48.9363638312, 49.1419214304, 49.3474790295, 49.5530366287, 49.7585942279, 49.964151827, 50.1697094262, 50.3456937857, 50.5216781453, 50.6976625049, 50.8736468645, 51.049631224, 51.2256155836, 51.4015999432, 51.5775843028, 51.7726721615, 51.9677600202, 52.1628478789, 52.3579357375, 52.5530235962, 52.7481114549, 52.9431993136],
-  [46.6716911027, 46.903385794, 47.1350804853, 47.3667751765, 47.5984698678, 47.8301645591, 48.0618592504, 48.2935539416, 48.5252486329, 48.7308062321, 48.9363638312, 49.1419214304, 49.3474790295, 49.5530366287, 49.7585942279, 49.964151827, 50.1697094262, 50.3456937857, 50.5216781453, 50.6976625049, 50.8736468645, 51.049631224, 51.2256155836, 51.4015999432, 51.5775843028, 51.7726721615, 51.9677600202, 52.1628478789, 52.3579357375, 52.5530235962, 52.7481114549, 52.9431993136],
-  [46.6716911027, 46.903385794, 47.1350804853, 47.3667751765, 47.5984698678, 47.8301645591, 48.0618592504, 48.2935539416, 48.5252486329, 48.7308062321, 48.9363638312, 49.1419214304, 49.3474790295, 49.5530366287, 49.7585942279, 49.964151827, 50.1697094262, 50.3456937857, 50.5216781453, 50.6976625049, 50.8736468645, 51.049631224, 51.2256155836, 51.4015999432, 51.5775843028, 51.7726721615, 51.9677600202, 52.1628478789, 52.3579357375, 52.5530235962, 52.7481114549, 52.9431993136],
-  [46.6716911027, 46.903385794, 47.1350804853, 47.3667751765, 47.5984698678, 47.8301645591, 48.0618592504, 48.2935539416, 48.5252486329, 48.7308062321, 48.9363638312, 49.1419214304, 49.3474790295, 49.5530366287, 49.7585942279, 49.964151827, 50.1697094262, 50.3456937857, 50.5216781453, 50.6976625049, 50.8736468645, 51.049631224, 51.2256155836, 51.4015999432, 51.5775843028, 51.7726721615, 51.9677600202, 52.1628478789, 52.3579357375, 52.5530235962, 52.7481114549, 52.9431993136],
+  [46.763796324, 46.9844636016, 47.2051308792, 47.4257981568, 47.6464654344, 47.8671327121, 48.0877999897, 48.3084672673, 48.5291345449, 48.7286005184, 48.928066492, 49.1275324655, 49.3269984391, 49.5264644126, 49.7259303862, 49.9253963597, 50.1248623333, 50.3070631227, 50.4892639122, 50.6714647016, 50.8536654911, 51.0358662805, 51.21806707, 51.4002678594, 51.5824686489, 51.781511141, 51.9805536332, 52.1795961253, 52.3786386175, 52.5776811096, 52.7767236018, 52.9757660939],
+  [46.763796324, 46.9844636016, 47.2051308792, 47.4257981568, 47.6464654344, 47.8671327121, 48.0877999897, 48.3084672673, 48.5291345449, 48.7286005184, 48.928066492, 49.1275324655, 49.3269984391, 49.5264644126, 49.7259303862, 49.9253963597, 50.1248623333, 50.3070631227, 50.4892639122, 50.6714647016, 50.8536654911, 51.0358662805, 51.21806707, 51.4002678594, 51.5824686489, 51.781511141, 51.9805536332, 52.1795961253, 52.3786386175, 52.5776811096, 52.7767236018, 52.9757660939],
+  [46.763796324, 46.9844636016, 47.2051308792, 47.4257981568, 47.6464654344, 47.8671327121, 48.0877999897, 48.3084672673, 48.5291345449, 48.7286005184, 48.928066492, 49.1275324655, 49.3269984391, 49.5264644126, 49.7259303862, 49.9253963597, 50.1248623333, 50.3070631227, 50.4892639122, 50.6714647016, 50.8536654911, 51.0358662805, 51.21806707, 51.4002678594, 51.5824686489, 51.781511141, 51.9805536332, 52.1795961253, 52.3786386175, 52.5776811096, 52.7767236018, 52.9757660939],
+  [46.763796324, 46.9844636016, 47.2051308792, 47.4257981568, 47.6464654344, 47.8671327121, 48.0877999897, 48.3084672673, 48.5291345449, 48.7286005184, 48.928066492, 49.1275324655, 49.3269984391, 49.5264644126, 49.7259303862, 49.9253963597, 50.1248623333, 50.3070631227, 50.4892639122, 50.6714647016, 50.8536654911, 51.0358662805, 51.21806707, 51.4002678594, 51.5824686489, 51.781511141, 51.9805536332, 52.1795961253, 52.3786386175, 52.5776811096, 52.7767236018, 52.9757660939],
 ]
 delay_code = [
-  [-3.69924725002e-11, -3.46496579726e-11, -3.23068434451e-11, -2.99640289175e-11, -2.762121439e-11, -2.52783998625e-11, -2.29355853349e-11, -2.05927708074e-11, -1.82499562798e-11, -1.59687117448e-11, -1.36874672099e-11, -1.14062226749e-11, -9.12497813991e-12, -6.84373360493e-12, -4.56248906996e-12, -2.28124453498e-12, 0.0, 2.13144366128e-12, 4.26288732256e-12, 6.39433098384e-12, 8.52577464511e-12, 1.06572183064e-11, 1.27886619677e-11, 1.49201056289e-11, 1.70515492902e-11, 1.92301250021e-11, 2.1408700714e-11, 2.35872764259e-11, 2.57658521378e-11, 2.79444278496e-11, 3.01230035615e-11, 3.23015792734e-11],
-  [-3.69924725002e-11, -3.46496579726e-11, -3.23068434451e-11, -2.99640289175e-11, -2.762121439e-11, -2.52783998625e-11, -2.29355853349e-11, -2.05927708074e-11, -1.82499562798e-11, -1.59687117448e-11, -1.36874672099e-11, -1.14062226749e-11, -9.12497813991e-12, -6.84373360493e-12, -4.56248906996e-12, -2.28124453498e-12, 0.0, 2.13144366128e-12, 4.26288732256e-12, 6.39433098384e-12, 8.52577464511e-12, 1.06572183064e-11, 1.27886619677e-11, 1.49201056289e-11, 1.70515492902e-11, 1.92301250021e-11, 2.1408700714e-11, 2.35872764259e-11, 2.57658521378e-11, 2.79444278496e-11, 3.01230035615e-11, 3.23015792734e-11],
-  [-3.69924725002e-11, -3.46496579726e-11, -3.23068434451e-11, -2.99640289175e-11, -2.762121439e-11, -2.52783998625e-11, -2.29355853349e-11, -2.05927708074e-11, -1.82499562798e-11, -1.59687117448e-11, -1.36874672099e-11, -1.14062226749e-11, -9.12497813991e-12, -6.84373360493e-12, -4.56248906996e-12, -2.28124453498e-12, 0.0, 2.13144366128e-12, 4.26288732256e-12, 6.39433098384e-12, 8.52577464511e-12, 1.06572183064e-11, 1.27886619677e-11, 1.49201056289e-11, 1.70515492902e-11, 1.92301250021e-11, 2.1408700714e-11, 2.35872764259e-11, 2.57658521378e-11, 2.79444278496e-11, 3.01230035615e-11, 3.23015792734e-11],
+  [-3.68745669401e-11, -3.45399233604e-11, -3.22052797808e-11, -2.98706362011e-11, -2.75359926215e-11, -2.52013490418e-11, -2.28667054621e-11, -2.05320618825e-11, -1.81974183028e-11, -1.5922741015e-11, -1.36480637271e-11, -1.13733864393e-11, -9.09870915141e-12, -6.82403186356e-12, -4.54935457571e-12, -2.27467728785e-12, 0.0, 2.16132298628e-12, 4.32264597257e-12, 6.48396895885e-12, 8.64529194514e-12, 1.08066149314e-11, 1.29679379177e-11, 1.5129260904e-11, 1.72905838903e-11, 1.9420438461e-11, 2.15502930317e-11, 2.36801476024e-11, 2.58100021731e-11, 2.79398567438e-11, 3.00697113145e-11, 3.21995658852e-11],
+  [-3.68745669401e-11, -3.45399233604e-11, -3.22052797808e-11, -2.98706362011e-11, -2.75359926215e-11, -2.52013490418e-11, -2.28667054621e-11, -2.05320618825e-11, -1.81974183028e-11, -1.5922741015e-11, -1.36480637271e-11, -1.13733864393e-11, -9.09870915141e-12, -6.82403186356e-12, -4.54935457571e-12, -2.27467728785e-12, 0.0, 2.16132298628e-12, 4.32264597257e-12, 6.48396895885e-12, 8.64529194514e-12, 1.08066149314e-11, 1.29679379177e-11, 1.5129260904e-11, 1.72905838903e-11, 1.9420438461e-11, 2.15502930317e-11, 2.36801476024e-11, 2.58100021731e-11, 2.79398567438e-11, 3.00697113145e-11, 3.21995658852e-11],
+  [-3.68745669401e-11, -3.45399233604e-11, -3.22052797808e-11, -2.98706362011e-11, -2.75359926215e-11, -2.52013490418e-11, -2.28667054621e-11, -2.05320618825e-11, -1.81974183028e-11, -1.5922741015e-11, -1.36480637271e-11, -1.13733864393e-11, -9.09870915141e-12, -6.82403186356e-12, -4.54935457571e-12, -2.27467728785e-12, 0.0, 2.16132298628e-12, 4.32264597257e-12, 6.48396895885e-12, 8.64529194514e-12, 1.08066149314e-11, 1.29679379177e-11, 1.5129260904e-11, 1.72905838903e-11, 1.9420438461e-11, 2.15502930317e-11, 2.36801476024e-11, 2.58100021731e-11, 2.79398567438e-11, 3.00697113145e-11, 3.21995658852e-11],
 ]
-interval_uncal = [4.16592556153e-10, 4.17530017796e-10, 4.21950203979e-10, 4.25946948207e-10]
-detector_gain = [0.0170947966223, 2049370317.6]
-comparator_offset = 5.57995e-05
-comparator_sigma = 0.000989730113562
-bias_start = 8.10362965e-07
-ring_start = 3.17336138804e-08
+interval_uncal = [4.1756277967e-10, 4.1883599051e-10, 4.22965981933e-10, 4.2630881801e-10]
+detector_gain = [0.0170950492402, 2049416805.39]
+comparator_offset = 5.57986799999e-05
+comparator_sigma = 0.00098901533131
+bias_start = 8.0850809109e-07
+ring_start = 3.18175933197e-08
 bias_tau = 0.0
 bias_tau_fast = 0.0
 detector_tau = 0.0
