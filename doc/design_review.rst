@@ -205,10 +205,10 @@ Findings of the review of the first loop
        gain: Icp 50 µA, R 23.4 kΩ, C1 13.6 pF, C2 0.18 pF.
      - ``make osc-tuning`` at three corners, ten vctrl points on the four bands around 600 MHz: Kv
        87.7, 71.1 and 102.9 MHz/V at vmid at tt, ss_hot and ff_cold, within +4.9%, -1.9% and -3.7%
-       of it over 0.55 to 1.25 V (schematic), so the linearity is met. The model bench with settled
-       tuning points gives fn 0.996 and 0.755 MHz and ζ 1.00 and 1.01 at tt and ss_hot, so ss_hot
-       sits below 0.8 MHz, because the pair's gain follows 1/R as Icp does. The transistor step of the
-       resized loop was started and stopped before it finished. Open (pending row loop-sizing).
+       of it over 0.55 to 1.25 V (schematic), so the linearity is met. The whole transistor step at
+       tt (``make loop-step``) gives fn 0.97 MHz and ζ 0.94. The model bench gives fn 1.00, 0.75 and
+       1.22 MHz and ζ 1.00, 1.01 and 0.91 at tt, ss_hot and ff_cold, so ss_hot sits below 0.8 MHz,
+       because the pair's gain follows 1/R as Icp does. Open (pending row loop-sizing).
    * - 17
      - The ring's current came through the beta multiplier and the mirrors with no filtering, about
        4e-13 /Hz of S_I/I² at 1 MHz, which integrates to tens of ps through the loop.
@@ -216,20 +216,22 @@ Findings of the review of the first loop
      - The dac's gate line is low-passed by 5 MΩ and 15.5 pF (a pole near 2 kHz) behind a switch
        that the logic closes while the band moves (bias_fast).
      - ``make bias-noise`` at three corners: the filter removes the beta multiplier and the reference
-       mirror, and S_I/I² at 1 MHz is 9.3e-14, 1.0e-13 and 8.6e-14 /Hz at tt, ss_hot and ff_cold
-       (schematic), against 2e-15, now set by the unfiltered dac base device (63% at tt) and the
-       starve devices. A sizing for noise on a copy reached 3.8e-15 to 5.1e-15 /Hz but upset the
-       filtered bias after a wake and was not taken (doc/failures.rst, jitter attempt two). The model
-       bench prints the bias line apart (jitter_bias_ps). Open (pending rows bias-noise and jitter).
+       mirror, and S_I/I² at 1 MHz is 8.6e-14 to 9.6e-14 /Hz over the corners (schematic), against
+       2e-15, now set by the unfiltered dac base device and the starve devices. The model bench counts
+       the p and n sides with their correlation and prints the bias line apart (41.1, 48.2 and 39.3 ps).
+       Two sizings for noise on a copy of the oscillator were not taken (doc/failures.rst, jitter
+       attempts two and three). The third reached 1.8e-15, 2.3e-15 and 1.6e-15 /Hz and 12.9 ps at tt,
+       but its ring line rose to 10 ps. Open (pending rows bias-noise and jitter).
    * - 18
      - At ss_hot the first-cut ring was near its top speed, so an extraction ratio of 0.6 would have
        left no band at 600 MHz.
      - high
      - Ring inverters doubled against the fixed loads, the latch cut to a quarter of the inverter,
        wide starve devices.
-     - ``make osc-headroom`` at ss_hot with every ring node's capacitance raised for a ratio of 0.6:
-       the bands cover 394.9 to 701.5 MHz with 70% overlap, and 600 MHz falls on code 19 (schematic),
-       met. The drawn stage's ratio waits for the layout.
+     - ``make osc-headroom`` at ss_hot with every ring node's capacitance raised for a ratio of 0.6,
+       on the second cut: the bands cover 395.2 to 703.4 MHz with 70.4% overlap at least, and 600 MHz
+       falls on code 19 (schematic), met. Kv near 600 MHz falls from 72 to 35 MHz/V there, which the
+       loop must take on the drawn ring. The drawn stage's ratio waits for the layout.
    * - 19
      - At ff_cold the worst residual after the search plus 2.6% of drift did not fit inside vlow and
        vhigh.
@@ -239,9 +241,10 @@ Findings of the review of the first loop
      - The tuning curves give a step near 600 MHz of 2.96%, 2.87% and 2.97% at tt, ss_hot and
        ff_cold, which leaves +0.76% and +1.01% of fine range beyond half a step, a count and 2.6% of
        drift at tt and ff_cold, but -0.61% at ss_hot, where vmid sits only 0.305 V above 0.55 V. The
-       logic bench with the second cut's fits agrees: its band-drift cases pass at tt and ff_cold
-       (3.75% and 5.25%) and miss at ss_hot (2.25%), and no band choice of the logic reaches 2.6%
-       there. Open (pending rows band-residual and logic_bench).
+       logic bench with fits from the settled tuning points passes its band-drift cases at every
+       corner (3.00% of drift at ss_hot, where the band the search picks leaves 2.93% of static room),
+       so the band in use meets it, while the worst case of half a step does not. Open (pending row
+       band-residual).
    * - 20
      - lockdet held its miss flip-flop in reset while clr was high, a whole logic cycle, so misses
        were lost and the flag could rise on an unreachable reference.
@@ -265,9 +268,9 @@ Findings of the review of the first loop
        an hour.
      - medium
      - No vmid level in the osc bench, plain decks, a CPU budget for every bench.
-     - The osc bench needs 50 steps a cycle at the default trtol for its drift check, and the four trims
-       with their obufs take two thirds of every step, so it takes 45 to 52 CPU minutes a corner against
-       15. The model and loop benches take 21 to 28 and 35 to 39 against 10 and 25 (pending row
-       model-time). In the clean-clone run of this session the spec check alone took 82 minutes, so
-       CI misses its 60, and the model row's circuit fault is held back until the jitter row can
-       catch it. CI prints its wall time. Open.
+     - The osc bench places the trims at mid-code without their code drivers, and the divider and
+       lock detector cut to what moves while held. Its band tables agree with the whole loads within
+       0.032% at three corners, and it takes 6.6 to 7.6 CPU minutes a corner against 15. The model
+       and loop benches take 22 to 25 and 45 to 52 against 10 and 25, and the cal bench up to 4.4 a
+       sample against 4 (pending row model-time). The model row's circuit fault is held back until the
+       jitter row can catch it. CI prints its wall time. Open.

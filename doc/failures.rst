@@ -481,22 +481,45 @@ Loop bench: lock frequency read on the filter's tail
   now read after 160 cycles, which gives 7.8 ppm there.
 
 
-Loop bench: fit level not settled at ff_cold
+Loop bench: fit level check tripped by scatter at ff_cold
   In the clean-clone CI run the loop bench stopped at ff_cold on its own settling check: the fit run's
-  upper level (1.104 V, 0.15 V above the preset) moved by 372 ppm between the two halves of its sixteen
-  read periods, against 300 ppm allowed. The check was added after the trial run at ff_cold, which
-  locked (42.9 ps, 23.7 ppm), and it was not run there before the commit. A slow tail of about 0.05%
-  follows the ring's start and the larger vctrl steps, and it is largest at ff_cold. Its cause is not
-  traced yet. A longer wait before the upper level, or the tail's cause found and removed, is the
-  planned fix. The lock rows at ff_cold are listed until then.
+  upper level (1.104 V) moved by 372 ppm between the two halves of its sixteen read periods, against
+  300 ppm allowed. The level had been flat for 25 ns before its window. Single ring periods scatter by
+  about 300 ppm rms at the 35 ps step, so halves of eight differ by 120 to 180 ppm rms, and in a run
+  with 48 periods a level halves of eight passed 300 ppm at 3 to 12% of window positions. A longer
+  wait would not have helped. Each level is now read over 32 periods in halves of 16 with the same
+  limit (at most 268 ppm over every window position of that run).
 
-Loop bench: ten cycles at ss_hot start far from lock
-  In the clean-clone CI run the loop bench's settling run at ss_hot locked (32.3 ps, 7.8 ppm), but its
-  ten cycles on the whole transistor deck started 1445 ps from lock instead of the intended 100 ps,
-  and one reference cycle held seven out_i cycles while the error fell to 501 ps, so the bench failed.
-  The trial run before the fit's levels were settled had started 148 ps from lock. The cause is not
-  traced yet. The first suspect is the whole deck's divider latency against the fit deck's at the new
-  lock vctrl, which sets where the ten cycles start.
+Loop bench: ten cycles at ss_hot started a ring period early
+  In the clean-clone CI run the ten cycles on the whole transistor deck at ss_hot started 1445 ps from
+  lock instead of about 100 ps, and one reference cycle held seven out_i cycles. The divider starts
+  counting on the first clock rise after ready, and the release edge put ready within 20 to 60 ps of
+  a clock rise, while the whole deck's ring sits up to about 90 ps from the fit deck's at release, so
+  it counted one clock earlier. At ff_cold ready sat at 0.93 of a clock period, close to the same
+  fault. The latency run now reads ready against the divider's clock, moves the release edge so that
+  ready falls half-way between two clock rises, and repeats; the ten cycles use that edge, and they
+  fail with the cause named if they start more than a quarter of an output period from where the
+  latency run put them.
+
+Loop bench: settling time set by numerical scatter at ff_cold
+  With the fit mended, the loop bench at ff_cold read model_agreement 69.3%: at its 50 ps step the
+  settling run's phase error jumped by up to 8 ps from cycle to cycle, 1.6% of the step against the
+  1% band, so the settling time came from the last excursion (2465 ns) and not from the loop's tail
+  (about 780 ns). At 25 ps the scatter is 0.8 ps and the same deck reads 799 ns against the model's
+  756 ns. The settling run now steps at 25 ps, at 1.3 to 1.5 times its CPU time.
+
+Model bench: stiff-rail stage points
+  The stage points held each stage's rails with voltage sources, so an inverter device's slow noise
+  went straight into the stage current. For 5 mV on every inverter nfet gate the model predicted
+  +3.75% of frequency where a transient of the ring moves +0.342%, so its flicker line read about 120
+  times too high in power. The bench now runs copies of the ring with an offset on each device group
+  in one transient beside a clean copy and refers each device's flicker to its gate (+0.344% for the
+  same test), and the bias line counts the p and n sides with their correlation. The copies are read
+  from 30 to 60 ns with 20 mV on the ring's nfets, because at ff_cold the shift still moved after 15 ns.
+
+Model bench: tuning sweep back and forth
+  Sweeping the second tuned code downward, to save a settling step, failed the bench's 0.1% check at
+  ss_hot: a band change at 1.35 V moved 1272 ppm after its 12 ns. The codes sweep upward again.
 
 Cal bench: one code step for every spacing mode
   At ss_hot sample 2 stopped on the bench's own check that the plant stays within one code step of
