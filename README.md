@@ -22,9 +22,8 @@ met, with the parts not built yet, are listed in `signoff/pending` with their re
 
 The oscillator stands in its second cut (a degenerated fine pair, a faster ring with headroom for its
 extraction, a band-bias filter, the dac re-centred), and the loop's pump and filter were resized from
-its measured gain. The band, static-error, lock window and cold-start rows are met at every corner, and the loop on
-transistors locks at tt. The jitter row is far from its limit, the loop bench fails at ss_hot and
-ff_cold, and the calibration and logic benches each keep one open case at ss_hot.
+its measured gain. The band, static-error, lock, cold-start, calibration and logic rows are met at
+every corner. The jitter row is not: the model puts it at 40 to 49 ps against 10.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
 model. None is from an extracted layout. Each names its run, and its record is in `doc/runs/`.
@@ -32,43 +31,39 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
 | Band coverage, low end (MHz) | ≤ 570 | 450.8 | 551.9 | 403.5 | schematic, `signoff sim signoff/seiq.toml osc` |
-| Band coverage, high end (MHz) | ≥ 630 | 1012.4 | 1061.1 | 1007.6 | schematic, `osc` bench |
-| Overlap of neighbouring bands (%) | ≥ 33.34 | 77.2 | 71.7 | 81.1 | schematic, `osc` bench |
+| Band coverage, high end (MHz) | ≥ 630 | 1012.6 | 1061.1 | 1007.9 | schematic, `osc` bench |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 77.2 | 71.5 | 81.1 | schematic, `osc` bench |
 | Static phase error (ps) | ≤ 150 | 38.9 | 42.9 | 42.2 | schematic, `signoff sim signoff/seiq.toml pdcp` |
-| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | 29.8, 1.55, 1971, 5.44 | fails | fails | schematic, `loop` bench in the clean-clone CI run of this session |
-| Model against transistors on a 2% step (%) | ≤ 20 | 1.75 | fails | fails | schematic and model, `loop` bench in the same run |
-| Cold start (µs) | ≤ 30 | 20.7 | 21.6 | 20.1 | model, `signoff sim signoff/seiq.toml model` (ff_cold from the clean-clone CI run) |
-| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 46.6 | 51.0 | 51.3 | model estimate, `model` bench |
+| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | 32.0, 1.15, 1969, 5.44 | 42.4, 12.5, 2856, 5.17 | 32.3, 0.17, 3221, 5.78 | schematic, `loop` bench in the clean-clone CI run of this session |
+| Model against transistors on a 2% step (%) | ≤ 20 | 5.81 | 10.08 | 5.12 | schematic and model, `loop` bench in the same run |
+| Cold start (µs) | ≤ 30 | 20.7 | 21.6 | 20.1 | model, `signoff sim signoff/seiq.toml model` |
+| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 41.7 | 49.3 | 39.7 | model estimate, `model` bench |
 | Reference spur (dBc), stretch | ≤ −35 | −131.3 | −124.9 | −132.0 | model estimate, `model` bench |
 | Closed-loop peaking (dB), stretch | ≤ 1.5 | 1.35 | 1.33 | 1.54 | model, `model` bench |
-| Bandwidth (MHz) and damping, reported | | 2.61, 1.00 | 1.99, 1.01 | 2.99, 0.91 | model, `model` bench |
-| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.81 | 1.44 (7 of 8) | 0.68 | schematic with mismatch, `signoff sim signoff/seiq.toml cal --samples 8` |
-| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.76 | 0.65 (7 of 8) | 1.15 | schematic with mismatch, `cal` bench |
+| Bandwidth (MHz) and damping, reported | | 2.60, 1.00 | 1.99, 1.01 | 2.99, 0.91 | model, `model` bench |
+| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 1.04 | 1.49 | 0.59 | schematic with mismatch, `signoff sim signoff/seiq.toml cal --samples 8` |
+| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.36 | 0.51 | 0.51 | schematic with mismatch, `cal` bench |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 1, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
 
-The `loop` bench locks at tt and meets every loop row there, with the model within 1.75% of the
-settling run on the 2% step. At ss_hot its settling run locks (32.3 ps, 7.8 ppm, 12.1% from the model),
-but the ten cycles on the whole transistor deck start 1.4 ns from lock instead of about 100 ps, and one
-reference cycle loses an output edge. The cause is not traced yet. At ff_cold the
-bench stops on its own check that the fit run's upper level has settled (372 ppm against 300). Both
-are bench faults with planned fixes, listed in `signoff/pending`.
+The `loop` bench meets every loop row at the three corners in the clean-clone CI run of this session, whose wall time was 3629 s (`bash .ci/run`), with the ten cycles on the whole transistor deck starting 114 to 155 ps from lock and keeping eight output cycles in every reference cycle.
 
-The model bench's ff_cold figures come from the clean-clone CI run of this session, because no
-`signoff sim` run of it was made with the settled tuning points. One of the eight mismatch samples at ss_hot stops on the cal
-bench's own check that the plant stays within a code step of the detector at the final codes, so
-signoff reads both cal rows as not measured there. The logic bench's open case is `band_drift_ss_hot`.
-There the loop leaves its vlow/vhigh window after 2.25% of band drift, short of 2.6%, because the fine
-gain falls to about 52 MHz/V toward vlow and the band step near 600 MHz is about 3%.
+The whole transistor loop takes a 2% reference step at tt with fn 0.97 MHz and ζ 0.94 (`make loop-step`),
+inside the 0.8 to 1.25 that the loop was sized for. The model bench gives fn 1.00, 0.75 and 1.22 MHz at
+the three corners, so ss_hot sits below that range, because the fine pair's gain and Icp both follow
+the res_high_po corner.
 
-The jitter row is far from its limit. The bias chain's noise into the ring's current (about 9e-14 /Hz
-of S_I/I² at 1 MHz, `make bias-noise`) gives most of it, although the band-bias filter removed the beta
-multiplier and the reference mirror (4.3e-13 /Hz before it). What is left comes from the unfiltered dac
-base device and the starve devices. A second attempt on a copy of the oscillator brought the estimate
-to 15.7 ps at tt, but its dac upset the filtered bias after a wake, so it was not taken
-(`doc/failures.rst`). The model's ring line (16 ps) is overstated. Its stage points hold the rails
-with voltage sources, so an inverter device's flicker reaches the stage current in full, while a
-transient of the ring moves about eleven times less for the same gate offset.
+The jitter estimate takes the ring's flicker and the bias noise through the ring's own response to a
+gate offset on each device group, which matches a transient of the whole ring within 1%. The ring
+itself gives 6.2, 10.1 and 5.4 ps. The bias chain gives the rest (41.1, 48.2 and 39.3 ps), with the
+noise of vbp and vbn adding in phase, about 9e-14 /Hz of S_I/I² at a stage at 1 MHz (`make bias-noise`)
+against 2e-15. A third attempt on a copy of the oscillator steered the dac bits into a dump node and
+moved the chain to long, degenerated devices. It reached 1.8e-15 /Hz and 12.9 ps at tt, but its ring
+line rose to 10 ps, so it was not taken into the cells (`doc/failures.rst`).
+
+The oscillator also fails one start-up case. Released from a forced common-mode state with en already
+high, the ring settles at a balanced point at code 31 at tt and at both end codes at ss_hot
+(`make osc-start`). Every start from standby through en runs.
 
 ## Blocks
 
@@ -87,7 +82,7 @@ exception: it uses a native nfet_03v3_nvt pair and pfet_01v8_lvt folding devices
 | div8 | vdd vss clk ref rst_n div ready | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. |
 | trim | vdd vss in duty0..4 delay0..4 out | Four inverter stages with binary MIM banks. Delay LSB 0.98 to 2.06 ps, duty LSB 0.11 to 0.20%, both monotonic. |
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
-| qed | vdd vss i ib q qb vmid mode0..2 en avg_p avg_n | A single-nfet inverter on each phase ahead of its gating nand, four XORs of our own on 2.9/4.5 µm devices with inputs ordered so the skew cancels, nine averages of two 15 ns RC sections, a transmission-gate mux. The devices are sized for matching, and the cal bench's spacing after calibration is at most 1.44° over the samples at three corners. 1.68 mW while calibrating and about 10 fF on each phase at tt, ripple at the sampling edge at most 0.31 mV (`make qed-ripple`). |
+| qed | vdd vss i ib q qb vmid mode0..2 en avg_p avg_n | Two inverters on each phase, the first gated by its header and held low while idle, four XORs of our own on 2.9/4.5 µm devices with inputs ordered so the skew cancels, nine averages of two 15 ns RC sections, a transmission-gate mux. The devices are sized for matching, and the duty balance is centred for the obuf's edges (+0.23, +0.12 and −0.27% at ss_hot, tt and ff_cold without mismatch). 1.74 mW while calibrating and about 10 fF on each phase at tt, ripple at the sampling edge at most 0.30 mV (`make qed-ripple`). |
 | sacmp | vdd vss clk chop inp inn out | Static preamplifier, StrongARM latch, chop on both sides, NOR SR latch. Offset sigma 3.4 to 3.8 mV from 8 samples at tt. |
 | lockdet | vdd vss up dn irep clr miss | One replica ring stage at half the ring's widths on irep delays the first edge, a kit flip-flop samples XOR(up, dn), and a one-shot sets the held miss about 3 ns after the reference edge. clr acts on its rising edge through a pulse of about 1 ns. Window 240, 270 and 230 ps at tt, ss_hot and ff_cold on the second-cut ring (`make lockdet-sweep`). |
 
@@ -160,8 +155,12 @@ on the same definition for the model and the transistor run.
 
 Jitter (`seiq/jitter.py`) is an estimate, because ngspice has no periodic noise analysis and its devices
 are silent in transient. The ring's phase noise comes from its impulse sensitivity (charge kicks in one
-transient) and the device noise at its bias points (.noise), the bias chain's from the bias-noise deck
-scaled by (∂ln f/∂ln I)², and the pump's and R's from .noise and 4kTR. The ring and bias sources are
+transient) and the device noise at its bias points (.noise). Slow noise does not act through the
+impulse sensitivity alone, because the starve devices and the rail capacitance hold each stage's current,
+so the flicker of each device group and the bias chain's noise go through the ring's own response to a
+gate offset on that group (offset copies of the ring beside a clean copy in one transient). The bias chain's
+vbp and vbn noise and their correlation come from the bias-noise deck, and the pump's and R's noise from
+.noise and 4kTR. The ring and bias sources are
 shaped by |1 − H|², the pump and reference path by |H|², and each is integrated from 10 kHz to 30 MHz and
 printed apart (`jitter_ring_ps`, `jitter_bias_ps`, `jitter_cp_ps`, `jitter_r_ps`, `jitter_ref_ps`).
 
@@ -203,7 +202,8 @@ make install && make test     # the tests that CI runs
 | `make loop-step` | the whole transistor deck from near lock, then a 2% reference frequency step | `doc/runs/loop_step_tt.txt` |
 | `make loop-behavioural`, `make loop-swap` | the loop with behavioural stand-ins, and with transistor blocks swapped in | `doc/runs/loop_behavioural.txt`, `loop_swap_tt.txt` |
 | `make model`, `make model-fit` | the model bench at three corners; model-fit also writes `tests/cases/fit_*.toml` | `doc/runs/model_*.txt` |
-| `make osc-bands` | oscillator band tables at three corners | `doc/runs/osc_bands_*.txt` |
+| `make osc-bands` | oscillator band tables at three corners on the loads cut to what moves, against the whole loads | `doc/runs/osc_bands_*.txt` |
+| `make osc-bands-whole`, `make osc-frontcap` | the band tables on the whole trims, obufs, divider and lock detector, and what a trim loads its input stage with | `doc/runs/osc_bands_whole_*.txt`, `osc_frontcap.txt` |
 | `make osc-tuning` | tuning curves of the bands around 600 MHz at ten vctrl points | `doc/runs/osc_tuning_*.txt`, `doc/img/tuning_tt.png` |
 | `make osc-headroom` | band table at ss_hot with every ring node's capacitance raised for an extraction ratio of 0.6 | `doc/runs/osc_headroom_ss_hot.txt` |
 | `make osc-start` | oscillator start through en, also from the common-mode state | `doc/runs/osc_start.txt` |
