@@ -272,5 +272,6 @@ Findings of the review of the first loop
        lock detector cut to what moves while held. Its band tables agree with the whole loads within
        0.032% at three corners, and it takes 6.6 to 7.6 CPU minutes a corner against 15. The model
        and loop benches take 22 to 25 and 45 to 52 against 10 and 25, and the cal bench up to 4.4 a
-       sample against 4 (pending row model-time). The model row's circuit fault is held back until the
-       jitter row can catch it. CI prints its wall time. Open.
+       sample against 4 (pending row model-time). The clean-clone CI run of this session took 3629 s
+       against 60 minutes, its loop bench 40 to 44 CPU minutes a corner. The model row's circuit fault
+       is held back until the jitter row can catch it. CI prints its wall time. Open.

@@ -46,7 +46,9 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
 
-The `loop` bench meets every loop row at the three corners in the clean-clone CI run of this session, whose wall time was 3629 s (`bash .ci/run`), with the ten cycles on the whole transistor deck starting 114 to 155 ps from lock and keeping eight output cycles in every reference cycle.
+The `loop` bench meets every loop row at the three corners in the clean-clone CI run of this session,
+whose wall time was 3629 s (`bash .ci/run`), with the ten cycles on the whole transistor deck starting
+114 to 155 ps from lock and keeping eight output cycles in every reference cycle.
 
 The whole transistor loop takes a 2% reference step at tt with fn 0.97 MHz and ζ 0.94 (`make loop-step`),
 inside the 0.8 to 1.25 that the loop was sized for. The model bench gives fn 1.00, 0.75 and 1.22 MHz at
