@@ -565,8 +565,11 @@ Oscillator: balanced state after a forced common-mode start
   starve devices, settles at a balanced state there and never oscillates at code 31 at tt and at both
   codes at ss_hot (make osc-start); the first cut left that state within 11 ns at every corner. Every start through en
   from standby runs in the differential mode, because the clamps set each stage before they let go.
-  A latch ratio with no stable balanced state at any code and corner, or a restart of en by the logic
-  when the band search counts no edges, is the planned fix (pending row osc-start).
+  Runs of the same deck on a copy of the netlist with the latch widths scaled show the cost of a
+  larger latch: at a third of the inverter the ring leaves the state at tt code 31 but not at ss_hot
+  code 0, and at half it leaves both but runs a third slower (689 against 1034 MHz at tt code 31). A
+  restart of en by the logic when the band search counts no edges is therefore the planned fix
+  (pending row osc-start).
 
 Jitter, attempt three
   On a copy of the oscillator (variant t5, not taken into the cells) the bias chain was built from
