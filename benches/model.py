@@ -762,6 +762,8 @@ def gate_flicker(static, group):
     """Flicker of one device of the group referred to its gate, at 1 Hz (V^2/Hz): its drain flicker
     over gm^2, both summed over the stage points, so the points where it barely conducts count little."""
     key = "st." + POINT_DEVICES[group].lower()[1:]
+    if not any(key in point for point in static["stage_noise"]):
+        raise MeasureFailure(f"no noise of {POINT_DEVICES[group]} at any stage point")
     flicker = sum(point.get(key, (0.0, 0.0))[1] for point in static["stage_noise"])
     gm2 = float(np.sum(np.square(static["stage_gm"][group])))
     if not gm2 > 0:

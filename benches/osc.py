@@ -25,7 +25,7 @@ LOAD_TEXT = {
              "the detector input and 50 fF of wire",
 }
 DECKS = ("osc_ring.spice", "osc_bands.spice", "osc_nodecap.spice", "osc_tuning.spice", "osc_frontcap.spice",
-         "osc_loads.spice", "osc_fronts.spice", "trim_front.spice")
+         "osc_start.spice", "osc_loads.spice", "osc_fronts.spice", "trim_front.spice")
 
 CODES = 32
 LEVELS = (0.45, 1.35)

@@ -88,9 +88,6 @@ def run_corner(corner, reuse=False):
         folder = workdir / name
         if not reuse:
             osc.prepare(folder, corner, loads="whole")
-            link = folder / "osc_start.spice"
-            link.unlink(missing_ok=True)
-            link.symlink_to(osc.BENCHES / "osc_start.spice")
             (folder / "start_case.spice").write_text(case_sources(vdd, code, vctrl, common_mode))
             osc.run_deck(folder, "osc_start.spice")
         time, columns = spice.read_wrdata(folder / "start_wave.txt")
@@ -100,14 +97,19 @@ def run_corner(corner, reuse=False):
         except MeasureFailure as error:
             reasons[name] = str(error)
 
+    # a common-mode case is judged against the start through en at its code
+    for name, code, vctrl, common_mode in CASES:
+        if name in found and f"en_code{code}" not in found:
+            reasons[name] = f"no start through en at code {code} to compare its frequency with"
+            del found[name]
+
     values = {}
     for name, code, vctrl, common_mode in CASES:
         if name in reasons:
             values[f"{name}_ok"] = 0
             continue
         start, freq, differential, ib_offset, q_phase = found[name]
-        reference = found.get(f"en_code{code}", (None, freq))[1]
-        right = abs(freq / reference - 1) <= FREQ_TOLERANCE
+        right = abs(freq / found[f"en_code{code}"][1] - 1) <= FREQ_TOLERANCE
         values[f"{name}_start_ns"] = start * 1e9
         values[f"{name}_f_mhz"] = freq / 1e6
         values[f"{name}_q_phase_deg"] = q_phase * 360
