@@ -51,8 +51,9 @@ Faults found in the plan
      - ``make qed-ripple``: ripple at the sampling edge in every mode at tt is at most 0.32 mV
        (schematic), met. The one-LSB duty case is a listed miss (the detector's own 0.09% duty offset
        at tt is close to the half-LSB test signal). The cal bench (``make cal``, 8 mismatch samples
-       at three corners, schematic) meets the duty row in all 24 samples (worst 0.99%). The model
-       bench's cold start is 23.5 µs at tt (model).
+       at three corners, schematic) meets the duty row in all 24 samples (worst 0.36, 0.51 and
+       0.51% at tt, ss_hot and ff_cold). The model bench's cold start is 20.7, 21.6 and 20.1 µs
+       (model).
    * - 4
      - Spacing at ss_hot has a 2.7° floor, XOR input asymmetry enters the spacing directly, and one
        spacing code cannot correct Q/Qb and I/Ib skew.
@@ -61,10 +62,10 @@ Faults found in the plan
        cancels, delay LSB ≤ 0.5°, equal loads on all four phases.
      - ``make qed-ripple`` with the XOR inputs in both orders at tt: avg_p − avg_n in the
        spacing modes is 0.03 to 0.12 mV in either order for exact quadrature (schematic), met. The
-       cal bench reports all four intervals: after calibration the worst is 2.99° at tt and 1.94° at
-       ff_cold, and 4.59° at ss_hot (3 of 8 samples over 3°). The detector's own mismatch passes to
-       the phases, because the calibration nulls the detector's view. Open (pending row
-       iq_spacing_error).
+       cal bench reports all four intervals: after calibration the worst is 1.04°, 1.49° and 0.59°
+       at tt, ss_hot and ff_cold over 8 samples each (``make cal``, schematic), met. The detector's
+       own mismatch passes to the phases, because the calibration nulls the detector's view. The
+       bench drives the trims from clean phases, so the ring's own spacing error is finding 29.
    * - 5
      - A lock window from a fixed bias follows the free-running spread (154 to 377 ps), so the flag
        rises with more than 300 ps of error at ss_hot and chatters at ff_cold.
@@ -72,8 +73,8 @@ Faults found in the plan
      - Window from a replica ring stage on irep plus a short fixed delay, about 250 ps.
      - ``make lockdet-sweep``: threshold over 100 to 400 ps of up/dn skew at three corners, with irep
        from the oscillator at the band nearest 600 MHz. The redesigned detector gave 250, 260 and
-       250 ps at tt, ss_hot and ff_cold on the first-cut ring, and 240 ps at tt on the second cut
-       (schematic). ss_hot and ff_cold are not rerun on the second cut (pending row lockdet-window).
+       250 ps at tt, ss_hot and ff_cold on the first-cut ring, and 240, 270 and 230 ps on the second
+       cut (schematic), met.
    * - 6
      - Icp from the beta multiplier goes as 1/(µCox·R²), so damping spans 0.83 to 1.24 with
        temperature and peaking reaches 2.2 dB at ff_cold with C2 = C1/20.
@@ -144,10 +145,11 @@ Cases from a later reading of the plan
        levels while en is low.
      - high
      - While en is low each stage's two outputs are forced to opposite levels.
-     - ``make osc-start``: start through en without initial conditions and from the common-mode state
-       at every corner. At tt, ss_hot and ff_cold the ring starts in every case (codes 0 and 31, from
-       en and from the common-mode state, within 18 ns, at the band's frequency, with Q at 89.3 to
-       91.0°; schematic), met.
+     - ``make osc-start``: start through en and from the common-mode state at codes 0 and 31 at
+       every corner. On the second cut every start through en runs (23 to 41 ns, Q at 89.2 to
+       89.9°), but released from the common-mode state with en high the ring stays at a balanced
+       point at tt code 31 and at both end codes at ss_hot (schematic). Open (pending row
+       osc-start). The logic's restart of a search that counts no edges is the planned cover.
    * - 12
      - A band that drifts out of reach during standby ends in band_err rather than a new search.
      - medium
