@@ -695,6 +695,57 @@ def run_timing(folder, vdd):
             "bias_start": bias_start, "cost": spice.cost(log)}
 
 
+# trim and obuf: one phase's path outside the loop
+
+TRIM_NODES = ("itn1", "ita", "itb", "itout", "itmid", "itouto")
+TRIM_START = 1e-9
+
+
+def trim_stimulus(vdd, netlist):
+    period = 1 / F_TARGET
+    rises = TRIM_START + period * np.arange(5)
+    text = source("phase", "phase_pwl", clock_points(rises, period / 2, vdd, EDGE))
+    text += kit.bench_cells(text + (DECKS / "model_trim.spice").read_text(), netlist)
+    return text
+
+
+def trim_slopes(time, waves, vdd):
+    """Slope of every node of an inverting chain at its crossing for the output's last rising and
+    last falling edge; waves holds one column a node, the output last."""
+    nodes = waves.shape[1]
+    if nodes != len(TRIM_NODES):
+        raise MeasureFailure(f"trim run wrote {nodes} node waves, not {len(TRIM_NODES)}")
+    other = {"rise": "fall", "fall": "rise"}
+    slopes = {"rise": [], "fall": []}
+    for edge in slopes:
+        t_out = measure.crossings(time, waves[:, -1], vdd / 2, edge)[-1]
+        for node in range(nodes):
+            kind = edge if (nodes - 1 - node) % 2 == 0 else other[edge]
+            crossings = measure.crossings(time, waves[:, node], vdd / 2, kind)
+            before = crossings[(crossings <= t_out) & (crossings > t_out - 0.5 / F_TARGET)]
+            if before.size != 1:
+                raise MeasureFailure(f"trim node {TRIM_NODES[node]}: {before.size} {kind} crossings "
+                                     "in the half period before the output edge")
+            at = int(np.searchsorted(time, before[0]))
+            slopes[edge].append(float((waves[at, node] - waves[at - 1, node]) / (time[at] - time[at - 1])))
+    return slopes
+
+
+def run_trim(folder, vdd, temp_c):
+    """Jitter that one trim at mid-code and its obuf add to a phase edge, kT/C on each of their
+    switching nodes over its slope, for the output's rising and falling edge."""
+    from seiq import jitter
+    path, log = folder.run("model_trim.spice", "trim", trim_stimulus(vdd, folder.netlist))
+    values = spice.measures(log, [f"{probe}_c{level}" for probe in TRIM_NODES for level in (0, 1)])
+    caps = [0.5 * (values[f"{probe}_c0"] + values[f"{probe}_c1"]) for probe in TRIM_NODES]
+    time, waves = spice.read_wrdata(path / "trim_wave.txt")
+    slopes = trim_slopes(time, waves, vdd)
+    kelvin = temp_c + 273.15
+    sigma = {edge: jitter.edge_jitter(list(zip(caps, slopes[edge])), kelvin) for edge in slopes}
+    return {"sigma": max(sigma.values()), "sigma_rise": sigma["rise"], "sigma_fall": sigma["fall"],
+            "caps": caps, "cost": spice.cost(log)}
+
+
 # fit
 
 # Not measured here: the lock detector's window from its own sweep (lockdet bench record, 250 to 310 ps
@@ -748,6 +799,7 @@ ISF_GRID = 48
 # gate edges (ref buffer and flip-flop, the divider's last stage, div buffer and flip-flop).
 REF_NODE_F = 5e-15
 REF_EDGES = 6
+LOOP_LINES = ("jitter_ring_ps", "jitter_bias_ps", "jitter_cp_ps", "jitter_r_ps", "jitter_ref_ps")
 
 
 def periodic(phases, values, grid):
@@ -814,7 +866,7 @@ def bias_noise_y(bias, offsets):
     return gates["freq"], {"p": p, "n": n, "all": p + n + 2 * slope_p * slope_n * gates["cross"]}
 
 
-def jitter_parts(fit, band, vctrl, isf, offsets, static, timing, bias, temp_c):
+def jitter_parts(fit, band, vctrl, isf, offsets, static, timing, bias, trim, temp_c):
     from seiq import jitter
     loop = fit.loop(band, vctrl)
     f_carrier = N_DIV * F_REF
@@ -837,14 +889,19 @@ def jitter_parts(fit, band, vctrl, isf, offsets, static, timing, bias, temp_c):
              "jitter_ring_white_ps": jitter.free_running_jitter_ps(loop, l_white),
              "jitter_ring_flicker_ps": jitter.free_running_jitter_ps(loop, l_flicker),
              "jitter_bias_p_ps": jitter.free_running_jitter_ps(loop, l_bias["p"]),
-             "jitter_bias_n_ps": jitter.free_running_jitter_ps(loop, l_bias["n"]),
-             "jitter_ps": parts["jitter_ps"]}
+             "jitter_bias_n_ps": jitter.free_running_jitter_ps(loop, l_bias["n"])}
+    # the trim and obuf sit outside the loop, so their edge jitter passes unshaped
+    f = jitter.grid()
+    parts["jitter_trim_ps"] = 1e12 * jitter.rms_jitter(f, jitter.edge_jitter_l(trim["sigma"], f_carrier)(f), f_carrier)
+    loop_parts = [value for name, value in parts.items() if name in LOOP_LINES]
+    parts["jitter_ps"] = math.sqrt(sum(value ** 2 for value in loop_parts) + parts["jitter_trim_ps"] ** 2)
     spot = np.array([1e6])
     info = {**ring_info, **{f"dlnf_dv_{group}": value for group, value in slopes.items()},
             "dlnf_dlnip": -slopes["sp"] * bias["p"]["current"] / bias["gates"]["gm_p"],
             "dlnf_dlnin": slopes["sn"] * bias["n"]["current"] / bias["gates"]["gm_n"],
             "f_offset_run_mhz": offsets["f_clean"] / 1e6,
-            "sigma_ref_ps": sigma_ref * 1e12,
+            "sigma_ref_ps": sigma_ref * 1e12, "sigma_trim_edge_fs": trim["sigma"] * 1e15,
+            "trim_node_c_ff_min": min(trim["caps"]) * 1e15, "trim_node_c_ff_max": max(trim["caps"]) * 1e15,
             "ring_free_dbc_1mhz": 10 * math.log10(float(l_ring(spot)[0])),
             "bias_free_dbc_1mhz": 10 * math.log10(float(l_bias["all"](spot)[0])),
             "bias_sii_1mhz": float(np.exp(np.interp(math.log(1e6), np.log(bias["freq"]),
@@ -874,14 +931,15 @@ def block_runs(corner, workdir, jitter_runs=True, band=None):
     timing = run_timing(folder, vdd)
     bands = band_table(folder, vdd, band)
     code, vctrl = lock_point(bands)
-    isf = bias = offsets = None
+    isf = bias = offsets = trim = None
     if jitter_runs:
         bias = bias_noise.run(corner, code, vctrl, workdir / "bias_noise")
         isf = run_isf(folder, code, vctrl, vdd, 1 / F_TARGET)
         offsets = run_offsets(folder, code, vctrl, vdd, 1 / F_TARGET)
+        trim = run_trim(folder, vdd, temperature(corner))
     static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
     return {"vdd": vdd, "band": code, "vctrl": vctrl, "bands": bands, "isf": isf, "offsets": offsets,
-            "static": static, "timing": timing, "bias": bias}
+            "static": static, "timing": timing, "bias": bias, "trim": trim}
 
 
 def dummy_points(vdd):
@@ -897,7 +955,7 @@ def block_cpu(runs):
              "static": runs["static"]["cost"]["cpu_min"], "timing": runs["timing"]["cost"]["cpu_min"]}
     if runs["isf"]:
         costs.update({"isf": runs["isf"]["cost"]["cpu_min"], "offset": runs["offsets"]["cost"]["cpu_min"],
-                      "bias_noise": runs["bias"]["cpu_s"] / 60})
+                      "bias_noise": runs["bias"]["cpu_s"] / 60, "trim": runs["trim"]["cost"]["cpu_min"]})
     return costs
 
 
@@ -917,7 +975,7 @@ def model_figures(corner, runs, fit):
     info = {}
     if runs["isf"]:
         parts, info, _ = jitter_parts(fit, band, vctrl, runs["isf"], runs["offsets"], runs["static"],
-                                      runs["timing"], runs["bias"], temperature(corner))
+                                      runs["timing"], runs["bias"], runs["trim"], temperature(corner))
         figures.update(parts)
     return figures, info
 

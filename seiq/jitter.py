@@ -169,6 +169,28 @@ def free_running_jitter_ps(loop, l, f_low=10e3, f_high=30e6, points=4001):
     return 1e12 * rms_jitter(f, shaped, loop.n * loop.f_ref)
 
 
+def edge_jitter(nodes, temperature):
+    """rms timing jitter (s) that a chain of gates adds to one edge: kT/C on each switching node over
+    that node's slope at its crossing, the nodes independent. nodes holds (capacitance F, slope V/s)."""
+    if temperature <= 0 or not math.isfinite(temperature):
+        raise ValueError("temperature must be a positive number of kelvin")
+    total = 0.0
+    for capacitance, slope in nodes:
+        if not (capacitance > 0 and math.isfinite(capacitance)):
+            raise ValueError(f"node capacitance {capacitance} is not a positive number")
+        if not (math.isfinite(slope) and slope != 0):
+            raise ValueError(f"node slope {slope} is not a finite, non-zero number")
+        total += BOLTZMANN * temperature / capacitance / slope ** 2
+    if not total > 0:
+        raise ValueError("no node to take the jitter from")
+    return math.sqrt(total)
+
+
+def edge_jitter_l(sigma, f_carrier):
+    """L(f) of a white timing jitter sigma (s) on every edge of a carrier at f_carrier, as a source."""
+    return white_l((2 * math.pi * f_carrier * sigma) ** 2 / f_carrier)
+
+
 def white_l(level):
     """A flat L(f) of level (1/Hz), as a source function."""
     return lambda f: np.full(np.shape(f), float(level))

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from seiq.jitter import (BOLTZMANN, bias_phase_noise, free_running_jitter_ps, frequency_noise_l, grid, isf_from_kicks,
+from seiq.jitter import (BOLTZMANN, bias_phase_noise, edge_jitter, edge_jitter_l, free_running_jitter_ps, frequency_noise_l, grid, isf_from_kicks,
                          isf_moments, jitter_estimate, log_sensitivity, weighted_isf,
                          ring_phase_noise, rms_jitter, shaped_sources, spectrum, spur_dbc, white_l)
 from seiq.model import Loop
@@ -212,3 +212,30 @@ def test_one_source_alone_matches_its_part_of_the_estimate():
     ring = lambda f: 1e-9 * (1e6 / f) ** 2
     result = jitter_estimate(loop, ring, white_l(0.0), white_l(0.0), white_l(0.0), 0.0)
     assert free_running_jitter_ps(loop, ring) == pytest.approx(result["jitter_ring_ps"], rel=1e-12)
+
+
+def test_edge_jitter_is_kt_over_c_over_the_slope():
+    # 10 fF at 300 K holds 0.643 mV rms, which a 10 V/ns edge turns into 64.3 fs
+    sigma = edge_jitter([(10e-15, 10e9)], 300.0)
+    assert sigma == pytest.approx(math.sqrt(BOLTZMANN * 300 / 10e-15) / 10e9, rel=1e-12)
+    assert sigma == pytest.approx(64.36e-15, rel=1e-3)
+    # half the slope doubles it, a falling edge counts as a rising one, and nodes add in power
+    assert edge_jitter([(10e-15, -5e9)], 300.0) == pytest.approx(2 * sigma, rel=1e-12)
+    assert edge_jitter([(10e-15, 10e9), (10e-15, 10e9)], 300.0) == pytest.approx(math.sqrt(2) * sigma, rel=1e-12)
+
+
+@pytest.mark.parametrize("nodes, temperature", [([], 300.0), ([(0.0, 1e10)], 300.0), ([(-1e-15, 1e10)], 300.0),
+                                                 ([(1e-15, 0.0)], 300.0), ([(float("nan"), 1e10)], 300.0),
+                                                 ([(1e-15, 1e10)], 0.0)])
+def test_edge_jitter_refuses_a_garbled_node(nodes, temperature):
+    with pytest.raises(ValueError):
+        edge_jitter(nodes, temperature)
+
+
+def test_edge_jitter_l_integrates_back_to_the_in_band_share():
+    # white jitter on every edge spreads over f_carrier / 2 of offsets on each side, so 10 kHz to
+    # 30 MHz of a 600 MHz carrier holds 2 * 30 MHz / 600 MHz of its power
+    sigma = 1e-12
+    f = grid(10e3, 30e6)
+    rms = rms_jitter(f, edge_jitter_l(sigma, F0)(f), F0)
+    assert rms == pytest.approx(sigma * math.sqrt(2 * (30e6 - 10e3) / F0), rel=1e-4)

@@ -309,3 +309,39 @@ def test_bias_noise_adds_sides_with_their_correlation():
     assert parts["n"] == pytest.approx(16 * 1e-16)
     assert parts["all"] == pytest.approx(64e-16 + 4 * 1e-16)
 
+
+
+def chain_waves(slopes_rise, slopes_fall, vdd=1.8, step=1e-12):
+    """Six nodes of an inverting chain: trapezoids at 600 MHz, node k delayed by 20 ps a node and
+    inverted at every other node, each edge with its own slope."""
+    time = np.arange(0, 5 * PERIOD, step)
+    waves = []
+    for node in range(6):
+        delay = 20e-12 * node
+        invert = (5 - node) % 2 == 1
+        phase = (time - delay) % PERIOD
+        # the output's sense: rising at 0.1 of the period, falling at 0.6
+        up, down = (slopes_fall[node], slopes_rise[node]) if invert else (slopes_rise[node], slopes_fall[node])
+        rise_at, fall_at = 0.1 * PERIOD, 0.6 * PERIOD
+        v = np.clip(vdd / 2 + up * (phase - rise_at), 0, vdd)
+        v = np.where(phase > fall_at - vdd / 2 / down, np.clip(vdd / 2 - down * (phase - fall_at), 0, vdd), v)
+        waves.append(vdd - v if invert else v)
+    return time, np.column_stack(waves)
+
+
+def test_trim_slopes_pairs_each_node_with_the_output_edge():
+    rise = [10e9, 20e9, 30e9, 40e9, 50e9, 60e9]
+    fall = [15e9, 25e9, 35e9, 45e9, 55e9, 65e9]
+    time, waves = chain_waves(rise, fall)
+    slopes = model.trim_slopes(time, waves, 1.8)
+    # the output rises on odd nodes' falls and even nodes' rises (counted back from the output)
+    expect_rise = [-fall[0], rise[1], -fall[2], rise[3], -fall[4], rise[5]]
+    expect_fall = [rise[0], -fall[1], rise[2], -fall[3], rise[4], -fall[5]]
+    assert slopes["rise"] == pytest.approx(expect_rise, rel=0.02)
+    assert slopes["fall"] == pytest.approx(expect_fall, rel=0.02)
+
+
+def test_trim_slopes_refuses_a_wrong_node_count():
+    time, waves = chain_waves([10e9] * 6, [10e9] * 6)
+    with pytest.raises(model.MeasureFailure):
+        model.trim_slopes(time, waves[:, :5], 1.8)
