@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ("cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "band_step_sweep_tt",
          "band_step_sweep_ss_hot", "band_step_sweep_ff_cold", "band_code_0", "band_code_31",
          "unreachable_reference", "lock_timeout", "calibration_out_of_range", "reference_stop_search",
-         "reference_stop_cal", "reference_stop_locked", "reference_absent_at_reset", "enable_cycle",
+         "reference_stop_cal", "reference_stop_locked", "reference_absent_at_reset", "ring_restart",
+         "ring_never_starts", "enable_cycle",
          "band_drift_tt", "band_drift_ss_hot", "band_drift_ff_cold", "comparator_offset", "lockdet_handshake",
          "registers", "standby_holds_codes")
 

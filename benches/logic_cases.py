@@ -21,6 +21,9 @@ COLD_START_LIMIT = 30 * US
 OFFSET_DUTY_PCT = 0.3
 OFFSET_SPACING_DEG = 0.75
 
+# the ring's mean frequency over a reference cycle in which the lock flag is up
+LOCK_FLAG_ERROR_PPM = 1000
+
 
 def fit_of(corner):
     return Fit.load(ROOT / "tests" / "cases" / f"fit_{corner}.toml")
@@ -36,8 +39,8 @@ def in_window(harness):
     return harness.fit.vlow <= harness.cycle.vctrl <= harness.fit.vhigh
 
 
-async def start(dut, fit, ctrl=CAL_EN, seed=1):
-    harness = Harness(dut, fit, seed)
+async def start(dut, fit, ctrl=CAL_EN, seed=1, balanced_starts=0):
+    harness = Harness(dut, fit, seed, balanced_starts)
     await harness.reset()
     if ctrl != CAL_EN:
         await harness.write("ctrl", ctrl)
@@ -57,6 +60,18 @@ def watch_lock(harness):
 
 async def settle_in_lock(harness, limit):
     return await harness.run_until(lambda h: locked_in_frequency(h) or h.output("band_err"), limit)
+
+
+def watch_ring_enable(harness):
+    """Hook that counts the falls of osc_en."""
+    harness.ring_stops = 0
+    harness.ring_enabled = 0
+
+    def hook(h):
+        if h.ring_enabled and not h.pins["osc_en"]:
+            h.ring_stops += 1
+        h.ring_enabled = h.pins["osc_en"]
+    harness.hooks.append(hook)
 
 
 # cold start at each corner's fit
@@ -214,10 +229,26 @@ async def reference_stop(dut, state):
     await harness.periods_for(20)
     await harness.stop_reference(1 * US)
     pump_off = harness.output("cp_en") == 0 and harness.output("lock") == 0
-    ok = await settle_in_lock(harness, 2 * COLD_START_LIMIT)
-    passed = reached and pump_off and ok and harness.lock and harness.ref_lost_status
+
+    # every reference cycle after the return: pump and flag stay off until the loop is closed again,
+    # and the flag is up only with the ring near its target
+    target = fit.n * fit.f_ref
+    closed, early, worst, ok = False, 0, 0.0, False
+    end = harness.plant.t + 2 * COLD_START_LIMIT
+    while harness.plant.t < end and not ok:
+        cycle = await harness.period()
+        closed = closed or harness.state == "close"
+        if not closed and (harness.lock or harness.output("cp_en")):
+            early += 1
+        if harness.lock:
+            worst = max(worst, abs(cycle.mean_freq / target - 1) * 1e6)
+        ok = locked_in_frequency(harness) or bool(harness.output("band_err"))
+    passed = (reached and pump_off and ok and harness.lock and harness.ref_lost_status and not early
+              and worst <= LOCK_FLAG_ERROR_PPM)
     record(f"reference_stop_{state}", passed,
            f"stopped in {state if reached else 'never reached'}, pump and flag off while stopped {pump_off}, "
+           f"cycles with pump or flag on before the loop closed again {early}, "
+           f"worst ring error with the flag up {worst:.0f} ppm (at most {LOCK_FLAG_ERROR_PPM}), "
            f"ref_lost in STATUS {harness.ref_lost_status}, lock after {harness.lock}")
 
 
@@ -250,6 +281,36 @@ async def reference_absent_at_reset(dut):
     ok = await settle_in_lock(harness, 2 * COLD_START_LIMIT)
     record("reference_absent_at_reset", ok and harness.lock,
            f"lock {harness.lock}, band_err {harness.output('band_err')}")
+
+
+# a ring held at a balanced point: no cnt_clk edges until osc_en has been cycled, or never
+
+@cocotb.test()
+async def ring_restart(dut):
+    harness = await start(dut, fit_of("tt"), balanced_starts=1)
+    watch_ring_enable(harness)
+    ok = await harness.run_until(locked_in_frequency, 2 * COLD_START_LIMIT)
+    time = harness.plant.t - harness.enabled_at
+    passed = ok and time <= COLD_START_LIMIT and harness.ring_stops == 1 and not harness.output("band_err")
+    record("ring_restart", passed,
+           f"ring silent until restarted: osc_en dropped {harness.ring_stops} times, lock in {time / US:.2f} us, "
+           f"band {harness.output('band')}, band_err {harness.output('band_err')}")
+
+
+@cocotb.test()
+async def ring_never_starts(dut):
+    harness = await start(dut, fit_of("tt"), ctrl=0, balanced_starts=math.inf)
+    watch_ring_enable(harness)
+    watch_lock(harness)
+    await harness.run_until(lambda h: h.output("band_err"), 40 * US)
+    time = harness.plant.t - harness.enabled_at
+    await harness.periods_for(400)
+    restarts = sum(1 for _, state in harness.trace if state == "restart")
+    passed = harness.output("band_err") and not harness.ever_locked and restarts >= 1
+    record("ring_never_starts", passed,
+           f"ring never starts: band_err {harness.output('band_err')} after {time / US:.2f} us, "
+           f"restarts {restarts}, osc_en dropped {harness.ring_stops} times (the last into ERROR), "
+           f"lock flag seen {harness.ever_locked}")
 
 
 # enable dropped in lock: back to OFF with every flag cleared, then a whole cold start

@@ -17,7 +17,7 @@ module seiq_counter (
         if (!rst_n) gate_seen <= 1'b0;
         else        gate_seen <= busy;
 
-    // cnt_clk reaches 630 MHz on the top band at ff_cold, so the carry out of the low four bits is
+    // cnt_clk reaches about 510 MHz on the top band at ff_cold, so the carry out of the low four bits is
     // registered and the high bits take it one clock later. The count is whole one clock after busy
     // falls, long before the logic reads it.
     logic [3:0] low;

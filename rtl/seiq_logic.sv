@@ -1,8 +1,9 @@
 // seiq control logic, clocked at ref/4. After the bias has started, the sequencer turns the ring on,
 // finds the band by counting, closes the loop and, once 32 reference cycles pass without a lockdet
 // miss, runs the trim calibration and raises lock. A failed lock or a vctrl that leaves its window
-// reruns the search once before band_err, and a lost reference switches the pump off at once and
-// holds the sequencer until the reference is back, when an unfinished search or calibration restarts.
+// reruns the search once before band_err, and a search that counts no edges turns the ring off for a
+// logic cycle and counts again first. A lost reference switches the pump off at once and holds the
+// sequencer until the reference is back, when an unfinished search or calibration restarts.
 module seiq_logic (
     input  logic       ref_clk,
     input  logic       por_n,
@@ -46,7 +47,7 @@ module seiq_logic (
     localparam int QUIET     = 4;
 
     localparam logic [3:0] OFF = 4'd0, BIAS = 4'd1, RING = 4'd2, SEARCH = 4'd3, CLOSE = 4'd4,
-        ACQUIRE = 4'd5, CAL = 4'd6, LOCKED = 4'd7, HOLD = 4'd8, ERROR = 4'd9;
+        ACQUIRE = 4'd5, CAL = 4'd6, LOCKED = 4'd7, HOLD = 4'd8, ERROR = 4'd9, RESTART = 4'd10;
     logic [3:0] state, state_next;
 
     // clocks and resets
@@ -66,7 +67,8 @@ module seiq_logic (
 
     // The logic clock stops with the reference, and refdet may drop ref_lost again before the
     // clock has run twice, so ref_lost sets this flag asynchronously and the flag is synchronized.
-    // Reset sets it too, and it is cleared in OFF.
+    // Reset sets it too, and it is cleared in OFF, HOLD and ERROR, where the pump and the lock
+    // flag are already off.
     logic lost, lost_set, lost_s, lost_clear;
     assign lost_set = ref_lost || !rst_n;
     always_ff @(posedge clk or posedge lost_set)
@@ -80,12 +82,12 @@ module seiq_logic (
     seiq_counter counter (.cnt_clk(cnt_clk), .por_n(por_n), .gate(gate), .busy(busy), .count(count));
     seiq_sync busy_sync (.clk(clk), .rst_n(rst_n), .d(busy), .q(busy_s));
 
-    logic       search_start, search_done, out_of_range;
+    logic       search_start, search_done, out_of_range, silent;
     logic [4:0] band_found;
     seiq_search search (
         .clk(clk), .rst_n(rst_n), .start(search_start), .busy(busy_s), .count(count),
         .gate(gate), .band(band_found), .done(search_done), .out_of_range(out_of_range),
-        .error()
+        .silent(silent), .error()
     );
 
     // lock watch
@@ -144,7 +146,7 @@ module seiq_logic (
 
     // sequencer
     logic [6:0] timer;
-    logic       band_held, calibrated, retried, ring_on;
+    logic       band_held, calibrated, retried, restarted, ring_on;
     logic       active, cal_wanted, standby;
 
     assign active     = state != OFF && state != HOLD && state != ERROR;
@@ -152,8 +154,12 @@ module seiq_logic (
     assign standby    = stby_s || stby_request;
 
     // a failed lock or a lost window reruns the search once, then gives up
-    logic [3:0] retry_state;
+    logic [3:0] retry_state, searched_state;
     assign retry_state = retried || band_override ? ERROR : SEARCH;
+
+    // a silent search turns the ring off and on once, since en starts it in its differential mode
+    assign searched_state = silent ? (restarted ? retry_state : RESTART) :
+                            !out_of_range ? CLOSE : retry_state;
 
     always_comb begin
         state_next = state;
@@ -164,7 +170,8 @@ module seiq_logic (
                 OFF:     if (!ref_lost_s && !lost_s) state_next = BIAS;
                 BIAS:    if (timer == 0) state_next = RING;
                 RING:    if (timer == 0) state_next = band_override || band_held ? CLOSE : SEARCH;
-                SEARCH:  if (search_done) state_next = !out_of_range ? CLOSE : retry_state;
+                SEARCH:  if (search_done) state_next = searched_state;
+                RESTART: state_next = RING;
                 CLOSE:   state_next = ACQUIRE;
                 ACQUIRE: if (clean) state_next = cal_wanted ? CAL : LOCKED;
                          else if (drifted || timer == 0) state_next = retry_state;
@@ -190,7 +197,7 @@ module seiq_logic (
         if (!rst_n) begin
             state <= OFF;
             timer <= '0;
-            {band_held, calibrated, retried, ring_on, band_err, cal_err, ref_lost_flag} <= '0;
+            {band_held, calibrated, retried, restarted, ring_on, band_err, cal_err, ref_lost_flag} <= '0;
         end else begin
             state <= state_next;
 
@@ -204,13 +211,15 @@ module seiq_logic (
             endcase
 
             if (state_next == OFF)
-                {band_held, calibrated, retried, ring_on, band_err, cal_err, ref_lost_flag} <= '0;
+                {band_held, calibrated, retried, restarted, ring_on, band_err, cal_err, ref_lost_flag} <= '0;
             if (state_next == RING) ring_on <= 1'b1;
             if (search_start) begin
                 band_held <= 1'b0;
                 if (state != RING && state != HOLD) retried <= 1'b1;
             end
             if (state == SEARCH && state_next == CLOSE) band_held <= 1'b1;
+            if (state_next == RESTART) restarted <= 1'b1;
+            else if (state == SEARCH && search_done) restarted <= 1'b0;
             if (state_next == ERROR && state != ERROR) band_err <= 1'b1;
             if (cal_start) cal_err <= 1'b0;
             if (state == CAL && cal_finished) begin
@@ -239,15 +248,17 @@ module seiq_logic (
             locked    <= 1'b0;
         end else begin
             osc_en    <= counting || state_next == CLOSE || closed || (state_next == HOLD && ring_on);
-            bias_fast <= counting || state_next == OFF || state_next == BIAS || state_next == ERROR ||
-                         (state_next == HOLD && !band_held);
+            bias_fast <= counting || state_next == RESTART || state_next == OFF || state_next == BIAS ||
+                         state_next == ERROR || (state_next == HOLD && !band_held);
             pre       <= !closed;
             div_rst_n <= counting || closed;
             cp_on     <= closed;
             locked    <= state_next == LOCKED;
         end
 
-    // ref_lost acts on these two at once, because the clock has stopped by the time it rises
-    assign cp_en = cp_on && !ref_lost;
-    assign lock  = locked && !ref_lost;
+    // The lost flag acts on these two at once, because the clock has stopped by the time ref_lost
+    // rises. It is held until the sequencer has left the closed loop, because refdet drops ref_lost
+    // on the first returning edge, some nine reference cycles before the state leaves LOCKED.
+    assign cp_en = cp_on && !lost;
+    assign lock  = locked && !lost;
 endmodule

@@ -1,7 +1,9 @@
 // Band search by counting. Five windows decide the band code bit by bit from the top, the first three
 // short and the last two long, then the neighbour across the target is counted with a long window and
 // the nearer of the two is kept. Each window gates the counter on cnt_clk (f_vco/2, so four counts a
-// reference cycle in lock) and the count is read once the counter's busy flag has come back low.
+// reference cycle in lock) and the count is read once the counter's busy flag has come back low. A
+// window that the counter never answers (no cnt_clk edges, the ring held at a balanced point) ends
+// the search at once with silent set.
 module seiq_search #(
     parameter int SHORT  = 4,   // logic cycles, 16 reference cycles
     parameter int LONG   = 32,  // logic cycles, 128 reference cycles, 0.2% a count
@@ -18,6 +20,7 @@ module seiq_search #(
     output logic [4:0]  band,
     output logic        done,
     output logic        out_of_range,
+    output logic        silent,
     output logic [11:0] error
 );
     localparam logic [2:0] IDLE = 3'd0, SETTLING = 3'd1, WINDOW = 3'd2, DRAINING = 3'd3,
@@ -31,16 +34,15 @@ module seiq_search #(
     logic [11:0] last_error;
     logic        seen;
 
-    // count read at the end of a window, zero when the counter never answered
+    // count read at the end of a window
     logic        answered;
-    logic [11:0] counted, target, deviation;
+    logic [11:0] target, deviation;
     logic        slow;
 
     assign answered  = seen && !busy;
-    assign counted   = answered ? count : 12'd0;
     assign target    = trial < 3'd3 ? 12'(SHORT * 16) : 12'(LONG * 16);
-    assign slow      = counted < target;
-    assign deviation = slow ? target - counted : counted - target;
+    assign slow      = count < target;
+    assign deviation = slow ? target - count : count - target;
     assign gate      = state == WINDOW;
     assign done      = state == DONE;
     assign out_of_range = error > 12'(LIMIT);
@@ -56,6 +58,7 @@ module seiq_search #(
             last_error <= '0;
             error      <= '0;
             seen       <= 1'b0;
+            silent     <= 1'b0;
         end else if (start) begin
             state  <= SETTLING;
             timer  <= 6'(SETTLE - 1);
@@ -63,6 +66,7 @@ module seiq_search #(
             result <= '0;
             band   <= 5'd16;
             error  <= '0;
+            silent <= 1'b0;
         end else begin
             case (state)
                 SETTLING:
@@ -80,7 +84,10 @@ module seiq_search #(
 
                 DRAINING: begin
                     if (busy) seen <= 1'b1;
-                    if (answered || timer == 0) begin
+                    if (!answered && timer == 0) begin
+                        state  <= DONE;
+                        silent <= 1'b1;
+                    end else if (answered) begin
                         state <= SETTLING;
                         timer <= 6'(SETTLE - 1);
                         trial <= trial + 3'd1;

@@ -20,7 +20,7 @@ PINS = ("band", "osc_en", "cp_en", "pre", "div_rst_n", "bias_fast", "qed_en", "m
 OUTPUTS = PINS + ("lock", "band_err", "cal_err", "rdata")
 INPUTS = ("ref_clk", "por_n", "enable", "stby", "cnt_clk", "vlow", "vhigh", "ref_lost", "miss", "cmp",
           "addr", "wdata", "we")
-STATES = ("off", "bias", "ring", "search", "close", "acquire", "cal", "locked", "hold", "error")
+STATES = ("off", "bias", "ring", "search", "close", "acquire", "cal", "locked", "hold", "error", "restart")
 REGISTERS = {"ctrl": 0, "status": 1, "band": 2, "duty_i": 3, "duty_ib": 4, "duty_q": 5, "duty_qb": 6,
              "delay_q": 7, "delay_ib": 8, "delay_qb": 9}
 CAL_EN, BAND_OVERRIDE, TRIM_OVERRIDE, STBY_REQUEST = 1, 2, 4, 8
@@ -40,7 +40,7 @@ def ps(seconds):
 class Harness:
     """One Plant and the logic under test, stepped one reference period at a time."""
 
-    def __init__(self, dut, fit, seed=1):
+    def __init__(self, dut, fit, seed=1, balanced_starts=0):
         self.dut = dut
         self.fit = fit
         self.plant = Plant(fit, seed)
@@ -57,6 +57,9 @@ class Harness:
         self.logic_clock = 0
         self.slot = 0
         self.chop = None
+        # the ring stays at a balanced point, with no edges, on this many rises of osc_en
+        self.balanced_starts = balanced_starts
+        self.ring_starts = 0
 
     # time
 
@@ -85,6 +88,13 @@ class Harness:
             self._schedule(ps(start + edge + half), "cnt_clk", 0)
 
     # pins
+
+    def apply(self, pins, before):
+        self.plant.apply(pins)
+        if pins["osc_en"] and not before.get("osc_en"):
+            self.ring_starts += 1
+            if self.ring_starts <= self.balanced_starts:
+                self.plant.ring_on_at = None
 
     def read_pins(self):
         return {name: int(getattr(self.dut, name).value) for name in PINS}
@@ -117,7 +127,7 @@ class Harness:
         await self._until(edge + 200)
         before = self.pins
         self.pins = self.read_pins()
-        self.plant.apply(self.pins)
+        self.apply(self.pins, before)
         # sacmp takes chop just after cmp_clk falls, and holds no known chop before its first clock
         if before.get("cmp_clk") and not self.pins["cmp_clk"]:
             self.chop = self.pins["chop"]
@@ -178,8 +188,9 @@ class Harness:
         await self._until(ps(self.plant.t))
         self.dut.ref_lost.value = 1
         await self._until(self.now + 200)
+        before = self.pins
         self.pins = self.read_pins()
-        self.plant.apply(self.pins)
+        self.apply(self.pins, before)
         await self._idle(duration - REF_LOST_DELAY)
 
     async def _idle(self, duration):

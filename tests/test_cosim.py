@@ -1,10 +1,11 @@
 import json
+import math
 from types import SimpleNamespace
 
 import pytest
 
 from benches.logic import summarize
-from seiq.cosim import CODES, best_band, drift_room, locked_in_frequency, residuals
+from seiq.cosim import CODES, Harness, best_band, drift_room, locked_in_frequency, residuals
 from seiq.model import Fit
 
 PERIOD = 1 / 600e6
@@ -131,3 +132,37 @@ def test_summary_rejects_garbled_input():
         summarize(["{case: a"], cases=("a",))
     with pytest.raises(ValueError):
         summarize(lines({"case": "z", "pass": True, "detail": ""}), cases=("a",))
+
+
+def ring_pins(osc_en):
+    return {"band": 7, "osc_en": osc_en, "cp_en": 0, "pre": 1, "div_rst_n": 1, "bias_fast": 1}
+
+
+def test_balanced_ring_starts_only_after_enable_is_cycled():
+    harness = Harness(None, Fit.load("tests/cases/fit_tt.toml"), balanced_starts=1)
+    harness.apply(ring_pins(1), ring_pins(0))
+    assert harness.plant.ring_on_at is None
+    harness.apply(ring_pins(1), ring_pins(1))
+    assert harness.plant.ring_on_at is None
+    harness.apply(ring_pins(0), ring_pins(1))
+    harness.apply(ring_pins(1), ring_pins(0))
+    assert harness.plant.ring_on_at == pytest.approx(harness.fit.ring_start)
+
+
+def test_ring_that_never_starts_gives_no_edges():
+    harness = Harness(None, Fit.load("tests/cases/fit_tt.toml"), balanced_starts=math.inf)
+    for _ in range(3):
+        harness.apply(ring_pins(0), ring_pins(1))
+        harness.apply(ring_pins(1), ring_pins(0))
+        for _ in range(4):
+            assert not harness.plant.ref_cycle().count_edges
+    assert harness.ring_starts == 3
+
+
+def test_normal_ring_counts_after_its_start():
+    harness = Harness(None, Fit.load("tests/cases/fit_tt.toml"))
+    harness.apply(ring_pins(1), ring_pins(0))
+    for _ in range(8):
+        edges = len(harness.plant.ref_cycle().count_edges)
+    expected = harness.plant.frequency() / harness.fit.count_divide / harness.plant.f_ref
+    assert abs(edges - expected) <= 1
