@@ -218,6 +218,23 @@ Logic: comparator chop one decision late
   the falling cmp_clk as the cell does, the calibration sets chop with the last decision of the search
   before, and one comparator clock while the detector warms up loads chop low.
 
+Logic: lock flag and pump back before the loop was closed after a reference loss
+  lock and cp_en were gated by refdet's live ref_lost, while the state leaves LOCKED only once the
+  synchronized lost flag arrives. refdet drops ref_lost on the first returning edge, so both came
+  back for about nine reference cycles, with vctrl pulled down by dn during the loss. The
+  reference-stop cases checked the flag only while stopped and at the end, and passed. Checked on
+  every reference cycle after the return, reference_stop_locked showed 10 cycles of pump or flag
+  before the loop closed again, with the ring 10.9% off while the flag was up (logic bench, model).
+  Both outputs are now gated by the asynchronously set lost flag, which is cleared only in HOLD, OFF
+  or ERROR.
+
+Logic: a silent ring searched to band_err without a restart
+  A search window that the counter never answered was read as a count of zero, so a ring held at a
+  balanced point walked the search up to band 31, failed the count limit, searched once more and
+  set band_err, with osc_en high the whole time. A start through en runs in the differential mode,
+  so an unanswered window now ends the search, the sequencer drops osc_en for one logic cycle
+  (RESTART) and searches again (logic bench cases ring_restart and ring_never_starts, model).
+
 Lock detector: second edge cut short in its replica stage
   A window taken between two replica paths, the first edge through two stages and the second edge
   (the AND of up and dn) through one, missed at every corner. The AND lasts only the pump's reset
