@@ -236,14 +236,28 @@ def run_trim(corners, workdir):
 # div8
 
 F_REF = 75e6
+# the top band at ff_cold is about 1013 MHz, and 1.4 GHz leaves the divider a margin beyond it
 DIV8_CASES = [("tt", 600e6), ("ss_hot", 600e6), ("ff_cold", 600e6),
-              ("ss_hot", 570e6), ("ff_cold", 1.4e9)]
+              ("ss_hot", 570e6), ("ff_cold", 1013e6), ("ff_cold", 1.4e9)]
 
 READY_LOAD = """.subckt bench_ready_load vdd vss r
 Xf1 vss vss r vss vss vdd vdd q1 sky130_fd_sc_hd__dfrtp_1
 Xf2 vss vss r vss vss vdd vdd q2 sky130_fd_sc_hd__dfrtp_1
 Cw r vss 5f
 .ends bench_ready_load
+"""
+
+# The band counter's 18 flops on cnt (rtl/seiq_counter.sv: two synchronizers, the gate edge flop,
+# the carry and 12 count bits), unbuffered, with its clock net and the wire from the divider. The
+# least significant bit is wired as a toggle, so its output shows whether the counter takes every edge.
+COUNTER_FLOPS = 18
+COUNTER_LOAD = """.subckt bench_counter_load vdd vss c lsb
+Xlsb c lsbn vdd vss vss vdd vdd lsb sky130_fd_sc_hd__dfrtp_1
+Xlsbn lsb vss vss vdd vdd lsbn sky130_fd_sc_hd__inv_1
+""" + "".join(f"Xf{k} c vss vdd vss vss vdd vdd q{k} sky130_fd_sc_hd__dfrtp_1\n"
+              for k in range(1, COUNTER_FLOPS)) + """Cnet c vss 10f
+Cw c vss 20f
+.ends bench_counter_load
 """
 
 
@@ -260,24 +274,26 @@ def div8_deck(corner, f_clk):
     rst = (f"Vrst rst_ideal 0 pwl(0 0 {release_1:.5g} 0 {release_1 + 100e-12:.5g} {{vdd}} "
            f"{hold_2:.5g} {{vdd}} {hold_2 + 100e-12:.5g} 0 {release_2:.5g} 0 "
            f"{release_2 + 100e-12:.5g} {{vdd}})\nRrst rst_ideal rst_src 50\n")
-    bench_text = DRIVE + READY_LOAD + "sky130_fd_sc_hd__buf_2"
+    bench_text = DRIVE + READY_LOAD + COUNTER_LOAD + "sky130_fd_sc_hd__buf_2"
     lines = [f"* div8 at {corner}, {f_clk / 1e6:.0f} MHz",
              model_lines(corner, ["div8"], bench_text),
              DRIVE,
-             READY_LOAD, "Vdd vdd 0 {vdd}", "Vdiv vddd 0 {vdd}",
+             READY_LOAD, COUNTER_LOAD, "Vdd vdd 0 {vdd}", "Vdiv vddd 0 {vdd}",
              clock_source("clk", "clk_src", t_clk, delay=0.3e-9),
              clock_source("ref", "ref_src", t_ref, delay=ref_delay), rst,
              "Xdc vdd 0 clk_src clk_drv bench_drive", "Vsense clk_drv clk 0",
              "Xdr vdd 0 ref_src ref bench_drive", "Xdn vdd 0 rst_src rst_n bench_drive",
-             "Xdiv vddd 0 clk ref rst_n div ready div8",
+             "Xdiv vddd 0 clk ref rst_n div ready cnt div8",
              "Xpfd div 0 0 vdd vdd pfd_in sky130_fd_sc_hd__buf_2", "Cwdiv div 0 5f",
-             "Xrl vdd 0 ready bench_ready_load"]
+             "Xrl vdd 0 ready bench_ready_load", "Xcl vdd 0 cnt lsb bench_counter_load"]
     run_start = release_1 + 2 * t_ref
     edge_1 = ref_delay + math.ceil((release_1 - ref_delay) / t_ref) * t_ref
     edge_2 = ref_delay + math.ceil((release_2 - ref_delay) / t_ref) * t_ref
     clk_edge = 0.3e-9 + math.ceil((run_start - 0.3e-9) / t_clk) * t_clk
+    count = count_periods(f_clk, hold_2 - run_start)
+    low, high = f"{0.1 * vdd:.4g}", f"{0.9 * vdd:.4g}"
     control = [
-        "save v(div) v(ready) v(ref) v(clk) i(vdiv) i(vsense)",
+        "save v(div) v(ready) v(ref) v(clk) v(cnt) v(lsb) i(vdiv) i(vsense)",
         f"tran {t_clk / 50:.4g} {stop:.6g} 0 {t_clk / 50:.4g}",
         f"meas tran ref1 when v(ref)={half} rise=1 td={release_1:.6g}",
         f"meas tran ref2 when v(ref)={half} rise=1 td={release_2:.6g}",
@@ -293,11 +309,40 @@ def div8_deck(corner, f_clk):
         f"meas tran clk0 when v(clk)={half} rise=1 td={run_start:.6g}",
         f"meas tran clk8 when v(clk)={half} rise=9 td={run_start:.6g}",
         f"meas tran idiv avg i(vdiv) from={run_start:.6g} to={run_start + 2 * t_ref:.6g}",
+        f"meas tran cnt0 when v(cnt)={half} rise=1 td={run_start:.6g}",
+        f"meas tran cntn when v(cnt)={half} rise={count + 1} td={run_start:.6g}",
+        f"meas tran cntfall when v(cnt)={half} fall=1 td={run_start:.6g}",
+        f"meas tran lsb0 when v(lsb)={half} rise=1 td={run_start:.6g}",
+        f"meas tran lsbn when v(lsb)={half} rise={count // 2 + 1} td={run_start:.6g}",
+        f"meas tran cntmin min v(cnt) from={run_start:.6g} to={hold_2:.6g}",
+        f"meas tran cntmax max v(cnt) from={run_start:.6g} to={hold_2:.6g}",
+        f"meas tran cntheld min v(cnt) from={hold_2 + 1e-9:.6g} to={edge_2:.6g}",
+        f"meas tran cntrise trig v(cnt) val={low} rise=1 td={run_start:.6g} "
+        f"targ v(cnt) val={high} rise=1 td={run_start:.6g}",
+        f"meas tran cntfalltime trig v(cnt) val={high} fall=1 td={run_start:.6g} "
+        f"targ v(cnt) val={low} fall=1 td={run_start:.6g}",
         f"meas tran qclk integ i(vsense) from={clk_edge - 0.05 * t_clk:.6g} "
         f"to={clk_edge + 0.45 * t_clk:.6g}",
     ]
     lines += [".option method=trap", spice.control(control), ".end"]
-    return "\n".join(lines)
+    return "\n".join(lines), count
+
+
+def count_periods(f_clk, span):
+    """Whole cnt periods (two clock periods each) in 0.8 of span, even, so the toggle flop's
+    periods fit too."""
+    periods = int(0.8 * span * f_clk / 2)
+    return periods - periods % 2
+
+
+def cnt_figures(v, t_clk, count):
+    """cnt's period in clock periods, its duty, and the toggle flop's period in cnt periods."""
+    period = (v["cntn"] - v["cnt0"]) / count
+    high = v["cntfall"] - v["cnt0"]
+    if high < 0:
+        high += period
+    return {"cnt_ratio": period / t_clk, "cnt_duty_pct": 100 * high / period,
+            "lsb_ratio": (v["lsbn"] - v["lsb0"]) / (count // 2) / period}
 
 
 def run_div8(corners, workdir):
@@ -305,11 +350,12 @@ def run_div8(corners, workdir):
     for corner, f_clk in DIV8_CASES:
         if corner not in corners:
             continue
-        deck = div8_deck(corner, f_clk)
+        deck, count = div8_deck(corner, f_clk)
         tag = f"{corner}_{f_clk / 1e6:.0f}mhz"
         log = spice.run(deck, workdir / f"div8_{tag}", "div8")
         need = ["ref1", "ref2", "ready1", "ready2", "div1", "div5", "divfall1", "div2a", "div2b",
-                "held1", "held2", "clk0", "clk8", "idiv", "qclk"]
+                "held1", "held2", "clk0", "clk8", "idiv", "qclk", "cnt0", "cntn", "cntfall", "lsb0",
+                "lsbn", "cntmin", "cntmax", "cntheld", "cntrise", "cntfalltime"]
         v = spice.measures(log, required=need)
         vdd = kit.corner(corner)["vdd"]
         t_clk = (v["clk8"] - v["clk0"]) / 8
@@ -330,6 +376,10 @@ def run_div8(corners, workdir):
             "power_mw": abs(v["idiv"]) * vdd * 1e3,
             "input_cap_ff": abs(v["qclk"]) / vdd * 1e15,
         }
+        got.update(cnt_figures(v, t_clk, count))
+        got.update({"cnt_periods": count, "cnt_rise_ps": v["cntrise"] * 1e12,
+                    "cnt_fall_ps": v["cntfalltime"] * 1e12, "cnt_low_v": v["cntmin"],
+                    "cnt_high_v": v["cntmax"], "cnt_held_min_v": v["cntheld"]})
         key = f"{corner}.f{f_clk / 1e6:.0f}"
         for name, value in got.items():
             figures[f"{key}.{name}"] = value
@@ -343,6 +393,15 @@ def run_div8(corners, workdir):
                 fails.append(f"{key}: {name} {got[name]:.2f} outside 7 to 9.5 clock periods")
         if not 40 < duty < 60:
             fails.append(f"{key}: div duty {duty:.1f} %")
+        if abs(got["cnt_ratio"] - 2) > 0.01 or abs(got["lsb_ratio"] - 2) > 0.01:
+            fails.append(f"{key}: cnt at {got['cnt_ratio']:.4f} clock periods, the counter's toggle flop "
+                         f"at {got['lsb_ratio']:.4f} cnt periods")
+        if not 40 < got["cnt_duty_pct"] < 60:
+            fails.append(f"{key}: cnt duty {got['cnt_duty_pct']:.1f} %")
+        if got["cnt_low_v"] > 0.1 * vdd or got["cnt_high_v"] < 0.9 * vdd:
+            fails.append(f"{key}: cnt swings only {got['cnt_low_v']:.2f} to {got['cnt_high_v']:.2f} V")
+        if got["cnt_held_min_v"] < 0.9 * vdd:
+            fails.append(f"{key}: cnt fell to {got['cnt_held_min_v']:.2f} V while held")
     return figures, fails
 
 
@@ -415,8 +474,12 @@ def run_obuf(corners, workdir):
 NOTES = {
     "div8": "Clock, ref and rst_n come from 50 ohm with 100 ps edges through two kit inverters. "
             "div is loaded by a sky130_fd_sc_hd__buf_2 input and 5 fF, and ready by two "
-            "sky130_fd_sc_hd__dfrtp_1 RESET_B pins and 5 fF. The restart figures run from the "
-            "ref edge that releases the divider to the first div rise, in ps and in clock periods.",
+            "sky130_fd_sc_hd__dfrtp_1 RESET_B pins and 5 fF. cnt drives the band counter's 18 "
+            "sky130_fd_sc_hd__dfrtp_1 CLK pins, one of them a toggle flop (lsb), with 10 fF of clock "
+            "net and 20 fF of wire. The restart figures run from the ref edge that releases the "
+            "divider to the first div rise, in ps and in clock periods. cnt_ratio is cnt's period in "
+            "clock periods and lsb_ratio the toggle flop's period in cnt periods, both over "
+            "cnt_periods periods of the run, and cnt edges are 10-90%.",
     "trim": "600 MHz from 50 ohm with 100 ps edges through two kit inverters, trim loaded by an "
             "obuf with two sky130_fd_sc_hd__mux2i_2 S pins and 50 fF. Delay and duty are taken "
             "at the obuf output; each code is swept 0 to 31 with the other at 16. The mismatch "

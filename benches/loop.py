@@ -17,6 +17,10 @@ MID_CODE = 16
 TRIM_PORTS = [f"duty_{p}{b}" for p in ("i", "ib", "q", "qb") for b in range(5)] + \
              [f"delay_{p}{b}" for p in ("q", "ib", "qb") for b in range(5)]
 OUTPUTS = ["div", "ready", "vlow", "vhigh", "ref_lost", "miss", "cmp"]
+# div8's count tap into the band counter's 18 flop clock pins and its clock net (cells/seiq.spice
+# carries the wire to the logic)
+COUNT = "cnt"
+COUNT_LOAD = "42f"
 PHASES = ["out_i", "out_ib", "out_q", "out_qb"]
 
 
@@ -64,7 +68,7 @@ class Bench:
         lines.append("* logic drivers")
         held = set()
         for port in self.ports[3:]:
-            if port in OUTPUTS or port in PHASES:
+            if port in OUTPUTS or port in PHASES or port == COUNT:
                 continue
             if port in waves:
                 lines.append(f"vl_{port} l_{port} 0 pwl({waves[port]})")
@@ -83,7 +87,7 @@ class Bench:
         # device under test
         nodes = []
         for port in self.ports:
-            if port in ("vdd", "vss", "ref") or port in OUTPUTS or port in PHASES:
+            if port in ("vdd", "vss", "ref", COUNT) or port in OUTPUTS or port in PHASES:
                 nodes.append({"vss": "0"}.get(port, port))
             elif port in waves:
                 nodes.append(f"d_{port}")
@@ -100,6 +104,7 @@ class Bench:
         lines.append("* logic inputs on the status outputs")
         for out in OUTPUTS:
             lines.append(f"xr_{out} {out} 0 0 vlogic vlogic r_{out} sky130_fd_sc_hd__buf_2")
+        lines.append(f"c_{COUNT} {COUNT} 0 {COUNT_LOAD}")
         lines.append("")
 
         if ics:

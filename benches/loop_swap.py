@@ -42,7 +42,7 @@ def deck(stage, corner, header, netlist, kv, phase_ps, cycles):
         osc += [f"bclk clk_raw 0 v = {vdd / 2}*(1 + tanh(20*sin(2*pi*v(ph))))",
                 "rclk clk_raw clk 50"]
         divider = [f"vrst rst_n 0 pwl(0 0 20n 0 20.1n {vdd})",
-                   "xdiv vdd 0 clk ref rst_n div ready div8"]
+                   "xdiv vdd 0 clk ref rst_n div ready cnt div8"]
         start = 0.0
     lines = [f"* seiq loop swap {stage}, {corner}", f".include {header}", f".include {netlist}",
              f"vdd vdd 0 {vdd}", source,

@@ -136,7 +136,7 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True, release=T_RE
         level = vdd if (band >> bit) & 1 else 0.0
         lines += [f"vb{bit} b{bit}_src 0 {level}", f"xbb{bit} b{bit}_src 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2"]
     lines += ["xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en 0 i ib q qb irep osc",
-              "xdiv vdd 0 i ref rst_n div ready div8",
+              "xdiv vdd 0 i ref rst_n div ready cnt div8",
               "* the pfd's div input: a buf_2 pin, as the full deck's status buffer",
               "xrdiv div 0 0 vdd vdd r_div sky130_fd_sc_hd__buf_2"]
     lines += ring_loads()

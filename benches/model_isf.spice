@@ -17,7 +17,7 @@ xfront_i vdd 0 i trim_front
 xfront_ib vdd 0 ib trim_front
 xfront_q vdd 0 q trim_front
 xfront_qb vdd 0 qb trim_front
-xdiv vdd 0 i 0 0 div ready div8
+xdiv vdd 0 i 0 0 div ready cnt div8
 xnrep irep irep 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 .ends model_ring
 

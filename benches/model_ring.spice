@@ -25,7 +25,7 @@ xtrim_q vdd 0 q duty0 duty1 duty2 duty3 duty4 delay0 delay1 delay2 delay3 delay4
 xobuf_q vdd 0 t_q o_q obuf
 cload_q o_q 0 67f
 xfront_qb vdd 0 qb trim_front
-xdiv vdd 0 i 0 0 div ready div8
+xdiv vdd 0 i 0 0 div ready cnt div8
 xnrep irep irep 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .include stimulus.spice

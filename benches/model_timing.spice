@@ -17,7 +17,7 @@ vctrl vctrl 0 {vdd / 2}
 xlock_skew up dn 0 0 vdd vdd lock_skew sky130_fd_sc_hd__xor2_1
 
 * divider on a 600 MHz clock, released by rst_n on a ref edge
-xdiv vdd 0 dclk dref drst div ready div8
+xdiv vdd 0 dclk dref drst div ready cnt div8
 xdload div 0 0 vdd vdd div_load sky130_fd_sc_hd__buf_2
 
 * comparator on a slow differential ramp about vmid

@@ -48,6 +48,8 @@ xp1 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.45 as=0.45 pd=3.7
 xn2 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 xp2 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=3.1 l=0.15 ad=0.9 as=0.9 pd=6.78 ps=6.78
 xs1 vdd vss ck s1 vss div8_tspc
+xtap vdd vss s1 cnt div8_tap
+ccnt cnt vss 62f
 cwckb ckb vss 1f
 cwck ck vss 3f
 .ends div8_front

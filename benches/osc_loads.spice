@@ -20,8 +20,9 @@ Xtrim_qb vdd 0 qb 0 0 0 0 vdd 0 0 0 0 vdd t_qb trim
 Xobuf_qb vdd 0 t_qb o_qb obuf
 Xload_qb vdd 0 o_qb bench_phase_load
 
-* divider on i, held in reset
-Xdiv vdd 0 i 0 0 div ready div8
+* divider on i, held in reset, its count tap into the band counter's clock pins and wire
+Xdiv vdd 0 i 0 0 div ready cnt div8
+Ccnt cnt 0 62f
 
 * lock detector on irep
 Xlock vdd 0 0 0 irep 0 miss lockdet

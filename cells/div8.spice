@@ -37,7 +37,20 @@ Cwq q vss 2f
 .ends div8_tspc
 
 
-.subckt div8 vdd vss clk ref rst_n div ready
+* count tap: the first stage's output through two inverters to the logic's band counter
+.subckt div8_tap vdd vss in out
+* minimum inverter, so the first stage's q carries about 2 fF more and still toggles at 1.4 GHz at ff_cold
+XMN1 outb in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP1 outb in vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* size 3.4 with p/n 2.4 into 18 flop clock pins and 30 fF of wire, about 62 fF: edges of 160 to 190 ps
+* at ss_hot, a tenth of cnt's period on the top band
+XMN2 out outb vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=0.15 ad=0.64 as=0.64 pd=4.98 ps=4.98
+XMP2 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 ad=1.54 as=1.54 pd=11.18 ps=11.18
+Cwoutb outb vss 1f
+.ends div8_tap
+
+
+.subckt div8 vdd vss clk ref rst_n div ready cnt
 
 * input buffer
 * first inverter is the ring load, about 3 fF: Wn 0.65 with p/n 2.4
@@ -56,6 +69,9 @@ Xrelease ref vdd rst_n vss vss vdd vdd ready sky130_fd_sc_hd__dfrtp_1
 Xs1 vdd vss ck s1 ready div8_tspc
 Xs2 vdd vss s1 s2 ready div8_tspc
 Xs3 vdd vss s2 s3 ready div8_tspc
+
+* count output, f_clk/2, high while held
+Xtap vdd vss s1 cnt div8_tap
 
 * output gate
 * s3 is high at release, so div is gated until s3 has fallen once. The first div rise then

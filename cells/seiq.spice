@@ -5,7 +5,7 @@
 + duty_q0 duty_q1 duty_q2 duty_q3 duty_q4 duty_qb0 duty_qb1 duty_qb2 duty_qb3 duty_qb4
 + delay_q0 delay_q1 delay_q2 delay_q3 delay_q4 delay_ib0 delay_ib1 delay_ib2 delay_ib3 delay_ib4
 + delay_qb0 delay_qb1 delay_qb2 delay_qb3 delay_qb4
-+ out_i out_ib out_q out_qb div ready vlow vhigh ref_lost miss cmp
++ out_i out_ib out_q out_qb div ready vlow vhigh ref_lost miss cmp cnt
 
 * bias and refdet
 xbias vdd vss ref ibp_osc ibp_cp vmid ref_lost bias
@@ -19,7 +19,7 @@ xlf vctrl vss pre vmid lf
 xosc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 osc_en bias_fast i ib q qb irep osc
 
 * divider
-xdiv vdd vss i ref rst_n div ready div8
+xdiv vdd vss i ref rst_n div ready cnt div8
 
 * trims, I delay held at mid-code as the reference
 xtrim_i vdd vss i duty_i0 duty_i1 duty_i2 duty_i3 duty_i4 vss vss vss vss vdd trim_i trim
@@ -48,4 +48,5 @@ cw_vctrl vctrl vss 20f
 cw_vmid vmid vss 10f
 cw_ref ref vss 10f
 cw_div div vss 5f
+cw_cnt cnt vss 20f
 .ends seiq
