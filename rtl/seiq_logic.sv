@@ -219,7 +219,7 @@ module seiq_logic (
             end
             if (state == SEARCH && state_next == CLOSE) band_held <= 1'b1;
             if (state_next == RESTART) restarted <= 1'b1;
-            else if (state == SEARCH && search_done) restarted <= 1'b0;
+            else if (search_start && state != RING) restarted <= 1'b0;
             if (state_next == ERROR && state != ERROR) band_err <= 1'b1;
             if (cal_start) cal_err <= 1'b0;
             if (state == CAL && cal_finished) begin
