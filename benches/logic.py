@@ -13,7 +13,8 @@ CASES = ("cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "band_step_
          "band_step_sweep_ss_hot", "band_step_sweep_ff_cold", "band_code_0", "band_code_31",
          "unreachable_reference", "lock_timeout", "calibration_out_of_range", "reference_stop_search",
          "reference_stop_cal", "reference_stop_locked", "reference_absent_at_reset", "enable_cycle",
-         "band_drift_tt", "band_drift_ss_hot", "band_drift_ff_cold", "comparator_offset", "lockdet_handshake",
+         "band_drift_tt", "band_drift_ss_hot", "band_drift_ff_cold", "temperature_ramp_tt",
+         "temperature_ramp_ss_hot", "temperature_ramp_ff_cold", "comparator_offset", "lockdet_handshake",
          "registers", "standby_holds_codes")
 
 

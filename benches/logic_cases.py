@@ -9,7 +9,7 @@ import cocotb
 
 from seiq.cosim import (BAND_OVERRIDE, CAL_EN, OUTPUTS, REGISTERS, TRIM_OVERRIDE, Harness, best_band,
                         drift_room, locked_in_frequency, residuals)
-from seiq.model import Fit, Ring
+from seiq.model import TEMP_RANGE, DriftAbsent, Fit, Ring
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ff_cold")
@@ -320,6 +320,101 @@ async def band_drift_ss_hot(dut):
 @cocotb.test()
 async def band_drift_ff_cold(dut):
     await band_drift(dut, "ff_cold")
+
+
+# temperature ramp in lock (design review, third round, finding 23)
+
+# The ramp crosses the junction range in 20 us. A type-II loop follows a frequency ramp with a time
+# error of about (d ln f / dt) / wn^2, 31 ps at the 2.5% allowed over the range with fn at 1 MHz, so
+# the case judges the fine window rather than the loop's tracking.
+RAMP_C_PER_S = (TEMP_RANGE[1] - TEMP_RANGE[0]) / (20 * US)
+
+
+def searches_in(harness):
+    return sum(1 for _, state in harness.trace if state == "search")
+
+
+def static_span(fit, band):
+    """Temperatures either side of the fit's own over which the drift term keeps the band's lock
+    point inside vlow and vhigh, read from the table's straight pieces."""
+    ring = Ring(fit)
+    f_vco = fit.n * fit.f_ref
+    rise, fall = f_vco / ring.frequency(band, fit.vlow) - 1, 1 - f_vco / ring.frequency(band, fit.vhigh)
+
+    def inside(temp):
+        return -fall <= fit.drift(temp) <= rise
+
+    span = []
+    for sign, end in ((-1, TEMP_RANGE[0]), (1, TEMP_RANGE[1])):
+        temp = fit.drift_temp
+        while temp != end and inside(min(max(temp + sign * 0.1, TEMP_RANGE[0]), TEMP_RANGE[1])):
+            temp = min(max(temp + sign * 0.1, TEMP_RANGE[0]), TEMP_RANGE[1])
+        span.append(temp)
+    return span
+
+
+async def temperature_ramp(dut, corner):
+    name = f"temperature_ramp_{corner}"
+    fit = fit_of(corner)
+    try:
+        fit.drift(fit.drift_temp if fit.drift_temp is not None else 27.0)
+    except DriftAbsent as error:
+        record(name, False, f"not judged: {error}")
+        return
+
+    harness = await start(dut, fit, ctrl=0)
+    if not (await settle_in_lock(harness, 25 * US) and harness.lock):
+        record(name, False, f"no lock before the ramp: state {harness.state}, band_err {harness.output('band_err')}")
+        return
+    searches = searches_in(harness)
+    table = harness.plant.ring.f.copy()
+
+    # from the corner's temperature to the nearer end of the range, then to the other end
+    low, high = TEMP_RANGE
+    ends = (low, high) if fit.drift_temp - low <= high - fit.drift_temp else (high, low)
+    step = RAMP_C_PER_S / harness.plant.f_ref
+    temp, fault = fit.drift_temp, None
+    lowest = highest = harness.cycle.vctrl
+    for end in ends:
+        while temp != end and fault is None:
+            temp = min(temp + step, end) if end > temp else max(temp - step, end)
+            harness.plant.ring.f = table * (1 + fit.drift(temp))
+            cycle = await harness.period()
+            lowest, highest = min(lowest, cycle.vctrl), max(highest, cycle.vctrl)
+            if cycle.miss:
+                fault = f"a lockdet miss at {temp:.1f} C"
+            elif harness.state != "locked":
+                fault = f"state {harness.state} at {temp:.1f} C"
+    again = searches_in(harness) > searches
+    passed = fault is None and not again and harness.lock
+
+    # the ramp's own tracking error at the steepest point of the term, and the static window
+    band = harness.output("band")
+    slope = max(abs(fit.drift_per_c + 2 * fit.drift_per_c2 * (t - fit.drift_temp)) for t in TEMP_RANGE)
+    tracking = slope * RAMP_C_PER_S / (2 * math.pi * fit.loop(band).natural_frequency_hz()) ** 2
+    span = static_span(fit, band)
+    record(name, passed,
+           f"held band {band}, drift {100 * fit.drift_per_c:.4f}%/C and {1e6 * fit.drift_per_c2:.3g} ppm/C^2 "
+           f"from {fit.drift_temp:g} C (model bench, band {fit.drift_band}), ramp {fit.drift_temp:g} to "
+           f"{ends[0]:g} to {ends[1]:g} C at {RAMP_C_PER_S * US:.2f} C/us (tracking error about "
+           f"{tracking * 1e12:.0f} ps): " + (fault or "no miss") + f", new search {again}, lock {harness.lock}, "
+           f"vctrl {lowest:.3f} to {highest:.3f} V against vlow {fit.vlow:.3f} and vhigh {fit.vhigh:.3f} V; "
+           f"the window holds the drift from {span[0]:.1f} to {span[1]:.1f} C")
+
+
+@cocotb.test()
+async def temperature_ramp_tt(dut):
+    await temperature_ramp(dut, "tt")
+
+
+@cocotb.test()
+async def temperature_ramp_ss_hot(dut):
+    await temperature_ramp(dut, "ss_hot")
+
+
+@cocotb.test()
+async def temperature_ramp_ff_cold(dut):
+    await temperature_ramp(dut, "ff_cold")
 
 
 # comparator offset of 10 mV (review case 14)

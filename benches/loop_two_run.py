@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 
 from benches import loop
-from seiq import kit, measure, spice
+from seiq import kit, measure, progress, spice
 
 F_REF = loop.F_REF
 N_DIV = loop.N_DIV
@@ -63,6 +63,9 @@ RUNS = {
     "settle": "transistor bias, pfd, cp and lf; behavioural oscillator and divider fitted at the corner",
     "transistor": "every block on transistors, started in lock, ten reference cycles",
 }
+
+
+BENCH = "loop bench"
 
 
 class CheckFailure(RuntimeError):
@@ -351,7 +354,7 @@ def transistor(corner, band, vctrl, lag, release, workdir):
     meas = [f".meas tran power_w avg par('-v(vdd)*i(vdd)') from={window[0]:.6e} to={window[1]:.6e}"]
     ics = {"xtop.vctrl": vctrl, **loop.filter_nodes(vctrl)}
     log, time, values = bench.run("ten", levels, waves, edges, stop, ics,
-                                  ["ref", "div", "xtop.xlf.zero", "out_i"], meas)
+                                  ["ref", "div", "xtop.xlf.zero", "out_i", "xtop.vctrl"], meas)
     power = spice.measures(log, ["power_w"])["power_w"]
     half = vdd / 2
     ref = measure.crossings(time, values[:, 0], half, "rise")
@@ -366,9 +369,15 @@ def transistor(corner, band, vctrl, lag, release, workdir):
     zero = values[:, 2]
     at = np.searchsorted(time, [ref[0], ref[1]])
     zero_step = float(zero[at[1]] - zero[at[0]])
+
+    # vctrl's ripple at f_ref over whole reference periods, each read from mid-period, where the
+    # pump is quiet
+    periods = int(np.floor((time[-1] - ref[0] - 0.5 * PERIOD) * F_REF))
+    ripple = measure.ripple(time, values[:, 4], F_REF, float(ref[0] + 0.5 * PERIOD), min(periods, TRANSISTOR_CYCLES))
     found = {"ten_start_error_ps": errors[0] * 1e12, "ten_end_error_ps": errors[-1] * 1e12,
              "ten_counts_min": min(counts), "ten_counts_max": max(counts),
-             "ten_c1_first_step_mv": zero_step * 1e3, "power_mw": power * 1e3, **spice.cost(log)}
+             "ten_c1_first_step_mv": zero_step * 1e3, "ten_ripple_mv": ripple.amplitude * 1e3,
+             "ten_ripple_periods": ripple.periods, "power_mw": power * 1e3, **spice.cost(log)}
     problems = []
     # a start a ring period away from the latency run's means the divider's count began on another
     # clock edge than there, and the counts below would judge the bench instead of the loop
@@ -393,12 +402,19 @@ def two_runs(corner, workdir, phase_ps=2000, settle_cycles=SETTLE_CYCLES, step_c
     header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
     vdd = float(kit.corner(corner)["vdd"])
     band, vctrl = loop.preset(corner)
-    fitted = fit(corner, header, netlist, vdd, band, vctrl, workdir)
+    with progress.stage(BENCH, "fit run"):
+        fitted = fit(corner, header, netlist, vdd, band, vctrl, workdir)
     v_lock = lock_vctrl(fitted["coeffs"], min(fitted["levels"]), max(fitted["levels"]))
-    settled, wave = settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, settle_cycles, workdir,
-                           step_cycles)
-    lag, release, place, lag_cost = fit_latency(corner, header, netlist, vdd, band, v_lock, workdir)
-    ten, problems = transistor(corner, band, v_lock, lag, release, workdir)
+    with progress.stage(BENCH, "settling run"):
+        settled, wave = settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, settle_cycles, workdir,
+                               step_cycles)
+    with progress.stage(BENCH, "latency run"):
+        lag, release, place, lag_cost = fit_latency(corner, header, netlist, vdd, band, v_lock, workdir)
+    with progress.stage(BENCH, "ten cycles on transistors"):
+        ten, problems = transistor(corner, band, v_lock, lag, release, workdir)
+    kv_lock = float(np.polyval(np.polyder(fitted["coeffs"]), v_lock))
+    ten["ten_kv_mhz_per_v"] = kv_lock / 1e6
+    ten["ten_spur_dbc"] = measure.spur_from_ripple(kv_lock, ten["ten_ripple_mv"] * 1e-3, F_REF)
 
     result = {
         "start_error_ps": abs(settled["start_error_ps"]),

@@ -3,7 +3,6 @@ import argparse
 import math
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -12,8 +11,8 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from benches.loop import F_REF, F_TARGET, MID_CODE, N_DIV
-from seiq import kit, measure, spice
-from seiq.model import Fit, Loop
+from seiq import kit, measure, progress, spice
+from seiq.model import PUMP_WINDOW, TEMP_RANGE, Fit, Loop
 
 DECKS = Path(__file__).resolve().parent
 RECORDS = kit.ROOT / "doc" / "runs"
@@ -250,6 +249,108 @@ def band_table(folder, vdd, tuned=None):
             "trim_duty": duty[:len(TRIM_CODES)], "trim_delay": delay[len(TRIM_CODES):],
             "trim_duty_delay": delay[:len(TRIM_CODES)], "intervals": intervals,
             "cost": [cost_mid, cost_tune]}
+
+
+# held band over temperature
+
+DRIFT_SPAN = 20.0
+DRIFT_READ = 40e-9
+DRIFT_PERIODS = 12
+# Each point reads two runs of DRIFT_PERIODS periods; they must agree within DRIFT_SETTLED. A
+# second difference of the three points below DRIFT_RESOLUTION times their largest disagreement
+# is not taken as curvature, because it would be extrapolated over the whole junction range.
+DRIFT_SETTLED = 1e-3
+DRIFT_RESOLUTION = 4
+DRIFT_POINT = re.compile(rf"^drift point (\d+) at ({spice.NUMBER}) C$", re.M)
+
+
+def drift_temperatures(temp):
+    """The corner's temperature and DRIFT_SPAN either side, all three moved together inside the
+    junction range where the corner sits near an end of it, and whether they were moved."""
+    low, high = TEMP_RANGE
+    points = np.array([temp - DRIFT_SPAN, temp, temp + DRIFT_SPAN])
+    shift = max(low - points[0], 0.0) - max(points[-1] - high, 0.0)
+    return [float(t) for t in points + shift], bool(shift)
+
+
+def drift_stimulus(code, vdd, temps, f_guess, netlist_text):
+    # the slowest point may run a quarter below the band's frequency at the corner
+    stop = DRIFT_READ + (2 * DRIFT_PERIODS + 2) / (0.75 * f_guess)
+    lines = [f"* held band {code} at vmid", *kit.osc_lines(netlist_text, "xosc")]
+    lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
+    lines += [f".csparam temp_{k}={t:g}" for k, t in enumerate(temps)]
+    lines += [f".csparam step={RING_STEP:.3e}", f".csparam stop={stop:.6e}", f".csparam read={DRIFT_READ:.3e}",
+              f".csparam middle={1 + DRIFT_PERIODS}", f".csparam last={1 + 2 * DRIFT_PERIODS}",
+              f".csparam half={vdd / 2:.6g}"]
+    return "\n".join(lines) + "\n"
+
+
+def drift_points(text, temps):
+    """Frequency of each point from its two read windows, and the windows' relative disagreement."""
+    marks = list(DRIFT_POINT.finditer(text))
+    if [int(m.group(1)) for m in marks] != list(range(len(temps))):
+        raise MeasureFailure(f"the drift deck reported points {[m.group(1) for m in marks]}, {len(temps)} expected")
+    freqs, halves = [], []
+    for k, mark in enumerate(marks):
+        if abs(float(mark.group(2)) - temps[k]) > 1e-6:
+            raise MeasureFailure(f"drift point {k} ran at {mark.group(2)} C, {temps[k]:g} C asked")
+        end = marks[k + 1].start() if k + 1 < len(marks) else len(text)
+        try:
+            found = spice.measures(text[mark.end():end], ["first_half", "second_half"])
+        except spice.SimulationError as error:
+            raise MeasureFailure(f"drift point {k} at {temps[k]:g} C: {error}") from None
+        first, second = found["first_half"], found["second_half"]
+        if not (first > 0 and second > 0):
+            raise MeasureFailure(f"drift point {k} at {temps[k]:g} C: read windows of {first:.4g} and {second:.4g} s")
+        halves.append(second / first - 1)
+        freqs.append(2 * DRIFT_PERIODS / (first + second))
+    return freqs, halves
+
+
+def drift_term(temps, freqs, halves, temp):
+    """Drift from temp as a slope (1/C) and a curvature (1/C^2), from three equally spaced points.
+
+    The curvature is kept only where the second difference stands clear of the points' own
+    disagreement; otherwise the slope is the chord through the outer points."""
+    temps, freqs = np.asarray(temps, dtype=float), np.asarray(freqs, dtype=float)
+    if temps.shape != (3,) or freqs.shape != (3,) or len(halves) != 3:
+        raise MeasureFailure("the drift term needs three points")
+    if np.any(np.diff(temps) <= 0) or abs(temps[2] - 2 * temps[1] + temps[0]) > 1e-9:
+        raise MeasureFailure(f"drift points at {list(temps)} C are not equally spaced")
+    if not np.all(freqs > 0) or temp not in list(temps):
+        raise MeasureFailure("drift points need positive frequencies and the corner's temperature among them")
+    worst = max(abs(h) for h in halves)
+    if worst > DRIFT_SETTLED:
+        raise MeasureFailure(f"a drift point's two read windows differ by {1e6 * worst:.0f} ppm, "
+                             f"{1e6 * DRIFT_SETTLED:.0f} allowed")
+    f0 = freqs[list(temps).index(temp)]
+    x, y = temps - temp, freqs / f0 - 1
+    spacing = temps[1] - temps[0]
+    second = (freqs[2] - 2 * freqs[1] + freqs[0]) / freqs[1]
+    curved = abs(second) > DRIFT_RESOLUTION * worst
+    if curved:
+        per_c2, per_c, _ = np.polyfit(x, y, 2)
+    else:
+        per_c2, per_c = 0.0, (y[2] - y[0]) / (x[2] - x[0])
+    return {"per_c": float(per_c), "per_c2": float(per_c2), "curved": curved, "second_difference": float(second),
+            "spacing": float(spacing), "resolution": worst}
+
+
+def run_drift(folder, code, vdd, temp, f_guess):
+    temps, moved = drift_temperatures(temp)
+    stimulus = drift_stimulus(code, vdd, temps, f_guess, folder.netlist.read_text())
+    _, log = folder.run("model_drift.spice", "drift", stimulus)
+    freqs, halves = drift_points(log, temps)
+    term = drift_term(temps, freqs, halves, temp)
+    return {"band": code, "temp": temp, "temps": temps, "moved": moved, "freqs": freqs, "halves": halves,
+            **term, "cost": spice.cost(log)}
+
+
+def drift_range(per_c, per_c2, temp):
+    """Largest less smallest fractional frequency of the drift term over the junction range."""
+    t = np.linspace(TEMP_RANGE[0], TEMP_RANGE[1], 166) - temp
+    y = per_c * t + per_c2 * t * t
+    return float(y.max() - y.min())
 
 
 # impulse sensitivity
@@ -700,7 +801,7 @@ def run_timing(folder, vdd):
 # Not measured here: the lock detector's window from its own sweep (lockdet bench record, 250 to 310 ps
 # over the corners), and vlow and vhigh as the pump's 11:14:11 divider of vdd.
 LOCKDET_WINDOW = 280e-12
-VLOW_SHARE, VHIGH_SHARE = 11 / 36, 25 / 36
+VLOW_SHARE, VHIGH_SHARE = PUMP_WINDOW
 
 
 def code_table(codes, values):
@@ -718,7 +819,7 @@ def comparator_sigma(cmp):
     return float(math.sqrt(variance) / gain)
 
 
-def make_fit(corner, vdd, bands, static, timing):
+def make_fit(corner, vdd, bands, static, timing, drift=None):
     trim_codes = np.array(TRIM_CODES, dtype=float)
     duty = code_table(trim_codes, bands["trim_duty"])
     delay = np.interp(np.arange(CODES), trim_codes, bands["trim_delay"])
@@ -734,7 +835,15 @@ def make_fit(corner, vdd, bands, static, timing):
                interval_uncal=bands["intervals"], detector_gain=static["detector_gain"],
                comparator_offset=timing["comparator_offset"], comparator_sigma=comparator_sigma(static["cmp"]),
                bias_start=timing["bias_start"], ring_start=bands["ring_start"],
-               source=f"model bench at {corner} (schematic)")
+               source=f"model bench at {corner} (schematic)", **drift_fields(drift))
+
+
+def drift_fields(drift):
+    if drift is None:
+        return {}
+    return {"drift_band": drift["band"], "drift_temp": drift["temp"], "drift_temps": drift["temps"],
+            "drift_freq": [float(f) for f in drift["freqs"]], "drift_per_c": drift["per_c"],
+            "drift_per_c2": drift["per_c2"]}
 
 
 # jitter
@@ -864,24 +973,33 @@ def temperature(corner):
     return float(env) if env else float(kit.corner(corner)["temp"])
 
 
-def block_runs(corner, workdir, jitter_runs=True, band=None):
+def block_runs(corner, workdir, jitter_runs=True, band=None, label="model bench"):
     """Every block run the model needs at the corner, one deck at a time. With band, the tuning
-    curve and the lock point are taken on that band instead of the one nearest 600 MHz."""
+    curve and the lock point are taken on that band instead of the one nearest 600 MHz. Without
+    the jitter runs the held band's temperature runs are left out too."""
     from benches import bias_noise
     header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
     vdd = supply(corner)
     folder = RunFolder(workdir, header, netlist)
-    timing = run_timing(folder, vdd)
-    bands = band_table(folder, vdd, band)
+    with progress.stage(label, "timing run"):
+        timing = run_timing(folder, vdd)
+    with progress.stage(label, "band and tuning runs"):
+        bands = band_table(folder, vdd, band)
     code, vctrl = lock_point(bands)
-    isf = bias = offsets = None
+    isf = bias = offsets = drift = None
     if jitter_runs:
-        bias = bias_noise.run(corner, code, vctrl, workdir / "bias_noise")
-        isf = run_isf(folder, code, vctrl, vdd, 1 / F_TARGET)
-        offsets = run_offsets(folder, code, vctrl, vdd, 1 / F_TARGET)
-    static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
+        with progress.stage(label, "held band at three temperatures"):
+            drift = run_drift(folder, code, vdd, temperature(corner), bands["f_mid"][code])
+        with progress.stage(label, "bias noise run"):
+            bias = bias_noise.run(corner, code, vctrl, workdir / "bias_noise")
+        with progress.stage(label, "impulse sensitivity run"):
+            isf = run_isf(folder, code, vctrl, vdd, 1 / F_TARGET)
+        with progress.stage(label, "gate offset run"):
+            offsets = run_offsets(folder, code, vctrl, vdd, 1 / F_TARGET)
+    with progress.stage(label, "static run"):
+        static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
     return {"vdd": vdd, "band": code, "vctrl": vctrl, "bands": bands, "isf": isf, "offsets": offsets,
-            "static": static, "timing": timing, "bias": bias}
+            "static": static, "timing": timing, "bias": bias, "drift": drift}
 
 
 def dummy_points(vdd):
@@ -898,6 +1016,8 @@ def block_cpu(runs):
     if runs["isf"]:
         costs.update({"isf": runs["isf"]["cost"]["cpu_min"], "offset": runs["offsets"]["cost"]["cpu_min"],
                       "bias_noise": runs["bias"]["cpu_s"] / 60})
+    if runs.get("drift"):
+        costs["drift"] = runs["drift"]["cost"]["cpu_min"]
     return costs
 
 
@@ -922,6 +1042,23 @@ def model_figures(corner, runs, fit):
     return figures, info
 
 
+MODEL_BENCH = "model bench"
+
+
+def drift_figures(drift):
+    """The held band's points and drift term as printed figures."""
+    figures = {"drift_band": drift["band"]}
+    for k, (t, f) in enumerate(zip(drift["temps"], drift["freqs"])):
+        figures[f"drift_temp{k}_c"] = t
+        figures[f"drift_f{k}_mhz"] = f / 1e6
+    figures.update({"drift_points_moved": int(drift["moved"]), "drift_pct_per_c": 100 * drift["per_c"],
+                    "drift_curvature_ppm_per_c2": 1e6 * drift["per_c2"], "drift_curvature_kept": int(drift["curved"]),
+                    "drift_second_difference_ppm": 1e6 * drift["second_difference"],
+                    "drift_read_ppm": 1e6 * drift["resolution"],
+                    "drift_whole_range_pct": 100 * drift_range(drift["per_c"], drift["per_c2"], drift["temp"])})
+    return figures
+
+
 def describe(corner, runs, fit):
     bands, static, timing = runs["bands"], runs["static"], runs["timing"]
     return {"band": runs["band"], "vctrl_lock_v": runs["vctrl"],
@@ -937,13 +1074,6 @@ def describe(corner, runs, fit):
             "comparator_offset_mv": fit.comparator_offset * 1e3,
             "comparator_sigma_mv": fit.comparator_sigma * 1e3,
             "bias_start_us": fit.bias_start * 1e6, "ring_start_ns": fit.ring_start * 1e9}
-
-
-def total_cpu_minutes():
-    """CPU of this process and every run it waited for (ngspice, Icarus), in minutes."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def cold_start_us(fit):
@@ -1021,17 +1151,30 @@ def lock_plot(path, corner, data):
     figure.savefig(path, dpi=90)
 
 
+LOOP_BENCH = "loop bench"
+
+
+def model_spur(fit, band):
+    from seiq import jitter
+    loop = fit.loop(band)
+    return jitter.spur_dbc(F_REF, N_DIV, fit.icp, loop.kv, fit.r, fit.c1, fit.c2, fit.updn_mismatch,
+                           fit.reset_delay)
+
+
 def loop_main(corner, workdir, plot=None, record=False):
     from benches import loop_two_run
     from seiq.model import step_agreement_pct
     try:
         band, _ = loop_two_run.loop.preset(corner)
-        runs = block_runs(corner, workdir / "model", jitter_runs=False, band=band)
-        fit = make_fit(corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
-        fit.check()
-        cycles = step_cycles(fit, band)
+        runs = block_runs(corner, workdir / "model", jitter_runs=False, band=band, label=LOOP_BENCH)
+        with progress.stage(LOOP_BENCH, "model fit and the step's length in the model"):
+            fit = make_fit(corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
+            fit.check()
+            cycles = step_cycles(fit, band)
         result, problems, settled, wave = loop_two_run.two_runs(corner, workdir / "two_run", step_cycles=cycles)
-        t_model, t_run, model = step_settling(fit, band, settled)
+        with progress.stage(LOOP_BENCH, "the step in the model"):
+            t_model, t_run, model = step_settling(fit, band, settled)
+        spur_model = model_spur(fit, band)
     except (spice.SimulationError, MeasureFailure, loop_two_run.CheckFailure, FileNotFoundError,
             ValueError, RuntimeError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
@@ -1039,10 +1182,10 @@ def loop_main(corner, workdir, plot=None, record=False):
     figures = {name: result[name] for name in ("lock_error_ps", "lock_ppm", "start_error_ps", "power_mw")}
     figures["step_agreement_pct"] = step_agreement_pct(t_model, t_run)
     extra = {"step_settle_model_ns": t_model * 1e9, "step_settle_run_ns": t_run * 1e9,
-             "step_vctrl_end_v": settled["step_vctrl_end_v"],
+             "step_vctrl_end_v": settled["step_vctrl_end_v"], "spur_model_dbc": spur_model,
              **{k: v for k, v in result.items() if k not in figures and k != "cpu_min"},
              "two_run_spice_cpu_min": result["cpu_min"], "model_spice_cpu_min": cpu_minutes(runs),
-             "cpu_min": total_cpu_minutes()}
+             "cpu_min": progress.cpu_minutes()}
     text = "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
     rest = "\n".join(f"{name} = {value:.6g}" for name, value in extra.items())
     print(text)
@@ -1061,7 +1204,9 @@ def loop_main(corner, workdir, plot=None, record=False):
             "start_error_ps, lock_error_ps and lock_ppm come from the settling run before the step;\n"
             "step_settle_run_ns from its divider after the 2% reference step and step_settle_model_ns\n"
             "from the model's, both the time until the divider's per-period frequency stays within 1% of\n"
-            "the step; power_mw and the ten_* figures from the ten cycles on transistors.\n"
+            "the step; power_mw and the ten_* figures from the ten cycles on transistors. ten_spur_dbc is\n"
+            "vctrl's component at f_ref over the ten cycles (ten_ripple_mv) through the fit run's Kv at the\n"
+            "lock point, beside spur_model_dbc, the model's estimate from the pump's mismatch and reset overlap.\n"
             + ("The ten-cycle checks failed: " + "; ".join(problems) + "\n" if problems else
                "The ten-cycle checks passed: eight out_i cycles in every reference cycle, C1 moved\n"
                "with the sign of the start error in the first cycle, and the error shrank.\n")
@@ -1095,37 +1240,47 @@ def main(argv=None):
     workdir = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"model_{args.corner}"))
     try:
         runs = block_runs(args.corner, workdir)
-        fit = make_fit(args.corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
-        fit.check()
-        figures, info = model_figures(args.corner, runs, fit)
-        before = total_cpu_minutes()
-        figures["cold_start_us"] = cold_start_us(fit)
-        cold_cpu = total_cpu_minutes() - before
+        with progress.stage(MODEL_BENCH, "fit and the model's figures"):
+            fit = make_fit(args.corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"], runs["drift"])
+            fit.check()
+            figures, info = model_figures(args.corner, runs, fit)
+        before = progress.cpu_minutes()
+        with progress.stage(MODEL_BENCH, "cold start with the logic in Icarus"):
+            figures["cold_start_us"] = cold_start_us(fit)
+        cold_cpu = progress.cpu_minutes() - before
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError, RuntimeError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     blocks = describe(args.corner, runs, fit)
+    blocks.update(drift_figures(runs["drift"]))
     blocks.update(info)
     blocks.update({f"cpu_{name}_min": value for name, value in block_cpu(runs).items()})
     blocks["cpu_cold_start_min"] = cold_cpu
     blocks["spice_analysis_cpu_min"] = cpu_minutes(runs)
-    blocks["cpu_min"] = total_cpu_minutes()
+    blocks["cpu_min"] = progress.cpu_minutes()
     text = "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
     extra = "\n".join(f"{name} = {value:.6g}" for name, value in blocks.items())
     print(text)
     print(extra)
+    notes = []
+    if runs["drift"]["moved"]:
+        notes.append(f"The held band's temperature points were moved inside {TEMP_RANGE[0]:g} to "
+                     f"{TEMP_RANGE[1]:g} C, as the corner sits at an end: "
+                     + ", ".join(f"{t:g}" for t in runs["drift"]["temps"]) + " C.")
+    for note in notes:
+        print(note)
     header = (f"Fitted by the model bench (benches/model.py) at {args.corner} from its block runs on the "
               "schematic;\nmake model-fit writes it here. Not measured by the bench: lockdet_window (the lock "
               "detector's sweep),\nvlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and "
-              "detector_tau (0, settled at once).")
+              "detector_tau (0, settled at once).\nThe drift_* keys come from the held band at vmid at three temperatures.")
     fit.dump(workdir / f"fit_{args.corner}.toml", header=header)
     if args.fit_out:
         fit.dump(args.fit_out, header=header)
     if args.record:
         command = f"python3 -m benches.model --corner {args.corner} --record"
         write_record(RECORDS / f"model_{args.corner}.txt", command, args.corner,
-                     ["Model figures:", text, "", "Block runs and fit:", extra])
+                     ["Model figures:", text, "", "Block runs and fit:", extra] + ([""] + notes if notes else []))
     return 0
 
 

@@ -8,11 +8,11 @@ import numpy as np
 
 from benches import osc
 from seiq import kit, measure, spice
+from seiq.model import PUMP_WINDOW
 
 LEVELS = np.round(0.45 + 0.1 * np.arange(10), 3)
 START = 60e-9
 SEGMENT = 30e-9
-WINDOW = (0.55, 1.25)
 COUNT_PCT = 0.2
 DRIFT_PCT = 2.6
 KV_SPREAD = 0.15
@@ -36,22 +36,32 @@ def local_kv(freqs):
     return 0.5 * (LEVELS[1:] + LEVELS[:-1]), np.diff(freqs) / np.diff(LEVELS)
 
 
-def code_figures(freqs, vmid):
-    """Kv at vmid, its largest deviation over the window, and the frequency at vmid."""
+def window(vdd):
+    """vlow and vhigh as the pump makes them at this supply."""
+    return PUMP_WINDOW[0] * vdd, PUMP_WINDOW[1] * vdd
+
+
+def code_figures(freqs, vdd):
+    """Kv at vmid, its largest deviation between vlow and vhigh, and the frequency at vmid."""
+    vmid = vdd / 2
+    low, high = window(vdd)
     middles, kv = local_kv(freqs)
     kv_mid = float(np.interp(vmid, middles, kv))
-    inside = (middles >= WINDOW[0]) & (middles <= WINDOW[1])
+    inside = (middles >= low) & (middles <= high)
     deviation = kv[inside] / kv_mid - 1
     worst = deviation[np.argmax(np.abs(deviation))]
     return {"kv_mid": kv_mid, "kv_dev_pct": 100 * float(worst), "kv_low": float(kv[inside].min()),
             "f_mid": float(np.interp(vmid, LEVELS, freqs))}
 
 
-def residual_margin(curves, vmid, target=osc.TARGET_MHZ):
+def residual_margin(curves, vdd, target=osc.TARGET_MHZ):
     """Fine range left for drift by the band nearest the target, in % of the target.
 
     The search leaves the target at most half a band step plus one count from the band's centre
-    (its frequency at vmid), and the range from there to vlow or vhigh must hold 2.6% of drift."""
+    (its frequency at vmid), and the range from there to vlow or vhigh, as the pump scales them
+    with vdd, must hold 2.6% of drift."""
+    vmid = vdd / 2
+    low, high = window(vdd)
     codes = sorted(curves)
     centre = {c: float(np.interp(vmid, LEVELS, curves[c])) for c in codes}
     best = min(codes, key=lambda c: abs(centre[c] - target))
@@ -60,10 +70,11 @@ def residual_margin(curves, vmid, target=osc.TARGET_MHZ):
     if len(neighbours) < 2:
         raise ValueError("the band step needs a neighbour of the band nearest the target")
     step = max(100 * (centre[b] - centre[a]) / target for a, b in zip(neighbours[:-1], neighbours[1:]))
-    up = 100 * (np.interp(WINDOW[1], LEVELS, curves[best]) - centre[best]) / target
-    down = 100 * (centre[best] - np.interp(WINDOW[0], LEVELS, curves[best])) / target
+    up = 100 * (np.interp(high, LEVELS, curves[best]) - centre[best]) / target
+    down = 100 * (centre[best] - np.interp(low, LEVELS, curves[best])) / target
     need = step / 2 + COUNT_PCT + DRIFT_PCT
-    return {"code_600": best, "step_600_pct": step, "reach_up_pct": up, "reach_down_pct": down,
+    return {"code_600": best, "step_600_pct": step, "vlow_v": low, "vhigh_v": high,
+            "reach_up_pct": up, "reach_down_pct": down,
             "residual_need_pct": need, "residual_margin_pct": min(up, down) - need}
 
 
@@ -91,7 +102,7 @@ def record(path, corner, command, curves, per_code, values, vmid):
     path.write_text("\n".join(lines) + "\n")
 
 
-def plot(path, corner, curves):
+def plot(path, corner, curves, vdd):
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
@@ -100,7 +111,7 @@ def plot(path, corner, curves):
     for code, freqs in curves.items():
         axes.plot(LEVELS, freqs, marker=".", linewidth=0.9, label=f"code {code}")
     axes.axhline(osc.TARGET_MHZ, color="tab:red", linewidth=0.6)
-    for edge in WINDOW:
+    for edge in window(vdd):
         axes.axvline(edge, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")
@@ -120,15 +131,16 @@ def main(argv=None):
 
     codes = [int(c) for c in args.codes.split(",")]
     folder = (kit.ROOT / "build" / "runs" / f"osc_tuning_{args.corner}").resolve()
-    vmid = osc.supply(args.corner) / 2
+    vdd = osc.supply(args.corner)
+    vmid = vdd / 2
     curves, per_code, cpu = {}, {}, 0.0
     try:
         for code in codes:
             time, columns, cost = run_code(folder / f"code{code}", args.corner, code)
             curves[code] = curve(time, columns[:, 0], osc.supply(args.corner))
-            per_code[code] = code_figures(curves[code], vmid)
+            per_code[code] = code_figures(curves[code], vdd)
             cpu += cost["cpu_min"]
-        values = residual_margin(curves, vmid)
+        values = residual_margin(curves, vdd)
         best = per_code[values["code_600"]]
         values.update({"kv_600_mhz_per_v": best["kv_mid"], "kv_600_low_mhz_per_v": best["kv_low"],
                        "kv_600_dev_pct": best["kv_dev_pct"],
@@ -145,7 +157,7 @@ def main(argv=None):
         record(kit.ROOT / "doc" / "runs" / f"osc_tuning_{args.corner}.txt", args.corner, command,
                curves, per_code, values, vmid)
     if args.plot:
-        plot(args.plot, args.corner, curves)
+        plot(args.plot, args.corner, curves, vdd)
     return 0
 
 

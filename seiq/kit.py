@@ -129,3 +129,39 @@ def verdict_lines(path, keep=("row ",)):
     if not any(line.startswith("row ") for line in lines):
         raise ValueError(f"{path}: no verdict on a row")
     return lines
+
+
+def subckt_ports(netlist_text, name):
+    """Port names of one subcircuit of a netlist, in order."""
+    found = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*?)\s*$((?:\n\+.*$)*)", netlist_text, re.M | re.I)
+    if not found:
+        raise ValueError(f"no subcircuit {name} in the netlist")
+    words = (found.group(1) + " " + found.group(2).replace("\n+", " ")).split()
+    return [w.lower() for w in words if "=" not in w and w.lower() != "params:"]
+
+
+def instance(netlist_text, name, label, nodes):
+    """An instance line of subcircuit name, each port wired to nodes[port] (or to a node of the
+    port's own name where nodes leaves it out). A port that the bench does not know fails, so a
+    changed port list is never wired by position."""
+    ports = subckt_ports(netlist_text, name)
+    unknown = [p for p in ports if p not in nodes]
+    if unknown:
+        raise ValueError(f"{name} has ports {', '.join(unknown)} that the bench does not wire")
+    return f"{label} " + " ".join(nodes[p] for p in ports) + f" {name}"
+
+
+# oscillator ports as the benches' own decks wire them, the supply on vdd_osc
+OSC_NODES = {"vdd": "vdd_osc", "vss": "0", "vctrl": "vctrl", "vmid": "vmid", "ibp_osc": "ibp_osc",
+             **{f"band{bit}": f"band{bit}" for bit in range(5)}, "en": "en", "bias_fast": "bias_fast",
+             "i": "i", "ib": "ib", "q": "q", "qb": "qb", "irep": "irep", "iband": "iband"}
+
+
+def osc_lines(netlist_text, label):
+    """The oscillator's instance for a bench deck, with the pump's input diode on iband where the
+    oscillator has that port."""
+    lines = [instance(netlist_text, "osc", label, OSC_NODES)]
+    if "iband" in subckt_ports(netlist_text, "osc"):
+        lines += ["* the pump's input diode on iband",
+                  f"{label}_iband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
+    return lines

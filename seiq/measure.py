@@ -196,3 +196,62 @@ def phase_error(ref_edges, div_edges, cycles=32):
     lock_error, index = worst(errors[tail])
     ppm = ((ref[-1] - ref[tail][0]) / (paired[-1] - paired[tail][0]) - 1) * 1e6
     return PhaseError(errors, lock_error, index + tail.start, float(ppm))
+
+
+class Ripple(NamedTuple):
+    amplitude: float
+    phase: float
+    periods: int
+
+
+def ripple(time, value, f_ref, start, periods):
+    """Amplitude (peak) and phase of value's component at f_ref over whole periods from start.
+
+    The straight line through the window's two ends is taken off first. A periodic wave has the
+    same value at both ends, so the line removes a slow drift of the level and nothing else. Start
+    the window where the wave is quiet (between the pump's pulses), because a step at either end
+    would read as a drift.
+    """
+    time = _array(time, "time", 2)
+    value = _array(value, "value", 2)
+    if time.size != value.size:
+        raise ValueError(f"time has {time.size} samples, value {value.size}")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time is not strictly increasing")
+    f_ref = _number(f_ref, "f_ref", positive=True)
+    start = _number(start, "start")
+    periods = _count(periods, "periods")
+    stop = start + periods / f_ref
+    if start < time[0] or stop > time[-1]:
+        raise ValueError(f"{periods} periods from {start:.4e} s run past the record "
+                         f"({time[0]:.4e} to {time[-1]:.4e} s)")
+
+    # samples inside, with the window's ends interpolated
+    inside = (time > start) & (time < stop)
+    t = np.concatenate([[start], time[inside], [stop]])
+    v = np.concatenate([[np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]])
+    if t.size < 8 * periods:
+        raise ValueError(f"{t.size} samples over {periods} periods, too few to resolve f_ref")
+
+    span = stop - start
+    v = v - (v[0] + (v[-1] - v[0]) * (t - start) / span)
+    angle = 2 * np.pi * f_ref * (t - start)
+    a = 2 / span * np.trapezoid(v * np.cos(angle), t)
+    b = 2 / span * np.trapezoid(v * np.sin(angle), t)
+    return Ripple(float(np.hypot(a, b)), float(np.arctan2(-b, a)), periods)
+
+
+def spur_from_ripple(kv, amplitude, f_ref):
+    """First reference spur in dBc from a sinusoidal ripple on the tuning input.
+
+    A ripple of amplitude A at f_ref moves the frequency by Kv A, a modulation index of
+    beta = Kv A / f_ref, and each first sideband then lies at beta/2: spur = 20 log10(Kv A / (2 f_ref)).
+    """
+    kv = _number(kv, "kv", positive=True)
+    amplitude = _number(amplitude, "amplitude")
+    f_ref = _number(f_ref, "f_ref", positive=True)
+    if amplitude < 0:
+        raise ValueError("amplitude must not be negative")
+    if amplitude == 0:
+        return -np.inf
+    return float(20 * np.log10(kv * amplitude / (2 * f_ref)))

@@ -15,6 +15,17 @@ DELAYED = ("q", "ib", "qb")
 # logic outputs that the analog blocks do not take
 STATUS_PINS = {"cmp_clk", "lock", "band_err", "cal_err", "rdata"}
 
+# vlow and vhigh as shares of vdd, from the pump's 11:14:11 divider
+PUMP_WINDOW = (11 / 36, 25 / 36)
+
+# junction range (C), and the fit's keys of the held band's drift
+TEMP_RANGE = (-40.0, 125.0)
+DRIFT_KEYS = ("drift_band", "drift_temp", "drift_temps", "drift_freq", "drift_per_c", "drift_per_c2")
+
+
+class DriftAbsent(ValueError):
+    pass
+
 
 class Loop:
     """Continuous-time charge-pump loop: pfd and pump, R in series with C1, C2 across, ring, divider."""
@@ -155,6 +166,15 @@ class Fit:
     bias_tau_fast: float = 0.0
     detector_tau: float = 0.0
     source: str = ""
+    # The held band at vmid measured at the corner's temperature and 20 C either side: its drift
+    # from drift_temp as drift_per_c (1/C) and drift_per_c2 (1/C^2). None in a fit made before
+    # those runs, and drift() then fails instead of reading no drift.
+    drift_band: int = None
+    drift_temp: float = None
+    drift_temps: list = None
+    drift_freq: list = None
+    drift_per_c: float = None
+    drift_per_c2: float = None
 
     @classmethod
     def load(cls, path):
@@ -183,11 +203,49 @@ class Fit:
         for name in ("f_ref", "n", "vdd", "icp", "r", "c1", "c2", "lockdet_window", "count_divide"):
             if not getattr(self, name) > 0:
                 raise ValueError(f"{name} must be positive")
+        # the logic sees vlow and vhigh where the pump's divider puts them at this supply
+        for name, share in zip(("vlow", "vhigh"), PUMP_WINDOW):
+            if abs(getattr(self, name) - share * self.vdd) > 1e-3:
+                raise ValueError(f"{name} = {getattr(self, name):g} V, where the pump gives {share * self.vdd:.4f} V "
+                                 f"at {self.vdd:g} V")
+        self._check_drift()
+
+    def _check_drift(self):
+        given = {name: getattr(self, name) is not None for name in DRIFT_KEYS}
+        if not any(given.values()):
+            return
+        if not all(given.values()):
+            raise ValueError(f"drift term incomplete: {', '.join(n for n, g in given.items() if not g)} missing")
+        temps, freqs = np.asarray(self.drift_temps, dtype=float), np.asarray(self.drift_freq, dtype=float)
+        if temps.shape != (3,) or freqs.shape != (3,):
+            raise ValueError("drift_temps and drift_freq need three values each")
+        if np.any(np.diff(temps) <= 0) or temps[0] < TEMP_RANGE[0] or temps[-1] > TEMP_RANGE[1]:
+            raise ValueError(f"drift_temps must increase within {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+        if not np.all(freqs > 0) or not np.all(np.isfinite(freqs)):
+            raise ValueError("drift_freq must be finite and positive")
+        if self.drift_temp not in list(temps):
+            raise ValueError("drift_temp must be one of drift_temps")
+        if not 0 <= self.drift_band <= 31:
+            raise ValueError("drift_band must be a band code")
+        for name in ("drift_per_c", "drift_per_c2"):
+            if not math.isfinite(getattr(self, name)):
+                raise ValueError(f"{name} must be finite")
+
+    def drift(self, temp):
+        """Fractional change of the held band's frequency from drift_temp to temp (C)."""
+        if self.drift_per_c is None:
+            raise DriftAbsent(f"the {self.corner} fit holds no measured drift term (it was written before the "
+                              "model bench ran the held band at three temperatures)")
+        if not TEMP_RANGE[0] <= temp <= TEMP_RANGE[1]:
+            raise ValueError(f"{temp:g} C is outside the junction range")
+        dt = temp - self.drift_temp
+        return self.drift_per_c * dt + self.drift_per_c2 * dt * dt
 
     def dump(self, path, header=""):
         lines = [f"# {line}" if line else "#" for line in header.splitlines()]
         for f in fields(self):
-            lines.append(f"{f.name} = {_toml(getattr(self, f.name))}")
+            if getattr(self, f.name) is not None:
+                lines.append(f"{f.name} = {_toml(getattr(self, f.name))}")
         Path(path).write_text("\n".join(lines) + "\n")
 
     def loop(self, band=None, vctrl=None):

@@ -321,3 +321,61 @@ def test_worst_in_any_order(values, index):
 def test_worst_rejects_bad_input(values):
     with pytest.raises(ValueError):
         measure.worst(values)
+
+
+# ripple at f_ref and the spur it gives
+
+def test_ripple_of_a_sine_on_a_drift():
+    time = sample_times(10 * REF, REF, steps=400)
+    start = 0.37 * REF
+    wave = 0.9 + 2e6 * time + 1.5e-3 * np.cos(2 * np.pi * (time - start) / REF + 0.4)
+    found = measure.ripple(time, wave, 1 / REF, start, 8)
+    assert found.amplitude == pytest.approx(1.5e-3, rel=1e-3)
+    assert found.phase == pytest.approx(0.4, abs=2e-3)
+    assert found.periods == 8
+
+
+def test_ripple_of_a_pulse_train_is_its_fundamental():
+    # pulses of 1 mV for 0.1 of each period: 2 h / pi sin(pi w / T) = 0.1967 mV
+    time = sample_times(10 * REF, REF, steps=2000)
+    wave = 0.9 + 1e-3 * (np.mod(time, REF) < 0.1 * REF)
+    found = measure.ripple(time, wave, 1 / REF, 0.5 * REF, 8)
+    assert found.amplitude == pytest.approx(2e-3 / np.pi * np.sin(0.1 * np.pi), rel=1e-3)
+
+
+def test_ripple_reads_no_component_at_twice_f_ref():
+    time = sample_times(10 * REF, REF, steps=400)
+    wave = 0.9 + 1e-3 * np.sin(4 * np.pi * time / REF)
+    assert measure.ripple(time, wave, 1 / REF, 0.5 * REF, 8).amplitude < 1e-6
+
+
+def test_ripple_rejects_bad_input():
+    time = sample_times(10 * REF, REF, steps=400)
+    wave = 0.9 + 1e-3 * np.sin(2 * np.pi * time / REF)
+    with pytest.raises(ValueError, match="past the record"):
+        measure.ripple(time, wave, 1 / REF, 3 * REF, 8)
+    with pytest.raises(ValueError, match="NaN"):
+        measure.ripple(time, np.where(time > 5 * REF, np.nan, wave), 1 / REF, REF, 8)
+    with pytest.raises(ValueError, match="samples"):
+        measure.ripple(time, wave[:-3], 1 / REF, REF, 8)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.ripple(time[::-1], wave, 1 / REF, REF, 8)
+    with pytest.raises(ValueError, match="too few"):
+        coarse = np.linspace(0, 10 * REF, 30)
+        measure.ripple(coarse, np.sin(2 * np.pi * coarse / REF), 1 / REF, REF, 8)
+    with pytest.raises(ValueError, match="positive integer"):
+        measure.ripple(time, wave, 1 / REF, REF, 0)
+
+
+def test_spur_from_ripple_known_level():
+    # 100 MHz/V and 1 mV at 75 MHz: beta = 1.333e-3, each sideband 6.667e-4 of the carrier
+    assert measure.spur_from_ripple(100e6, 1e-3, 75e6) == pytest.approx(-63.522, abs=1e-3)
+    assert measure.spur_from_ripple(100e6, 2e-3, 75e6) == pytest.approx(-63.522 + 6.0206, abs=1e-3)
+    assert measure.spur_from_ripple(100e6, 0.0, 75e6) == -np.inf
+
+
+def test_spur_from_ripple_rejects_bad_input():
+    for kv, amplitude, f_ref in ((-1e8, 1e-3, 75e6), (1e8, -1e-3, 75e6), (1e8, np.nan, 75e6), (1e8, 1e-3, 0.0),
+                                 (1e8, None, 75e6)):
+        with pytest.raises(ValueError):
+            measure.spur_from_ripple(kv, amplitude, f_ref)

@@ -8,8 +8,8 @@ import pytest
 from scipy import optimize
 
 from seiq.loopfit import cycle_frequency, step_error
-from seiq.model import (Fit, Loop, Plant, Ring, detector, intervals, settling_from_frequency, settling_time,
-                        step_agreement_pct, step_run, wake)
+from seiq.model import (DriftAbsent, Fit, Loop, Plant, Ring, detector, intervals, settling_from_frequency,
+                        settling_time, step_agreement_pct, step_run, wake)
 
 CASES = Path(__file__).parent / "cases"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -68,6 +68,48 @@ def test_garbled_fit_file_fails(tmp_path):
     (tmp_path / "garbled.toml").write_text("corner = tt\nicp = \n")
     with pytest.raises(Exception):
         Fit.load(tmp_path / "garbled.toml")
+
+
+# drift term
+
+DRIFT = {"drift_band": 6, "drift_temp": 27.0, "drift_temps": [7.0, 27.0, 47.0],
+         "drift_freq": [590e6, 600e6, 612e6], "drift_per_c": 1e-3, "drift_per_c2": 2e-6}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_committed_fits_without_a_drift_term_fail_loudly(corner):
+    fit = measured(corner)
+    with pytest.raises(DriftAbsent, match="no measured drift term"):
+        fit.drift(27.0)
+
+
+def test_drift_term_known_answer_and_round_trip(tmp_path):
+    fit = typed(**DRIFT)
+    fit.check()
+    assert fit.drift(27.0) == 0.0
+    assert fit.drift(77.0) == pytest.approx(1e-3 * 50 + 2e-6 * 2500)
+    assert fit.drift(-23.0) == pytest.approx(-1e-3 * 50 + 2e-6 * 2500)
+    fit.dump(tmp_path / "drift.toml")
+    assert Fit.load(tmp_path / "drift.toml") == fit
+    with pytest.raises(ValueError, match="junction range"):
+        fit.drift(126.0)
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"drift_per_c2": None}, "incomplete"),
+    ({"drift_temps": [7.0, 27.0]}, "three values"),
+    ({"drift_temps": [47.0, 27.0, 7.0]}, "increase"),
+    ({"drift_temps": [-60.0, -40.0, -20.0], "drift_temp": -40.0}, "increase"),
+    ({"drift_freq": [590e6, -1.0, 612e6]}, "positive"),
+    ({"drift_temp": 30.0}, "one of drift_temps"),
+    ({"drift_band": 32}, "band code"),
+    ({"drift_per_c": math.nan}, "finite"),
+])
+def test_garbled_drift_term_fails(tmp_path, changes, message):
+    fit = typed(**{**DRIFT, **changes})
+    fit.dump(tmp_path / "bad.toml")
+    with pytest.raises(ValueError, match=message):
+        Fit.load(tmp_path / "bad.toml")
 
 
 # plant
@@ -458,3 +500,14 @@ def test_filter_charge_is_kept_inside_the_rails():
     assert (fit.c1 * v1 + fit.c2 * v2) == pytest.approx(fit.c1 * 0.9 + fit.c2 * 0.9 + 10e-6 * 20e-9, rel=1e-9)
     assert v2 - v1 == pytest.approx(10e-6 * fit.r * fit.c1 / (fit.c1 + fit.c2)
                                     * (1 - math.exp(-20e-9 / plant.filter.tau)), rel=1e-9)
+
+
+def test_fit_with_a_window_that_does_not_follow_vdd_fails(tmp_path):
+    fit = dataclasses.replace(measured("ss_hot"), vlow=0.55, vhigh=1.25)
+    fit.dump(tmp_path / "fixed.toml")
+    with pytest.raises(ValueError, match="vlow = 0.55 V, where the pump gives 0.5225 V"):
+        Fit.load(tmp_path / "fixed.toml")
+    fit = dataclasses.replace(measured("ss_hot"), vhigh=1.25)
+    fit.dump(tmp_path / "high.toml")
+    with pytest.raises(ValueError, match="vhigh"):
+        Fit.load(tmp_path / "high.toml")

@@ -309,3 +309,81 @@ def test_bias_noise_adds_sides_with_their_correlation():
     assert parts["n"] == pytest.approx(16 * 1e-16)
     assert parts["all"] == pytest.approx(64e-16 + 4 * 1e-16)
 
+
+
+# held band over temperature
+
+def test_drift_temperatures_keep_three_points_inside_the_range():
+    assert model.drift_temperatures(27.0) == ([7.0, 27.0, 47.0], False)
+    assert model.drift_temperatures(125.0) == ([85.0, 105.0, 125.0], True)
+    assert model.drift_temperatures(-40.0) == ([-40.0, -20.0, 0.0], True)
+
+
+def test_drift_term_of_a_straight_line_and_a_parabola():
+    temps = [7.0, 27.0, 47.0]
+    line = model.drift_term(temps, [600e6 * (1 + 2e-3 * (t - 27)) for t in temps], [1e-5] * 3, 27.0)
+    assert line["per_c"] == pytest.approx(2e-3) and line["per_c2"] == 0.0 and not line["curved"]
+    bent = [600e6 * (1 + 2e-3 * (t - 27) + 5e-6 * (t - 27) ** 2) for t in temps]
+    curve = model.drift_term(temps, bent, [1e-5] * 3, 27.0)
+    assert curve["curved"]
+    assert curve["per_c"] == pytest.approx(2e-3, rel=1e-9) and curve["per_c2"] == pytest.approx(5e-6, rel=1e-9)
+    # the same bend under the points' own disagreement is not taken as curvature
+    slight = [600e6 * (1 + 2e-3 * (t - 27) + 2e-6 * (t - 27) ** 2) for t in temps]
+    loose = model.drift_term(temps, slight, [5e-4, 0.0, 0.0], 27.0)
+    assert not loose["curved"] and loose["per_c2"] == 0.0 and loose["per_c"] == pytest.approx(2e-3, rel=1e-9)
+
+
+def test_drift_term_from_the_hot_end():
+    temps = [85.0, 105.0, 125.0]
+    found = model.drift_term(temps, [560e6, 580e6, 600e6], [1e-5] * 3, 125.0)
+    assert found["per_c"] == pytest.approx(20e6 / 20 / 600e6)
+
+
+@pytest.mark.parametrize("temps, freqs, halves, temp", [
+    ([7.0, 27.0, 47.0], [590e6, 600e6], [0.0] * 3, 27.0),
+    ([7.0, 27.0, 57.0], [590e6, 600e6, 610e6], [0.0] * 3, 27.0),
+    ([47.0, 27.0, 7.0], [590e6, 600e6, 610e6], [0.0] * 3, 27.0),
+    ([7.0, 27.0, 47.0], [590e6, 0.0, 610e6], [0.0] * 3, 27.0),
+    ([7.0, 27.0, 47.0], [590e6, 600e6, 610e6], [0.0] * 3, 30.0),
+    ([7.0, 27.0, 47.0], [590e6, 600e6, 610e6], [0.0, 2e-3, 0.0], 27.0),
+])
+def test_drift_term_rejects_bad_points(temps, freqs, halves, temp):
+    with pytest.raises(model.MeasureFailure):
+        model.drift_term(temps, freqs, halves, temp)
+
+
+DRIFT_LOG = """drift point 0 at 7 C
+first_half          =  2.000000e-08 targ=  7.0e-08 trig=  5.0e-08
+second_half         =  2.000000e-08 targ=  9.0e-08 trig=  7.0e-08
+drift point 1 at 27 C
+first_half          =  1.900000e-08 targ=  6.9e-08 trig=  5.0e-08
+second_half         =  1.900000e-08 targ=  8.8e-08 trig=  6.9e-08
+drift point 2 at 47 C
+first_half          =  1.800000e-08 targ=  6.8e-08 trig=  5.0e-08
+second_half         =  1.801800e-08 targ=  8.6e-08 trig=  6.8e-08
+"""
+
+
+def test_drift_points_from_the_log():
+    freqs, halves = model.drift_points(DRIFT_LOG, [7.0, 27.0, 47.0])
+    assert freqs[0] == pytest.approx(model.DRIFT_PERIODS / 2e-8)
+    assert freqs[2] == pytest.approx(2 * model.DRIFT_PERIODS / (1.8e-8 + 1.8018e-8))
+    assert halves[2] == pytest.approx(1e-3) and halves[0] == 0.0
+
+
+@pytest.mark.parametrize("log", [
+    DRIFT_LOG.replace("second_half         =  1.900000e-08", "second_half = failed"),
+    DRIFT_LOG.replace("drift point 2 at 47 C\n", ""),
+    DRIFT_LOG.replace("at 27 C", "at 25 C"),
+    DRIFT_LOG.replace("first_half          =  1.800000e-08", "first_half          =  -1.8e-08"),
+    "",
+])
+def test_drift_points_reject_a_garbled_log(log):
+    with pytest.raises(model.MeasureFailure):
+        model.drift_points(log, [7.0, 27.0, 47.0])
+
+
+def test_drift_range_over_the_junction_range():
+    assert model.drift_range(1e-4, 0.0, 27.0) == pytest.approx(165e-4)
+    # a parabola with its vertex inside: the larger side sets the top
+    assert model.drift_range(0.0, 1e-6, 27.0) == pytest.approx(1e-6 * 98 ** 2)

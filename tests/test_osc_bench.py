@@ -101,20 +101,20 @@ def test_nearest_code_and_step():
 def test_tuning_kv_and_worst_deviation_either_side():
     levels = osc_tuning.LEVELS
     freqs = 550 + 80 * (levels - 0.45)
-    figures = osc_tuning.code_figures(freqs, 0.9)
+    figures = osc_tuning.code_figures(freqs, 1.8)
     assert figures["kv_mid"] == pytest.approx(80)
     assert figures["kv_dev_pct"] == pytest.approx(0, abs=1e-9)
     # one interval 20% steeper inside the window, then one 30% shallower: the shallower is the worst
     bent = np.cumsum(np.r_[550, 8, 8, 9.6, 8, 8, 8, 5.6, 8, 8])
-    assert osc_tuning.code_figures(bent, 0.9)["kv_dev_pct"] == pytest.approx(-30)
+    assert osc_tuning.code_figures(bent, 1.8)["kv_dev_pct"] == pytest.approx(-30)
     bent = np.cumsum(np.r_[550, 8, 8, 5.6, 8, 8, 8, 9.6, 8, 8])
-    assert osc_tuning.code_figures(bent, 0.9)["kv_dev_pct"] == pytest.approx(-30)
+    assert osc_tuning.code_figures(bent, 1.8)["kv_dev_pct"] == pytest.approx(-30)
 
 
 def test_residual_margin_of_a_known_band_set():
     levels = osc_tuning.LEVELS
     curves = {c: 600 + 24 * (c - 2) + 80 * (levels - 0.9) for c in range(4)}
-    result = osc_tuning.residual_margin(curves, 0.9)
+    result = osc_tuning.residual_margin(curves, 1.8)
     assert result["code_600"] == 2
     assert result["step_600_pct"] == pytest.approx(4.0)
     assert result["reach_up_pct"] == pytest.approx(100 * 80 * 0.35 / 600)
@@ -124,7 +124,17 @@ def test_residual_margin_of_a_known_band_set():
 def test_residual_margin_needs_a_neighbour():
     curves = {3: 600 + 80 * (osc_tuning.LEVELS - 0.9)}
     with pytest.raises(ValueError):
-        osc_tuning.residual_margin(curves, 0.9)
+        osc_tuning.residual_margin(curves, 1.8)
+
+
+def test_residual_margin_takes_the_window_from_the_supply():
+    # at 1.71 V the pump puts vlow and vhigh at 0.5225 and 1.1875 V, 0.3325 V either side of vmid
+    levels = osc_tuning.LEVELS
+    curves = {c: 600 + 24 * (c - 2) + 80 * (levels - 0.855) for c in range(4)}
+    result = osc_tuning.residual_margin(curves, 1.71)
+    assert (result["vlow_v"], result["vhigh_v"]) == pytest.approx((0.5225, 1.1875))
+    assert result["reach_down_pct"] == pytest.approx(100 * 80 * 0.3325 / 600)
+    assert result["reach_up_pct"] == pytest.approx(100 * 80 * 0.3325 / 600)
 
 
 def seconds(text):

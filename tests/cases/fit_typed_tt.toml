@@ -5,7 +5,7 @@
 # icp, reset_delay, updn_mismatch (worst over 0.45 to 1.35 V): pdcp. r: icp_r_v over icp_ua of icp-temp.
 # c1, c2: the lf cell, with about 0.07 pF of pump and wire on vctrl.
 # div_delay: the div8 restart at 600 MHz less eight periods. lockdet_window: lockdet sweep (at ff_cold
-# the mean of the two directions). vlow and vhigh: 0.3 and 0.7 of vdd, as in the cp cell.
+# the mean of the two directions). vlow and vhigh: 11/36 and 25/36 of vdd, as in the cp cell.
 # duty_code, delay_code: straight lines through the trim run's mid-code duty and LSB, the same for every
 # phase. interval_uncal: a quarter period each, not measured. detector_gain: a rail-to-rail XOR average.
 # comparator_offset: one sigma of the sacmp run at tt, taken positive. comparator_sigma: assumed.
@@ -16,8 +16,8 @@ f_ref = 75000000.0
 n = 8
 vdd = 1.8
 vmid = 0.9
-vlow = 0.54
-vhigh = 1.26
+vlow = 0.55
+vhigh = 1.25
 icp = 4.871e-05
 r = 30863.0
 c1 = 1.03e-11

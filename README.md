@@ -177,8 +177,13 @@ make install && make loop     # the loop bench at tt: model fit, settling run wi
 make install && make test     # the tests that CI runs
 ```
 
+`make loop` takes about 40 CPU minutes. It prints a line on stderr as each stage starts and ends (the
+model's block runs, the fit, the fit run, the settling run, the latency run, the ten cycles on
+transistors and the step in the model), each with its CPU time and the total so far.
+
 `bash .ci/run` is what CI runs: the install, `make test`, then `signoff run` on every configuration in
-`signoff/`, then it prints `signoff/pending` and its wall time.
+`signoff/`, then it prints `signoff/pending`, its wall time and its CPU time (the script and every
+command it waited for, from bash's `times`).
 
 ## Layout of the repository
 
@@ -203,7 +208,7 @@ make install && make test     # the tests that CI runs
 | `make loop-two-run` | the earlier two-run loop script at three corners | `doc/runs/loop_two_run_*.txt` |
 | `make loop-step` | the whole transistor deck from near lock, then a 2% reference frequency step | `doc/runs/loop_step_tt.txt` |
 | `make loop-behavioural`, `make loop-swap` | the loop with behavioural stand-ins, and with transistor blocks swapped in | `doc/runs/loop_behavioural.txt`, `loop_swap_tt.txt` |
-| `make model`, `make model-fit` | the model bench at three corners; model-fit also writes `tests/cases/fit_*.toml` | `doc/runs/model_*.txt` |
+| `make model`, `make model-fit` | the model bench at three corners, with the held band at the corner's temperature and 20 °C either side for the model's drift term; model-fit also writes `tests/cases/fit_*.toml` | `doc/runs/model_*.txt` |
 | `make osc-bands` | oscillator band tables at three corners on the loads cut to what moves, against the whole loads | `doc/runs/osc_bands_*.txt` |
 | `make osc-bands-whole`, `make osc-frontcap` | the band tables on the whole trims, obufs, divider and lock detector, and what a trim loads its input stage with | `doc/runs/osc_bands_whole_*.txt`, `osc_frontcap.txt` |
 | `make osc-tuning` | tuning curves of the bands around 600 MHz at ten vctrl points | `doc/runs/osc_tuning_*.txt`, `doc/img/tuning_tt.png` |
