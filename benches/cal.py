@@ -3,7 +3,6 @@ logic's searches in Icarus against them, and the final codes back on transistors
 import argparse
 import os
 import re
-import resource
 import sys
 from dataclasses import replace
 from pathlib import Path
@@ -11,12 +10,14 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from seiq import kit, measure, spice
+from seiq import kit, measure, progress, spice
 from seiq.model import DELAYED, PHASES, Fit, detector
 from seiq.ngshared import Session
 
-CELLS = ["trim", "obuf", "qed", "sacmp"]
+CELLS = ["bias", "osc", "div8", "lockdet", "trim", "obuf", "qed", "sacmp"]
 DECK = kit.ROOT / "benches" / "cal.sp"
+RING_DECK = kit.ROOT / "benches" / "cal_ring.sp"
+PHASE_LOAD = kit.ROOT / "benches" / "phase_load.spice"
 BASE_FITS = kit.ROOT / "tests" / "cases"
 RECORDS = kit.ROOT / "doc" / "runs"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -208,14 +209,90 @@ def reanchored(fit, codes, views, offset_common):
     return replace(fit, interval_uncal=[float(x) for x in intervals])
 
 
+# the ring's own phases
+
+# en is high from the operating point and one charge kick on i starts the ring, which saves the
+# 30 ns of a start through en. Its phases are read over RING_CYCLES I cycles from RING_READ at 20 ps
+# steps, where a 10 ps run through en took 3 CPU minutes at tt.
+RING_READ = 20e-9
+RING_CYCLES = 4
+RING_STEP = 20e-12
+RING_KICK = 40e-15
+RING_PHASES = ("i", "q", "ib", "qb")
+
+
+def ring_stimulus(netlist_text, vdd, band, vctrl):
+    stop = RING_READ + (RING_CYCLES + 1.5) * PERIOD / 0.8
+    lines = kit.osc_lines(netlist_text, "Xosc")
+    lines += [f"Vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(5)]
+    lines += [f"Vctrl vctrl_source 0 {vctrl:.4f}", "Rctrl vctrl_source vctrl 1k",
+              f"Ven en_source 0 {vdd}", "Ren en_source en 50",
+              f"Istart 0 i pulse(0 {RING_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)",
+              f"Vfast bias_fast 0 {vdd}",
+              f".tran {RING_STEP:.3e} {stop:.6e} 0 {RING_STEP:.3e}"]
+    return "\n".join(lines) + "\n"
+
+
+def ring_phases(time, waves, vdd):
+    """The ring's rising-edge intervals I to Q to Ib to Qb to I (deg) and each phase's duty (%),
+    averaged over RING_CYCLES I cycles from RING_READ, and its frequency."""
+    rises = {p: measure.crossings(time, waves[:, k], vdd / 2, "rise") for k, p in enumerate(RING_PHASES)}
+    falls = {p: measure.crossings(time, waves[:, k], vdd / 2, "fall") for k, p in enumerate(RING_PHASES)}
+    i = rises["i"][rises["i"] >= RING_READ][:RING_CYCLES + 1]
+    if i.size < RING_CYCLES + 1:
+        raise MeasureFailure(f"the ring gave {i.size} rising edges of i after {RING_READ * 1e9:.0f} ns, "
+                             f"{RING_CYCLES + 1} needed")
+    spacing = measure.spacing(i, rises["q"], rises["ib"], rises["qb"])
+    duty = {}
+    for p in RING_PHASES:
+        first = rises[p][rises[p] >= i[0]][:RING_CYCLES + 1]
+        duty[p] = measure.duty(first, falls[p]).percent
+    return [float(x) for x in spacing.intervals_deg], duty, RING_CYCLES / (i[-1] - i[0])
+
+
+def source_params(intervals_deg, duty):
+    """The four-phase source's .param lines that give these intervals and duties at PERIOD: each
+    phase's lead on I and its pulse width (the trapezoid crosses mid-supply an edge apart)."""
+    if len(intervals_deg) != 4 or abs(sum(intervals_deg) - 360) > 1e-6:
+        raise MeasureFailure(f"ring intervals {intervals_deg} do not make one period")
+    leads = np.cumsum(intervals_deg[:3]) / 360 * PERIOD
+    lines = [f".param lead_{p}={lead:.6e}" for p, lead in zip(("q", "ib", "qb"), leads)]
+    for p in RING_PHASES:
+        if not 10 < duty[p] < 90:
+            raise MeasureFailure(f"ring phase {p} has a duty of {duty[p]:.1f}%")
+        lines.append(f".param width_{p}={duty[p] / 100 * PERIOD - EDGE:.6e}")
+    return "\n".join(lines) + "\n", {"i": 0.0, **dict(zip(("q", "ib", "qb"), leads))}
+
+
+def run_ring(workdir, corner, vdd):
+    """The ring at the corner's preset band and vctrl with its loads, in this sample's own run."""
+    from benches.loop import preset
+    band, vctrl = preset(corner)
+    netlist = (workdir / "cells.spice").read_text()
+    (workdir / "ring_stimulus.spice").write_text(ring_stimulus(netlist, vdd, band, vctrl))
+    log = spice.run(RING_DECK.read_text(), workdir, "cal_ring")
+    time, waves = spice.read_wrdata(workdir / "cal_ring.txt")
+    intervals, duty, freq = ring_phases(time, waves, vdd)
+    text, leads = source_params(intervals, duty)
+    (workdir / "ring_phases.spice").write_text(f"* the ring's phases at {corner}, band {band}, vctrl {vctrl} V\n"
+                                               + text)
+    widths = {p: duty[p] / 100 * PERIOD - EDGE for p in RING_PHASES}
+    figures = {f"ring_interval_{name}_deg": value
+               for name, value in zip(("i_q", "q_ib", "ib_qb", "qb_i"), intervals)}
+    figures.update({f"ring_duty_{p}_pct": duty[p] for p in RING_PHASES})
+    figures.update({"ring_f_mhz": freq / 1e6, "ring_band": band, "ring_cpu_min": spice.cost(log)["cpu_min"]})
+    return figures, leads, widths
+
+
 # runs
 
 class Bench:
     """One sample's circuit, loaded once; every run alters sources and runs again."""
 
-    def __init__(self, workdir, vdd):
+    def __init__(self, workdir, vdd, leads, widths):
         self.workdir = Path(workdir)
         self.vdd = vdd
+        self.leads, self.widths = leads, widths
         self.session = Session(self.workdir / "cal.log")
         self.session.command("set num_threads=1")
         self.session.command(f"cd {self.workdir}")
@@ -324,9 +401,9 @@ def comparator_offsets(bench):
     session.command("alter vchop dc=0")
     for bit in range(3):
         session.command(f"alter vm{bit} dc=0")
-    for source, quarter in (("vi", 0), ("vq", 1), ("vib", 2), ("vqb", 3)):
-        session.command(f"alter @{source}[pulse] = [ 0 {bench.vdd} {FIRST + quarter * PERIOD / 4:.12g} "
-                        f"{EDGE:g} {EDGE:g} {PERIOD / 2 - EDGE:.12g} {PERIOD:.12g} ]")
+    for phase in RING_PHASES:
+        session.command(f"alter @v{phase}[pulse] = [ 0 {bench.vdd} {FIRST + bench.leads[phase]:.12g} "
+                        f"{EDGE:g} {EDGE:g} {bench.widths[phase]:.12g} {PERIOD:.12g} ]")
     session.command(f"alter @vclk[pulse] = [ 0 {bench.vdd} 0.3n {EDGE:g} {EDGE:g} "
                     f"{16 * PERIOD - EDGE:.12g} {32 * PERIOD:.12g} ]")
     return offsets, count[0]
@@ -458,7 +535,8 @@ def setup(workdir, corner, seed, mismatch=True):
         switch = ".param MC_MM_SWITCH=1" if mismatch else ".param MC_MM_SWITCH=0"
         header.write_text(text.replace(".param MC_MM_SWITCH=0", switch)
                           .replace(".option seed=1", f".option seed={seed}"))
-    for name, target in (("header.spice", header), ("cells.spice", netlist), ("cal.sp", DECK)):
+    for name, target in (("header.spice", header), ("cells.spice", netlist), ("cal.sp", DECK),
+                         ("phase_load.spice", PHASE_LOAD)):
         link = workdir / name
         target = Path(target).resolve()
         # signoff writes its header and netlist into the run folder under these names already
@@ -467,7 +545,8 @@ def setup(workdir, corner, seed, mismatch=True):
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(target)
-    (workdir / "bench_cells.spice").write_text(kit.bench_cells(DECK.read_text(), netlist))
+    decks = DECK.read_text() + RING_DECK.read_text() + PHASE_LOAD.read_text()
+    (workdir / "bench_cells.spice").write_text(kit.bench_cells(decks, netlist))
 
 
 def run_sample(corner, seed, workdir, vdd, mismatch=True):
@@ -476,7 +555,9 @@ def run_sample(corner, seed, workdir, vdd, mismatch=True):
     spent = {}
     mark = cpu_seconds()
     setup(workdir, corner, seed, mismatch)
-    bench = Bench(workdir, vdd)
+    ring, leads, widths = run_ring(workdir, corner, vdd)
+    spent["cpu_s_ring"], mark = cpu_seconds() - mark, cpu_seconds()
+    bench = Bench(workdir, vdd, leads, widths)
     segments = characterise(bench)
     spent["cpu_s_characterise"], mark = cpu_seconds() - mark, cpu_seconds()
     offsets, decisions = comparator_offsets(bench)
@@ -548,6 +629,7 @@ def run_sample(corner, seed, workdir, vdd, mismatch=True):
     figures.update({f"fit_residual_lsb_mode{m}": value for m, value in enumerate(residuals)})
     figures["detector_on_shift_ps"] = en_shift * 1e12
     figures["repeat_delta_ps"] = repeat * 1e12
+    figures.update(ring)
     figures.update(spent)
     try:
         check_residual(residuals)
@@ -562,9 +644,7 @@ def supply(corner):
 
 
 def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+    return 60 * progress.cpu_minutes()
 
 
 # record
@@ -572,10 +652,12 @@ def cpu_seconds():
 ROWS = {"spacing_error_deg": 3.0, "duty_error_pct": 1.5}
 NOTES = [
     "Each sample is one ngspice circuit with the kit's mismatch on (seed = sample), kept loaded in ngspice's",
-    "shared library for all its runs. A clean 600 MHz four-phase source (50 ohm, 100 ps edges, two kit",
-    "inverters per phase that carry the sample's mismatch) drives the four trims, each trim its obuf, each",
-    "obuf two sky130_fd_sc_hd__mux2i_2 select pins, 50 fF and the qed; the sacmp is clocked at 18.75 MHz.",
-    "The ring itself is not in the bench, so its own phase and duty errors are not in these figures.",
+    "shared library for all its runs. Its own first run is the ring at the corner's preset band and vctrl",
+    "with its loads (each phase's trim at mid-code, obuf and serializer load, the divider, the lock detector)",
+    "and the sample's mismatch; its rising-edge intervals and duties at the ring (ring_* figures) set a",
+    "600 MHz four-phase source (50 ohm, 100 ps edges, two kit inverters per phase that carry the sample's",
+    "mismatch), which drives the four trims, each trim its obuf, each obuf two sky130_fd_sc_hd__mux2i_2",
+    "select pins, 50 fF and the qed; the sacmp is clocked at 18.75 MHz.",
     "First run: mid-code, then every duty code and every delay code at 4 and 28, two periods each, with the",
     "qed on. Each trim's duty and delay are fitted through codes 4, 16 and 28, and the qed's averages give",
     "its output in every mode and segment. The comparator's trip point is bisected in mode 7, six decisions",

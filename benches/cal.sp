@@ -5,11 +5,13 @@
 
 * four-phase source
 * Each phase comes from 50 ohm with 100 ps edges through two kit inverters, the way a ring phase
-* reaches the trim. The inverters carry the sample's mismatch, so the phases arrive with small
-* errors of their own.
+* reaches the trim. Its rising edge and duty are the ones the ring with its loads gave in this
+* sample's own run (ring_phases.spice, written by benches/cal.py), and the inverters carry the
+* sample's mismatch too.
 .param period=1.6666667n
 .param edge=100p
 .param first=0.2n
+.include ring_phases.spice
 
 .subckt bench_drive vdd vss src out
 Xi1 src vss vss vdd vdd x sky130_fd_sc_hd__inv_1
@@ -17,20 +19,14 @@ Xi2 x vss vss vdd vdd out sky130_fd_sc_hd__inv_2
 Cw out vss 5f
 .ends bench_drive
 
-* serializer load
-* two select pins and 50 fF of wire beyond each obuf
-.subckt bench_phase_load vdd vss s
-Xm1 vss vdd s vss vss vdd vdd y1 sky130_fd_sc_hd__mux2i_2
-Xm2 vdd vss s vss vss vdd vdd y2 sky130_fd_sc_hd__mux2i_2
-Cwire s vss 50f
-.ends bench_phase_load
+.include phase_load.spice
 
 Vdd vdd 0 {vdd}
 
-Vi si 0 pulse(0 {vdd} {first} {edge} {edge} {period/2-edge} {period})
-Vq sq 0 pulse(0 {vdd} {first+period/4} {edge} {edge} {period/2-edge} {period})
-Vib sib 0 pulse(0 {vdd} {first+period/2} {edge} {edge} {period/2-edge} {period})
-Vqb sqb 0 pulse(0 {vdd} {first+3*period/4} {edge} {edge} {period/2-edge} {period})
+Vi si 0 pulse(0 {vdd} {first} {edge} {edge} {width_i} {period})
+Vq sq 0 pulse(0 {vdd} {first+lead_q} {edge} {edge} {width_q} {period})
+Vib sib 0 pulse(0 {vdd} {first+lead_ib} {edge} {edge} {width_ib} {period})
+Vqb sqb 0 pulse(0 {vdd} {first+lead_qb} {edge} {edge} {width_qb} {period})
 Rsi si ri 50
 Rsq sq rq 50
 Rsib sib rib 50

@@ -306,3 +306,55 @@ def test_seen_rises_judged_by_their_error(monkeypatch):
     assert rises == pytest.approx(np.cumsum(fit.interval_uncal[:3]), abs=1e-18)
     with pytest.raises(cal.MeasureFailure):
         cal.seen_rises(fit, [float("nan"), targets[1], targets[2]])
+
+
+# the ring's own phases
+
+def ring_waves(leads_deg, duties, cycles=8, period=T, edge=100e-12):
+    """Trapezoid phases crossing 0.9 V a lead after I's edge, high for their duty."""
+    time = np.linspace(0, cal.RING_READ + cycles * period, 40001)
+    columns = []
+    for lead, duty in zip(leads_deg, duties):
+        high = duty / 100 * period
+        corners = [0, edge / 2, high - edge / 2, high + edge / 2, period - edge / 2, period]
+        phase = np.mod(time - 0.3e-9 - lead / 360 * period, period)
+        columns.append(1.8 * np.interp(phase, corners, [0.5, 1, 1, 0, 0, 0.5]))
+    return time, np.column_stack(columns)
+
+
+def test_ring_phases_known_intervals_and_duties():
+    time, waves = ring_waves([0, 87.6, 180.3, 267.3], [50, 49, 51, 50.5])
+    intervals, duty, freq = cal.ring_phases(time, waves, 1.8)
+    assert intervals == pytest.approx([87.6, 92.7, 87.0, 92.7], abs=0.02)
+    assert [duty[p] for p in cal.RING_PHASES] == pytest.approx([50, 49, 51, 50.5], abs=0.02)
+    assert freq == pytest.approx(1 / T, rel=1e-4)
+
+
+def test_ring_phases_without_enough_cycles_fail():
+    time, waves = ring_waves([0, 90, 180, 270], [50] * 4, cycles=2)
+    with pytest.raises(cal.MeasureFailure, match="rising edges"):
+        cal.ring_phases(time, waves, 1.8)
+
+
+def test_source_params_known_leads_and_widths():
+    text, leads = cal.source_params([87.6, 92.7, 87.0, 92.7], {"i": 50, "q": 49, "ib": 51, "qb": 50.5})
+    assert leads["q"] == pytest.approx(87.6 / 360 * T) and leads["qb"] == pytest.approx(267.3 / 360 * T)
+    width = float(re.search(r"width_q=(\S+)", text).group(1))
+    assert width == pytest.approx(0.49 * T - cal.EDGE, rel=1e-6)
+
+
+@pytest.mark.parametrize("intervals, duty", [
+    ([90, 90, 90], {"i": 50, "q": 50, "ib": 50, "qb": 50}),
+    ([90, 90, 90, 80], {"i": 50, "q": 50, "ib": 50, "qb": 50}),
+    ([90, 90, 90, 90], {"i": 50, "q": 95, "ib": 50, "qb": 50}),
+])
+def test_source_params_reject_bad_phases(intervals, duty):
+    with pytest.raises(cal.MeasureFailure):
+        cal.source_params(intervals, duty)
+
+
+def test_deck_takes_the_ring_phases():
+    text = cal.DECK.read_text()
+    assert ".include ring_phases.spice" in text
+    for phase in ("q", "ib", "qb"):
+        assert f"{{first+lead_{phase}}}" in text and f"{{width_{phase}}}" in text
