@@ -337,6 +337,16 @@ def counts_per_cycle(ref, out):
     return [measure.count_edges(out, a, b) for a, b in zip(gates[:-1], gates[1:])]
 
 
+def vctrl_ripple(time, vctrl, ref):
+    """vctrl's component at f_ref over the whole reference periods of the run, up to
+    TRANSISTOR_CYCLES, read from the middle of the first, where the pump is quiet."""
+    start = float(ref[0] + 0.5 * PERIOD)
+    periods = int(np.floor((time[-1] - start) * F_REF * (1 + 1e-9)))
+    if periods < 1:
+        raise CheckFailure("transistor run: no whole reference period of vctrl after the first edge")
+    return measure.ripple(time, vctrl, F_REF, start, min(periods, TRANSISTOR_CYCLES))
+
+
 def transistor(corner, band, vctrl, lag, release, workdir):
     bench = loop.Bench(corner, workdir / "transistor")
     vdd = bench.vdd
@@ -370,10 +380,7 @@ def transistor(corner, band, vctrl, lag, release, workdir):
     at = np.searchsorted(time, [ref[0], ref[1]])
     zero_step = float(zero[at[1]] - zero[at[0]])
 
-    # vctrl's ripple at f_ref over whole reference periods, each read from mid-period, where the
-    # pump is quiet
-    periods = int(np.floor((time[-1] - ref[0] - 0.5 * PERIOD) * F_REF))
-    ripple = measure.ripple(time, values[:, 4], F_REF, float(ref[0] + 0.5 * PERIOD), min(periods, TRANSISTOR_CYCLES))
+    ripple = vctrl_ripple(time, values[:, 4], ref)
     found = {"ten_start_error_ps": errors[0] * 1e12, "ten_end_error_ps": errors[-1] * 1e12,
              "ten_counts_min": min(counts), "ten_counts_max": max(counts),
              "ten_c1_first_step_mv": zero_step * 1e3, "ten_ripple_mv": ripple.amplitude * 1e3,

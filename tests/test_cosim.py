@@ -1,12 +1,15 @@
+import dataclasses
 import json
+from pathlib import Path
 from types import SimpleNamespace
 
 import pytest
 
 from benches.logic import summarize
 from seiq.cosim import CODES, best_band, drift_room, locked_in_frequency, residuals
-from seiq.model import Fit
+from seiq.model import Fit, Ring
 
+CASES = Path(__file__).parent / "cases"
 PERIOD = 1 / 600e6
 
 
@@ -131,3 +134,21 @@ def test_summary_rejects_garbled_input():
         summarize(["{case: a"], cases=("a",))
     with pytest.raises(ValueError):
         summarize(lines({"case": "z", "pass": True, "detail": ""}), cases=("a",))
+
+
+def test_static_span_of_a_linear_drift_on_the_typed_fit():
+    from benches.logic_cases import static_span
+    fit = dataclasses.replace(Fit.load(CASES / "fit_typed_tt.toml"), drift_band=5, drift_temp=27.0,
+                              drift_temps=[7.0, 27.0, 47.0], drift_freq=[590e6, 600e6, 610e6],
+                              drift_per_c=1e-3, drift_per_c2=0.0)
+    ring = Ring(fit)
+    rise = 600e6 / ring.frequency(5, fit.vlow) - 1
+    fall = 1 - 600e6 / ring.frequency(5, fit.vhigh)
+    low, high = static_span(fit, 5)
+    # the table's rise reaches vlow first on this band, its fall vhigh later
+    assert high == pytest.approx(27 + rise / 1e-3, abs=0.11)
+    assert low == pytest.approx(27 - fall / 1e-3, abs=0.11)
+    assert high - 27 < 27 - low
+    # a falling term swaps the sides
+    low, high = static_span(dataclasses.replace(fit, drift_per_c=-1e-3), 5)
+    assert high == pytest.approx(27 + fall / 1e-3, abs=0.11) and low == pytest.approx(27 - rise / 1e-3, abs=0.11)

@@ -2,8 +2,9 @@
 import numpy as np
 import pytest
 
-from benches.loop_two_run import (FIT_CYCLES, FIT_SETTLE, FIT_SETTLE_PER_V, FIT_STEP_V, F_TARGET, CheckFailure,
-                                  counts_per_cycle, fit_levels, level_frequency, lock_vctrl, release_place)
+from benches.loop_two_run import (FIT_CYCLES, FIT_SETTLE, FIT_SETTLE_PER_V, FIT_STEP_V, F_TARGET,
+                                  TRANSISTOR_CYCLES, CheckFailure, counts_per_cycle, fit_levels, level_frequency,
+                                  lock_vctrl, release_place, vctrl_ripple)
 
 T_REF = 1 / 75e6
 T_OUT = T_REF / 8
@@ -113,3 +114,32 @@ def test_release_place_without_ready_fails():
     time, _, clock = release_waves(3.9e-9)
     with pytest.raises(CheckFailure):
         release_place(time, np.zeros_like(time), clock, 1.8, 2e-9)
+
+
+# vctrl's ripple in the ten cycles
+
+def pump_kicks(ref, stop, step=5e-12, height=2e-3, tau=3e-9, slope=1e5):
+    """vctrl jumping by height at each reference edge and decaying on tau, on a slow ramp."""
+    time = np.arange(0.0, stop, step)
+    since = np.mod(time - ref[0], T_REF)
+    return time, 0.9 + slope * time + height * np.exp(-since / tau) * (time >= ref[0])
+
+
+def test_vctrl_ripple_is_the_fundamental_of_the_kicks():
+    ref = edges(20e-9, 11, T_REF)
+    time, vctrl = pump_kicks(ref, ref[-1] + 0.6 * T_REF)
+    found = vctrl_ripple(time, vctrl, ref)
+    omega, tau = 2 * np.pi / T_REF, 3e-9
+    expected = 2 * 2e-3 / T_REF * (1 - np.exp(-T_REF / tau)) / np.hypot(1 / tau, omega)
+    assert found.periods == TRANSISTOR_CYCLES
+    assert found.amplitude == pytest.approx(expected, rel=2e-3)
+    # twice the kick, twice the ripple
+    time, vctrl = pump_kicks(ref, ref[-1] + 0.6 * T_REF, height=4e-3)
+    assert vctrl_ripple(time, vctrl, ref).amplitude == pytest.approx(2 * expected, rel=2e-3)
+
+
+def test_vctrl_ripple_of_a_short_run_fails():
+    ref = edges(20e-9, 2, T_REF)
+    time, vctrl = pump_kicks(ref, ref[0] + 1.2 * T_REF)
+    with pytest.raises(CheckFailure):
+        vctrl_ripple(time, vctrl, ref)

@@ -331,6 +331,7 @@ def test_drift_term_of_a_straight_line_and_a_parabola():
     slight = [600e6 * (1 + 2e-3 * (t - 27) + 2e-6 * (t - 27) ** 2) for t in temps]
     loose = model.drift_term(temps, slight, [5e-4, 0.0, 0.0], 27.0)
     assert not loose["curved"] and loose["per_c2"] == 0.0 and loose["per_c"] == pytest.approx(2e-3, rel=1e-9)
+    assert model.drift_term(temps, slight, [0.0, 0.0, -5e-4], 27.0)["resolution"] == pytest.approx(5e-4)
 
 
 def test_drift_term_from_the_hot_end():
