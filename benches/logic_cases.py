@@ -367,7 +367,6 @@ async def temperature_ramp(dut, corner):
         record(name, False, f"no lock before the ramp: state {harness.state}, band_err {harness.output('band_err')}")
         return
     searches = searches_in(harness)
-    table = harness.plant.ring.f.copy()
 
     # from the corner's temperature to the nearer end of the range, then to the other end
     low, high = TEMP_RANGE
@@ -378,7 +377,7 @@ async def temperature_ramp(dut, corner):
     for end in ends:
         while temp != end and fault is None:
             temp = min(temp + step, end) if end > temp else max(temp - step, end)
-            harness.plant.ring.f = table * (1 + fit.drift(temp))
+            harness.plant.set_temperature(temp)
             cycle = await harness.period()
             lowest, highest = min(lowest, cycle.vctrl), max(highest, cycle.vctrl)
             if cycle.miss:

@@ -511,6 +511,10 @@ class Plant:
     def frequency(self):
         return self.ring.frequency(self.band, self.v2) if self.ring_running() else 0.0
 
+    def set_temperature(self, temp):
+        """Move every band by the fit's drift term from its own temperature to temp (C)."""
+        self.ring.f = Ring(self.fit).f * (1 + self.fit.drift(temp))
+
     def _settle_band(self, dt):
         target = float(self.pins["band"])
         tau = self.fit.bias_tau_fast if self.pins["bias_fast"] else self.fit.bias_tau

@@ -95,6 +95,18 @@ def test_drift_term_known_answer_and_round_trip(tmp_path):
         fit.drift(126.0)
 
 
+def test_plant_moves_the_bands_by_the_drift_term():
+    fit = typed(**DRIFT)
+    plant = Plant(fit)
+    before = Ring(fit).frequency(5, fit.vmid)
+    plant.set_temperature(77.0)
+    assert plant.ring.frequency(5, fit.vmid) == pytest.approx(before * (1 + 0.05 + 2e-6 * 2500))
+    plant.set_temperature(27.0)
+    assert plant.ring.frequency(5, fit.vmid) == pytest.approx(before)
+    with pytest.raises(DriftAbsent):
+        Plant(measured("tt")).set_temperature(30.0)
+
+
 @pytest.mark.parametrize("changes, message", [
     ({"drift_per_c2": None}, "incomplete"),
     ({"drift_temps": [7.0, 27.0]}, "three values"),
