@@ -255,13 +255,15 @@ def source_params(intervals_deg, duty):
     phase's lead on I and its pulse width (the trapezoid crosses mid-supply an edge apart)."""
     if len(intervals_deg) != 4 or abs(sum(intervals_deg) - 360) > 1e-6:
         raise MeasureFailure(f"ring intervals {intervals_deg} do not make one period")
-    leads = np.cumsum(intervals_deg[:3]) / 360 * PERIOD
-    lines = [f".param lead_{p}={lead:.6e}" for p, lead in zip(("q", "ib", "qb"), leads)]
+    leads = {"i": 0.0, **dict(zip(("q", "ib", "qb"), np.cumsum(intervals_deg[:3]) / 360 * PERIOD))}
+    widths = {}
     for p in RING_PHASES:
         if not 10 < duty[p] < 90:
             raise MeasureFailure(f"ring phase {p} has a duty of {duty[p]:.1f}%")
-        lines.append(f".param width_{p}={duty[p] / 100 * PERIOD - EDGE:.6e}")
-    return "\n".join(lines) + "\n", {"i": 0.0, **dict(zip(("q", "ib", "qb"), leads))}
+        widths[p] = duty[p] / 100 * PERIOD - EDGE
+    lines = [f".param lead_{p}={leads[p]:.6e}" for p in ("q", "ib", "qb")]
+    lines += [f".param width_{p}={widths[p]:.6e}" for p in RING_PHASES]
+    return "\n".join(lines) + "\n", leads, widths
 
 
 def run_ring(workdir, corner, vdd):
@@ -273,10 +275,9 @@ def run_ring(workdir, corner, vdd):
     log = spice.run(RING_DECK.read_text(), workdir, "cal_ring")
     time, waves = spice.read_wrdata(workdir / "cal_ring.txt")
     intervals, duty, freq = ring_phases(time, waves, vdd)
-    text, leads = source_params(intervals, duty)
+    text, leads, widths = source_params(intervals, duty)
     (workdir / "ring_phases.spice").write_text(f"* the ring's phases at {corner}, band {band}, vctrl {vctrl} V\n"
                                                + text)
-    widths = {p: duty[p] / 100 * PERIOD - EDGE for p in RING_PHASES}
     figures = {f"ring_interval_{name}_deg": value
                for name, value in zip(("i_q", "q_ib", "ib_qb", "qb_i"), intervals)}
     figures.update({f"ring_duty_{p}_pct": duty[p] for p in RING_PHASES})

@@ -337,10 +337,12 @@ def test_ring_phases_without_enough_cycles_fail():
 
 
 def test_source_params_known_leads_and_widths():
-    text, leads = cal.source_params([87.6, 92.7, 87.0, 92.7], {"i": 50, "q": 49, "ib": 51, "qb": 50.5})
-    assert leads["q"] == pytest.approx(87.6 / 360 * T) and leads["qb"] == pytest.approx(267.3 / 360 * T)
-    width = float(re.search(r"width_q=(\S+)", text).group(1))
-    assert width == pytest.approx(0.49 * T - cal.EDGE, rel=1e-6)
+    text, leads, widths = cal.source_params([87.6, 92.7, 87.0, 92.7], {"i": 50, "q": 49, "ib": 51, "qb": 50.5})
+    assert leads["i"] == 0.0 and leads["q"] == pytest.approx(87.6 / 360 * T)
+    assert leads["qb"] == pytest.approx(267.3 / 360 * T)
+    assert widths["q"] == pytest.approx(0.49 * T - cal.EDGE) and widths["ib"] == pytest.approx(0.51 * T - cal.EDGE)
+    assert float(re.search(r"width_q=(\S+)", text).group(1)) == pytest.approx(widths["q"], rel=1e-6)
+    assert float(re.search(r"lead_ib=(\S+)", text).group(1)) == pytest.approx(180.3 / 360 * T, rel=1e-6)
 
 
 @pytest.mark.parametrize("intervals, duty", [
