@@ -38,6 +38,10 @@ TUNING_POINTS = np.linspace(0.45, 1.35, 7)
 TUNING_CODES = 2
 
 
+MODEL_BENCH = "model bench"
+LOOP_BENCH = "loop bench"
+
+
 class MeasureFailure(RuntimeError):
     pass
 
@@ -325,7 +329,6 @@ def drift_term(temps, freqs, halves, temp):
                              f"{1e6 * DRIFT_SETTLED:.0f} allowed")
     f0 = freqs[list(temps).index(temp)]
     x, y = temps - temp, freqs / f0 - 1
-    spacing = temps[1] - temps[0]
     second = (freqs[2] - 2 * freqs[1] + freqs[0]) / freqs[1]
     curved = abs(second) > DRIFT_RESOLUTION * worst
     if curved:
@@ -333,7 +336,7 @@ def drift_term(temps, freqs, halves, temp):
     else:
         per_c2, per_c = 0.0, (y[2] - y[0]) / (x[2] - x[0])
     return {"per_c": float(per_c), "per_c2": float(per_c2), "curved": curved, "second_difference": float(second),
-            "spacing": float(spacing), "resolution": worst}
+            "resolution": worst}
 
 
 def run_drift(folder, code, vdd, temp, f_guess):
@@ -973,7 +976,7 @@ def temperature(corner):
     return float(env) if env else float(kit.corner(corner)["temp"])
 
 
-def block_runs(corner, workdir, jitter_runs=True, band=None, label="model bench"):
+def block_runs(corner, workdir, jitter_runs=True, band=None, label=MODEL_BENCH):
     """Every block run the model needs at the corner, one deck at a time. With band, the tuning
     curve and the lock point are taken on that band instead of the one nearest 600 MHz. Without
     the jitter runs the held band's temperature runs are left out too."""
@@ -1040,9 +1043,6 @@ def model_figures(corner, runs, fit):
                                       runs["timing"], runs["bias"], temperature(corner))
         figures.update(parts)
     return figures, info
-
-
-MODEL_BENCH = "model bench"
 
 
 def drift_figures(drift):
@@ -1149,9 +1149,6 @@ def lock_plot(path, corner, data):
     bottom.legend()
     figure.tight_layout()
     figure.savefig(path, dpi=90)
-
-
-LOOP_BENCH = "loop bench"
 
 
 def model_spur(fit, band):

@@ -388,3 +388,24 @@ def test_drift_range_over_the_junction_range():
     assert model.drift_range(1e-4, 0.0, 27.0) == pytest.approx(165e-4)
     # a parabola with its vertex inside: the larger side sets the top
     assert model.drift_range(0.0, 1e-6, 27.0) == pytest.approx(1e-6 * 98 ** 2)
+
+
+def test_drift_run_goes_into_the_fit_and_the_figures(tmp_path):
+    import dataclasses
+    from seiq.model import Fit
+    temps = [7.0, 27.0, 47.0]
+    freqs = np.array([556.468e6, 603.944e6, 650.379e6])
+    drift = {"band": 7, "temp": 27.0, "temps": temps, "moved": False, "freqs": list(freqs),
+             "halves": [5e-6] * 3, **model.drift_term(temps, freqs, [5e-6] * 3, 27.0)}
+    fit = dataclasses.replace(Fit.load("tests/cases/fit_typed_tt.toml"), **model.drift_fields(drift))
+    fit.dump(tmp_path / "fit.toml")
+    again = Fit.load(tmp_path / "fit.toml")
+    # twelve digits in the file
+    assert again.drift_per_c == pytest.approx(fit.drift_per_c, rel=1e-11)
+    assert again.drift_per_c2 == pytest.approx(fit.drift_per_c2, rel=1e-11)
+    assert (again.drift_band, again.drift_temp, again.drift_temps) == (7, 27.0, temps)
+    assert again.drift(47.0) == pytest.approx(650.379 / 603.944 - 1, rel=1e-9)
+    assert again.drift(7.0) == pytest.approx(556.468 / 603.944 - 1, rel=1e-9)
+    figures = model.drift_figures(drift)
+    assert figures["drift_pct_per_c"] == pytest.approx(100 * (650.379 - 556.468) / 40 / 603.944, rel=1e-6)
+    assert figures["drift_curvature_kept"] == 1 and figures["drift_f1_mhz"] == pytest.approx(603.944)
