@@ -612,3 +612,20 @@ Oscillator: dac gate charge released at wake
   an nfet, the dump diode has no enable switch, and the fine pair has no standby switches, so every
   unit on vbias keeps its current and its charge. vbias then moves by under 0.3 mV at wake, for
   about 250 µA (0.45 mW) kept in standby.
+
+Jitter, attempt four: the band chain at the ring's power
+  The third cut keeps the second cut's ring, scaled 4.5 times, so its impulse sensitivity is the
+  second cut's and the n side stays a current source of the same density as the p side, with a
+  finite output resistance at L 0.5 that settles the rails. The chain behind it has degenerated dac
+  units steered into a dump, which leave the dac at 1.2e-15 /Hz of the stage's S_I/I² at 1 MHz
+  (base and its resistor, tt). The stage's starve pfet current reads 5.3e-15, 6.3e-15 and 4.9e-15
+  /Hz at tt, ss_hot and ff_cold (make bias-noise) against 8e-16, 16 times below the second cut's
+  8.6e-14 but short of the target. Its largest part is now the thermal noise of the sum diode,
+  2.3e-15 at about 100 µA and gm/ID 12, with the fine pair's undegenerated fold mirror (1.0e-15)
+  and the stage's own starve pfet (4.8e-16) next. A diode's share goes as 4kT·γ·(gm/ID)/I, so at
+  this current the sum diode and the starve pfets need source degeneration of about 0.2 V, matched
+  at 1:5, or the sum current must rise, which the 4 mW budget does not allow at a 5:1 mirror. The
+  starve nfet's current reads 6.9e-14 at tt, almost all the flicker of the vbn diode (25.2/0.5 µm at
+  half the sum current). The planned fix is a degenerated sum diode and starve pfets, a vbn branch
+  at L 2 and W/L kept, and a degenerated fold in the new fine port, each checked against the ring's
+  start-up and headroom runs.
