@@ -29,7 +29,7 @@ Xlib vdd 0 oib bench_phase_load
 Xlqb vdd 0 oqb bench_phase_load
 
 * divider on i held in reset, lock detector on irep
-Xdiv vdd 0 i 0 0 div ready div8
+Xdiv vdd 0 i 0 0 div ready cnt div8
 Xlock vdd 0 0 0 irep 0 miss lockdet
 
 .options method=trap

@@ -31,7 +31,7 @@ xtrim_q vdd 0 q 0 0 0 0 vdd 0 0 0 0 vdd t_q trim
 xobuf_q vdd 0 t_q o_q obuf
 cload_q o_q 0 67f
 xfront_qb vdd 0 qb trim_front
-xdiv vdd 0 i 0 0 div ready div8
+xdiv vdd 0 i 0 0 div ready cnt div8
 xnrep irep irep 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .include stimulus.spice

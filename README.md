@@ -20,19 +20,20 @@ find their codes.
 seiq is not signed off. Only `SIGNOFF PASS` from `signoff run` is a sign-off, and the rows that are not
 met, with the parts not built yet, are listed in `signoff/pending` with their reasons.
 
-The oscillator stands in its second cut (a degenerated fine pair, a faster ring with headroom for its
-extraction, a band-bias filter, the dac re-centred), and the loop's pump and filter were resized from
-its measured gain. The band, static-error, lock, cold-start, calibration and logic rows are met at
-every corner. The jitter row is not: the model puts it at 40 to 49 ps against 10.
+The oscillator is in its third cut: the ring at 4.5 times the second cut's devices, node capacitance
+and current, and a steered, degenerated dac. Its band rows are met at every corner. The static-error,
+lock, cold-start, calibration and logic rows were met at every corner on the second cut, whose loop
+was sized from that ring's gain, and have not been run on the third cut yet. The jitter row is not
+met: on the second cut the model put it at 40 to 49 ps against 10.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
 model. None is from an extracted layout. Each names its run, and its record is in `doc/runs/`.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Band coverage, low end (MHz) | ≤ 570 | 450.8 | 551.9 | 403.5 | schematic, `signoff sim signoff/seiq.toml osc` |
-| Band coverage, high end (MHz) | ≥ 630 | 1012.6 | 1061.1 | 1007.9 | schematic, `osc` bench |
-| Overlap of neighbouring bands (%) | ≥ 33.34 | 77.2 | 71.5 | 81.1 | schematic, `osc` bench |
+| Band coverage, low end (MHz) | ≤ 570 | 458.4 | 535.9 | 419.5 | schematic, `signoff sim signoff/seiq.toml osc` (third cut) |
+| Band coverage, high end (MHz) | ≥ 630 | 1018.2 | 1013.3 | 1055.8 | schematic, `osc` bench (third cut) |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 85.2 | 81.0 | 87.3 | schematic, `osc` bench (third cut) |
 | Static phase error (ps) | ≤ 150 | 38.9 | 42.9 | 42.2 | schematic, `signoff sim signoff/seiq.toml pdcp` |
 | Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | 32.0, 1.15, 1969, 5.44 | 42.4, 12.5, 2856, 5.17 | 32.3, 0.17, 3221, 5.78 | schematic, `loop` bench in the clean-clone CI run of this session |
 | Model against transistors on a 2% step (%) | ≤ 20 | 5.81 | 10.08 | 5.12 | schematic and model, `loop` bench in the same run |
@@ -64,11 +65,18 @@ moved the chain to long, degenerated devices. It reached 1.8e-15 /Hz and 12.9 ps
 line rose to 10 ps, so it was not taken into the cells (`doc/failures.rst`).
 
 The oscillator also fails one start-up case. Released from a forced common-mode state with en already
-high, the ring settles at a balanced point at code 31 at tt and at both end codes at ss_hot
-(`make osc-start`). Every start from standby through en runs. The logic turns en off for one logic
+high, the third-cut ring settles at a balanced point at code 31 at tt and at both end codes at ss_hot,
+as the second cut did (`make osc-start`). Every start from standby through en runs, settled within 27
+to 49 ns. The logic turns en off for one logic
 cycle and searches again when a band search counts no edges, which the logic bench shows on the
 model with a ring that starts only after en is cycled (`ring_restart`) and one that never starts
 (`ring_never_starts`, which ends in band_err). The circuit case itself stays open.
+
+The third cut's ring is the second cut's scaled 4.5 times in every device and node, so its own phase
+noise is estimated by scaling at about −101 dBc/Hz at 1 MHz at tt and −98.3 at ss_hot. The model bench
+has not been run on it, so that figure is not measured. Its bias chain gives 5.3e-15, 6.3e-15 and
+4.9e-15 /Hz of S_I/I² at a stage at 1 MHz at tt, ss_hot and ff_cold (`make bias-noise`) against 8e-16,
+most of it the sum diode's thermal noise (`doc/failures.rst`, jitter attempt four).
 
 ## Blocks
 
@@ -83,7 +91,7 @@ exception: it uses a native nfet_03v3_nvt pair and pfet_01v8_lvt folding devices
 | pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
 | cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | Steered sources of 5 × 10 µA, off currents dumped on a node held at vctrl, replica amplifier on the dn sources, up/dn mismatch at most 0.28%. vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
 | lf | vctrl vss pre vmid | R = 23.4 kΩ, C1 = 13.6 pF, C2 = 0.18 pF (about 0.32 pF on vctrl with the pump, the fine pair and wire), sized for fn 1.0 MHz and ζ 1.0 at tt from Kv 86 MHz/V. The precharge switch sits on C1's plate. |
-| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep | Four differential starved stages (inverters 4/8 µm, latch a quarter of the inverter, starve devices 80/56 µm at L 0.5). The dac gives a 23 µm base device and binary steps of 0.75 µm, about a 3% band step near 600 MHz. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a switch while bias_fast is high. The fine port is a native pair degenerated by 215 kΩ. Near 600 MHz Kv is 87.7, 71.1 and 102.9 MHz/V at tt, ss_hot and ff_cold, within 5% of its value at vmid over 0.55 to 1.25 V (`make osc-tuning`). The clamps release about 15 ns after en, with a wake kick until then. 0.74 mW at ss_hot near 600 MHz. |
+| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep iband | Four differential starved stages at 4.5 times the second cut's devices (inverters 18/36 µm at L 0.15, latch a quarter of the inverter, starve devices 360/252 µm at L 0.5), each output brought to 165 fF by a MIM capacitor, so the ring's white noise falls as 1/P at the second cut's band table. The sum diode (72/0.5 µm) feeds each stage five times the band current. The dac is built of degenerated units (1.3/2 µm over 70 kΩ, 2.86 µA): a base of 41 units and binary bits of 1 to 16 units, each bit steered between the sum node and a dump diode so that it never leaves saturation. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a transmission gate while bias_fast is high. In standby the sum node joins the dump, so the dac keeps its current and vbias moves by under 0.3 mV at wake. The fine port (osc_fine) is still the native pair, degenerated by 40 kΩ. iband sources a quarter of the band current and irep 5/18 of it. Near 600 MHz Kv is 121, 95 and 148 MHz/V at tt, ss_hot and ff_cold, the band step 2.74, 2.64 and 2.80%, and the osc draws 3.78, 3.59 and 4.14 mW (`osc` bench). The clamps release about 15 ns after en, with a 220 µA kick until then. |
 | div8 | vdd vss clk ref rst_n div ready cnt | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. cnt is the first stage's output (f_vco/2) through two inverters, and clocks the logic's band counter. |
 | trim | vdd vss in duty0..4 delay0..4 out | Four inverter stages with binary MIM banks. Delay LSB 0.98 to 2.06 ps, duty LSB 0.11 to 0.20%, both monotonic. |
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
