@@ -66,9 +66,9 @@ osc-frontcap:
 
 # the four bands around 600 MHz at each corner (doc/runs/osc_tuning_<corner>.txt)
 osc-tuning:
-	$(PYTHON) -m benches.osc_tuning --corner tt --codes 5,6,7,8 --record --plot doc/img/tuning_tt.png
-	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 0,1,2,3 --record
-	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 8,9,10,11 --record
+	$(PYTHON) -m benches.osc_tuning --corner tt --codes 4,5,6,7 --record --plot doc/img/tuning_tt.png
+	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 1,2,3,4 --record
+	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 6,7,8,9 --record
 
 # every ring node's capacitance raised to model an extraction ratio of 0.6
 osc-headroom:

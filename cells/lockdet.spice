@@ -74,7 +74,8 @@ Xskew up dn vss vss vdd vdd skew sky130_fd_sc_hd__xor2_1
 * Clocked straight from the stage, the window was 250, 260 and 250 ps at tt, ss_hot and ff_cold on
 * the first-cut ring, but 190 ps at tt on the second cut, whose stage is faster against its load
 * (make lockdet-sweep, schematic). With buf_2 it is 240, 270 and 230 ps at tt, ss_hot and ff_cold
-* on the second cut (python3 -m benches.lockdet_sweep --corner C, schematic).
+* on the second cut, and 230, 260 and 220 to 230 ps on the third cut, whose ring is 4.5 times wider
+* with the replica unchanged at a ninth of it (make lockdet-sweep, schematic).
 XS vdd vss vbp irep firstb first rise fall lockdet_stage
 * two gate loads on fall for the two on rise (buf_2 and the one-shot's clock)
 Xfallload1 fall vss vss vdd vdd fallload1 sky130_fd_sc_hd__inv_1

@@ -626,6 +626,8 @@ Jitter, attempt four: the band chain at the ring's power
   this current the sum diode and the starve pfets need source degeneration of about 0.2 V, matched
   at 1:5, or the sum current must rise, which the 4 mW budget does not allow at a 5:1 mirror. The
   starve nfet's current reads 6.9e-14 at tt, almost all the flicker of the vbn diode (25.2/0.5 µm at
-  half the sum current). The planned fix is a degenerated sum diode and starve pfets, a vbn branch
-  at L 2 and W/L kept, and a degenerated fold in the new fine port, each checked against the ring's
-  start-up and headroom runs.
+  half the sum current). A vbn diode at L 2 and the same W/L cut that to 4.0e-14 in a trial on a
+  copy, but its copy then carried 197 µA where the stage needs 540 µA, so its width must come from a
+  run. The planned fix is a degenerated sum diode and starve pfets, a long vbn diode sized from a
+  run, and a degenerated fold in the new fine port, each checked against the ring's start-up and
+  headroom runs.
