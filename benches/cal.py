@@ -217,7 +217,7 @@ def reanchored(fit, codes, views, offset_common):
 RING_READ = 20e-9
 RING_CYCLES = 4
 RING_STEP = 20e-12
-RING_KICK = 40e-15
+RING_KICK = 180e-15
 RING_PHASES = ("i", "q", "ib", "qb")
 
 

@@ -360,7 +360,9 @@ def drift_range(per_c, per_c2, temp):
 
 KICKS = 24
 KICK_SPACING = 3                # cycles between kicks; the amplitude has settled by the next
-KICK_CHARGE = 1e-15
+# kicks and the start kick scale with the ring's node capacitance (164 fF on the third cut, 4.5 times
+# the second cut's), so each kick moves a node by the same share of its swing
+KICK_CHARGE = 4.5e-15
 KICK_EDGE = 5e-12
 KICK_TOP = 1e-12
 # at tt the ISF's rms read 9% low at 100 steps a cycle and 2% high at 200, against 400
@@ -368,7 +370,7 @@ ISF_STEPS_PER_CYCLE = 200
 ISF_LEAD_CYCLES = 6
 BIAS_POINTS = 8
 ISF_START = 15e-9
-START_KICK = 40e-15
+START_KICK = 180e-15
 GOLDEN = (math.sqrt(5) - 1) / 2
 
 

@@ -21,7 +21,7 @@ ven en_source 0 {vdd}
 ren en_source en 50
 vfast fast_source 0 {vdd}
 rfast fast_source bias_fast 50
-istart 0 i pulse(0 2m 0.2n 10p 10p 10p 1)
+istart 0 i pulse(0 9m 0.2n 10p 10p 10p 1)
 
 * phase loads as in the band runs: the q trim at mid-code with its obuf and the serializer's load,
 * the others as their input stages; divider on i held in reset, lock detector's replica diode on irep
