@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-tuning osc-headroom pdcp-runs osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-tuning osc-headroom pdcp-runs loop-sizing osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -79,6 +79,11 @@ osc-start:
 
 pdcp-runs:
 	for c in $(CORNERS); do $(PYTHON) -m benches.pdcp --corner $$c --record || exit 1; done
+
+# Icp, R, C1 and C2 at each corner with the Kv of its tuning record, and the fn and zeta they give
+# (doc/runs/loop_sizing_<corner>.txt); run after osc-tuning
+loop-sizing:
+	for c in $(CORNERS); do $(PYTHON) -m benches.loop_sizing --corner $$c --record || exit 1; done
 
 loop-corners:
 	for c in ss_hot ff_cold; do $(PYTHON) -m benches.loop --corner $$c --record || exit 1; done

@@ -29,7 +29,9 @@ SOURCE_OHMS = 50
 def loads():
     """The oscillator (standby) as the ibp_osc load; the pump if it has a netlist, else a diode of its size."""
     text = """Ven en 0 0
-Xosc vdd 0 vmid vmid osc_in 0 0 0 0 0 en 0 i ib q qb irep osc
+Xosc vdd 0 vmid vmid osc_in 0 0 0 0 0 en 0 i ib q qb irep iband osc
+* the pump's input diode on iband, at gm/ID 10 for 20 uA
+XNband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.3 as=1.3 pd=9.54 ps=9.54
 Rirep irep 0 1meg
 """
     if (kit.ROOT / "cells" / "cp.spice").exists():

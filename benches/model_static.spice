@@ -41,29 +41,31 @@ xpoint7 vdd sense6 sense7 model_stage_point vp={vp7} vn={vn7} inp={inp7} inn={in
 vnoise_in noise_in 0 dc 0 ac 1
 rnoise_in noise_in 0 1k
 
-* pump copies at the lock vctrl, each with its own bias and the osc's reference diode:
-* held pumping up, held pumping down, and both on as in the pfd's reset overlap
-.subckt model_pump vdd en up dn upb dnb out
+* pump copies at the lock vctrl, each with its own bias and its own osc at the lock band, whose
+* iband is the pump's current reference: held pumping up, held pumping down, and both on as in
+* the pfd's reset overlap
+.subckt model_pump vdd en up dn upb dnb out band0 band1 band2 band3 band4
 xbias vdd 0 0 ibp_osc ibp_cp vmid ref_lost bias
-xnosc ibp_osc ibp_osc 0 0 sky130_fd_pr__nfet_01v8 w=16.4 l=1 ad=4.76 as=4.76 pd=33.38 ps=33.38
-xcp vdd 0 up dn upb dnb en out vlow vhigh ibp_cp vmid cp
+xosc vdd 0 out vmid ibp_osc band0 band1 band2 band3 band4 en 0 i ib q qb irep iband osc
+vrep irep 0 0
+xcp vdd 0 up dn upb dnb en out vlow vhigh iband vmid cp
 .ends model_pump
-xpump_up vdd en vdd 0 0 vdd out_up model_pump
+xpump_up vdd en vdd 0 0 vdd out_up band0 band1 band2 band3 band4 model_pump
 vpump_up lock_up out_up 0
 vlock_up lock_up 0 {vctrl}
-xpump_dn vdd en 0 vdd vdd 0 out_dn model_pump
+xpump_dn vdd en 0 vdd vdd 0 out_dn band0 band1 band2 band3 band4 model_pump
 vpump_dn lock_dn out_dn 0
 vlock_dn lock_dn 0 {vctrl}
-xpump_both vdd en vdd vdd 0 0 out_both model_pump
+xpump_both vdd en vdd vdd 0 0 out_both band0 band1 band2 band3 band4 model_pump
 vpump_both lock_both out_both 0
 vlock_both lock_both 0 dc {vctrl} ac 1
 hpump pump_noise 0 vpump_both 1
 
 * vctrl as the loop sees it: idle pump, filter with its precharge off, osc fine port, top-level wire
 xbias_z vdd 0 0 ibp_osc_z ibp_cp_z vmid_z ref_lost_z bias
-xcp_z vdd 0 0 0 vdd vdd en vz vlow_z vhigh_z ibp_cp_z vmid_z cp
+xcp_z vdd 0 0 0 vdd vdd en vz vlow_z vhigh_z iband_z vmid_z cp
 xlf_z vz 0 0 vmid_z lf
-xosc_z vdd 0 vz vmid_z ibp_osc_z band0 band1 band2 band3 band4 en 0 i_z ib_z q_z qb_z irep_z osc
+xosc_z vdd 0 vz vmid_z ibp_osc_z band0 band1 band2 band3 band4 en 0 i_z ib_z q_z qb_z irep_z iband_z osc
 vrep_z irep_z 0 0
 cw_vz vz 0 20f
 iz 0 vz dc 0 ac 1

@@ -12,10 +12,16 @@ from seiq import kit, measure, spice
 LEVELS = np.round(0.45 + 0.1 * np.arange(10), 3)
 START = 60e-9
 SEGMENT = 30e-9
-WINDOW = (0.55, 1.25)
 COUNT_PCT = 0.2
-DRIFT_PCT = 2.6
+DRIFT_PCT = 2.5
+MARGIN_PCT = 0.5
 KV_SPREAD = 0.15
+
+
+def window(vmid):
+    """The pump's vlow and vhigh, 11/36 and 25/36 of vdd (0.55 and 1.25 V at 1.8 V)."""
+    vdd = 2 * vmid
+    return vdd * 11 / 36, vdd * 25 / 36
 
 
 def curve(time, wave, vdd):
@@ -40,7 +46,8 @@ def code_figures(freqs, vmid):
     """Kv at vmid, its largest deviation over the window, and the frequency at vmid."""
     middles, kv = local_kv(freqs)
     kv_mid = float(np.interp(vmid, middles, kv))
-    inside = (middles >= WINDOW[0]) & (middles <= WINDOW[1])
+    low, high = window(vmid)
+    inside = (middles >= low) & (middles <= high)
     deviation = kv[inside] / kv_mid - 1
     worst = deviation[np.argmax(np.abs(deviation))]
     return {"kv_mid": kv_mid, "kv_dev_pct": 100 * float(worst), "kv_low": float(kv[inside].min()),
@@ -51,7 +58,8 @@ def residual_margin(curves, vmid, target=osc.TARGET_MHZ):
     """Fine range left for drift by the band nearest the target, in % of the target.
 
     The search leaves the target at most half a band step plus one count from the band's centre
-    (its frequency at vmid), and the range from there to vlow or vhigh must hold 2.6% of drift."""
+    (its frequency at vmid), and the range from there to vlow or vhigh, as they scale with vdd, must
+    hold the held band's 2.5% of drift and 0.5% of margin."""
     codes = sorted(curves)
     centre = {c: float(np.interp(vmid, LEVELS, curves[c])) for c in codes}
     best = min(codes, key=lambda c: abs(centre[c] - target))
@@ -60,9 +68,10 @@ def residual_margin(curves, vmid, target=osc.TARGET_MHZ):
     if len(neighbours) < 2:
         raise ValueError("the band step needs a neighbour of the band nearest the target")
     step = max(100 * (centre[b] - centre[a]) / target for a, b in zip(neighbours[:-1], neighbours[1:]))
-    up = 100 * (np.interp(WINDOW[1], LEVELS, curves[best]) - centre[best]) / target
-    down = 100 * (centre[best] - np.interp(WINDOW[0], LEVELS, curves[best])) / target
-    need = step / 2 + COUNT_PCT + DRIFT_PCT
+    low, high = window(vmid)
+    up = 100 * (np.interp(high, LEVELS, curves[best]) - centre[best]) / target
+    down = 100 * (centre[best] - np.interp(low, LEVELS, curves[best])) / target
+    need = step / 2 + COUNT_PCT + DRIFT_PCT + MARGIN_PCT
     return {"code_600": best, "step_600_pct": step, "reach_up_pct": up, "reach_down_pct": down,
             "residual_need_pct": need, "residual_margin_pct": min(up, down) - need}
 
@@ -100,7 +109,7 @@ def plot(path, corner, curves):
     for code, freqs in curves.items():
         axes.plot(LEVELS, freqs, marker=".", linewidth=0.9, label=f"code {code}")
     axes.axhline(osc.TARGET_MHZ, color="tab:red", linewidth=0.6)
-    for edge in WINDOW:
+    for edge in window(osc.supply(corner) / 2):
         axes.axvline(edge, color="grey", linewidth=0.5, linestyle="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (MHz)")

@@ -19,12 +19,15 @@ F_TARGET_MHZ = 600.0
 VCTRL_LEVELS = [0.45, 0.675, 0.9, 1.125, 1.35]
 CELLS = ["bias", "pfd", "cp", "lf", "lockdet", "osc"]
 
-# Each level runs as its own deck. div is held behind ref by each of these
-# offsets in turn for HOLD cycles, and the last cycle of each is measured,
-# once the pump's own loops have settled to it as they do in lock.
+# Each level runs as its own deck. The pump's current is the running
+# oscillator's iband, so div follows ref for LEAD cycles while the ring and
+# its fine port start. Then div is held behind ref by each of these offsets
+# in turn for HOLD cycles, and the last cycle of each is measured, once the
+# pump's own loops have settled to it as they do in lock.
+LEAD = 5
 OFFSETS_PS = [-60, 60]
 HOLD = 3
-CYCLES = 1 + HOLD * len(OFFSETS_PS)
+CYCLES = 1 + LEAD + HOLD * len(OFFSETS_PS)
 # Steps follow the local truncation error (trtol 1) between the pulses; the
 # static error moves by under 5 ps against a run at a fixed 20 ps step (tt).
 MAX_STEP = 400e-12
@@ -74,11 +77,25 @@ def with_kit_cells(text, netlist):
 
 
 def offset_of(k):
-    return 0 if k == 0 else OFFSETS_PS[min((k - 1) // HOLD, len(OFFSETS_PS) - 1)]
+    return 0 if k <= LEAD else OFFSETS_PS[min((k - 1 - LEAD) // HOLD, len(OFFSETS_PS) - 1)]
 
 
 def measured_cycles():
-    return [(HOLD * (m + 1), offset) for m, offset in enumerate(OFFSETS_PS)]
+    return [(LEAD + HOLD * (m + 1), offset) for m, offset in enumerate(OFFSETS_PS)]
+
+
+def band_lines(code, vdd):
+    """A held band code through kit buffers."""
+    lines = []
+    for b in range(5):
+        lines += [f"vb{b} b{b}_src 0 {vdd * ((code >> b) & 1)}",
+                  f"xbb{b} b{b}_src 0 0 vdd vdd band{b} sky130_fd_sc_hd__buf_2"]
+    return lines
+
+
+def phase_loads():
+    """A kit inverter on each phase as the next stage."""
+    return [f"xl_{phase} {phase} 0 0 vdd vdd l_{phase} sky130_fd_sc_hd__inv_2" for phase in ["i", "ib", "q", "qb"]]
 
 
 def up_dn_load(netlist):
@@ -91,8 +108,9 @@ def up_dn_load(netlist):
             "xlock_skew up dn 0 0 vdd vdd lock_skew sky130_fd_sc_hd__xor2_1"]
 
 
-def deck(corner, header, netlist, vdd, level):
-    """Bias, pfd, cp, lf and their loads with the filter set to one vctrl level."""
+def deck(corner, header, netlist, vdd, level, code):
+    """Bias, pfd, cp, lf and their loads with the filter set to one vctrl level, and the osc
+    running at the band code whose iband sets the pump's current."""
     ref_edges = [ref_time(k) for k in range(CYCLES + 1)]
     div_edges = [t + offset_of(k) * 1e-12 for k, t in enumerate(ref_edges)]
     tstop = ref_time(CYCLES) + T_REF / 2
@@ -114,15 +132,19 @@ def deck(corner, header, netlist, vdd, level):
         "xbrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2",
         "xbpre 0 0 0 vdd vdd pre sky130_fd_sc_hd__buf_2",
         "",
-        "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
+        *band_lines(code, vdd),
+        "",
+        "xbias vdd 0 ref ibp_osc ibp_cp_bias vmid ref_lost bias",
         "xpfd vdd 0 ref div rst_n up dn upb dnb pfd",
         *up_dn_load(netlist),
-        "xcp vdd 0 up dn upb dnb en out vlow vhigh ibp_cp vmid cp",
+        "xcp vdd 0 up dn upb dnb en out vlow vhigh iband vmid cp",
         "* charge into the filter",
         "vam out vctrl 0",
         "xlf vctrl 0 pre vmid lf",
-        "* oscillator held off, as the load on vctrl",
-        "xosc vdd 0 vctrl vmid ibp_osc 0 0 0 0 0 0 0 i ib q qb irep osc",
+        "* oscillator at the band nearest 600 MHz, its band-bias bypass closed so the band settles",
+        "xosc vdd 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en vdd i ib q qb irep iband osc",
+        "vrep irep 0 0",
+        *phase_loads(),
         "* top-level wire on vctrl",
         "cw_vctrl vctrl 0 20f",
         "* the filter starts at the level, C1's plate too: the precharge nfet can't pass 1.35 V",
@@ -136,8 +158,9 @@ def deck(corner, header, netlist, vdd, level):
     return "\n".join(lines) + "\n" + control + ".end\n"
 
 
-def dc_deck(corner, header, netlist, vdd):
-    """Pump currents with the switches held: one copy pumping up, one pumping down."""
+def dc_deck(corner, header, netlist, vdd, code):
+    """Pump currents with the switches held: one copy pumping up, one pumping down, each fed by
+    its own osc at the band code, with the osc's vctrl on the swept output."""
     lines = [
         f"* pdcp: pump currents at {corner}",
         f".include {header}",
@@ -145,13 +168,15 @@ def dc_deck(corner, header, netlist, vdd):
         f"vdd vdd 0 {vdd}",
         "vsweep sweep 0 0.9",
         "xben vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
+        *band_lines(code, vdd),
     ]
     for tag, switches in (("up", "vdd 0 0 vdd"), ("dn", "0 vdd vdd 0")):
         lines += [
             f"xbias_{tag} vdd 0 0 ibp_osc_{tag} ibp_cp_{tag} vmid_{tag} ref_lost_{tag} bias",
-            f"xnosc_{tag} ibp_osc_{tag} ibp_osc_{tag} 0 0 sky130_fd_pr__nfet_01v8 w=16.4 l=1 "
-            "ad=4.76 as=4.76 pd=33.38 ps=33.38",
-            f"xcp_{tag} vdd 0 {switches} en out_{tag} vlow_{tag} vhigh_{tag} ibp_cp_{tag} vmid_{tag} cp",
+            f"xosc_{tag} vdd 0 sweep vmid_{tag} ibp_osc_{tag} band0 band1 band2 band3 band4 en vdd "
+            f"i_{tag} ib_{tag} q_{tag} qb_{tag} irep_{tag} iband_{tag} osc",
+            f"vrep_{tag} irep_{tag} 0 0",
+            f"xcp_{tag} vdd 0 {switches} en out_{tag} vlow_{tag} vhigh_{tag} iband_{tag} vmid_{tag} cp",
             f"vam_{tag} sweep out_{tag} 0",
         ]
     low, high = VCTRL_LEVELS[0], VCTRL_LEVELS[-1]
@@ -286,8 +311,8 @@ def osc_deck(corner, header, netlist, vdd, segments, tag):
     lines += [
         f"vdd vdd 0 {vdd}",
         "xbias vdd 0 0 ibp_osc ibp_cp vmid ref_lost bias",
-        "* the pump's bias diode as the load on ibp_cp",
-        "xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06",
+        "* the pump's bias diode as the load on iband",
+        "xncp iband iband 0 0 sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=15.18 ps=15.18",
         "* fine port through 1 kohm",
         f"vctrl_src vset 0 {held([s[0] for s in segments])}",
         "rctrl vset vctrl 1k",
@@ -299,7 +324,7 @@ def osc_deck(corner, header, netlist, vdd, segments, tag):
         lines += [f"vb{b} b{b}_src 0 {held([vdd * ((s[1] >> b) & 1) for s in segments])}",
                   f"xbb{b} b{b}_src 0 0 vdd vdd band{b} sky130_fd_sc_hd__buf_2"]
     lines += [
-        "xosc vdd 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en vdd i ib q qb irep osc",
+        "xosc vdd 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en vdd i ib q qb irep iband osc",
         "* a kit inverter on each phase and a diode on irep as the next stages",
     ]
     for phase in ["i", "ib", "q", "qb"]:
@@ -372,13 +397,15 @@ def record(path, corner, command, levels, sweep, currents, values, load):
              f"kv: osc at code {values['osc_code']:.0f} ({values['osc_f_mid_mhz']:.1f} MHz at vmid), "
              "0.45 and 1.35 V; ripple: peak vctrl deviation from its cycle mean at zero net charge",
              "",
-             f"transient: bias, pfd, cp, lf, with {load} on up/dn and the osc (held off) on vctrl",
+             f"transient: bias, pfd, cp, lf, with {load} on up/dn, and the osc running at code "
+             f"{values['osc_code']:.0f} on vctrl, its iband setting the pump's current",
+             f"lead-in of {LEAD} cycles with div on ref while the ring and its fine port start",
              "vctrl_V  static_error_ps  slope_uA  settling_ps  ripple_mV  reset_ps  width_ps"]
     for row in levels:
         lines.append(f"{row['vctrl']:7.3f}  {row['error_ps']:15.1f}  {row['slope_ua']:8.2f}  "
                      f"{row['settling_ps']:11.1f}  {row['ripple_v'] * 1e3:9.2f}  "
                      f"{row['reset_ps']:8.1f}  {row['width_ps']:8.1f}")
-    lines += ["", "dc: bias and cp, switches held", "vctrl_V  i_up_uA  i_dn_uA  mismatch_pct"]
+    lines += ["", "dc: bias, osc at the same code and cp, switches held", "vctrl_V  i_up_uA  i_dn_uA  mismatch_pct"]
     i_up, i_dn, mismatch, _ = currents
     for v, a, b, m in zip(sweep, i_up, i_dn, mismatch):
         lines.append(f"{v:7.3f}  {a * 1e6:7.2f}  {b * 1e6:7.2f}  {m:12.3f}")
@@ -398,17 +425,17 @@ def main(argv=None):
     try:
         header, netlist = (path.resolve() for path in kit.bench_inputs(args.corner, CELLS))
         vdd = supply(args.corner)
+        code, f_mid, kv = oscillator_gain(args.corner, header, netlist, vdd, workdir)
         levels = []
         for n, level in enumerate(VCTRL_LEVELS):
-            text = with_kit_cells(deck(args.corner, header, netlist, vdd, level), netlist)
+            text = with_kit_cells(deck(args.corner, header, netlist, vdd, level, code), netlist)
             spice.run(text, workdir, f"pdcp_{n}")
             time, columns = read_columns(workdir / "pdcp_wave.txt")
             levels.append(analyse(time, columns, vdd, level))
-        text = with_kit_cells(dc_deck(args.corner, header, netlist, vdd), netlist)
+        text = with_kit_cells(dc_deck(args.corner, header, netlist, vdd, code), netlist)
         spice.run(text, workdir, "pdcp_dc")
         sweep, columns = read_columns(workdir / "pdcp_dc.txt")
         currents = pump_currents(sweep, columns)
-        code, f_mid, kv = oscillator_gain(args.corner, header, netlist, vdd, workdir)
     except (spice.SimulationError, MeasureFailure, FileNotFoundError, ValueError, KeyError) as error:
         print(f"pdcp bench failed: {error}", file=sys.stderr)
         return 1

@@ -6,8 +6,11 @@ xen_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xen_p en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * bias input, gated onto vbn
-* 10 uA at gm/ID 10, L 1: 4.48 uA/um (tt), Vgs 0.77 V
-xdiode ibp_cp ibp_cp vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
+* ibp_cp is the oscillator's iband, a quarter of the selected band current, about 25 uA at tt near
+* 600 MHz. The pump's sources are six copies of it, so Icp is 1.5 times the band current (about
+* 150 uA), which brings the pump's jitter line near 2 ps from 3.2 ps at 50 uA.
+* 32 uA at gm/ID 10, L 1: 4.48 uA/um (tt), Vgs 0.77 V
+xdiode ibp_cp ibp_cp vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=15.18 ps=15.18
 * transmission gate, no dc current, minimum size
 xgate_n ibp_cp en vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_p ibp_cp en_b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -15,32 +18,32 @@ xgate_p ibp_cp en_b vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 xoff_n vbn en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * pfet bias: one diode unit copied into a pfet diode of one source unit
-xcopy_n vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
-xcopy_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcopy_n vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=15.18 ps=15.18
+xcopy_p vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=1 ad=11.14 as=11.14 pd=77.38 ps=77.38
 * pulls vbp high with en low, minimum size
 xoff_p vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* holds vbp against kicks from the switched drains, about 0.2 pF
-xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* holds vbp against kicks from the switched drains, about 0.6 pF for the six units
+xcbp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
 * pump sources
-* up: 10 uA a unit at gm/ID 11, L 1 (0.85 uA/um at tt), Vsd sat 0.2 V fits 1.71-1.35 V
-xsrc_p xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 m=5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* dn: 10 uA a unit at gm/ID 7, L 1 (9.16 uA/um at tt), so that its gate
+* up: 32 uA a unit at gm/ID 11, L 1 (0.85 uA/um at tt), Vsd sat 0.2 V fits 1.71-1.35 V
+xsrc_p xp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=1 m=6 ad=11.14 as=11.14 pd=77.38 ps=77.38
+* dn: 32 uA a unit at gm/ID 7, L 1 (9.16 uA/um at tt), so that its gate
 * sits near 0.85 V where the amplifier output still has headroom
-xsrc_n xn vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 m=5 ad=0.319 as=0.319 pd=2.78 ps=2.78
+xsrc_n xn vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 m=6 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * steering switches, off currents into the dump node held at vctrl
-* pfet twice the nfet width, both five units to match the replica
-xup_on vctrl upb xp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xup_off dump up xp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 m=5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdn_on vctrl dn xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdn_off dump dnb xn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 m=5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* pfet twice the nfet width, both six units to match the replica
+xup_on vctrl upb xp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 m=6 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xup_off dump up xp vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 m=6 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xdn_on vctrl dn xn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdn_off dump dnb xn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 m=6 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* replica branch, one unit of each source and switch, 10 uA
-xrep_p rep_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrep_ps rep vss rep_p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xrep_ns rep vdd rep_n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xrep_n rep_n vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=1.1 l=1 ad=0.319 as=0.319 pd=2.78 ps=2.78
+* replica branch, one unit of each source and switch
+xrep_p rep_p vbp vdd vdd sky130_fd_pr__pfet_01v8 w=38.4 l=1 ad=11.14 as=11.14 pd=77.38 ps=77.38
+xrep_ps rep vss rep_p vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xrep_ns rep vdd rep_n vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xrep_n rep_n vbn_rep vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 
 * replica amplifier: the nfet gates move until rep sits at vctrl
 xamp_rep rep vctrl vbn_rep en en_b vdd vss cp_amp
@@ -51,8 +54,9 @@ xoff_rep vbn_rep en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as
 
 * dump buffer, unity gain from vctrl
 xamp_dump vctrl dump dump en en_b vdd vss cp_amp
-* load capacitor, sets the buffer bandwidth, about 0.2 pF
-xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* load capacitor, about 0.6 pF: the off side's 150 uA flows into dump for each pulse, so it
+* holds the dump step under 0.1 V for a 300 ps pulse
+xcd dump vss sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 * dump and rep parked at vmid with en low, minimum size
 xpark_d dump en_b vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpark_r rep en_b vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,7 +119,7 @@ cw_out out vss 3f
 * Comparator for the upper threshold: nfet pair, then a pfet gain stage.
 * out is low when inp > inn.
 .subckt cp_cmp_n inp inn out vbn vdd vss
-* tail 2 uA, a fifth of the bias diode
+* tail 2 uA, a sixteenth of the bias diode
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.45 l=1 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 * pair at 1 uA each, gm/ID about 15 at L 1
 xm1 drain_1 inp tail vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

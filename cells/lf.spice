@@ -1,25 +1,28 @@
 * seiq lf: loop filter with precharge to vmid
 .subckt lf vctrl vss pre vmid
 
-* Sized from the measured Kv of 86 MHz/V near 600 MHz at tt with Icp 50 uA:
-* fn = sqrt(Icp Kv / (N C1)) / 2 pi = 1.0 MHz and zeta = R C1 wn / 2 = 1.0 at tt (Kv in Hz/V).
-* R 23.4 kohm, l from the kit model at tt
-xr vctrl zero vss sky130_fd_pr__res_high_po_0p69 l=48.5
+* Sized from Kv and Icp near 600 MHz at each corner (make loop-sizing), with
+* fn = sqrt(Icp Kv / (N C1)) / 2 pi and zeta = R C1 wn / 2 (Kv in Hz/V). Icp Kv follows the
+* fine port's 1/R and C1 follows the MIM corner, so fn spreads about 1.5:1 from ss_hot to
+* ff_cold; C1 sets ss_hot near 0.8 MHz, which leaves tt near 1.0 and ff_cold under 1.25.
+* R 5.7 kohm for zeta 1.0 at tt
+xr vctrl zero vss sky130_fd_pr__res_high_po_0p69 l=10.8
 
-* C1 13.6 pF in four plates (2 fF/um2 with the 0.15 um edge)
-xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=41.1 l=41.1 m=4
+* C1 55 pF in eight plates (2 fF/um2 with the 0.15 um edge)
+xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=58.7 l=58.7 m=8
 
-* C2 0.18 pF; with the native pair's gate, the pump's switches and amplifiers and the wire on
-* vctrl about 0.32 pF, under C1/40
-xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=9.3 l=9.3
+* C2 1.13 pF; with the pump's switches and amplifiers, the fine port's amplifier inputs and the
+* wire, about 1.23 pF on vctrl, C1/45
+xc2 vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23.7 l=23.7
 
 * The precharge switch sits on the C1 plate, not on vctrl, so its junction
 * and gate overlap stay off the C2 budget and C1 charges without R in the
 * path. vctrl follows through R within 10 ns.
-* 4 um for about 2 kohm at vgs 0.85 V (ss_hot), C1 then charges in about 0.2 us from 10 kohm
-xpre zero pre vmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 20 um for about 0.4 kohm at vgs 0.85 V (ss_hot); C1 then charges in about 0.6 us from vmid's
+* 10 kohm
+xpre zero pre vmid vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * wire estimates
 cw_vctrl vctrl vss 5f
-cw_zero zero vss 10f
+cw_zero zero vss 20f
 .ends lf

@@ -4,37 +4,44 @@
 .subckt osc_stage vdd vss vbp vbn en enb inp inn outp outn
 
 * starve devices
-* 4x the sum mirror at L 0.5; wide, so the rails keep most of the supply at the top band and the
-* ring's gain moves little over the corners (at half the width, or at L 0.3, Kv spread 1.6:1 from
-* ss_hot to ff_cold against 1.4:1)
-XSP vp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58
-XSN vn vbn vss vss sky130_fd_pr__nfet_01v8 w=56 l=0.5 ad=16.24 as=16.24 pd=112.58 ps=112.58
+* Five times the sum diode at L 0.5. Every device of the stage is 4.5 times the second cut's, so the
+* ring's white noise falls as 1/P at the same band table; the rails keep most of the supply at the
+* top band (at L 0.3 or half the width, Kv spread 1.6:1 from ss_hot to ff_cold against 1.4:1)
+XSP vp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5 ad=104.4 as=104.4 pd=720.58 ps=720.58
+XSN vn vbn vss vss sky130_fd_pr__nfet_01v8 w=252 l=0.5 ad=73.08 as=73.08 pd=504.58 ps=504.58
 
 * inverters
-* 4/8 at L 0.15 against about 10 fF of fixed load a node: the extracted ring (node
-* capacitance x 1/0.6) still reaches 640 MHz at ss_hot on code 31
-XMPA outp inp vp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNA outp inp vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPB outn inn vp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMNB outn inn vn vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 18/36 at L 0.15, the inverter table's size 28; L 0.3 costs the headroom of the extracted ring
+XMPA outp inp vp vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMNA outp inp vn vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XMPB outn inn vp vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMNB outn inn vn vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * latch
 * a quarter of the inverter: at a third, the current for 630 MHz extracted at ss_hot rose by 15%
-XLPA outp outn vp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLNA outp outn vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLPB outn outp vp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XLNB outn outp vn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLPA outp outn vp vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XLNA outp outn vn vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
+XLPB outn outp vp vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XLNB outn outp vn vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * standby clamp
 * outp high and outn low while en is low; the unused pair is tied off so both outputs see the same load
-XCPA outp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCNA outp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCPB outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XCNB outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XCPA outp en vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCNA outp vss vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCPB outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+XCNB outn enb vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=4.38 ps=4.38
+
+* node capacitors
+* The trim, divider and wire loads did not scale with the stage, so each output carries a MIM that
+* brings its node to 4.5 times the second cut's 36 fF
+XCOA outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCOB outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
 * wire estimates
-Cwp outp vss 3f
-Cwn outn vss 3f
+Cwp outp vss 6f
+Cwn outn vss 6f
+Cwvp vp vss 10f
+Cwvn vn vss 10f
 .ends osc_stage
 
 * gate load matching a trim input, for the inner stage outputs
@@ -46,7 +53,127 @@ XDP vdd in vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.754 as=0.754 pd=5.7
 Cw in vss 3f
 .ends osc_dummy
 
-.subckt osc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep
+* one dac bit: its units steered to the sum node or to the dump, so they never leave saturation
+.subckt osc_dac_bit vss sum dump bit bitb d
+XSS sum bit d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XSD dump bitb d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+.ends osc_dac_bit
+
+* Amplifier with an nfet and a pfet pair, each without a tail, so its inputs work from 0.45 to
+* 1.35 V at every corner: the nfet pair carries the upper part of the range and the pfet pair the
+* lower, each into its own mirror. out = gain * (inp - inn).
+.subckt osc_fine_amp inp inn out en enb vdd vss
+
+* nfet pair, long so its current stays near 10 uA at 1.35 V
+XNA drain_n inp foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNB out inn foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNF foot en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMPD drain_n drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPM out drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* pfet pair at L 0.3, whose threshold is 0.2 V under L 1's, so it still conducts at 0.9 V
+XPA drain_p inp head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPB out inn head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPH head enb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMND drain_p drain_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNM out drain_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* wire estimates
+Cwdn drain_n vss 2f
+Cwdp drain_p vss 2f
+Cwout out vss 2f
+.ends osc_fine_amp
+
+* Amplifier for the centre loop, whose inputs stay at vmid: an nfet pair on two tails copied
+* from the reference, into a pfet mirror. out = gain * (inp - inn).
+.subckt osc_fine_centre_amp inp inn out en ibp_osc vdd vss
+
+* pair at gm/ID about 16, L 0.5, degenerated so the loop keeps its phase margin while each
+* side's 17 uA tail slews the driver gates
+XNA drain inp source_a vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNB out inn source_b vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRS source_a source_b vss sky130_fd_pr__res_high_po_0p35 l=20
+
+* tails, six dac units each, cut in standby
+XNTA source_a ibp_osc switch_a vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=6
+XNTB source_b ibp_osc switch_b vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=6
+XNSA switch_a en tail_a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNSB switch_b en tail_b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRTA tail_a vss vss sky130_fd_pr__res_high_po_1p41 l=49.5
+XRTB tail_b vss vss sky130_fd_pr__res_high_po_1p41 l=49.5
+
+* mirror
+XMD drain drain vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMM out drain vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* wire estimates
+Cwd drain vss 2f
+Cwsa source_a vss 2f
+Cwsb source_b vss 2f
+Cwout out vss 3f
+.ends osc_fine_centre_amp
+
+* Fine port. One amplifier holds follow at vctrl, the other holds centre at vmid, each through a
+* pfet driver, and a resistor between them sets the current per volt. The centre driver carries
+* the nine-unit tail less (vctrl - vmid) / R, and its copy sources that into the sum node, so the
+* ring gets the dac current less the tail plus (vctrl - vmid) / R. R is split into a base branch
+* and one branch per band bit, so 1/R follows the dac's weights and the current per volt stays a
+* fixed share of the band current at every code.
+.subckt osc_fine vdd vss vctrl vmid en enb sum vbias ibp_osc band1 band2 band3 band4
+
+* amplifiers
+Xampf follow vctrl gate_follow en enb vdd vss osc_fine_amp
+Xampc centre vmid gate_centre en ibp_osc vdd vss osc_fine_centre_amp
+
+* drivers and the copy into sum
+* 7 to 44 uA over the codes and the range at L 0.5, the sum diode's density at 26 uA
+XDF follow gate_follow vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XDC centre gate_centre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XDO sum gate_centre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+
+* sinks, nine dac units each (25.7 uA)
+* The centre sink is in the ring's current, so it sits on the filtered dac gate. The follow sink
+* only carries the follow driver's current, so it copies the reference and its switching in
+* standby stays off the band-bias filter.
+XTC centre vbias tc vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=9
+XRTC tc vss vss sky130_fd_pr__res_high_po_1p41 l=32.57
+XTF follow ibp_osc tf vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=9
+XRTF tf vss vss sky130_fd_pr__res_high_po_1p41 l=32.57
+
+* compensation, about 0.1 pF from each driver's drain to its gate, with a zero-nulling resistor
+XCF gate_follow zero_follow sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRZF zero_follow follow vss sky130_fd_pr__res_high_po_0p35 l=4
+XCC gate_centre zero_centre sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XRZC zero_centre centre vss sky130_fd_pr__res_high_po_0p35 l=4
+
+* drivers off in standby
+XOF gate_follow en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XOC gate_centre en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* code-scaled resistor
+* The band current is 2.86 uA a code at tt on a base of 29 codes (38 base units less the tail's
+* nine). band0 has no branch, so the base branch takes 29.5 codes. One code's branch is 1.49 Mohm,
+* so (vctrl - vmid) / R is 23.5% of the band current per volt at tt. The switches sit at the
+* centre end, whose level is fixed, each at about 1% of its branch.
+XR0 follow r0 vss sky130_fd_pr__res_high_po_0p35 l=50.5
+XR1 follow r1 vss sky130_fd_pr__res_high_po_0p35 l=745
+XR2 follow r2 vss sky130_fd_pr__res_high_po_0p35 l=372
+XR3 follow r3 vss sky130_fd_pr__res_high_po_0p35 l=186
+XR4 follow r4 vss sky130_fd_pr__res_high_po_0p35 l=93
+XS0 r0 en centre vss sky130_fd_pr__nfet_01v8 w=7.7 l=0.15 ad=2.233 as=2.233 pd=15.98 ps=15.98
+XS1 r1 band1 centre vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.151 as=0.151 pd=2.62 ps=2.62
+XS2 r2 band2 centre vss sky130_fd_pr__nfet_01v8 w=1.05 l=0.15 ad=0.305 as=0.305 pd=2.68 ps=2.68
+XS3 r3 band3 centre vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+XS4 r4 band4 centre vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.218 as=1.218 pd=8.98 ps=8.98
+
+* wire estimates
+Cwfollow follow vss 5f
+Cwcentre centre vss 5f
+Cwgf gate_follow vss 3f
+Cwgc gate_centre vss 3f
+.ends osc_fine
+
+.subckt osc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep iband
 
 * enable
 * minimum inverter, static
@@ -54,11 +181,11 @@ XENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 XENP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * clamp release and wake kick
-* The clamps let go about 15 ns after en rises. Until then a kick of about 50 uA adds to the band
-* current, so the starve rails, about 1.2 pF on vbp, carry current within 15 ns instead of 60, and
-* the ring runs within 1% of its band 40 ns after en. With the clamps released at en and no kick,
-* the outputs met across the still floating rails and the ring stayed at its balanced point.
-* 60 kohm on 0.37 pF, then two minimum inverters. The kick copies the unfiltered reference, so
+* The clamps let go about 15 ns after en rises. Until then a kick adds to the band current, so the
+* starve rails carry current within 15 ns instead of 60, and the ring runs within 1% of its band
+* 40 ns after en. With the clamps released at en and no kick, the outputs met across the still
+* floating rails and the ring stayed at its balanced point. The kick is 77 dac units (220 uA),
+* 4.5 times the second cut's with the rails' capacitance. It copies the unfiltered reference, so
 * its switching stays off the band-bias filter.
 XRH enb hd vss sky130_fd_pr__res_high_po_0p35 l=60
 XCH hd vss sky130_fd_pr__cap_mim_m3_1 w=13.5 l=13.5
@@ -66,12 +193,16 @@ XHN holdb hd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XHP holdb hd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XGN hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGP hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XKS sum hold kick vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XKC kick ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XKS sum hold kick vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+XKC kick ibp_osc kicks vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=77
+XRK kicks vss vss sky130_fd_pr__res_high_po_1p41 l=2.74
 
 * reference
-* 20 uA at gm/ID 16, L 1 (1.22 uA/um at tt): low VDSAT for the tail copies
-XREF ibp_osc ibp_osc vss vss sky130_fd_pr__nfet_01v8 w=16.4 l=1 ad=4.76 as=4.76 pd=33.38 ps=33.38
+* Seven dac units (20 uA). A unit is 1.3/2 at gm/ID about 10 (the L 1 table, W/L kept) over 70
+* kohm, so 0.2 V of degeneration cuts each unit's own noise about nine times. The resistors are cut
+* to length per device, because the kit's resistor ignores m and mult.
+XREF ibp_osc ibp_osc refs vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=7
+XRREF refs vss vss sky130_fd_pr__res_high_po_1p41 l=42.2
 
 * band-bias filter
 * 5 Mohm and 15 pF: pole near 2 kHz, far below the loop's fn. Above the pole the resistor's own
@@ -94,57 +225,68 @@ XCBF2 vbias vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 XBF ibp_osc bias_fast vbias vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * band current: base and binary dac into the sum node
-* base 28 uA at the 20 uA reference, less the fold's 6 uA: code 0 near 460 MHz at tt and 560 MHz
-* at ss_hot at vctrl 0.45 V, where the dac and the ring are fastest
-XB0 sum vbias vss vss sky130_fd_pr__nfet_01v8 w=23 l=1 ad=6.67 as=6.67 pd=46.58 ps=46.58
-* LSB 0.82 uA at ss_hot: with every ring node's capacitance raised for an extraction ratio of
-* 0.6, code 31 still reaches 630 MHz at ss_hot at vctrl 0.45 V; the step near 600 MHz is about 3%
-XD0 d0 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08
-XD1 d1 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 m=2
-XD2 d2 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 m=4
-XD3 d3 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 m=8
-XD4 d4 vbias vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=1 ad=0.218 as=0.218 pd=2.08 ps=2.08 m=16
-* band switches, a few mV at the bit current
-XS0 sum band0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XS1 sum band1 d1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=2
-XS2 sum band2 d2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4
-XS3 sum band3 d3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=8
-XS4 sum band4 d4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=16
+* base 38 units (108 uA), less the fine tail's 26 uA: code 0 near 460 MHz at tt and 560 MHz at
+* ss_hot at vctrl 0.45 V, where the dac and the ring are fastest
+XB0 sum vbias b0s vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=38
+XRB0 b0s vss vss sky130_fd_pr__res_high_po_1p41 l=6.79
+* LSB one unit: with every ring node's capacitance raised for an extraction ratio of 0.6, code 31
+* still reaches 630 MHz at ss_hot at vctrl 0.45 V; the step near 600 MHz is about 3%
+XD0 d0 vbias s0 vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XD1 d1 vbias s1 vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=2
+XD2 d2 vbias s2 vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=4
+XD3 d3 vbias s3 vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=8
+XD4 d4 vbias s4 vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=16
+XRD0 s0 vss vss sky130_fd_pr__res_high_po_1p41 l=302.7
+XRD1 s1 vss vss sky130_fd_pr__res_high_po_1p41 l=150.8
+XRD2 s2 vss vss sky130_fd_pr__res_high_po_1p41 l=74.8
+XRD3 s3 vss vss sky130_fd_pr__res_high_po_1p41 l=36.8
+XRD4 s4 vss vss sky130_fd_pr__res_high_po_1p41 l=17.8
+
+* band switches
+* a few mV at the bit current; each bit's complement from a minimum inverter
+XSW0 vss sum dump band0 bandb0 d0 osc_dac_bit
+XSW1 vss sum dump band1 bandb1 d1 osc_dac_bit m=2
+XSW2 vss sum dump band2 bandb2 d2 osc_dac_bit m=4
+XSW3 vss sum dump band3 bandb3 d3 osc_dac_bit m=8
+XSW4 vss sum dump band4 bandb4 d4 osc_dac_bit m=16
+XIN0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN4 bandb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP4 bandb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* dump
+* a pfet diode at the sum diode's density, so a bit's drain moves little when it is steered; cut
+* in standby
+XDD dump dump dsrc vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XDE dsrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * fine port
-* A native pair degenerated by R compares vctrl with vmid. The vmid side's current is folded
-* into the sum node, so the ring gets the dac current less 6 uA plus (vctrl - vmid) / 230 kohm,
-* within 8% of its slope at vmid from 0.55 to 1.25 V. The native devices sit 0.1 V under their
-* gates, which leaves the tails 0.3 V at vctrl 0.45 V; a 1.8 V nfet pair would cut off below 0.8 V.
-* tails 6 uA each, a 0.3 copy of the reference
-XTA ca vbias vss vss sky130_fd_pr__nfet_01v8 w=4.92 l=1 ad=1.427 as=1.427 pd=10.42 ps=10.42
-XTB cb vbias vss vss sky130_fd_pr__nfet_01v8 w=4.92 l=1 ad=1.427 as=1.427 pd=10.42 ps=10.42
-* R 215 kohm: Kv about 86 MHz/V at tt, 2/gm of the pair about 10% of it
-XRD ca cb vss sky130_fd_pr__res_high_po_0p35 l=215
-* native pair at gm/ID about 25, L 0.9 (longest length the model bins allow)
-XFP dump vctrl ca vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XFM fold vmid cb vss sky130_fd_pr__nfet_03v3_nvt w=10 l=0.9 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* fold mirror, low-threshold pfets: 0.45 V across the diode keeps the vmid side out of triode
-XFF fold fold fsrc vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XFC sum fold fsrc vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
-* switches that cut the fine path in standby
-XFD dump enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XFE fsrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XFINE vdd vss vctrl vmid en enb sum vbias ibp_osc band1 band2 band3 band4 osc_fine
 
 * sum diode and copies
 * enable switch between the sum node and its diode; vbp sits near 0.7 V, so an nfet
-XEN vbp en sum vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 23 to 50 uA over the bands at L 0.5
-XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCN vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
-* irep: a copy of the sum current
+XEN vbp en sum vss sky130_fd_pr__nfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
+* 70 to 160 uA over the bands at L 0.5, gm/ID about 12 at tt
+XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.5 ad=20.88 as=20.88 pd=144.58 ps=144.58
+* half the sum current into the vbn diode, a tenth of the starve nfet
+XCN vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XDN vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=25.2 l=0.5 ad=7.308 as=7.308 pd=50.98 ps=50.98
+* irep: 5/18 of the sum current, so the lock detector's replica stage (a ninth of a ring stage
+* on twice irep) runs at the ring's current density
 XRP irep vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* iband: a quarter of the sum current, into the pump's nfet diode
+XIB iband vbp vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * standby
 * bias rails to their off levels
-XOFP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XOFN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XOFP vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
+XOFN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18
 
 * ring
 * the even stages are placed with both pairs swapped, so the standby clamp sets
@@ -161,10 +303,9 @@ XL4A vdd vss s4a osc_dummy
 XL4B vdd vss s4b osc_dummy
 
 * wire estimates
-Cwsum sum vss 3f
-Cwca ca vss 2f
-Cwcb cb vss 2f
-Cwfold fold vss 2f
-Cwvbp vbp vss 10f
-Cwvbn vbn vss 10f
+Cwsum sum vss 10f
+Cwdump dump vss 10f
+Cwvbp vbp vss 30f
+Cwvbn vbn vss 30f
+Cwref ibp_osc vss 5f
 .ends osc

@@ -8,15 +8,16 @@
 + out_i out_ib out_q out_qb div ready vlow vhigh ref_lost miss cmp
 
 * bias and refdet
+* The pump takes its current from the oscillator's iband, so the bias cell's ibp_cp is left open.
 xbias vdd vss ref ibp_osc ibp_cp vmid ref_lost bias
 
 * phase detector, pump, filter
 xpfd vdd vss ref div ready up dn upb dnb pfd
-xcp vdd vss up dn upb dnb cp_en vctrl vlow vhigh ibp_cp vmid cp
+xcp vdd vss up dn upb dnb cp_en vctrl vlow vhigh iband vmid cp
 xlf vctrl vss pre vmid lf
 
 * ring with band dac and fine port
-xosc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 osc_en bias_fast i ib q qb irep osc
+xosc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 osc_en bias_fast i ib q qb irep iband osc
 
 * divider
 xdiv vdd vss i ref rst_n div ready div8

@@ -588,3 +588,25 @@ Jitter, attempt three
   peaking rose to 1.52 dB. The next step keeps the bias chain of t5, gives the ring a defined n rail
   without making the n side the current source, and resizes the stage for its impulse sensitivity
   at about 120 µA a stage, because the bias line and the pump already take 8.2 ps of the 10.
+
+Fine port: amplifier mirror in triode at the top of the range
+  The first amplifier of the fine port's follow loop (an nfet and a pfet pair without tails, the
+  nfet pair at W 0.5 µm, L 2 µm into a 2 µm pfet mirror) carried so much current above about 1.1 V
+  that its mirror left saturation. In a DC sweep of the osc at tt the follow node sat 161 mV above
+  vctrl at 1.35 V, and the current per volt doubled above 1.2 V. The nfet pair is now at L 4 µm
+  into an 8 µm mirror, and the current per volt stays within 6% of its value at vmid from 0.45 to
+  1.35 V.
+
+Fine port: centre loop slow and ringing at vmid
+  With the same complementary amplifier in both loops, the centre loop sat at vmid, where both of
+  its pairs are weakest. After a vctrl step it rang at about 30 MHz for more than 100 ns
+  (transient of the osc with the ring running at tt), and with the amplifier's current tripled it
+  oscillated. The centre loop now has its own amplifier, an nfet pair on two 9 µA tails with 20 kΩ
+  between the sources, which slews the driver gate at the tails' current while its degenerated gain
+  keeps the phase margin.
+
+Fine port: low end at ss_hot
+  At ss_hot the nfet mirror behind the follow amplifier's pfet pair (W 1 µm) went into triode below
+  0.6 V, so the follow node sat 74 mV under vctrl at 0.45 V and the current per volt rose 22% at
+  0.55 V. The mirror is now 4 µm wide, and the current per volt stays within 5% at ss_hot from 0.45
+  to 1.35 V (DC sweep of the osc).

@@ -118,7 +118,16 @@ def test_residual_margin_of_a_known_band_set():
     assert result["code_600"] == 2
     assert result["step_600_pct"] == pytest.approx(4.0)
     assert result["reach_up_pct"] == pytest.approx(100 * 80 * 0.35 / 600)
-    assert result["residual_margin_pct"] == pytest.approx(100 * 28 / 600 - (2.0 + 0.2 + 2.6))
+    assert result["residual_margin_pct"] == pytest.approx(100 * 28 / 600 - (2.0 + 0.2 + 2.5 + 0.5))
+
+
+def test_residual_window_scales_with_vdd():
+    levels = osc_tuning.LEVELS
+    curves = {c: 600 + 24 * (c - 2) + 80 * (levels - 0.855) for c in range(4)}
+    result = osc_tuning.residual_margin(curves, 0.855)
+    assert osc_tuning.window(0.855) == pytest.approx((0.5225, 1.1875))
+    assert result["reach_down_pct"] == pytest.approx(100 * 80 * (0.855 - 0.5225) / 600)
+    assert result["reach_up_pct"] == pytest.approx(100 * 80 * (1.1875 - 0.855) / 600)
 
 
 def test_residual_margin_needs_a_neighbour():
