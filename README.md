@@ -33,7 +33,7 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Band coverage, low end (MHz) | ≤ 570 | 450.8 | 551.9 | 403.5 | schematic, `signoff sim signoff/seiq.toml osc` |
 | Band coverage, high end (MHz) | ≥ 630 | 1012.6 | 1061.1 | 1007.9 | schematic, `osc` bench |
 | Overlap of neighbouring bands (%) | ≥ 33.34 | 77.2 | 71.5 | 81.1 | schematic, `osc` bench |
-| Static phase error (ps) | ≤ 150 | 38.9 | 42.9 | 42.2 | schematic, `signoff sim signoff/seiq.toml pdcp` |
+| Static phase error (ps) | ≤ 150 | 24.0 | not rerun | not rerun | schematic, `python3 -m benches.pdcp --corner tt --record` on the third cut (the second cut read 42.9 and 42.2 at ss_hot and ff_cold) |
 | Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | 32.0, 1.15, 1969, 5.44 | 42.4, 12.5, 2856, 5.17 | 32.3, 0.17, 3221, 5.78 | schematic, `loop` bench in the clean-clone CI run of this session |
 | Model against transistors on a 2% step (%) | ≤ 20 | 5.81 | 10.08 | 5.12 | schematic and model, `loop` bench in the same run |
 | Cold start (µs) | ≤ 30 | 20.7 | 21.6 | 20.1 | model, `signoff sim signoff/seiq.toml model` |
@@ -76,7 +76,7 @@ kit standard cells, with the reason for each device's size beside it. `cells/sei
 |---|---|---|
 | bias | vdd vss ref ibp_osc ibp_cp vmid ref_lost | Beta multiplier with start-up. Icp is vdd/2 forced across a res_high_po, so Icp·R moves by under 0.03% from -40 to 125 °C. vmid from a 2 × 20 kΩ divider. refdet raises ref_lost 98 to 108 ns after the last edge. 0.23 mW at tt. |
 | pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
-| cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | ibp_cp takes the oscillator's iband, a quarter of the selected band current, and the steered sources are six copies of it, so Icp is 1.5 times the band current: 142.6, 139.2 and 155.7 µA near 600 MHz at tt, ss_hot and ff_cold (`make loop-sizing`). Off currents are dumped on a node held at vctrl, and a replica amplifier sits on the dn sources. vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
+| cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | ibp_cp takes the oscillator's iband, a quarter of the selected band current, and the steered sources are six copies of it, so Icp is 1.5 times the band current: 142.6, 139.2 and 155.7 µA near 600 MHz at tt, ss_hot and ff_cold (`make loop-sizing`). Off currents are dumped on a node held at vctrl, and a replica amplifier sits on the dn sources, which keeps up and dn within 0.18% of each other from 0.45 to 1.35 V at tt (`doc/runs/pdcp_tt.txt`). vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
 | lf | vctrl vss pre vmid | R = 5.6 kΩ, C1 = 55 pF, C2 = 1.13 pF (1.23 pF on vctrl with the pump, the fine port's amplifier and wire, C1/45). With each corner's Icp and Kv this gives fn 1.02, 0.80 and 1.32 MHz and ζ 0.99, 1.03 and 0.97 at tt, ss_hot and ff_cold (`make loop-sizing`), so ff_cold sits above the 1.25 MHz the loop was sized for. The precharge switch sits on C1's plate. |
 | osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep iband | Four differential starved stages (inverters 4/8 µm, latch a quarter of the inverter, starve devices 80/56 µm at L 0.5). The dac gives a 23 µm base device and binary steps of 0.75 µm, about a 3% band step near 600 MHz. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a switch while bias_fast is high. The fine port (osc_fine) holds one node at vctrl and one at vmid, each with an amplifier loop on a pfet driver, and a res_high_po ladder between them, a base branch and one branch for each of band1 to band4, so its current per volt follows the dac's weights. The vmid driver's copy feeds the sum node. Near 600 MHz Kv is 126.6, 89.9 and 174.1 MHz/V at tt, ss_hot and ff_cold, within -7.4%, +14.2% and +9.6% of its value at vmid over the vdd-scaled window, which reaches 7.4 to 7.6%, 5.1 to 5.3% and 10.7 to 11.0% of f either side (`make osc-tuning`). iband, a quarter of the sum current, is the pump's reference. The clamps release about 15 ns after en, with a wake kick until then. 0.74 mW at ss_hot near 600 MHz. |
 | div8 | vdd vss clk ref rst_n div ready | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. |
