@@ -126,8 +126,9 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True, release=T_RE
              PHASE_LOAD, f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
              *loop.reference_lines(vdd, [PERIOD, release] + [release + PERIOD * k for k in range(1, 6)]),
              "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
-             "* the pump's bias input: its mirror diode, 2/1 as in cp",
-             "xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "* iband into the pump's input diode, 7.2/1 as in cp",
+             "viband iband iband_diode 0",
+             "xncp iband_diode iband_diode 0 0 sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=15.18 ps=15.18",
              "* fine port through 1 kohm",
              f"vctrl vctrl_src 0 pwl({' '.join(points)})", "rctrl vctrl_src vctrl 1k",
              "* enable, reset and band code through kit buffers",
@@ -138,13 +139,13 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True, release=T_RE
     for bit in range(5):
         level = vdd if (band >> bit) & 1 else 0.0
         lines += [f"vb{bit} b{bit}_src 0 {level}", f"xbb{bit} b{bit}_src 0 0 vdd vdd band{bit} sky130_fd_sc_hd__buf_2"]
-    lines += ["xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en 0 i ib q qb irep osc",
+    lines += ["xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en 0 i ib q qb irep iband osc",
               "xdiv vdd 0 i ref rst_n div ready cnt div8",
               "* the pfd's div input: a buf_2 pin, as the full deck's status buffer",
               "xrdiv div 0 0 vdd vdd r_div sky130_fd_sc_hd__buf_2"]
     lines += ring_loads()
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
-    probes = "v(i) v(ref) v(div)" if steps else "v(i) v(ref) v(div) v(ready) v(xdiv.ck)"
+    probes = "v(i) v(ref) v(div) i(viband)" if steps else "v(i) v(ref) v(div) v(ready) v(xdiv.ck)"
     control = spice.control([f"tran 35p {levels[-1][3]:.5e}", f"wrdata fit.txt {probes}"])
     return "\n".join(lines) + "\n" + control + ".end\n", levels
 
@@ -213,8 +214,10 @@ def fit(corner, header, netlist, vdd, band, vctrl, workdir):
     log = spice.run(text, workdir / "fit", "fit")
     time, values = spice.read_wrdata(workdir / "fit" / "fit.txt")
     ring = measure.crossings(time, values[:, 0], vdd / 2, "rise")
-    freqs, drifts = [], []
+    freqs, drifts, ibands = [], [], []
     for k, level in enumerate(levels):
+        inside = (time >= level[2]) & (time <= level[3])
+        ibands.append(float(np.mean(values[inside, 3])))
         freq, drift = level_frequency(ring, level, k)
         if abs(drift) > FIT_DRIFT:
             raise CheckFailure(f"fit level {k} ({level[0]:.3f} V) has not settled: its frequency moved by "
@@ -224,12 +227,16 @@ def fit(corner, header, netlist, vdd, band, vctrl, workdir):
     volts = np.array([level[0] for level in levels])
     order = np.argsort(volts)
     coeffs = np.polyfit(volts[order], np.array(freqs)[order], 2)
+    iband_coeffs = np.polyfit(volts[order], np.array(ibands)[order], 2)
+    if not min(ibands) > 0:
+        raise CheckFailure(f"fit: iband read {min(ibands) * 1e6:.2f} uA at one of its levels")
     # the settling run drives the curve a step beyond the levels; a curve that turns over there
     # runs vctrl into a rail
     reach = [volts.min() - FIT_STEP_V, volts.max() + FIT_STEP_V]
     if np.any(np.polyval(np.polyder(coeffs), reach) <= 0):
         raise CheckFailure(f"the fitted curve turns over between {reach[0]:.2f} and {reach[1]:.2f} V")
     return {"levels": list(volts), "freqs": freqs, "drifts": drifts, "coeffs": coeffs,
+            "ibands": ibands, "iband_coeffs": iband_coeffs,
             "latency": latency(time, values, vdd), **spice.cost(log)}
 
 
@@ -253,6 +260,7 @@ def settle_edges(cycles, phase_ps, step_cycles=0, step=STEP):
 
 def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, step_cycles=0):
     a2, a1, a0 = fitted["coeffs"]
+    i2, i1, i0 = fitted["iband_coeffs"]
     f_start = np.polyval(fitted["coeffs"], vctrl)
     edges = settle_edges(cycles, phase_ps, step_cycles)
     stop = edges[-1] + 0.6 * PERIOD
@@ -270,7 +278,7 @@ def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, s
              "xpfd vdd 0 ref div ready up dn upb dnb pfd",
              f"vl_cp_en l_cp_en 0 {vdd}",
              "xb_cp_en l_cp_en 0 0 vlogic vlogic cp_en sky130_fd_sc_hd__buf_2",
-             "xcp vdd 0 up dn upb dnb cp_en vctrl vlow vhigh ibp_cp vmid cp",
+             "xcp vdd 0 up dn upb dnb cp_en vctrl vlow vhigh iband vmid cp",
              "vl_pre l_pre 0 0",
              "xb_pre l_pre 0 0 vlogic vlogic pre sky130_fd_sc_hd__buf_2",
              "xlf vctrl 0 pre vmid lf",
@@ -278,6 +286,8 @@ def settle_deck(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, s
              "cfp vctrl 0 7f", "cw_vctrl vctrl 0 20f",
              f"* behavioural oscillator fitted at {corner}: f = {a0:.6e} + {a1:.6e} v + {a2:.6e} v^2",
              f"bph 0 ph i = {a0:.9e} + {a1:.9e}*v(vctrl) + {a2:.9e}*v(vctrl)*v(vctrl)",
+             "* its iband, the pump's current reference, fitted at the same levels",
+             f"biband vdd iband i = {i0:.9e} + {i1:.9e}*v(vctrl) + {i2:.9e}*v(vctrl)*v(vctrl)",
              "cph ph 0 1",
              "* behavioural divider: first edge at the fitted latency after release, 8 cycles a period;",
              "* held low until half a period before that edge, as div8 gates its output until its first count",

@@ -14,7 +14,8 @@ LEVELS = np.round(0.45 + 0.1 * np.arange(10), 3)
 START = 60e-9
 SEGMENT = 30e-9
 COUNT_PCT = 0.2
-DRIFT_PCT = 2.6
+DRIFT_PCT = 2.5
+MARGIN_PCT = 0.5
 KV_SPREAD = 0.15
 
 
@@ -59,7 +60,7 @@ def residual_margin(curves, vdd, target=osc.TARGET_MHZ):
 
     The search leaves the target at most half a band step plus one count from the band's centre
     (its frequency at vmid), and the range from there to vlow or vhigh, as the pump scales them
-    with vdd, must hold 2.6% of drift."""
+    with vdd, must hold the held band's 2.5% of drift and 0.5% of margin."""
     vmid = vdd / 2
     low, high = window(vdd)
     codes = sorted(curves)
@@ -72,7 +73,7 @@ def residual_margin(curves, vdd, target=osc.TARGET_MHZ):
     step = max(100 * (centre[b] - centre[a]) / target for a, b in zip(neighbours[:-1], neighbours[1:]))
     up = 100 * (np.interp(high, LEVELS, curves[best]) - centre[best]) / target
     down = 100 * (centre[best] - np.interp(low, LEVELS, curves[best])) / target
-    need = step / 2 + COUNT_PCT + DRIFT_PCT
+    need = step / 2 + COUNT_PCT + DRIFT_PCT + MARGIN_PCT
     return {"code_600": best, "step_600_pct": step, "vlow_v": low, "vhigh_v": high,
             "reach_up_pct": up, "reach_down_pct": down,
             "residual_need_pct": need, "residual_margin_pct": min(up, down) - need}
