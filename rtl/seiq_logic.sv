@@ -51,19 +51,22 @@ module seiq_logic (
     logic [3:0] state, state_next;
 
     // clocks and resets
-    logic clk, rst_n, clr_enable;
-    seiq_clock clock (.ref_clk(ref_clk), .por_n(por_n), .clr_enable(clr_enable), .clk_logic(clk), .clr(clr));
+    logic clk, rst_n, clr_enable, miss_taken;
+    seiq_clock clock (
+        .ref_clk(ref_clk), .por_n(por_n), .clr_enable(clr_enable), .miss(miss),
+        .clk_logic(clk), .clr(clr), .miss_taken(miss_taken)
+    );
     seiq_sync reset_sync (.clk(clk), .rst_n(por_n), .d(1'b1), .q(rst_n));
 
     // pins from outside the logic clock
     logic enable_s, stby_s, miss_s, vlow_s, vhigh_s, ref_lost_s, we_s, busy_s;
-    seiq_sync enable_sync   (.clk(clk), .rst_n(rst_n), .d(enable),   .q(enable_s));
-    seiq_sync stby_sync     (.clk(clk), .rst_n(rst_n), .d(stby),     .q(stby_s));
-    seiq_sync miss_sync     (.clk(clk), .rst_n(rst_n), .d(miss),     .q(miss_s));
-    seiq_sync vlow_sync     (.clk(clk), .rst_n(rst_n), .d(vlow),     .q(vlow_s));
-    seiq_sync vhigh_sync    (.clk(clk), .rst_n(rst_n), .d(vhigh),    .q(vhigh_s));
-    seiq_sync ref_lost_sync (.clk(clk), .rst_n(rst_n), .d(ref_lost), .q(ref_lost_s));
-    seiq_sync we_sync       (.clk(clk), .rst_n(rst_n), .d(we),       .q(we_s));
+    seiq_sync enable_sync   (.clk(clk), .rst_n(rst_n), .d(enable),     .q(enable_s));
+    seiq_sync stby_sync     (.clk(clk), .rst_n(rst_n), .d(stby),       .q(stby_s));
+    seiq_sync miss_sync     (.clk(clk), .rst_n(rst_n), .d(miss_taken), .q(miss_s));
+    seiq_sync vlow_sync     (.clk(clk), .rst_n(rst_n), .d(vlow),       .q(vlow_s));
+    seiq_sync vhigh_sync    (.clk(clk), .rst_n(rst_n), .d(vhigh),      .q(vhigh_s));
+    seiq_sync ref_lost_sync (.clk(clk), .rst_n(rst_n), .d(ref_lost),   .q(ref_lost_s));
+    seiq_sync we_sync       (.clk(clk), .rst_n(rst_n), .d(we),         .q(we_s));
 
     // The logic clock stops with the reference, and refdet may drop ref_lost again before the
     // clock has run twice, so ref_lost sets this flag asynchronously and the flag is synchronized.
@@ -74,13 +77,13 @@ module seiq_logic (
     always_ff @(posedge clk or posedge lost_set)
         if (lost_set)        lost <= 1'b1;
         else if (lost_clear) lost <= 1'b0;
-    seiq_sync lost_sync (.clk(clk), .rst_n(rst_n), .d(lost), .q(lost_s));
+    seiq_sync lost_sync     (.clk(clk), .rst_n(rst_n), .d(lost),       .q(lost_s));
 
     // band search counter
     logic        gate, busy;
     logic [11:0] count;
     seiq_counter counter (.cnt_clk(cnt_clk), .por_n(por_n), .gate(gate), .busy(busy), .count(count));
-    seiq_sync busy_sync (.clk(clk), .rst_n(rst_n), .d(busy), .q(busy_s));
+    seiq_sync busy_sync     (.clk(clk), .rst_n(rst_n), .d(busy),       .q(busy_s));
 
     logic       search_start, search_done, out_of_range, silent;
     logic [4:0] band_found;

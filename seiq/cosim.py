@@ -29,6 +29,8 @@ CAL_DECIDE = 2
 
 # refdet raises ref_lost this long after the last ref edge
 REF_LOST_DELAY = 100e-9
+# lockdet sets a period's miss this long after its reference edge (3.9 ns at ss_hot, make lockdet-clear)
+MISS_SET_DELAY = 4e-9
 # lock with the ring's mean frequency over one reference period within this of N f_ref
 LOCK_PPM = 100
 
@@ -155,8 +157,8 @@ class Harness:
         cycle = self.plant.ref_cycle()
         self._schedule(edge + ps(period / 2), "ref_clk", 0)
         self._count_clock(start, cycle)
+        self._schedule(edge + ps(MISS_SET_DELAY), "miss", int(cycle.miss))
         late = edge + ps(period) - 300
-        self._schedule(late, "miss", int(cycle.miss))
         self._schedule(late, "vlow", int(cycle.vlow))
         self._schedule(late, "vhigh", int(cycle.vhigh))
 

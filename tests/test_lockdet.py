@@ -181,6 +181,61 @@ def test_clear_check_finds_a_double_read():
     assert [r["cycle"] for r in lockdet_clear.wrong(rows)] == [13]
 
 
+def late_reads(signals, delay, taken_pulses):
+    """The handshake's reads moved delay later, of a taken miss with the given pulses (in cycles)."""
+    time, ref, up, dn, clr, _ = signals
+    start = 10e-9
+    clock = np.interp(time - delay, time, clr, left=0.0)
+    taken = trapezoid(time, [(start + a * PERIOD, start + b * PERIOD) for a, b in taken_pulses])
+    return time, ref, up, dn, clock, taken
+
+
+def test_clear_check_reads_a_late_logic_edge():
+    # miss taken on the falling edges after cycles 5 and 10, cleared by clr at cycles 9 and 13
+    signals = late_reads(handshake({5: 400e-12, 10: -400e-12}, [], cycles=14), 3e-9, [(5.5, 9.5), (10.5, 13.5)])
+    rows, events = lockdet_clear.check(*signals, VDD)
+    assert events == 2
+    assert [(r["cycle"], r["expected"], r["read"]) for r in rows] == [(5, 0, 0), (9, 1, 1), (13, 1, 1)]
+    assert lockdet_clear.wrong(rows) == []
+
+
+def test_clear_check_finds_a_miss_cleared_before_a_late_edge():
+    # a miss read straight from lockdet falls 0.3 ns after clr, before the logic edge 3 ns late
+    signals = late_reads(handshake({5: 400e-12}, [], cycles=12), 3e-9, [(5.3, 9.05)])
+    rows, _ = lockdet_clear.check(*signals, VDD)
+    assert [r["cycle"] for r in lockdet_clear.wrong(rows)] == [9]
+
+
+def test_direct_read_counts_a_lost_miss_and_an_undecided_one():
+    # miss straight from lockdet, set 3.3 ns and cleared 0.67 ns after its edges
+    clr = handshake({5: 400e-12}, [], cycles=12)[4]
+    time, ref, up, dn, clock, _ = late_reads(handshake({5: 400e-12}, [], cycles=12), 3e-9, [])
+    miss = trapezoid(time, [(10e-9 + 5.25 * PERIOD, 10e-9 + 9.05 * PERIOD)])
+    assert lockdet_clear.direct(time, ref, up, dn, clock, miss, VDD) is None
+    late = trapezoid(time, [(10e-9 + 5.3 * PERIOD, 10e-9 + 9.05 * PERIOD)])
+    assert lockdet_clear.direct(time, ref, up, dn, clock, late, VDD) == 1
+    # the same miss read at clr's own edges, before it falls
+    assert lockdet_clear.direct(time, ref, up, dn, clr, late, VDD) == 0
+
+
+def test_lateness_known_answer_and_missing_edges():
+    time, _, _, _, clr, _ = handshake({}, [], cycles=12)
+    late = np.interp(time - 3e-9, time, clr, left=0.0)
+    assert lockdet_clear.lateness(time, clr, late, VDD) == pytest.approx(3e-9, abs=STEP)
+    assert lockdet_clear.lateness(time, late, clr, VDD) == pytest.approx(-3e-9, abs=STEP)
+    with pytest.raises(ValueError, match="edges"):
+        lockdet_clear.lateness(time, clr, np.zeros_like(time), VDD)
+
+
+def test_clear_evaluate_refuses_a_missing_or_garbled_run(tmp_path):
+    with pytest.raises(OSError):
+        lockdet_clear.evaluate("tt", tmp_path, 6, None)
+    (tmp_path / "lockdet_clear.log").write_text("f_mhz = 600.0\nirep_ua = 25.0\n")
+    np.savetxt(tmp_path / "lockdet_clear.txt", np.zeros((4, 10)))
+    with pytest.raises(ValueError, match="columns"):
+        lockdet_clear.evaluate("tt", tmp_path, 6, None)
+
+
 def test_clear_timing_known_answer():
     time, ref, _, _, clr, miss = handshake({}, [(5.25, 9.05), (13.2, 17.02)], cycles=20)
     set_after, clear_after = lockdet_clear.timing(time, ref, clr, miss, VDD)
