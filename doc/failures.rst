@@ -235,6 +235,20 @@ Logic: a silent ring searched to band_err without a restart
   so an unanswered window now ends the search, the sequencer drops osc_en for one logic cycle
   (RESTART) and searches again (logic bench cases ring_restart and ring_never_starts, model).
 
+Logic: a miss cleared before a late logic edge reads it
+  clr and the logic clock rise on the same reference edge, and the logic used to read lockdet's miss
+  at that edge. lockdet clears miss 250 and 354 ps after clr rises at tt and ss_hot, so a logic clock
+  tree slower than that reads a miss already cleared, and the lock flag can rise with misses present.
+  No timing tool checks the path, because it runs through lockdet. With the logic edge 1 ns later than
+  clr, a read straight from miss lost all 8 skewed cycles at tt and ss_hot (make lockdet-clear,
+  schematic). A flip-flop on the falling edge of ref_clk now takes miss half a reference cycle before
+  clr can clear it, and the logic reads that flip-flop, so every skewed cycle is read exactly once at
+  0, 1 and 3 ns at both corners (ff_cold not run). We did not launch clr from the falling edge
+  instead, because lockdet sets miss 3.1 to 3.9 ns after the edge that the logic samples on, and that
+  clear would come before the next read. The cocotb plant set miss 300 ps before the next reference
+  edge, after the falling edge that now takes it, so it now sets miss 4 ns after its own edge, as the
+  cell does.
+
 Lock detector: second edge cut short in its replica stage
   A window taken between two replica paths, the first edge through two stages and the second edge
   (the AND of up and dn) through one, missed at every corner. The AND lasts only the pump's reset

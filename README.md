@@ -94,9 +94,9 @@ exception: it uses a native nfet_03v3_nvt pair and pfet_01v8_lvt folding devices
 ## Logic
 
 The control logic is SystemVerilog in `rtl/` (one module a file) for sky130_fd_sc_hd. It runs at
-18.75 MHz from a ÷4 register on `ref_clk`. `enable`, `stby`, `miss`, `vlow`, `vhigh`, `ref_lost` and `we`
-enter through two flip-flops, and `ref_lost` also sets a flag asynchronously, because the logic clock
-stops with the reference.
+18.75 MHz from a ÷4 register on `ref_clk`. `enable`, `stby`, `vlow`, `vhigh`, `ref_lost` and `we` enter
+through two flip-flops, and `miss` through a flip-flop on the falling edge of `ref_clk` and then two.
+`ref_lost` also sets a flag asynchronously, because the logic clock stops with the reference.
 
 On `enable` the sequencer waits 1.17 µs for the bias, turns the ring on with `bias_fast` high, and finds
 the band by counting `cnt_clk` (div8's `cnt` output, f_vco/2): three windows of 16 reference cycles, then two
@@ -132,17 +132,18 @@ off the later codes of the same kind.
 
 | Port | Dir | Meaning |
 |---|---|---|
-| `ref_clk` | in | 75 MHz reference; the logic clock is ref/4 |
+| `ref_clk` | in | 75 MHz reference, high for at least 4.5 ns; the logic clock is ref/4 |
 | `por_n` | in | power-on reset, active low, asynchronous |
 | `enable`, `stby` | in | level pins, synchronized |
 | `cnt_clk` | in | div8's `cnt` port (f_vco/2, up to about 510 MHz on the top band at ff_cold), counted during the band search |
-| `vlow`, `vhigh`, `ref_lost`, `miss` | in | from cp, bias and lockdet, synchronized |
+| `vlow`, `vhigh`, `ref_lost` | in | from cp and bias, synchronized |
+| `miss` | in | from lockdet, taken on the falling edge of `ref_clk`, then synchronized |
 | `cmp` | in | sacmp output, taken one logic cycle after `cmp_clk` rises |
 | `addr[3:0]`, `wdata[7:0]`, `we` | in | register port; one write per rising edge of `we`, held for three logic cycles |
 | `band[4:0]` | out | band code to the oscillator's dac |
 | `osc_en`, `bias_fast`, `pre`, `cp_en`, `div_rst_n` | out | ring enable, band-bias bypass, precharge, pump enable, divider and pfd reset |
 | `qed_en`, `mode[2:0]`, `cmp_clk`, `chop` | out | detector and comparator controls during calibration |
-| `clr` | out | lockdet clear, high for one reference cycle |
+| `clr` | out | lockdet clear, rises on the ref edge that starts a logic cycle and is high for one reference cycle |
 | `duty_i`, `duty_ib`, `duty_q`, `duty_qb`, `delay_q`, `delay_ib`, `delay_qb` [4:0] | out | trim codes |
 | `lock`, `band_err`, `cal_err` | out | flags |
 | `rdata[7:0]` | out | register read, combinational from `addr` |
@@ -157,6 +158,28 @@ off the later codes of the same kind.
 
 The states in STATUS bits 7:4 are 0 OFF, 1 BIAS, 2 RING, 3 SEARCH, 4 CLOSE, 5 ACQUIRE, 6 CAL, 7 LOCKED,
 8 HOLD (reference lost), 9 ERROR and 10 RESTART (ring off for one logic cycle after a silent search).
+
+### Lock detector handshake
+
+lockdet holds a miss until `clr` rises, and `clr` rises on the ref edge that starts a logic cycle. A
+flip-flop on the falling edge of `ref_clk` takes `miss` half a reference cycle before `clr` can clear it
+and after lockdet has set it (3.1 and 3.9 ns after the reference edge at tt and ss_hot), and the logic
+reads that flip-flop through its two synchronizer flops. So a miss in any of the four reference cycles
+of a logic cycle is read once, and the order of the read and the clear does not depend on the logic's
+clock tree. By this timing the logic edge may come up to about 6 ns late before a read goes wrong,
+because the falling-edge flop holds its value until the next falling edge. The flow must time the path
+from that flop to the first synchronizer flop as a half-cycle path of `ref_clk`, and `ref_clk` must stay
+high for at least 4.5 ns.
+
+We ran the handshake on the schematic with the logic edge 0, 1 and 3 ns later than `clr` at tt and
+ss_hot (`make lockdet-clear`). These delays stand in for the clock-tree delay of the flow, which is not
+built yet, and ff_cold was not run. Every skewed cycle was read exactly once at every delay, while a
+read straight from `miss` at the same edges lost every skewed cycle at 1 ns (and at 3 ns at ss_hot).
+
+| Corner | Read once, edge 0 ns late | 1 ns late | 3 ns late | Read once straight from `miss`, 1 ns late |
+|---|---|---|---|---|
+| tt | 8 of 8 | 8 of 8 | 8 of 8 | 0 of 8 |
+| ss_hot | 8 of 8 | 8 of 8 | 8 of 8 | 0 of 8 |
 
 ## Loop model
 
