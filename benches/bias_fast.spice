@@ -21,7 +21,9 @@ vb4 band4 0 {vdd * (floor(band / 16) - 2 * floor(band / 32))}
 
 xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias
 xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
-xosc vdd 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep osc
+xosc vdd 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep iband osc
+* the pump's input diode on iband, at gm/ID 10 for 20 uA
+xnband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.3 as=1.3 pd=9.54 ps=9.54
 vrep irep 0 0
 
 * dac copy, drain held at mid-supply

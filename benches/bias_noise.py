@@ -15,7 +15,7 @@ from seiq import kit, spice
 DECK = kit.ROOT / "benches" / "bias_noise.spice"
 RECORD = kit.ROOT / "doc" / "runs" / "bias_noise.txt"
 CORNERS = ["tt", "ss_hot", "ff_cold"]
-LIMIT = 2e-15
+LIMIT = 8e-16
 SPOT = 1e6
 POINTS = [10e3, 30e3, 100e3, 300e3, 1e6, 3e6, 10e6, 30e6]
 OUTPUTS = ("p", "n")
@@ -173,10 +173,11 @@ def first_cut_band(corner):
 
 
 def first_cut_osc():
-    """The osc before the band-bias filter, given the new port unused."""
+    """The osc before the band-bias filter, given the newer ports unused."""
     old = subprocess.run(["git", "show", f"{FIRST_CUT}:cells/osc.spice"], cwd=kit.ROOT, check=True,
                          capture_output=True, text=True).stdout
-    return re.sub(r"^(\.subckt\s+osc\s+.*?\ben)\b", r"\1 bias_fast", old, count=1, flags=re.M)
+    old = re.sub(r"^(\.subckt\s+osc\s+.*?\ben)\b", r"\1 bias_fast", old, count=1, flags=re.M)
+    return re.sub(r"^(\.subckt\s+osc\s+.*\birep)[ \t]*$", r"\1 iband", old, count=1, flags=re.M)
 
 
 def link_inputs(folder, header, netlist):
@@ -220,12 +221,19 @@ SETTLE_POINTS = ["i_peak", "i_low", "i_10u", "i_50u", "i_100u", "i_end"]
 
 
 def dac_probe_text(osc_text):
-    """A copy of the dac's base device XB0 on vbias, its drain through a sense source."""
+    """A copy of the dac's base device XB0 on vbias with its source resistor, its drain through a sense source."""
     body = re.search(r"^\.subckt\s+osc\s.*?^\.ends", osc_text, re.M | re.S | re.I)
-    match = body and re.search(r"^XB0\s+\S+\s+\S+\s+\S+\s+\S+\s+(\S+)\s+(.*)$", body.group(0), re.M)
+    match = body and re.search(r"^XB0\s+\S+\s+\S+\s+(\S+)\s+\S+\s+(\S+)\s+(.*)$", body.group(0), re.M)
     if not match:
         raise MeasureFailure("no dac base device XB0 in osc")
-    return f"xprobe_b db_s xosc.vbias 0 0 {match.group(1)} {match.group(2)}\nvsense_b db db_s 0\n"
+    source, model, params = match.groups()
+    if source == "vss":
+        return f"xprobe_b db_s xosc.vbias 0 0 {model} {params}\nvsense_b db db_s 0\n"
+    resistor = re.search(rf"^X\S+\s+{re.escape(source)}\s+vss\s+vss\s+(\S+res\S+)\s+(.*)$", body.group(0), re.M)
+    if not resistor:
+        raise MeasureFailure(f"no source resistor on node {source} of XB0")
+    return (f"xprobe_b db_s xosc.vbias db_src 0 {model} {params}\n"
+            f"xprobe_rb db_src 0 0 {resistor.group(1)} {resistor.group(2)}\nvsense_b db db_s 0\n")
 
 
 def settle(corner, band, workdir):

@@ -15,8 +15,10 @@
 vosc vdd_osc 0 {vdd}
 xbias vdd 0 0 ibp_osc ibp_cp vmid ref_lost bias
 xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.06 ps=5.06
-xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en 0 i ib q qb irep osc_offset
+xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en 0 i ib q qb irep iband osc_offset
 + dmn={dmn} dmp={dmp} dln={dln} dlp={dlp} dsp={dsp} dsn={dsn}
+* the pump's input diode on iband, at gm/ID 10 for 20 uA
+xnband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.3 as=1.3 pd=9.54 ps=9.54
 xfront_i vdd 0 i trim_front
 xfront_ib vdd 0 ib trim_front
 xfront_q vdd 0 q trim_front

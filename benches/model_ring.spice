@@ -14,7 +14,9 @@ xbias vdd 0 0 ibp_osc ibp_cp vmid ref_lost bias
 xncp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2.24 l=1 ad=0.65 as=0.65 pd=5.06 ps=5.06
 
 * ring
-xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep osc
+xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep iband osc
+* the pump's input diode on iband, at gm/ID 10 for 20 uA
+xnband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.3 as=1.3 pd=9.54 ps=9.54
 
 * phase loads: the q trim as built, with its obuf and the serializer's pins and wire as one
 * capacitor, the others as their input stages; divider on i held in reset, lock detector's

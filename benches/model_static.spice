@@ -63,7 +63,9 @@ hpump pump_noise 0 vpump_both 1
 xbias_z vdd 0 0 ibp_osc_z ibp_cp_z vmid_z ref_lost_z bias
 xcp_z vdd 0 0 0 vdd vdd en vz vlow_z vhigh_z ibp_cp_z vmid_z cp
 xlf_z vz 0 0 vmid_z lf
-xosc_z vdd 0 vz vmid_z ibp_osc_z band0 band1 band2 band3 band4 en 0 i_z ib_z q_z qb_z irep_z osc
+xosc_z vdd 0 vz vmid_z ibp_osc_z band0 band1 band2 band3 band4 en 0 i_z ib_z q_z qb_z irep_z iband_z osc
+* the pump's input diode on iband_z, at gm/ID 10 for 20 uA
+xnband_z iband_z iband_z 0 0 sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.3 as=1.3 pd=9.54 ps=9.54
 vrep_z irep_z 0 0
 cw_vz vz 0 20f
 iz 0 vz dc 0 ac 1

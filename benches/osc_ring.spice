@@ -23,4 +23,7 @@ Xbb3 b3_src 0 0 vdd vdd band3 sky130_fd_sc_hd__buf_2
 Xbb4 b4_src 0 0 vdd vdd band4 sky130_fd_sc_hd__buf_2
 
 * ring
-Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep osc
+Xosc vdd_osc 0 vctrl vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep iband osc
+
+* the pump's input diode on iband, at gm/ID 10 for 20 uA
+XNband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.3 as=1.3 pd=9.54 ps=9.54

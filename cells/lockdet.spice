@@ -1,49 +1,49 @@
 * lockdet: flags a reference cycle whose up and dn pulses differ by more than about 250 ps
 
-* one ring stage at half the oscillator's widths, starved from its own rails
+* one ring stage at a ninth of the oscillator's widths, starved from its own rails
 .subckt lockdet_stage vdd vss vbp vbn inp inn outp outn
 
 * starve devices
-* half the ring stage's 80 and 56 um, so 2 x irep at the ring's current density
+* a ninth of the ring stage's 360 and 252 um, so 2 x irep at the ring's current density
 XSP vp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XSN vn vbn vss vss sky130_fd_pr__nfet_01v8 w=28 l=0.5 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * inverters
-* half the ring's 8/4 um at L 0.15
+* a ninth of the ring's 36/18 um at L 0.15
 XMPA outp inp vp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNA outp inp vn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPB outn inn vp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNB outn inn vn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch
-* half the ring's 2/1 um latch
+* a ninth of the ring's 9/4.5 um latch
 XLPA outp outn vp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLNA outp outn vn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XLPB outn outp vp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLNB outn outp vn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * clamp loads
-* the ring's standby clamps, off here; minimum width, so not halved
+* the ring's standby clamps, off here, at minimum width
 XCPA outp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCNA outp vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCPB outn vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCNB outn vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* next stage's inverter gates, half width
+* next stage's inverter gates, a ninth of the ring's
 XGNA vss outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGPA vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XGNB vss outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XGPB vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* phase loads, half the ring's osc_dummy (a trim input)
+* phase loads, half of osc_dummy (a trim input)
 XPNA vss outp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XPPA vdd outp vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XPNB vss outn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 XPPB vdd outn vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
 
 * wire estimates
-* Half the ring's per-node estimates (3 fF on the stage, 3 fF on the phase route), as every
-* device here is half. Once the ring is drawn, half its extracted node capacitance goes here.
+* With half a trim input this node is a ninth of the ring's (its trim, wire and node capacitor).
+* Once the ring is drawn, a ninth of its extracted node capacitance goes here.
 Cwp outp vss 3f
 Cwn outn vss 3f
 .ends lockdet_stage
@@ -52,11 +52,11 @@ Cwn outn vss 3f
 
 * starve bias
 * The ring's own diodes at its current density, so the replica rails sit where the ring's do.
-* the ring's vbn diode, 14/0.5 at isum = irep
+* the ring's vbn diode density (25.2/0.5 at half the sum current), 14/0.5 at irep
 XDN irep irep vss vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 ad=4.06 as=4.06 pd=28.58 ps=28.58
 * a quarter of irep, to save power in the vbp branch
 XMN vbp irep vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
-* a quarter of the ring's vbp diode (20/0.5) for a quarter of the current
+* the sum diode's density (72/0.5) for a quarter of irep
 XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * About 250 fF on each rail. Without them one switching stage kicked vbp down by 90 mV at
 * ss_hot, as the ring's rails with four stages on them are not kicked.

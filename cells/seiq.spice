@@ -16,7 +16,7 @@ xcp vdd vss up dn upb dnb cp_en vctrl vlow vhigh ibp_cp vmid cp
 xlf vctrl vss pre vmid lf
 
 * ring with band dac and fine port
-xosc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 osc_en bias_fast i ib q qb irep osc
+xosc vdd vss vctrl vmid ibp_osc band0 band1 band2 band3 band4 osc_en bias_fast i ib q qb irep iband osc
 
 * divider
 xdiv vdd vss i ref rst_n div ready div8

@@ -588,3 +588,27 @@ Jitter, attempt three
   peaking rose to 1.52 dB. The next step keeps the bias chain of t5, gives the ring a defined n rail
   without making the n side the current source, and resizes the stage for its impulse sensitivity
   at about 120 µA a stage, because the bias line and the pump already take 8.2 ps of the 10.
+
+Oscillator: resistor multiplier ignored
+  The first degenerated dac gave each binary bit a unit resistor with mult = 2^k. The kit's
+  res_high_po passes m and mult only to its mismatch term, so every bit ran on one unit's
+  resistance and bit 2 carried 1.5 units instead of 4. Each dac resistor is now cut to its own
+  length, from a two-point fit of the kit resistor at each width.
+
+Oscillator: wake kick through the reference node
+  The third cut's first wake kick was a copy of the reference, 77 dac units on ibp_osc, switched
+  into the sum node as in the second cut. Its gate area coupled the switch's edges into ibp_osc,
+  which rose 0.48 V at en and fell 0.1 V below its level when the kick ended. Through the bypass the
+  band-bias filter took up 25 to 60 mV, and the first band tables were read with the dac 8% high.
+  The kick is now a switched 2.7 kΩ resistor from the sum node with no tie to the reference, and the
+  bypass is a transmission gate, because the degenerated reference puts vbias near 1.0 V, where a
+  lone nfet hardly conducts.
+
+Oscillator: dac gate charge released at wake
+  With the dac cut in standby, each degenerated unit lost its 0.2 V across the resistor, so its
+  gate held about 8 fC more charge. At wake the 105 units of the dac and the fine tails gave
+  0.7 pC to vbias, 40 mV and 12% of the band current. Behind the closed filter (a relock without a
+  search) that drains with the filter's 75 µs. In standby the sum node now joins the dump through
+  an nfet, the dump diode has no enable switch, and the fine pair has no standby switches, so every
+  unit on vbias keeps its current and its charge. vbias then moves by under 0.3 mV at wake, for
+  about 250 µA (0.45 mW) kept in standby.

@@ -131,6 +131,16 @@ def test_dac_probe_copies_the_base_device():
         bias_noise.dac_probe_text(osc.replace(".subckt osc ", ".subckt osc_stage "))
 
 
+def test_dac_probe_keeps_the_base_device_degeneration():
+    osc = (".subckt osc vdd vss a\nXB0 sum vbias b0s vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=38\n"
+           "XRB0 b0s vss vss sky130_fd_pr__res_high_po_1p41 l=6.79\n.ends osc\n")
+    text = bias_noise.dac_probe_text(osc)
+    assert "xprobe_b db_s xosc.vbias db_src 0 sky130_fd_pr__nfet_01v8 w=1.3 l=2 m=38\n" in text
+    assert "xprobe_rb db_src 0 0 sky130_fd_pr__res_high_po_1p41 l=6.79\n" in text
+    with pytest.raises(bias_noise.MeasureFailure):
+        bias_noise.dac_probe_text(osc.replace("XRB0 b0s", "XRB0 b9s"))
+
+
 def test_probe_quiet_copies_sit_behind_a_slow_filter():
     text = bias_noise.probe_text(STAGE)
     assert "xquiet_p dqp_s gqp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5" in text

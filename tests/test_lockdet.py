@@ -235,28 +235,31 @@ def devices(cell, subckt):
     return mos, caps
 
 
-def test_replica_stage_is_the_ring_stage_at_half_width():
-    ring, ring_caps = devices("osc", "osc_stage")
+def test_replica_stage_is_a_ninth_of_the_ring_stage():
+    ring, _ = devices("osc", "osc_stage")
     replica, replica_caps = devices("lockdet", "lockdet_stage")
-    dummy, dummy_caps = devices("osc", "osc_dummy")
+    dummy, _ = devices("osc", "osc_dummy")
     for name, (w, l) in ring.items():
-        # the clamps sit at minimum width in both
-        expected = w if name.startswith("XC") else w / 2
-        assert replica[name] == pytest.approx((expected, l)), name
+        # the replica's clamps sit at minimum width
+        expected = 0.42 if name.startswith("XC") else w / 9
+        assert replica[name] == pytest.approx((expected, l), rel=0.01), name
     for side in "AB":
-        assert replica[f"XGN{side}"] == pytest.approx((ring[f"XMN{side}"][0] / 2, ring[f"XMN{side}"][1]))
-        assert replica[f"XGP{side}"] == pytest.approx((ring[f"XMP{side}"][0] / 2, ring[f"XMP{side}"][1]))
+        assert replica[f"XGN{side}"] == pytest.approx((ring[f"XMN{side}"][0] / 9, ring[f"XMN{side}"][1]), rel=0.01)
+        assert replica[f"XGP{side}"] == pytest.approx((ring[f"XMP{side}"][0] / 9, ring[f"XMP{side}"][1]), rel=0.01)
         assert replica[f"XPN{side}"] == pytest.approx((dummy["XDN"][0] / 2, dummy["XDN"][1]))
         assert replica[f"XPP{side}"] == pytest.approx((dummy["XDP"][0] / 2, dummy["XDP"][1]))
-    assert replica_caps["Cwp"] == pytest.approx((ring_caps["Cwp"] + dummy_caps["Cw"]) / 2)
-    assert replica_caps["Cwn"] == pytest.approx((ring_caps["Cwn"] + dummy_caps["Cw"]) / 2)
+    assert replica_caps["Cwp"] == replica_caps["Cwn"] == 3
 
 
 def test_replica_bias_is_the_rings_at_its_density():
     ring, _ = devices("osc", "osc")
     replica, _ = devices("lockdet", "lockdet")
-    # irep is a copy of the sum current, so the vbn diode is the ring's and the vbp branch a quarter
-    assert ring["XRP"] == pytest.approx(ring["XDP"])
-    assert replica["XDN"] == pytest.approx(ring["XDN"])
-    assert replica["XMN"] == pytest.approx((ring["XDN"][0] / 4, ring["XDN"][1]), rel=0.01)
-    assert replica["XDP"] == pytest.approx((ring["XDP"][0] / 4, ring["XDP"][1]))
+    stage, _ = devices("osc", "osc_stage")
+    # irep is 5/18 of the sum current and the replica stage runs on twice irep, a ninth of a ring stage
+    assert ring["XRP"][0] == pytest.approx(ring["XDP"][0] * 5 / 18, rel=0.01)
+    assert stage["XSP"][0] == pytest.approx(5 * ring["XDP"][0])
+    assert stage["XSN"][0] == pytest.approx(10 * ring["XDN"][0])
+    assert replica["XDN"][0] == pytest.approx(ring["XDN"][0] * 2 * 5 / 18, rel=0.01)
+    assert replica["XDP"][0] == pytest.approx(ring["XDP"][0] * 5 / 18 / 4, rel=0.01)
+    assert replica["XMN"][0] == pytest.approx(replica["XDN"][0] / 4)
+    assert devices("lockdet", "lockdet_stage")[0]["XSP"][0] == pytest.approx(8 * replica["XDP"][0])
