@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-tuning osc-headroom pdcp-runs osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-tuning osc-headroom osc-temp pdcp-runs osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -73,6 +73,11 @@ osc-tuning:
 # every ring node's capacitance raised to model an extraction ratio of 0.6
 osc-headroom:
 	$(PYTHON) -m benches.osc --corner ss_hot --extraction 0.6 --record
+
+# the band nearest 600 MHz held from -40 to 125 C at ss, tt and ff at 1.71 and 1.89 V, and on the
+# headroom deck
+osc-temp:
+	$(PYTHON) -m benches.osc_temp --record
 
 osc-start:
 	$(PYTHON) -m benches.osc_start --record

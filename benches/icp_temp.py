@@ -29,7 +29,9 @@ SOURCE_OHMS = 50
 def loads():
     """The oscillator (standby) as the ibp_osc load; the pump if it has a netlist, else a diode of its size."""
     text = """Ven en 0 0
-Xosc vdd 0 vmid vmid osc_in 0 0 0 0 0 en 0 i ib q qb irep osc
+Xosc vdd 0 vmid vmid osc_in 0 0 0 0 0 en 0 i ib q qb irep iband osc
+* the pump's input diode on iband, at gm/ID 10 for 20 uA
+XNband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.3 as=1.3 pd=9.54 ps=9.54
 Rirep irep 0 1meg
 """
     if (kit.ROOT / "cells" / "cp.spice").exists():
@@ -91,8 +93,8 @@ Vcp cp_out cp_in 0
 {load_text}
 """ + spice.control([
         f"tran 0.2n {STOP:.6e} 0 0.5n",
-        f"meas tran osc_final avg i(vosc) from={REF_START - 0.1e-6:.6e} to={REF_START:.6e}",
-        f"meas tran cp_final avg i(vcp) from={REF_START - 0.1e-6:.6e} to={REF_START:.6e}",
+        f"meas tran osc_final avg i(vosc) from={STOP - 0.1e-6:.6e} to={STOP:.6e}",
+        f"meas tran cp_final avg i(vcp) from={STOP - 0.1e-6:.6e} to={STOP:.6e}",
         "meas tran osc_start when i(vosc)='0.98*osc_final' rise=1",
         "meas tran cp_start when i(vcp)='0.98*cp_final' rise=1",
         f"meas tran lost_running max v(ref_lost) from={REF_START + 0.1e-6:.6e} to={last:.6e}",
@@ -124,6 +126,16 @@ def run_corner(corner):
              "lost_high", "idd_running", "vmid_final"]
     m = spice.measures(log, required=names)
 
+    # start-up again at both ends of the junction range
+    ends = {}
+    for end_temp in (TEMPS[0], TEMPS[1]):
+        end_header = workdir / f"header_{end_temp}.spice"
+        end_header.write_text(kit.header(corner, temp=end_temp, vdd=vdd))
+        end_text, _ = transient_deck(end_header, netlist, vdd, load_text)
+        end = spice.measures(spice.run(end_text, workdir, f"transient_{end_temp}"),
+                             required=["osc_final", "osc_start", "cp_start"])
+        ends[end_temp] = (end["osc_start"] * 1e6, end["cp_start"] * 1e6, end["osc_final"] * 1e6)
+
     nominal = float(kit.corner(corner)["temp"])
     at = int(np.argmin(np.abs(temp - nominal)))
     return {
@@ -142,6 +154,9 @@ def run_corner(corner):
         "power_running_mw": abs(m["idd_running"]) * vdd * 1e3,
         "startup_osc_us": m["osc_start"] * 1e6,
         "startup_cp_us": m["cp_start"] * 1e6,
+        "startup_osc_cold_us": ends[TEMPS[0]][0], "startup_cp_cold_us": ends[TEMPS[0]][1],
+        "startup_osc_hot_us": ends[TEMPS[1]][0], "startup_cp_hot_us": ends[TEMPS[1]][1],
+        "ibp_osc_cold_started_ua": ends[TEMPS[0]][2], "ibp_osc_hot_started_ua": ends[TEMPS[1]][2],
         "refdet_delay_ns": (m["lost_rise"] - last) * 1e9,
         "ref_lost_running_v": m["lost_running"],
         "ref_lost_before_ref_v": m["lost_at_start"],
@@ -150,7 +165,9 @@ def run_corner(corner):
 
 
 FIGURES = ["icp_ua", "icp_r_v", "icp_spread_pct", "icp_r_spread_pct", "ibp_osc_ua", "vmid_v", "power_dc_mw",
-           "power_running_mw", "startup_osc_us", "startup_cp_us", "refdet_delay_ns", "ref_lost_running_v"]
+           "power_running_mw", "startup_osc_us", "startup_cp_us", "startup_osc_cold_us", "startup_cp_cold_us",
+           "startup_osc_hot_us", "startup_cp_hot_us", "ibp_osc_cold_started_ua", "ibp_osc_hot_started_ua",
+           "refdet_delay_ns", "ref_lost_running_v"]
 
 
 def write_record(command, results, overall):
@@ -161,7 +178,9 @@ def write_record(command, results, overall):
              "source: schematic (transistor netlist with estimated wire loads)",
              f"Icp = {PUMP_GAIN} x ibp_cp; R is a {FILTER_R.split()[0]} sized to the filter's 30.9 kohm at tt",
              "loads: ibp_osc into the osc cell (standby); ibp_cp into " + next(iter(results.values()))["load"],
-             "start-up: vdd ramped from 0 in 1 us; time for each output to reach 98% of its settled value",
+             "start-up: vdd ramped from 0 in 1 us; time for each output to reach 98% of its settled value, at "
+             f"the corner's temperature and again at {TEMPS[0]} and {TEMPS[1]} C (cold, hot), with ibp_osc "
+             "settled there",
              f"refdet: ref 75 MHz through {SOURCE_OHMS} ohm with {EDGE * 1e12:.0f} ps edges from"
              f" {REF_START * 1e6:.1f} us for {REF_CYCLES} cycles, then held low; delay from the last edge"
              " to ref_lost at vdd/2",

@@ -612,3 +612,29 @@ Oscillator: dac gate charge released at wake
   an nfet, the dump diode has no enable switch, and the fine pair has no standby switches, so every
   unit on vbias keeps its current and its charge. vbias then moves by under 0.3 mV at wake, for
   about 250 µA (0.45 mW) kept in standby.
+
+Bias: a straight mix leaves a bow over temperature
+  A held band moves with temperature because the beta multiplier's current rises and the ring
+  speeds up at a fixed current. The second-cut ring on code 7 at tt needs a reference that falls
+  0.32%/°C near -40 °C but only 0.04%/°C near 125 °C (one run of the held-band deck on the
+  second-cut bias, each temperature's frequency referred to its ibp_osc). Any straight mix of the
+  beta multiplier's current and a Vgs/R current is nearly linear in temperature, so the best one
+  left a bow of about 6% (a fit of the two currents from a dc sweep to that run), and a Vgs device
+  fed from the beta multiplier fell only 20% from -40 to 125 °C. The bias now adds a curvature term,
+  the excess of a Vgs/R copy over a beta copy, which flows only on the cold side and steepens the
+  fall there. On the second-cut ring this held the band to 1.37% at tt, 1.8 V, 2.61% at ss, 1.71 V
+  and 2.93% at ff, 1.89 V (make osc-temp's deck, schematic). ss wants a steeper cold fall than ff,
+  which one term shared by the corners cannot give both.
+
+Bias: Vgs/R loop slow to start
+  The Vgs/R loop's compensation capacitor (5 pF on the Vgs device's drain) charged from the 0.63 µA
+  feed alone would take about 5 µs, and the first start-up run showed ibp_osc at its beta share
+  (1.2 µA) 1.3 µs after the supply ramp began. A follower now charges that node while the resistor
+  carries no current, and is switched off by the resistor's own voltage.
+
+Held-band bench: a start through en reads fast
+  The first held-band deck started the ring through en at 1 ns, as the band deck does. Code 7 at tt
+  read 612.3 MHz 50 ns later and still drifted at 90 ns, against 604.2 MHz from a ring started from
+  the standby clamp's state with en high in the operating point, because the charge that en puts on
+  vbias drains slowly through the bypass. A held band never sees that, so the deck starts the ring
+  by .ic.

@@ -196,3 +196,33 @@ def phase_error(ref_edges, div_edges, cycles=32):
     lock_error, index = worst(errors[tail])
     ppm = ((ref[-1] - ref[tail][0]) / (paired[-1] - paired[tail][0]) - 1) * 1e6
     return PhaseError(errors, lock_error, index + tail.start, float(ppm))
+
+
+def settled_frequency(edges, start, drift_max, least=4):
+    """Frequency over the edges after start, once the ring has settled.
+
+    The mean period of the first half of those edges must agree with that of the second half
+    within drift_max (a fraction), otherwise ValueError, so a ring still settling is not read.
+    """
+    edges = _edges(edges, "edges")
+    start = _number(start, "start")
+    drift_max = _number(drift_max, "drift_max", positive=True)
+    least = _count(least, "least")
+    edges = edges[edges > start]
+    if edges.size < max(least, 3):
+        raise ValueError(f"{edges.size} edges after {start:.3g} s, {max(least, 3)} needed")
+    periods = np.diff(edges)
+    half = periods.size // 2
+    early, late = periods[:half].mean(), periods[-half:].mean()
+    drift = late / early - 1
+    if abs(drift) > drift_max:
+        raise ValueError(f"the period drifts by {100 * drift:+.3f}% after {start:.3g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def span_pct(values):
+    """Spread of positive values as max/min - 1, in %."""
+    values = _array(values, "values", 2)
+    if np.any(values <= 0):
+        raise ValueError("values must be positive")
+    return float(100 * (values.max() / values.min() - 1))

@@ -321,3 +321,60 @@ def test_worst_in_any_order(values, index):
 def test_worst_rejects_bad_input(values):
     with pytest.raises(ValueError):
         measure.worst(values)
+
+
+# settled frequency
+
+def ring_edges(freq, start=0.0, count=12, chirp=0.0):
+    """Rising edges of a ring at freq whose period changes by chirp (a fraction) each cycle."""
+    periods = (1 / freq) * (1 + chirp) ** np.arange(count)
+    return start + np.concatenate([[0.0], np.cumsum(periods)])
+
+
+def test_settled_frequency_known_answer():
+    edges = ring_edges(600e6, start=20e-9)
+    assert measure.settled_frequency(edges, 10e-9, 1e-3) == pytest.approx(600e6, rel=1e-9)
+    assert measure.settled_frequency(ring_edges(300e6), -1.0, 1e-3) == pytest.approx(300e6, rel=1e-9)
+
+
+def test_settled_frequency_reads_only_after_start():
+    early = ring_edges(400e6, count=10)
+    late = ring_edges(600e6, start=early[-1] + 1 / 600e6, count=10)
+    edges = np.concatenate([early, late])
+    assert measure.settled_frequency(edges, early[-1] + 0.1e-9, 1e-3) == pytest.approx(600e6, rel=1e-9)
+
+
+def test_settled_frequency_rejects_drift_either_way():
+    for chirp in (1e-3, -1e-3):
+        with pytest.raises(ValueError, match="drifts"):
+            measure.settled_frequency(ring_edges(600e6, chirp=chirp), 0.0, 1e-3)
+    assert measure.settled_frequency(ring_edges(600e6, chirp=1e-5), -1.0, 1e-3) == pytest.approx(600e6, rel=1e-3)
+
+
+def test_settled_frequency_bad_input_fails():
+    edges = ring_edges(600e6)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(edges, edges[-2], 1e-3)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(edges[::-1], 0.0, 1e-3)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(np.append(edges, np.nan), 0.0, 1e-3)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(None, 0.0, 1e-3)
+    with pytest.raises(ValueError):
+        measure.settled_frequency(edges, 0.0, 0.0)
+
+
+# span
+
+def test_span_known_answer_in_either_order():
+    assert measure.span_pct([500.0, 600.0, 550.0]) == pytest.approx(20.0)
+    assert measure.span_pct([600.0, 550.0, 500.0]) == pytest.approx(20.0)
+    assert measure.span_pct([500.0, 1000.0]) == pytest.approx(100.0)
+    assert measure.span_pct([1000.0, 500.0]) == pytest.approx(100.0)
+
+
+def test_span_bad_input_fails():
+    for values in ([600.0], [600.0, 0.0], [600.0, -1.0], [600.0, np.nan], "600 610", None):
+        with pytest.raises(ValueError):
+            measure.span_pct(values)

@@ -63,6 +63,32 @@ against 2e-15. A third attempt on a copy of the oscillator steered the dac bits 
 moved the chain to long, degenerated devices. It reached 1.8e-15 /Hz and 12.9 ps at tt, but its ring
 line rose to 10 ps, so it was not taken into the cells (`doc/failures.rst`).
 
+A held band now moves much less with temperature, though not yet within the limit at every corner.
+ibp_osc falls with temperature as the ring needs at a fixed code, and `make osc-temp` holds the band
+nearest 600 MHz at 27 °C at vctrl = vmid from -40 to 125 °C in 15 °C steps on the third-cut ring
+(schematic, on the osc bench's cut loads; the headroom deck raises every ring node's capacitance for
+an extraction ratio of 0.6). The spans below (max/min − 1, in %, `doc/runs/osc_temp.txt`) are against
+a limit of 2.5%.
+
+| Process | 1.71 V | 1.8 V | 1.89 V |
+|---|---|---|---|
+| ss | 1.77 (code 11) | | 5.23 (code 12) |
+| tt | 2.74 (code 4) | | 2.71 (code 5) |
+| ff | 3.09 (code 0) | | 1.02 (code 0) |
+| ss, headroom deck | 7.22 (code 31) | | |
+| tt, headroom deck | | 1.52 (code 21) | |
+
+The mix was fitted to one run each of tt at 1.89 V, ss at 1.71 V and ff at 1.89 V, taking f as
+proportional to ibp_osc. The ring's own speed-up at a fixed reference depends on the supply, so a
+reference that ignores vdd cannot cancel it at both ends: at ss the band falls all the way from -40 to
+125 °C at 1.89 V, a span of 5.2%, against 1.8% at 1.71 V on the same ibp_osc. At ff the band nearest
+600 MHz at 27 °C is code 0 at about 645 MHz, because the dac was centred for the temperature spread of the uncompensated
+reference, which the compensation removes. On the headroom deck at ss no band reaches 600 MHz at
+27 °C (code 31 runs near 585 MHz), so that case holds code 31, where the ring is near its top speed
+and its own speed-up differs most.
+
+![held band over temperature](doc/img/osc_temp.png)
+
 The oscillator also fails one start-up case. Released from a forced common-mode state with en already
 high, the ring settles at a balanced point at code 31 at tt and at both end codes at ss_hot
 (`make osc-start`). Every start from standby through en runs.
@@ -76,7 +102,7 @@ exception: it uses a native nfet_03v3_nvt pair and pfet_01v8_lvt folding devices
 
 | Block | Ports | Design, with figures from its block run (schematic) |
 |---|---|---|
-| bias | vdd vss ref ibp_osc ibp_cp vmid ref_lost | Beta multiplier with start-up. Icp is vdd/2 forced across a res_high_po, so Icp·R moves by under 0.03% from -40 to 125 °C. vmid from a 2 × 20 kΩ divider. refdet raises ref_lost 98 to 108 ns after the last edge. 0.23 mW at tt. |
+| bias | vdd vss ref ibp_osc ibp_cp vmid ref_lost | Beta multiplier with start-up. ibp_osc, the ring's band reference, is mostly a Vgs/R current (the Vgs of XMV1 at 0.4 µA/µm across a 64 kΩ res_high_po, copied by XMVO), which falls with temperature, mixed with a small copy of the beta multiplier's rising current (XMPO). A curvature term (XMCO) adds the excess of a Vgs/R copy over a beta copy (XMCB) on the cold side only, where the ring's own speed-up is steepest. ibp_osc is 23.0, 20.5 and 17.8 µA at -40, 27 and 125 °C at tt (dc sweep of the bias into a diode, schematic). Icp is vdd/2 forced across a res_high_po, so Icp·R moves by under 0.03% from -40 to 125 °C. vmid from a 2 × 20 kΩ divider. refdet raises ref_lost 98 to 108 ns after the last edge. ibp_osc reaches 98% of its value 1.04 µs after a 1 µs supply ramp starts at tt, 1.12 µs at -40 °C and 0.95 µs at 125 °C (`make icp-temp`), over the plan's 1.0 µs for the bias but inside the logic's 1.17 µs wait. 0.27 mW at tt, 0.34 mW at ff and 1.89 V at -40 °C (dc). |
 | pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
 | cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | Steered sources of 5 × 10 µA, off currents dumped on a node held at vctrl, replica amplifier on the dn sources, up/dn mismatch at most 0.28%. vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
 | lf | vctrl vss pre vmid | R = 23.4 kΩ, C1 = 13.6 pF, C2 = 0.18 pF (about 0.32 pF on vctrl with the pump, the fine pair and wire), sized for fn 1.0 MHz and ζ 1.0 at tt from Kv 86 MHz/V. The precharge switch sits on C1's plate. |
@@ -209,6 +235,7 @@ make install && make test     # the tests that CI runs
 | `make osc-tuning` | tuning curves of the bands around 600 MHz at ten vctrl points | `doc/runs/osc_tuning_*.txt`, `doc/img/tuning_tt.png` |
 | `make osc-headroom` | band table at ss_hot with every ring node's capacitance raised for an extraction ratio of 0.6 | `doc/runs/osc_headroom_ss_hot.txt` |
 | `make osc-start` | oscillator start through en, also from the common-mode state | `doc/runs/osc_start.txt` |
+| `make osc-temp` | the band nearest 600 MHz held at vctrl = vmid from -40 to 125 °C at ss, tt and ff at 1.71 and 1.89 V, and on the headroom deck | `doc/runs/osc_temp.txt`, `doc/img/osc_temp.png` |
 | `make bias-noise` | .noise of the bias chain at a ring stage's current, per device, at three corners | `doc/runs/bias_noise.txt` |
 | `make pdcp-runs` | static phase error, pump match and Kv at three corners | `doc/runs/pdcp_*.txt` |
 | `make clock-path` | div8 restart, trim codes with mismatch, obuf edges | `doc/runs/div8.txt`, `trim.txt`, `obuf.txt` |
