@@ -638,3 +638,11 @@ Held-band bench: a start through en reads fast
   the standby clamp's state with en high in the operating point, because the charge that en puts on
   vbias drains slowly through the bypass. A held band never sees that, so the deck starts the ring
   by .ic.
+
+Bias: the ring's own drift depends on the supply
+  On the third-cut ring the same ibp_osc holds the band at ss to 1.77% at 1.71 V, but at 1.89 V the
+  band falls all the way from -40 to 125 °C, a span of 5.23% (make osc-temp, schematic). The ring's
+  own speed-up at a fixed reference is weaker at the higher supply, and the reference does not
+  follow vdd, so the mix fitted to one run each at three cases misses at both supply ends of tt and
+  at ff 1.71 V as well. A term of the reference that tracks vdd, or a mix fitted to all six cases,
+  is the next step (pending row osc-temp).

@@ -102,7 +102,7 @@ exception: it uses a native nfet_03v3_nvt pair and pfet_01v8_lvt folding devices
 
 | Block | Ports | Design, with figures from its block run (schematic) |
 |---|---|---|
-| bias | vdd vss ref ibp_osc ibp_cp vmid ref_lost | Beta multiplier with start-up. ibp_osc, the ring's band reference, is mostly a Vgs/R current (the Vgs of XMV1 at 0.4 µA/µm across a 64 kΩ res_high_po, copied by XMVO), which falls with temperature, mixed with a small copy of the beta multiplier's rising current (XMPO). A curvature term (XMCO) adds the excess of a Vgs/R copy over a beta copy (XMCB) on the cold side only, where the ring's own speed-up is steepest. ibp_osc is 23.0, 20.5 and 17.8 µA at -40, 27 and 125 °C at tt (dc sweep of the bias into a diode, schematic). Icp is vdd/2 forced across a res_high_po, so Icp·R moves by under 0.03% from -40 to 125 °C. vmid from a 2 × 20 kΩ divider. refdet raises ref_lost 98 to 108 ns after the last edge. ibp_osc reaches 98% of its value 1.04 µs after a 1 µs supply ramp starts at tt, 1.12 µs at -40 °C and 0.95 µs at 125 °C (`make icp-temp`), over the plan's 1.0 µs for the bias but inside the logic's 1.17 µs wait. 0.27 mW at tt, 0.34 mW at ff and 1.89 V at -40 °C (dc). |
+| bias | vdd vss ref ibp_osc ibp_cp vmid ref_lost | Beta multiplier with start-up. ibp_osc, the ring's band reference, is mostly a Vgs/R current (the Vgs of XMV1 at 0.4 µA/µm across a 64 kΩ res_high_po, copied by XMVO), which falls with temperature, mixed with a small copy of the beta multiplier's rising current (XMPO). A curvature term (XMCO) adds the excess of a Vgs/R copy over a beta copy (XMCB) on the cold side only, where the ring's own speed-up is steepest. ibp_osc is 23.0, 20.5 and 17.8 µA at -40, 27 and 125 °C at tt (dc sweep of the bias into a diode, schematic). Icp is vdd/2 forced across a res_high_po, so Icp·R moves by under 0.03% from -40 to 125 °C. vmid from a 2 × 20 kΩ divider. refdet raises ref_lost 98 to 108 ns after the last edge. ibp_osc reaches 98% of its value 1.04 µs after a 1 µs supply ramp starts at tt, 1.12 µs at -40 °C and 0.95 µs at 125 °C (`make icp-temp`), over the plan's 1.0 µs for the bias. At ss, 1.71 V and -40 °C it takes 1.32 µs and ibp_cp 1.42 µs, because the beta multiplier itself starts late there, beyond the logic's 1.17 µs wait. 0.29 mW at tt and 0.36 mW at ff_cold with refdet running. |
 | pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
 | cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | Steered sources of 5 × 10 µA, off currents dumped on a node held at vctrl, replica amplifier on the dn sources, up/dn mismatch at most 0.28%. vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
 | lf | vctrl vss pre vmid | R = 23.4 kΩ, C1 = 13.6 pF, C2 = 0.18 pF (about 0.32 pF on vctrl with the pump, the fine pair and wire), sized for fn 1.0 MHz and ζ 1.0 at tt from Kv 86 MHz/V. The precharge switch sits on C1's plate. |
