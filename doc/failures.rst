@@ -684,3 +684,50 @@ Fine port: low end at ss_hot
   0.6 V, so the follow node sat 74 mV under vctrl at 0.45 V and the current per volt rose 22% at
   0.55 V. The mirror is now 4 µm wide, and the current per volt stays within 5% at ss_hot from 0.45
   to 1.35 V (DC sweep of the osc).
+
+Bias: a straight mix leaves a bow over temperature
+  A held band moves with temperature because the beta multiplier's current rises and the ring
+  speeds up at a fixed current. The second-cut ring on code 7 at tt needs a reference that falls
+  0.32%/°C near -40 °C but only 0.04%/°C near 125 °C (one run of the held-band deck on the
+  second-cut bias, each temperature's frequency referred to its ibp_osc). Any straight mix of the
+  beta multiplier's current and a Vgs/R current is nearly linear in temperature, so the best one
+  left a bow of about 6% (a fit of the two currents from a dc sweep to that run), and a Vgs device
+  fed from the beta multiplier fell only 20% from -40 to 125 °C. A copy of the bias (not in the
+  cells) adds a curvature term, the excess of a Vgs/R copy over a beta copy, which flows only on the
+  cold side and steepens the fall there. On the second-cut ring this held the band to 1.37% at tt, 1.8 V, 2.61% at ss, 1.71 V
+  and 2.93% at ff, 1.89 V (make osc-temp's deck, schematic). ss wants a steeper cold fall than ff,
+  which one term shared by the corners cannot give both.
+
+Bias: Vgs/R loop slow to start
+  On the compensated copy of the bias, the Vgs/R loop's compensation capacitor (5 pF on the Vgs device's drain) charged from the 0.63 µA
+  feed alone would take about 5 µs, and the first start-up run showed ibp_osc at its beta share
+  (1.2 µA) 1.3 µs after the supply ramp began. A follower now charges that node while the resistor
+  carries no current, and is switched off by the resistor's own voltage. At ss, 1.71 V and -40 °C
+  that copy's ibp_osc still took 1.32 µs and ibp_cp 1.42 µs to settle after a 1 µs supply ramp,
+  beyond the logic's 1.17 µs wait, because the beta multiplier itself starts late there.
+
+Held-band bench: a start through en reads fast
+  The first held-band deck started the ring through en at 1 ns, as the band deck does. Code 7 at tt
+  read 612.3 MHz 50 ns later and still drifted at 90 ns, against 604.2 MHz from a ring started from
+  the standby clamp's state with en high in the operating point, because the charge that en puts on
+  vbias drains slowly through the bypass. A held band never sees that, so the deck starts the ring
+  by .ic.
+
+Bias: the ring's own drift depends on the supply
+  On the third-cut ring the compensated copy's ibp_osc holds the band at ss to 1.77% at 1.71 V, but at 1.89 V the
+  band falls all the way from -40 to 125 °C, a span of 5.23% (make osc-temp, schematic). The ring's
+  own speed-up at a fixed reference is weaker at the higher supply, and the reference does not
+  follow vdd, so the mix fitted to one run each at three cases misses at both supply ends of tt and
+  at ff 1.71 V as well. A term of the reference that tracks vdd, or a mix fitted to all six cases,
+  is the next step (pending row osc-temp).
+
+Bias: the compensated reference moves the bands out of the dac's range
+  The uncompensated reference rises with temperature, which offsets the process spread at the
+  sign-off corners: ss_hot is slow but hot, ff_cold fast but cold. With the compensated copy the
+  band nearest 600 MHz was code 11 at ss 1.71 V and code 0 at ff, where code 0 itself ran near
+  645 MHz at 27 °C, and on the headroom deck at ss code 31 reached only 585 MHz (make osc-temp on
+  the copy, schematic). So the compensated reference cannot go into the cells before the dac covers
+  the whole process spread with the extraction's headroom, about 37 codes of today's 2.7% step. A
+  wider dac range at the same step near 600 MHz (a sixth bit, or a step that grows away from the
+  middle codes) is the planned fix. The copy's spans were 1.77, 5.23, 2.74, 2.71, 3.09 and 1.02%
+  at ss, tt and ff at 1.71 and 1.89 V, and 7.22 and 1.52% on the headroom deck at ss and tt.

@@ -64,6 +64,18 @@ against 2e-15. A third attempt on a copy of the oscillator steered the dac bits 
 moved the chain to long, degenerated devices. It reached 1.8e-15 /Hz and 12.9 ps at tt, but its ring
 line rose to 10 ps, so it was not taken into the cells (`doc/failures.rst`).
 
+A held band still moves with temperature. ibp_osc is the beta multiplier's current, which rises
+about 43% from -40 to 125 °C, and the ring speeds up at a fixed current as well, so the band nearest
+600 MHz at vctrl = vmid drifts by tens of percent over the range (`make osc-temp`, which holds that band
+from -40 to 125 °C in 15 °C steps at ss, tt and ff at 1.71 and 1.89 V and on the headroom deck; see
+`signoff/pending`, row osc-temp, for the state of its record). A compensated reference was built on a
+copy of the bias: a Vgs/R current with a small share of the beta multiplier's and a cold-side
+curvature term. It held the band to 1.0 to 3.1% on the schematic, 5.2% at ss 1.89 V and 7.2% on the
+headroom deck at ss, against 2.5%. It was not taken into the cells, because with the temperature
+spread gone the process spread is no longer offset by it: at ff the lowest band ran near 645 MHz,
+and on the headroom deck at ss no band reached 600 MHz. The dac needs a wider range before that
+reference can go in (`doc/failures.rst`).
+
 The oscillator also fails one start-up case. Released from a forced common-mode state with en already
 high, the third-cut ring settles at a balanced point at code 31 at tt and at both end codes at ss_hot,
 as the second cut did (`make osc-start`). Every start from standby through en runs, settled within 27
@@ -258,6 +270,7 @@ command it waited for, from bash's `times`).
 | `make osc-tuning` | tuning curves of the bands around 600 MHz at ten vctrl points | `doc/runs/osc_tuning_*.txt`, `doc/img/tuning_tt.png` |
 | `make osc-headroom` | band table at ss_hot with every ring node's capacitance raised for an extraction ratio of 0.6 | `doc/runs/osc_headroom_ss_hot.txt` |
 | `make osc-start` | oscillator start through en, also from the common-mode state | `doc/runs/osc_start.txt` |
+| `make osc-temp` | the band nearest 600 MHz held at vctrl = vmid from -40 to 125 °C at ss, tt and ff at 1.71 and 1.89 V, and on the headroom deck | `doc/runs/osc_temp.txt`, `doc/img/osc_temp.png` |
 | `make bias-noise` | .noise of the bias chain at a ring stage's current, per device, at three corners | `doc/runs/bias_noise.txt` |
 | `make pdcp-runs` | static phase error, pump match and Kv at three corners | `doc/runs/pdcp_*.txt` |
 | `make loop-sizing` | Icp from the pump on iband, R, C1 and C2 from the impedance on vctrl, and the fn and ζ they give with each corner's tuning Kv | `doc/runs/loop_sizing_*.txt` |
