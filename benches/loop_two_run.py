@@ -36,8 +36,9 @@ FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
 # also scatter by about 300 ppm (rms) from the 35 ps time step: halves of eight periods then differed
 # by up to 385 ppm on a settled level at ff_cold, halves of sixteen by at most 268.
 FIT_START = 50e-9
-FIT_SETTLE = 15e-9
-FIT_SETTLE_PER_V = 100e-9
+# doubled on the third cut, as the model bench's tuning waits are
+FIT_SETTLE = 30e-9
+FIT_SETTLE_PER_V = 200e-9
 FIT_CYCLES = 32
 FIT_DRIFT = 300e-6
 TRANSISTOR_CYCLES = 10

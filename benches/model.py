@@ -30,8 +30,10 @@ RING_SETTLE = 2.5e-9
 # periods just before it within TUNING_DRIFT. At 2.5 ns plus 30 ns a volt a 0.15 V step still read
 # about 1% toward the level before, and the narrow steps around vmid put Kv there 20 to 40% off.
 # Single periods read from 35 ps steps scatter by about 0.1%, which sets the check's width.
-TUNING_SETTLE = 12e-9
-VCTRL_SETTLE = 75e-9            # s per V of vctrl step
+# On the third cut single runs at ss_hot and ff_cold still moved by 0.12 to 0.17% after 12 ns plus
+# 75 ns a volt, so both are doubled.
+TUNING_SETTLE = 24e-9
+VCTRL_SETTLE = 150e-9           # s per V of vctrl step
 TUNING_DRIFT = 1e-3
 RING_CYCLES = 3
 TUNING_POINTS = np.linspace(0.45, 1.35, 7)

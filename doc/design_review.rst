@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner with real loads. The first table holds the faults found then, the second the cases of a later
-reading of the plan, and the third the findings of the review of the first loop. Each row gives the failing case, its severity, the fix taken into the design and
+reading of the plan, the third the findings of the review of the first loop, and the fourth those of the
+review after the logic, the model and the corners landed. Each row gives the failing case, its severity, the fix taken into the design and
 the run or test that covers it, with its state in this repository. A run named here writes its record
 under ``doc/runs/``.
 
@@ -277,3 +278,132 @@ Findings of the review of the first loop
        sample against 4 (pending row model-time). The clean-clone CI run of this session took 3629 s
        against 60 minutes, its loop bench 40 to 44 CPU minutes a corner. The model row's circuit fault
        is held back until the jitter row can catch it. CI prints its wall time. Open.
+
+Findings of the review after the logic, the model and the corners
+-----------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 23
+     - A held band moved 0.36%/°C on the second cut (code 7 at vmid ran 409, 558 and 740 MHz at -40, 27
+       and 125 °C at tt), because ibp_osc rose 43% over the range and the ring speeds up at fixed
+       current. After about 14 °C vctrl left the fine window, lock dropped and the search ran again.
+     - high
+     - ibp_osc mixes the beta multiplier's current with a Vgs/R current in the ratio that cancels the
+       ring's own rise.
+     - ``make osc-temp`` holds the band nearest 600 MHz from -40 to 125 °C at three process corners,
+       both supply ends and on the headroom deck. It was run only on a copy with a compensated bias,
+       which held the band to 1.0 to 3.1% at most cases but 5.2% at ss 1.89 V and 7.2% on the headroom
+       deck at ss (schematic). That bias moved the bands out of the dac's range, because the process
+       spread is no longer offset by the temperature spread, so it is not in the cells. The logic
+       bench's temperature-ramp cases at each corner's fit take the model's new drift term. Open
+       (pending rows osc-temp and seiq:spec:logic_bench).
+   * - 24
+     - The fine port added a fixed (vctrl - vmid)/230 kΩ, so Kv went as 1/(R·I_band) and Icp as 1/R:
+       fn 0.755 MHz at ss_hot, and a native pair with low-threshold folding devices outside the
+       specification's devices.
+     - high
+     - A fine port on nfet_01v8 and pfet_01v8 whose current per volt is a fixed fraction of the band
+       current, and Icp a copy of the band current.
+     - ``make osc-tuning`` on the fine port of nfet_01v8 and pfet_01v8 (two amplifier loops and a
+       resistor ladder switched by the band bits): Kv near 600 MHz 126.6, 89.9 and 174.1 MHz/V at tt,
+       ss_hot and ff_cold, within -7.4%, +14.2% and +9.6% of its value at vmid over the vdd-scaled
+       window, but +19.4% on code 1 at ss_hot (schematic, on the third cut's first ring). Its follow
+       loop rang at 75 MHz at code 31 and 0.45 V at ff_cold, and the model bench's tuning runs still
+       saw the ring swing with its pole moved, so the port was taken out again and the cells keep the
+       native pair (pending rows device-set, kv-local and loop-sizing). Icp is a copy of the band
+       current. Open.
+   * - 25
+     - The ring alone gave 10.1 ps at ss_hot at 0.74 mW, so no bias chain could close the jitter row.
+     - high
+     - The ring scaled in width, capacitance and current, the unfiltered bias devices' area with it.
+     - The ring is the second cut's scaled 4.5 times in every device and node (``signoff sim
+       ... osc``: 3.78 mW near 600 MHz at tt). ``make bias-noise`` gives 5.3e-15, 6.3e-15 and 4.9e-15
+       /Hz of S_I/I² at a stage at 1 MHz against 8e-16. The jitter row's fourth attempt is judged by
+       the model bench in the clean-clone CI run. Open (pending rows jitter and bias-noise).
+   * - 26
+     - The band search counted div8's ÷2 tap, which existed only in the co-simulation: as netlisted the
+       chip could not find a band.
+     - high
+     - div8 has a buffered cnt output wired to a top-level port for the logic.
+     - ``make clock-path`` (div8 part): cnt toggles at exactly half the clock into the band counter's
+       18 flip-flop clock pins and 20 fF of wire up to 1.4 GHz at ff_cold, and at 1013 MHz, the top
+       band, with 48.5% duty (schematic). cells/seiq.spice has the port. Met.
+   * - 27
+     - After a lost reference returned, lock and cp_en came back for about nine reference cycles while
+       the loop was several percent off.
+     - high
+     - lock and cp_en are held off by the asynchronously set lost flag until the loop is closed again.
+     - The logic bench's reference-stop cases check lock on every reference cycle after the return,
+       and the pump and the flag stay off until the loop is closed again (model). On the earlier RTL
+       the same case shows ten early cycles with the ring 10.9% off. Met.
+   * - 28
+     - The reference spur counted only an up/dn mismatch of 0.01 to 0.02%.
+     - medium
+     - The spur is also read from vctrl's ripple at f_ref in the ten transistor cycles in lock.
+     - The loop bench's ten transistor cycles print ten_spur_dbc from vctrl's ripple at f_ref beside
+       the model's spur_model_dbc. Figures from the clean-clone CI run.
+   * - 29
+     - The cal bench drove the trims from clean phases, leaving out about 2.4° of the ring's own
+       spacing error with its real loads.
+     - medium
+     - The cal bench starts from the phases that the ring with its loads gives at the corner.
+     - The cal bench first runs the ring with its trims, obufs, loads, divider and lock detector at the
+       corner's preset band with the sample's mismatch, and drives the trims with those phases (at tt
+       without mismatch the ring gives intervals of 89.2, 89.2, 90.1 and 91.5°). Figures from the
+       clean-clone CI run.
+   * - 30
+     - If the logic's clock-tree delay exceeds lockdet's clear path (0.7 to 0.9 ns), a miss is cleared
+       before it is read.
+     - medium
+     - miss is sampled before clr can clear it by construction, and the flow reports the clock tree.
+     - lockdet's miss is taken on the falling edge of ref, half a reference period before clr can
+       clear it. ``make lockdet-clear`` with the logic's edge 0, 1 and 3 ns late reads every skewed
+       cycle exactly once at tt and ss_hot (schematic), where a direct read loses all eight at 1 ns.
+       ff_cold and the flow's clock-tree figure are not run. Open (pending row lockdet-clear).
+   * - 31
+     - At ss_hot the fine window (±3.95%) left 2.0% for drift after the residual and Kv's sag, less on
+       an extraction.
+     - high
+     - The window holds residual, drift, sag and 0.5% of margin at every corner, about ±5.5% at
+       ss_hot.
+     - ``make osc-tuning``: after half a step, a count, 2.5% of drift and 0.5% of margin the band
+       nearest 600 MHz kept +2.77%, +0.52% and +5.97% of window at tt, ss_hot and ff_cold with the
+       fine port taken out again (schematic); it is not rerun on the native pair. The headroom deck
+       covers 383.1 to 675.2 MHz at ss_hot with 600 MHz on code 22 (``make osc-headroom``), but its
+       window is not measured. Open (pending row band-residual).
+   * - 32
+     - A fine port proportional to the band current with Icp from vdd/2 over a resistor still spread
+       fn about 1.75:1.
+     - high
+     - Icp a copy of the selected band current.
+     - Icp is six copies of iband, 1.5 times the band current (142.6, 139.2 and 155.7 µA near
+       600 MHz). ``make loop-sizing`` gives fn 1.02, 0.80 and 1.32 MHz and ζ 0.99, 1.03 and 0.97 at
+       tt, ss_hot and ff_cold, so ff_cold sits above 1.25, because the ladder follows the resistor
+       corner and C1 the MIM corner. Open (pending row loop-sizing).
+   * - 33
+     - A slow path in place of compensation leaves a wake after 40 °C about 14% off.
+     - high
+     - Compensation to 2.5% is required, and a slow path may only add margin.
+     - As finding 23. No slow path is built.
+   * - 34
+     - The jitter budget's lines did not add up, and the model printed no trim and obuf line.
+     - medium
+     - Osc line 4.0 mW, bias target 8e-16 /Hz, 7.6 ps rss, and a trim and obuf line in the model.
+     - The model bench prints jitter_trim_ps, kT/C on each switching node of a trim at mid-code and
+       its obuf over that node's slope, outside the loop, beside the ring, bias, pump, resistor and
+       reference lines. Figures from the clean-clone CI run.
+   * - 35
+     - CI spent about 300 CPU minutes, which a 2-core machine could not finish in 120 minutes.
+     - medium
+     - A CPU budget for each new bench, faults on the shortest run, CI prints its CPU time.
+     - CI prints its CPU time beside its wall time, the model bench and ``make loop`` print each
+       stage with its CPU time, and each new run has its time in doc/runs/timing.txt. Figures from
+       the clean-clone CI run.

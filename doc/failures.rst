@@ -731,3 +731,16 @@ Bias: the compensated reference moves the bands out of the dac's range
   wider dac range at the same step near 600 MHz (a sixth bit, or a step that grows away from the
   middle codes) is the planned fix. The copy's spans were 1.77, 5.23, 2.74, 2.71, 3.09 and 1.02%
   at ss, tt and ff at 1.71 and 1.89 V, and 7.22 and 1.52% on the headroom deck at ss and tt.
+
+Fine port on nfet_01v8 and pfet_01v8: rings at the ends of the range
+  The fine port of two amplifier loops and a band-switched resistor ladder met the band rows at tt
+  and ss_hot, but at ff_cold the osc bench stopped on its drift check at code 22 at 0.45 V (0.52%),
+  and a longer code segment did not help. Held at code 31 and 0.45 V at ff_cold, the follow loop
+  rang at 75 MHz with 0.6 V on its node and moved the ring's period by 9%; a larger Miller capacitor
+  made it worse. With the loop's pole moved to its driver gate (1 pF to vdd) it settled a 0.1 V step
+  to 97% in 10 ns there, but the model bench's tuning runs still saw the ring move by about 0.3%
+  across a level at vmid at tt and ff_cold, with the frequency swinging by 1 to 2% between periods
+  (runs on the work tree, not recorded). So the port was taken out of the cells again and the native
+  pair is back. Its records (make osc-tuning, make loop-sizing, the pump's pdcp record at tt) stay,
+  because they are the only measurement of that port. The next step is an ac and step analysis of
+  both loops at every code and corner before the port goes back in.

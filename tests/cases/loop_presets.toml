@@ -1,14 +1,15 @@
 # Band code and vctrl that the loop bench starts from at each corner, as the logic would hold them
-# after its band search: the band nearest 600 MHz at vmid, and the vctrl where the loop bench's fit
-# run (oscillator with its loads and the divider, settled levels) puts that band at 600 MHz.
+# after its band search: the band nearest 600 MHz at vmid, and the vctrl where that band reaches
+# 600 MHz, read linearly between the 0.45 and 1.35 V ends of the osc bench's band table on the third
+# cut (doc/runs/osc_bands_<corner>.txt). The loop bench's fit run then finds the lock point near it.
 [tt]
-band = 6
-vctrl = 0.912
+band = 5
+vctrl = 0.967
 
 [ss_hot]
-band = 1
-vctrl = 0.874
+band = 2
+vctrl = 0.845
 
 [ff_cold]
-band = 8
-vctrl = 0.954
+band = 7
+vctrl = 0.905
