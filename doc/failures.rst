@@ -744,3 +744,13 @@ Fine port on nfet_01v8 and pfet_01v8: rings at the ends of the range
   pair is back. Its records (make osc-tuning, make loop-sizing, the pump's pdcp record at tt) stay,
   because they are the only measurement of that port. The next step is an ac and step analysis of
   both loops at every code and corner before the port goes back in.
+
+Model and loop benches: a tuning level below vlow at ss_hot
+  With the native fine pair back in the scaled ring, the model and loop benches stop at ss_hot in
+  their tuning runs: on band 2 at vctrl 0.45 V the ring still moved by 2089 ppm after the level's
+  wait, against the 1000 ppm check, although the waits were doubled for the third cut (24 ns plus
+  150 ns a volt). tt and ff_cold pass these runs. 0.45 V lies below the pump's vlow at ss_hot
+  (0.52 V), and there the pair's tails keep only about 0.3 V, so the fine path settles slowly at a
+  point the loop never reaches in lock. Starting the tuning levels at vlow, or a fine port whose
+  tails keep their headroom down to 0.45 V, is the planned fix. Both benches' rows at ss_hot are
+  listed as not measured.
