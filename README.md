@@ -21,42 +21,45 @@ seiq is not signed off. Only `SIGNOFF PASS` from `signoff run` is a sign-off, an
 met, with the parts not built yet, are listed in `signoff/pending` with their reasons.
 
 The oscillator is in its third cut: the ring at 4.5 times the second cut's devices, node capacitance
-and current, and a steered, degenerated dac. Its band rows are met at every corner. The static-error,
-lock, cold-start, calibration and logic rows were met at every corner on the second cut, whose loop
-was sized from that ring's gain, and have not been run on the third cut yet. The jitter row is not
-met: on the second cut the model put it at 40 to 49 ps against 10.
+and current, a steered, degenerated dac, the pump's current a copy of the band current, and the loop
+filter resized for it. Its band rows are met at every corner. The figures marked "see note" come from
+runs of this session that had not ended when this page was written; they are in the clean-clone CI
+run's report. At ss_hot the model and loop benches stop in their tuning runs, and at ff_cold the
+calibrated duty misses its row now that the cal bench starts from the ring's own phases, so those
+rows stand in `signoff/pending`. The second cut's figures are in its records in `doc/runs/` and in
+the git history.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
 model. None is from an extracted layout. Each names its run, and its record is in `doc/runs/`.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Band coverage, low end (MHz) | ≤ 570 | 458.4 | 535.9 | 419.5 | schematic, `signoff sim signoff/seiq.toml osc` (third cut) |
-| Band coverage, high end (MHz) | ≥ 630 | 1018.2 | 1013.3 | 1055.8 | schematic, `osc` bench (third cut) |
-| Overlap of neighbouring bands (%) | ≥ 33.34 | 85.2 | 81.0 | 87.3 | schematic, `osc` bench (third cut) |
-| Static phase error (ps) | ≤ 150 | 24.0 | not rerun | not rerun | schematic, `python3 -m benches.pdcp --corner tt --record` on the third cut (the second cut read 42.9 and 42.2 at ss_hot and ff_cold) |
-| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | 32.0, 1.15, 1969, 5.44 | 42.4, 12.5, 2856, 5.17 | 32.3, 0.17, 3221, 5.78 | schematic, `loop` bench in the clean-clone CI run of this session |
-| Model against transistors on a 2% step (%) | ≤ 20 | 5.81 | 10.08 | 5.12 | schematic and model, `loop` bench in the same run |
-| Cold start (µs) | ≤ 30 | 20.7 | 21.6 | 20.1 | model, `signoff sim signoff/seiq.toml model` |
-| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 41.7 | 49.3 | 39.7 | model estimate, `model` bench |
-| Reference spur (dBc), stretch | ≤ −35 | −131.3 | −124.9 | −132.0 | model estimate, `model` bench |
-| Closed-loop peaking (dB), stretch | ≤ 1.5 | 1.35 | 1.33 | 1.54 | model, `model` bench |
-| Bandwidth (MHz) and damping, reported | | 2.60, 1.00 | 1.99, 1.01 | 2.99, 0.91 | model, `model` bench |
-| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 1.04 | 1.49 | 0.59 | schematic with mismatch, `signoff sim signoff/seiq.toml cal --samples 8` |
-| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.36 | 0.51 | 0.51 | schematic with mismatch, `cal` bench |
+| Band coverage, low end (MHz) | ≤ 570 | 458.4 | 535.9 | 419.5 | schematic, `osc` bench on the third cut (`signoff sim signoff/seiq.toml osc`, the same in the clean-clone run of this session) |
+| Band coverage, high end (MHz) | ≥ 630 | 1018.2 | 1013.3 | 1055.8 | schematic, `osc` bench, third cut |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 85.2 | 81.0 | 87.3 | schematic, `osc` bench, third cut |
+| Static phase error (ps) | ≤ 150 | see note | 26.7 | see note | schematic, `pdcp` bench on the third cut (ss_hot in the clean-clone run; tt and ff_cold from `signoff sim` below) |
+| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | see note | not measured | see note | schematic, `loop` bench on the third cut; at ss_hot it stops in its tuning runs (`signoff/pending`) |
+| Model against transistors on a 2% step (%) | ≤ 20 | see note | not measured | see note | schematic and model, `loop` bench, third cut |
+| Cold start (µs) | ≤ 30 | see note | not measured | see note | model, `model` bench on the third cut |
+| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | see note | not measured | see note | model estimate, `model` bench, third cut (second cut: 41.7, 49.3, 39.7) |
+| Reference spur (dBc), stretch | ≤ −35 | see note | not measured | see note | model estimate, `model` bench; the loop bench's ten cycles also read it from vctrl's ripple |
+| Closed-loop peaking (dB), stretch | ≤ 1.5 | see note | not measured | see note | model, `model` bench, third cut |
+| Bandwidth (MHz) and damping, reported | | see note | not measured | see note | model, `model` bench, third cut |
+| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.91 | see note | see note | schematic with mismatch, `cal` bench from the ring's own phases (tt in the clean-clone run) |
+| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.42 | see note | missed (up to 1.95) | schematic with mismatch, `cal` bench from the ring's own phases |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
 
-The `loop` bench meets every loop row at the three corners in the clean-clone CI run of this session,
-whose wall time was 3629 s (`bash .ci/run`), with the ten cycles on the whole transistor deck starting
-114 to 155 ps from lock and keeping eight output cycles in every reference cycle.
+On the second cut the `loop` bench met every loop row at the three corners in a clean-clone CI run of
+3629 s (`bash .ci/run`), with the ten cycles on the whole transistor deck starting 114 to 155 ps from
+lock and keeping eight output cycles in every reference cycle.
 
-The whole transistor loop takes a 2% reference step at tt with fn 0.97 MHz and ζ 0.94 (`make loop-step`),
-inside the 0.8 to 1.25 that the loop was sized for. The model bench gives fn 1.00, 0.75 and 1.22 MHz at
-the three corners, so ss_hot sits below that range, because the fine pair's gain and Icp both follow
-the res_high_po corner.
+On the second cut the whole transistor loop took a 2% reference step at tt with fn 0.97 MHz and ζ 0.94
+(`make loop-step`), and the model bench gave fn 1.00, 0.75 and 1.22 MHz at the three corners. The
+third cut's pump copies the band current, and `make loop-sizing` put fn at 1.02, 0.80 and 1.32 MHz
+with the fine port that was taken out again; the step is not rerun on the third cut.
 
-The jitter estimate takes the ring's flicker and the bias noise through the ring's own response to a
+On the second cut the jitter estimate took the ring's flicker and the bias noise through the ring's own response to a
 gate offset on each device group, which matches a transient of the whole ring within 1%. The ring
 itself gives 6.2, 10.1 and 5.4 ps. The bias chain gives the rest (41.1, 48.2 and 39.3 ps), with the
 noise of vbp and vbn adding in phase, about 9e-14 /Hz of S_I/I² at a stage at 1 MHz (`make bias-noise`)
