@@ -754,3 +754,13 @@ Model and loop benches: a tuning level below vlow at ss_hot
   point the loop never reaches in lock. Starting the tuning levels at vlow, or a fine port whose
   tails keep their headroom down to 0.45 V, is the planned fix. Both benches' rows at ss_hot are
   listed as not measured.
+
+Cal bench: the ring's own phases at ff_cold
+  With the cal bench starting from the phases of the ring with its real loads (the ring run before
+  the trims), the calibrated duty error at ff_cold rose to 1.48 to 1.95% in six of its eight
+  samples against 1.5%, while tt stayed at 0.15 to 0.42%. The ring's own duty error at the trim
+  input (about 48% at tt without mismatch) now takes part of the trim's duty range, which was
+  already short of twice the spread. One ff_cold sample stopped on the bench's repeat check (its
+  mid-code edges moved by 0.088 ps between the first and the last run, against 0.01 ps), cause not
+  found. A wider duty range in the trim, or a ring output stage that balances the duty before the
+  trims, is the planned fix.
