@@ -326,8 +326,9 @@ Findings of the review after the logic, the model and the corners
      - The ring scaled in width, capacitance and current, the unfiltered bias devices' area with it.
      - The ring is the second cut's scaled 4.5 times in every device and node (``signoff sim
        ... osc``: 3.78 mW near 600 MHz at tt). ``make bias-noise`` gives 5.3e-15, 6.3e-15 and 4.9e-15
-       /Hz of S_I/I² at a stage at 1 MHz against 8e-16. The jitter row's fourth attempt is judged by
-       the model bench in the clean-clone CI run. Open (pending rows jitter and bias-noise).
+       /Hz of S_I/I² at a stage at 1 MHz against 8e-16. The jitter row's fourth attempt is not
+       measured at ss_hot, where the model bench stops in its tuning runs, and tt and ff_cold are
+       judged in the clean-clone CI run. Open (pending rows jitter, bias-noise and cold_start_time).
    * - 26
      - The band search counted div8's ÷2 tap, which existed only in the co-simulation: as netlisted the
        chip could not find a band.
@@ -357,8 +358,11 @@ Findings of the review after the logic, the model and the corners
      - The cal bench starts from the phases that the ring with its loads gives at the corner.
      - The cal bench first runs the ring with its trims, obufs, loads, divider and lock detector at the
        corner's preset band with the sample's mismatch, and drives the trims with those phases (at tt
-       without mismatch the ring gives intervals of 89.2, 89.2, 90.1 and 91.5°). Figures from the
-       clean-clone CI run.
+       without mismatch the ring gives intervals of 89.2, 89.2, 90.1 and 91.5°). At tt every sample
+       meets both rows (spacing at most 0.91°, duty at most 0.42%), but at ff_cold the calibrated duty
+       reads 1.48 to 1.95% in six samples against 1.5%, and one sample stops on the bench's repeat
+       check (schematic with mismatch). Open (pending rows duty_error, iq_spacing_error and
+       trim-duty-range).
    * - 30
      - If the logic's clock-tree delay exceeds lockdet's clear path (0.7 to 0.9 ns), a miss is cleared
        before it is read.
