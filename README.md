@@ -40,11 +40,11 @@ model. None is from an extracted layout. Each names its run, and its record is i
 | Static phase error (ps) | ≤ 150 | see note | 26.7 | see note | schematic, `pdcp` bench on the third cut (ss_hot in the clean-clone run; tt and ff_cold from `signoff sim` below) |
 | Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | see note | not measured | see note | schematic, `loop` bench on the third cut; at ss_hot it stops in its tuning runs (`signoff/pending`) |
 | Model against transistors on a 2% step (%) | ≤ 20 | see note | not measured | see note | schematic and model, `loop` bench, third cut |
-| Cold start (µs) | ≤ 30 | see note | not measured | see note | model, `model` bench on the third cut |
-| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | see note | not measured | see note | model estimate, `model` bench, third cut (second cut: 41.7, 49.3, 39.7) |
-| Reference spur (dBc), stretch | ≤ −35 | see note | not measured | see note | model estimate, `model` bench; the loop bench's ten cycles also read it from vctrl's ripple |
-| Closed-loop peaking (dB), stretch | ≤ 1.5 | see note | not measured | see note | model, `model` bench, third cut |
-| Bandwidth (MHz) and damping, reported | | see note | not measured | see note | model, `model` bench, third cut |
+| Cold start (µs) | ≤ 30 | 21.04 | not measured | see note | model, `model` bench on the third cut |
+| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 14.97 | not measured | see note | model estimate, `signoff sim signoff/seiq.toml model`, third cut: ring 2.61, bias 14.63, pump 1.78, trim and obuf 0.015 at tt (second cut: 41.7, 49.3, 39.7) |
+| Reference spur (dBc), stretch | ≤ −35 | −134.6 | not measured | see note | model estimate, `model` bench; the loop bench's ten cycles also read it from vctrl's ripple |
+| Closed-loop peaking (dB), stretch | ≤ 1.5 | 1.34 | not measured | see note | model, `model` bench, third cut |
+| Bandwidth (MHz) and damping, reported | | 2.77, 1.01 (fn 1.03) | not measured | see note | model, `model` bench, third cut |
 | I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.91 | see note | see note | schematic with mismatch, `cal` bench from the ring's own phases (tt in the clean-clone run) |
 | Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.42 | see note | missed (up to 1.95) | schematic with mismatch, `cal` bench from the ring's own phases |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
