@@ -327,8 +327,9 @@ Findings of the review after the logic, the model and the corners
      - The ring is the second cut's scaled 4.5 times in every device and node (``signoff sim
        ... osc``: 3.78 mW near 600 MHz at tt). ``make bias-noise`` gives 5.3e-15, 6.3e-15 and 4.9e-15
        /Hz of S_I/I² at a stage at 1 MHz against 8e-16. The jitter row's fourth attempt is not
-       measured at ss_hot, where the model bench stops in its tuning runs, and tt and ff_cold are
-       judged in the clean-clone CI run. Open (pending rows jitter, bias-noise and cold_start_time).
+       measured at ss_hot, where the model bench stops in its tuning runs. At tt the model puts it at
+       14.97 ps, with the ring's line at 2.61 ps (-101.8 dBc/Hz at 1 MHz) and the bias chain's at
+       14.63 ps (model estimate on the schematic); ff_cold is judged in the clean-clone CI run. Open (pending rows jitter, bias-noise and cold_start_time).
    * - 26
      - The band search counted div8's ÷2 tap, which existed only in the co-simulation: as netlisted the
        chip could not find a band.
@@ -403,7 +404,8 @@ Findings of the review after the logic, the model and the corners
      - Osc line 4.0 mW, bias target 8e-16 /Hz, 7.6 ps rss, and a trim and obuf line in the model.
      - The model bench prints jitter_trim_ps, kT/C on each switching node of a trim at mid-code and
        its obuf over that node's slope, outside the loop, beside the ring, bias, pump, resistor and
-       reference lines. Figures from the clean-clone CI run.
+       reference lines: 0.015 ps at tt, against 2.61 (ring), 14.63 (bias), 1.78 (pump), 0.27 (R)
+       and 0.02 ps (reference path). The trim line leaves the devices' flicker out.
    * - 35
      - CI spent about 300 CPU minutes, which a 2-core machine could not finish in 120 minutes.
      - medium
