@@ -413,23 +413,35 @@ def transistor(corner, band, vctrl, lag, release, workdir):
     return found, problems
 
 
-def two_runs(corner, workdir, phase_ps=2000, settle_cycles=SETTLE_CYCLES, step_cycles=0):
-    """The fit, settling and ten-cycle runs at a corner: the figures, the ten-cycle problems, the
-    settling run's own results (with the step's divider edges when step_cycles is given) and its
-    waveforms."""
+def fit_stage(corner, workdir):
+    """The fit run at a corner, with the inputs the later runs share."""
     header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
     vdd = float(kit.corner(corner)["vdd"])
     band, vctrl = loop.preset(corner)
-    with progress.stage(BENCH, "fit run"):
-        fitted = fit(corner, header, netlist, vdd, band, vctrl, workdir)
+    fitted = fit(corner, header, netlist, vdd, band, vctrl, workdir)
+    return {"header": header, "netlist": netlist, "vdd": vdd, "band": band, "vctrl": vctrl, "fitted": fitted}
+
+
+def closing_runs(corner, workdir, staged, phase_ps=2000, settle_cycles=SETTLE_CYCLES, step_cycles=0):
+    """The settling run beside the latency and ten-cycle runs, which need nothing from it, after
+    the fit run: the figures, the ten-cycle problems, the settling run's own results (with the
+    step's divider edges when step_cycles is given) and its waveforms."""
+    header, netlist, vdd = staged["header"], staged["netlist"], staged["vdd"]
+    band, vctrl, fitted = staged["band"], staged["vctrl"], staged["fitted"]
     v_lock = lock_vctrl(fitted["coeffs"], min(fitted["levels"]), max(fitted["levels"]))
-    with progress.stage(BENCH, "settling run"):
-        settled, wave = settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, settle_cycles, workdir,
-                               step_cycles)
-    with progress.stage(BENCH, "latency run"):
+
+    def transistor_side():
         lag, release, place, lag_cost = fit_latency(corner, header, netlist, vdd, band, v_lock, workdir)
-    with progress.stage(BENCH, "ten cycles on transistors"):
+        print(f"{BENCH}: latency run done, {progress.cpu_minutes():.2f} CPU min so far", file=sys.stderr, flush=True)
         ten, problems = transistor(corner, band, v_lock, lag, release, workdir)
+        return lag, release, place, lag_cost, ten, problems
+
+    done = progress.concurrent(BENCH, {
+        "settling run": lambda: settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, settle_cycles,
+                                       workdir, step_cycles),
+        "latency run and ten cycles on transistors": transistor_side})
+    settled, wave = done["settling run"]
+    lag, release, place, lag_cost, ten, problems = done["latency run and ten cycles on transistors"]
     kv_lock = float(np.polyval(np.polyder(fitted["coeffs"]), v_lock))
     ten["ten_kv_mhz_per_v"] = kv_lock / 1e6
     ten["ten_spur_dbc"] = measure.spur_from_ripple(kv_lock, ten["ten_ripple_mv"] * 1e-3, F_REF)
@@ -458,6 +470,13 @@ def two_runs(corner, workdir, phase_ps=2000, settle_cycles=SETTLE_CYCLES, step_c
         "cpu_min": fitted["cpu_min"] + lag_cost["cpu_min"] + settled["cpu_min"] + ten["cpu_min"],
     }
     return result, problems, settled, wave
+
+
+def two_runs(corner, workdir, phase_ps=2000, settle_cycles=SETTLE_CYCLES, step_cycles=0):
+    """The fit run, then the settling run beside the latency and ten-cycle runs."""
+    with progress.stage(BENCH, "fit run"):
+        staged = fit_stage(corner, workdir)
+    return closing_runs(corner, workdir, staged, phase_ps, settle_cycles, step_cycles)
 
 
 def main(argv=None):

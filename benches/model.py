@@ -23,7 +23,10 @@ SOURCE_OHMS = 50
 
 # band table
 RING_STEP = 35e-12
-RING_START = 60e-9
+# The third cut's ring starts its first edge about 22 ns after en at ss_hot and then settles with
+# a time constant of about 8 ns: after 60 ns the tuning run's first point at 0.45 V still moved by
+# 2089 ppm, so the first point of a run waits 100 ns.
+RING_START = 100e-9
 RING_SETTLE = 2.5e-9
 # The ring's bias follows a vctrl step with a time constant of about 7.5 ns at ss_hot, so a tuning
 # point waits TUNING_SETTLE plus VCTRL_SETTLE a volt of step, and its reading must agree with the
@@ -1038,30 +1041,32 @@ def temperature(corner):
 
 
 def block_runs(corner, workdir, jitter_runs=True, band=None, label=MODEL_BENCH):
-    """Every block run the model needs at the corner, one deck at a time. With band, the tuning
-    curve and the lock point are taken on that band instead of the one nearest 600 MHz. Without
-    the jitter runs the held band's temperature runs are left out too."""
+    """Every block run the model needs at the corner, each deck in its own folder, the decks that
+    need nothing from each other side by side. With band, the tuning curve and the lock point are
+    taken on that band instead of the one nearest 600 MHz. Without the jitter runs the held band's
+    temperature runs and the trim run are left out too."""
     from benches import bias_noise
     header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
     vdd = supply(corner)
     folder = RunFolder(workdir, header, netlist)
-    with progress.stage(label, "timing run"):
-        timing = run_timing(folder, vdd)
-    with progress.stage(label, "band and tuning runs"):
-        bands = band_table(folder, vdd, band)
-    code, vctrl = lock_point(bands)
-    isf = bias = offsets = drift = trim = None
+    first = {"timing run": lambda: run_timing(folder, vdd),
+             "band and tuning runs": lambda: band_table(folder, vdd, band)}
     if jitter_runs:
-        with progress.stage(label, "held band at three temperatures"):
-            drift = run_drift(folder, code, vdd, temperature(corner), bands["f_mid"][code])
-        with progress.stage(label, "bias noise run"):
-            bias = bias_noise.run(corner, code, vctrl, workdir / "bias_noise")
-        with progress.stage(label, "impulse sensitivity run"):
-            isf = run_isf(folder, code, vctrl, vdd, 1 / F_TARGET)
-        with progress.stage(label, "gate offset run"):
-            offsets = run_offsets(folder, code, vctrl, vdd, 1 / F_TARGET)
-        with progress.stage(label, "trim and obuf run"):
-            trim = run_trim(folder, vdd, temperature(corner))
+        first["trim and obuf run"] = lambda: run_trim(folder, vdd, temperature(corner))
+    done = progress.concurrent(label, first)
+    timing, bands, trim = done["timing run"], done["band and tuning runs"], done.get("trim and obuf run")
+    code, vctrl = lock_point(bands)
+    isf = bias = offsets = drift = None
+    if jitter_runs:
+        done = progress.concurrent(label, {
+            "held band at three temperatures": lambda: run_drift(folder, code, vdd, temperature(corner),
+                                                                 bands["f_mid"][code]),
+            "bias noise run": lambda: bias_noise.run(corner, code, vctrl, workdir / "bias_noise"),
+            "impulse sensitivity run": lambda: run_isf(folder, code, vctrl, vdd, 1 / F_TARGET),
+            "gate offset run": lambda: run_offsets(folder, code, vctrl, vdd, 1 / F_TARGET)})
+        drift, bias = done["held band at three temperatures"], done["bias noise run"]
+        isf, offsets = done["impulse sensitivity run"], done["gate offset run"]
+    # the static deck takes its stage bias points from the impulse sensitivity run
     with progress.stage(label, "static run"):
         static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
     return {"vdd": vdd, "band": code, "vctrl": vctrl, "bands": bands, "isf": isf, "offsets": offsets,
@@ -1226,12 +1231,20 @@ def loop_main(corner, workdir, plot=None, record=False):
     from seiq.model import step_agreement_pct
     try:
         band, _ = loop_two_run.loop.preset(corner)
-        runs = block_runs(corner, workdir / "model", jitter_runs=False, band=band, label=LOOP_BENCH)
-        with progress.stage(LOOP_BENCH, "model fit and the step's length in the model"):
+
+        def model_side():
+            runs = block_runs(corner, workdir / "model", jitter_runs=False, band=band, label=LOOP_BENCH)
             fit = make_fit(corner, runs["vdd"], runs["bands"], runs["static"], runs["timing"])
             fit.check()
-            cycles = step_cycles(fit, band)
-        result, problems, settled, wave = loop_two_run.two_runs(corner, workdir / "two_run", step_cycles=cycles)
+            return runs, fit, step_cycles(fit, band)
+
+        # the model's block runs and the transistor fit run need nothing from each other
+        done = progress.concurrent(LOOP_BENCH, {
+            "model block runs, fit and the step's length in the model": model_side,
+            "fit run": lambda: loop_two_run.fit_stage(corner, workdir / "two_run")})
+        runs, fit, cycles = done["model block runs, fit and the step's length in the model"]
+        result, problems, settled, wave = loop_two_run.closing_runs(corner, workdir / "two_run", done["fit run"],
+                                                                    step_cycles=cycles)
         with progress.stage(LOOP_BENCH, "the step in the model"):
             t_model, t_run, model = step_settling(fit, band, settled)
         spur_model = model_spur(fit, band)

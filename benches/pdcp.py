@@ -384,6 +384,22 @@ def oscillator_gain(corner, header, netlist, vdd, workdir):
     return code + nearer, f_mid, (f_high - f_low) / (VCTRL_LEVELS[-1] - VCTRL_LEVELS[0])
 
 
+def run_levels(corner, header, netlist, vdd, code, workdir):
+    """Every vctrl level's deck in a folder of its own, side by side, one ngspice thread each."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(n, level):
+        folder = Path(workdir) / f"level_{n}"
+        text = with_kit_cells(deck(corner, header, netlist, vdd, level, code), netlist)
+        spice.run(text, folder, f"pdcp_{n}")
+        time, columns = read_columns(folder / "pdcp_wave.txt")
+        return analyse(time, columns, vdd, level)
+
+    with ThreadPoolExecutor(max_workers=len(VCTRL_LEVELS)) as pool:
+        futures = [pool.submit(one, n, level) for n, level in enumerate(VCTRL_LEVELS)]
+        return [future.result() for future in futures]
+
+
 def record(path, corner, command, levels, sweep, currents, values, load):
     lines = [f"pdcp at {corner}",
              f"command: {command}",
@@ -426,12 +442,7 @@ def main(argv=None):
         header, netlist = (path.resolve() for path in kit.bench_inputs(args.corner, CELLS))
         vdd = supply(args.corner)
         code, f_mid, kv = oscillator_gain(args.corner, header, netlist, vdd, workdir)
-        levels = []
-        for n, level in enumerate(VCTRL_LEVELS):
-            text = with_kit_cells(deck(args.corner, header, netlist, vdd, level, code), netlist)
-            spice.run(text, workdir, f"pdcp_{n}")
-            time, columns = read_columns(workdir / "pdcp_wave.txt")
-            levels.append(analyse(time, columns, vdd, level))
+        levels = run_levels(args.corner, header, netlist, vdd, code, workdir)
         text = with_kit_cells(dc_deck(args.corner, header, netlist, vdd, code), netlist)
         spice.run(text, workdir, "pdcp_dc")
         sweep, columns = read_columns(workdir / "pdcp_dc.txt")

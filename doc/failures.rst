@@ -745,15 +745,24 @@ Fine port on nfet_01v8 and pfet_01v8: rings at the ends of the range
   because they are the only measurement of that port. The next step is an ac and step analysis of
   both loops at every code and corner before the port goes back in.
 
-Model and loop benches: a tuning level below vlow at ss_hot
-  With the native fine pair back in the scaled ring, the model and loop benches stop at ss_hot in
-  their tuning runs: on band 2 at vctrl 0.45 V the ring still moved by 2089 ppm after the level's
-  wait, against the 1000 ppm check, although the waits were doubled for the third cut (24 ns plus
-  150 ns a volt). tt and ff_cold pass these runs. 0.45 V lies below the pump's vlow at ss_hot
-  (0.52 V), and there the pair's tails keep only about 0.3 V, so the fine path settles slowly at a
-  point the loop never reaches in lock. Starting the tuning levels at vlow, or a fine port whose
-  tails keep their headroom down to 0.45 V, is the planned fix. Both benches' rows at ss_hot are
-  listed as not measured.
+Model and loop benches: the tuning run's first level read before the ring had settled at ss_hot
+  With the native fine pair back in the scaled ring, the model and loop benches stopped at ss_hot in
+  their tuning runs: on band 2 at vctrl 0.45 V the ring still moved by 2089 ppm against the
+  1000 ppm check. 0.45 V is the run's first level, so it waits the start allowance (60 ns after
+  en) rather than a level's wait. Read from that run's waveform, the third cut's ring at ss_hot
+  gives its first edge 22 ns after en, overshoots to 890 MHz and settles to 565 MHz with a time
+  constant of about 6 ns, still 0.2% off when the reading began at 63.5 ns. The note first
+  written here put it down to the fine pair's headroom below vlow; the waveform shows the start
+  instead. The start allowance is now 100 ns (benches/model.py, RING_START), which costs about
+  40 ns of each ring run.
+
+Loop filter: peaking over 1.5 dB at ff_cold
+  With R 5.6 kohm the third cut's model bench read zeta 0.90 and 1.60 dB of closed-loop peaking at
+  ff_cold (signoff sim model, schematic), where res_high_po is low and the native fine pair's Kv
+  (147 MHz/V) high, against 1.34 dB at tt. zeta goes as R times the square root of Icp Kv C1, and
+  Kv follows the fine pair's 1/R, so zeta falls as the square root of R's corner. R is now
+  6.5 kohm (l 12.5 um): the fitted loops of those runs give zeta 1.17 and 1.07 dB at tt and 1.04
+  and 1.28 dB at ff_cold with it (seiq.model.Loop on each run's fit, R scaled); fn does not move.
 
 Cal bench: the ring's own phases at ff_cold
   With the cal bench starting from the phases of the ring with its real loads (the ring run before
