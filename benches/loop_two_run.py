@@ -35,7 +35,9 @@ FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
 # moves single periods in a pattern of eight, so each half holds two whole patterns. Single periods
 # also scatter by about 300 ppm (rms) from the 35 ps time step: halves of eight periods then differed
 # by up to 385 ppm on a settled level at ff_cold, halves of sixteen by at most 268.
-FIT_START = 50e-9
+# The third cut's ring at ss_hot gives its first edge about 22 ns after en and settles with a time
+# constant of about 6 ns, so the first level read from 50 ns moved by 1052 ppm over its window.
+FIT_START = 100e-9
 # doubled on the third cut, as the model bench's tuning waits are
 FIT_SETTLE = 30e-9
 FIT_SETTLE_PER_V = 200e-9
