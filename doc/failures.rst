@@ -754,7 +754,9 @@ Model and loop benches: the tuning run's first level read before the ring had se
   constant of about 6 ns, still 0.2% off when the reading began at 63.5 ns. The note first
   written here put it down to the fine pair's headroom below vlow; the waveform shows the start
   instead. The start allowance is now 100 ns (benches/model.py, RING_START), which costs about
-  40 ns of each ring run.
+  40 ns of each ring run. With that fixed, the loop bench's own fit run stopped at ss_hot for the
+  same cause (its first level, read from 50 ns, moved by 1052 ppm against its 300 ppm check), and
+  its first level is now read from 100 ns too (benches/loop_two_run.py, FIT_START).
 
 Loop filter: peaking over 1.5 dB at ff_cold
   With R 5.6 kohm the third cut's model bench read zeta 0.90 and 1.60 dB of closed-loop peaking at
