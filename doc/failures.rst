@@ -775,3 +775,14 @@ Cal bench: the ring's own phases at ff_cold
   mid-code edges moved by 0.088 ps between the first and the last run, against 0.01 ps), cause not
   found. A wider duty range in the trim, or a ring output stage that balances the duty before the
   trims, is the planned fix.
+
+Sign-off: bench time-outs under a full machine
+  signoff's minutes for a bench is a wall-clock time-out for each run. With the model, loop and
+  pdcp benches running their independent decks side by side and signoff's own runs filling the
+  other cores, this session's runs of single benches at a load near 20 on 8 cores timed out: pdcp at
+  tt and ff_cold after 30 minutes, six cal samples at ss_hot after 15 and the loop bench at tt and
+  ff_cold after 90, every one of them still simulating. A run on a loaded machine takes up to about
+  twice its CPU minutes, and CPU minutes themselves grow under load (the model bench's tuning run
+  read 13.8 CPU minutes at tt alone and 27.2 at ss_hot beside ten other runs). The time-outs are now
+  60 minutes for pdcp, 90 for the model bench, 120 for the loop bench and 30 for a cal sample, and
+  the reruns of pdcp and cal at those corners ended inside them.
