@@ -786,3 +786,20 @@ Sign-off: bench time-outs under a full machine
   read 13.8 CPU minutes at tt alone and 27.2 at ss_hot beside ten other runs). The time-outs are now
   60 minutes for pdcp, 90 for the model bench, 120 for the loop bench and 30 for a cal sample, and
   the reruns of pdcp and cal at those corners ended inside them.
+
+Fine port on nfet_01v8 and pfet_01v8: the loops' phase margins
+  The loop gain of both amplifier loops of the fine port on nfet_01v8 and pfet_01v8 was taken at
+  codes 0, 16 and 31, vctrl 0.45 V, vmid and 1.35 V and three corners, each loop cut at its
+  amplifier's input with Middlebrook's voltage and current injection, the ring at its operating point
+  with its bias and loads (schematic, on a copy of the oscillator, not in the cells). The follow
+  loop's margin at 0.45 V was 14.2, 36.2 and -32.6 degrees at code 31 at tt, ss_hot and ff_cold,
+  crossing at 98 to 160 MHz, and the centre loop's 35 to 54 degrees. The follow amplifier's pairs had
+  no tails, so at 0.45 V its pfet pair ran at six times the gm it has at vmid and the loop crossed
+  into its mirror poles. With two-unit tails, Miller capacitors of 0.2 pF (follow) and 0.5 pF
+  (centre) and a twelve-unit follow sink, every loop keeps at least 67.5 degrees, crossing at 6.2
+  to 34 MHz, and the ring with its loads settles a 0.15 V step to 0.1% in 22 to 47 ns with at most
+  1.7% overshoot at every corner. The port is slower, though, and the tuning bench's 30 ns levels
+  read Kv at ss_hot near 600 MHz 25.2% off its vmid value over the window, against the 15% limit,
+  while the settled step runs stay within -9.3% and +8.9%. Smaller Miller capacitors with the
+  mirror poles moved up, or longer tuning levels, are the next step, before the osc, model, loop
+  and pdcp benches are run on it.
