@@ -22,33 +22,37 @@ met, with the parts not built yet, are listed in `signoff/pending` with their re
 
 The oscillator is in its third cut: the ring at 4.5 times the second cut's devices, node capacitance
 and current, a steered, degenerated dac, the pump's current a copy of the band current, and the loop
-filter resized for it. Its band rows are met at every corner. The figures marked "see note" come from
-runs of this session that had not ended when this page was written; they are in the clean-clone CI
-run's report. At ss_hot the model and loop benches stop in their tuning runs, and at ff_cold the
-calibrated duty misses its row now that the cal bench starts from the ring's own phases, so those
-rows stand in `signoff/pending`. The second cut's figures are in its records in `doc/runs/` and in
-the git history.
+filter resized for it. Every figure in the table comes from the clean-clone CI run of this session
+(`bash .ci/run`, 6466 s), unless it names another run. The band, pump, cold-start and loop rows are
+met at every corner where they are judged. At ff_cold the loop bench stops on its own ten-cycle
+check, so its rows there stand in `signoff/pending` with the figures it printed before the stop, and
+the calibrated duty misses its row at ff_cold, where the ring's own duty is about 46%.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
-model. None is from an extracted layout. Each names its run, and its record is in `doc/runs/`.
+model. None is from an extracted layout.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Band coverage, low end (MHz) | ≤ 570 | 458.4 | 535.9 | 419.5 | schematic, `osc` bench on the third cut (`signoff sim signoff/seiq.toml osc`, the same in the clean-clone run of this session) |
-| Band coverage, high end (MHz) | ≥ 630 | 1018.2 | 1013.3 | 1055.8 | schematic, `osc` bench, third cut |
-| Overlap of neighbouring bands (%) | ≥ 33.34 | 85.2 | 81.0 | 87.3 | schematic, `osc` bench, third cut |
-| Static phase error (ps) | ≤ 150 | see note | 26.7 | see note | schematic, `pdcp` bench on the third cut (ss_hot in the clean-clone run; tt and ff_cold from `signoff sim` below) |
-| Lock on transistors (ps, ppm, start ps), power (mW) | 300, 100, ≥ 1000, 16 | see note | not measured | see note | schematic, `loop` bench on the third cut; at ss_hot it stops in its tuning runs (`signoff/pending`) |
-| Model against transistors on a 2% step (%) | ≤ 20 | see note | not measured | see note | schematic and model, `loop` bench, third cut |
-| Cold start (µs) | ≤ 30 | 21.04 | not measured | see note | model, `model` bench on the third cut |
-| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 14.97 | not measured | see note | model estimate, `signoff sim signoff/seiq.toml model`, third cut: ring 2.61, bias 14.63, pump 1.78, trim and obuf 0.015 at tt (second cut: 41.7, 49.3, 39.7) |
-| Reference spur (dBc), stretch | ≤ −35 | −134.6 | not measured | see note | model estimate, `model` bench; the loop bench's ten cycles also read it from vctrl's ripple |
-| Closed-loop peaking (dB), stretch | ≤ 1.5 | 1.34 | not measured | see note | model, `model` bench, third cut |
-| Bandwidth (MHz) and damping, reported | | 2.77, 1.01 (fn 1.03) | not measured | see note | model, `model` bench, third cut |
-| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.91 | see note | see note | schematic with mismatch, `cal` bench from the ring's own phases (tt in the clean-clone run) |
-| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.42 | see note | missed (up to 1.95) | schematic with mismatch, `cal` bench from the ring's own phases |
+| Band coverage, low end (MHz) | ≤ 570 | 458.4 | 535.9 | 419.5 | schematic, `osc` bench |
+| Band coverage, high end (MHz) | ≥ 630 | 1018.2 | 1013.3 | 1055.9 | schematic, `osc` bench |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 85.2 | 81.0 | 87.3 | schematic, `osc` bench |
+| Static phase error (ps) | ≤ 150 | 24.5 | 26.6 | 30.8 | schematic, `pdcp` bench |
+| Lock: phase error (ps), frequency (ppm), start (ps) | 300, 100, ≥ 1000 | 26.2, 9.4, 3669 | 35.1, 24.0, 4542 | 27.1, 1.0, 2493 (not judged) | schematic, `loop` bench's settling run; at ff_cold the bench then stops on its ten-cycle check (`signoff/pending`) |
+| Power in lock (mW) | ≤ 16 | 8.73 | (8.26) | (9.30) | schematic, the `loop` bench's ten cycles on the whole transistor deck; judged at tt |
+| Model against transistors on a 2% step (%) | ≤ 20 | 10.8 | 12.3 | 5.3 (not judged) | schematic and model, `loop` bench |
+| Cold start (µs) | ≤ 30 | 22.48 | 21.31 | 20.19 | model, `model` bench (logic in Icarus around the fitted loop) |
+| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 13.97 | 14.50 | 14.22 | model estimate, `model` bench: ring 2.41, 2.70 and 1.87, bias chain 13.64, 14.25 and 13.98, pump 1.81 (tt), R 0.27, trim and obuf 0.02 |
+| Reference spur (dBc), stretch | ≤ −35 | −134.6 | −126.3 | −136.1 | model estimate, `model` bench; from vctrl's ripple in the ten transistor cycles −51.9, −44.7 and −52.4 |
+| Closed-loop peaking (dB), stretch | ≤ 1.5 | 1.10 | 1.00 | 1.28 | model, `model` bench |
+| Bandwidth (MHz) and damping, reported | | 3.10, 1.15 (fn 1.03) | 2.63, 1.23 (fn 0.83) | 3.43, 1.04 (fn 1.25) | model, `model` bench |
+| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.91 | 1.69 | 2.73 (7 samples) | schematic with mismatch, `cal` bench from the ring's own phases; one ff_cold sample stops on the bench's repeat check |
+| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.42 | 0.53 | missed (up to 1.95) | schematic with mismatch, `cal` bench |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model (RTL in Icarus around the loop model), `signoff sim signoff/seiq.toml logic` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 3, 0 | | | model (RTL in Icarus around the loop model); the three failures are the temperature-ramp cases, which miss on the third cut's fits too (`signoff/pending`) |
+
+The reference spur read from vctrl's component at f_ref in the ten transistor cycles is far above the
+model's estimate, which counts only the pump's up/dn mismatch and reset overlap (review finding 28).
+It still meets −35 dBc at every corner. The row is a stretch row judged on the model.
 
 On the second cut the `loop` bench met every loop row at the three corners in a clean-clone CI run of
 3629 s (`bash .ci/run`), with the ten cycles on the whole transistor deck starting 114 to 155 ps from
@@ -56,8 +60,8 @@ lock and keeping eight output cycles in every reference cycle.
 
 On the second cut the whole transistor loop took a 2% reference step at tt with fn 0.97 MHz and ζ 0.94
 (`make loop-step`), and the model bench gave fn 1.00, 0.75 and 1.22 MHz at the three corners. The
-third cut's pump copies the band current, and `make loop-sizing` put fn at 1.02, 0.80 and 1.32 MHz
-with the fine port that was taken out again; the step is not rerun on the third cut.
+third cut's pump copies the band current, and with R 6.5 kΩ the model bench gives fn 1.03, 0.83 and
+1.25 MHz and ζ 1.15, 1.23 and 1.04. The whole transistor step is not rerun on the third cut.
 
 On the second cut the jitter estimate took the ring's flicker and the bias noise through the ring's own response to a
 gate offset on each device group, which matches a transient of the whole ring within 1%. The ring
@@ -87,11 +91,11 @@ cycle and searches again when a band search counts no edges, which the logic ben
 model with a ring that starts only after en is cycled (`ring_restart`) and one that never starts
 (`ring_never_starts`, which ends in band_err). The circuit case itself stays open.
 
-The third cut's ring is the second cut's scaled 4.5 times in every device and node, so its own phase
-noise is estimated by scaling at about −101 dBc/Hz at 1 MHz at tt and −98.3 at ss_hot. The model bench
-has not been run on it, so that figure is not measured. Its bias chain gives 5.3e-15, 6.3e-15 and
-4.9e-15 /Hz of S_I/I² at a stage at 1 MHz at tt, ss_hot and ff_cold (`make bias-noise`) against 8e-16,
-most of it the sum diode's thermal noise (`doc/failures.rst`, jitter attempt four).
+The third cut's ring is the second cut's scaled 4.5 times in every device and node. In the model
+bench its own line of the jitter estimate is 2.41, 2.70 and 1.87 ps at tt, ss_hot and ff_cold, and the
+bias chain's 13.64, 14.25 and 13.98 ps, so the chain is what keeps the row from 10 ps. It gives 5.3e-15,
+6.3e-15 and 4.9e-15 /Hz of S_I/I² at a stage at 1 MHz (`make bias-noise`) against 8e-16, most of it
+the sum diode's thermal noise (`doc/failures.rst`, jitter attempt four).
 
 ## Blocks
 
