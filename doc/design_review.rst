@@ -326,10 +326,10 @@ Findings of the review after the logic, the model and the corners
      - The ring scaled in width, capacitance and current, the unfiltered bias devices' area with it.
      - The ring is the second cut's scaled 4.5 times in every device and node (``signoff sim
        ... osc``: 3.78 mW near 600 MHz at tt). ``make bias-noise`` gives 5.3e-15, 6.3e-15 and 4.9e-15
-       /Hz of S_I/I² at a stage at 1 MHz against 8e-16. The jitter row's fourth attempt is not
-       measured at ss_hot, where the model bench stops in its tuning runs. At tt the model puts it at
-       14.97 ps, with the ring's line at 2.61 ps (-101.8 dBc/Hz at 1 MHz) and the bias chain's at
-       14.63 ps (model estimate on the schematic); ff_cold is judged in the clean-clone CI run. Open (pending rows jitter, bias-noise and cold_start_time).
+       /Hz of S_I/I² at a stage at 1 MHz against 8e-16. The jitter row's fourth attempt reads 13.97,
+       14.50 and 14.22 ps at tt, ss_hot and ff_cold, with the ring's line at 2.41, 2.70 and 1.87 ps
+       and the bias chain's at 13.64, 14.25 and 13.98 ps (model estimate on the schematic, the
+       clean-clone CI run). Open (pending rows jitter and bias-noise).
    * - 26
      - The band search counted div8's ÷2 tap, which existed only in the co-simulation: as netlisted the
        chip could not find a band.
@@ -351,7 +351,9 @@ Findings of the review after the logic, the model and the corners
      - medium
      - The spur is also read from vctrl's ripple at f_ref in the ten transistor cycles in lock.
      - The loop bench's ten transistor cycles print ten_spur_dbc from vctrl's ripple at f_ref beside
-       the model's spur_model_dbc. Figures from the clean-clone CI run.
+       the model's spur_model_dbc: -51.9, -44.7 and -52.4 dBc at tt, ss_hot and ff_cold against the
+       model's -136.9, -126.3 and -136.1 (clean-clone CI run). Both meet -35 dBc, but the model's
+       estimate leaves out most of what the transistors show. Open.
    * - 29
      - The cal bench drove the trims from clean phases, leaving out about 2.4° of the ring's own
        spacing error with its real loads.
@@ -361,8 +363,10 @@ Findings of the review after the logic, the model and the corners
        corner's preset band with the sample's mismatch, and drives the trims with those phases (at tt
        without mismatch the ring gives intervals of 89.2, 89.2, 90.1 and 91.5°). At tt every sample
        meets both rows (spacing at most 0.91°, duty at most 0.42%), but at ff_cold the calibrated duty
-       reads 1.48 to 1.95% in six samples against 1.5%, and one sample stops on the bench's repeat
-       check (schematic with mismatch). Open (pending rows duty_error, iq_spacing_error and
+       reads 1.48 to 1.95% in six samples against 1.5%, because the ring's own duty there is about 46%
+       and every duty code ends at 31, and one sample stops on the bench's repeat check. ss_hot
+       meets both rows in all eight samples (spacing at most 1.69°, duty at most 0.53%; schematic
+       with mismatch, clean-clone CI run). Open (pending rows duty_error, iq_spacing_error and
        trim-duty-range).
    * - 30
      - If the logic's clock-tree delay exceeds lockdet's clear path (0.7 to 0.9 ns), a miss is cleared
@@ -390,9 +394,10 @@ Findings of the review after the logic, the model and the corners
      - high
      - Icp a copy of the selected band current.
      - Icp is six copies of iband, 1.5 times the band current (142.6, 139.2 and 155.7 µA near
-       600 MHz). ``make loop-sizing`` gives fn 1.02, 0.80 and 1.32 MHz and ζ 0.99, 1.03 and 0.97 at
-       tt, ss_hot and ff_cold, so ff_cold sits above 1.25, because the ladder follows the resistor
-       corner and C1 the MIM corner. Open (pending row loop-sizing).
+       600 MHz). With R 6.5 kΩ the model bench gives fn 1.03, 0.83 and 1.25 MHz and ζ 1.15, 1.23 and
+       1.04 at tt, ss_hot and ff_cold on the cells' native fine pair (clean-clone CI run), inside 0.8
+       to 1.25 but at its edges. The headroom deck's loop and the whole transistor step are not run.
+       Open (pending row loop-sizing).
    * - 33
      - A slow path in place of compensation leaves a wake after 40 °C about 14% off.
      - high
@@ -411,5 +416,6 @@ Findings of the review after the logic, the model and the corners
      - medium
      - A CPU budget for each new bench, faults on the shortest run, CI prints its CPU time.
      - CI prints its CPU time beside its wall time, the model bench and ``make loop`` print each
-       stage with its CPU time, and each new run has its time in doc/runs/timing.txt. Figures from
-       the clean-clone CI run.
+       stage with its CPU time, and each new run has its time in doc/runs/timing.txt. The model, loop
+       and pdcp benches run their independent decks side by side. The clean-clone CI run took 6466 s
+       and 613 CPU minutes, against 60 minutes. Open (pending row model-time).
