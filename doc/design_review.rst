@@ -318,8 +318,10 @@ Findings of the review after the logic, the model and the corners
        window, but +19.4% on code 1 at ss_hot (schematic, on the third cut's first ring). Its follow
        loop rang at 75 MHz at code 31 and 0.45 V at ff_cold, and the model bench's tuning runs still
        saw the ring swing with its pole moved, so the port was taken out again and the cells keep the
-       native pair (pending rows device-set, kv-local and loop-sizing). Icp is a copy of the band
-       current. Open.
+       native pair (pending rows device-set, kv-local and loop-sizing). A loop-gain analysis on a copy
+       then gave every loop at least 67.5 degrees with tails on the follow amplifier's pairs and
+       larger Miller capacitors, but the slower port reads Kv 25.2% off at ss_hot in the tuning
+       bench. Icp is a copy of the band current. Open.
    * - 25
      - The ring alone gave 10.1 ps at ss_hot at 0.74 mW, so no bias chain could close the jitter row.
      - high
