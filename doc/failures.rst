@@ -803,3 +803,13 @@ Fine port on nfet_01v8 and pfet_01v8: the loops' phase margins
   while the settled step runs stay within -9.3% and +8.9%. Smaller Miller capacitors with the
   mirror poles moved up, or longer tuning levels, are the next step, before the osc, model, loop
   and pdcp benches are run on it.
+
+Loop bench: the first pulse of the ten transistor cycles at ff_cold
+  With R 6.5 kohm the loop bench's ten cycles on the whole transistor deck at ff_cold started
+  197 ps from lock with div late, kept eight output cycles in every reference cycle and brought the
+  error down to 65 ps, but the bench stopped on its check that C1 moves with the start error's sign
+  in the first cycle: C1 moved by -0.06 mV (clean-clone CI run, schematic). In the waveform vctrl
+  falls by 3.3 mV about 2.5 ns after that first reference edge, where an up pulse of 197 ps should
+  raise it, and from the second cycle on each pulse moves it the right way. tt and ss_hot pass the
+  same check. The cause is not found yet; the first reference edge after the divider's release,
+  with the pfd leaving reset, is where to look next.
