@@ -809,7 +809,9 @@ Loop bench: the first pulse of the ten transistor cycles at ff_cold
   197 ps from lock with div late, kept eight output cycles in every reference cycle and brought the
   error down to 65 ps, but the bench stopped on its check that C1 moves with the start error's sign
   in the first cycle: C1 moved by -0.06 mV (clean-clone CI run, schematic). In the waveform vctrl
-  falls by 3.3 mV about 2.5 ns after that first reference edge, where an up pulse of 197 ps should
-  raise it, and from the second cycle on each pulse moves it the right way. tt and ss_hot pass the
-  same check. The cause is not found yet; the first reference edge after the divider's release,
-  with the pfd leaving reset, is where to look next.
+  rises by 12.9 mV during the first pulse, as it does in the second, but within 0.5 ns of the
+  pulse's end it falls to 3.9 mV below where it started, while the second pulse's tail settles
+  1.2 mV above. So about 5.5 fC leaves vctrl at the end of the first pulse only, as if a node of
+  the pump that had sat idle since the start shared its charge then. tt and ss_hot pass the same
+  check. The cause is not found yet; the pump's steered nodes before and after its first pulse,
+  probed in the same deck, are where to look next.
