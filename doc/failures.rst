@@ -811,7 +811,7 @@ Loop bench: the first pulse of the ten transistor cycles at ff_cold
   in the first cycle: C1 moved by -0.06 mV (clean-clone CI run, schematic). In the waveform vctrl
   rises by 12.9 mV during the first pulse, as it does in the second, but within 0.5 ns of the
   pulse's end it falls to 3.9 mV below where it started, while the second pulse's tail settles
-  1.2 mV above. So about 5.5 fC leaves vctrl at the end of the first pulse only, as if a node of
+  1.2 mV above. So about 6 fC more leaves vctrl at the end of the first pulse than of the second, as if a node of
   the pump that had sat idle since the start shared its charge then. tt and ss_hot pass the same
   check. The cause is not found yet; the pump's steered nodes before and after its first pulse,
   probed in the same deck, are where to look next.
