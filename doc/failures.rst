@@ -815,3 +815,21 @@ Loop bench: the first pulse of the ten transistor cycles at ff_cold
   the pump that had sat idle since the start shared its charge then. tt and ss_hot pass the same
   check. The cause is not found yet; the pump's steered nodes before and after its first pulse,
   probed in the same deck, are where to look next.
+
+Oscillator: the ring's duty cycle at vdd/2 at ff_cold
+  The ring's phases have slow edges (about 320 ps from 20 to 80%), and i and ib cross near 0.82 V
+  at every corner, 0.13 V below vdd/2 at ff_cold. Read at vdd/2, as the cal bench reads the ring,
+  they gave 46.1% at ff_cold, 47.3% at tt and 48.7% at ss_hot (the cal bench's ring deck with its
+  loads, no mismatch, schematic). The cal bench drives the trims with that duty on sharp edges, so
+  at ff_cold the trims had 4% to take out with a duty LSB of 0.11%, and every duty code ended at 31.
+  The trim's LSB is the skew a fixed MIM unit gives through a stage's drive resistance, so it
+  follows the trim's own delay (0.111, 0.148 and 0.201% at ff_cold, tt and ss_hot).
+  On a copy of the oscillator, not in the cells, each phase was taken as the inverse of the opposite
+  ring node through a p/n 1.6 inverter with the gate of the trim input it replaces, with the
+  divider's input copied on ib, q and qb. The phases then read 49.9 to 50.2% at every corner
+  without mismatch, and the cal bench at ff_cold (signoff sim cal, 8 samples with mismatch) gave a
+  calibrated duty error of 0.30 to 0.48% in every sample, sample 5 included, and spacing of 0.14 to
+  1.14 deg; at tt 0.11 to 0.36% and 0.20 to 0.76 deg. The restorers switch at a fixed level while
+  the crossing moves with mismatch, so the phases still spread by up to 2% (duty codes 4 to 31 at
+  tt), and they add 60 to 70 uA to the oscillator's supply. ss_hot and the osc, model, loop, pdcp
+  and lock detector benches have not been run on them, so they are not in the cells yet.
