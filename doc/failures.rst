@@ -833,3 +833,18 @@ Oscillator: the ring's duty cycle at vdd/2 at ff_cold
   the crossing moves with mismatch, so the phases still spread by up to 2% (duty codes 4 to 31 at
   tt), and they add 60 to 70 uA to the oscillator's supply. ss_hot and the osc, model, loop, pdcp
   and lock detector benches have not been run on them, so they are not in the cells yet.
+
+Bias: a dac of three segments for the compensated reference
+  With the compensated ibp_osc, 600 MHz needs about 39, 45 and 53 dac units of band current at
+  ff_cold, tt and ss_hot and about 84 on the headroom deck at ss_hot, while the binary dac spans 41
+  to 72. On a copy of the oscillator and bias, not in the cells, the dac was split into three
+  segments chosen by band4 and band3 (steps of 2/3 unit from a 37-unit base for codes 0 to 15, 1.8
+  units from 49 for codes 16 to 23, 3.6 units from 63.4 up to 88.6 for codes 24 to 31). On the
+  schematic 600 MHz then falls on codes 13, 18 and 3 at tt, ss_hot and ff_cold and on code 30 on
+  the headroom deck, with steps of 1.8, 3.6 and 2.4%, and the band rows are met in all four runs
+  (signoff sim osc and make osc-headroom, the osc bench holding each code 24 ns from 61 ns). make
+  osc-temp on that copy held the band to 1.79, 5.16, 2.72, 2.58, 1.66 and 2.16% at ss, tt and ff at
+  1.71 and 1.89 V and to 7.34 and 1.38% on the headroom deck at ss and tt, so four cases still miss
+  2.5%. The headroom deck reaches 630 MHz with 8 MHz to spare and its Kv is 39 MHz/V, and code 31
+  runs at 1.59 GHz at ff_cold, above the 1.4 GHz the divider was sized for. The model, loop and
+  pdcp benches have not been run on it.
