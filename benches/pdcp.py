@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from seiq import kit, spice
+from seiq import kit, progress, spice
 
 RECORDS = kit.ROOT / "doc" / "runs"
 
@@ -386,8 +386,6 @@ def oscillator_gain(corner, header, netlist, vdd, workdir):
 
 def run_levels(corner, header, netlist, vdd, code, workdir):
     """Every vctrl level's deck in a folder of its own, side by side, one ngspice thread each."""
-    from concurrent.futures import ThreadPoolExecutor
-
     def one(n, level):
         folder = Path(workdir) / f"level_{n}"
         text = with_kit_cells(deck(corner, header, netlist, vdd, level, code), netlist)
@@ -395,9 +393,8 @@ def run_levels(corner, header, netlist, vdd, code, workdir):
         time, columns = read_columns(folder / "pdcp_wave.txt")
         return analyse(time, columns, vdd, level)
 
-    with ThreadPoolExecutor(max_workers=len(VCTRL_LEVELS)) as pool:
-        futures = [pool.submit(one, n, level) for n, level in enumerate(VCTRL_LEVELS)]
-        return [future.result() for future in futures]
+    jobs = {f"level {level:g} V": (lambda n=n, level=level: one(n, level)) for n, level in enumerate(VCTRL_LEVELS)}
+    return list(progress.concurrent("pdcp bench", jobs).values())
 
 
 def record(path, corner, command, levels, sweep, currents, values, load):
