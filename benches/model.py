@@ -24,7 +24,7 @@ SOURCE_OHMS = 50
 # band table
 RING_STEP = 35e-12
 # The third cut's ring starts its first edge about 22 ns after en at ss_hot and then settles with
-# a time constant of about 8 ns: after 60 ns the tuning run's first point at 0.45 V still moved by
+# a time constant of about 6 ns: after 60 ns the tuning run's first point at 0.45 V still moved by
 # 2089 ppm, so the first point of a run waits 100 ns.
 RING_START = 100e-9
 RING_SETTLE = 2.5e-9
