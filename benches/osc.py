@@ -32,8 +32,8 @@ LEVELS = (0.45, 1.35)
 TARGET_MHZ = 600.0
 
 # segment timing of osc_bands.spice
-START = 45e-9
-SEGMENT = 16e-9
+START = 61e-9
+SEGMENT = 24e-9
 GUARD = 1e-9
 MEASURED_CYCLES = 2
 DRIFT_MAX = 0.003
@@ -188,7 +188,7 @@ def record(path, corner, command, table, values, source, loads, caps=None, ratio
     lines = [f"Written by {command}", f"osc band table at {corner}",
              f"{values['cpu_min']:.1f} CPU minutes of ngspice analysis over both levels", f"source: {source}",
              f"deck: benches/osc_bands.spice with benches/osc_ring.spice (bias, osc) and {LOAD_TEXT[loads]}",
-             f"one run a level, each code for 16 ns, frequency over its last {MEASURED_CYCLES} periods"]
+             f"one run a level, each code for {SEGMENT * 1e9:.0f} ns, frequency over its last {MEASURED_CYCLES} periods"]
     if note:
         lines.append(note)
     if caps is not None:

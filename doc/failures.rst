@@ -813,3 +813,25 @@ Loop bench: the first pulse of the ten transistor cycles at ff_cold
   raise it, and from the second cycle on each pulse moves it the right way. tt and ss_hot pass the
   same check. The cause is not found yet; the first reference edge after the divider's release,
   with the pfd leaving reset, is where to look next.
+
+Osc: a binary dac cannot hold the process spread with the compensated reference
+  With the compensated ibp_osc in the cells, 600 MHz needs a band current of about 39, 45 and 53
+  dac units (before the fine tail's nine are taken off) at ff_cold, tt and ss_hot, and about 84
+  units on the headroom deck at ss_hot. The binary dac of a 41-unit base and a one-unit LSB spans
+  41 to 72 units. A binary dac from 37 to 89 units would have put tt on code 6, with a step of about
+  4% there and 5.4% at ff_cold. The dac now has three segments, chosen by band4 and band3 through
+  series switches on each source, so it needs no decoder. Codes 0 to 15 step by 2/3 unit from a
+  base of 37 units, codes 16 to 23 by 1.8 units from 49, and codes 24 to 31 by 3.6 units from 63.4
+  up to 88.6. On the schematic 600 MHz now falls on codes 13, 18 and 3 at tt, ss_hot and ff_cold
+  with steps of 1.8, 3.6 and 2.4%, and on code 30 on the headroom deck (signoff sim osc and
+  make osc-headroom). The bands cover 404.6 to 1229.6, 352.7 to 998.0 and 484.9 to 1586.5 MHz, and
+  241.9 to 638.1 MHz on the headroom deck, with at least 42% of overlap. The current near 600 MHz
+  is set by the ring and stays within 3% of what it was, so iband, Icp and irep hardly move, but the
+  dumped part of the dac adds about 0.3 mW at tt (4.07 mW near 600 MHz). The lowest bands at ss_hot
+  now carry about 50 uA, where the starve rails settle with a time constant near 9 ns, so the osc
+  bench holds each code for 24 ns from 61 ns. With 16 ns from 45 ns it stopped on code 0, still
+  0.80% off its band at ss_hot and 1.19% on the headroom deck. Three points stay open. The headroom
+  deck reaches 630 MHz with only 8 MHz to spare. Code 31 runs at 1.59 GHz at ff_cold, above the
+  1.4 GHz that the divider's first stage was sized for, and no search at ff_cold was run to show
+  that it is never visited. On the headroom deck Kv is 39 MHz/V, too small for half a step and the
+  drift.
