@@ -835,5 +835,6 @@ Osc: a binary dac cannot hold the process spread with the compensated reference
   1.4 GHz that the divider's first stage was sized for, and no search at ff_cold was run to show
   that it is never visited. On the headroom deck Kv is 39 MHz/V, too small for half a step and the
   drift. On these cells python3 -m benches.osc_temp --jobs 3 --first-code 12 (schematic) held the
-  band to 1.79, 5.16, 2.72, 2.58, 1.66 and 2.16% at ss, tt and ff at 1.71 and 1.89 V, and to 7.34 and 1.38% on
-  the headroom deck at ss and tt, so ss at 1.89 V and the headroom deck at ss still miss 2.5%.
+  band to 1.79, 5.16, 2.72, 2.58, 1.66 and 2.16% at ss, tt and ff at 1.71 and 1.89 V, and to 7.34
+  and 1.38% on the headroom deck at ss and tt, so ss at 1.89 V and the headroom deck at ss still
+  miss 2.5%.
