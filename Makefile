@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-tuning osc-headroom pdcp-runs loop-sizing osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-tuning fine-loops fine-step osc-headroom pdcp-runs loop-sizing osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -69,6 +69,15 @@ osc-tuning:
 	$(PYTHON) -m benches.osc_tuning --corner tt --codes 5,6,7,8 --record --plot doc/img/tuning_tt.png
 	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 0,1,2,3 --record
 	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 8,9,10,11 --record
+
+# loop gain and phase margin of the fine port's two amplifier loops, codes 0, 16 and 31 at 0.45 V,
+# vmid and 1.35 V, at three corners, with the ring's current per volt from a dc sweep
+fine-loops:
+	$(PYTHON) -m benches.fine_loops --record doc/runs/fine_loops.txt
+
+# the ring's period after two 0.15 V steps of vctrl, codes 0 and 31 at three corners
+fine-step:
+	$(PYTHON) -m benches.fine_step --record doc/runs/fine_step.txt
 
 # every ring node's capacitance raised to model an extraction ratio of 0.6
 osc-headroom:

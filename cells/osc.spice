@@ -59,29 +59,41 @@ XSS sum bit d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.2
 XSD dump bitb d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 .ends osc_dac_bit
 
-* Amplifier with an nfet and a pfet pair, each without a tail, so its inputs work from 0.45 to
-* 1.35 V at every corner: the nfet pair carries the upper part of the range and the pfet pair the
-* lower, each into its own mirror. out = gain * (inp - inn).
-.subckt osc_fine_amp inp inn out en enb vdd vss
+* Amplifier with an nfet and a pfet pair, so its inputs work from 0.45 to 1.35 V at every corner:
+* the nfet pair carries the upper part of the range and the pfet pair the lower, each into its own
+* mirror. out = gain * (inp - inn). Each pair runs on a two-unit tail copied from the reference, so
+* its gm stays within about 2:1 over the range. Without tails the pfet pair drew 38 uA a side at
+* 0.45 V, six times the gm at vmid, and the follow loop crossed over into the mirror poles.
+.subckt osc_fine_amp inp inn out en enb ibp_osc vdd vss
 
-* nfet pair, long so its current stays near 10 uA at 1.35 V
+* nfet pair
 XNA drain_n inp foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNB out inn foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNF foot en vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNF foot en ntail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNT ntail ibp_osc nts vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=2
+XRNT nts vss vss sky130_fd_pr__res_high_po_1p41 l=150.8
 XMPD drain_n drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPM out drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * pfet pair at L 0.3, whose threshold is 0.2 V under L 1's, so it still conducts at 0.9 V
 XPA drain_p inp head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB out inn head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPH head enb vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPT head pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
 XMND drain_p drain_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNM out drain_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* pfet tail bias, one unit into a diode; held at vdd in standby
+XBU pbias_d ibp_osc bus vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XRBU bus vss vss sky130_fd_pr__res_high_po_1p41 l=302.7
+XBS pbias en pbias_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBO pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * wire estimates
 Cwdn drain_n vss 2f
 Cwdp drain_p vss 2f
 Cwout out vss 2f
+Cwpb pbias vss 2f
 .ends osc_fine_amp
 
 * Amplifier for the centre loop, whose inputs stay at vmid: an nfet pair on two tails copied
@@ -122,28 +134,34 @@ Cwout out vss 3f
 .subckt osc_fine vdd vss vctrl vmid en enb sum vbias ibp_osc band1 band2 band3 band4
 
 * amplifiers
-Xampf follow vctrl gate_follow en enb vdd vss osc_fine_amp
+Xampf follow vctrl gate_follow en enb ibp_osc vdd vss osc_fine_amp
 Xampc centre vmid gate_centre en ibp_osc vdd vss osc_fine_centre_amp
 
 * drivers and the copy into sum
-* 7 to 44 uA over the codes and the range at L 0.5, the sum diode's density at 26 uA
+* 7 to 53 uA over the codes, the range and the corners at L 0.5, the sum diode's density at 26 uA
 XDF follow gate_follow vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XDC centre gate_centre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XDO sum gate_centre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* sinks, nine dac units each (25.7 uA)
+* sinks, nine dac units (25.7 uA) under centre and twelve under follow
 * The centre sink is in the ring's current, so it sits on the filtered dac gate. The follow sink
 * only carries the follow driver's current, so it copies the reference and its switching in
-* standby stays off the band-bias filter.
+* standby stays off the band-bias filter. With nine units the follow driver fell to 2.8 uA at code
+* 31 and 0.45 V at ff_cold, too little gm to split the loop's poles.
 XTC centre vbias tc vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=9
 XRTC tc vss vss sky130_fd_pr__res_high_po_1p41 l=32.57
-XTF follow ibp_osc tf vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=9
-XRTF tf vss vss sky130_fd_pr__res_high_po_1p41 l=32.57
+XTF follow ibp_osc tf vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=12
+XRTF tf vss vss sky130_fd_pr__res_high_po_1p41 l=24.4
 
-* compensation, about 0.1 pF from each driver's drain to its gate, with a zero-nulling resistor
-XCF gate_follow zero_follow sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* compensation
+* Miller capacitors of 0.2 pF (follow) and 0.5 pF (centre) from each driver's drain to its gate,
+* each in series with about 8 kohm, near 1/gm of the drivers at their lowest current, so the
+* right-half-plane zero stays out of the band. Both loops cross between 6 and 34 MHz with at least
+* 60 degrees (67.9 at worst) at codes 0, 16 and 31 and vctrl from 0.45 to 1.35 V at every corner.
+* The centre loop's crossing, about 20 MHz, sets how fast the ring's current follows vctrl.
+XCF gate_follow zero_follow sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRZF zero_follow follow vss sky130_fd_pr__res_high_po_0p35 l=4
-XCC gate_centre zero_centre sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XCC gate_centre zero_centre sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRZC zero_centre centre vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * drivers off in standby

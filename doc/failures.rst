@@ -610,3 +610,31 @@ Fine port: low end at ss_hot
   0.6 V, so the follow node sat 74 mV under vctrl at 0.45 V and the current per volt rose 22% at
   0.55 V. The mirror is now 4 µm wide, and the current per volt stays within 5% at ss_hot from 0.45
   to 1.35 V (DC sweep of the osc).
+
+Fine port on nfet_01v8 and pfet_01v8: follow loop unstable at the low end, centre loop under-damped
+  Held at code 31 and 0.45 V at ff_cold, the follow loop rang at 75 MHz and moved the ring's period
+  by 9%, and the ring still swung by 1 to 2% between periods at vmid. We took the loop gain of both
+  loops at codes 0, 16 and 31, vctrl 0.45 V, vmid and 1.35 V and three corners (make fine-loops,
+  schematic, the osc with its bias and cut loads at its operating point, each loop cut at its
+  amplifier's input pin with Middlebrook's voltage and current injection). On the cells as they
+  were, the follow loop's phase margin at 0.45 V was 14.2, 36.2 and -32.6 degrees at code 31 at tt,
+  ss_hot and ff_cold (crossing at 127, 98 and 160 MHz), and the centre loop's was 45 to 54 degrees
+  at vmid and 35 to 46 at 1.35 V (doc/runs/fine_loops_before.txt). The follow amplifier's pairs had
+  no tails, so at 0.45 V the pfet pair drew 38 uA a side at tt, six times the gm it has at vmid, and
+  the loop crossed over into its mirror poles and the follow node's pole. A larger Miller capacitor
+  could not help, because the crossing scales with that gm. The centre loop crossed at 43 to 131 MHz
+  with 0.1 pF, too near the same poles, and it is the loop whose driver is copied into the sum node.
+  Each pair of the follow amplifier now runs on a two-unit tail from the reference (the pfet tail
+  from a one-unit diode), the Miller capacitors are 0.2 pF (follow) and 0.5 pF (centre), and the
+  follow sink is twelve units instead of nine, so the follow driver keeps 10.9 uA at code 31 and
+  0.45 V at ff_cold instead of 2.5 uA. Every loop now has at least 67.9 degrees (centre loop, code
+  31, 1.35 V, ff_cold), crossing between 6 and 34 MHz (doc/runs/fine_loops.txt). The sum current's
+  slope over vlow to vhigh stays within 0.6%, 1.2% and 1.3% of its value at vmid at tt, ss_hot and
+  ff_cold, against 6.5%, 2.3% and 10.6% before, at 23.4 to 23.8, 18.6 to 18.9 and 27.5 to 28.1%
+  of the sum current per volt over the codes. In the ring with its cut loads at codes 0 and 31
+  (make fine-step, 0.15 V steps from 0.45 V and from vmid), the period settles to 0.1% in 22 to
+  46 ns with at most 1.6% of the step as overshoot, and 20 periods after that spread by 0.15% at
+  most (doc/runs/fine_step.txt). After the 0.3 V jump from 0.60 V to vmid in the same runs the
+  period passes its final value by 0.5 to 0.9% and creeps back over some 40 ns. That slow tail is
+  not yet explained, and the tuning curves (make osc-tuning), the loop benches and the pump's pdcp
+  record have not been rerun on this port.
