@@ -73,6 +73,9 @@ def control(vdd, codes=CODES):
                               f"wrdata loop_{code}_{index}_{loop}_{kind}.txt v(xosc.xfine.{node}) "
                               f"v(xosc.xfine.{node}_in) i(v.xosc.xfine.vbr_{loop})",
                               f"alter @{source}[acmag]=0", "destroy all"]
+            if index == 1:
+                lines += ["alter @vctrl[acmag]=1", f"ac {FREQ}",
+                          f"wrdata closed_{code}.txt v(xosc.vbp) v(vctrl)", "alter @vctrl[acmag]=0", "destroy all"]
 
     # the ring's current against vctrl, after every ac run because save narrows what they keep
     lines.append(f"save {SUM_DIODE}")
@@ -172,6 +175,25 @@ def transfer(path, vdd):
             "g_dev": 100 * float(deviation[np.argmax(np.abs(deviation))])}
 
 
+def closed_loop(path):
+    """The ring's bias (vbp) against vctrl with both loops closed, normalised to its lowest
+    frequency: -3 dB frequency, peaking (dB) and the phase lag (degrees) at 1 and 2 MHz."""
+    data = columns(path, "closed-loop ac output", 6, 10, "two complex vectors")
+    freq = data[:, 0]
+    ratio = (data[:, 1] + 1j * data[:, 2]) / (data[:, 4] + 1j * data[:, 5])
+    ratio = ratio / ratio[0]
+    magnitude = np.abs(ratio)
+    below = np.nonzero(magnitude < 2 ** -0.5)[0]
+    if below.size == 0:
+        raise LoopFailure(f"{Path(path).name}: the response does not fall 3 dB inside the sweep")
+    k = below[0]
+    f3db = float(np.exp(np.interp(-3.0103, 20 * np.log10(magnitude[[k, k - 1]]), np.log(freq[[k, k - 1]]))))
+    lag = -np.degrees(np.unwrap(np.angle(ratio)))
+    return {"f_3db": f3db, "peaking_db": float(20 * np.log10(magnitude.max())),
+            "lag_1mhz": float(np.interp(np.log(1e6), np.log(freq), lag)),
+            "lag_2mhz": float(np.interp(np.log(2e6), np.log(freq), lag))}
+
+
 def operating_points(log):
     """{(code, level index): {name: value}} from the log's op lines."""
     points = {}
@@ -192,7 +214,7 @@ def run_corner(corner, codes=CODES):
     vdd = osc.supply(corner)
     (folder / "fine_loops_control.spice").write_text(control(vdd, codes))
     deck = (osc.BENCHES / "fine_loops.spice").read_text()
-    for stale in [*folder.glob("loop_*.txt"), *folder.glob("transfer_*.txt")]:
+    for stale in [*folder.glob("loop_*.txt"), *folder.glob("transfer_*.txt"), *folder.glob("closed_*.txt")]:
         stale.unlink()
     log = spice.run(deck, folder, "fine_loops_run")
     points = operating_points(log)
@@ -207,7 +229,8 @@ def run_corner(corner, codes=CODES):
                 figures = margins(voltage_run[0], loop_gain(voltage_run, current_run))
                 rows.append({"corner": corner, "code": code, "vctrl": level, "loop": loop, **figures,
                              **points[(code, index)]})
-    slopes = [{"corner": corner, "code": code, **transfer(folder / f"transfer_{code}.txt", vdd)} for code in codes]
+    slopes = [{"corner": corner, "code": code, **transfer(folder / f"transfer_{code}.txt", vdd),
+               **closed_loop(folder / f"closed_{code}.txt")} for code in codes]
     return rows, slopes, spice.cost(log)["cpu_min"]
 
 
@@ -251,9 +274,11 @@ def main(argv=None):
         return 1
 
     lines = table(rows)
-    lines += ["", "ring sum current against vctrl (dc sweep, ring at its operating point)",
-              "corner   code  g_vmid_uA/V  g_vmid_%/V  g_dev_vlow_vhigh_%"]
-    lines += [f"{s['corner']:8s} {s['code']:4d}  {1e6 * s['g_mid']:11.2f}  {s['g_share']:10.2f}  {s['g_dev']:+18.2f}"
+    lines += ["", "ring sum current against vctrl (dc sweep, ring at its operating point), and vbp against vctrl at "
+              "vmid with both loops closed (ac)",
+              "corner   code  g_vmid_uA/V  g_vmid_%/V  g_dev_vlow_vhigh_%  f_3dB_MHz  peaking_dB  lag_1MHz_deg  lag_2MHz_deg"]
+    lines += [f"{s['corner']:8s} {s['code']:4d}  {1e6 * s['g_mid']:11.2f}  {s['g_share']:10.2f}  {s['g_dev']:+18.2f}  "
+              f"{s['f_3db'] / 1e6:9.2f}  {s['peaking_db']:10.2f}  {s['lag_1mhz']:12.1f}  {s['lag_2mhz']:12.1f}"
               for s in slopes]
     lines += ["", f"pm_min = {low['pm']:.4g}", f"pm_min_at = {low['corner']} code {low['code']} "
               f"vctrl {low['vctrl']:g} V {low['loop']} loop", f"cpu_min = {cpu:.3g}"]

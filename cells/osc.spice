@@ -64,7 +64,7 @@ XSD dump bitb d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2
 * mirror. out = gain * (inp - inn). Each pair runs on a two-unit tail copied from the reference, so
 * its gm stays within about 2:1 over the range. Without tails the pfet pair drew 38 uA a side at
 * 0.45 V, six times the gm at vmid, and the follow loop crossed over into the mirror poles.
-.subckt osc_fine_amp inp inn out en enb ibp_osc vdd vss
+.subckt osc_fine_amp inp inn out en ibp_osc vdd vss
 
 * nfet pair
 XNA drain_n inp foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -78,15 +78,16 @@ XMPM out drain_n vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * pfet pair at L 0.3, whose threshold is 0.2 V under L 1's, so it still conducts at 0.9 V
 XPA drain_p inp head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPB out inn head vdd sky130_fd_pr__pfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPT head pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2
+XPT head pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
 XMND drain_p drain_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNM out drain_p vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * pfet tail bias, one unit into a diode; held at vdd in standby
+* 1/1, so the diode's gate line charges within about 10 ns of en
 XBU pbias_d ibp_osc bus vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
 XRBU bus vss vss sky130_fd_pr__res_high_po_1p41 l=302.7
 XBS pbias en pbias_d vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBD pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XBO pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * wire estimates
@@ -131,10 +132,10 @@ Cwout out vss 3f
 * ring gets the dac current less the tail plus (vctrl - vmid) / R. R is split into a base branch
 * and one branch per band bit, so 1/R follows the dac's weights and the current per volt stays a
 * fixed share of the band current at every code.
-.subckt osc_fine vdd vss vctrl vmid en enb sum vbias ibp_osc band1 band2 band3 band4
+.subckt osc_fine vdd vss vctrl vmid en sum vbias ibp_osc band1 band2 band3 band4
 
 * amplifiers
-Xampf follow vctrl gate_follow en enb ibp_osc vdd vss osc_fine_amp
+Xampf follow vctrl gate_follow en ibp_osc vdd vss osc_fine_amp
 Xampc centre vmid gate_centre en ibp_osc vdd vss osc_fine_centre_amp
 
 * drivers and the copy into sum
@@ -143,30 +144,38 @@ XDF follow gate_follow vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10
 XDC centre gate_centre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XDO sum gate_centre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* sinks, nine dac units (25.7 uA) under centre and twelve under follow
+* sinks, nine dac units (25.7 uA) under centre and twelve under follow, each cut in standby
 * The centre sink is in the ring's current, so it sits on the filtered dac gate. The follow sink
 * only carries the follow driver's current, so it copies the reference and its switching in
 * standby stays off the band-bias filter. With nine units the follow driver fell to 2.8 uA at code
 * 31 and 0.45 V at ff_cold, too little gm to split the loop's poles.
-XTC centre vbias tc vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=9
+XTCS centre en tcd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XTC tcd vbias tc vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=9
 XRTC tc vss vss sky130_fd_pr__res_high_po_1p41 l=32.57
-XTF follow ibp_osc tf vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=12
+XTFS follow en tfd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XTF tfd ibp_osc tf vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=12
 XRTF tf vss vss sky130_fd_pr__res_high_po_1p41 l=24.4
 
 * compensation
 * Miller capacitors of 0.2 pF (follow) and 0.5 pF (centre) from each driver's drain to its gate,
 * each in series with about 8 kohm, near 1/gm of the drivers at their lowest current, so the
 * right-half-plane zero stays out of the band. Both loops cross between 6 and 34 MHz with at least
-* 60 degrees (67.9 at worst) at codes 0, 16 and 31 and vctrl from 0.45 to 1.35 V at every corner.
+* 60 degrees (67.5 at worst) at codes 0, 16 and 31 and vctrl from 0.45 to 1.35 V at every corner.
 * The centre loop's crossing, about 20 MHz, sets how fast the ring's current follows vctrl.
 XCF gate_follow zero_follow sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XRZF zero_follow follow vss sky130_fd_pr__res_high_po_0p35 l=4
 XCC gate_centre zero_centre sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRZC zero_centre centre vss sky130_fd_pr__res_high_po_0p35 l=4
 
-* drivers off in standby
+* standby
+* Drivers off, and follow and centre held at vdd with their sinks cut, so each Miller capacitor
+* waits near the voltage it holds in operation. With the nodes pulled to vss instead, each
+* capacitor had to swing about 2 V at the amplifier's tail current after en, and at ss_hot the
+* ring's period was still 13% long 95 ns after en.
 XOF gate_follow en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XOC gate_centre en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPF follow en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPC centre en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * code-scaled resistor
 * The band current is 2.86 uA a code at tt on a base of 29 codes (38 base units less the tail's
@@ -285,7 +294,7 @@ XDD dump dump dsrc vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=7
 XDE dsrc enb vdd vdd sky130_fd_pr__pfet_01v8 w=6.5 l=0.15 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * fine port
-XFINE vdd vss vctrl vmid en enb sum vbias ibp_osc band1 band2 band3 band4 osc_fine
+XFINE vdd vss vctrl vmid en sum vbias ibp_osc band1 band2 band3 band4 osc_fine
 
 * sum diode and copies
 * enable switch between the sum node and its diode; vbp sits near 0.7 V, so an nfet

@@ -624,17 +624,34 @@ Fine port on nfet_01v8 and pfet_01v8: follow loop unstable at the low end, centr
   the loop crossed over into its mirror poles and the follow node's pole. A larger Miller capacitor
   could not help, because the crossing scales with that gm. The centre loop crossed at 43 to 131 MHz
   with 0.1 pF, too near the same poles, and it is the loop whose driver is copied into the sum node.
+
   Each pair of the follow amplifier now runs on a two-unit tail from the reference (the pfet tail
   from a one-unit diode), the Miller capacitors are 0.2 pF (follow) and 0.5 pF (centre), and the
   follow sink is twelve units instead of nine, so the follow driver keeps 10.9 uA at code 31 and
-  0.45 V at ff_cold instead of 2.5 uA. Every loop now has at least 67.9 degrees (centre loop, code
-  31, 1.35 V, ff_cold), crossing between 6 and 34 MHz (doc/runs/fine_loops.txt). The sum current's
-  slope over vlow to vhigh stays within 0.6%, 1.2% and 1.3% of its value at vmid at tt, ss_hot and
-  ff_cold, against 6.5%, 2.3% and 10.6% before, at 23.4 to 23.8, 18.6 to 18.9 and 27.5 to 28.1%
-  of the sum current per volt over the codes. In the ring with its cut loads at codes 0 and 31
-  (make fine-step, 0.15 V steps from 0.45 V and from vmid), the period settles to 0.1% in 22 to
-  46 ns with at most 1.6% of the step as overshoot, and 20 periods after that spread by 0.15% at
-  most (doc/runs/fine_step.txt). After the 0.3 V jump from 0.60 V to vmid in the same runs the
-  period passes its final value by 0.5 to 0.9% and creeps back over some 40 ns. That slow tail is
-  not yet explained, and the tuning curves (make osc-tuning), the loop benches and the pump's pdcp
-  record have not been rerun on this port.
+  0.45 V at ff_cold instead of 2.5 uA. Every loop now has at least 67.5 degrees (centre loop, code
+  31, 1.35 V, ff_cold), crossing between 6.2 and 34 MHz (doc/runs/fine_loops.txt). The sum
+  current's slope over vlow to vhigh stays within 0.6%, 1.2% and 1.3% of its value at vmid at tt,
+  ss_hot and ff_cold, against 6.5%, 2.3% and 10.6% before, at 23.4 to 23.8, 18.6 to 18.9 and 27.5
+  to 28.1% of the sum current per volt over the codes. With both loops closed, vbp follows vctrl
+  at vmid with a -3 dB frequency of 16 to 20 MHz and no peaking, and lags by 4.3 to 5.3 degrees at
+  1 MHz, which the PLL's phase margin pays near its fn.
+
+  The larger capacitors first slowed the wake. In standby the drivers' gates went to vdd and follow
+  and centre to vss, so each capacitor swung about 2 V at the amplifier's tail current after en, and
+  at ss_hot the ring's period was still 13% long 95 ns after en, which stopped the tuning bench on
+  its drift check at 0.45 V. Follow and centre are now held at vdd in standby with their sinks cut,
+  and the ring at ss_hot, code 1, is within 0.1% of its final period about 70 ns after en (a
+  140 ns run of benches/fine_step.spice, not recorded).
+
+  In the ring with its cut loads at codes 0 and 31 (make fine-step, 0.15 V steps from 0.45 V and
+  from vmid), the period settles to 0.1% in 22 to 47 ns with at most 1.7% of the step as
+  overshoot, and 20 periods after that spread by 0.16% at most (doc/runs/fine_step.txt), so
+  the ring no longer rings. The port is slower than before, though. The follow loop crosses at only
+  6.2 MHz at 1.35 V at ss_hot, where the pfet pair is off, and the tuning bench's 30 ns levels read
+  the ring still moving by up to 1.0 MHz in a level's last 3.5 ns there. Its Kv at ss_hot near
+  600 MHz (code 2) read 83.1 MHz/V at vmid and +25.2% between 0.65 and 0.75 V, outside the +-15% limit,
+  against 89.9 MHz/V and +14.2% before (doc/runs/osc_tuning_ss_hot.txt). How much of that is the
+  unsettled reading is still open. Raising the follow loop's speed at the top of the range (a
+  larger nfet tail, where the loop keeps 85 degrees) is the next step, and the tuning curves at tt
+  and ff_cold, the model and loop benches and the pump's pdcp record have not been rerun on this
+  port.

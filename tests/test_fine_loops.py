@@ -109,7 +109,7 @@ def test_read_injection_reads_complex_columns(tmp_path):
 
 
 NETLIST = """.subckt osc_fine vdd vss vctrl vmid en enb sum vbias ibp_osc band1 band2 band3 band4
-Xampf follow vctrl gate_follow en enb ibp_osc vdd vss osc_fine_amp
+Xampf follow vctrl gate_follow en ibp_osc vdd vss osc_fine_amp
 Xampc centre vmid gate_centre en ibp_osc vdd vss osc_fine_centre_amp
 XDF follow gate_follow vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5
 .ends osc_fine
@@ -168,3 +168,33 @@ def test_operating_points_reject_a_garbled_value():
     assert fine_loops.operating_points(log)[(31, 0)]["i_follow_driver"] == pytest.approx(7.4e-6)
     with pytest.raises(fine_loops.LoopFailure, match="not a number"):
         fine_loops.operating_points(log + "op 31 1 vctrl nan_value\n")
+
+
+def closed_file(path, response):
+    rows = [f"{f:e} {r.real:e} {r.imag:e} {f:e} 1 0" for f, r in zip(FREQ, response)]
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_closed_loop_of_a_first_order_port(tmp_path):
+    s = 2j * np.pi * FREQ
+    found = fine_loops.closed_loop(closed_file(tmp_path / "c.txt", 0.3 / (1 + s / (2 * np.pi * 20e6))))
+    assert found["f_3db"] == pytest.approx(20e6, rel=0.01)
+    assert found["peaking_db"] == pytest.approx(0.0, abs=0.01)
+    assert found["lag_2mhz"] == pytest.approx(np.degrees(np.arctan(0.1)), abs=0.1)
+    assert found["lag_1mhz"] < found["lag_2mhz"]
+
+
+def test_closed_loop_shows_peaking(tmp_path):
+    s = 2j * np.pi * FREQ / (2 * np.pi * 20e6)
+    found = fine_loops.closed_loop(closed_file(tmp_path / "c.txt", 1 / (s ** 2 + s / 2 + 1)))
+    # Q 2: peak of Q / sqrt(1 - 1/(4 Q^2)), 6.3 dB
+    assert found["peaking_db"] == pytest.approx(20 * np.log10(2 / np.sqrt(1 - 1 / 16)), abs=0.1)
+    assert found["f_3db"] > 20e6
+
+
+def test_closed_loop_needs_a_fall(tmp_path):
+    with pytest.raises(fine_loops.LoopFailure, match="3 dB"):
+        fine_loops.closed_loop(closed_file(tmp_path / "c.txt", np.ones_like(FREQ, dtype=complex)))
+    with pytest.raises(fine_loops.LoopFailure):
+        fine_loops.closed_loop(tmp_path / "absent.txt")

@@ -78,7 +78,7 @@ kit standard cells, with the reason for each device's size beside it. `cells/sei
 | pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
 | cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | ibp_cp takes the oscillator's iband, a quarter of the selected band current, and the steered sources are six copies of it, so Icp is 1.5 times the band current: 142.6, 139.2 and 155.7 µA near 600 MHz at tt, ss_hot and ff_cold (`make loop-sizing`). Off currents are dumped on a node held at vctrl, and a replica amplifier sits on the dn sources, which keeps up and dn within 0.18% of each other from 0.45 to 1.35 V at tt (`doc/runs/pdcp_tt.txt`). vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
 | lf | vctrl vss pre vmid | R = 5.6 kΩ, C1 = 55 pF, C2 = 1.13 pF (1.23 pF on vctrl with the pump, the fine port's amplifier and wire, C1/45). With each corner's Icp and Kv this gives fn 1.02, 0.80 and 1.32 MHz and ζ 0.99, 1.03 and 0.97 at tt, ss_hot and ff_cold (`make loop-sizing`), so ff_cold sits above the 1.25 MHz the loop was sized for. The precharge switch sits on C1's plate. |
-| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep iband | Four differential starved stages (inverters 4/8 µm, latch a quarter of the inverter, starve devices 80/56 µm at L 0.5). The dac gives a 23 µm base device and binary steps of 0.75 µm, about a 3% band step near 600 MHz. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a switch while bias_fast is high. The fine port (osc_fine) holds one node at vctrl and one at vmid, each with an amplifier loop on a pfet driver, and a res_high_po ladder between them, a base branch and one branch for each of band1 to band4, so its current per volt follows the dac's weights. The vmid driver's copy feeds the sum node. Near 600 MHz Kv is 126.6, 89.9 and 174.1 MHz/V at tt, ss_hot and ff_cold, within -7.4%, +14.2% and +9.6% of its value at vmid over the vdd-scaled window, which reaches 7.4 to 7.6%, 5.1 to 5.3% and 10.7 to 11.0% of f either side (`make osc-tuning`). iband, a quarter of the sum current, is the pump's reference. The clamps release about 15 ns after en, with a wake kick until then. 0.74 mW at ss_hot near 600 MHz. |
+| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep iband | Four differential starved stages (inverters 4/8 µm, latch a quarter of the inverter, starve devices 80/56 µm at L 0.5). The dac gives a 23 µm base device and binary steps of 0.75 µm, about a 3% band step near 600 MHz. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a switch while bias_fast is high. The fine port (osc_fine) holds one node at vctrl and one at vmid, each with an amplifier loop on a pfet driver, and a res_high_po ladder between them, a base branch and one branch for each of band1 to band4, so its current per volt follows the dac's weights. The vmid driver's copy feeds the sum node. Each amplifier loop keeps at least 67.5° of phase margin at codes 0, 16 and 31 from 0.45 to 1.35 V at every corner (`make fine-loops`), and the ring's period settles without ringing after a 0.15 V step (`make fine-step`). Near 600 MHz the tuning bench read Kv 126.6 and 174.1 MHz/V at tt and ff_cold, within -7.4% and +9.6% of its value at vmid over the vdd-scaled window, on the port before its compensation. On the compensated port it read 83.1 MHz/V at ss_hot and +25.2% over the window, outside the ±15% limit, with the ring still settling in the bench's 30 ns levels (`make osc-tuning`, ss_hot line). iband, a quarter of the sum current, is the pump's reference. The clamps release about 15 ns after en, with a wake kick until then. 0.74 mW at ss_hot near 600 MHz. |
 | div8 | vdd vss clk ref rst_n div ready | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. |
 | trim | vdd vss in duty0..4 delay0..4 out | Four inverter stages with binary MIM banks. Delay LSB 0.98 to 2.06 ps, duty LSB 0.11 to 0.20%, both monotonic. |
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
