@@ -612,8 +612,9 @@ Fine port: low end at ss_hot
   to 1.35 V (DC sweep of the osc).
 
 Fine port on nfet_01v8 and pfet_01v8: follow loop unstable at the low end, centre loop under-damped
-  Held at code 31 and 0.45 V at ff_cold, the follow loop rang at 75 MHz and moved the ring's period
-  by 9%, and the ring still swung by 1 to 2% between periods at vmid. We took the loop gain of both
+  In runs that were not recorded, the follow loop held at code 31 and 0.45 V at ff_cold rang at
+  75 MHz and moved the ring's period by 9%, and with 1 pF on its driver gate the ring still swung by
+  1 to 2% between periods at vmid. We took the loop gain of both
   loops at codes 0, 16 and 31, vctrl 0.45 V, vmid and 1.35 V and three corners (make fine-loops,
   schematic, the osc with its bias and cut loads at its operating point, each loop cut at its
   amplifier's input pin with Middlebrook's voltage and current injection). On the cells as they
@@ -647,11 +648,17 @@ Fine port on nfet_01v8 and pfet_01v8: follow loop unstable at the low end, centr
   from vmid), the period settles to 0.1% in 22 to 47 ns with at most 1.7% of the step as
   overshoot, and 20 periods after that spread by 0.16% at most (doc/runs/fine_step.txt), so
   the ring no longer rings. The port is slower than before, though. The follow loop crosses at only
-  6.2 MHz at 1.35 V at ss_hot, where the pfet pair is off, and the tuning bench's 30 ns levels read
+  6.2 to 6.4 MHz at 1.35 V at ss_hot, where the pfet pair is off, and the tuning bench's 30 ns levels read
   the ring still moving by up to 1.0 MHz in a level's last 3.5 ns there. Its Kv at ss_hot near
-  600 MHz (code 2) read 83.1 MHz/V at vmid and +25.2% between 0.65 and 0.75 V, outside the +-15% limit,
-  against 89.9 MHz/V and +14.2% before (doc/runs/osc_tuning_ss_hot.txt). How much of that is the
-  unsettled reading is still open. Raising the follow loop's speed at the top of the range (a
-  larger nfet tail, where the loop keeps 85 degrees) is the next step, and the tuning curves at tt
-  and ff_cold, the model and loop benches and the pump's pdcp record have not been rerun on this
-  port.
+  600 MHz (code 2) read 83.1 MHz/V at vmid and +25.2% between 0.65 and 0.75 V, outside the
+  +-15% limit, against 89.9 MHz/V and +14.2% before (doc/runs/osc_tuning_ss_hot.txt). The settled frequencies
+  of the step runs disagree with that reading. Their slopes from 0.45 to 0.60 V and from vmid to
+  vmid + 0.15 V lie within -9.3% and +8.9% of the slope from 0.60 V to vmid at every corner and
+  both codes (at ss_hot, code 0, 96.7, 90.9 and 86.7 MHz/V), but these are averages over wide
+  spans that stop short of vhigh, so the window's Kv on a settled port is still open. With the
+  nfet tail at four units (make fine-loops on the work tree, not recorded) the follow loop at
+  1.35 V at ss_hot crossed only at 7.2 to 7.4 MHz, and the closed-loop -3 dB frequency
+  rose to 17 to 23 MHz, every loop still above 67 degrees. More speed has to come from smaller
+  Miller capacitors with the amplifiers' mirror poles moved up, or the tuning levels must be held
+  longer. The tuning curves at tt and ff_cold, the osc, model and loop benches and the pump's pdcp
+  record have not been rerun on this port.
