@@ -20,7 +20,7 @@ XLcp ibp_cp ibp_cp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 Xosc vdd 0 vmid vmid ibp_osc band0 band1 band2 band3 band4 en bias_fast i ib q qb irep iband osc
 * the pump's input diode on iband, at gm/ID 10 for 20 uA
 XNband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=4.48 l=1 ad=1.3 as=1.3 pd=9.54 ps=9.54
-.ic v(i)=0 v(ib)={vdd}
+.ic v(xosc.ri)=0 v(xosc.rib)={vdd}
 
 * phase loads: trims at mid-code
 Xtrim_i vdd 0 i 0 0 0 0 vdd 0 0 0 0 vdd trim_i trim

@@ -414,8 +414,9 @@ def isf_stimulus(code, vctrl, vdd, period, start):
              f"istart_kicked 0 ki pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
     # a pulse width of 0 would read as the whole run, so the top is 1 ps
-    lines += [f"* kicks of {KICK_CHARGE * 1e15:g} fC on the kicked copy's i, {KICKS} over one period's phases",
-              f"ikick 0 ki pulse(0 {amplitude:.5e} {first:.6e} {KICK_EDGE:.3e} {KICK_EDGE:.3e} {KICK_TOP:.3e} "
+    lines += [f"* kicks of {KICK_CHARGE * 1e15:g} fC on the kicked copy's ring node under i, {KICKS} over one "
+              "period's phases",
+              f"ikick 0 xkicked.xosc.ri pulse(0 {amplitude:.5e} {first:.6e} {KICK_EDGE:.3e} {KICK_EDGE:.3e} {KICK_TOP:.3e} "
               f"{spacing:.6e})",
               f".tran {step:.4e} {stop:.6e} 0 {step:.4e}"]
     return "\n".join(lines) + "\n"

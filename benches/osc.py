@@ -38,7 +38,7 @@ GUARD = 1e-9
 MEASURED_CYCLES = 2
 DRIFT_MAX = 0.003
 
-RING_NODES = ["i", "ib", "q", "qb", "xosc.s2a", "xosc.s2b", "xosc.s4a", "xosc.s4b"] + \
+RING_NODES = ["xosc.ri", "xosc.rib", "xosc.rq", "xosc.rqb", "xosc.s2a", "xosc.s2b", "xosc.s4a", "xosc.s4b"] + \
              [f"xosc.xst{k}.{rail}" for k in range(1, 5) for rail in ("vp", "vn")]
 
 

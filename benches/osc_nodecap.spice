@@ -20,11 +20,11 @@ Vb2 b2_src 0 0
 Vb3 b3_src 0 0
 Vb4 b4_src 0 0
 
-* ring nodes: the phases, the inner stage outputs and each stage's starved rails
-Vn1 n1 i 0
-Vn2 n2 ib 0
-Vn3 n3 q 0
-Vn4 n4 qb 0
+* ring nodes: those under the phases, the inner stage outputs and each stage's starved rails
+Vn1 n1 xosc.ri 0
+Vn2 n2 xosc.rib 0
+Vn3 n3 xosc.rq 0
+Vn4 n4 xosc.rqb 0
 Vn5 n5 xosc.s2a 0
 Vn6 n6 xosc.s2b 0
 Vn7 n7 xosc.s4a 0

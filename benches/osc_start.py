@@ -19,7 +19,7 @@ VCTRL_LOW, VCTRL_HIGH = osc.LEVELS
 
 # Both outputs of stages 1 and 3 high, of stages 2 and 4 low: the DC state of the
 # eight-inverter loop that the en clamp is there to avoid.
-COMMON_MODE = {"i": "vdd", "ib": "vdd", "q": "vdd", "qb": "vdd",
+COMMON_MODE = {"xosc.ri": "vdd", "xosc.rib": "vdd", "xosc.rq": "vdd", "xosc.rqb": "vdd",
                "xosc.s2a": "0", "xosc.s2b": "0", "xosc.s4a": "0", "xosc.s4b": "0"}
 
 # name, band code, vctrl, forced common mode

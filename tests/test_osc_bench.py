@@ -71,7 +71,7 @@ def test_segment_frequency_flags_drift():
 def test_node_capacitance_parses_every_node():
     log = "\n".join(f"nodecap {k} {k * 1e-15:.5E}" for k in range(1, len(osc.RING_NODES) + 1))
     caps = osc.node_capacitance("noise\n" + log + "\n")
-    assert caps["i"] == pytest.approx(1e-15)
+    assert caps["xosc.ri"] == pytest.approx(1e-15)
     assert caps["xosc.xst4.vn"] == pytest.approx(16e-15)
 
 
