@@ -2,7 +2,7 @@
 .subckt trim vdd vss in duty0 duty1 duty2 duty3 duty4 delay0 delay1 delay2 delay3 delay4 out
 
 * input stage
-* light ring load, about 5 fF. p/n 2.0 keeps its rise and fall equal at ss_hot: it drives 20 um
+* light load on the oscillator's restorer, about 5 fF. p/n 2.0 keeps its rise and fall equal at ss_hot: it drives 20 um
 * of gate, and at p/n 2.4 it alone moved the duty cycle by 1.4% there.
 XMN1 n1 in vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 XMP1 n1 in vdd vdd sky130_fd_pr__pfet_01v8 w=2.6 l=0.15 ad=0.75 as=0.75 pd=5.78 ps=5.78
