@@ -777,23 +777,27 @@ Cal bench: the ring's own phases at ff_cold
   trims, is the planned fix.
 
 Oscillator: the ring's duty cycle at vdd/2 at ff_cold
-  The ring's phases have slow edges (about 320 ps from 20 to 80%), and i and ib cross near 0.82 V
-  at every corner, 0.13 V below vdd/2 at ff_cold. Read at vdd/2, as the cal bench reads the ring,
-  they gave 46.1% at ff_cold, 47.3% at tt and 48.7% at ss_hot (the cal bench's ring run with its
-  loads, no mismatch, schematic), while the trim's input stage, which switches near the crossing,
-  brought them back to about 50%. The cal bench drives the trims with that vdd/2 duty on sharp
-  edges, so at ff_cold the trims had to take out 4% with a duty LSB of 0.11%, and every duty code
-  ended at 31. Each phase is now the inverse of the opposite ring node through a p/n 1.6 inverter
-  with the gate of the trim input it replaces, with the divider's input copied on ib, q and qb. In
-  the same run the phases read 49.9 to 50.2% at all three corners. In the cal bench at ff_cold
-  (signoff sim cal, 8 mismatch samples, schematic) the ring's phases read 47.8 to 50.7% and the
-  calibrated duty error 0.30 to 0.48% in every sample, sample 5 included, with the duty codes at 6
-  to 30. The phases still move by up to 2% with mismatch, because the restorers switch at a fixed
-  level and the ring's common mode follows its starve currents. The trim's duty LSB is the skew that
-  a fixed MIM unit gives through a stage's drive resistance, so it follows the trim's own delay
-  (0.111, 0.148 and 0.201% at 253, 336 and 430 ps of mid-code delay at ff_cold, tt and ss_hot,
-  trim block run), and the trim's duty range at ff_cold is still ±1.8%. The osc, model, loop, pdcp
-  and lock detector benches have not been run on the restorers.
+  The ring's phases have slow edges (about 320 ps from 20 to 80%), and i and ib cross near 0.82 V at
+  every corner, 0.13 V below vdd/2 at ff_cold. Read at vdd/2, as the cal bench reads the ring, they
+  gave 46.1% at ff_cold, 47.3% at tt and 48.7% at ss_hot (the cal bench's ring run with its loads,
+  no mismatch, schematic), while the trim's input stage, which switches near the crossing, brought
+  them back to about 50%. The cal bench drives the trims with that vdd/2 duty on sharp edges, so at
+  ff_cold the trims had to take out 4% with a duty LSB of 0.11%, and every duty code ended at 31.
+  Each phase is now the inverse of the opposite ring node through a p/n 1.6 inverter with the gate
+  of the trim input it replaces, with the divider's input copied on ib, q and qb. In the same run
+  the phases read 49.9 to 50.2% at all three corners. In the cal bench at ff_cold (signoff sim cal,
+  8 mismatch samples, schematic) the ring's phases read 47.8 to 50.7% and the calibrated duty error
+  0.30 to 0.48% in every sample, sample 5 included, with the duty codes at 6 to 30. At tt it is 0.11
+  to 0.36% (0.15 to 0.42% before), with the codes at 4 to 31. ss_hot has not been run on the
+  restorers. The phases still move by up to 2% with mismatch, because the restorers switch at a
+  fixed level while the crossing of i and ib moves with mismatch (0.81 to 0.84 V in the ff_cold
+  samples before the change, 0.88 V in sample 1, whose phases now read about 1.5% below the others).
+  A restorer that switches on the crossing of i and ib would remove that, and is the next step. The
+  trim's duty LSB is the skew that a fixed MIM unit gives through a stage's drive resistance, so it
+  follows the trim's own delay (0.111, 0.148 and 0.201% at 253, 336 and 430 ps of mid-code delay at
+  ff_cold, tt and ss_hot, trim block run), and the trim's duty range at ff_cold is still ±1.8%. The
+  restorers add 60 to 70 uA to the oscillator's supply and raise the ring's frequency at the presets
+  by 0.1%. The osc, model, loop, pdcp and lock detector benches have not been run on them.
 
 Sign-off: bench time-outs under a full machine
   signoff's minutes for a bench is a wall-clock time-out for each run. With the model, loop and
