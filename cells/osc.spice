@@ -409,11 +409,36 @@ XOFN vbn enb vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8
 
 * ring
 * the even stages are placed with both pairs swapped, so the standby clamp sets
-* i, q high and ib, qb low, a state the loop can't hold
-XST1 vdd vss vbp vbn holdb hold s4b s4a i ib osc_stage
-XST2 vdd vss vbp vbn holdb hold ib i s2b s2a osc_stage
-XST3 vdd vss vbp vbn holdb hold s2a s2b q qb osc_stage
-XST4 vdd vss vbp vbn holdb hold qb q s4b s4a osc_stage
+* ri, rq high and rib, rqb low (i, q high and ib, qb low), a state the loop can't hold
+XST1 vdd vss vbp vbn holdb hold s4b s4a ri rib osc_stage
+XST2 vdd vss vbp vbn holdb hold rib ri s2b s2a osc_stage
+XST3 vdd vss vbp vbn holdb hold s2a s2b rq rqb osc_stage
+XST4 vdd vss vbp vbn holdb hold rqb rq s4b s4a osc_stage
+
+* phase restorers
+* Each output is the inverse of the opposite ring node. The ring's edges are slow (about 320 ps
+* from 20 to 80%) and its i/ib crossing sits near 0.82 V at every corner, so its duty cycle at
+* vdd/2 falls to 46% at ff_cold, 47.3% at tt and 48.7% at ss_hot. p/n 1.6 puts the switching
+* point near that crossing, and without mismatch the phases read 49.9 to 50.2% at every corner.
+* 3.9 um of gate, as much as the trim input that the ring nodes carried before.
+XRNi i rib vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRPi i rib vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XRNib ib ri vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRPib ib ri vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XRNq q rqb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRPq q rqb vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+XRNqb qb rq vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XRPqb qb rq vdd vdd sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
+
+* divider input on ib, q and qb
+* i carries the divider's input inverter, so the other phases carry its copy to keep the four
+* restorers' edges equal; without it ib read 0.3% more duty than i
+XDLNib vss ib vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XDLPib vdd ib vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.45 as=0.45 pd=3.7 ps=3.7
+XDLNq vss q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XDLPq vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.45 as=0.45 pd=3.7 ps=3.7
+XDLNqb vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+XDLPqb vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.45 as=0.45 pd=3.7 ps=3.7
 
 * inner stage loads
 XL2A vdd vss s2a osc_dummy
@@ -427,4 +452,8 @@ Cwdump dump vss 10f
 Cwvbp vbp vss 30f
 Cwvbn vbn vss 30f
 Cwref ibp_osc vss 5f
+Cwi i vss 3f
+Cwib ib vss 3f
+Cwq q vss 3f
+Cwqb qb vss 3f
 .ends osc
