@@ -26,7 +26,7 @@ Ven en_src 0 {vdd}
 Vbf bias_fast_src 0 {vdd}
 
 * ring started from the standby clamp's state
-.ic v(i)={vdd} v(ib)=0 v(q)={vdd} v(qb)=0 v(xosc.s2b)={vdd} v(xosc.s2a)=0 v(xosc.s4b)={vdd} v(xosc.s4a)=0
+.ic v(xosc.ri)={vdd} v(xosc.rib)=0 v(xosc.rq)={vdd} v(xosc.rqb)=0 v(xosc.s2b)={vdd} v(xosc.s2a)=0 v(xosc.s4b)={vdd} v(xosc.s4a)=0
 
 * held band code
 Vb0 b0_src 0 {vdd * (code - 2 * floor(code / 2))}
