@@ -66,9 +66,9 @@ osc-frontcap:
 
 # the four bands around 600 MHz at each corner (doc/runs/osc_tuning_<corner>.txt)
 osc-tuning:
-	$(PYTHON) -m benches.osc_tuning --corner tt --codes 4,5,6,7 --record --plot doc/img/tuning_tt.png
-	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 1,2,3,4 --record
-	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 6,7,8,9 --record
+	$(PYTHON) -m benches.osc_tuning --corner tt --codes 11,12,13,14 --record --plot doc/img/tuning_tt.png
+	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 16,17,18,19 --record
+	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 1,2,3,4 --record
 
 # loop gain and phase margin of the fine port's two amplifier loops, codes 0, 16 and 31 at 0.45 V,
 # vmid and 1.35 V, at three corners, with the ring's current per volt from a dc sweep
