@@ -34,9 +34,11 @@ RING_SETTLE = 2.5e-9
 # about 1% toward the level before, and the narrow steps around vmid put Kv there 20 to 40% off.
 # Single periods read from 35 ps steps scatter by about 0.1%, which sets the check's width.
 # On the third cut single runs at ss_hot and ff_cold still moved by 0.12 to 0.17% after 12 ns plus
-# 75 ns a volt, so both are doubled.
+# 75 ns a volt, so both were doubled. The fine port on nfet_01v8 and pfet_01v8 follows a step at
+# 1.35 V at ss_hot more slowly, where its follow amplifier's pfet pair is off, and code 18 there
+# still moved by 1034 ppm after 24 ns plus 150 ns a volt, so the wait a volt is 250 ns.
 TUNING_SETTLE = 24e-9
-VCTRL_SETTLE = 150e-9           # s per V of vctrl step
+VCTRL_SETTLE = 250e-9           # s per V of vctrl step
 TUNING_DRIFT = 1e-3
 RING_CYCLES = 3
 TUNING_POINTS = np.linspace(0.45, 1.35, 7)

@@ -881,3 +881,11 @@ Osc: a binary dac cannot hold the process spread with the compensated reference
   band to 1.79, 5.16, 2.72, 2.58, 1.66 and 2.16% at ss, tt and ff at 1.71 and 1.89 V, and to 7.34
   and 1.38% on the headroom deck at ss and tt, so ss at 1.89 V, tt at both supplies and the
   headroom deck at ss still miss 2.5%.
+
+Model bench: a tuning point at 1.35 V read before the fine port had settled at ss_hot
+  With the fine port on nfet_01v8 and pfet_01v8 in the cells, python3 -m benches.model --corner
+  ss_hot stopped in its tuning run: the ring at code 18 and 1.35 V had moved by 1034 ppm over the
+  periods before its reading, against 1000 allowed, after 24 ns plus 150 ns a volt of the 0.15 V
+  step. At 1.35 V the follow amplifier's pfet pair is off and its loop crosses near 6 MHz at ss_hot
+  (make fine-loops), so the port follows a step there more slowly than the native pair did. A
+  tuning point now waits 24 ns plus 250 ns a volt.
