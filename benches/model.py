@@ -412,8 +412,8 @@ def isf_stimulus(code, vctrl, vdd, period, start):
     lines = ["* codes and vctrl straight from sources, so that no shared node couples the two copies",
              f"vctrl vctrl 0 {vctrl:.5f}",
              f"ven en 0 {vdd}",
-             f"istart_clean 0 i pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)",
-             f"istart_kicked 0 ki pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"]
+             f"istart_clean 0 xclean.xosc.ri pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)",
+             f"istart_kicked 0 xkicked.xosc.ri pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
     # a pulse width of 0 would read as the whole run, so the top is 1 ps
     lines += [f"* kicks of {KICK_CHARGE * 1e15:g} fC on the kicked copy's ring node under i, {KICKS} over one "
@@ -514,6 +514,8 @@ def run_isf(folder, code, vctrl, vdd, period):
 OFFSET_GROUPS = {"mn": ("XMNA", "XMNB"), "mp": ("XMPA", "XMPB"), "ln": ("XLNA", "XLNB"),
                  "lp": ("XLPA", "XLPB"), "sp": ("XSP",), "sn": ("XSN",)}
 OFFSET_RUNS = ["mn", "ln", "sp", "sn"]
+# instance names in benches/model_offset.spice: the clean copy, then one a run
+OFFSET_COPIES = ["xclean", "xmn", "xln", "xsp", "xsn"]
 # The pfets' flicker at the gate is about a fiftieth of the nfets', so the inverter and latch pfets
 # take their nfet partner's response instead of a copy of the ring each (at tt, band 7, the copies
 # gave 0.90 and 0.44 /V against 0.69 and 0.53 /V, and the pfets' share of the ring's flicker 1.5%).
@@ -563,8 +565,9 @@ def offset_stimulus(code, vctrl, vdd, period, netlist_text):
     lines = [offset_cells(netlist_text), ".param " + " ".join(f"offset_{g}={OFFSET[g]}" for g in OFFSET_RUNS),
              f"vctrl vctrl 0 {vctrl:.5f}", f"ven en 0 {vdd}"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
-    lines += [f"istart{k} 0 i{k} pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"
-              for k in range(len(OFFSET_RUNS) + 1)]
+    # the start kick goes on the ring node under i; i itself is the restorer's output
+    lines += [f"istart{k} 0 {copy}.xosc.ri pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"
+              for k, copy in enumerate(OFFSET_COPIES)]
     lines.append(f".tran {step:.4e} {OFFSET_STOP:.4e} 0 {step:.4e}")
     return "\n".join(lines) + "\n"
 
