@@ -1,13 +1,13 @@
 * seiq lf: loop filter with precharge to vmid
 .subckt lf vctrl vss pre vmid
 
-* Sized from Kv and Icp near 600 MHz at each corner (make loop-sizing), with
-* fn = sqrt(Icp Kv / (N C1)) / 2 pi and zeta = R C1 wn / 2 (Kv in Hz/V). Icp Kv follows the
-* fine port's 1/R and C1 follows the MIM corner, so fn spreads about 1.5:1 from ss_hot to
-* ff_cold; C1 sets ss_hot near 0.8 MHz, which leaves tt near 1.0 and ff_cold under 1.25.
-* R 6.5 kohm: zeta 1.17 at tt, so that ff_cold, where R is low and the fine pair's Kv high, keeps
-* zeta near 1.04 and its peaking under 1.5 dB (5.6 kohm gave 0.90 and 1.60 dB there)
-xr vctrl zero vss sky130_fd_pr__res_high_po_0p69 l=12.5
+* Sized from Kv and Icp near 600 MHz at each corner, with fn = sqrt(Icp Kv / (N C1)) / 2 pi and
+* zeta = R C1 wn / 2 (Kv in Hz/V). The fine port's current per volt is a fixed share of the band
+* current and Icp is a copy of it, so Icp Kv moves with the ring alone: fn 1.12 MHz at tt and
+* ff_cold in the model bench. zeta follows R C1, which is low at ff_cold.
+* R 6.8 kohm: at 6.5 kohm ff_cold's zeta was 0.94 and its peaking 1.50 dB (Kv 123 MHz/V there);
+* 6.8 kohm gives about 1.40 dB in that fitted loop, and zeta near 1.3 at tt
+xr vctrl zero vss sky130_fd_pr__res_high_po_0p69 l=13.08
 
 * C1 55 pF in eight plates (2 fF/um2 with the 0.15 um edge)
 xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=58.7 l=58.7 m=8

@@ -889,3 +889,17 @@ Model bench: a tuning point at 1.35 V read before the fine port had settled at s
   step. At 1.35 V the follow amplifier's pfet pair is off and its loop crosses near 6 MHz at ss_hot
   (make fine-loops), so the port follows a step there more slowly than the native pair did. A
   tuning point now waits 24 ns plus 250 ns a volt.
+
+Tuning bench: 30 ns levels read the fine port before it settles
+  make osc-tuning on the cells with the fine port on nfet_01v8 and pfet_01v8 read Kv near 600 MHz
+  28.7% and 31.8% off its value at vmid within the vdd-scaled window at tt and ss_hot (codes 11 and
+  17), against 15%. Its slopes alternate from one 0.1 V level to the next (at tt on code 11, 143.8
+  MHz/V from 0.65 to 0.75 V and 111.7 from 0.85 to 0.95), while the port's current per volt is
+  within 1% of its value at vmid from vlow to vhigh in a dc sweep of the ring at its operating point
+  (make fine-loops). The port follows vctrl with a -3 dB frequency of 15 to 21 MHz, a time constant
+  of about 10 ns, so a level of 30 ns read over its last two periods still holds a few percent of
+  the step before it. The model bench's tuning run, whose points wait 24 ns plus 250 ns a volt and
+  pass its settling check, gives slopes of 139.6 to 145.9 MHz/V from 0.6 to 1.2 V on code 12 at tt,
+  within -1.8% and +2.7% of the 142.1 MHz/V around vmid (python3 -m benches.model --corner tt
+  --record, tests/cases/fit_tt.toml). The tuning bench's levels are not lengthened yet, because each
+  run of it already takes 40 to 46 CPU minutes a corner on the whole loads.

@@ -1,6 +1,7 @@
 # Fitted by the model bench (benches/model.py) at ff_cold from its block runs on the schematic;
 # make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
 # vlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and detector_tau (0, settled at once).
+# The drift_* keys come from the held band at vmid at three temperatures.
 corner = "ff_cold"
 f_ref = 75000000.0
 n = 8
@@ -8,68 +9,74 @@ vdd = 1.89
 vmid = 0.945
 vlow = 0.5775
 vhigh = 1.3125
-icp = 6.046604927e-05
-r = 19696.3497099
-c1 = 1.20721108706e-11
-c2 = 2.25333191995e-13
-updn_mismatch = 0.000108093055176
-reset_delay = 4.50746430843e-10
-div_delay = -9.53184219985e-10
+icp = 0.00015725885
+r = 5419.08750207
+c1 = 4.91860764217e-11
+c2 = 1.08754760354e-12
+updn_mismatch = 6.54971087479e-05
+reset_delay = 4.60270887894e-10
+div_delay = -9.43350960695e-10
 lockdet_window = 2.8e-10
 band_vctrl = [0.45, 0.6, 0.75, 0.9, 0.945, 1.05, 1.2, 1.35]
 band_freq = [
-  [417680994.076, 427070353.666, 437294613.545, 448189808.44, 451362388.18, 458796770.659, 470507101.578, 481876368.266],
-  [430525596.708, 440203699.609, 450742377.805, 461972623.734, 465242767.229, 472905773.203, 484976222.369, 496695118.834],
-  [446620155.108, 456660059.475, 467592710.464, 479242782.416, 482635175.356, 490584651.399, 503106336.334, 515263326.296],
-  [461322019.524, 471692417.961, 482984950.498, 495018520.096, 498522583.995, 506733741.284, 519667615.665, 532224790.025],
-  [478863376.439, 489628099.995, 501350020.975, 513841156.287, 517478459.08, 526001838.276, 539427511.655, 552462161.331],
-  [492552898.135, 503625358.561, 515682380.322, 528530606.354, 532271890.654, 541038932.218, 554848412.454, 568255690.584],
-  [508646238.833, 520080473.352, 532531438.098, 545799458.389, 549662982.885, 558716472.844, 572977154.709, 586822493.188],
-  [523753153.435, 535526987.447, 548347748.815, 562009832.473, 565988104.568, 575310485.338, 589994712.855, 604251261.19],
-  [543624096.033, 555844623.641, 569151798.526, 583332215.064, 587461420.888, 597137488.298, 612378828.341, 627176263.259],
-  [556018081.798, 568517222.968, 582127785.685, 596631498.931, 600854845.759, 610751516.049, 626340340.6, 641475139.515],
-  [566354883.288, 581178010.486, 596404761.242, 611677793.573, 615904086.067, 626543974.407, 642267653.42, 657759310.413],
-  [582238671.997, 597477523.377, 613131318.198, 628832692.592, 633177514.189, 644115805.075, 660280464.827, 676206595.351],
-  [600195016.366, 615903836.638, 632040397.28, 648226004.857, 652704821.527, 663980451.251, 680643631.99, 697060927.217],
-  [613762215.963, 629826128.653, 646327450.636, 662878928.243, 667458987.006, 678989498.419, 696029344.562, 712817747.038],
-  [629108531.272, 645574100.927, 662488016.719, 679453342.21, 684147919.306, 695966735.96, 713432640.999, 730640815.353],
-  [643298885.993, 660135857.819, 677431288.807, 694779289.106, 699579758.446, 711665163.761, 729525034.826, 747121361.757],
-  [671306773.93, 688876792.293, 706925230.17, 725028526.116, 730037997.85, 742649576.434, 761287028.929, 779649463.129],
-  [676690416.256, 694401339.936, 712594519.887, 730842997.848, 735892643.769, 748605362.742, 767392280.998, 785901975.411],
-  [692636905.69, 710765194.61, 729387104.367, 748065615.257, 753234258.172, 766246557.623, 785476197.375, 804422080.39],
-  [707117678.841, 725624971.012, 744636204.019, 763705221.503, 768981923.843, 782266267.933, 801897936.581, 821239916.067],
-  [726442133.756, 745455202.185, 764985983.389, 784576128.232, 789997034.853, 803644419.941, 823812592.353, 843683158.836],
-  [739593595.951, 758950875.761, 778835240.986, 798780044.565, 804299090.935, 818193547.416, 838726843.139, 858957145.093],
-  [755798752.706, 775580167.819, 795900217.259, 816282029.312, 821922002.921, 836120899.362, 857104097.947, 877777663.9],
-  [771936795.094, 792140588.934, 812894518.185, 833711528.821, 839471928.843, 853974004.394, 875405242.549, 896520236.703],
-  [794006689.148, 814788115.241, 836135405.272, 857547580.205, 863472671.713, 878389365.757, 900433329.15, 922152007.033],
-  [802577130.765, 823582869.829, 845160580.719, 866803876.872, 872792923.322, 887870626.91, 910152530.995, 932105638.466],
-  [818227852.055, 839643215.259, 861641704.074, 883707057.102, 889812893.444, 905184621.03, 927901035.216, 950282241.064],
-  [832966035.908, 854767139.538, 877161872.225, 899624673.506, 905840490.14, 921489098.239, 944614687.801, 967399031.144],
-  [850195788.055, 872447843.58, 895305807.271, 918233247.543, 924577637.223, 940549933.957, 964153872.166, 987409505.54],
-  [863649406.599, 886253581.802, 909473253.147, 932763500.481, 939208284.682, 955433329.301, 979410779.57, 1003034413.38],
-  [878505383.662, 901498382.275, 925117464.426, 948808336.57, 955363980.068, 971868118.135, 996258014.067, 1020288007.4],
-  [891937137.206, 915281683.228, 939261885.181, 963314974.748, 969970849.604, 986727324.788, 1011490125.74, 1035887521.43],
+  [513955238.955, 531308912.714, 548849299.109, 566668305.881, 571983085.873, 584399831.212, 603108999.048, 622106189.165],
+  [522705218.388, 540354334.779, 558193342.549, 576315714.148, 581720977.148, 594349114.955, 613376802.423, 632697415.691],
+  [536581552.51, 554699202.65, 573011785.245, 591615254.172, 597164011.502, 610127390.384, 629660208.736, 649493729.233],
+  [542103759.932, 562172031.226, 581962322.66, 602180246.477, 607814295.312, 622005797.955, 642264960.597, 662465196.676],
+  [557959531.044, 578614770.997, 598983900.568, 619793170.168, 625592006.993, 640198591.092, 661050305.694, 681841370.215],
+  [568469575.303, 589513889.147, 610266703.272, 631467948.154, 637376015.179, 652257737.235, 673502226.637, 694684923.519],
+  [582574135.174, 604140589.159, 625408310.892, 647135589.604, 653190244.396, 668441203.696, 690212799.888, 711921070.396],
+  [594560869.008, 616571062.817, 638276377.818, 660450705.396, 666629937.527, 682194692.409, 704414249.32, 726569177.593],
+  [604192086.732, 626558820.938, 648615737.643, 671149264.402, 677428593.146, 693245479.562, 715824968.317, 738338781.523],
+  [620250891.882, 643212110.913, 665855277.811, 688987722.568, 695433949.422, 711671232.434, 734850860.811, 757963068.05],
+  [633210299.9, 656651266.417, 679767535.478, 703383305.28, 709964218.412, 726540760.228, 750204699.495, 773799808.94],
+  [645490211.252, 669385770.802, 692950336.006, 717024088.819, 723732626.264, 740630638.631, 764753495.065, 788806186.852],
+  [660172279.089, 684611357.689, 708711913.275, 733333238.252, 740194365.466, 757476733.412, 782148278.901, 806748063.807],
+  [671242145.423, 696091022.104, 720595699.368, 745629878.361, 752606053.969, 770178215.215, 795263456.825, 820275734.559],
+  [684086430.431, 709410792.831, 734384369.524, 759897580.014, 767007245.435, 784915651.728, 810480901.924, 835971792.073],
+  [696216201.461, 721989598.813, 747405990.556, 773371584.528, 780607313.864, 798833260.249, 824851816.661, 850794694.522],
+  [735254280.76, 762472838.29, 789314372.272, 816735903.228, 824377352.763, 843625260.341, 871102723.435, 898500264.547],
+  [766126667.741, 794488097.693, 822456673.361, 851029599.335, 858991903.563, 879048006.166, 907679212.796, 936227141.623],
+  [799492486.036, 829089093.353, 858275737.067, 888093051.334, 896402124.324, 917331696.424, 947209829.546, 977001058.007],
+  [832430803.459, 863246762.382, 893635867.598, 924681626.383, 933333025.147, 955124875.381, 986233958.699, 1017252556.97],
+  [867711602.817, 899833630.255, 931510712.705, 963872279.581, 972890349.379, 995605800.582, 1028033375.87, 1060366631.09],
+  [897278445.954, 930495015.569, 963251478.915, 996715750.156, 1006041106.22, 1029530575.17, 1063063104.02, 1096498098.9],
+  [927404882.287, 961736709.796, 995592982.808, 1030180828.61, 1039819286.75, 1064097422.8, 1098755817.99, 1133313404.47],
+  [958294945.715, 993770300.015, 1028754260.02, 1064494160.09, 1074453656.63, 1099540450.45, 1135353249.77, 1171061882.63],
+  [990297488.263, 1026957552.49, 1063109812.16, 1100043256.74, 1110335353.61, 1136259928.32, 1173268706.64, 1210169839.83],
+  [1040124881.84, 1078629518.5, 1116600800.13, 1155392572.43, 1166202522.13, 1193431506.88, 1232302403.39, 1271060238.55],
+  [1100622220.19, 1141366422.58, 1181546248.11, 1222594286.96, 1234032981.54, 1262845700.25, 1303977465.45, 1344989593.24],
+  [1157582582.98, 1200435414.92, 1242694661.89, 1285867054.72, 1297897734.61, 1328201594.31, 1371462046.56, 1414596669.83],
+  [1211610324.16, 1256463222.24, 1300694831.0, 1345882204.79, 1358474391.45, 1390192620.3, 1435472163.5, 1480620004.91],
+  [1261363979.73, 1308058720.51, 1354106659.32, 1401149610.74, 1414258883.89, 1447279592.42, 1494418498.12, 1541420293.82],
+  [1312674877.73, 1361269109.16, 1409190227.42, 1458146834.32, 1471789378.26, 1506153332.87, 1555209797.35, 1604123574.35],
+  [1366252930.3, 1416830580.72, 1466707644.23, 1517662460.82, 1531861837.95, 1567628389.49, 1618687139.44, 1669597377.99],
 ]
 count_divide = 2
 duty_code = [
-  [47.8859092548, 47.9805148038, 48.0751203528, 48.1697259019, 48.2643314509, 48.3589369999, 48.453542549, 48.548148098, 48.642753647, 48.7232601221, 48.8037665972, 48.8842730723, 48.9647795474, 49.0452860225, 49.1257924976, 49.2062989727, 49.2868054478, 49.3980075685, 49.5092096892, 49.6204118099, 49.7316139307, 49.8428160514, 49.9540181721, 50.0652202928, 50.1764224136, 50.2558379653, 50.335253517, 50.4146690687, 50.4940846204, 50.5735001721, 50.6529157238, 50.7323312755],
-  [47.8859092548, 47.9805148038, 48.0751203528, 48.1697259019, 48.2643314509, 48.3589369999, 48.453542549, 48.548148098, 48.642753647, 48.7232601221, 48.8037665972, 48.8842730723, 48.9647795474, 49.0452860225, 49.1257924976, 49.2062989727, 49.2868054478, 49.3980075685, 49.5092096892, 49.6204118099, 49.7316139307, 49.8428160514, 49.9540181721, 50.0652202928, 50.1764224136, 50.2558379653, 50.335253517, 50.4146690687, 50.4940846204, 50.5735001721, 50.6529157238, 50.7323312755],
-  [47.8859092548, 47.9805148038, 48.0751203528, 48.1697259019, 48.2643314509, 48.3589369999, 48.453542549, 48.548148098, 48.642753647, 48.7232601221, 48.8037665972, 48.8842730723, 48.9647795474, 49.0452860225, 49.1257924976, 49.2062989727, 49.2868054478, 49.3980075685, 49.5092096892, 49.6204118099, 49.7316139307, 49.8428160514, 49.9540181721, 50.0652202928, 50.1764224136, 50.2558379653, 50.335253517, 50.4146690687, 50.4940846204, 50.5735001721, 50.6529157238, 50.7323312755],
-  [47.8859092548, 47.9805148038, 48.0751203528, 48.1697259019, 48.2643314509, 48.3589369999, 48.453542549, 48.548148098, 48.642753647, 48.7232601221, 48.8037665972, 48.8842730723, 48.9647795474, 49.0452860225, 49.1257924976, 49.2062989727, 49.2868054478, 49.3980075685, 49.5092096892, 49.6204118099, 49.7316139307, 49.8428160514, 49.9540181721, 50.0652202928, 50.1764224136, 50.2558379653, 50.335253517, 50.4146690687, 50.4940846204, 50.5735001721, 50.6529157238, 50.7323312755],
+  [48.9124259487, 49.0111338358, 49.1098417229, 49.2085496101, 49.3072574972, 49.4059653843, 49.5046732714, 49.6033811585, 49.7020890456, 49.8010314721, 49.8999738985, 49.9989163249, 50.0978587513, 50.1968011778, 50.2957436042, 50.3946860306, 50.493628457, 50.5681525397, 50.6426766224, 50.7172007051, 50.7917247878, 50.8662488706, 50.9407729533, 51.015297036, 51.0898211187, 51.2030765993, 51.31633208, 51.4295875607, 51.5428430414, 51.6560985221, 51.7693540027, 51.8826094834],
+  [48.9124259487, 49.0111338358, 49.1098417229, 49.2085496101, 49.3072574972, 49.4059653843, 49.5046732714, 49.6033811585, 49.7020890456, 49.8010314721, 49.8999738985, 49.9989163249, 50.0978587513, 50.1968011778, 50.2957436042, 50.3946860306, 50.493628457, 50.5681525397, 50.6426766224, 50.7172007051, 50.7917247878, 50.8662488706, 50.9407729533, 51.015297036, 51.0898211187, 51.2030765993, 51.31633208, 51.4295875607, 51.5428430414, 51.6560985221, 51.7693540027, 51.8826094834],
+  [48.9124259487, 49.0111338358, 49.1098417229, 49.2085496101, 49.3072574972, 49.4059653843, 49.5046732714, 49.6033811585, 49.7020890456, 49.8010314721, 49.8999738985, 49.9989163249, 50.0978587513, 50.1968011778, 50.2957436042, 50.3946860306, 50.493628457, 50.5681525397, 50.6426766224, 50.7172007051, 50.7917247878, 50.8662488706, 50.9407729533, 51.015297036, 51.0898211187, 51.2030765993, 51.31633208, 51.4295875607, 51.5428430414, 51.6560985221, 51.7693540027, 51.8826094834],
+  [48.9124259487, 49.0111338358, 49.1098417229, 49.2085496101, 49.3072574972, 49.4059653843, 49.5046732714, 49.6033811585, 49.7020890456, 49.8010314721, 49.8999738985, 49.9989163249, 50.0978587513, 50.1968011778, 50.2957436042, 50.3946860306, 50.493628457, 50.5681525397, 50.6426766224, 50.7172007051, 50.7917247878, 50.8662488706, 50.9407729533, 51.015297036, 51.0898211187, 51.2030765993, 51.31633208, 51.4295875607, 51.5428430414, 51.6560985221, 51.7693540027, 51.8826094834],
 ]
 delay_code = [
-  [-1.76960976281e-11, -1.66074461874e-11, -1.55187947466e-11, -1.44301433059e-11, -1.33414918651e-11, -1.22528404244e-11, -1.11641889836e-11, -1.00755375429e-11, -8.98688610215e-12, -7.86352533938e-12, -6.74016457661e-12, -5.61680381384e-12, -4.49344305108e-12, -3.37008228831e-12, -2.24672152554e-12, -1.12336076277e-12, 0.0, 9.55572185329e-13, 1.91114437066e-12, 2.86671655599e-12, 3.82228874131e-12, 4.77786092664e-12, 5.73343311197e-12, 6.6890052973e-12, 7.64457748263e-12, 8.8960998471e-12, 1.01476222116e-11, 1.1399144576e-11, 1.26506669405e-11, 1.3902189305e-11, 1.51537116694e-11, 1.64052340339e-11],
-  [-1.76960976281e-11, -1.66074461874e-11, -1.55187947466e-11, -1.44301433059e-11, -1.33414918651e-11, -1.22528404244e-11, -1.11641889836e-11, -1.00755375429e-11, -8.98688610215e-12, -7.86352533938e-12, -6.74016457661e-12, -5.61680381384e-12, -4.49344305108e-12, -3.37008228831e-12, -2.24672152554e-12, -1.12336076277e-12, 0.0, 9.55572185329e-13, 1.91114437066e-12, 2.86671655599e-12, 3.82228874131e-12, 4.77786092664e-12, 5.73343311197e-12, 6.6890052973e-12, 7.64457748263e-12, 8.8960998471e-12, 1.01476222116e-11, 1.1399144576e-11, 1.26506669405e-11, 1.3902189305e-11, 1.51537116694e-11, 1.64052340339e-11],
-  [-1.76960976281e-11, -1.66074461874e-11, -1.55187947466e-11, -1.44301433059e-11, -1.33414918651e-11, -1.22528404244e-11, -1.11641889836e-11, -1.00755375429e-11, -8.98688610215e-12, -7.86352533938e-12, -6.74016457661e-12, -5.61680381384e-12, -4.49344305108e-12, -3.37008228831e-12, -2.24672152554e-12, -1.12336076277e-12, 0.0, 9.55572185329e-13, 1.91114437066e-12, 2.86671655599e-12, 3.82228874131e-12, 4.77786092664e-12, 5.73343311197e-12, 6.6890052973e-12, 7.64457748263e-12, 8.8960998471e-12, 1.01476222116e-11, 1.1399144576e-11, 1.26506669405e-11, 1.3902189305e-11, 1.51537116694e-11, 1.64052340339e-11],
+  [-1.85570847171e-11, -1.73656788636e-11, -1.617427301e-11, -1.49828671564e-11, -1.37914613029e-11, -1.26000554493e-11, -1.14086495957e-11, -1.02172437422e-11, -9.02583788861e-12, -7.89760815254e-12, -6.76937841646e-12, -5.64114868038e-12, -4.51291894431e-12, -3.38468920823e-12, -2.25645947215e-12, -1.12822973608e-12, 0.0, 1.14760832364e-12, 2.29521664729e-12, 3.44282497093e-12, 4.59043329458e-12, 5.73804161822e-12, 6.88564994187e-12, 8.03325826551e-12, 9.18086658916e-12, 1.01585499636e-11, 1.11362333381e-11, 1.21139167125e-11, 1.3091600087e-11, 1.40692834615e-11, 1.50469668359e-11, 1.60246502104e-11],
+  [-1.85570847171e-11, -1.73656788636e-11, -1.617427301e-11, -1.49828671564e-11, -1.37914613029e-11, -1.26000554493e-11, -1.14086495957e-11, -1.02172437422e-11, -9.02583788861e-12, -7.89760815254e-12, -6.76937841646e-12, -5.64114868038e-12, -4.51291894431e-12, -3.38468920823e-12, -2.25645947215e-12, -1.12822973608e-12, 0.0, 1.14760832364e-12, 2.29521664729e-12, 3.44282497093e-12, 4.59043329458e-12, 5.73804161822e-12, 6.88564994187e-12, 8.03325826551e-12, 9.18086658916e-12, 1.01585499636e-11, 1.11362333381e-11, 1.21139167125e-11, 1.3091600087e-11, 1.40692834615e-11, 1.50469668359e-11, 1.60246502104e-11],
+  [-1.85570847171e-11, -1.73656788636e-11, -1.617427301e-11, -1.49828671564e-11, -1.37914613029e-11, -1.26000554493e-11, -1.14086495957e-11, -1.02172437422e-11, -9.02583788861e-12, -7.89760815254e-12, -6.76937841646e-12, -5.64114868038e-12, -4.51291894431e-12, -3.38468920823e-12, -2.25645947215e-12, -1.12822973608e-12, 0.0, 1.14760832364e-12, 2.29521664729e-12, 3.44282497093e-12, 4.59043329458e-12, 5.73804161822e-12, 6.88564994187e-12, 8.03325826551e-12, 9.18086658916e-12, 1.01585499636e-11, 1.11362333381e-11, 1.21139167125e-11, 1.3091600087e-11, 1.40692834615e-11, 1.50469668359e-11, 1.60246502104e-11],
 ]
-interval_uncal = [4.13954163679e-10, 4.1247195443e-10, 4.17951300954e-10, 4.24647881737e-10]
-detector_gain = [0.0188999753209, 2267983675.65]
-comparator_offset = 5.35924049999e-05
-comparator_sigma = 0.000641756868154
-bias_start = 1e-06
-ring_start = 1.8733498479e-08
+interval_uncal = [4.20255915975e-10, 4.22885393857e-10, 4.20480250107e-10, 4.23209971698e-10]
+detector_gain = [0.0188999784357, 2267983139.95]
+comparator_offset = 5.3616e-05
+comparator_sigma = 0.000641879662349
+bias_start = 1.23221244e-06
+ring_start = 2.91731943928e-08
 bias_tau = 0.0
 bias_tau_fast = 0.0
 detector_tau = 0.0
 source = "model bench at ff_cold (schematic)"
+drift_band = 2
+drift_temp = -40.0
+drift_temps = [-40.0, -20.0, 0.0]
+drift_freq = [593005500.126, 596824149.495, 603791812.583]
+drift_per_c = 0.00018921768078
+drift_per_c2 = 6.63782570179e-06

@@ -1,6 +1,7 @@
 # Fitted by the model bench (benches/model.py) at tt from its block runs on the schematic;
 # make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
 # vlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and detector_tau (0, settled at once).
+# The drift_* keys come from the held band at vmid at three temperatures.
 corner = "tt"
 f_ref = 75000000.0
 n = 8
@@ -8,68 +9,74 @@ vdd = 1.8
 vmid = 0.9
 vlow = 0.55
 vhigh = 1.25
-icp = 4.8738372477e-05
-r = 23384.8937722
-c1 = 1.36256837874e-11
-c2 = 2.4981994828e-13
-updn_mismatch = 0.000102623164168
-reset_delay = 5.73571530504e-10
-div_delay = -8.53110755648e-10
+icp = 0.00015257695
+r = 6417.36988354
+c1 = 5.54426879364e-11
+c2 = 1.22212950137e-12
+updn_mismatch = 5.30879664327e-05
+reset_delay = 5.84989489289e-10
+div_delay = -8.42122022386e-10
 lockdet_window = 2.8e-10
 band_vctrl = [0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
 band_freq = [
-  [460924376.255, 470340183.71, 480417446.711, 490505283.145, 500931834.567, 511637508.601, 522566271.172],
-  [473494164.068, 483166748.357, 493518826.629, 503881766.682, 514592658.758, 525590285.351, 536817084.289],
-  [489509084.498, 499508823.121, 510211038.147, 520924482.33, 531997647.265, 543367244.894, 554973766.129],
-  [505264128.893, 515585713.077, 526632383.146, 537690643.788, 549120202.936, 560855735.583, 572835817.315],
-  [523531798.193, 534226556.08, 545672615.111, 557130683.767, 568973475.114, 581133302.337, 593546520.243],
-  [536957294.114, 547926309.323, 559665892.108, 571417792.494, 583564281.434, 596035936.346, 608767479.914],
-  [554864122.132, 566198939.745, 578330022.361, 590473833.354, 603025391.917, 615912960.314, 629069084.316],
-  [565862757.882, 578764864.927, 591518375.878, 604655039.781, 618029874.344, 631278688.345, 644746036.423],
-  [589615072.712, 603058750.843, 616347595.5, 630035676.107, 643971924.682, 657776862.933, 671809508.315],
-  [598675457.013, 612325718.89, 625818768.027, 639717188.017, 653867589.475, 667884662.815, 682132942.371],
-  [616195586.021, 630245320.343, 644133241.124, 658438395.862, 673002906.261, 687430186.717, 702095439.599],
-  [630219559.554, 644589051.282, 658793046.761, 673423772.009, 688319755.585, 703075386.006, 718074404.859],
-  [649534998.287, 664344896.907, 678984227.024, 694063365.643, 709415892.425, 724623764.404, 740082484.365],
-  [661301693.683, 676379882.028, 691284411.925, 706636717.704, 722267364.228, 737750735.446, 753489498.898],
-  [677692128.513, 693144031.406, 708417971.707, 724150786.065, 740168839.873, 756035968.14, 772164818.567],
-  [690912517.858, 706665855.818, 722237759.499, 738277488.933, 754608022.256, 770784685.79, 787228177.148],
-  [722395931.037, 738867115.085, 755148597.28, 771919223.052, 788993904.028, 805907703.695, 823100489.962],
-  [722591062.476, 739066695.671, 755352575.772, 772127731.576, 789207024.713, 806125393.085, 823322823.417],
-  [736930402.452, 753732983.651, 770342046.232, 787450093.867, 804868314.239, 822122416.402, 839661118.322],
-  [751241042.934, 768369917.767, 785301515.994, 802741789.193, 820498258.454, 838087422.451, 855966712.923],
-  [768362825.232, 785882089.899, 803199581.763, 821037341.98, 839198504.786, 857188549.219, 875475332.495],
-  [779709962.764, 797487950.913, 815061186.49, 833162373.712, 851591739.515, 869847459.878, 888404301.306],
-  [794879956.284, 813003831.978, 830918971.446, 849372334.356, 868160260.871, 886771163.511, 905689045.81],
-  [807026848.584, 825427682.785, 843616590.975, 862351947.424, 881426980.084, 900322283.694, 919529258.046],
-  [828766622.891, 847663140.704, 866342023.619, 885582075.075, 905170952.976, 924575260.265, 944299634.117],
-  [835153402.365, 854195543.672, 873018372.908, 892406695.255, 912146532.231, 931700376.228, 951576753.337],
-  [850483874.766, 869875562.661, 889043912.688, 908788136.286, 928890327.083, 948803110.724, 969044348.049],
-  [862624424.172, 882292925.951, 901734901.743, 921760971.627, 942150118.647, 962347154.748, 982877333.168],
-  [879619370.288, 899675369.938, 919500380.712, 939920993.076, 960711835.718, 981306782.579, 1002241435.14],
-  [890711567.088, 911020477.375, 931095485.964, 951773606.813, 972826626.626, 993681280.369, 1014879923.58],
-  [902915696.364, 923502870.205, 943852937.534, 964814380.693, 986155859.515, 1007296254.34, 1028785351.83],
-  [912928177.312, 933743643.437, 954319373.761, 975513259.497, 997091395.131, 1018466216.94, 1040193608.19],
+  [429550879.916, 444541806.807, 459137248.227, 474036885.633, 489503781.495, 504796164.201, 520252136.754],
+  [435885924.286, 451097938.343, 465908634.284, 481028012.514, 496723015.164, 512240930.927, 527924849.171],
+  [445559518.632, 461109132.15, 476248521.12, 491703442.948, 507746764.001, 523609068.086, 539641058.737],
+  [455311890.598, 471201852.844, 486672611.578, 502465809.529, 518860285.541, 535069782.5, 551452680.11],
+  [466538789.021, 482820559.598, 498672790.111, 514855410.418, 531654134.859, 548263319.109, 565050179.654],
+  [475513368.967, 492108344.051, 508265516.218, 524759433.727, 541881307.067, 558809994.121, 575919775.344],
+  [485839088.042, 502794421.135, 519302444.47, 536154525.534, 553648198.418, 570944490.0, 588425808.188],
+  [495834232.126, 513138386.468, 529986028.569, 547184806.683, 565038376.054, 582690503.406, 600531463.909],
+  [505113680.003, 522741678.46, 539904621.133, 557425271.265, 575612966.954, 593595450.674, 611770301.522],
+  [515195959.954, 533175820.62, 550681342.794, 568551712.418, 587102442.108, 605443863.71, 623981492.17],
+  [525714142.727, 544061078.207, 561923991.153, 580159200.233, 599088659.533, 617804537.536, 636720628.134],
+  [538059289.972, 556837059.628, 575119440.632, 593782860.261, 613156832.925, 632312208.844, 651672498.874],
+  [537269908.119, 558688163.636, 579630242.06, 601091695.107, 622261985.175, 644140468.178, 664599783.098],
+  [548565609.494, 570434167.95, 591816538.041, 613729202.223, 635344581.94, 657683043.823, 678572500.666],
+  [559155344.84, 581446062.91, 603241207.037, 625576882.269, 647609534.134, 670379226.841, 691671942.32],
+  [568427638.53, 591087996.427, 613244562.436, 635950623.005, 658348635.267, 681495910.482, 703141716.231],
+  [595599599.144, 619343166.776, 642558860.278, 666350315.259, 689818996.62, 714072757.178, 736753275.072],
+  [618591866.489, 643252020.459, 667363922.474, 692073812.415, 716448468.522, 741638510.682, 765194577.404],
+  [645317991.5, 671043581.976, 696197233.394, 721974708.674, 747402466.417, 773680838.786, 798254640.17],
+  [669689733.239, 696386902.775, 722490532.815, 749241546.689, 775629635.234, 802900463.592, 828402344.386],
+  [695823240.776, 723562222.134, 750684502.122, 778479429.003, 805897268.007, 834232294.251, 860729342.749],
+  [717997600.659, 746620562.488, 774607170.027, 803287860.238, 831579445.611, 860817446.968, 888158898.26],
+  [744439906.86, 774116990.764, 803134284.819, 832871223.119, 862204726.685, 892519500.699, 920867878.792],
+  [764773105.552, 795260772.067, 825070627.617, 855619783.356, 885754485.18, 916897259.302, 946019928.509],
+  [790606121.997, 822123621.262, 852940414.011, 884521479.524, 915674091.421, 947868826.956, 977975221.122],
+  [823361370.84, 856184657.529, 888278207.043, 921167693.565, 953610975.401, 987139556.632, 1018493275.36],
+  [865293430.093, 899788337.593, 933516343.943, 968080822.693, 1002176372.49, 1037412493.7, 1070362991.24],
+  [910310871.628, 946600398.649, 982083126.0, 1018445843.76, 1054315236.24, 1091384539.09, 1126049307.23],
+  [947305539.587, 985069858.402, 1021994589.53, 1059835073.53, 1097162183.7, 1135737968.12, 1171811498.51],
+  [984882880.809, 1024145219.68, 1062534666.43, 1101876191.76, 1140683978.98, 1180789972.34, 1218294453.26],
+  [1025535032.47, 1066417968.65, 1106391983.11, 1147357374.28, 1187766996.67, 1229528410.14, 1268580930.81],
+  [1060991991.11, 1103288418.33, 1144644498.67, 1187026231.68, 1228832980.71, 1272038257.79, 1312440984.51],
 ]
 count_divide = 2
 duty_code = [
-  [47.891557314, 48.0732041335, 48.254850953, 48.4364977724, 48.6181445919, 48.7997914113, 48.9814382308, 49.1630850502, 49.3447318697, 49.479414311, 49.6140967524, 49.7487791937, 49.8834616351, 50.0181440764, 50.1528265177, 50.2875089591, 50.4221914004, 50.5349188824, 50.6476463644, 50.7603738464, 50.8731013284, 50.9858288104, 51.0985562924, 51.2112837745, 51.3240112565, 51.453501294, 51.5829913315, 51.7124813691, 51.8419714066, 51.9714614441, 52.1009514817, 52.2304415192],
-  [47.891557314, 48.0732041335, 48.254850953, 48.4364977724, 48.6181445919, 48.7997914113, 48.9814382308, 49.1630850502, 49.3447318697, 49.479414311, 49.6140967524, 49.7487791937, 49.8834616351, 50.0181440764, 50.1528265177, 50.2875089591, 50.4221914004, 50.5349188824, 50.6476463644, 50.7603738464, 50.8731013284, 50.9858288104, 51.0985562924, 51.2112837745, 51.3240112565, 51.453501294, 51.5829913315, 51.7124813691, 51.8419714066, 51.9714614441, 52.1009514817, 52.2304415192],
-  [47.891557314, 48.0732041335, 48.254850953, 48.4364977724, 48.6181445919, 48.7997914113, 48.9814382308, 49.1630850502, 49.3447318697, 49.479414311, 49.6140967524, 49.7487791937, 49.8834616351, 50.0181440764, 50.1528265177, 50.2875089591, 50.4221914004, 50.5349188824, 50.6476463644, 50.7603738464, 50.8731013284, 50.9858288104, 51.0985562924, 51.2112837745, 51.3240112565, 51.453501294, 51.5829913315, 51.7124813691, 51.8419714066, 51.9714614441, 52.1009514817, 52.2304415192],
-  [47.891557314, 48.0732041335, 48.254850953, 48.4364977724, 48.6181445919, 48.7997914113, 48.9814382308, 49.1630850502, 49.3447318697, 49.479414311, 49.6140967524, 49.7487791937, 49.8834616351, 50.0181440764, 50.1528265177, 50.2875089591, 50.4221914004, 50.5349188824, 50.6476463644, 50.7603738464, 50.8731013284, 50.9858288104, 51.0985562924, 51.2112837745, 51.3240112565, 51.453501294, 51.5829913315, 51.7124813691, 51.8419714066, 51.9714614441, 52.1009514817, 52.2304415192],
+  [48.2720128923, 48.3861104936, 48.5002080949, 48.6143056962, 48.7284032976, 48.8425008989, 48.9565985002, 49.0706961015, 49.1847937029, 49.3568848919, 49.5289760809, 49.7010672699, 49.873158459, 50.045249648, 50.217340837, 50.389432026, 50.5615232151, 50.6840222643, 50.8065213136, 50.9290203628, 51.0515194121, 51.1740184613, 51.2965175105, 51.4190165598, 51.541515609, 51.6795369614, 51.8175583137, 51.9555796661, 52.0936010184, 52.2316223708, 52.3696437231, 52.5076650755],
+  [48.2720128923, 48.3861104936, 48.5002080949, 48.6143056962, 48.7284032976, 48.8425008989, 48.9565985002, 49.0706961015, 49.1847937029, 49.3568848919, 49.5289760809, 49.7010672699, 49.873158459, 50.045249648, 50.217340837, 50.389432026, 50.5615232151, 50.6840222643, 50.8065213136, 50.9290203628, 51.0515194121, 51.1740184613, 51.2965175105, 51.4190165598, 51.541515609, 51.6795369614, 51.8175583137, 51.9555796661, 52.0936010184, 52.2316223708, 52.3696437231, 52.5076650755],
+  [48.2720128923, 48.3861104936, 48.5002080949, 48.6143056962, 48.7284032976, 48.8425008989, 48.9565985002, 49.0706961015, 49.1847937029, 49.3568848919, 49.5289760809, 49.7010672699, 49.873158459, 50.045249648, 50.217340837, 50.389432026, 50.5615232151, 50.6840222643, 50.8065213136, 50.9290203628, 51.0515194121, 51.1740184613, 51.2965175105, 51.4190165598, 51.541515609, 51.6795369614, 51.8175583137, 51.9555796661, 52.0936010184, 52.2316223708, 52.3696437231, 52.5076650755],
+  [48.2720128923, 48.3861104936, 48.5002080949, 48.6143056962, 48.7284032976, 48.8425008989, 48.9565985002, 49.0706961015, 49.1847937029, 49.3568848919, 49.5289760809, 49.7010672699, 49.873158459, 50.045249648, 50.217340837, 50.389432026, 50.5615232151, 50.6840222643, 50.8065213136, 50.9290203628, 51.0515194121, 51.1740184613, 51.2965175105, 51.4190165598, 51.541515609, 51.6795369614, 51.8175583137, 51.9555796661, 52.0936010184, 52.2316223708, 52.3696437231, 52.5076650755],
 ]
 delay_code = [
-  [-2.72763519854e-11, -2.56013194834e-11, -2.39262869813e-11, -2.22512544793e-11, -2.05762219772e-11, -1.89011894752e-11, -1.72261569731e-11, -1.55511244711e-11, -1.3876091969e-11, -1.21415804729e-11, -1.04070689768e-11, -8.67255748065e-12, -6.93804598452e-12, -5.20353448839e-12, -3.46902299226e-12, -1.73451149613e-12, 0.0, 1.68094217521e-12, 3.36188435042e-12, 5.04282652563e-12, 6.72376870084e-12, 8.40471087605e-12, 1.00856530513e-11, 1.17665952265e-11, 1.34475374017e-11, 1.49101534487e-11, 1.63727694957e-11, 1.78353855427e-11, 1.92980015897e-11, 2.07606176367e-11, 2.22232336837e-11, 2.36858497307e-11],
-  [-2.72763519854e-11, -2.56013194834e-11, -2.39262869813e-11, -2.22512544793e-11, -2.05762219772e-11, -1.89011894752e-11, -1.72261569731e-11, -1.55511244711e-11, -1.3876091969e-11, -1.21415804729e-11, -1.04070689768e-11, -8.67255748065e-12, -6.93804598452e-12, -5.20353448839e-12, -3.46902299226e-12, -1.73451149613e-12, 0.0, 1.68094217521e-12, 3.36188435042e-12, 5.04282652563e-12, 6.72376870084e-12, 8.40471087605e-12, 1.00856530513e-11, 1.17665952265e-11, 1.34475374017e-11, 1.49101534487e-11, 1.63727694957e-11, 1.78353855427e-11, 1.92980015897e-11, 2.07606176367e-11, 2.22232336837e-11, 2.36858497307e-11],
-  [-2.72763519854e-11, -2.56013194834e-11, -2.39262869813e-11, -2.22512544793e-11, -2.05762219772e-11, -1.89011894752e-11, -1.72261569731e-11, -1.55511244711e-11, -1.3876091969e-11, -1.21415804729e-11, -1.04070689768e-11, -8.67255748065e-12, -6.93804598452e-12, -5.20353448839e-12, -3.46902299226e-12, -1.73451149613e-12, 0.0, 1.68094217521e-12, 3.36188435042e-12, 5.04282652563e-12, 6.72376870084e-12, 8.40471087605e-12, 1.00856530513e-11, 1.17665952265e-11, 1.34475374017e-11, 1.49101534487e-11, 1.63727694957e-11, 1.78353855427e-11, 1.92980015897e-11, 2.07606176367e-11, 2.22232336837e-11, 2.36858497307e-11],
+  [-2.53223696878e-11, -2.35891034092e-11, -2.18558371306e-11, -2.0122570852e-11, -1.83893045734e-11, -1.66560382948e-11, -1.49227720163e-11, -1.31895057377e-11, -1.14562394591e-11, -1.00242095267e-11, -8.59217959432e-12, -7.16014966193e-12, -5.72811972954e-12, -4.29608979716e-12, -2.86405986477e-12, -1.43202993239e-12, 0.0, 1.81309106574e-12, 3.62618213148e-12, 5.43927319723e-12, 7.25236426297e-12, 9.06545532871e-12, 1.08785463945e-11, 1.26916374602e-11, 1.45047285259e-11, 1.62679195062e-11, 1.80311104865e-11, 1.97943014668e-11, 2.15574924471e-11, 2.33206834274e-11, 2.50838744077e-11, 2.6847065388e-11],
+  [-2.53223696878e-11, -2.35891034092e-11, -2.18558371306e-11, -2.0122570852e-11, -1.83893045734e-11, -1.66560382948e-11, -1.49227720163e-11, -1.31895057377e-11, -1.14562394591e-11, -1.00242095267e-11, -8.59217959432e-12, -7.16014966193e-12, -5.72811972954e-12, -4.29608979716e-12, -2.86405986477e-12, -1.43202993239e-12, 0.0, 1.81309106574e-12, 3.62618213148e-12, 5.43927319723e-12, 7.25236426297e-12, 9.06545532871e-12, 1.08785463945e-11, 1.26916374602e-11, 1.45047285259e-11, 1.62679195062e-11, 1.80311104865e-11, 1.97943014668e-11, 2.15574924471e-11, 2.33206834274e-11, 2.50838744077e-11, 2.6847065388e-11],
+  [-2.53223696878e-11, -2.35891034092e-11, -2.18558371306e-11, -2.0122570852e-11, -1.83893045734e-11, -1.66560382948e-11, -1.49227720163e-11, -1.31895057377e-11, -1.14562394591e-11, -1.00242095267e-11, -8.59217959432e-12, -7.16014966193e-12, -5.72811972954e-12, -4.29608979716e-12, -2.86405986477e-12, -1.43202993239e-12, 0.0, 1.81309106574e-12, 3.62618213148e-12, 5.43927319723e-12, 7.25236426297e-12, 9.06545532871e-12, 1.08785463945e-11, 1.26916374602e-11, 1.45047285259e-11, 1.62679195062e-11, 1.80311104865e-11, 1.97943014668e-11, 2.15574924471e-11, 2.33206834274e-11, 2.50838744077e-11, 2.6847065388e-11],
 ]
-interval_uncal = [4.23420220668e-10, 4.21324103424e-10, 4.26247697881e-10, 4.32263447155e-10]
-detector_gain = [0.0179998419529, 2159931196.07]
-comparator_offset = 5.5331235e-05
-comparator_sigma = 0.000796063067884
-bias_start = 1e-06
-ring_start = 2.88757427499e-08
+interval_uncal = [4.25970650842e-10, 4.24181380348e-10, 4.24096611186e-10, 4.23799574125e-10]
+detector_gain = [0.0179998449529, 2159931710.39]
+comparator_offset = 5.5331e-05
+comparator_sigma = 0.000796063066877
+bias_start = 1.13057583e-06
+ring_start = 2.74803938786e-08
 bias_tau = 0.0
 bias_tau_fast = 0.0
 detector_tau = 0.0
 source = "model bench at tt (schematic)"
+drift_band = 12
+drift_temp = 27.0
+drift_temps = [7.0, 27.0, 47.0]
+drift_freq = [603650576.864, 599976900.889, 596063151.898]
+drift_per_c = -0.000316154878414
+drift_per_c2 = 0.0
