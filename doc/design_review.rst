@@ -312,16 +312,17 @@ Findings of the review after the logic, the model and the corners
      - high
      - A fine port on nfet_01v8 and pfet_01v8 whose current per volt is a fixed fraction of the band
        current, and Icp a copy of the band current.
-     - ``make osc-tuning`` on the fine port of nfet_01v8 and pfet_01v8 (two amplifier loops and a
-       resistor ladder switched by the band bits): Kv near 600 MHz 126.6, 89.9 and 174.1 MHz/V at tt,
-       ss_hot and ff_cold, within -7.4%, +14.2% and +9.6% of its value at vmid over the vdd-scaled
-       window, but +19.4% on code 1 at ss_hot (schematic, on the third cut's first ring). Its follow
-       loop rang at 75 MHz at code 31 and 0.45 V at ff_cold, and the model bench's tuning runs still
-       saw the ring swing with its pole moved, so the port was taken out again and the cells keep the
-       native pair (pending rows device-set, kv-local and loop-sizing). A loop-gain analysis on a copy
-       then gave every loop at least 67.5 degrees with tails on the follow amplifier's pairs and
-       larger Miller capacitors, but the slower port reads Kv 25.2% off at ss_hot in the tuning
-       bench. Icp is a copy of the band current. Open.
+     - The fine port on nfet_01v8 and pfet_01v8 is in the cells: two amplifier loops and a
+       res_high_po ladder whose branches are switched as the three-segment dac's sources. Its current
+       per volt is 21.6 to 25.1% of the sum current per volt at codes 0, 16 and 31 at every corner,
+       within 1% of its value at vmid from vlow to vhigh, and every amplifier loop keeps at least
+       73.2 degrees (``make fine-loops``, schematic). Kv near 600 MHz is 141, 128 and 135 MHz/V at
+       tt, ss_hot and ff_cold (``signoff sim ... osc``), a spread of 1.10:1. The model bench's settled
+       tuning points on code 12 at tt lie within -1.8% and +2.7% of Kv at vmid from 0.6 to 1.2 V and
+       those on code 2 at ff_cold within -2.1% and +5.5%, but ``make osc-tuning``, whose 30 ns levels
+       read the port before it settles (about 10 ns time constant), reads 28.7, 31.8 and 17.3%
+       (doc/failures.rst). Icp is a copy of the band current. The cells are on the specification's
+       devices only. Open (pending row kv-local).
    * - 25
      - The ring alone gave 10.1 ps at ss_hot at 0.74 mW, so no bias chain could close the jitter row.
      - high
@@ -385,11 +386,11 @@ Findings of the review after the logic, the model and the corners
      - high
      - The window holds residual, drift, sag and 0.5% of margin at every corner, about ±5.5% at
        ss_hot.
-     - ``make osc-tuning``: after half a step, a count, 2.5% of drift and 0.5% of margin the band
-       nearest 600 MHz kept +2.77%, +0.52% and +5.97% of window at tt, ss_hot and ff_cold with the
-       fine port taken out again (schematic); it is not rerun on the native pair. The headroom deck
-       covers 383.1 to 675.2 MHz at ss_hot with 600 MHz on code 22 (``make osc-headroom``), but its
-       window is not measured. Open (pending row band-residual).
+     - ``make osc-tuning`` on the cells with the fine port on nfet_01v8 and pfet_01v8 and the
+       three-segment dac: after half a step, a count, 2.5% of drift and 0.5% of margin the band
+       nearest 600 MHz keeps +3.20%, +1.25% and +3.63% of window at tt, ss_hot and ff_cold
+       (schematic, the bench's 30 ns levels). The headroom deck's window is not measured on these
+       cells. Met on the schematic; the headroom deck open (pending row band-residual).
    * - 32
      - A fine port proportional to the band current with Icp from vdd/2 over a resistor still spread
        fn about 1.75:1.

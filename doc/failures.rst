@@ -903,3 +903,15 @@ Tuning bench: 30 ns levels read the fine port before it settles
   within -1.8% and +2.7% of the 142.1 MHz/V around vmid (python3 -m benches.model --corner tt
   --record, tests/cases/fit_tt.toml). The tuning bench's levels are not lengthened yet, because each
   run of it already takes 40 to 46 CPU minutes a corner on the whole loads.
+
+Bias: the held band over temperature on the merged oscillator
+  With the fine port on nfet_01v8 and pfet_01v8 and the phase restorers merged beside the
+  compensated ibp_osc and the three-segment dac, python3 -m benches.osc_temp --jobs 3 --first-code
+  12 --record held the band nearest 600 MHz to 1.16 and 4.19% at ss at 1.71 and 1.89 V, 1.39 and
+  2.12% at tt, 1.69 and 3.94% at ff, and 7.95 and 1.81% on the headroom deck at ss and tt
+  (schematic, 62.7 CPU minutes). tt now meets 2.5% at both supply ends, but ff at 1.89 V moved from
+  2.16 to 3.94%: at 1.89 V the ring rises 3.9% from -40 to 125 C at ff and falls 4.2% at ss, and at
+  1.71 V both stay within 1.7%, so the ring's own drift depends on the supply as well as the
+  process. One temperature coefficient of ibp_osc cannot hold both supply ends, and a share of the
+  compensation that follows vdd is the next step. The headroom deck at ss, whose extra capacitance
+  makes the ring lean on its current more, still rises 7.95%.

@@ -71,17 +71,17 @@ against 2e-15. A third attempt on a copy of the oscillator steered the dac bits 
 moved the chain to long, degenerated devices. It reached 1.8e-15 /Hz and 12.9 ps at tt, but its ring
 line rose to 10 ps, so it was not taken into the cells (`doc/failures.rst`).
 
-A held band still moves with temperature. ibp_osc is the beta multiplier's current, which rises
-about 43% from -40 to 125 °C, and the ring speeds up at a fixed current as well, so the band nearest
-600 MHz at vctrl = vmid drifts by tens of percent over the range (`make osc-temp`, which holds that band
-from -40 to 125 °C in 15 °C steps at ss, tt and ff at 1.71 and 1.89 V and on the headroom deck; see
-`signoff/pending`, row osc-temp, for the state of its record). A compensated reference was built on a
-copy of the bias: a Vgs/R current with a small share of the beta multiplier's and a cold-side
-curvature term. It held the band to 1.0 to 3.1% on the schematic, 5.2% at ss 1.89 V and 7.2% on the
-headroom deck at ss, against 2.5%. It was not taken into the cells, because with the temperature
-spread gone the process spread is no longer offset by it: at ff the lowest band ran near 645 MHz,
-and on the headroom deck at ss no band reached 600 MHz. The dac needs a wider range before that
-reference can go in (`doc/failures.rst`).
+A held band moves with temperature much less than on the second cut. ibp_osc is now mostly a Vgs/R
+current, with a 4% share of the beta multiplier's and a cold-side curvature term, and the band dac has
+three segments so that the bands still cover 600 MHz over the process spread that this reference no
+longer offsets. `make osc-temp` holds the band nearest 600 MHz at vctrl = vmid from -40 to 125 °C in
+15 °C steps: it moves by 1.16 and 4.19% at ss at 1.71 and 1.89 V, 1.39 and 2.12% at tt, 1.69 and
+3.94% at ff, and 7.95 and 1.81% on the headroom deck at ss and tt (this session's run on the cells,
+schematic, `doc/runs/osc_temp.txt`, plot below), against 2.5%. At 1.89 V the ring itself slows with
+temperature more than at 1.71 V, which one temperature coefficient cannot follow at both supply ends,
+so ss and ff at 1.89 V and the headroom deck at ss still miss (`signoff/pending`, row osc-temp).
+
+![Held band over temperature](doc/img/osc_temp.png)
 
 The oscillator also fails one start-up case. Released from a forced common-mode state with en already
 high, the third-cut ring settles at a balanced point at code 31 at tt and at both end codes at ss_hot,
