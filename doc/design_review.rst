@@ -298,12 +298,12 @@ Findings of the review after the logic, the model and the corners
      - high
      - ibp_osc mixes the beta multiplier's current with a Vgs/R current in the ratio that cancels the
        ring's own rise.
-     - ``make osc-temp`` holds the band nearest 600 MHz from -40 to 125 °C at three process corners,
-       both supply ends and on the headroom deck. It was run only on a copy with a compensated bias,
-       which held the band to 1.0 to 3.1% at most cases but 5.2% at ss 1.89 V and 7.2% on the headroom
-       deck at ss (schematic). That bias moved the bands out of the dac's range, because the process
-       spread is no longer offset by the temperature spread, so it is not in the cells. The logic
-       bench's temperature-ramp cases at each corner's fit take the model's new drift term. Open
+     - ``make osc-temp`` on the cells (compensated ibp_osc, three-segment dac, the fine port on
+       nfet_01v8 and pfet_01v8, phase restorers): the band nearest 600 MHz moves by 1.16 and 4.19% at
+       ss at 1.71 and 1.89 V, 1.39 and 2.12% at tt, 1.69 and 3.94% at ff, and 7.95 and 1.81% on the
+       headroom deck at ss and tt (schematic). The ring's own drift depends on the supply, so one
+       temperature coefficient misses at 1.89 V at ss and ff and on the headroom deck at ss. The
+       logic bench's temperature-ramp cases take the drift term of each corner's new fit. Open
        (pending rows osc-temp and seiq:spec:logic_bench).
    * - 24
      - The fine port added a fixed (vctrl - vmid)/230 kΩ, so Kv went as 1/(R·I_band) and Icp as 1/R:
