@@ -523,7 +523,10 @@ OFFSET_PARTNER = {"mp": "mn", "lp": "ln"}
 # At ff_cold every copy's shift against the clean one wanders by about 400 ppm over the reading, so
 # the inverter and latch devices take 20 mV, which moves the ring by about 1.5%; the starve devices
 # move it by 4% with 5 mV.
-OFFSET = {"mn": 20e-3, "ln": 20e-3, "sp": 5e-3, "sn": 5e-3}
+# The latch nfets take -20 mV: with +20 mV the stronger latch held its copy in a dc state from the
+# start at ss_hot on the cells with the phase restorers (code 18, 0.78 V), and the slope is the same
+# either way.
+OFFSET = {"mn": 20e-3, "ln": -20e-3, "sp": 5e-3, "sn": 5e-3}
 # The copies start from their operating point with a kick; at ff_cold the frequency shift still
 # moved by 20% between 15 and 40 ns, so the reading starts at 30 ns.
 OFFSET_READ = 30e-9

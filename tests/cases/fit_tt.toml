@@ -10,9 +10,9 @@ vmid = 0.9
 vlow = 0.55
 vhigh = 1.25
 icp = 0.00015257695
-r = 6417.36988354
-c1 = 5.54426879364e-11
-c2 = 1.22212950137e-12
+r = 6690.74932638
+c1 = 5.54426991906e-11
+c2 = 1.22213648195e-12
 updn_mismatch = 5.30879664327e-05
 reset_delay = 5.84989489289e-10
 div_delay = -8.42122022386e-10
