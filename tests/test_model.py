@@ -77,10 +77,15 @@ DRIFT = {"drift_band": 6, "drift_temp": 27.0, "drift_temps": [7.0, 27.0, 47.0],
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_fits_without_a_drift_term_fail_loudly(corner):
+def test_committed_fits_carry_a_drift_term(corner):
     fit = measured(corner)
+    fit.check()
+    assert fit.drift(fit.drift_temp) == 0.0
+
+
+def test_a_fit_without_a_drift_term_fails_loudly():
     with pytest.raises(DriftAbsent, match="no measured drift term"):
-        fit.drift(27.0)
+        typed().drift(27.0)
 
 
 def test_drift_term_known_answer_and_round_trip(tmp_path):
@@ -104,7 +109,7 @@ def test_plant_moves_the_bands_by_the_drift_term():
     plant.set_temperature(27.0)
     assert plant.ring.frequency(5, fit.vmid) == pytest.approx(before)
     with pytest.raises(DriftAbsent):
-        Plant(measured("tt")).set_temperature(30.0)
+        Plant(typed()).set_temperature(30.0)
 
 
 @pytest.mark.parametrize("changes, message", [
