@@ -10,9 +10,9 @@ vmid = 0.945
 vlow = 0.5775
 vhigh = 1.3125
 icp = 0.00015725885
-r = 5419.08750207
-c1 = 4.91860764217e-11
-c2 = 1.08754760354e-12
+r = 5649.16381041
+c1 = 4.91860966305e-11
+c2 = 1.08754919397e-12
 updn_mismatch = 6.54971087479e-05
 reset_delay = 4.60270887894e-10
 div_delay = -9.43350960695e-10
