@@ -318,8 +318,9 @@ Findings of the review after the logic, the model and the corners
        within 1% of its value at vmid from vlow to vhigh, and every amplifier loop keeps at least
        73.2 degrees (``make fine-loops``, schematic). Kv near 600 MHz is 141, 128 and 135 MHz/V at
        tt, ss_hot and ff_cold (``signoff sim ... osc``), a spread of 1.10:1. The model bench's settled
-       tuning points on code 12 at tt lie within -1.8% and +2.7% of Kv at vmid from 0.6 to 1.2 V and
-       those on code 2 at ff_cold within -2.1% and +5.5%, but ``make osc-tuning``, whose 30 ns levels
+       tuning points, 0.15 V apart, give slopes within -1.8% and +2.6% of Kv at vmid from 0.6 to
+       1.2 V on code 12 at tt, -3.6% and +4.4% on code 18 at ss_hot (+11.8% from 0.45 to 0.6 V,
+       which reaches below vlow) and -1.1% and +5.5% on code 2 at ff_cold, inside 15%, but ``make osc-tuning``, whose 30 ns levels
        read the port before it settles (about 10 ns time constant), reads 28.7, 31.8 and 17.3%
        (doc/failures.rst). Icp is a copy of the band current. The cells are on the specification's
        devices only. Open (pending row kv-local).
@@ -396,11 +397,13 @@ Findings of the review after the logic, the model and the corners
        fn about 1.75:1.
      - high
      - Icp a copy of the selected band current.
-     - Icp is six copies of iband, 1.5 times the band current (142.6, 139.2 and 155.7 µA near
-       600 MHz). With R 6.5 kΩ the model bench gives fn 1.03, 0.83 and 1.25 MHz and ζ 1.15, 1.23 and
-       1.04 at tt, ss_hot and ff_cold on the cells' native fine pair (clean-clone CI run), inside 0.8
-       to 1.25 but at its edges. The headroom deck's loop and the whole transistor step are not run.
-       Open (pending row loop-sizing).
+     - Icp is six copies of iband, 1.5 times the band current (152.6, 146.5 and 157.3 µA near
+       600 MHz at tt, ss_hot and ff_cold), and the fine port's current per volt is a fixed share of
+       the band current, so Kv is 143, 122 and 123 MHz/V and fn 1.12, 0.95 and 1.12 MHz, a spread of
+       1.17:1 (model bench, this session, schematic). ζ follows R·C1: 1.30, 1.47 and 0.98 with R
+       6.8 kΩ, which keeps ff_cold's peaking at 1.41 dB; ζ at tt and ss_hot is above 1.25. The
+       headroom deck's loop and the whole transistor step are not run. Open (pending row
+       loop-sizing).
    * - 33
      - A slow path in place of compensation leaves a wake after 40 °C about 14% off.
      - high

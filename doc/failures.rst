@@ -900,8 +900,9 @@ Tuning bench: 30 ns levels read the fine port before it settles
   of about 10 ns, so a level of 30 ns read over its last two periods still holds a few percent of
   the step before it. The model bench's tuning run, whose points wait 24 ns plus 250 ns a volt and
   pass its settling check, gives slopes of 139.6 to 145.9 MHz/V from 0.6 to 1.2 V on code 12 at tt,
-  within -1.8% and +2.7% of the 142.1 MHz/V around vmid (python3 -m benches.model --corner tt
-  --record, tests/cases/fit_tt.toml). The tuning bench's levels are not lengthened yet, because each
+  within -1.8% and +2.6% of the 142.1 MHz/V around vmid, -3.6% to +4.4% on code 18 at ss_hot
+  (+11.8% from 0.45 to 0.6 V) and -1.1% to +5.5% on code 2 at ff_cold (python3 -m benches.model
+  --record at each corner, tests/cases/fit_<corner>.toml). The tuning bench's levels are not lengthened yet, because each
   run of it already takes 40 to 46 CPU minutes a corner on the whole loads.
 
 Bias: the held band over temperature on the merged oscillator
@@ -915,3 +916,21 @@ Bias: the held band over temperature on the merged oscillator
   process. One temperature coefficient of ibp_osc cannot hold both supply ends, and a share of the
   compensation that follows vdd is the next step. The headroom deck at ss, whose extra capacitance
   makes the ring lean on its current more, still rises 7.95%.
+
+Model bench: the static run's operating point at ss_hot
+  On the merged oscillator the model bench's static run at ss_hot took 11.4 CPU minutes against
+  2.4 on the cut before (python3 -m benches.model --corner ss_hot --record): ngspice's operating
+  point failed through dynamic and true gmin stepping and source stepping, and the run went on
+  from a transient operating point. The run finished and its figures were read, but the deck's
+  pump copies, where the pump noise at ss_hot already read far below the pump's own thermal
+  noise (row jitter), are the first place to look. Not mended yet.
+
+Logic bench: a band drift past the fine window at ff_cold ends in band_err
+  With the fits of the merged oscillator, signoff sim signoff/seiq.toml logic --corner tt failed
+  band_drift_ff_cold: the kept band 3 lost lock at 8.00% of drift (the table's static room 7.96%),
+  and the new search ended in band_err instead of a lock. The table moves up by that drift, and at
+  ff_cold 600 MHz sits on code 2 at vmid, so after 8% every band at vmid lies above the target and
+  the search runs off the bottom of the dac. The compensated bias keeps the real drift at ff under
+  4% (make osc-temp), but the case drifts until lock is lost. The dac's base is to move down when
+  the bands are re-centred on the extracted ring, which also runs slower. The case stays in as a
+  listed miss.

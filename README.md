@@ -60,8 +60,13 @@ lock and keeping eight output cycles in every reference cycle.
 
 On the second cut the whole transistor loop took a 2% reference step at tt with fn 0.97 MHz and ζ 0.94
 (`make loop-step`), and the model bench gave fn 1.00, 0.75 and 1.22 MHz at the three corners. The
-third cut's pump copies the band current, and with R 6.5 kΩ the model bench gives fn 1.03, 0.83 and
-1.25 MHz and ζ 1.15, 1.23 and 1.04. The whole transistor step is not rerun on the third cut.
+third cut's pump copies the band current, and its fine port's current per volt is a fixed share of
+that current, so Kv near 600 MHz is 143, 122 and 123 MHz/V at tt, ss_hot and ff_cold and fn 1.12,
+0.95 and 1.12 MHz. ζ follows R·C1 alone: 1.30, 1.47 and 0.98 with R 6.8 kΩ, raised from 6.5 kΩ so that
+ff_cold's peaking (1.50 dB at 6.5 kΩ) stays under 1.5 dB (1.41 dB now; `python3 -m benches.model
+--record` at each corner, this session, schematic). ζ at tt and ss_hot is above the 1.25 that the loop
+was sized for (`signoff/pending`, row loop-sizing). The whole transistor step is not rerun on the third
+cut.
 
 On the second cut the jitter estimate took the ring's flicker and the bias noise through the ring's own response to a
 gate offset on each device group, which matches a transient of the whole ring within 1%. The ring
