@@ -934,3 +934,12 @@ Logic bench: a band drift past the fine window at ff_cold ends in band_err
   4% (make osc-temp), but the case drifts until lock is lost. The dac's base is to move down when
   the bands are re-centred on the extracted ring, which also runs slower. The case stays in as a
   listed miss.
+
+Model bench: a drift curvature carried far past its span at ff_cold
+  The ff_cold fit's drift term comes from the held band at -40, -20 and 0 C (593.0, 596.8 and
+  603.8 MHz on code 2), whose second difference of 5276 ppm keeps a curvature of 6.64 ppm/C^2. Over
+  -40 to 125 C that term moves the band by 21.2%, while make osc-temp, which ran the same corner's
+  process at 1.89 V over the whole range, found it within 3.94%. The logic bench's
+  temperature_ramp_ff_cold then lost lock at 62.5 C and did not lock again. The drift term should be
+  read over the range it is used on, or its curvature kept only inside the span it was read on; not
+  mended yet.
