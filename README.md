@@ -21,34 +21,36 @@ seiq is not signed off. Only `SIGNOFF PASS` from `signoff run` is a sign-off, an
 met, with the parts not built yet, are listed in `signoff/pending` with their reasons.
 
 The oscillator is in its third cut: the ring at 4.5 times the second cut's devices, node capacitance
-and current, a steered, degenerated dac, the pump's current a copy of the band current, and the loop
-filter resized for it. Every figure in the table comes from the clean-clone CI run of this session
-(`bash .ci/run`, 6466 s), unless it names another run. The band, pump, cold-start and loop rows are
-met at every corner where they are judged. At ff_cold the loop bench stops on its own ten-cycle
-check, so its rows there stand in `signoff/pending` with the figures it printed before the stop, and
-the calibrated duty misses its row at ff_cold, where the ring's own duty is about 46%.
+and current, phase restorers on its outputs, a temperature-compensated ibp_osc with a three-segment
+steered dac, a fine port on nfet_01v8 and pfet_01v8 whose current per volt follows the band current,
+the pump's current a copy of the band current, and the loop filter resized for it. The figures below
+come from this session's runs on the schematic: `signoff sim signoff/seiq.toml osc` at each corner,
+the model bench at each corner through make model-fit's command, `signoff sim ... loop --corner tt`
+(with R 6.5 kΩ, before R went to 6.8 kΩ), and the pdcp and cal benches of a clean-clone `bash .ci/run`
+of this session, which had not finished its loop and model benches when the session closed. The loop
+rows at ss_hot and ff_cold therefore stand in `signoff/pending`.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
 model. None is from an extracted layout.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Band coverage, low end (MHz) | ≤ 570 | 458.4 | 535.9 | 419.5 | schematic, `osc` bench |
-| Band coverage, high end (MHz) | ≥ 630 | 1018.2 | 1013.3 | 1055.9 | schematic, `osc` bench |
-| Overlap of neighbouring bands (%) | ≥ 33.34 | 85.2 | 81.0 | 87.3 | schematic, `osc` bench |
-| Static phase error (ps) | ≤ 150 | 24.5 | 26.6 | 30.8 | schematic, `pdcp` bench |
-| Lock: phase error (ps), frequency (ppm), start (ps) | 300, 100, ≥ 1000 | 26.2, 9.4, 3669 | 35.1, 24.0, 4542 | 27.1, 1.0, 2493 (not judged) | schematic, `loop` bench's settling run; at ff_cold the bench then stops on its ten-cycle check (`signoff/pending`) |
-| Power in lock (mW) | ≤ 16 | 8.73 | (8.26) | (9.30) | schematic, the `loop` bench's ten cycles on the whole transistor deck; judged at tt |
-| Model against transistors on a 2% step (%) | ≤ 20 | 10.8 | 12.3 | 5.3 (not judged) | schematic and model, `loop` bench |
-| Cold start (µs) | ≤ 30 | 22.48 | 21.31 | 20.19 | model, `model` bench (logic in Icarus around the fitted loop) |
-| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 13.97 | 14.50 | 14.22 | model estimate, `model` bench: ring 2.41, 2.70 and 1.87, bias chain 13.64, 14.25 and 13.98, pump 1.81 (tt), R 0.27, trim and obuf 0.02 |
-| Reference spur (dBc), stretch | ≤ −35 | −134.6 | −126.3 | −136.1 | model estimate, `model` bench; from vctrl's ripple in the ten transistor cycles −51.9, −44.7 and −52.4 |
-| Closed-loop peaking (dB), stretch | ≤ 1.5 | 1.10 | 1.00 | 1.28 | model, `model` bench |
-| Bandwidth (MHz) and damping, reported | | 3.10, 1.15 (fn 1.03) | 2.63, 1.23 (fn 0.83) | 3.43, 1.04 (fn 1.25) | model, `model` bench |
-| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.91 | 1.69 | 2.73 (7 samples) | schematic with mismatch, `cal` bench from the ring's own phases; one ff_cold sample stops on the bench's repeat check |
-| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.42 | 0.53 | missed (up to 1.95) | schematic with mismatch, `cal` bench |
+| Band coverage, low end (MHz) | ≤ 570 | 422.7 | 366.7 | 509.7 | schematic, `osc` bench |
+| Band coverage, high end (MHz) | ≥ 630 | 1291.7 | 1050.4 | 1661.7 | schematic, `osc` bench |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 70.5 | 71.4 | 68.6 | schematic, `osc` bench |
+| Static phase error (ps) | ≤ 150 | 24.5 | 27.8 | 31.5 | schematic, `pdcp` bench (clean-clone CI run) |
+| Lock: phase error (ps), frequency (ppm), start (ps) | 300, 100, ≥ 1000 | 22.1, 4.8, 4149 | not run to the end | not run to the end | schematic, `loop` bench (tt with R 6.5 kΩ) |
+| Power in lock (mW) | ≤ 16 | 9.24 | | | schematic, the `loop` bench's ten cycles on the whole transistor deck (R 6.5 kΩ) |
+| Model against transistors on a 2% step (%) | ≤ 20 | 6.9 | | | schematic and model, `loop` bench (R 6.5 kΩ) |
+| Cold start (µs) | ≤ 30 | 20.56 | 21.63 | 20.67 | model, `model` bench (logic in Icarus around the fitted loop) |
+| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 13.27 | 13.12 | 17.35 | model estimate, `model` bench: ring 2.75, 3.02 and 3.57, bias chain 12.84, 12.76 and 16.88, pump 1.88 (tt), R 0.24 to 0.32, trim and obuf 0.02 |
+| Reference spur (dBc), stretch | ≤ −35 | −136.0 | −122.3 | −138.6 | model estimate, `model` bench; from vctrl's ripple in the ten transistor cycles −48.5 at tt (R 6.5 kΩ) |
+| Closed-loop peaking (dB), stretch | ≤ 1.5 | 0.92 | 0.76 | 1.41 | model, `model` bench |
+| Bandwidth (MHz) and damping, reported | | 3.76, 1.30 (fn 1.12) | 3.68, 1.47 (fn 0.95) | 2.91, 0.98 (fn 1.12) | model, `model` bench |
+| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.97 | 1.29 | 0.80 | schematic with mismatch, `cal` bench from the ring's own phases (clean-clone CI run) |
+| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.29 | 0.53 | 0.59 | schematic with mismatch, `cal` bench (clean-clone CI run) |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 3, 0 | | | model (RTL in Icarus around the loop model); the three failures are the temperature-ramp cases, which miss on the third cut's fits too (`signoff/pending`) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 2, 0 | | | model (RTL in Icarus around the loop model, `signoff sim ... logic`); the failures are band_drift_ff_cold and temperature_ramp_ff_cold (`signoff/pending`) |
 
 The reference spur read from vctrl's component at f_ref in the ten transistor cycles is far above the
 model's estimate, which counts only the pump's up/dn mismatch and reset overlap (review finding 28).
@@ -97,10 +99,11 @@ model with a ring that starts only after en is cycled (`ring_restart`) and one t
 (`ring_never_starts`, which ends in band_err). The circuit case itself stays open.
 
 The third cut's ring is the second cut's scaled 4.5 times in every device and node. In the model
-bench its own line of the jitter estimate is 2.41, 2.70 and 1.87 ps at tt, ss_hot and ff_cold, and the
-bias chain's 13.64, 14.25 and 13.98 ps, so the chain is what keeps the row from 10 ps. It gives 5.3e-15,
-6.3e-15 and 4.9e-15 /Hz of S_I/I² at a stage at 1 MHz (`make bias-noise`) against 8e-16, most of it
-the sum diode's thermal noise (`doc/failures.rst`, jitter attempt four).
+bench its own line of the jitter estimate is 2.75, 3.02 and 3.57 ps at tt, ss_hot and ff_cold, and the
+bias chain's 12.84, 12.76 and 16.88 ps, so the chain is what keeps the row from 10 ps. Before the merge
+of this session it gave 5.3e-15, 6.3e-15 and 4.9e-15 /Hz of S_I/I² at a stage at 1 MHz (`make
+bias-noise`, not rerun on the merged oscillator) against 8e-16, most of it the sum diode's thermal
+noise (`doc/failures.rst`, jitter attempt four).
 
 ## Blocks
 
