@@ -24,11 +24,10 @@ The oscillator is in its third cut: the ring at 4.5 times the second cut's devic
 and current, phase restorers on its outputs, a temperature-compensated ibp_osc with a three-segment
 steered dac, a fine port on nfet_01v8 and pfet_01v8 whose current per volt follows the band current,
 the pump's current a copy of the band current, and the loop filter resized for it. The figures below
-come from a clean-clone `bash .ci/run` of this session at tt and ss_hot (osc, pdcp, cal, model, and
-the loop bench at tt), and at ff_cold from `signoff sim signoff/seiq.toml osc` and the model bench run
-through make model-fit's command, because that CI run had not finished its ff_cold model and loop
-benches, nor the loop bench at ss_hot, when the session closed. Those loop rows therefore stand in
-`signoff/pending`.
+come from a clean-clone `bash .ci/run` of this session (6231 s, exit 0, SIGNOFF OPEN). The band,
+pump, calibration, cold-start, peaking and spur rows are met at every corner, and the loop rows at tt.
+At ss_hot and ff_cold the loop bench stops on its own ten-cycle checks, so its rows there stand in
+`signoff/pending` with the figures it printed before the stop.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
 model. None is from an extracted layout.
@@ -39,14 +38,14 @@ model. None is from an extracted layout.
 | Band coverage, high end (MHz) | ≥ 630 | 1291.7 | 1050.4 | 1661.7 | schematic, `osc` bench |
 | Overlap of neighbouring bands (%) | ≥ 33.34 | 70.5 | 71.4 | 68.6 | schematic, `osc` bench |
 | Static phase error (ps) | ≤ 150 | 24.5 | 27.8 | 31.5 | schematic, `pdcp` bench (clean-clone CI run) |
-| Lock: phase error (ps), frequency (ppm), start (ps) | 300, 100, ≥ 1000 | 22.3, 5.2, 4149 | not run to the end | not run to the end | schematic, `loop` bench (clean-clone CI run) |
+| Lock: phase error (ps), frequency (ppm), start (ps) | 300, 100, ≥ 1000 | 22.3, 5.2, 4149 | 28.1, 12.7, 5287 (not judged) | 27.1, 1.0, 2229 (not judged) | schematic, `loop` bench's settling run (clean-clone CI run); at ss_hot and ff_cold the bench then stops on its ten-cycle checks (`signoff/pending`) |
 | Power in lock (mW) | ≤ 16 | 9.24 | | | schematic, the `loop` bench's ten cycles on the whole transistor deck (clean-clone CI run) |
-| Model against transistors on a 2% step (%) | ≤ 20 | 2.3 | | | schematic and model, `loop` bench (clean-clone CI run) |
-| Cold start (µs) | ≤ 30 | 20.56 | 21.68 | 20.67 | model, `model` bench (logic in Icarus around the fitted loop) |
-| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 13.21 | 13.03 | 17.35 | model estimate, `model` bench: ring 2.73, 3.00 and 3.57, bias chain 12.78, 12.67 and 16.88, pump 1.88 (tt), R 0.24 to 0.32, trim and obuf 0.02 |
-| Reference spur (dBc), stretch | ≤ −35 | −135.6 | −122.1 | −138.6 | model estimate, `model` bench; from vctrl's ripple in the ten transistor cycles −48.8 at tt |
-| Closed-loop peaking (dB), stretch | ≤ 1.5 | 0.91 | 0.75 | 1.41 | model, `model` bench |
-| Bandwidth (MHz) and damping, reported | | 3.79, 1.31 (fn 1.12) | 3.73, 1.48 (fn 0.96) | 2.91, 0.98 (fn 1.12) | model, `model` bench |
+| Model against transistors on a 2% step (%) | ≤ 20 | 2.3 | 17.6 (not judged) | 0.04 (not judged) | schematic and model, `loop` bench (clean-clone CI run) |
+| Cold start (µs) | ≤ 30 | 20.56 | 21.68 | 20.99 | model, `model` bench (logic in Icarus around the fitted loop) |
+| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 13.21 | 13.03 | 17.46 | model estimate, `model` bench: ring 2.73, 3.00 and 3.64, bias chain 12.78, 12.67 and 16.99, pump 1.88 (tt), R 0.24 to 0.32, trim and obuf 0.02 |
+| Reference spur (dBc), stretch | ≤ −35 | −135.6 | −122.1 | −139.0 | model estimate, `model` bench; from vctrl's ripple in the ten transistor cycles −48.8 at tt |
+| Closed-loop peaking (dB), stretch | ≤ 1.5 | 0.91 | 0.75 | 1.42 | model, `model` bench |
+| Bandwidth (MHz) and damping, reported | | 3.79, 1.31 (fn 1.12) | 3.73, 1.48 (fn 0.96) | 2.88, 0.97 (fn 1.11) | model, `model` bench |
 | I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.97 | 1.29 | 0.80 | schematic with mismatch, `cal` bench from the ring's own phases (clean-clone CI run) |
 | Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.29 | 0.53 | 0.59 | schematic with mismatch, `cal` bench (clean-clone CI run) |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
