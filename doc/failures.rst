@@ -943,3 +943,13 @@ Model bench: a drift curvature carried far past its span at ff_cold
   temperature_ramp_ff_cold then lost lock at 62.5 C and did not lock again. The drift term should be
   read over the range it is used on, or its curvature kept only inside the span it was read on; not
   mended yet.
+
+Loop bench: a cycle slip in the ten transistor cycles at ss_hot
+  In the clean-clone CI run of this session the loop bench at ss_hot, on the merged oscillator with
+  R 6.8 kohm, counted 8, 8, 9, 8, 8, 8, 7, 8, 8, 8 output cycles per reference cycle in its ten
+  cycles on the whole transistor deck, and stopped on its check of eight. Its settling run had met
+  every loop row before (28.1 ps, 12.7 ppm, a 5287 ps start, 17.6% against the model), and the
+  ten cycles' first C1 step moved with the start error (+0.05 mV). A ninth edge in one cycle and a
+  seventh in a later one look like an edge counted across the reference edge rather than a lost
+  lock, but the waveform was not read in this session. At ff_cold the bench stopped on the first
+  cycle's C1 step again (-0.005 mV against a 216 ps start error), as on the cut before.
