@@ -515,7 +515,7 @@ OFFSET_GROUPS = {"mn": ("XMNA", "XMNB"), "mp": ("XMPA", "XMPB"), "ln": ("XLNA", 
                  "lp": ("XLPA", "XLPB"), "sp": ("XSP",), "sn": ("XSN",)}
 OFFSET_RUNS = ["mn", "ln", "sp", "sn"]
 # instance names in benches/model_offset.spice: the clean copy, then one a run
-OFFSET_COPIES = ["xclean", "xmn", "xln", "xsp", "xsn"]
+OFFSET_COPIES = ["xclean"] + [f"x{group}" for group in OFFSET_RUNS]
 # The pfets' flicker at the gate is about a fiftieth of the nfets', so the inverter and latch pfets
 # take their nfet partner's response instead of a copy of the ring each (at tt, band 7, the copies
 # gave 0.90 and 0.44 /V against 0.69 and 0.53 /V, and the pfets' share of the ring's flicker 1.5%).
@@ -568,7 +568,7 @@ def offset_stimulus(code, vctrl, vdd, period, netlist_text):
     lines = [offset_cells(netlist_text), ".param " + " ".join(f"offset_{g}={OFFSET[g]}" for g in OFFSET_RUNS),
              f"vctrl vctrl 0 {vctrl:.5f}", f"ven en 0 {vdd}"]
     lines += [f"vband{bit} band{bit} 0 {vdd * ((code >> bit) & 1)}" for bit in range(5)]
-    # the start kick goes on the ring node under i; i itself is the restorer's output
+    # the start kick goes on the ring node ri; i itself is a restorer's output, driven from rib
     lines += [f"istart{k} 0 {copy}.xosc.ri pulse(0 {START_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)"
               for k, copy in enumerate(OFFSET_COPIES)]
     lines.append(f".tran {step:.4e} {OFFSET_STOP:.4e} 0 {step:.4e}")
