@@ -329,11 +329,12 @@ Findings of the review after the logic, the model and the corners
      - high
      - The ring scaled in width, capacitance and current, the unfiltered bias devices' area with it.
      - The ring is the second cut's scaled 4.5 times in every device and node (``signoff sim
-       ... osc``: 3.78 mW near 600 MHz at tt). ``make bias-noise`` gives 5.3e-15, 6.3e-15 and 4.9e-15
-       /Hz of S_I/I² at a stage at 1 MHz against 8e-16. The jitter row's fourth attempt reads 13.97,
-       14.50 and 14.22 ps at tt, ss_hot and ff_cold, with the ring's line at 2.41, 2.70 and 1.87 ps
-       and the bias chain's at 13.64, 14.25 and 13.98 ps (model estimate on the schematic, the
-       clean-clone CI run). Open (pending rows jitter and bias-noise).
+       ... osc``: 4.32 mW near 600 MHz at tt with the phase restorers and the dumped dac). ``make
+       bias-noise`` gave 5.3e-15, 6.3e-15 and 4.9e-15 /Hz of S_I/I² at a stage at 1 MHz against 8e-16
+       before the merge and is not rerun on it. The jitter row reads 13.21, 13.03 and 17.46 ps at tt,
+       ss_hot and ff_cold, with the ring's line at 2.73, 3.00 and 3.64 ps and the bias chain's at
+       12.78, 12.67 and 16.99 ps (model estimate on the schematic, this session's clean-clone CI
+       run). Open (pending rows jitter and bias-noise).
    * - 26
      - The band search counted div8's ÷2 tap, which existed only in the co-simulation: as netlisted the
        chip could not find a band.
@@ -355,23 +356,22 @@ Findings of the review after the logic, the model and the corners
      - medium
      - The spur is also read from vctrl's ripple at f_ref in the ten transistor cycles in lock.
      - The loop bench's ten transistor cycles print ten_spur_dbc from vctrl's ripple at f_ref beside
-       the model's spur_model_dbc: -51.9, -44.7 and -52.4 dBc at tt, ss_hot and ff_cold against the
-       model's -136.9, -126.3 and -136.1 (clean-clone CI run). Both meet -35 dBc, but the model's
-       estimate leaves out most of what the transistors show. Open.
+       the model's spur_model_dbc: -48.8, -40.0 and -57.7 dBc at tt, ss_hot and ff_cold against the
+       model's -135.6, -122.1 and -139.0 (this session's clean-clone CI run; at ss_hot and ff_cold
+       the bench stopped on its ten-cycle checks after printing them). Both meet -35 dBc, but the
+       model's estimate leaves out most of what the transistors show. Open.
    * - 29
      - The cal bench drove the trims from clean phases, leaving out about 2.4° of the ring's own
        spacing error with its real loads.
      - medium
      - The cal bench starts from the phases that the ring with its loads gives at the corner.
      - The cal bench first runs the ring with its trims, obufs, loads, divider and lock detector at the
-       corner's preset band with the sample's mismatch, and drives the trims with those phases (at tt
-       without mismatch the ring gives intervals of 89.2, 89.2, 90.1 and 91.5°). At tt every sample
-       meets both rows (spacing at most 0.91°, duty at most 0.42%), but at ff_cold the calibrated duty
-       reads 1.48 to 1.95% in six samples against 1.5%, because the ring's own duty there is about 46%
-       and every duty code ends at 31, and one sample stops on the bench's repeat check. ss_hot
-       meets both rows in all eight samples (spacing at most 1.69°, duty at most 0.53%; schematic
-       with mismatch, clean-clone CI run). Open (pending rows duty_error, iq_spacing_error and
-       trim-duty-range).
+       corner's preset band with the sample's mismatch, and drives the trims with those phases. With
+       the phase restorers on the ring's outputs every sample at every corner meets both rows:
+       spacing at most 0.97, 1.29 and 0.80° and duty at most 0.29, 0.53 and 0.59% at tt, ss_hot and
+       ff_cold (schematic with mismatch, this session's clean-clone CI run), ff_cold sample 5
+       included. The uncalibrated duty reaches 2.33% at tt and one tt duty code ends at 0. Met;
+       the trim's range stays open (pending row trim-duty-range).
    * - 30
      - If the logic's clock-tree delay exceeds lockdet's clear path (0.7 to 0.9 ns), a miss is cleared
        before it is read.
@@ -423,5 +423,5 @@ Findings of the review after the logic, the model and the corners
      - A CPU budget for each new bench, faults on the shortest run, CI prints its CPU time.
      - CI prints its CPU time beside its wall time, the model bench and ``make loop`` print each
        stage with its CPU time, and each new run has its time in doc/runs/timing.txt. The model, loop
-       and pdcp benches run their independent decks side by side. The clean-clone CI run took 6466 s
-       and 613 CPU minutes, against 60 minutes. Open (pending row model-time).
+       and pdcp benches run their independent decks side by side. This session's clean-clone CI run
+       took 6231 s and 777 CPU minutes, against 60 minutes. Open (pending row model-time).

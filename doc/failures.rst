@@ -953,3 +953,13 @@ Loop bench: a cycle slip in the ten transistor cycles at ss_hot
   seventh in a later one look like an edge counted across the reference edge rather than a lost
   lock, but the waveform was not read in this session. At ff_cold the bench stopped on the first
   cycle's C1 step again (-0.005 mV against a 216 ps start error), as on the cut before.
+
+Model bench: start kicks on the restorers' outputs, and a latch copy held at ss_hot
+  After the phase restorers were merged, python3 -m benches.model --corner ss_hot stopped in its
+  gate-offset run with no rising edges between 30 and 60 ns. The start kicks of that run and of the
+  impulse-sensitivity run still went on i, which is now a restorer's output, so they no longer
+  moved the ring; the kicks now go on the ring node ri of each copy. The run stopped again after
+  that fix: the copy with +20 mV on its latch nfets stayed in a dc state from the start (its i held
+  at 6 mV), while the clean copy and the other three ran. The latch nfets now take -20 mV, which
+  gives the same slope, and the ss_hot run then passed (python3 -m benches.model --corner ss_hot
+  --record, this session).
