@@ -48,7 +48,7 @@ loop-swap:
 # point of the loop bench's fit run at tt (band 6) and the reference shifted by the divider's
 # latency there less one reference period
 loop-step:
-	$(PYTHON) -m benches.loop --corner tt --vctrl 0.912 --phase-ps 74 --settle-cycles 40 \
+	$(PYTHON) -m benches.loop --corner tt --vctrl 0.892 --phase-ps 25 --settle-cycles 40 \
 	    --step-cycles 100 --plot doc/img/step_tt.png --record
 
 # the band table on the loads cut to what moves, each code compared with the whole loads' table
@@ -64,11 +64,11 @@ osc-bands-whole:
 osc-frontcap:
 	$(PYTHON) -m benches.osc --front-caps --record
 
-# the four bands around 600 MHz at each corner (doc/runs/osc_tuning_<corner>.txt)
+# the band nearest 600 MHz and its two neighbours at each corner (doc/runs/osc_tuning_<corner>.txt)
 osc-tuning:
-	$(PYTHON) -m benches.osc_tuning --corner tt --codes 11,12,13,14 --record --plot doc/img/tuning_tt.png
-	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 16,17,18,19 --record
-	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 1,2,3,4 --record
+	$(PYTHON) -m benches.osc_tuning --corner tt --codes 11,12,13 --jobs 3 --record --plot doc/img/tuning_tt.png
+	$(PYTHON) -m benches.osc_tuning --corner ss_hot --codes 16,17,18 --jobs 3 --record
+	$(PYTHON) -m benches.osc_tuning --corner ff_cold --codes 1,2,3 --jobs 3 --record
 
 # loop gain and phase margin of the fine port's two amplifier loops, codes 0, 16 and 31 at 0.45 V,
 # vmid and 1.35 V, at three corners, with the ring's current per volt from a dc sweep
@@ -82,6 +82,8 @@ fine-step:
 # every ring node's capacitance raised to model an extraction ratio of 0.6
 osc-headroom:
 	$(PYTHON) -m benches.osc --corner ss_hot --extraction 0.6 --record
+	$(PYTHON) -m benches.loop_sizing --corner ss_hot --tuning doc/runs/osc_headroom_ss_hot.txt \
+	    --name headroom_ss_hot --record
 
 # the band nearest 600 MHz held from -40 to 125 C at ss, tt and ff at 1.71 and 1.89 V, and on the
 # headroom deck

@@ -90,10 +90,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--record", action="store_true")
+    parser.add_argument("--tuning", type=Path, help="the record that gives code_600 and Kv (default: "
+                        "the corner's osc tuning record)")
+    parser.add_argument("--name", help="the record's name after loop_sizing_ (default: the corner)")
     args = parser.parse_args(argv)
 
-    folder = kit.ROOT / "build" / "runs" / f"loop_sizing_{args.corner}"
-    tuning = RECORDS / f"osc_tuning_{args.corner}.txt"
+    label = args.name or args.corner
+    folder = kit.ROOT / "build" / "runs" / f"loop_sizing_{label}"
+    tuning = (kit.ROOT / args.tuning).resolve() if args.tuning else RECORDS / f"osc_tuning_{args.corner}.txt"
     try:
         code, kv = tuning_figures(tuning.read_text())
         header, netlist = kit.bench_inputs(args.corner, CELLS, workdir=folder)
@@ -114,8 +118,8 @@ def main(argv=None):
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     if args.record:
-        lines = [f"loop sizing at {args.corner}",
-                 f"command: python3 -m benches.loop_sizing --corner {args.corner} --record",
+        command = " ".join(["python3 -m benches.loop_sizing"] + (sys.argv[1:] if argv is None else argv))
+        lines = [f"loop sizing at {args.corner}", f"command: {command}",
                  "source: schematic (transistor netlist with estimated wire loads)",
                  f"Kv: {tuning.relative_to(kit.ROOT)} at code {code}; Icp: mean of up and dn at vmid, each "
                  "pump fed by its own osc's iband at that code (operating point)",
@@ -123,7 +127,7 @@ def main(argv=None):
                  f"and 20 fF of wire, {Z_FREQS[0]:g} to {Z_FREQS[1]:g} Hz",
                  f"fn = sqrt(Icp Kv / (N C1)) / 2 pi with N = {N} and Kv in Hz/V; zeta = R C1 omega_n / 2", ""]
         lines += [f"{name} = {value:.4g}" for name, value in values.items()]
-        (RECORDS / f"loop_sizing_{args.corner}.txt").write_text("\n".join(lines) + "\n")
+        (RECORDS / f"loop_sizing_{label}.txt").write_text("\n".join(lines) + "\n")
     return 0
 
 

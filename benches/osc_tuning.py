@@ -2,6 +2,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +13,8 @@ from seiq.model import PUMP_WINDOW
 
 LEVELS = np.round(0.45 + 0.1 * np.arange(10), 3)
 START = 60e-9
-SEGMENT = 30e-9
+SEGMENT = 80e-9
+EARLY = 30e-9
 COUNT_PCT = 0.2
 DRIFT_PCT = 2.5
 MARGIN_PCT = 0.5
@@ -20,16 +22,23 @@ KV_SPREAD = 0.15
 
 
 def curve(time, wave, vdd):
-    """Frequency (MHz) at each level of the staircase."""
+    """Frequency (MHz) at the end of each level of the staircase, and at EARLY after its step."""
     edges = measure.crossings(time, wave, vdd / 2, "rise")
-    freqs = []
+    freqs, early = [], []
     for k, level in enumerate(LEVELS):
-        freq, drift = osc.segment_frequency(edges, START + k * SEGMENT, START + (k + 1) * SEGMENT,
-                                            f"vctrl {level:.2f} V")
+        begin = START + k * SEGMENT
+        freq, drift = osc.segment_frequency(edges, begin, begin + SEGMENT, f"vctrl {level:.2f} V")
         if drift > osc.DRIFT_MAX:
             raise osc.MeasureFailure(f"vctrl {level:.2f} V: the period drifts by {100 * drift:.2f}%")
         freqs.append(freq / 1e6)
-    return np.array(freqs)
+        early.append(osc.segment_frequency(edges, begin, begin + EARLY, f"vctrl {level:.2f} V, early")[0] / 1e6)
+    return np.array(freqs), np.array(early)
+
+
+def unsettled_pct(freqs, early):
+    """The largest share of a level's step still to come EARLY after the step, in %."""
+    steps = np.diff(freqs)
+    return float(100 * np.max(np.abs((freqs[1:] - early[1:]) / steps)))
 
 
 def local_kv(freqs):
@@ -92,13 +101,16 @@ def record(path, corner, command, curves, per_code, values, vmid):
              "source: schematic (transistor netlist with estimated wire loads)",
              "deck: benches/osc_tuning.spice with benches/osc_ring.spice and the whole loads of "
              "benches/osc_loads.spice; "
-             f"each level held 30 ns, frequency over its last {osc.MEASURED_CYCLES} periods", f"vmid = {vmid:g} V", "",
+             f"each level held {SEGMENT * 1e9:.0f} ns, frequency over its last {osc.MEASURED_CYCLES} periods; "
+             f"unsettled_pct is the largest share of a level's step still to come {EARLY * 1e9:.0f} ns "
+             "after the step", f"vmid = {vmid:g} V", "",
              "vctrl_V  " + "  ".join(f"code{c:<3d}MHz" for c in curves)]
     for k, level in enumerate(LEVELS):
         lines.append(f"{level:7.2f}  " + "  ".join(f"{curves[c][k]:10.2f}" for c in curves))
-    lines += ["", "code  kv_vmid_MHz/V  kv_low_MHz/V  kv_dev_pct  f_vmid_MHz"]
+    lines += ["", "code  kv_vmid_MHz/V  kv_low_MHz/V  kv_dev_pct  f_vmid_MHz  unsettled_pct"]
     for c, fig in per_code.items():
-        lines.append(f"{c:4d}  {fig['kv_mid']:13.1f}  {fig['kv_low']:12.1f}  {fig['kv_dev_pct']:10.1f}  {fig['f_mid']:10.1f}")
+        lines.append(f"{c:4d}  {fig['kv_mid']:13.1f}  {fig['kv_low']:12.1f}  {fig['kv_dev_pct']:10.1f}  "
+                     f"{fig['f_mid']:10.1f}  {fig['unsettled_pct']:13.1f}")
     lines += [""] + [f"{name} = {value:.4g}" for name, value in values.items()]
     path.write_text("\n".join(lines) + "\n")
 
@@ -128,6 +140,7 @@ def main(argv=None):
     parser.add_argument("--codes", required=True, help="band codes, comma separated")
     parser.add_argument("--record", action="store_true")
     parser.add_argument("--plot", type=Path)
+    parser.add_argument("--jobs", type=int, default=1, help="codes run side by side, one ngspice thread each")
     args = parser.parse_args(argv)
 
     codes = [int(c) for c in args.codes.split(",")]
@@ -136,16 +149,19 @@ def main(argv=None):
     vmid = vdd / 2
     curves, per_code, cpu = {}, {}, 0.0
     try:
-        for code in codes:
-            time, columns, cost = run_code(folder / f"code{code}", args.corner, code)
-            curves[code] = curve(time, columns[:, 0], osc.supply(args.corner))
-            per_code[code] = code_figures(curves[code], vdd)
+        with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
+            runs = list(pool.map(lambda c: run_code(folder / f"code{c}", args.corner, c), codes))
+        for code, (time, columns, cost) in zip(codes, runs):
+            curves[code], early = curve(time, columns[:, 0], osc.supply(args.corner))
+            per_code[code] = {**code_figures(curves[code], vdd),
+                              "unsettled_pct": unsettled_pct(curves[code], early)}
             cpu += cost["cpu_min"]
         values = residual_margin(curves, vdd)
         best = per_code[values["code_600"]]
         values.update({"kv_600_mhz_per_v": best["kv_mid"], "kv_600_low_mhz_per_v": best["kv_low"],
                        "kv_600_dev_pct": best["kv_dev_pct"],
                        "kv_dev_worst_pct": max((f["kv_dev_pct"] for f in per_code.values()), key=abs),
+                       "unsettled_worst_pct": max(f["unsettled_pct"] for f in per_code.values()),
                        "cpu_min": cpu})
     except (spice.SimulationError, osc.MeasureFailure, FileNotFoundError, ValueError) as error:
         print(f"osc tuning failed: {error}", file=sys.stderr)

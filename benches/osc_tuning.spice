@@ -1,8 +1,7 @@
 * osc tuning curve: one band code at ten vctrl levels from 0.45 to 1.35 V, real loads
 * Run from a folder that holds header.spice, cells.spice, bench_cells.spice, ring_extra.spice and
-* tuning_code.spice (.param code=N). Level k (0.45 + 0.1 k V) is held for 30 ns from 60 + 30 k ns.
-* The ring runs within 1% of its band 40 ns after en, and the fine path settles to 0.1% of a step
-* in about 25 ns.
+* tuning_code.spice (.param code=N). Level k (0.45 + 0.1 k V) is held for 80 ns from 60 + 80 k ns,
+* because the fine port's frequency still moves 30 ns after a step (the bench prints how much).
 .include header.spice
 .include cells.spice
 .include bench_cells.spice
@@ -14,15 +13,15 @@
 * fine port staircase
 Vctrl vctrl_src 0 pwl(
 + 0 0.45
-+ 89.9n 0.45 90.0n 0.55
-+ 119.9n 0.55 120.0n 0.65
-+ 149.9n 0.65 150.0n 0.75
-+ 179.9n 0.75 180.0n 0.85
-+ 209.9n 0.85 210.0n 0.95
-+ 239.9n 0.95 240.0n 1.05
-+ 269.9n 1.05 270.0n 1.15
-+ 299.9n 1.15 300.0n 1.25
-+ 329.9n 1.25 330.0n 1.35 )
++ 139.9n 0.45 140.0n 0.55
++ 219.9n 0.55 220.0n 0.65
++ 299.9n 0.65 300.0n 0.75
++ 379.9n 0.75 380.0n 0.85
++ 459.9n 0.85 460.0n 0.95
++ 539.9n 0.95 540.0n 1.05
++ 619.9n 1.05 620.0n 1.15
++ 699.9n 1.15 700.0n 1.25
++ 779.9n 1.25 780.0n 1.35 )
 
 * enable at 1 ns; the bypass is held open, as in the loop
 Ven en_src 0 pwl(0 0 0.9n 0 1n {vdd})
@@ -40,7 +39,7 @@ Vb4 b4_src 0 {vdd*bit4}
 .control
 set num_threads=1
 set noaskquit
-tran 25p 360n
+tran 25p 860n
 wrdata osc_tuning_wave.txt v(i) i(Vosc)
 rusage accept time
 quit

@@ -265,3 +265,19 @@ def test_prepare_links_the_loads_asked_for(tmp_path, monkeypatch):
     osc.prepare(tmp_path / "b", "tt", loads="whole")
     assert (tmp_path / "a" / "ring_loads.spice").resolve().name == "osc_fronts.spice"
     assert (tmp_path / "b" / "ring_loads.spice").resolve().name == "osc_loads.spice"
+
+
+def test_tuning_unsettled_share_of_a_step():
+    freqs = 550 + 10 * np.arange(10.0)
+    early = freqs.copy()
+    early[1:] -= 2.5
+    early[4] = freqs[4] - 4
+    assert osc_tuning.unsettled_pct(freqs, early) == pytest.approx(40)
+
+
+def test_tuning_deck_levels_match_the_bench():
+    text = (osc.BENCHES / "osc_tuning.spice").read_text()
+    steps = [float(t) * 1e-9 for t in re.findall(r"^\+ \S+n \S+ (\S+)n ", text, re.M)]
+    assert steps == pytest.approx([osc_tuning.START + k * osc_tuning.SEGMENT for k in range(1, 10)])
+    stop = float(re.search(r"tran 25p (\S+)n", text).group(1)) * 1e-9
+    assert stop == pytest.approx(osc_tuning.START + 10 * osc_tuning.SEGMENT)
