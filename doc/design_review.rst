@@ -317,13 +317,13 @@ Findings of the review after the logic, the model and the corners
        per volt is 21.6 to 25.1% of the sum current per volt at codes 0, 16 and 31 at every corner,
        within 1% of its value at vmid from vlow to vhigh, and every amplifier loop keeps at least
        73.2 degrees (``make fine-loops``, schematic). Kv near 600 MHz is 141, 128 and 135 MHz/V at
-       tt, ss_hot and ff_cold (``signoff sim ... osc``), a spread of 1.10:1. The model bench's settled
-       tuning points, 0.15 V apart, give slopes within -1.8% and +2.6% of Kv at vmid from 0.6 to
-       1.2 V on code 12 at tt, -3.6% and +4.4% on code 18 at ss_hot (+11.8% from 0.45 to 0.6 V,
-       which reaches below vlow) and -1.1% and +5.5% on code 2 at ff_cold, inside 15%, but ``make osc-tuning``, whose 30 ns levels
-       read the port before it settles (about 10 ns time constant), reads 28.7, 31.8 and 17.3%
-       (doc/failures.rst). Icp is a copy of the band current. The cells are on the specification's
-       devices only. Open (pending row kv-local).
+       tt, ss_hot and ff_cold (``signoff sim ... osc``), a spread of 1.10:1. ``make osc-tuning``
+       with 80 ns levels keeps Kv within -9.8 to +6.7%, -4.2 to -3.4% and +4.9% of its value at vmid
+       from vlow to vhigh on the band nearest 600 MHz and its neighbours at tt, ss_hot and ff_cold
+       (this session, schematic; the 30 ns levels before read the port with up to 42% of a step
+       still to come, doc/failures.rst). Icp is a copy of the band current. The cells are on the
+       specification's devices only. Met at three corners on the schematic; Kv's sag on the
+       headroom deck is not measured (pending row kv-local).
    * - 25
      - The ring alone gave 10.1 ps at ss_hot at 0.74 mW, so no bias chain could close the jitter row.
      - high
@@ -389,21 +389,25 @@ Findings of the review after the logic, the model and the corners
        ss_hot.
      - ``make osc-tuning`` on the cells with the fine port on nfet_01v8 and pfet_01v8 and the
        three-segment dac: after half a step, a count, 2.5% of drift and 0.5% of margin the band
-       nearest 600 MHz keeps +3.20%, +1.25% and +3.63% of window at tt, ss_hot and ff_cold
-       (schematic, the bench's 30 ns levels). The headroom deck's window is not measured on these
-       cells. Met on the schematic; the headroom deck open (pending row band-residual).
+       nearest 600 MHz keeps +3.43%, +1.70% and +3.71% of window at tt, ss_hot and ff_cold
+       (schematic, 80 ns levels, this session). On the headroom deck at ss_hot 600 MHz falls on code
+       30 with a 2.90% step and Kv 93.1 MHz/V (``make osc-headroom``), about +0.5% of window by that
+       Kv, an estimate. Met on the schematic; the headroom deck's tuning curve open (pending row
+       band-residual).
    * - 32
      - A fine port proportional to the band current with Icp from vdd/2 over a resistor still spread
        fn about 1.75:1.
      - high
      - Icp a copy of the selected band current.
-     - Icp is six copies of iband, 1.5 times the band current (152.6, 146.5 and 157.3 µA near
-       600 MHz at tt, ss_hot and ff_cold), and the fine port's current per volt is a fixed share of
-       the band current, so Kv is 143, 122 and 123 MHz/V and fn 1.12, 0.95 and 1.12 MHz, a spread of
-       1.17:1 (model bench, this session, schematic). ζ follows R·C1: 1.30, 1.47 and 0.98 with R
-       6.8 kΩ, which keeps ff_cold's peaking at 1.41 dB; ζ at tt and ss_hot is above 1.25. The
-       headroom deck's loop and the whole transistor step are not run. Open (pending row
-       loop-sizing).
+     - Icp is six copies of iband, 1.5 times the band current, and the fine port's current per
+       volt is a fixed share of it: ``make loop-sizing`` on the 80 ns tuning records gives Icp 150.1,
+       143.1 and 156.6 µA, Kv 128.8, 125.5 and 132.7 MHz/V and fn 1.05, 0.96 and 1.16 MHz at tt,
+       ss_hot and ff_cold, a spread of 1.21:1 (schematic). ζ follows R·C1, which the kit's corners
+       spread 1.77:1: 1.22, 1.48 and 1.01 with R 6.8 kΩ, which keeps ff_cold's peaking at 1.41 dB;
+       on the headroom deck at ss_hot fn 1.10 MHz and ζ 1.69. The whole transistor 2% step at tt
+       gives fn 1.14 MHz and ζ 1.04 (``make loop-step``). fn met; ζ open at ss_hot and on the
+       headroom deck, an Icp that also follows 1/R being the next step (pending row loop-sizing,
+       doc/failures.rst).
    * - 33
      - A slow path in place of compensation leaves a wake after 40 °C about 14% off.
      - high

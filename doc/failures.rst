@@ -902,8 +902,14 @@ Tuning bench: 30 ns levels read the fine port before it settles
   pass its settling check, gives slopes of 139.6 to 145.9 MHz/V from 0.6 to 1.2 V on code 12 at tt,
   within -1.8% and +2.6% of the 142.1 MHz/V around vmid, -3.6% to +4.4% on code 18 at ss_hot
   (+11.8% from 0.45 to 0.6 V) and -1.1% to +5.5% on code 2 at ff_cold (python3 -m benches.model
-  --record at each corner, tests/cases/fit_<corner>.toml). The tuning bench's levels are not lengthened yet, because each
-  run of it already takes 40 to 46 CPU minutes a corner on the whole loads.
+  --record at each corner, tests/cases/fit_<corner>.toml).
+  Fix: each level is held 80 ns, and the bench prints the share of each step still to come 30 ns
+  after it. make osc-tuning, now on the band nearest 600 MHz and its two neighbours with the codes
+  side by side, prints up to 25.4, 42.2 and 12.7% of a step still to come at 30 ns at tt, ss_hot
+  and ff_cold, which is the old reading's error, and with the 80 ns levels Kv near 600 MHz stays
+  within -9.8 and +6.7%, -4.2 and -3.4%, and +4.9% of its value at vmid from vlow to vhigh at the
+  three corners (schematic, this session; 107 to 134 CPU minutes a corner with up to eleven runs
+  sharing the eight cores).
 
 Bias: the held band over temperature on the merged oscillator
   With the fine port on nfet_01v8 and pfet_01v8 and the phase restorers merged beside the
@@ -963,3 +969,18 @@ Model bench: start kicks on the restorers' outputs, and a latch copy held at ss_
   at 6 mV), while the clean copy and the other three ran. The latch nfets now take -20 mV, which
   gives the same slope, and the ss_hot run then passed (python3 -m benches.model --corner ss_hot
   --record, this session).
+
+Loop sizing: ζ follows the process spread of R·C1
+  With Icp a copy of the band current and the fine port's current per volt a fixed share of it,
+  Icp·Kv holds within 1.2:1 over the corners, and fn is 1.05, 0.96 and 1.16 MHz at tt, ss_hot and
+  ff_cold (make loop-sizing on the 80 ns tuning records, schematic). ζ = R·C1·ωn/2 then follows
+  R·C1, which the kit's corners move together: R 6.69, 7.92 and 5.65 kΩ and C1 55.4, 62.0 and
+  49.2 pF, so R·C1 spreads 1.77:1 from ff_cold to ss_hot, and ζ reads 1.22, 1.48 and 1.01. The
+  window of 0.8 to 1.25 is 1.56:1 wide, and the peaking row (1.5 dB) needs ζ near 0.95 or more at
+  ff_cold (1.50 dB at R 6.5 kΩ, 1.41 dB at 6.8 kΩ in the model bench), so no fixed R puts ss_hot
+  under 1.25. On the headroom deck at ss_hot the band nearest 600 MHz is code 30, whose band
+  current gives Icp 252 µA against Kv 93 MHz/V, so fn is 1.10 MHz and ζ 1.69. The whole transistor
+  step at tt gives fn 1.14 MHz and ζ 1.04 (make loop-step). Recorded attempts: R 6.5 kΩ (peaking
+  at ff_cold on its limit) and R 6.8 kΩ (ζ 1.48 at ss_hot). The fix left is an Icp that also
+  follows 1/R of the filter's resistor type: ζ and fn then both spread as the square root of R·C1,
+  about 1.33:1, inside the 1.56:1 window if centred; it is not built.
