@@ -330,8 +330,8 @@ Findings of the review after the logic, the model and the corners
      - The ring scaled in width, capacitance and current, the unfiltered bias devices' area with it.
      - The ring is the second cut's scaled 4.5 times in every device and node (``signoff sim
        ... osc``: 4.32 mW near 600 MHz at tt with the phase restorers and the dumped dac). ``make
-       bias-noise`` gave 5.3e-15, 6.3e-15 and 4.9e-15 /Hz of S_I/I² at a stage at 1 MHz against 8e-16
-       before the merge and is not rerun on it. The jitter row reads 13.21, 13.03 and 17.46 ps at tt,
+       bias-noise`` on the merged oscillator gives 7.07e-15, 8.06e-15 and 6.97e-15 /Hz of S_I/I² at a
+       stage at 1 MHz against 8e-16 (session of 22 December, schematic). The jitter row reads 13.21, 13.03 and 17.46 ps at tt,
        ss_hot and ff_cold, with the ring's line at 2.73, 3.00 and 3.64 ps and the bias chain's at
        12.78, 12.67 and 16.99 ps (model estimate on the schematic, this session's clean-clone CI
        run). Open (pending rows jitter and bias-noise).

@@ -102,9 +102,9 @@ model with a ring that starts only after en is cycled (`ring_restart`) and one t
 
 The third cut's ring is the second cut's scaled 4.5 times in every device and node. In the model
 bench its own line of the jitter estimate is 2.75, 3.02 and 3.57 ps at tt, ss_hot and ff_cold, and the
-bias chain's 12.84, 12.76 and 16.88 ps, so the chain is what keeps the row from 10 ps. Before the merge
-of this session it gave 5.3e-15, 6.3e-15 and 4.9e-15 /Hz of S_I/I² at a stage at 1 MHz (`make
-bias-noise`, not rerun on the merged oscillator) against 8e-16, most of it the sum diode's thermal
+bias chain's 12.84, 12.76 and 16.88 ps, so the chain is what keeps the row from 10 ps. On the merged
+oscillator it gives 7.07e-15, 8.06e-15 and 6.97e-15 /Hz of S_I/I² at a stage at 1 MHz (`make
+bias-noise`, session of 22 December, schematic) against 8e-16, most of it the sum diode's thermal
 noise (`doc/failures.rst`, jitter attempt four).
 
 ## Blocks
