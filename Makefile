@@ -44,9 +44,9 @@ loop-behavioural:
 loop-swap:
 	$(PYTHON) -m benches.loop_swap --corner tt --record
 
-# a 2% reference frequency step in the closed transistor loop, started near lock: vctrl at the lock
-# point of the loop bench's fit run at tt (band 6) and the reference shifted by the divider's
-# latency there less one reference period
+# a 2% reference frequency step in the closed transistor loop, started near lock: vctrl at the
+# model bench's lock point on band 12 at tt (vctrl_lock_v in doc/runs/model_tt.txt) and the
+# reference placed at the static phase error, 25 ps (the record gives the start error this left)
 loop-step:
 	$(PYTHON) -m benches.loop --corner tt --vctrl 0.892 --phase-ps 25 --settle-cycles 40 \
 	    --step-cycles 100 --plot doc/img/step_tt.png --record

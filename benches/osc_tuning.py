@@ -152,7 +152,7 @@ def main(argv=None):
         with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
             runs = list(pool.map(lambda c: run_code(folder / f"code{c}", args.corner, c), codes))
         for code, (time, columns, cost) in zip(codes, runs):
-            curves[code], early = curve(time, columns[:, 0], osc.supply(args.corner))
+            curves[code], early = curve(time, columns[:, 0], vdd)
             per_code[code] = {**code_figures(curves[code], vdd),
                               "unsettled_pct": unsettled_pct(curves[code], early)}
             cpu += cost["cpu_min"]
