@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-first-stage osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -63,6 +63,15 @@ osc-bands-whole:
 # what the whole trim adds beyond the devices of trim_front.spice (the model decks' phase load)
 osc-frontcap:
 	$(PYTHON) -m benches.osc --front-caps --record
+
+# the drawn oscillator's first cut: its ring stage alone, drawn by layout/osc.py, checked in Magic,
+# KLayout and netgen through signoff, extracted, and run in all four positions of the schematic
+# ring at tt against the schematic's stage
+osc-first-stage:
+	$(PYTHON) layout/osc.py --cell osc_stage --out build/gds/osc_stage.gds
+	signoff run signoff/stage/osc_stage.toml --only drc,lvs
+	signoff extract signoff/stage/osc_stage.toml osc_stage
+	$(PYTHON) -m benches.osc_first_stage --corner tt --codes 0,16,31 --jobs 3 --record
 
 # the band nearest 600 MHz and its two neighbours at each corner (doc/runs/osc_tuning_<corner>.txt)
 osc-tuning:

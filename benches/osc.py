@@ -24,7 +24,7 @@ LOAD_TEXT = {
              "each phase, lockdet on irep; beyond each obuf one 67 fF capacitor stands for two select pins, "
              "the detector input and 50 fF of wire",
 }
-DECKS = ("osc_ring.spice", "osc_bands.spice", "osc_nodecap.spice", "osc_tuning.spice", "osc_frontcap.spice",
+DECKS = ("osc_ring.spice", "osc_bands.spice", "osc_nodecap.spice", "osc_tuning.spice", "osc_frontcap.spice", "osc_first_stage.spice",
          "osc_start.spice", "osc_loads.spice", "osc_fronts.spice", "trim_front.spice")
 
 CODES = 32

@@ -984,3 +984,28 @@ Loop sizing: ζ follows the process spread of R·C1
   at ff_cold on its limit) and R 6.8 kΩ (ζ 1.48 at ss_hot). The fix left is an Icp that also
   follows 1/R of the filter's resistor type: ζ and fn then both spread as the square root of R·C1,
   about 1.33:1, inside the 1.56:1 window if centred; it is not built.
+
+Layout, first stage: enable pads shorted to the rails (LVS)
+  The first drawing of osc_stage matched nothing: netgen found en shorted to vdd and enb to vss. Each
+  clamp's gate pad sat on its finger's axis, and its 0.3 µm met1 pad overlapped the source column's
+  met1, which runs on to the rail. The pads of CPA and CNB now sit over their drain columns, whose
+  met1 ends at the diffusion (layout/osc.py).
+
+Layout, first stage: XSP's fingers short of their gate bar (poly.2)
+  XSP's gate bar lies 0.16 µm below its diffusion, so that its licons keep 0.235 µm from the p
+  diffusion, but the fingers were drawn with the default 0.13 µm end, which left a 0.03 µm slot of
+  poly spacing along all twenty fingers. The fingers now run down into the bar.
+
+Layout, first stage: npc, via1 and bus ends (npc.2, via.5a, m2.5)
+  The four gate bars between the rows each had their own npc, 0.23 µm apart against 0.27; one npc
+  now covers the four. The met2 buses ended at the outer diffusion edge and the latch lines at 0.13
+  µm from their via1, leaving 0.055 to 0.08 µm of metal at an end where one side of two adjacent
+  ones needs 0.085; buses now run 0.175 µm past their outer via centres and the lines 0.17 µm.
+
+Layout, first stage: diffusion too far from its tap (LU.2, LU.3)
+  With one substrate tap under XSN and one well tap over XSP, Magic's full rules found the p row
+  about 20 µm from the well tap and the n row about 16 µm from the substrate tap, against 15. Each
+  stage now has tap columns at both edges, the substrate's up to the n row and the well's from the
+  p row up, joined to the tap rows; the clamps moved 0.7 µm inward for the tap's spacing. The side
+  taps' cuts first overlapped the rows' cuts at the corners (licon.2, ct.1), so the columns now
+  start and end at the rows' edges.

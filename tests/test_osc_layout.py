@@ -1,0 +1,74 @@
+"""The drawn oscillator's script and the first-stage bench's own logic (no simulation)."""
+import subprocess
+import sys
+
+import gdstk
+import numpy as np
+import pytest
+
+from benches import osc, osc_first_stage
+from seiq import kit
+
+STAGE_PORTS = {"vdd", "vss", "vbp", "vbn", "en", "enb", "inp", "inn", "outp", "outn"}
+
+
+@pytest.fixture(scope="module")
+def stage_gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds") / "osc_stage.gds"
+    subprocess.run([sys.executable, str(kit.ROOT / "layout" / "osc.py"), "--cell", "osc_stage", "--out", str(out)],
+                   check=True, capture_output=True)
+    return gdstk.read_gds(str(out))
+
+
+def test_stage_labels_every_port_on_metal(stage_gds):
+    top = stage_gds.top_level()
+    assert [cell.name for cell in top] == ["osc_stage"]
+    labels = {label.text for label in top[0].labels if label.layer in (67, 68, 69, 70, 71) and label.texttype == 5}
+    assert labels == STAGE_PORTS
+
+
+def test_stage_on_the_grid(stage_gds):
+    points = np.concatenate([polygon.points for polygon in stage_gds.top_level()[0].polygons])
+    assert np.allclose(points / 0.005, np.round(points / 0.005), atol=1e-6)
+
+
+NETLIST = """* cells
+.subckt osc_dummy vdd vss in
+XD vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends osc_dummy
+.subckt osc_stage vdd vss vbp vbn en enb inp inn outp outn
+XSP vp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5
+.ends osc_stage
+.subckt osc vdd vss
+XST1 vdd vss vbp vbn en enb a b c d osc_stage
+.ends osc
+"""
+DRAWN = """* osc_stage, extracted by Magic
+.subckt osc_stage vdd vss vbp vbn en enb inp inn outp outn
+X0 vdd vbp vp vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5
+Cw1 outp vss 1e-15
+.ends
+"""
+
+
+def test_stage_swapped_replaces_the_one_subcircuit():
+    swapped = osc_first_stage.stage_swapped(NETLIST, DRAWN)
+    assert "XSP vp" not in swapped and "Cw1 outp vss 1e-15" in swapped
+    assert ".subckt osc_dummy" in swapped and "XST1 vdd vss" in swapped
+
+
+def test_stage_swapped_refuses_a_missing_stage():
+    with pytest.raises(osc.MeasureFailure):
+        osc_first_stage.stage_swapped(NETLIST.replace("osc_stage", "osc_cell"), DRAWN)
+    with pytest.raises(osc.MeasureFailure):
+        osc_first_stage.stage_swapped(NETLIST, "* nothing\n")
+
+
+def test_first_stage_frequency_and_drift():
+    time = np.linspace(0, 160e-9, 160001)
+    wave = 0.9 * (1 + np.sin(2 * np.pi * 600e6 * time))
+    freq, drift = osc_first_stage.frequency(time, wave, 1.8)
+    assert freq == pytest.approx(600.0, rel=1e-4) and drift < 1e-3
+    chirp = 0.9 * (1 + np.sin(2 * np.pi * (600e6 * time + 2e15 * time ** 2)))
+    with pytest.raises(osc.MeasureFailure):
+        osc_first_stage.frequency(time, chirp, 1.8)
