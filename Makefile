@@ -64,13 +64,14 @@ osc-bands-whole:
 osc-frontcap:
 	$(PYTHON) -m benches.osc --front-caps --record
 
-# the drawn oscillator's first cut: its ring stage alone, drawn by layout/osc.py, checked in Magic,
-# KLayout and netgen through signoff, extracted, and run in all four positions of the schematic
-# ring at tt against the schematic's stage
+# the drawn oscillator's first cut: its ring stage and the ring of four stages with their routes,
+# drawn by layout/osc.py, checked in Magic, KLayout and netgen through signoff, extracted, and run
+# in the schematic oscillator at tt against the schematic's ring
 osc-first-stage:
 	$(PYTHON) layout/osc.py --cell osc_stage --out build/gds/osc_stage.gds
+	$(PYTHON) layout/osc.py --cell osc_ring --out build/gds/osc_ring.gds
 	signoff run signoff/stage/osc_stage.toml --only drc,lvs
-	signoff extract signoff/stage/osc_stage.toml osc_stage
+	signoff extract signoff/stage/osc_stage.toml osc_stage osc_ring
 	$(PYTHON) -m benches.osc_first_stage --corner tt --codes 0,16,31 --jobs 3 --record
 
 # the band nearest 600 MHz and its two neighbours at each corner (doc/runs/osc_tuning_<corner>.txt)

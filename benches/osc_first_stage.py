@@ -1,6 +1,5 @@
-"""The first drawn stage in the ring: the band frequency at vctrl = vmid at a few codes, with the
-schematic's osc_stage and with the stage's extraction (build/extracted/osc_stage.spice) in all four
-positions, and the ratio of the two (benches/osc_first_stage.spice)."""
+"""The drawn ring in the schematic oscillator: band frequency at vctrl = vmid at a few codes, with the
+drawn stage in all four positions and with the drawn ring, against the schematic."""
 import argparse
 import re
 import sys
@@ -12,7 +11,11 @@ import numpy as np
 from benches import osc
 from seiq import kit, measure, spice
 
-EXTRACTED = kit.ROOT / "build" / "extracted" / "osc_stage.spice"
+EXTRACTED = {"stage": kit.ROOT / "build" / "extracted" / "osc_stage.spice",
+             "ring": kit.ROOT / "build" / "extracted" / "osc_ring.spice"}
+VARIANTS = ("schematic", "stage", "ring")
+RING_LINES = 4
+ROUTE_ESTIMATES = 8
 WINDOW = (100e-9, 160e-9)
 DRIFT_MAX = 0.002
 
@@ -27,6 +30,25 @@ def stage_swapped(netlist_text, extracted_text):
     if count != 1:
         raise osc.MeasureFailure(f"{count} osc_stage subcircuits in the netlist, one expected")
     return swapped
+
+
+def ring_swapped(netlist_text, extracted_text):
+    """The netlist with osc's four stage instances and its route estimates replaced by the drawn ring."""
+    drawn = re.search(r"^\.subckt\s+osc_ring\s.*?^\.ends\b[^\n]*\n", extracted_text, re.M | re.S | re.I)
+    if drawn is None:
+        raise osc.MeasureFailure("no osc_ring subcircuit in the extraction")
+    text, stages = re.subn(r"^XST[1-4]\s[^\n]*\sosc_stage[ \t]*\n", "", netlist_text, flags=re.M | re.I)
+    if stages != RING_LINES:
+        raise osc.MeasureFailure(f"{stages} stage instances in the netlist, {RING_LINES} expected")
+    text, routes = re.subn(r"^Cw(?:ri|rib|rq|rqb|s2a|s2b|s4a|s4b)\s[^\n]*\n", "", text, flags=re.M)
+    if routes != ROUTE_ESTIMATES:
+        raise osc.MeasureFailure(f"{routes} route estimates in the netlist, {ROUTE_ESTIMATES} expected")
+    text, placed = re.subn(r"^(\.subckt\s+osc\s[^\n]*\n)",
+                           r"\1XRING vdd vss vbp vbn holdb hold ri rib rq rqb s2a s2b s4a s4b osc_ring\n",
+                           text, flags=re.M | re.I)
+    if placed != 1:
+        raise osc.MeasureFailure(f"{placed} osc subcircuits in the netlist, one expected")
+    return text + "\n" + drawn.group(0)
 
 
 def frequency(time, wave, vdd):
@@ -46,11 +68,12 @@ def frequency(time, wave, vdd):
 def run(folder, corner, code, variant, loads):
     osc.prepare(folder, corner, loads=loads)
     (folder / "tuning_code.spice").write_text(f".param code={code}\n")
-    if variant == "extracted":
+    if variant != "schematic":
         cells = folder / "cells.spice"
         text = cells.read_text()
         cells.unlink()
-        cells.write_text(stage_swapped(text, EXTRACTED.read_text()))
+        swap = stage_swapped if variant == "stage" else ring_swapped
+        cells.write_text(swap(text, EXTRACTED[variant].read_text()))
     log = osc.run_deck(folder, "osc_first_stage.spice")
     time, columns = spice.read_wrdata(folder / "first_stage_wave.txt")
     return time, columns[:, 0], spice.cost(log)
@@ -68,10 +91,11 @@ def main(argv=None):
     codes = [int(c) for c in args.codes.split(",")]
     vdd = osc.supply(args.corner)
     top = (kit.ROOT / "build" / "runs" / f"osc_first_stage_{args.corner}").resolve()
-    cases = [(code, variant) for code in codes for variant in ("schematic", "extracted")]
+    cases = [(code, variant) for code in codes for variant in VARIANTS]
     try:
-        if not EXTRACTED.exists():
-            raise FileNotFoundError(f"no extraction at {EXTRACTED}: make osc-first-stage extracts it")
+        for path in EXTRACTED.values():
+            if not path.exists():
+                raise FileNotFoundError(f"no extraction at {path}: make osc-first-stage extracts it")
         with ThreadPoolExecutor(max_workers=max(args.jobs, 1)) as pool:
             runs = list(pool.map(lambda case: run(top / f"{case[1]}_code{case[0]}", args.corner, case[0],
                                                   case[1], args.loads), cases))
@@ -83,12 +107,14 @@ def main(argv=None):
         print(f"osc first stage failed: {error}", file=sys.stderr)
         return 1
 
-    lines = ["code  schematic_MHz  extracted_MHz  ratio"]
+    lines = ["code  schematic_MHz  stage_MHz  ring_MHz  stage_ratio  ring_ratio"]
     values = {}
     for code in codes:
-        ratio = found[(code, "extracted")] / found[(code, "schematic")]
-        values[f"ratio_code{code}"] = ratio
-        lines.append(f"{code:4d}  {found[(code, 'schematic')]:13.2f}  {found[(code, 'extracted')]:13.2f}  {ratio:.4f}")
+        schematic, stage, drawn = (found[(code, variant)] for variant in VARIANTS)
+        values[f"stage_ratio_code{code}"] = stage / schematic
+        values[f"ring_ratio_code{code}"] = drawn / schematic
+        lines.append(f"{code:4d}  {schematic:13.2f}  {stage:9.2f}  {drawn:8.2f}  {stage / schematic:11.4f}  "
+                     f"{drawn / schematic:10.4f}")
     values["cpu_min"] = cpu
     print("\n".join(lines))
     for name, value in values.items():
@@ -96,10 +122,10 @@ def main(argv=None):
     if args.record:
         command = " ".join(["python3 -m benches.osc_first_stage"] + (sys.argv[1:] if argv is None else argv))
         record = [f"osc first stage at {args.corner}", f"command: {command}",
-                  "source: schematic against the drawn stage's extraction (signoff extract "
-                  "signoff/stage/osc_stage.toml osc_stage, capacitance only) in all four stage positions, "
-                  "with the drawn junction areas; the rest of the oscillator is the schematic, and its 6 fF "
-                  "estimate of each route between stages stays in both",
+                  "source: the schematic against two extractions (signoff extract signoff/stage/osc_stage.toml, "
+                  "capacitance only, with the drawn junction areas): the stage in all four positions, where the "
+                  "schematic's 6 fF estimate of each route between stages stays, and the ring of four stages with "
+                  "its drawn routes in their place; the rest of the oscillator is the schematic",
                   f"deck: benches/osc_first_stage.spice, vctrl at vmid, {osc.LOAD_TEXT[args.loads]}; "
                   f"mean frequency over {WINDOW[0] * 1e9:.0f} to {WINDOW[1] * 1e9:.0f} ns after en", ""]
         record += lines + [""] + [f"{name} = {value:.4g}" for name, value in values.items()]

@@ -1,9 +1,4 @@
-"""osc layout on SKY130: writes build/gds/osc.gds (never committed).
-
-Now only the ring stage (osc_stage): the first cut of the drawn oscillator, measured before the
-rest is drawn. Devices are fingered as cells/osc.spice sizes them; every source and drain column
-carries licon, li, mcon and met1 over its whole width, and met2 buses collect them.
-"""
+"""osc layout on SKY130, written to build/gds (never committed)."""
 import argparse
 from pathlib import Path
 
@@ -55,8 +50,9 @@ def snap(value):
 
 
 class Drawing:
-    def __init__(self, name):
+    def __init__(self, name, labels=True):
         self.cell = gdstk.Cell(name)
+        self.labels = labels
 
     def rect(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -80,6 +76,8 @@ class Drawing:
         self.cuts(VIA1, VIA1_SIZE, VIA1_SPACE, x - width / 2 + 0.055, y0 + 0.085, x + width / 2 - 0.055, y1 - 0.085)
 
     def label(self, layer, text, x, y, x0=None, y0=None, x1=None, y1=None):
+        if not self.labels:
+            return
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
         if x0 is not None:
             self.rect(PIN[layer], x0, y0, x1, y1)
@@ -181,21 +179,50 @@ def bus(d, x0, x1, y0, columns, height=M2_BUS):
         d.via1(x, y0, y0 + height)
 
 
+def stack(d, x, y, low=MET1, high=MET3):
+    """Pads and cuts from low up to high, centred on (x, y): each pad is long in x, where the cuts
+    take their larger end enclosure, and as short in y as its cuts allow."""
+    order = [MET1, MET2, MET3, MET4]
+    cuts = {MET1: (VIA1, 0.15, 0.055, 0.055), MET2: (VIA2, 0.2, 0.04, 0.065), MET3: (VIA3, 0.2, 0.06, 0.065)}
+    layers = order[order.index(low):order.index(high) + 1]
+    for layer in layers:
+        held = []
+        if layer != low:
+            cut, size, _, enclosure = cuts[order[order.index(layer) - 1]]
+            held.append((size, enclosure))
+        if layer != high:
+            cut, size, enclosure, _ = cuts[layer]
+            held.append((size, enclosure))
+            d.rect(cut, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+        half_x = max(size / 2 + 0.085 for size, _ in held)
+        half_y = max(size / 2 + enclosure for size, enclosure in held)
+        d.rect(layer, x - half_x, y - half_y, x + half_x, y + half_y)
+
+
 def side_tap(d, x0, y0, y1, kind):
     """A tap column 0.4 wide from y0 to y1 with li and met1 over it."""
     d.rect(TAP, x0, y0, x0 + 0.4, y1)
-    d.rect(PSDM if kind == "p" else NSDM, x0 - 0.125, y0 - 0.125, x0 + 0.525, y1 + 0.125)
+    # the implant runs out to the stage's edge, where it meets the next stage's
+    edge = 0 if x0 < STAGE_W / 2 else STAGE_W
+    d.rect(PSDM if kind == "p" else NSDM, min(edge, x0 - 0.125), y0 - 0.125, max(edge, x0 + 0.525), y1 + 0.125)
     d.cuts(LICON, LICON_SIZE, LICON_SPACE, x0 + 0.115, y0 + 0.12, x0 + 0.285, y1 - 0.12)
     d.rect(LI, x0, y0, x0 + 0.4, y1)
     d.cuts(MCON, MCON_SIZE, MCON_SPACE, x0 + 0.115, y0 + 0.12, x0 + 0.285, y1 - 0.12)
     d.rect(MET1, x0, y0, x0 + 0.4, y1)
 
 
+def edge_line(d, row, y0, y1):
+    """A gate line's met1 carried on met2 from its ends to the stage's edges."""
+    for x, edge in ((row.x0 + 0.2, 0), (row.x1 - 0.2, STAGE_W)):
+        d.rect(VIA1, x - 0.075, (y0 + y1) / 2 - 0.075, x + 0.075, (y0 + y1) / 2 + 0.075)
+        d.rect(MET2, min(edge, x - 0.2), (y0 + y1) / 2 - 0.15, max(edge, x + 0.2), (y0 + y1) / 2 + 0.15)
+
+
 # stage floorplan (um): the four stages are placed side by side at this pitch
 STAGE_W = 22.0
 
 
-def stage(name="osc_stage"):
+def stage(name="osc_stage", labels=True):
     """One ring stage: starve devices, inverters, latch, standby clamps and node capacitors.
 
     From the bottom: the substrate tap and vss rail, XSN (18 fingers of 14 at L 0.5), the n row of
@@ -205,8 +232,9 @@ def stage(name="osc_stage"):
     centre, so both outputs see equal wire. The clamps stand at the stage's outer edges, outp's on
     the left, and the two node capacitors over XSN.
     """
-    d = Drawing(name)
+    d = Drawing(name, labels)
     xc = STAGE_W / 2
+    pins = {}
     tap_row(d, 0, STAGE_W, 0, "p")
     # XSN
     xsn = Row(d, xc - (18 * 0.81 + SD) / 2, 1.15, 18, 14.0, 0.5, "n")
@@ -219,6 +247,8 @@ def stage(name="osc_stage"):
     d.cuts(MCON, MCON_SIZE, MCON_SPACE, xsn.gate(0)[0] + 0.1, xsn.y1 + 0.21, xsn.gate(17)[1] - 0.1, xsn.y1 + 0.38)
     d.rect(MET1, xsn.x0, xsn.y1 + 0.16, xsn.x1, xsn.y1 + 0.43)
     d.label(MET1, "vbn", xsn.x0 + 0.2, xsn.y1 + 0.3)
+    pins["vbn"] = (0.1, xsn.y1 + 0.295)
+    edge_line(d, xsn, xsn.y1 + 0.16, xsn.y1 + 0.43)
     bus(d, xsn.x0, xsn.x1, xsn.y1 - 0.5, [xsn.column(k) for k in range(1, 19, 2)])
     # vss strap over XSN's bottom for the capacitors' plate
     bus(d, xsn.x0, xsn.x1, xsn.y0 + 0.2, [xsn.column(k) for k in range(0, 19, 2)])
@@ -255,8 +285,15 @@ def stage(name="osc_stage"):
     # the enable pads sit over the drain columns, clear of the source strips running to the rails
     box = gate_pad(d, *cnb.gate(0), cnb.y0 - 0.3, above=False, shift=-0.23)
     d.label(MET1, "enb", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, *box)
+    # enb on met3 across the stage, clear of the vn straps; en on met2, clear of the p row's buses
+    stack(d, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+    d.rect(MET3, 0, (box[1] + box[3]) / 2 - 0.185, STAGE_W, (box[1] + box[3]) / 2 + 0.185)
+    pins["enb"] = (0.1, (box[1] + box[3]) / 2)
     box = gate_pad(d, *cpa.gate(0), cpa.y1 + 0.3, shift=0.23)
     d.label(MET1, "en", (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, *box)
+    stack(d, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2, high=MET2)
+    d.rect(MET2, 0, (box[1] + box[3]) / 2 - 0.16, STAGE_W, (box[1] + box[3]) / 2 + 0.16)
+    pins["en"] = (0.1, (box[1] + box[3]) / 2)
     box = gate_pad(d, *cpb.gate(0), cpb.y1 + 0.3)
     d.rect(MET1, box[0], box[1], cpb.column(1) + M1_COLUMN / 2, box[3])
 
@@ -281,14 +318,17 @@ def stage(name="osc_stage"):
     level_a = (bar_y + 0.05, bar_y + 0.28)
     level_c = (nrow.y1 + 0.74, nrow.y1 + 1.01)
     level_d = (nrow.y1 + 1.15, nrow.y1 + 1.42)
-    g0, g1 = nrow.gate(0)[0], nrow.gate(7)[1]
-    d.cuts(MCON, MCON_SIZE, MCON_SPACE, g0 + 0.1, bar_y + 0.08, g1 - 0.1, bar_y + 0.25)
-    d.rect(MET1, 0, level_a[0], g1 - 0.05, level_a[1])
-    d.label(MET1, "inp", 0.3, sum(level_a) / 2)
-    g0, g1 = nrow.gate(12)[0], nrow.gate(19)[1]
-    d.cuts(MCON, MCON_SIZE, MCON_SPACE, g0 + 0.1, bar_y + 0.08, g1 - 0.1, bar_y + 0.25)
-    d.rect(MET1, g0 + 0.05, level_a[0], STAGE_W, level_a[1])
-    d.label(MET1, "inn", STAGE_W - 0.3, sum(level_a) / 2)
+    # inputs rise to met3 one column in from the output straps, which take met3 from their
+    # capacitor islands, so a mirrored neighbour's routes come out nearly equal
+    for net, (first, last), column in (("inp", groups["inp"], 3), ("inn", groups["inn"], 17)):
+        g0, g1 = nrow.gate(first)[0], nrow.gate(last)[1]
+        d.cuts(MCON, MCON_SIZE, MCON_SPACE, g0 + 0.1, bar_y + 0.08, g1 - 0.1, bar_y + 0.25)
+        d.rect(MET1, g0 - 0.03, level_a[0] - 0.05, g1 + 0.03, level_a[1] + 0.05)
+        stack(d, nrow.column(column), sum(level_a) / 2)
+        pins[net] = (nrow.column(column), sum(level_a) / 2)
+        d.rect(MET3, nrow.column(column) - 0.185, sum(level_a) / 2 - 0.165, nrow.column(column) + 0.185,
+               sum(level_a) / 2 + 0.6)
+        d.label(MET1, net, nrow.column(column), sum(level_a) / 2)
     # latch: the fingers on outp's side take outn, so each group's li climbs to its own level
     for (first, last), level, strap in ((groups["latch_n"], level_c, strap_n), (groups["latch_p"], level_d, strap_p)):
         g0, g1 = nrow.gate(first)[0], nrow.gate(last)[1]
@@ -308,6 +348,8 @@ def stage(name="osc_stage"):
     d.cuts(MCON, MCON_SIZE, MCON_SPACE, xsp.gate(0)[0] + 0.1, xsp.y0 - 0.41, xsp.gate(19)[1] - 0.1, xsp.y0 - 0.24)
     d.rect(MET1, xsp.x0, xsp.y0 - 0.46, xsp.x1, xsp.y0 - 0.19)
     d.label(MET1, "vbp", xsp.x0 + 0.2, xsp.y0 - 0.325)
+    pins["vbp"] = (0.1, xsp.y0 - 0.325)
+    edge_line(d, xsp, xsp.y0 - 0.46, xsp.y0 - 0.19)
     bus(d, xsp.x0, xsp.x1, xsp.y0 + 0.2, [xsp.column(k) for k in range(1, 21, 2)])
     for x in [prow.column(k) for k in (0, 4, 8, 12, 16, 20)]:
         d.rect(MET2, x - 0.15, prow.y1 - 0.5, x + 0.15, xsp.y0 + 0.5)
@@ -336,20 +378,66 @@ def stage(name="osc_stage"):
         d.rect(MET4, x0 + 0.05, yc - side / 2 + 0.05, x1 - 0.05, yc + side / 2 - 0.05)
         # from the top plate up to the output bus: met4, then a via3 and via2 stack on a met3 island
         ys = nrow.y1 - 0.35
+        pins["outp" if sign < 0 else "outn"] = (strap, ys)
         d.rect(MET4, strap - 0.3, yc, strap + 0.3, ys + 0.3)
         d.rect(MET3, strap - 0.3, ys - 0.3, strap + 0.3, ys + 0.3)
         d.rect(VIA2, strap - 0.1, ys - 0.1, strap + 0.1, ys + 0.1)
         d.rect(VIA3, strap - 0.1, ys - 0.1, strap + 0.1, ys + 0.1)
-    return d.cell
+    pins["height"] = ntap_y0 + 0.6
+    return d.cell, pins
+
+
+# ring order along x: I's and Q's stage pairs sit side by side, each second stage mirrored, so
+# every route but the ring's one twist (s4) runs parallel and I, Ib, Q and Qb come out of equal wire
+RING = [("XST1", False, {"inp": "s4b", "inn": "s4a", "outp": "ri", "outn": "rib"}),
+        ("XST2", True, {"inp": "rib", "inn": "ri", "outp": "s2b", "outn": "s2a"}),
+        ("XST4", True, {"inp": "rqb", "inn": "rq", "outp": "s4b", "outn": "s4a"}),
+        ("XST3", False, {"inp": "s2a", "inn": "s2b", "outp": "rq", "outn": "rqb"})]
+TRACK_BASE = 27.0
+# Each pair's shorter route takes a track higher by half the difference, so both members carry the
+# same length of wire: I and Q (21.08 and 22.92 um across), s2 (43.08, 44.92) and s4 (38.48, 49.52).
+TRACKS = {"rib": 0.0, "ri": 0.92, "rq": 0.0, "rqb": 0.92, "s2b": 2.0, "s2a": 2.92, "s4b": 4.0, "s4a": 9.52}
+
+
+def ring(name="osc_ring", labels=True):
+    """The four stages in a row with their routes: met3 drops at each pin, met4 tracks across."""
+    d = Drawing(name, labels)
+    cell, pins = stage(labels=False)
+    ends = {}
+    for position, (instance, mirrored, nets) in enumerate(RING):
+        offset = position * STAGE_W
+        if mirrored:
+            d.cell.add(gdstk.Reference(cell, (offset + STAGE_W, 0), rotation=3.141592653589793, x_reflection=True))
+        else:
+            d.cell.add(gdstk.Reference(cell, (offset, 0)))
+        for pin, net in nets.items():
+            x, y = pins[pin]
+            x = offset + (STAGE_W - x if mirrored else x)
+            ends.setdefault(net, []).append((x, y))
+    for net, points in ends.items():
+        track = TRACK_BASE + TRACKS[net]
+        for x, y in points:
+            d.rect(MET3, x - 0.2, y, x + 0.2, track + 0.2)
+            stack(d, x, track, low=MET3, high=MET4)
+        xs = [x for x, _ in points]
+        d.rect(MET4, min(xs) - 0.185, track - 0.2, max(xs) + 0.185, track + 0.2)
+        d.label(MET4, net, sum(xs) / 2, track)
+    width = len(RING) * STAGE_W
+    for net, y in (("vss", 0.3), ("vdd", pins["height"] - 0.3)):
+        d.label(MET1, net, width / 2, y)
+    for net, pin, layer in (("vbp", "vbp", MET2), ("vbn", "vbn", MET2), ("holdb", "en", MET2), ("hold", "enb", MET3)):
+        d.label(layer, net, *pins[pin])
+    return d.cell, pins
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "gds" / "osc.gds")
-    parser.add_argument("--cell", default="osc_stage", choices=["osc_stage"])
+    parser.add_argument("--cell", default="osc_stage", choices=["osc_stage", "osc_ring"])
     args = parser.parse_args(argv)
     library = gdstk.Library(unit=1e-6, precision=5e-9)
-    library.add(stage())
+    top, _ = {"osc_stage": stage, "osc_ring": ring}[args.cell]()
+    library.add(top, *top.dependencies(True))
     args.out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(args.out)
     print(f"wrote {args.out}")

@@ -32,6 +32,23 @@ def test_stage_on_the_grid(stage_gds):
     assert np.allclose(points / 0.005, np.round(points / 0.005), atol=1e-6)
 
 
+@pytest.fixture(scope="module")
+def ring_gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds") / "osc_ring.gds"
+    subprocess.run([sys.executable, str(kit.ROOT / "layout" / "osc.py"), "--cell", "osc_ring", "--out", str(out)],
+                   check=True, capture_output=True)
+    return gdstk.read_gds(str(out))
+
+
+def test_ring_labels_its_ports_only_in_the_top_cell(ring_gds):
+    top = ring_gds.top_level()[0]
+    assert top.name == "osc_ring"
+    labels = {label.text for label in top.labels}
+    assert labels == {"vdd", "vss", "vbp", "vbn", "holdb", "hold", "ri", "rib", "rq", "rqb", "s2a", "s2b", "s4a", "s4b"}
+    stage = [cell for cell in ring_gds.cells if cell.name == "osc_stage"][0]
+    assert not stage.labels
+
+
 NETLIST = """* cells
 .subckt osc_dummy vdd vss in
 XD vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
@@ -40,7 +57,19 @@ XD vss in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 XSP vp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=360 l=0.5
 .ends osc_stage
 .subckt osc vdd vss
-XST1 vdd vss vbp vbn en enb a b c d osc_stage
+XST1 vdd vss vbp vbn holdb hold s4b s4a ri rib osc_stage
+XST2 vdd vss vbp vbn holdb hold rib ri s2b s2a osc_stage
+XST3 vdd vss vbp vbn holdb hold s2a s2b rq rqb osc_stage
+XST4 vdd vss vbp vbn holdb hold rqb rq s4b s4a osc_stage
+Cwri ri vss 6f
+Cwrib rib vss 6f
+Cws2a s2a vss 6f
+Cws2b s2b vss 6f
+Cwrq rq vss 6f
+Cwrqb rqb vss 6f
+Cws4a s4a vss 6f
+Cws4b s4b vss 6f
+Cwsum sum vss 10f
 .ends osc
 """
 DRAWN = """* osc_stage, extracted by Magic
@@ -55,6 +84,27 @@ def test_stage_swapped_replaces_the_one_subcircuit():
     swapped = osc_first_stage.stage_swapped(NETLIST, DRAWN)
     assert "XSP vp" not in swapped and "Cw1 outp vss 1e-15" in swapped
     assert ".subckt osc_dummy" in swapped and "XST1 vdd vss" in swapped
+
+
+RING = """* osc_ring, extracted by Magic
+.subckt osc_ring vdd vss vbp vbn holdb hold ri rib rq rqb s2a s2b s4a s4b
+X0 vdd vbp x1_vp vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5
+.ends
+"""
+
+
+def test_ring_swapped_places_the_drawn_ring_for_stages_and_routes():
+    swapped = osc_first_stage.ring_swapped(NETLIST, RING)
+    assert "XST" not in swapped and "Cwri" not in swapped and "Cwsum sum vss 10f" in swapped
+    assert "XRING vdd vss vbp vbn holdb hold ri rib rq rqb s2a s2b s4a s4b osc_ring" in swapped
+    assert swapped.count(".subckt osc_ring") == 1
+
+
+def test_ring_swapped_refuses_a_partial_ring():
+    with pytest.raises(osc.MeasureFailure):
+        osc_first_stage.ring_swapped(NETLIST.replace("XST4", "* XST4"), RING)
+    with pytest.raises(osc.MeasureFailure):
+        osc_first_stage.ring_swapped(NETLIST.replace("Cws4b s4b vss 6f\n", ""), RING)
 
 
 def test_stage_swapped_refuses_a_missing_stage():
