@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step osc-bands osc-bands-whole osc-frontcap osc-first-stage osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step layout osc-bands osc-bands-whole osc-frontcap osc-first-stage osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -64,14 +64,20 @@ osc-bands-whole:
 osc-frontcap:
 	$(PYTHON) -m benches.osc --front-caps --record
 
-# the drawn oscillator's first cut: its ring stage and the ring of four stages with their routes,
-# drawn by layout/osc.py, checked in Magic, KLayout and netgen through signoff, extracted, and run
-# in the schematic oscillator at tt against the schematic's ring
-osc-first-stage:
-	$(PYTHON) layout/osc.py --cell osc_stage --out build/gds/osc_stage.gds
-	$(PYTHON) layout/osc.py --cell osc_ring --out build/gds/osc_ring.gds
+# the drawn oscillator, its ring stage and its ring (build/gds), the schematic they are matched
+# against (cells/osc.spice without its ideal wire estimates), and their DRC, LVS and extraction
+layout:
+	$(PYTHON) layout/osc.py --cell osc
+	$(PYTHON) layout/osc.py --cell osc_stage
+	$(PYTHON) layout/osc.py --cell osc_ring
+	mkdir -p build/layout
+	grep -v '^C' cells/osc.spice > build/layout/osc_drawn.spice
 	signoff run signoff/stage/osc_stage.toml --only drc,lvs
-	signoff extract signoff/stage/osc_stage.toml osc_stage osc_ring
+	signoff extract signoff/stage/osc_stage.toml osc_stage osc_ring osc
+	$(PYTHON) layout/plot.py build/gds/osc.gds doc/img/osc_layout.png --title "osc, drawn by layout/osc.py"
+
+# the drawn stage and ring run in the schematic oscillator at tt against the schematic's ring
+osc-first-stage: layout
 	$(PYTHON) -m benches.osc_first_stage --corner tt --codes 0,16,31 --jobs 3 --record
 
 # the band nearest 600 MHz and its two neighbours at each corner (doc/runs/osc_tuning_<corner>.txt)

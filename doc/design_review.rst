@@ -234,7 +234,10 @@ Findings of the review of the first loop
      - ``make osc-headroom`` at ss_hot with every ring node's capacitance raised for a ratio of 0.6,
        on the second cut: the bands cover 395.2 to 703.4 MHz with 70.4% overlap at least, and 600 MHz
        falls on code 19 (schematic), met. Kv near 600 MHz falls from 72 to 35 MHz/V there, which the
-       loop must take on the drawn ring. The drawn stage's ratio waits for the layout.
+       loop must take on the drawn ring. The drawn stage runs at 0.844 to 0.848 of the schematic
+       in all four positions, and the drawn ring with its routes at 0.809 to 0.813, at codes 0, 16
+       and 31 at tt (``make osc-first-stage``, extracted ring in the schematic oscillator), inside the
+       headroom deck's 0.6. The rest of the oscillator is not drawn yet. Open.
    * - 19
      - At ff_cold the worst residual after the search plus 2.6% of drift did not fit inside vlow and
        vhigh.
@@ -264,8 +267,11 @@ Findings of the review of the first loop
      - medium
      - The replica carries half the ring's per-node wiring, taken from the extraction once the ring
        is drawn.
-     - A pytest case holds the replica to half the ring stage and its wire estimates. The extracted
-       wiring waits for the layout (pending row osc-layout).
+     - A pytest case holds the replica to half the ring stage and its wire estimates. The drawn
+       ring's extraction gives each ring node 32.4 to 37.4 fF of wiring, within its stage and on
+       its route (``signoff extract signoff/stage/osc_stage.toml osc_ring``), against the
+       schematic's 6 fF estimate, so the replica's share is about 16 to 19 fF. The replica is not
+       changed yet (pending row osc-layout).
    * - 22
      - The oscillator bench took 26 to 54 CPU minutes a corner, and new benches would push CI past
        an hour.

@@ -1009,3 +1009,39 @@ Layout, first stage: diffusion too far from its tap (LU.2, LU.3)
   p row up, joined to the tap rows; the clamps moved 0.7 µm inward for the tap's spacing. The side
   taps' cuts first overlapped the rows' cuts at the corners (licon.2, ct.1), so the columns now
   start and end at the rows' edges.
+
+Layout, dac: one implant per unit island (nsdm.1, psdm.1)
+  The dac's unit sources are islands 0.3 µm apart, each drawn first with its own nsdm or psdm at
+  0.125 µm around it, which left 0.05 µm slots of implant against a 0.38 µm spacing (148 and 5
+  errors). One implant now covers each row's whole diffusion span.
+
+Layout, dac: cuts rounded one by one (licon.2)
+  Drawing.cuts rounded each cut to the 5 nm grid on its own, so four licons centred off the grid on
+  XSB's 1.625 µm diffusion came out 0.165 µm apart against 0.17. The first cut is now snapped and
+  the rest step from it by whole grid steps. The li over a column was also sized apart from the
+  snapped cuts and enclosed them by 0.0775 µm (li.5); it is now drawn from the cuts' own extent.
+
+Layout, dac: diffusion 17 to 50 µm from its tap (LU.2, LU.3)
+  The dac's first floorplan gave a met2 track to a net every time it appeared in a row, 59 tracks
+  in all, and stretched the block to 318 µm, leaving diffusion far from its row's tap. The track
+  lists keep each net once, every diffusion is within about 8 µm of its tap, and the block is
+  148 µm tall.
+
+Layout, bias: via2 at the edge of XCH's plate (m3.4)
+  The via2 that joins XCH's met3 plate to the vss track sat 0.05 µm inside the plate's lower edge.
+  The plate now reaches 0.05 µm below the track, for 0.1 µm of enclosure.
+
+Layout, fine port: capacitor plates too close (capm.2b, capm.11)
+  The fine port's two Miller capacitors stood 1.2 µm apart, which put their met3 plates 1.06 µm
+  apart against 1.2 µm between a plate and other met3 (1.34 µm from capm in Magic). They are now
+  1.6 µm apart. On its 4.0 µm columns the mcons also stood taller than the li drawn over the
+  licons (ct.4); a column's li now covers both.
+
+Layout, phases and oscillator: via3 enclosure and pad areas (via3.5, m3.6, via.2)
+  Drops that started at a track's centre left 0.065 µm of met3 past the via3, and the stacks'
+  met3 pads took the 0.085 µm end enclosure of via1 and via2 where via3 needs 0.09. A stack's pad
+  between its two ends also fell under met3's least area of 0.24 µm². Drops now start 0.2 µm below
+  the track, via3's end enclosure is 0.09 µm, and a pad between the ends keeps its least area, which
+  at first also grew the met4 pads at a stack's end into their neighbouring tracks (m4.2), so the
+  ends keep the short pad. The filter's vss connection first added its own via1 on the filter's tap
+  strip, where via1s already stood (via.1a_b); it now reaches the strip on met2.

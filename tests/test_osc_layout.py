@@ -33,6 +33,24 @@ def test_stage_on_the_grid(stage_gds):
 
 
 @pytest.fixture(scope="module")
+def osc_gds(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds") / "osc.gds"
+    subprocess.run([sys.executable, str(kit.ROOT / "layout" / "osc.py"), "--out", str(out)],
+                   check=True, capture_output=True)
+    return gdstk.read_gds(str(out))
+
+
+def test_osc_labels_exactly_its_ports_in_the_top_cell(osc_gds):
+    top = osc_gds.top_level()[0]
+    assert top.name == "osc"
+    ports = kit.subckt_ports((kit.ROOT / "cells" / "osc.spice").read_text(), "osc")
+    assert {label.text for label in top.labels} == set(ports)
+    for cell in osc_gds.cells:
+        if cell.name != "osc":
+            assert not cell.labels, cell.name
+
+
+@pytest.fixture(scope="module")
 def ring_gds(tmp_path_factory):
     out = tmp_path_factory.mktemp("gds") / "osc_ring.gds"
     subprocess.run([sys.executable, str(kit.ROOT / "layout" / "osc.py"), "--cell", "osc_ring", "--out", str(out)],
