@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step layout osc-bands osc-bands-whole osc-frontcap osc-first-stage osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step layout layout-gds osc-signoff osc-bands osc-bands-whole osc-frontcap osc-first-stage osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -64,17 +64,25 @@ osc-bands-whole:
 osc-frontcap:
 	$(PYTHON) -m benches.osc --front-caps --record
 
-# the drawn oscillator, its ring stage and its ring (build/gds), the schematic they are matched
-# against (cells/osc.spice without its ideal wire estimates), and their DRC, LVS and extraction
-layout:
+# the drawn oscillator, its ring stage and its ring (build/gds), and the schematic they are matched
+# against (cells/osc.spice without its ideal wire estimates)
+layout-gds:
 	$(PYTHON) layout/osc.py --cell osc
 	$(PYTHON) layout/osc.py --cell osc_stage
 	$(PYTHON) layout/osc.py --cell osc_ring
 	mkdir -p build/layout
 	grep -v '^C' cells/osc.spice > build/layout/osc_drawn.spice
+
+# their DRC, LVS and extraction, and the layout plot
+layout: layout-gds
 	signoff run signoff/stage/osc_stage.toml --only drc,lvs
 	signoff extract signoff/stage/osc_stage.toml osc_stage osc_ring osc
 	$(PYTHON) layout/plot.py build/gds/osc.gds doc/img/osc_layout.png --title "osc, drawn by layout/osc.py"
+
+# the drawn oscillator's own configuration: DRC, LVS, its bench on the extraction at three corners
+# and the layout fault, with signoff's printed output kept in doc/runs/osc_signoff.txt
+osc-signoff: layout-gds
+	signoff run signoff/stage/osc.toml > doc/runs/osc_signoff.txt; status=$$?; cat doc/runs/osc_signoff.txt; exit $$status
 
 # the drawn stage and ring run in the schematic oscillator at tt against the schematic's ring
 osc-first-stage: layout

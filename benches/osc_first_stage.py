@@ -15,7 +15,6 @@ EXTRACTED = {"stage": kit.ROOT / "build" / "extracted" / "osc_stage.spice",
              "ring": kit.ROOT / "build" / "extracted" / "osc_ring.spice"}
 VARIANTS = ("schematic", "stage", "ring")
 RING_LINES = 4
-ROUTE_ESTIMATES = 8
 WINDOW = (100e-9, 160e-9)
 DRIFT_MAX = 0.002
 
@@ -33,16 +32,13 @@ def stage_swapped(netlist_text, extracted_text):
 
 
 def ring_swapped(netlist_text, extracted_text):
-    """The netlist with osc's four stage instances and its route estimates replaced by the drawn ring."""
+    """The netlist with osc's four stage instances replaced by the drawn ring."""
     drawn = re.search(r"^\.subckt\s+osc_ring\s.*?^\.ends\b[^\n]*\n", extracted_text, re.M | re.S | re.I)
     if drawn is None:
         raise osc.MeasureFailure("no osc_ring subcircuit in the extraction")
     text, stages = re.subn(r"^XST[1-4]\s[^\n]*\sosc_stage[ \t]*\n", "", netlist_text, flags=re.M | re.I)
     if stages != RING_LINES:
         raise osc.MeasureFailure(f"{stages} stage instances in the netlist, {RING_LINES} expected")
-    text, routes = re.subn(r"^Cw(?:ri|rib|rq|rqb|s2a|s2b|s4a|s4b)\s[^\n]*\n", "", text, flags=re.M)
-    if routes != ROUTE_ESTIMATES:
-        raise osc.MeasureFailure(f"{routes} route estimates in the netlist, {ROUTE_ESTIMATES} expected")
     text, placed = re.subn(r"^(\.subckt\s+osc\s[^\n]*\n)",
                            r"\1XRING vdd vss vbp vbn holdb hold ri rib rq rqb s2a s2b s4a s4b osc_ring\n",
                            text, flags=re.M | re.I)
@@ -123,9 +119,10 @@ def main(argv=None):
         command = " ".join(["python3 -m benches.osc_first_stage"] + (sys.argv[1:] if argv is None else argv))
         record = [f"osc first stage at {args.corner}", f"command: {command}",
                   "source: the schematic against two extractions (signoff extract signoff/stage/osc_stage.toml, "
-                  "capacitance only, with the drawn junction areas): the stage in all four positions, where the "
-                  "schematic's 6 fF estimate of each route between stages stays, and the ring of four stages with "
-                  "its drawn routes in their place; the rest of the oscillator is the schematic",
+                  "capacitance only, with the drawn junction areas): the stage in all four positions, with no wire "
+                  "between stages, and the ring of four stages with its drawn routes; the schematic stage's own "
+                  "estimates (6 fF on each output, 10 fF on each starved rail) go with it; the rest of the "
+                  "oscillator is the schematic",
                   f"deck: benches/osc_first_stage.spice, vctrl at vmid, {osc.LOAD_TEXT[args.loads]}; "
                   f"mean frequency over {WINDOW[0] * 1e9:.0f} to {WINDOW[1] * 1e9:.0f} ns after en", ""]
         record += lines + [""] + [f"{name} = {value:.4g}" for name, value in values.items()]

@@ -37,6 +37,11 @@ XCNB outn enb vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=0.15 ad=0.551 as=0.551 pd=
 XCOA outp vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 XCOB outn vss sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
 
+* wire estimates
+Cwp outp vss 6f
+Cwn outn vss 6f
+Cwvp vp vss 10f
+Cwvn vn vss 10f
 .ends osc_stage
 
 * gate load matching a trim input, for the inner stage outputs
@@ -434,18 +439,6 @@ XDLNq vss q vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.8
 XDLPq vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.45 as=0.45 pd=3.7 ps=3.7
 XDLNqb vss qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XDLPqb vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=0.15 ad=0.45 as=0.45 pd=3.7 ps=3.7
-
-* wire estimates of the stage outputs, kept out of osc_stage, which is drawn and extracted alone.
-* The starved rails lost their 10 fF estimates, and the ring ran 1.0 to 1.4% slower at codes 0, 16
-* and 31 at tt: the rail's capacitance carries part of each edge's charge.
-Cwri ri vss 6f
-Cwrib rib vss 6f
-Cws2a s2a vss 6f
-Cws2b s2b vss 6f
-Cwrq rq vss 6f
-Cwrqb rqb vss 6f
-Cws4a s4a vss 6f
-Cws4b s4b vss 6f
 
 * inner stage loads
 XL2A vdd vss s2a osc_dummy

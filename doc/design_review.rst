@@ -234,10 +234,11 @@ Findings of the review of the first loop
      - ``make osc-headroom`` at ss_hot with every ring node's capacitance raised for a ratio of 0.6,
        on the second cut: the bands cover 395.2 to 703.4 MHz with 70.4% overlap at least, and 600 MHz
        falls on code 19 (schematic), met. Kv near 600 MHz falls from 72 to 35 MHz/V there, which the
-       loop must take on the drawn ring. The drawn stage runs at 0.844 to 0.848 of the schematic
-       in all four positions, and the drawn ring with its routes at 0.809 to 0.813, at codes 0, 16
-       and 31 at tt (``make osc-first-stage``, extracted ring in the schematic oscillator), inside the
-       headroom deck's 0.6. The rest of the oscillator is not drawn yet. Open.
+       loop must take on the drawn ring. The drawn stage runs at 0.873 to 0.877 of the schematic
+       in all four positions, and the drawn ring with its routes at 0.799 to 0.804, at codes 0, 16
+       and 31 at tt (``make osc-first-stage``, extracted ring in the schematic oscillator). The whole
+       drawn oscillator runs far slower, because its bias mirror's fingers sit in another model bin
+       than the ring's (``doc/failures.rst``). Open.
    * - 19
      - At ff_cold the worst residual after the search plus 2.6% of drift did not fit inside vlow and
        vhigh.

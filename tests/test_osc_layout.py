@@ -79,14 +79,6 @@ XST1 vdd vss vbp vbn holdb hold s4b s4a ri rib osc_stage
 XST2 vdd vss vbp vbn holdb hold rib ri s2b s2a osc_stage
 XST3 vdd vss vbp vbn holdb hold s2a s2b rq rqb osc_stage
 XST4 vdd vss vbp vbn holdb hold rqb rq s4b s4a osc_stage
-Cwri ri vss 6f
-Cwrib rib vss 6f
-Cws2a s2a vss 6f
-Cws2b s2b vss 6f
-Cwrq rq vss 6f
-Cwrqb rqb vss 6f
-Cws4a s4a vss 6f
-Cws4b s4b vss 6f
 Cwsum sum vss 10f
 .ends osc
 """
@@ -111,9 +103,9 @@ X0 vdd vbp x1_vp vdd sky130_fd_pr__pfet_01v8 w=18 l=0.5
 """
 
 
-def test_ring_swapped_places_the_drawn_ring_for_stages_and_routes():
+def test_ring_swapped_places_the_drawn_ring_for_the_stages():
     swapped = osc_first_stage.ring_swapped(NETLIST, RING)
-    assert "XST" not in swapped and "Cwri" not in swapped and "Cwsum sum vss 10f" in swapped
+    assert "XST" not in swapped and "Cwsum sum vss 10f" in swapped
     assert "XRING vdd vss vbp vbn holdb hold ri rib rq rqb s2a s2b s4a s4b osc_ring" in swapped
     assert swapped.count(".subckt osc_ring") == 1
 
@@ -122,7 +114,7 @@ def test_ring_swapped_refuses_a_partial_ring():
     with pytest.raises(osc.MeasureFailure):
         osc_first_stage.ring_swapped(NETLIST.replace("XST4", "* XST4"), RING)
     with pytest.raises(osc.MeasureFailure):
-        osc_first_stage.ring_swapped(NETLIST.replace("Cws4b s4b vss 6f\n", ""), RING)
+        osc_first_stage.ring_swapped(NETLIST, "* nothing\n")
 
 
 def test_stage_swapped_refuses_a_missing_stage():
