@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner with real loads. The first table holds the faults found then, the second the cases of a later
-reading of the plan, the third the findings of the review of the first loop, and the fourth those of the
-review after the logic, the model and the corners landed. Each row gives the failing case, its severity, the fix taken into the design and
+reading of the plan, the third the findings of the review of the first loop, the fourth those of the
+review after the logic, the model and the corners landed, and the fifth those met while drawing the oscillator. Each row gives the failing case, its severity, the fix taken into the design and
 the run or test that covers it, with its state in this repository. A run named here writes its record
 under ``doc/runs/``.
 
@@ -434,5 +434,47 @@ Findings of the review after the logic, the model and the corners
      - A CPU budget for each new bench, faults on the shortest run, CI prints its CPU time.
      - CI prints its CPU time beside its wall time, the model bench and ``make loop`` print each
        stage with its CPU time, and each new run has its time in doc/runs/timing.txt. The model, loop
-       and pdcp benches run their independent decks side by side. This session's clean-clone CI run
-       took 6231 s and 777 CPU minutes, against 60 minutes. Open (pending row model-time).
+       and pdcp benches run their independent decks side by side. The clean-clone CI runs of the
+       third cut took 6231 s and 777 CPU minutes on the last session's machine, and 2754 s and 2771 s
+       (with ``make layout``) on this session's faster one, against 60 minutes. Open (pending row
+       model-time).
+
+Findings met while drawing the oscillator
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 36
+     - Magic extracts every finger as its own device, and a pfet_01v8 of L 0.5 carries 0.111 µA per
+       µm at W 2 against 0.062 at W 18 and 0.059 at W 72 (0.9 V of drive, tt). The bias mirror drawn
+       in 2 µm fingers then gives XSP's 18 µm fingers about half the schematic's current.
+     - high
+     - Write the schematic finger by finger as drawn (the finger's w and m), and draw every mirror
+       in its partner's finger width, before the dac is re-centred on the extraction.
+     - The whole drawn oscillator's extraction covers 187 to 953, 204 to 780 and 152 to 1164 MHz at
+       tt, ss_hot and ff_cold, with 600 MHz on codes 24, 27 and 22 (``make osc-signoff``, read with
+       a 2% drift limit, ``doc/failures.rst``). Open.
+   * - 37
+     - The osc bench holds each code 24 ns and allows 0.3% of drift, both set on the schematic. On
+       the extraction, codes at 0.45 V and at the dac's segment boundaries still move by 0.30 to
+       0.86%, so the bench stops at every corner. The loop bench's fit windows are as tight: moving
+       10 fF of estimate off each starved rail put its first fit level at tt 409 ppm off against 300.
+     - medium
+     - Set the benches' settling on the extraction's own step response, at a CPU cost that CI can
+       carry.
+     - ``make osc-signoff`` (``doc/runs/osc_signoff.txt``). Open.
+   * - 38
+     - The osc bench on the extraction takes about 32 CPU minutes a corner, 2.4 times the
+       schematic's, so neither the drawn oscillator's own configuration nor the extraction in every
+       bench of ``signoff/seiq.toml`` fits CI's time as it stands.
+     - high
+     - Plan CI's time with the extraction in it, and cut the benches' longest parts first.
+     - ``signoff/stage/osc.toml`` is run by ``make osc-signoff``, not by CI (pending rows
+       osc-layout and model-time). Open.

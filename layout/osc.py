@@ -751,6 +751,15 @@ class Strip:
         d.cuts(MCON, MCON_SIZE, MCON_SPACE, x0, y - 0.085, x1, y + 0.085)
 
 
+def strips(d, spines, y, plan, width):
+    """Strips of (segments, gate length, kind) stacked from y up; returns the top of the last."""
+    for segments, length, kind in plan:
+        strip = Strip(d, spines, y, segments, length, kind, width)
+        strip.draw()
+        y = strip.top + STRIP_SPACE
+    return y - STRIP_SPACE
+
+
 # degeneration resistors: source net, total length
 DAC_RESISTORS = [("as0", 452.9), ("as1", 225.8), ("as2", 112.3), ("as3", 55.55), ("os1", 24.12),
              ("es0", 167.6), ("es1", 83.21), ("es2", 41.0), ("os2", 19.89), ("cs0", 83.21),
@@ -898,12 +907,7 @@ def dac(name="osc_dac", labels=True):
             nets.update((n, None) for n in columns + gates if n is not None)
     spines.free(list(nets))
 
-    y = res_top + STRIP_SPACE + 0.4
-    for segments, length, kind in plan:
-        strip = Strip(d, spines, y, segments, length, kind, width)
-        strip.draw()
-        y = strip.top + STRIP_SPACE
-    top = y + 0.5
+    top = strips(d, spines, res_top + STRIP_SPACE + 0.4, plan, width) + STRIP_SPACE + 0.5
     return d.cell, spines.finish(top, DAC_PORTS)
 
 
@@ -1032,11 +1036,7 @@ def bias(name="osc_bias", labels=True):
 
     # strips
     y = max(res_top, plate[3] + CAPM_CLEAR) + STRIP_SPACE + 0.4
-    for segments, length, kind in plan:
-        strip = Strip(d, spines, y, segments, length, kind, BIAS_WIDTH)
-        strip.draw()
-        y = strip.top + STRIP_SPACE
-    top = y + 0.5
+    top = strips(d, spines, y, plan, BIAS_WIDTH) + STRIP_SPACE + 0.5
     return d.cell, spines.finish(top, BIAS_PORTS)
 
 
@@ -1419,14 +1419,11 @@ def fine(name="osc_fine", labels=True):
         for net in nets_of(segments):
             spines.near(net, FINE_WIDTH / 2, limit)
     y = res_top + 0.8 + count * TRACK_PITCH + STRIP_SPACE
-    for segments, kind in STRIPS:
-        strip = Strip(d, spines, y, segments, 0.15, kind, FINE_WIDTH)
-        strip.draw()
-        y = strip.top + STRIP_SPACE
-    top = strip.top + 0.5
+    strips_top = strips(d, spines, y, [(segments, 0.15, kind) for segments, kind in STRIPS], FINE_WIDTH)
+    top = strips_top + 0.5
 
     # capacitors from the top down: bottom plates on their spines, top plates over on met4
-    cap_y = strip.top + CAP_SPACE
+    cap_y = strips_top + CAP_SPACE
     for (side, top_net, bottom_net), x0 in reversed(list(zip(CAPS, cap_x))):
         cap_y -= side + CAP_SPACE
         mim(d, x0, cap_y, side)

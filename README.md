@@ -24,7 +24,8 @@ The oscillator is in its third cut: the ring at 4.5 times the second cut's devic
 and current, phase restorers on its outputs, a temperature-compensated ibp_osc with a three-segment
 steered dac, a fine port on nfet_01v8 and pfet_01v8 whose current per volt follows the band current,
 the pump's current a copy of the band current, and the loop filter resized for it. The figures below
-come from a clean-clone `bash .ci/run` of this session (6231 s, exit 0, SIGNOFF OPEN). The band,
+come from clean-clone runs of `bash .ci/run` on the third cut: 6231 s on the last session's machine, and
+2754 and 2771 s on this session's faster one with the same figures (exit 0, SIGNOFF OPEN). The band,
 pump, calibration, cold-start, peaking and spur rows are met at every corner, and the loop rows at tt.
 At ss_hot and ff_cold the loop bench stops on its own ten-cycle checks, so its rows there stand in
 `signoff/pending` with the figures it printed before the stop.
