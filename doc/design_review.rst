@@ -237,8 +237,8 @@ Findings of the review of the first loop
        loop must take on the drawn ring. The drawn stage runs at 0.873 to 0.877 of the schematic
        in all four positions, and the drawn ring with its routes at 0.799 to 0.804, at codes 0, 16
        and 31 at tt (``make osc-first-stage``, extracted ring in the schematic oscillator). The whole
-       drawn oscillator runs far slower, because its bias mirror's fingers sit in another model bin
-       than the ring's (``doc/failures.rst``). Open.
+       drawn oscillator runs far slower, because its bias mirror's narrow fingers carry more
+       current per µm than the ring's (``doc/failures.rst``). Open.
    * - 19
      - At ff_cold the worst residual after the search plus 2.6% of drift did not fit inside vlow and
        vhigh.

@@ -1057,16 +1057,16 @@ Schematic: the stage's wire estimates moved out of osc_stage
   loop bench's settling check trips on a 1% change also says the extraction will need its fit
   windows looked at.
 
-Drawn oscillator: fingers in other model bins than the schematic's devices
+Drawn oscillator: narrow fingers against the schematic's single wide devices
   The first extraction of the whole drawn oscillator, run through the osc bench at tt, covers 187
   to 953 MHz against the schematic's 423 to 1292, and puts 600 MHz on code 24 with a 7.9% step
   (python3 -m benches.osc on the extracted netlist, this session, measured with the bench's drift
   limit raised to 2% because codes 0, 1 and 8 at 0.45 V moved by 0.35 to 0.43% against 0.3%). The
-  ring alone, extracted into the schematic oscillator, ran at 0.81, so most of the loss lies in the
-  bias. Magic extracts every finger as its own device, and the kit's models are binned by width: a
-  pfet_01v8 of L 0.5 at 0.9 V of gate drive carries 0.111 µA per µm at W 2 against 0.062 at W 18
-  and 0.059 at W 72 (a dc run at tt). The sum diode and its copies are drawn in 2 µm fingers and
-  the ring's XSP in 18 µm ones, so the same vbp gives the ring about half the current that the
-  schematic's single wide devices do. The drawing and the schematic must agree finger by finger:
-  the mirror's fingers in XSP's bin, and the schematic written as the drawn fingers (w of a finger
-  and m) so that both pick the same bins. Not done yet.
+  ring alone, extracted into the schematic oscillator, ran at 0.80, so most of the loss lies in the
+  bias. Magic extracts every finger as its own device, and the kit's models carry a strong width
+  effect: a pfet_01v8 of L 0.5 at 0.9 V of gate drive carries 0.111 µA per µm at W 2 against 0.062
+  at W 18 and 0.059 at W 72 (a dc run at tt). The sum diode and its copies are drawn in 2 µm
+  fingers and the ring's XSP in 18 µm ones, so the same vbp gives the ring about half the current
+  that the schematic's single wide devices do. The drawing and the schematic must agree finger by
+  finger: the mirror's fingers in XSP's finger width, and the schematic written as the drawn
+  fingers (w of a finger and m) so that both see the same width effect. Not done yet.

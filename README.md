@@ -133,10 +133,10 @@ junction areas, about half the schematic's (55.8 against 104.4 µm² at XSP's dr
 the osc bench with the loads' schematics (`make osc-signoff`, `doc/runs/osc_signoff.txt`), stopped at
 every corner on the bench's 0.3% settling check at 0.45 V. Read from the same waveforms with a 2%
 limit, its bands cover 187 to 953, 204 to 780 and 152 to 1164 MHz at tt, ss_hot and ff_cold, with
-600 MHz on codes 24, 27 and 22. Magic extracts each finger as its own device and the kit's models are
-binned by width, so the bias mirror's 2 µm fingers carry nearly twice the current per µm of XSP's
-18 µm ones at the same vbp (`doc/failures.rst`). The schematic must be written finger by finger as
-drawn and the mirror redrawn in XSP's bin before the dac is re-centred. The drawn oscillator's own
+600 MHz on codes 24, 27 and 22. Magic extracts each finger as its own device, and a narrow finger carries
+more current per µm than a wide one, so the bias mirror's 2 µm fingers carry nearly twice the current
+per µm of XSP's 18 µm ones at the same vbp (`doc/failures.rst`). The schematic must be written finger by finger as
+drawn and the mirror redrawn in XSP's finger width before the dac is re-centred. The drawn oscillator's own
 configuration (`signoff/stage/osc.toml`, with its layout fault, caught by LVS) is not run by CI,
 because its bench on the extraction takes about 32 CPU minutes a corner, and the benches of
 `signoff/seiq.toml` still simulate the schematic (`signoff/pending`, row osc-layout).
