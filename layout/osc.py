@@ -573,6 +573,7 @@ def bias_filter(name="bias_filter", labels=True):
     d.cuts(VIA1, VIA1_SIZE, VIA1_SPACE, tap_mid - 0.075, y0 + 0.1, tap_mid + 0.075, box[3] - 0.1)
     d.cuts(VIA2, VIA2_SIZE, VIA2_SPACE, tap_mid - 0.1, y0 + 0.1, tap_mid + 0.1, box[3] - 0.1)
     d.label(MET1, "vss", tap_mid, y0 + 1.0)
+    pins = {"vss": (tap_mid, y0 + 1.0, MET1)}
 
     # resistor ends down to below the plate
     exit_y = y0 - CAPM_ENC - CAPM_CLEAR - 0.3
@@ -586,7 +587,8 @@ def bias_filter(name="bias_filter", labels=True):
             d.rect(VIA3, x - 0.1, exit_y - 0.1, x + 0.1, exit_y + 0.1)
             d.rect(MET4, x - 0.3, exit_y - 0.3, x + 0.3, y0 + 0.5)
         d.label(MET2, net, x, exit_y - 0.15)
-    return d.cell
+        pins[net] = (x, exit_y - 0.15, MET2)
+    return d.cell, pins
 
 
 ISLAND_SPACE = 0.3
@@ -812,41 +814,26 @@ def dummy(w):
     return [(["vss", "vss"], ["vss"], w)]
 
 
-def and2(a, b, ab, bb, d, m):
-    """Copies side by side, each second one mirrored, so neighbours share their sum or d column."""
-    columns, gates = [], []
+def copies(cols, gates, m):
+    """m copies side by side, each second one mirrored, so neighbours share their end column."""
+    columns, all_gates = [], []
     for k in range(m):
-        cols = ["sum", None, d, "dump", d]
-        gs = [b, a, ab, bb]
-        if k % 2:
-            cols, gs = cols[::-1], gs[::-1]
-        columns += cols if k == 0 else cols[1:]
-        gates += gs
-    return [(columns, gates, 0.84)]
+        c, g = (cols[::-1], gates[::-1]) if k % 2 else (cols, gates)
+        columns += c if k == 0 else c[1:]
+        all_gates += g
+    return [(columns, all_gates, 0.84)]
+
+
+def and2(a, b, ab, bb, d, m):
+    return copies(["sum", None, d, "dump", d], [b, a, ab, bb], m)
 
 
 def and3(a, b, c, ab, bb, cb, d, m):
-    columns, gates = [], []
-    for k in range(m):
-        cols = ["sum", None, None, d, "dump", d, "dump"]
-        gs = [c, b, a, ab, bb, cb]
-        if k % 2:
-            cols, gs = cols[::-1], gs[::-1]
-        columns += cols if k == 0 else cols[1:]
-        gates += gs
-    return [(columns, gates, 0.84)]
+    return copies(["sum", None, None, d, "dump", d, "dump"], [c, b, a, ab, bb, cb], m)
 
 
 def bit(b, bb, d, m):
-    columns, gates = [], []
-    for k in range(m):
-        cols = ["sum", d, "dump"]
-        gs = [b, bb]
-        if k % 2:
-            cols, gs = cols[::-1], gs[::-1]
-        columns += cols if k == 0 else cols[1:]
-        gates += gs
-    return [(columns, gates, 0.84)]
+    return copies(["sum", d, "dump"], [b, bb], m)
 
 
 def inverter(k, fingers, w, rail):
@@ -855,7 +842,7 @@ def inverter(k, fingers, w, rail):
 
 
 DAC_PORTS = ["vdd", "vss", "vbias", "sum", "dump", "band0", "band1", "band2", "band3", "band4",
-         "bandb3", "bandb4", "enb"]
+             "bandb3", "bandb4", "enb"]
 
 
 def dac(name="osc_dac", labels=True):
@@ -1441,7 +1428,7 @@ POWER = 2.0
 CHANNEL_NETS = ["ibp_osc", "vbias", "sum", "en", "enb", "hold", "holdb", "vbp", "vbn", "bias_fast", "irep",
                 "iband", "band0", "band1", "band2", "band3", "band4", "bandb3", "bandb4", "vctrl", "vmid"]
 OSC_PORTS = {"vdd", "vss", "vctrl", "vmid", "ibp_osc", "band0", "band1", "band2", "band3", "band4", "en",
-         "bias_fast", "i", "ib", "q", "qb", "irep", "iband"}
+             "bias_fast", "i", "ib", "q", "qb", "irep", "iband"}
 
 
 class Channel:
@@ -1455,11 +1442,13 @@ class Channel:
         self.width = 7.0 + len(CHANNEL_NETS) * PITCH + 1.0
         self.span = {}
 
-    def reach(self, net, y):
+    def extend(self, net, y):
         low, high = self.span.get(net, (y, y))
         self.span[net] = (min(low, y), max(high, y))
-        x = self.x[net]
-        stack(self.d, x, y, low=MET3, high=MET4)
+
+    def reach(self, net, y):
+        self.extend(net, y)
+        stack(self.d, self.x[net], y, low=MET3, high=MET4)
 
     def track(self, net, x, y):
         """met4 from x to the net's channel line at y."""
@@ -1508,21 +1497,21 @@ def oscillator(name="osc"):
     y = top_pins(d, channel, (x0, 0), dac_pins, dac_top + 1.0)
 
     # band-bias filter at the right, its two ends dropped to tracks of their own
-    filter_cell = bias_filter(labels=False)
-    (fx0, fy0), (fx1, fy1) = filter_cell.bounding_box()
-    filter_origin = (x0 + 92.0, y + 2 * PITCH + 1.0 - fy0 + 0.5)
-    d.cell.add(gdstk.Reference(filter_cell, filter_origin))
-    ends = {"ibp_osc": 1.325, "vbias": 19.805}
-    for k, (net, x) in enumerate(ends.items()):
-        gx = filter_origin[0] + x
-        pin_y = filter_origin[1] - 1.99
+    filter_cell, filter_pins = bias_filter(labels=False)
+    (_, filter_bottom), _ = filter_cell.bounding_box()
+    fx, fy = x0 + 92.0, y + 2 * PITCH + 1.0 - filter_bottom + 0.5
+    d.cell.add(gdstk.Reference(filter_cell, (fx, fy)))
+    for k, net in enumerate(("ibp_osc", "vbias")):
+        px, py, _ = filter_pins[net]
+        gx = fx + px
         track = y + k * PITCH
-        d.rect(MET2, gx - 0.15, track - 0.2, gx + 0.15, pin_y)
+        d.rect(MET2, gx - 0.15, track - 0.2, gx + 0.15, fy + py)
         stack(d, gx, track, low=MET2, high=MET4)
         channel.track(net, gx, track)
     vss_track = y + 2 * PITCH
-    gx = filter_origin[0] + 0.2
-    d.rect(MET2, gx - 0.15, vss_track, gx + 0.15, filter_origin[1] + 1.0)
+    px, py, _ = filter_pins["vss"]
+    gx = fx + px
+    d.rect(MET2, gx - 0.15, vss_track, gx + 0.15, fy + py)
     stack(d, gx, vss_track, low=MET2, high=MET4)
     channel.track("vss", gx, vss_track)
 
@@ -1543,7 +1532,7 @@ def oscillator(name="osc"):
         if layer == MET2:
             stack(d, cx, gy, low=MET2, high=MET3)
             d.rect(MET2, cx - 0.2, gy - 0.15, x0 + 0.6, gy + 0.15)
-            channel.span[net] = (min(channel.span[net][0], gy), max(channel.span[net][1], gy))
+            channel.extend(net, gy)
         else:
             channel.track(net, x0 + 0.3, gy)
             stack(d, x0 + 0.3, gy, low=MET3, high=MET4)

@@ -12,12 +12,16 @@ from seiq import kit
 STAGE_PORTS = {"vdd", "vss", "vbp", "vbn", "en", "enb", "inp", "inn", "outp", "outn"}
 
 
-@pytest.fixture(scope="module")
-def stage_gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds") / "osc_stage.gds"
-    subprocess.run([sys.executable, str(kit.ROOT / "layout" / "osc.py"), "--cell", "osc_stage", "--out", str(out)],
+def drawn(tmp_path_factory, cell):
+    out = tmp_path_factory.mktemp("gds") / f"{cell}.gds"
+    subprocess.run([sys.executable, str(kit.ROOT / "layout" / "osc.py"), "--cell", cell, "--out", str(out)],
                    check=True, capture_output=True)
     return gdstk.read_gds(str(out))
+
+
+@pytest.fixture(scope="module")
+def stage_gds(tmp_path_factory):
+    return drawn(tmp_path_factory, "osc_stage")
 
 
 def test_stage_labels_every_port_on_metal(stage_gds):
@@ -34,10 +38,7 @@ def test_stage_on_the_grid(stage_gds):
 
 @pytest.fixture(scope="module")
 def osc_gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds") / "osc.gds"
-    subprocess.run([sys.executable, str(kit.ROOT / "layout" / "osc.py"), "--out", str(out)],
-                   check=True, capture_output=True)
-    return gdstk.read_gds(str(out))
+    return drawn(tmp_path_factory, "osc")
 
 
 def test_osc_labels_exactly_its_ports_in_the_top_cell(osc_gds):
@@ -52,10 +53,7 @@ def test_osc_labels_exactly_its_ports_in_the_top_cell(osc_gds):
 
 @pytest.fixture(scope="module")
 def ring_gds(tmp_path_factory):
-    out = tmp_path_factory.mktemp("gds") / "osc_ring.gds"
-    subprocess.run([sys.executable, str(kit.ROOT / "layout" / "osc.py"), "--cell", "osc_ring", "--out", str(out)],
-                   check=True, capture_output=True)
-    return gdstk.read_gds(str(out))
+    return drawn(tmp_path_factory, "osc_ring")
 
 
 def test_ring_labels_its_ports_only_in_the_top_cell(ring_gds):
