@@ -65,7 +65,7 @@ def run_temps(folder, code, temps, vdd):
     for old in folder.glob("osc_temp_*.txt"):
         old.unlink()
     log = osc.run_deck(folder, "osc_temp.spice")
-    # rusage prints the session's running total after each analysis
+    # rusage prints the ngspice process's running total after each analysis
     seconds = [float(s) for s in re.findall(r"Total analysis time \(seconds\)\s*=\s*(%s)" % spice.NUMBER, log)]
     if len(seconds) != len(temps):
         raise MeasureFailure(f"{len(seconds)} analyses logged for {len(temps)} temperatures")

@@ -282,9 +282,10 @@ Findings of the review of the first loop
        lock detector cut to what moves while held. Its band tables agree with the whole loads within
        0.032% at three corners, and it takes 6.6 to 7.6 CPU minutes a corner against 15. The model
        and loop benches take 22 to 25 and 45 to 52 against 10 and 25, and the cal bench up to 4.4 a
-       sample against 4 (pending row model-time). The clean-clone CI run of this session took 3629 s
-       against 60 minutes, its loop bench 40 to 44 CPU minutes a corner. The model row's circuit fault
-       is held back until the jitter row can catch it. CI prints its wall time. Open.
+       sample against 4 (pending row model-time). The clean-clone CI run of 21 December on the second
+       cut (``bash .ci/run``) took 3629 s against 60 minutes, its loop bench 40 to 44 CPU minutes a
+       corner. The model row's circuit fault is held back until the jitter row can catch it. CI prints
+       its wall time. Open.
 
 Findings of the review after the logic, the model and the corners
 -----------------------------------------------------------------
@@ -327,9 +328,9 @@ Findings of the review after the logic, the model and the corners
        tt, ss_hot and ff_cold (``signoff sim ... osc``), a spread of 1.10:1. ``make osc-tuning``
        with 80 ns levels keeps Kv within -9.8 to +6.7%, -4.2 to -3.4% and +4.9% of its value at vmid
        from vlow to vhigh on the band nearest 600 MHz and its neighbours at tt, ss_hot and ff_cold
-       (this session, schematic; the 30 ns levels before read the port with up to 42% of a step
-       still to come, doc/failures.rst). Icp is a copy of the band current. The cells are on the
-       specification's devices only. Met at three corners on the schematic; Kv's sag on the
+       (records of 22 December at 9f5438c, schematic; the 30 ns levels before read the port with up to
+       42% of a step still to come, doc/failures.rst). Icp is a copy of the band current. The cells
+       are on the specification's devices only. Met at three corners on the schematic; Kv's sag on the
        headroom deck is not measured (pending row kv-local).
    * - 25
      - The ring alone gave 10.1 ps at ss_hot at 0.74 mW, so no bias chain could close the jitter row.
@@ -338,10 +339,10 @@ Findings of the review after the logic, the model and the corners
      - The ring is the second cut's scaled 4.5 times in every device and node (``signoff sim
        ... osc``: 4.32 mW near 600 MHz at tt with the phase restorers and the dumped dac). ``make
        bias-noise`` on the merged oscillator gives 7.07e-15, 8.06e-15 and 6.97e-15 /Hz of S_I/I² at a
-       stage at 1 MHz against 8e-16 (session of 22 December, schematic). The jitter row reads 13.21, 13.03 and 17.46 ps at tt,
-       ss_hot and ff_cold, with the ring's line at 2.73, 3.00 and 3.64 ps and the bias chain's at
-       12.78, 12.67 and 16.99 ps (model estimate on the schematic, this session's clean-clone CI
-       run). Open (pending rows jitter and bias-noise).
+       stage at 1 MHz against 8e-16 (record of 22 December at 8cc2b49, schematic). The jitter row
+       reads 13.21, 13.03 and 17.46 ps at tt, ss_hot and ff_cold, with the ring's line at 2.73, 3.00
+       and 3.64 ps and the bias chain's at 12.78, 12.67 and 16.99 ps (model estimate on the schematic,
+       the clean-clone CI run at 0f77d7f on 22 December). Open (pending rows jitter and bias-noise).
    * - 26
      - The band search counted div8's ÷2 tap, which existed only in the co-simulation: as netlisted the
        chip could not find a band.
@@ -364,9 +365,9 @@ Findings of the review after the logic, the model and the corners
      - The spur is also read from vctrl's ripple at f_ref in the ten transistor cycles in lock.
      - The loop bench's ten transistor cycles print ten_spur_dbc from vctrl's ripple at f_ref beside
        the model's spur_model_dbc: -48.8, -40.0 and -57.7 dBc at tt, ss_hot and ff_cold against the
-       model's -135.6, -122.1 and -139.0 (this session's clean-clone CI run; at ss_hot and ff_cold
-       the bench stopped on its ten-cycle checks after printing them). Both meet -35 dBc, but the
-       model's estimate leaves out most of what the transistors show. Open.
+       model's -135.6, -122.1 and -139.0 (the clean-clone CI run at 0f77d7f on 22 December; at ss_hot
+       and ff_cold the bench stopped on its ten-cycle checks after printing them). Both meet -35 dBc,
+       but the model's estimate leaves out most of what the transistors show. Open.
    * - 29
      - The cal bench drove the trims from clean phases, leaving out about 2.4° of the ring's own
        spacing error with its real loads.
@@ -376,9 +377,9 @@ Findings of the review after the logic, the model and the corners
        corner's preset band with the sample's mismatch, and drives the trims with those phases. With
        the phase restorers on the ring's outputs every sample at every corner meets both rows:
        spacing at most 0.97, 1.29 and 0.80° and duty at most 0.29, 0.53 and 0.59% at tt, ss_hot and
-       ff_cold (schematic with mismatch, this session's clean-clone CI run), ff_cold sample 5
-       included. The uncalibrated duty reaches 2.33% at tt and one tt duty code ends at 0. Met;
-       the trim's range stays open (pending row trim-duty-range).
+       ff_cold (schematic with mismatch, the clean-clone CI run at 0f77d7f on 22 December), ff_cold
+       sample 5 included. The uncalibrated duty reaches 2.33% at tt and one tt duty code ends at 0.
+       Met; the trim's range stays open (pending row trim-duty-range).
    * - 30
      - If the logic's clock-tree delay exceeds lockdet's clear path (0.7 to 0.9 ns), a miss is cleared
        before it is read.
@@ -397,10 +398,10 @@ Findings of the review after the logic, the model and the corners
      - ``make osc-tuning`` on the cells with the fine port on nfet_01v8 and pfet_01v8 and the
        three-segment dac: after half a step, a count, 2.5% of drift and 0.5% of margin the band
        nearest 600 MHz keeps +3.43%, +1.70% and +3.71% of window at tt, ss_hot and ff_cold
-       (schematic, 80 ns levels, this session). On the headroom deck at ss_hot 600 MHz falls on code
-       30 with a 2.90% step and Kv 93.1 MHz/V (``make osc-headroom``), about +0.5% of window by that
-       Kv, an estimate. Met on the schematic; the headroom deck's tuning curve open (pending row
-       band-residual).
+       (schematic, 80 ns levels, records of 22 December at 9f5438c). On the headroom deck at ss_hot
+       600 MHz falls on code 30 with a 2.90% step and Kv 93.1 MHz/V (``make osc-headroom``), about
+       +0.5% of window by that Kv, an estimate. Met on the schematic; the headroom deck's tuning curve
+       open (pending row band-residual).
    * - 32
      - A fine port proportional to the band current with Icp from vdd/2 over a resistor still spread
        fn about 1.75:1.
@@ -435,9 +436,9 @@ Findings of the review after the logic, the model and the corners
      - CI prints its CPU time beside its wall time, the model bench and ``make loop`` print each
        stage with its CPU time, and each new run has its time in doc/runs/timing.txt. The model, loop
        and pdcp benches run their independent decks side by side. The clean-clone CI runs of the
-       third cut took 6231 s and 777 CPU minutes on the last session's machine, and 2754 s and 2771 s
-       (with ``make layout``) on this session's faster one, against 60 minutes. Open (pending row
-       model-time).
+       third cut took 6231 s and 777 CPU minutes at 0f77d7f on an earlier, slower machine, and 2754 s
+       and 2771 s (with ``make layout``) at 25a6322 and 484dea2 on the 8-core machine of the later
+       runs, all on 22 December, against 60 minutes. Open (pending row model-time).
 
 Findings met while drawing the oscillator
 -----------------------------------------

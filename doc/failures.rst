@@ -802,13 +802,14 @@ Oscillator: the ring's duty cycle at vdd/2 at ff_cold
 Sign-off: bench time-outs under a full machine
   signoff's minutes for a bench is a wall-clock time-out for each run. With the model, loop and
   pdcp benches running their independent decks side by side and signoff's own runs filling the
-  other cores, this session's runs of single benches at a load near 20 on 8 cores timed out: pdcp at
-  tt and ff_cold after 30 minutes, six cal samples at ss_hot after 15 and the loop bench at tt and
-  ff_cold after 90, every one of them still simulating. A run on a loaded machine takes up to about
-  twice its CPU minutes, and CPU minutes themselves grow under load (the model bench's tuning run
-  read 13.8 CPU minutes at tt alone and 27.2 at ss_hot beside ten other runs). The time-outs are now
-  60 minutes for pdcp, 90 for the model bench, 120 for the loop bench and 30 for a cal sample, and
-  the reruns of pdcp and cal at those corners ended inside them.
+  other cores, signoff sim runs of single benches on 21 December, before the time-outs were raised at
+  beb8dc4, timed out at a load near 20 on 8 cores: pdcp at tt and ff_cold after 30 minutes, six cal
+  samples at ss_hot after 15 and the loop bench at tt and ff_cold after 90, every one of them still
+  simulating. A run on a loaded machine takes up to about twice its CPU minutes, and CPU minutes
+  themselves grow under load (the model bench's tuning run read 13.8 CPU minutes at tt alone and 27.2
+  at ss_hot beside ten other runs). The time-outs are now 60 minutes for pdcp, 90 for the model
+  bench, 120 for the loop bench and 30 for a cal sample, and the reruns of pdcp and cal at those
+  corners ended inside them.
 
 Fine port on nfet_01v8 and pfet_01v8: the loops' phase margins
   The loop gain of both amplifier loops of the fine port on nfet_01v8 and pfet_01v8 was taken at
@@ -908,8 +909,8 @@ Tuning bench: 30 ns levels read the fine port before it settles
   side by side, prints up to 25.4, 42.2 and 12.7% of a step still to come at 30 ns at tt, ss_hot
   and ff_cold, which is the old reading's error, and with the 80 ns levels Kv near 600 MHz stays
   within -9.8 and +6.7%, -4.2 and -3.4%, and +4.9% of its value at vmid from vlow to vhigh at the
-  three corners (schematic, this session; 107 to 134 CPU minutes a corner with up to eleven runs
-  sharing the eight cores).
+  three corners (schematic, records of 22 December at 9f5438c; 107 to 134 CPU minutes a corner with
+  up to eleven runs sharing the eight cores).
 
 Bias: the held band over temperature on the merged oscillator
   With the fine port on nfet_01v8 and pfet_01v8 and the phase restorers merged beside the
@@ -951,14 +952,14 @@ Model bench: a drift curvature carried far past its span at ff_cold
   mended yet.
 
 Loop bench: a cycle slip in the ten transistor cycles at ss_hot
-  In the clean-clone CI run of this session the loop bench at ss_hot, on the merged oscillator with
-  R 6.8 kohm, counted 8, 8, 9, 8, 8, 8, 7, 8, 8, 8 output cycles per reference cycle in its ten
-  cycles on the whole transistor deck, and stopped on its check of eight. Its settling run had met
-  every loop row before (28.1 ps, 12.7 ppm, a 5287 ps start, 17.6% against the model), and the
-  ten cycles' first C1 step moved with the start error (+0.05 mV). A ninth edge in one cycle and a
-  seventh in a later one look like an edge counted across the reference edge rather than a lost
-  lock, but the waveform was not read in this session. At ff_cold the bench stopped on the first
-  cycle's C1 step again (-0.005 mV against a 216 ps start error), as on the cut before.
+  In the clean-clone CI run at 0f77d7f (bash .ci/run, 22 December) the loop bench at ss_hot, on the
+  merged oscillator with R 6.8 kohm, counted 8, 8, 9, 8, 8, 8, 7, 8, 8, 8 output cycles per reference
+  cycle in its ten cycles on the whole transistor deck, and stopped on its check of eight. Its
+  settling run had met every loop row before (28.1 ps, 12.7 ppm, a 5287 ps start, 17.6% against the
+  model), and the ten cycles' first C1 step moved with the start error (+0.05 mV). A ninth edge in
+  one cycle and a seventh in a later one look like an edge counted across the reference edge rather
+  than a lost lock, but the waveform was not read for this note. At ff_cold the bench stopped on the
+  first cycle's C1 step again (-0.005 mV against a 216 ps start error), as on the cut before.
 
 Model bench: start kicks on the restorers' outputs, and a latch copy held at ss_hot
   After the phase restorers were merged, python3 -m benches.model --corner ss_hot stopped in its
@@ -968,7 +969,7 @@ Model bench: start kicks on the restorers' outputs, and a latch copy held at ss_
   that fix: the copy with +20 mV on its latch nfets stayed in a dc state from the start (its i held
   at 6 mV), while the clean copy and the other three ran. The latch nfets now take -20 mV, which
   gives the same slope, and the ss_hot run then passed (python3 -m benches.model --corner ss_hot
-  --record, this session).
+  --record, 22 December, recorded at 0f77d7f).
 
 Loop sizing: ζ follows the process spread of R·C1
   With Icp a copy of the band current and the fine port's current per volt a fixed share of it,
@@ -1060,13 +1061,13 @@ Schematic: the stage's wire estimates moved out of osc_stage
 Drawn oscillator: narrow fingers against the schematic's single wide devices
   The first extraction of the whole drawn oscillator, run through the osc bench at tt, covers 187
   to 953 MHz against the schematic's 423 to 1292, and puts 600 MHz on code 24 with a 7.9% step
-  (python3 -m benches.osc on the extracted netlist, this session, measured with the bench's drift
-  limit raised to 2% because codes 0, 1 and 8 at 0.45 V moved by 0.35 to 0.43% against 0.3%). The
-  ring alone, extracted into the schematic oscillator, ran at 0.80, so most of the loss lies in the
-  bias. Magic extracts every finger as its own device, and the kit's models carry a strong width
-  effect: a pfet_01v8 of L 0.5 at 0.9 V of gate drive carries 0.111 µA per µm at W 2 against 0.062
-  at W 18 and 0.059 at W 72 (a dc run at tt). The sum diode and its copies are drawn in 2 µm
-  fingers and the ring's XSP in 18 µm ones, so the same vbp gives the ring about half the current
-  that the schematic's single wide devices do. The drawing and the schematic must agree finger by
-  finger: the mirror's fingers in XSP's finger width, and the schematic written as the drawn
-  fingers (w of a finger and m) so that both see the same width effect. Not done yet.
+  (python3 -m benches.osc on the extracted netlist, 22 December, noted at 484dea2, measured with the
+  bench's drift limit raised to 2% because codes 0, 1 and 8 at 0.45 V moved by 0.35 to 0.43% against
+  0.3%). The ring alone, extracted into the schematic oscillator, ran at 0.80, so most of the loss
+  lies in the bias. Magic extracts every finger as its own device, and the kit's models carry a
+  strong width effect: a pfet_01v8 of L 0.5 at 0.9 V of gate drive carries 0.111 µA per µm at W 2
+  against 0.062 at W 18 and 0.059 at W 72 (a dc run at tt). The sum diode and its copies are drawn in
+  2 µm fingers and the ring's XSP in 18 µm ones, so the same vbp gives the ring about half the
+  current that the schematic's single wide devices do. The drawing and the schematic must agree
+  finger by finger: the mirror's fingers in XSP's finger width, and the schematic written as the
+  drawn fingers (w of a finger and m) so that both see the same width effect. Not done yet.

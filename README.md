@@ -24,8 +24,9 @@ The oscillator is in its third cut: the ring at 4.5 times the second cut's devic
 and current, phase restorers on its outputs, a temperature-compensated ibp_osc with a three-segment
 steered dac, a fine port on nfet_01v8 and pfet_01v8 whose current per volt follows the band current,
 the pump's current a copy of the band current, and the loop filter resized for it. The figures below
-come from clean-clone runs of `bash .ci/run` on the third cut: 6231 s on the last session's machine, and
-2754 and 2771 s on this session's faster one with the same figures (exit 0, SIGNOFF OPEN). The band,
+come from clean-clone runs of `bash .ci/run` on the third cut: 6231 s at 0f77d7f on an earlier,
+slower machine, and 2754 and 2771 s at 25a6322 and 484dea2 on the 8-core machine of the later runs,
+all on 22 December, with the same figures (exit 0, SIGNOFF OPEN). The band,
 pump, calibration, cold-start, peaking and spur rows are met at every corner, and the loop rows at tt.
 At ss_hot and ff_cold the loop bench stops on its own ten-cycle checks, so its rows there stand in
 `signoff/pending` with the figures it printed before the stop.
@@ -63,15 +64,15 @@ lock and keeping eight output cycles in every reference cycle.
 The third cut's pump copies the band current, and its fine port's current per volt is a fixed share
 of that current, so Icp·Kv holds within 1.16:1 over the corners: `make loop-sizing` on the tuning
 records gives Kv 128.8, 125.5 and 132.7 MHz/V near 600 MHz, fn 1.05, 0.96 and 1.16 MHz and ζ 1.22,
-1.48 and 1.01 at tt, ss_hot and ff_cold (this session, schematic). ζ follows R·C1, which the kit's
-corners spread 1.77:1, so with R 6.8 kΩ, raised from 6.5 kΩ to keep ff_cold's peaking under 1.5 dB
-(1.41 dB in the model bench), ζ at ss_hot stays above the 1.25 the loop was sized for, and on the
-headroom deck at ss_hot it is 1.69 at fn 1.10 MHz (`make osc-headroom`; `signoff/pending`, row
+1.48 and 1.01 at tt, ss_hot and ff_cold (records of 22 December at 9f5438c, schematic). ζ follows R·C1,
+which the kit's corners spread 1.77:1, so with R 6.8 kΩ, raised from 6.5 kΩ to keep ff_cold's peaking
+under 1.5 dB (1.41 dB in the model bench), ζ at ss_hot stays above the 1.25 the loop was sized for, and
+on the headroom deck at ss_hot it is 1.69 at fn 1.10 MHz (`make osc-headroom`; `signoff/pending`, row
 loop-sizing). The whole transistor loop takes a 2% reference step at tt with fn 1.14 MHz and ζ 1.04
-(`make loop-step`, this session, schematic, `doc/img/step_tt.png`). With each vctrl level held 80 ns,
-`make osc-tuning` keeps Kv within -9.8 to +6.7% of its value at vmid from vlow to vhigh at the three
-corners, and the band nearest 600 MHz keeps +3.43, +1.70 and +3.71% of window after half a step, a
-count, 2.5% of drift and 0.5% of margin (this session, schematic).
+(`make loop-step`, record of 22 December at 9f5438c, schematic, `doc/img/step_tt.png`). With each vctrl
+level held 80 ns, `make osc-tuning` keeps Kv within -9.8 to +6.7% of its value at vmid from vlow to
+vhigh at the three corners, and the band nearest 600 MHz keeps +3.43, +1.70 and +3.71% of window after
+half a step, a count, 2.5% of drift and 0.5% of margin (records of 22 December at 9f5438c, schematic).
 
 On the second cut the jitter estimate took the ring's flicker and the bias noise through the ring's own response to a
 gate offset on each device group, which matches a transient of the whole ring within 1%. The ring
@@ -86,10 +87,11 @@ current, with a 4% share of the beta multiplier's and a cold-side curvature term
 three segments so that the bands still cover 600 MHz over the process spread that this reference no
 longer offsets. `make osc-temp` holds the band nearest 600 MHz at vctrl = vmid from -40 to 125 °C in
 15 °C steps: it moves by 1.16 and 4.19% at ss at 1.71 and 1.89 V, 1.39 and 2.12% at tt, 1.69 and
-3.94% at ff, and 7.95 and 1.81% on the headroom deck at ss and tt (this session's run on the cells,
-schematic, `doc/runs/osc_temp.txt`, plot below), against 2.5%. At 1.89 V the ring itself slows with
-temperature more than at 1.71 V, which one temperature coefficient cannot follow at both supply ends,
-so ss and ff at 1.89 V and the headroom deck at ss still miss (`signoff/pending`, row osc-temp).
+3.94% at ff, and 7.95 and 1.81% on the headroom deck at ss and tt (the run on the cells recorded on
+22 December at ed73d10, schematic, `doc/runs/osc_temp.txt`, plot below), against 2.5%. At 1.89 V the
+ring itself slows with temperature more than at 1.71 V, which one temperature coefficient cannot follow
+at both supply ends, so ss and ff at 1.89 V and the headroom deck at ss still miss (`signoff/pending`,
+row osc-temp).
 
 ![Held band over temperature](doc/img/osc_temp.png)
 
@@ -105,8 +107,8 @@ The third cut's ring is the second cut's scaled 4.5 times in every device and no
 bench its own line of the jitter estimate is 2.75, 3.02 and 3.57 ps at tt, ss_hot and ff_cold, and the
 bias chain's 12.84, 12.76 and 16.88 ps, so the chain is what keeps the row from 10 ps. On the merged
 oscillator it gives 7.07e-15, 8.06e-15 and 6.97e-15 /Hz of S_I/I² at a stage at 1 MHz (`make
-bias-noise`, session of 22 December, schematic) against 8e-16, most of it the sum diode's thermal
-noise (`doc/failures.rst`, jitter attempt four).
+bias-noise`, record of 22 December at 8cc2b49, schematic) against 8e-16, most of it the sum diode's
+thermal noise (`doc/failures.rst`, jitter attempt four).
 
 The oscillator is drawn (`layout/osc.py`, one gdstk script, `make layout`), 167.5 by 462 µm.
 The ring's four stages stand in a row in the order 1, 2, 4, 3, the second and fourth mirrored, so
@@ -150,9 +152,9 @@ kit standard cells, with the reason for each device's size beside it. `cells/sei
 |---|---|---|
 | bias | vdd vss ref ibp_osc ibp_cp vmid ref_lost | Beta multiplier with start-up. ibp_osc is mostly a Vgs/R current (nfet_01v8 at low density over 64 kΩ of res_high_po), whose fall with temperature cancels most of the ring's own rise at a fixed current, with a 4% share of the beta multiplier's current and a cold-side curvature term, the excess of a Vgs/R copy over a beta copy (`make osc-temp`). Icp is vdd/2 forced across a res_high_po, so Icp·R moves by under 0.03% from -40 to 125 °C. vmid from a 2 × 20 kΩ divider. refdet raises ref_lost 98 to 108 ns after the last edge. 0.23 mW at tt. |
 | pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
-| cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | ibp_cp takes the oscillator's iband, a quarter of the selected band current, and the steered sources are six copies of it, so Icp is 1.5 times the band current: 150.1, 143.1 and 156.6 µA near 600 MHz at tt, ss_hot and ff_cold (`make loop-sizing`, this session, schematic). Off currents are dumped on a node held at vctrl, and a replica amplifier sits on the dn sources, which keeps up and dn within 0.18% of each other from 0.45 to 1.35 V at tt (`doc/runs/pdcp_tt.txt`). vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
+| cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | ibp_cp takes the oscillator's iband, a quarter of the selected band current, and the steered sources are six copies of it, so Icp is 1.5 times the band current: 150.1, 143.1 and 156.6 µA near 600 MHz at tt, ss_hot and ff_cold (`make loop-sizing`, records of 22 December at 9f5438c, schematic). Off currents are dumped on a node held at vctrl, and a replica amplifier sits on the dn sources, which keeps up and dn within 0.18% of each other from 0.45 to 1.35 V at tt (`doc/runs/pdcp_tt.txt`). vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
 | lf | vctrl vss pre vmid | R = 6.5 kΩ, C1 = 55 pF, C2 = 1.13 pF (1.23 pF on vctrl with the pump, the fine port's amplifier and wire, C1/45). R was 5.6 kΩ until the model bench read 1.60 dB of peaking and ζ 0.90 at ff_cold, where res_high_po is low and the native fine pair's Kv high; with 6.5 kΩ the fitted loops of those runs give ζ 1.17 at tt and 1.04 at ff_cold (doc/failures.rst). C1 sets fn, about 1.0 MHz at tt. The precharge switch sits on C1's plate. |
-| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep iband | Four differential starved stages at 4.5 times the second cut's devices (inverters 18/36 µm at L 0.15, latch a quarter of the inverter, starve devices 360/252 µm at L 0.5), each output brought to 164 fF by a MIM capacitor. Each phase is the inverse of the opposite ring node through a p/n 1.6 inverter, which puts its switching point near the ring's own crossing (about 0.82 V), so the phases leave the ring near 50% duty at every corner; the divider's input is copied on ib, q and qb. The sum diode (72/0.5 µm) feeds each stage five times the band current. The dac is built of degenerated units (1.3/2 µm over 70 kΩ, 2.86 µA at tt) in three segments chosen by band4 and band3 through series switches: a base of 42 units less the fine port's 14-unit sink, then steps of 2/3 unit (codes 0 to 15), 1.8 units (16 to 23) and 3.6 units (24 to 31), each source steered between the sum node and a dump diode so that it never leaves saturation. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a transmission gate while bias_fast is high. The fine port (osc_fine) holds one node at vctrl and one at vmid, each with an amplifier loop on a pfet driver, and a res_high_po ladder between them whose branches are switched as the dac's sources, so its current per volt is 21.6 to 25.1% of the sum current per volt at every code and corner and within 1% of its value at vmid from vlow to vhigh; every amplifier loop keeps at least 73.2° of phase margin at codes 0, 16 and 31 from 0.45 to 1.35 V at every corner (`make fine-loops`). iband sources a quarter of the band current and irep 5/18 of it. Near 600 MHz (codes 12, 17 and 2) Kv is 141, 128 and 135 MHz/V at tt, ss_hot and ff_cold, the band step 1.78, 3.75 and 2.33%, and the osc draws 4.32, 3.76 and 4.87 mW (`signoff sim ... osc`, this session's runs, schematic). The clamps release about 15 ns after en, with a 220 µA kick until then. |
+| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep iband | Four differential starved stages at 4.5 times the second cut's devices (inverters 18/36 µm at L 0.15, latch a quarter of the inverter, starve devices 360/252 µm at L 0.5), each output brought to 164 fF by a MIM capacitor. Each phase is the inverse of the opposite ring node through a p/n 1.6 inverter, which puts its switching point near the ring's own crossing (about 0.82 V), so the phases leave the ring near 50% duty at every corner; the divider's input is copied on ib, q and qb. The sum diode (72/0.5 µm) feeds each stage five times the band current. The dac is built of degenerated units (1.3/2 µm over 70 kΩ, 2.86 µA at tt) in three segments chosen by band4 and band3 through series switches: a base of 42 units less the fine port's 14-unit sink, then steps of 2/3 unit (codes 0 to 15), 1.8 units (16 to 23) and 3.6 units (24 to 31), each source steered between the sum node and a dump diode so that it never leaves saturation. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a transmission gate while bias_fast is high. The fine port (osc_fine) holds one node at vctrl and one at vmid, each with an amplifier loop on a pfet driver, and a res_high_po ladder between them whose branches are switched as the dac's sources, so its current per volt is 21.6 to 25.1% of the sum current per volt at every code and corner and within 1% of its value at vmid from vlow to vhigh; every amplifier loop keeps at least 73.2° of phase margin at codes 0, 16 and 31 from 0.45 to 1.35 V at every corner (`make fine-loops`). iband sources a quarter of the band current and irep 5/18 of it. Near 600 MHz (codes 12, 17 and 2) Kv is 141, 128 and 135 MHz/V at tt, ss_hot and ff_cold, the band step 1.78, 3.75 and 2.33%, and the osc draws 4.32, 3.76 and 4.87 mW (`signoff sim ... osc`, records of 22 December at 98d55a5, schematic). The clamps release about 15 ns after en, with a 220 µA kick until then. |
 | div8 | vdd vss clk ref rst_n div ready cnt | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. cnt is the first stage's output (f_vco/2) through two inverters, and clocks the logic's band counter. |
 | trim | vdd vss in duty0..4 delay0..4 out | Four inverter stages with binary MIM banks. Delay LSB 0.98 to 2.06 ps, duty LSB 0.11 to 0.20%, both monotonic. |
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
