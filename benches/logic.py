@@ -15,8 +15,8 @@ CASES = ("cold_start_tt", "cold_start_ss_hot", "cold_start_ff_cold", "band_step_
          "reference_stop_cal", "reference_stop_locked", "reference_absent_at_reset", "ring_restart",
          "ring_never_starts", "enable_cycle",
          "band_drift_tt", "band_drift_ss_hot", "band_drift_ff_cold", "temperature_ramp_tt",
-         "temperature_ramp_ss_hot", "temperature_ramp_ff_cold", "comparator_offset", "lockdet_handshake",
-         "registers", "standby_holds_codes")
+         "temperature_ramp_ss_hot", "temperature_ramp_ff_cold", "count_top_rate_ff_cold", "comparator_offset",
+         "lockdet_handshake", "registers", "standby_holds_codes")
 
 
 def summarize(lines, cases=CASES):

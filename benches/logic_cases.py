@@ -6,6 +6,8 @@ import os
 from pathlib import Path
 
 import cocotb
+from cocotb.triggers import Edge, RisingEdge
+from cocotb.utils import get_sim_time
 
 from seiq.cosim import (BAND_OVERRIDE, CAL_EN, OUTPUTS, REGISTERS, TRIM_OVERRIDE, Harness, best_band,
                         drift_room, locked_in_frequency, residuals)
@@ -475,6 +477,72 @@ async def temperature_ramp_ss_hot(dut):
 @cocotb.test()
 async def temperature_ramp_ff_cold(dut):
     await temperature_ramp(dut, "ff_cold")
+
+
+# the count read at the top band's rate (design review, fourth round, finding 43)
+
+# half of 1661.67 MHz, the top band's highest frequency at ff_cold on the schematic's band table
+TOP_COUNT_HZ = 831e6
+# seiq_search's state in which it reads the count once busy is back low
+DRAINING = 3
+
+
+def edges_in(edges, rise, fall):
+    """cnt_clk rises inside a gate window, and those that fall on one of its ends: the synchronizer
+    takes the gate at one of these, and either is a true count."""
+    inside = sum(1 for t in edges if rise < t < fall)
+    return inside, sum(1 for t in edges if t in (rise, fall))
+
+
+@cocotb.test()
+async def count_top_rate_ff_cold(dut):
+    # every band at the top band's rate, so that each of the search's windows, the long ones with
+    # counts above 1024 too, is counted at 831 MHz; the search then ends in band_err
+    fit = fit_of("ff_cold")
+    fit.band_freq = [[TOP_COUNT_HZ * fit.count_divide] * len(fit.band_vctrl) for _ in fit.band_freq]
+    edges, gate, reads = [], [], []
+
+    async def watch_count_clock():
+        while True:
+            await RisingEdge(dut.cnt_clk)
+            edges.append(get_sim_time("ps"))
+
+    async def watch_gate():
+        while True:
+            await Edge(dut.gate)
+            gate.append((get_sim_time("ps"), int(dut.gate.value)))
+
+    # the count as the search's flip-flops take it, at the clk edge where busy has come back low
+    async def watch_reads():
+        while True:
+            await RisingEdge(dut.clk)
+            search = dut.search
+            if (int(search.state.value) == DRAINING and int(search.seen.value)
+                    and not int(search.busy.value)):
+                reads.append((get_sim_time("ps"), int(search.count.value)))
+
+    watchers = [cocotb.start_soon(watch()) for watch in (watch_count_clock, watch_gate, watch_reads)]
+    harness = await start(dut, fit, ctrl=0)
+    await harness.run_until(lambda h: h.output("band_err"), 40 * US)
+    for watcher in watchers:
+        watcher.cancel()
+
+    wrong, rates = [], []
+    for when, count in reads:
+        rise = max(t for t, value in gate if value and t < when)
+        fall = min(t for t, value in gate if not value and t > rise)
+        inside, ends = edges_in(edges, rise, fall)
+        if not inside <= count <= inside + ends:
+            wrong.append(f"{count} read against {inside}")
+        counted = [t for t in edges if rise < t < fall]
+        span = (counted[-1] - counted[0]) * 1e-12 if len(counted) > 1 else math.inf
+        rates.append((len(counted) - 1) / span)
+    slowest = min(rates, default=math.nan)
+    passed = len(reads) >= 10 and not wrong and slowest >= 0.995 * TOP_COUNT_HZ
+    record("count_top_rate_ff_cold", passed,
+           f"{len(reads)} counts read with cnt_clk at {slowest / 1e6:.1f} MHz ({1e9 / slowest:.3f} ns) or faster, "
+           f"counts {[count for _, count in reads]}; wrong reads: " + (", ".join(wrong) if wrong else "none")
+           + f", band_err {harness.output('band_err')}")
 
 
 # comparator offset of 10 mV (review case 14)
