@@ -3,7 +3,8 @@ PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
 .PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step layout layout-gds osc-signoff osc-bands osc-bands-whole osc-frontcap osc-first-stage osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start \
-        icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
+        icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth \
+        counter-timing signoff clean
 
 all: test
 
@@ -161,6 +162,11 @@ logic:
 logic-synth:
 	yosys -q -p "read_slang rtl/*.sv; synth -top seiq_logic; check -assert; select -assert-none t:\$$_DLATCH*"
 	! grep -nE '^\s*initial\b|#\s*[0-9]' rtl/*.sv
+
+# the band counter alone through Yosys and OpenSTA, register to register at cnt_clk's top rate at the
+# slow and fast Liberty corners, beside the 8-bit-carry counter it replaced (doc/runs/counter_timing.txt)
+counter-timing:
+	$(PYTHON) -m benches.counter_timing --record
 
 # the cal bench through signoff: 8 mismatch samples at each corner, recorded in doc/runs/cal_<corner>.txt
 .PHONY: cal
