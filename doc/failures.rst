@@ -249,6 +249,21 @@ Logic: a miss cleared before a late logic edge reads it
   edge, after the falling edge that now takes it, so it now sets miss 4 ns after its own edge, as the
   cell does.
 
+Logic: the band counter's 8-bit increment behind a registered carry
+  The counter registered the carry out of its low four bits, but that carry still fed an 8-bit
+  increment of the high part in one clock. cnt_clk is f_vco/2 and reaches 525 MHz on the top band at
+  ss_hot and 831 MHz at ff_cold, where a reference that no band reaches drives the search. Synthesized
+  alone onto sky130_fd_sc_hd and timed in OpenSTA with an ideal clock, the increment arrived at
+  2.19 ns against 1.58 ns required at ss_100C_1v60 with a 5% derate (make counter-timing on
+  2026-12-22, Yosys and OpenSTA without placement, resizing or wires). The logic bench has no timing
+  and could not show it. The count is now six 2-bit segments, each stepped by the registered carry of
+  the one below, so the longest path is a flip-flop, an and3 and a nor2b: 1.45 ns against 1.62 ns at
+  ss_100C_1v60, and 0.44 against 1.13 ns at 831 MHz at ff_n40C_1v95. A segment is cleared one clock
+  after the one below it, so that each clear drives one segment rather than the whole count. The
+  carries reach the top segment up to five clocks after counting stops, so busy is held until they
+  have landed, and the logic still reads a whole count of 12 bits (logic bench case
+  count_top_rate_ff_cold, model).
+
 Lock detector: second edge cut short in its replica stage
   A window taken between two replica paths, the first edge through two stages and the second edge
   (the AND of up and dn) through one, missed at every corner. The AND lasts only the pump's reset

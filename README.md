@@ -177,6 +177,11 @@ A final count more than 3.1% off, 5 µs without 32 clean cycles, or `vlow` or `v
 cycles runs the search once more, and the next failure sets `band_err`. Misses in 8 consecutive logic
 cycles drop `lock` and the loop re-acquires.
 
+The counter keeps its 12-bit count in 2-bit segments, each stepped by the registered carry of the one
+below, so its longest path at `cnt_clk` is a flip-flop and a 2-bit increment (`make counter-timing`). Its
+busy flag falls only once the last carry has landed, and the logic reads the count after busy has come
+back through two flip-flops.
+
 A window that the counter never answers ends the search at once. The ring is then taken to sit at a
 balanced point, so the sequencer drops `osc_en` for one logic cycle (state RESTART), because a start
 through en runs in the differential mode, and searches again from the beginning. A second silent
@@ -204,7 +209,7 @@ off the later codes of the same kind.
 | `ref_clk` | in | 75 MHz reference, high for at least 4.5 ns; the logic clock is ref/4 |
 | `por_n` | in | power-on reset, active low, asynchronous |
 | `enable`, `stby` | in | level pins, synchronized |
-| `cnt_clk` | in | div8's `cnt` port (f_vco/2, up to about 510 MHz on the top band at ff_cold), counted during the band search |
+| `cnt_clk` | in | div8's `cnt` port (f_vco/2, up to 525 MHz on the top band at ss_hot and 831 MHz at ff_cold), counted during the band search |
 | `vlow`, `vhigh`, `ref_lost` | in | from cp and bias, synchronized |
 | `miss` | in | from lockdet, taken on the falling edge of `ref_clk`, then synchronized |
 | `cmp` | in | sacmp output, taken one logic cycle after `cmp_clk` rises |
@@ -335,6 +340,7 @@ command it waited for, from bash's `times`).
 | `make icp-temp` | Icp and the bias outputs from -40 to 125 °C, refdet delay | `doc/runs/icp_temp.txt` |
 | `make lockdet-sweep`, `make lockdet-clear` | lock window over 100 to 400 ps of skew, and the clear handshake, at three corners | `doc/runs/lockdet_sweep_*.txt`, `lockdet_clear.txt` |
 | `make logic`, `make logic-synth` | the logic bench in Icarus around the model, and a Yosys synthesis check | `doc/runs/logic.txt` |
+| `make counter-timing` | the band counter alone through Yosys and OpenSTA (no placement, resizing or wires) at cnt_clk's top rate, slow and fast Liberty corners, beside the counter it replaced | `doc/runs/counter_timing.txt` |
 
 The CPU time of each bench is recorded in `doc/runs/timing.txt`. The design review of the plan and its
 state are in `doc/design_review.rst`, and the failures met while designing in `doc/failures.rst`.
