@@ -7,9 +7,11 @@ settle     transistor bias, pfd, cp and lf around a behavioural oscillator and d
            from the fit run: lock from the preset vctrl and a reference shifted by 2 ns, then a
            2% reference frequency step. start_error_ps, lock_error_ps and lock_ppm come from
            this run before the step, and the step's settling time after it.
-transistor the whole transistor deck (benches.loop) started in lock, for ten reference
-           cycles: eight output cycles in every reference cycle, and a start error that the
-           pump corrects with the right sign. power_mw comes from this run.
+transistor the whole transistor deck (benches.loop) started in lock, with the ring running
+           from the operating point and three reference cycles in lock before a 100 ps step
+           of the reference, then ten counted cycles: eight output cycles in every reference
+           cycle, and a start error that the pump corrects with the right sign. power_mw
+           comes from this run.
 """
 import argparse
 import os
@@ -26,8 +28,13 @@ N_DIV = loop.N_DIV
 F_TARGET = loop.F_TARGET
 PERIOD = 1 / F_REF
 EDGE = 100e-12
-T_RESET = 20e-9                 # rst_n rises; the divider restarts on the next reference edge
-T_RELEASE = 2 * PERIOD
+# The ring runs from the operating point with en high, started from the standby clamp's state, so
+# no run here carries a wake. Woken through en at ss_hot, its period was still 2.6% short of its
+# final value 110 ns later; started this way it is within 0.1% after about 35 ns. The divider and
+# pfd leave reset on the third reference edge.
+RELEASE_PERIODS = 3
+T_RELEASE = RELEASE_PERIODS * PERIOD
+T_RESET = T_RELEASE - 6.7e-9    # rst_n rises; the divider restarts on the next reference edge
 FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
 # The ring's bias follows a vctrl step with a time constant of about 7.5 ns at ss_hot, so each level
 # waits in proportion to its step and is read over its last 32 periods, whose two halves must agree
@@ -37,13 +44,18 @@ FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
 # by up to 385 ppm on a settled level at ff_cold, halves of sixteen by at most 268.
 # The third cut's ring at ss_hot gives its first edge about 22 ns after en and settles with a time
 # constant of about 6 ns, so the first level read from 50 ns moved by 1052 ppm over its window.
-FIT_START = 100e-9
+FIT_START = 60e-9
 # doubled on the third cut, as the model bench's tuning waits are
 FIT_SETTLE = 30e-9
 FIT_SETTLE_PER_V = 200e-9
 FIT_CYCLES = 32
 FIT_DRIFT = 300e-6
 TRANSISTOR_CYCLES = 10
+# The loop runs in lock for PREROLL_CYCLES reference cycles before the counted ten, so that the pump
+# has left its idle state. At ff_cold its first pulses after idling moved C1 down by 0.45 mV over
+# four cycles while div was 60 to 216 ps late. The reference then steps by TRANSISTOR_START_PS on
+# the first counted edge.
+PREROLL_CYCLES = 3
 STEP = 0.02
 STEP_CYCLES = 100
 # At ss_hot the 2 ns start leaves a tail on R C1 (0.42 us) that still read 172 ppm over the last 32
@@ -64,11 +76,16 @@ RELEASE_MARGIN = 0.25
 RUNS = {
     "fit": "oscillator with its loads and the divider on transistors, vctrl stepped",
     "settle": "transistor bias, pfd, cp and lf; behavioural oscillator and divider fitted at the corner",
-    "transistor": "every block on transistors, started in lock, ten reference cycles",
+    "transistor": "every block on transistors, the ring running from the operating point, three reference "
+                  "cycles in lock, then a 100 ps reference step and ten counted cycles",
 }
 
 
 BENCH = "loop bench"
+TEN_PASSED = ("The ten-cycle checks passed: eight out_i cycles in every reference cycle and between every\n"
+              "pair of div edges, C1 moved with the sign of the start error in the first counted cycle,\n"
+              "and the error shrank. ten_preroll_error*_ps are div's errors in the cycles in lock before the\n"
+              "reference step, ten_error*_ps those of the counted cycles.\n")
 
 
 class CheckFailure(RuntimeError):
@@ -100,6 +117,17 @@ def ramp(vdd, at):
     return f"pwl(0 0 {at - EDGE:.4e} 0 {at:.4e} {vdd})"
 
 
+def ring_start(vdd, osc="xosc"):
+    """The ring nodes in the standby clamp's state, as .ic values under the oscillator's instance."""
+    state = {"ri": vdd, "rib": 0.0, "rq": vdd, "rqb": 0.0, "s2b": vdd, "s2a": 0.0, "s4b": vdd, "s4a": 0.0}
+    return {f"{osc}.{node}": value for node, value in state.items()}
+
+
+def early_edges():
+    """Reference edges before the release edge."""
+    return [PERIOD * k for k in range(1, RELEASE_PERIODS)]
+
+
 # fit run
 
 def fit_levels(vctrl, steps=True, release=T_RELEASE):
@@ -127,15 +155,15 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True, release=T_RE
         points += [f"{level[1] - EDGE:.5e} {before[0]:.4f}", f"{level[1]:.5e} {level[0]:.4f}"]
     lines = [f"* oscillator and divider fit at {corner}", f".include {header}", f".include {netlist}",
              PHASE_LOAD, f"vdd vdd 0 {vdd}", f"vosc vdd_osc 0 {vdd}",
-             *loop.reference_lines(vdd, [PERIOD, release] + [release + PERIOD * k for k in range(1, 6)]),
+             *loop.reference_lines(vdd, early_edges() + [release] + [release + PERIOD * k for k in range(1, 6)]),
              "xbias vdd 0 ref ibp_osc ibp_cp vmid ref_lost bias",
              "* iband into the pump's input diode, 7.2/1 as in cp",
              "viband iband iband_diode 0",
              "xncp iband_diode iband_diode 0 0 sky130_fd_pr__nfet_01v8 w=7.2 l=1 ad=2.088 as=2.088 pd=15.18 ps=15.18",
              "* fine port through 1 kohm",
              f"vctrl vctrl_src 0 pwl({' '.join(points)})", "rctrl vctrl_src vctrl 1k",
-             "* enable, reset and band code through kit buffers",
-             f"ven en_src 0 {ramp(vdd, 1e-9)}",
+             "* enable, reset and band code through kit buffers; en high from the operating point",
+             f"ven en_src 0 {vdd}",
              "xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_2",
              f"vrst rst_src 0 {ramp(vdd, T_RESET + EDGE)}",
              "xbrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2"]
@@ -147,6 +175,7 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True, release=T_RE
               "* the pfd's div input: a buf_2 pin, as the full deck's status buffer",
               "xrdiv div 0 0 vdd vdd r_div sky130_fd_sc_hd__buf_2"]
     lines += ring_loads()
+    lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ring_start(vdd).items()))
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
     probes = "v(i) v(ref) v(div) i(viband)" if steps else "v(i) v(ref) v(div) v(ready) v(xdiv.ck)"
     control = spice.control([f"tran 35p {levels[-1][3]:.5e}", f"wrdata fit.txt {probes}"])
@@ -256,7 +285,7 @@ def lock_vctrl(coeffs, low, high):
 
 def settle_edges(cycles, phase_ps, step_cycles=0, step=STEP):
     """Reference edges: release, cycles at f_ref with the preset shift, then step_cycles at f_ref (1 + step)."""
-    edges = [PERIOD, T_RELEASE] + [T_RELEASE + (1 + k) * PERIOD + phase_ps * 1e-12 for k in range(cycles)]
+    edges = early_edges() + [T_RELEASE] + [T_RELEASE + (1 + k) * PERIOD + phase_ps * 1e-12 for k in range(cycles)]
     edges += [edges[-1] + (1 + k) * PERIOD / (1 + step) for k in range(step_cycles)]
     return edges
 
@@ -316,7 +345,7 @@ def settle(corner, header, netlist, vdd, fitted, vctrl, phase_ps, cycles, workdi
     time, values = spice.read_wrdata(workdir / "settle" / "settle.txt")
     ref = measure.crossings(time, values[:, 0], vdd / 2, "rise")
     div = measure.crossings(time, values[:, 1], vdd / 2, "rise")
-    t_step = edges[cycles + 1] if step_cycles else stop
+    t_step = edges[len(early_edges()) + cycles] if step_cycles else stop
     ref = ref[(ref > T_RELEASE + 0.5 * PERIOD) & (ref < min(stop - 0.55 * PERIOD, t_step + 0.5 * PERIOD))]
     locked = measure.phase_error(ref, div[div < t_step + 0.5 * PERIOD])
     at_step = int(np.searchsorted(time, t_step))
@@ -360,22 +389,35 @@ def vctrl_ripple(time, vctrl, ref):
     return measure.ripple(time, vctrl, F_REF, start, min(periods, TRANSISTOR_CYCLES))
 
 
+def transistor_edges(lag, release):
+    """Reference edges of the ten-cycle run and the index of the first counted one. Through the
+    pre-roll the reference sits where the latency run puts div's edges, and from the first counted
+    edge on it is TRANSISTOR_START_PS earlier, so div starts that much late."""
+    aligned = lag - PERIOD
+    edges = early_edges() + [release]
+    for k in range(PREROLL_CYCLES + TRANSISTOR_CYCLES + 1):
+        step = TRANSISTOR_START_PS * 1e-12 if k >= PREROLL_CYCLES else 0.0
+        edges.append(release + (1 + k) * PERIOD + aligned - step)
+    return edges, len(early_edges()) + 1 + PREROLL_CYCLES
+
+
+def div_counts(div, out):
+    """Output edges between each pair of div edges."""
+    return [measure.count_edges(out, a, b) for a, b in zip(div[:-1], div[1:])]
+
+
 def transistor(corner, band, vctrl, lag, release, workdir):
     bench = loop.Bench(corner, workdir / "transistor")
     vdd = bench.vdd
     levels = loop.base_levels(band)
     levels["cp_en"] = 1
-    cycles = TRANSISTOR_CYCLES + 1
-    waves = {"osc_en": f"0 0 1n 0 1.1n {vdd}",
-             "rst_n": f"0 0 {T_RESET:.3e} 0 {T_RESET + 0.1e-9:.3e} {vdd}",
-             "clr": loop.clear_pulses(vdd, cycles + 4)}
-    # the first reference edge after release, placed so that div starts TRANSISTOR_START_PS late
-    shift = lag - PERIOD - TRANSISTOR_START_PS * 1e-12
-    edges = [PERIOD, release] + [release + (1 + k) * PERIOD + shift for k in range(cycles)]
+    edges, first = transistor_edges(lag, release)
+    waves = {"rst_n": f"0 0 {T_RESET:.3e} 0 {T_RESET + 0.1e-9:.3e} {vdd}",
+             "clr": loop.clear_pulses(vdd, len(edges) + 4)}
     stop = edges[-1] + 0.6 * PERIOD
     window = (edges[-9], edges[-1])
     meas = [f".meas tran power_w avg par('-v(vdd)*i(vdd)') from={window[0]:.6e} to={window[1]:.6e}"]
-    ics = {"xtop.vctrl": vctrl, **loop.filter_nodes(vctrl)}
+    ics = {"xtop.vctrl": vctrl, **loop.filter_nodes(vctrl), **ring_start(vdd, "xtop.xosc")}
     log, time, values = bench.run("ten", levels, waves, edges, stop, ics,
                                   ["ref", "div", "xtop.xlf.zero", "out_i", "xtop.vctrl"], meas)
     power = spice.measures(log, ["power_w"])["power_w"]
@@ -384,20 +426,28 @@ def transistor(corner, band, vctrl, lag, release, workdir):
     div = measure.crossings(time, values[:, 1], half, "rise")
     out = measure.crossings(time, values[:, 3], half, "rise")
     ref = ref[(ref > T_RELEASE + 0.5 * PERIOD) & (ref < stop - 0.55 * PERIOD)]
-    if ref.size < TRANSISTOR_CYCLES + 1:
-        raise CheckFailure(f"transistor run: {ref.size} reference edges, {TRANSISTOR_CYCLES + 1} needed")
-    errors = measure.phase_error(ref, div, cycles=TRANSISTOR_CYCLES).errors
-    counts = counts_per_cycle(ref, out)
-    # C1's step over the first reference cycle: the start error's charge, before the loop moves on
+    if ref.size < PREROLL_CYCLES + TRANSISTOR_CYCLES + 1:
+        raise CheckFailure(f"transistor run: {ref.size} reference edges, "
+                           f"{PREROLL_CYCLES + TRANSISTOR_CYCLES + 1} needed")
+    every = measure.phase_error(ref, div, cycles=TRANSISTOR_CYCLES).errors
+    errors = every[PREROLL_CYCLES:]
+    counted = ref[PREROLL_CYCLES:]
+    paired = np.array([div[np.argmin(np.abs(div - r))] for r in counted])
+    counts = counts_per_cycle(counted, out)
+    ring_counts = div_counts(paired, out)
+    # C1's step over the first counted cycle: the start error's charge, before the loop moves on
     zero = values[:, 2]
-    at = np.searchsorted(time, [ref[0], ref[1]])
+    at = np.searchsorted(time, [counted[0], counted[1]])
     zero_step = float(zero[at[1]] - zero[at[0]])
 
-    ripple = vctrl_ripple(time, values[:, 4], ref)
+    ripple = vctrl_ripple(time, values[:, 4], counted)
     found = {"ten_start_error_ps": errors[0] * 1e12, "ten_end_error_ps": errors[-1] * 1e12,
              "ten_counts_min": min(counts), "ten_counts_max": max(counts),
+             "ten_div_counts_min": min(ring_counts), "ten_div_counts_max": max(ring_counts),
              "ten_c1_first_step_mv": zero_step * 1e3, "ten_ripple_mv": ripple.amplitude * 1e3,
-             "ten_ripple_periods": ripple.periods, "power_mw": power * 1e3, **spice.cost(log)}
+             "ten_ripple_periods": ripple.periods, "power_mw": power * 1e3,
+             **{f"ten_preroll_error{k}_ps": e * 1e12 for k, e in enumerate(every[:PREROLL_CYCLES])},
+             **{f"ten_error{k}_ps": e * 1e12 for k, e in enumerate(errors)}, **spice.cost(log)}
     problems = []
     # a start a ring period away from the latency run's means the divider's count began on another
     # clock edge than there, and the counts below would judge the bench instead of the loop
@@ -406,6 +456,8 @@ def transistor(corner, band, vctrl, lag, release, workdir):
                         f"them {TRANSISTOR_START_PS} ps late")
     if min(counts) != N_DIV or max(counts) != N_DIV:
         problems.append(f"out_i counts per reference cycle {counts}, {N_DIV} expected")
+    if min(ring_counts) != N_DIV or max(ring_counts) != N_DIV:
+        problems.append(f"out_i counts between div edges {ring_counts}, {N_DIV} expected")
     # div late (positive error) must raise C1 and speed the ring up, and the error must shrink
     if np.sign(zero_step) != np.sign(errors[0]):
         problems.append(f"C1 moved by {zero_step * 1e3:.2f} mV in the first cycle against a start error of "
@@ -509,8 +561,7 @@ def main(argv=None):
                        + "start_error_ps, lock_error_ps and lock_ppm come from the settling run; power_mw\n"
                        "and the ten_* figures from the ten cycles on transistors; fit_* from the fit run.\n"
                        + ("The ten-cycle checks failed: " + "; ".join(problems) + "\n" if problems else
-                          "The ten-cycle checks passed: eight out_i cycles in every reference cycle, C1 moved\n"
-                          "with the sign of the start error in the first cycle, and the error shrank.\n")
+                          TEN_PASSED)
                        + "\n" + text + "\n")
     if problems:
         print("loop bench failed: " + "; ".join(problems), file=sys.stderr)

@@ -1290,8 +1290,7 @@ def loop_main(corner, workdir, plot=None, record=False):
             "vctrl's component at f_ref over the ten cycles (ten_ripple_mv) through the fit run's Kv at the\n"
             "lock point, beside spur_model_dbc, the model's estimate from the pump's mismatch and reset overlap.\n"
             + ("The ten-cycle checks failed: " + "; ".join(problems) + "\n" if problems else
-               "The ten-cycle checks passed: eight out_i cycles in every reference cycle, C1 moved\n"
-               "with the sign of the start error in the first cycle, and the error shrank.\n")
+               loop_two_run.TEN_PASSED)
             + "\n" + text + "\n" + rest + "\n")
     if problems:
         print("loop bench failed: " + "; ".join(problems), file=sys.stderr)

@@ -976,6 +976,26 @@ Loop bench: a cycle slip in the ten transistor cycles at ss_hot
   than a lost lock, but the waveform was not read for this note. At ff_cold the bench stopped on the
   first cycle's C1 step again (-0.005 mV against a 216 ps start error), as on the cut before.
 
+Loop bench: the ten transistor cycles judged the wake, not the loop
+  The waveforms of the ten cycles at ss_hot (python3 -m benches.loop_two_run --corner ss_hot at
+  2646a2a, 22 December, schematic) show the cause of the slip above. The ring was woken through en
+  1 ns into the deck and its period was 1134 ps at 24 ns, 1625 ps at 46 ns and still moving from
+  1647 to 1690 ps between 59 and 139 ns, while the counted cycles began at 37 ns. Div's error ran
+  +215, -447, -624, -765, -868, -897 and back to -168 ps, out_i gave eight edges between every pair
+  of div edges, and the count of nine and then seven came from gates placed from the first, fast
+  period. At ff_cold the same run passed by a hair (C1 +0.012 mV against a 220 ps start), and C1
+  fell 0.25 mV over the next cycle while div was 62 ps late, the pump's first pulses after idling.
+  The fix puts every block in its steady state before the counted cycles. The ring now runs from
+  the operating point with en high, started from the standby clamp's state by .ic, in the fit, the
+  latency and the ten-cycle decks alike, so the fitted lock point and the ring of the ten cycles
+  agree. Started that way at ss_hot it is within 0.1% of its final period after about 35 ns. The
+  divider and pfd leave reset on the third reference edge, the loop runs three cycles in lock, and
+  the reference then steps by 100 ps on the first counted edge. The bench now also counts out_i
+  between div edges and prints div's error in every cycle. With it the ten cycles passed at ss_hot
+  (counts of eight both ways, C1 +0.067 mV against a 74 ps start, the error shrinking to -23 ps)
+  and at ff_cold (C1 +0.31 mV against 149 ps, down to 73 ps), python3 -m benches.loop_two_run at
+  each corner on 22 December, schematic.
+
 Model bench: start kicks on the restorers' outputs, and a latch copy held at ss_hot
   After the phase restorers were merged, python3 -m benches.model --corner ss_hot stopped in its
   gate-offset run with no rising edges between 30 and 60 ns. The start kicks of that run and of the

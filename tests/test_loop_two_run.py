@@ -3,8 +3,9 @@ import numpy as np
 import pytest
 
 from benches.loop_two_run import (FIT_CYCLES, FIT_SETTLE, FIT_SETTLE_PER_V, FIT_STEP_V, F_TARGET,
-                                  TRANSISTOR_CYCLES, CheckFailure, counts_per_cycle, fit_levels, level_frequency,
-                                  lock_vctrl, release_place, vctrl_ripple)
+                                  PREROLL_CYCLES, T_RELEASE, TRANSISTOR_CYCLES, TRANSISTOR_START_PS,
+                                  CheckFailure, counts_per_cycle, div_counts, fit_levels, level_frequency,
+                                  lock_vctrl, release_place, transistor_edges, vctrl_ripple)
 
 T_REF = 1 / 75e6
 T_OUT = T_REF / 8
@@ -40,6 +41,26 @@ def test_double_rate_is_sixteen():
 def test_missing_edges_fail(ref, out):
     with pytest.raises(ValueError):
         counts_per_cycle(ref, out)
+
+
+def test_div_counts_see_a_slip_between_div_edges():
+    # one output edge too many in the third div period and one too few in the fourth
+    regular = edges(0.0, 40, T_OUT)
+    out = np.sort(np.concatenate([regular[regular != regular[28]], [20.2 * T_OUT]]))
+    div = edges(0.5 * T_OUT, 5, T_REF)
+    assert div_counts(div, out) == [8, 8, 9, 7]
+    assert div_counts(div[:2], edges(0.0, 30, T_OUT / 2)) == [16]
+
+
+def test_transistor_edges_step_the_reference_on_the_first_counted_edge():
+    lag, release = 13.5e-9, T_RELEASE + 0.3e-9
+    ref, first = transistor_edges(lag, release)
+    after = np.array(ref[first - PREROLL_CYCLES:])
+    placed = after - release - T_REF * np.arange(1, after.size + 1) - (lag - T_REF)
+    assert ref[first - PREROLL_CYCLES - 1] == release
+    assert placed[:PREROLL_CYCLES] == pytest.approx(np.zeros(PREROLL_CYCLES), abs=1e-18)
+    assert placed[PREROLL_CYCLES:] == pytest.approx(np.full(TRANSISTOR_CYCLES + 1, -TRANSISTOR_START_PS * 1e-12))
+    assert all(t < release for t in ref[:first - PREROLL_CYCLES - 1])
 
 
 def test_lock_vctrl_solves_the_fitted_curve():
