@@ -129,8 +129,10 @@ def test_periodic_wraps():
 
 def test_settle_edges_step_of_two_percent():
     edges = loop_two_run.settle_edges(5, 0, step_cycles=4)
-    before = np.diff(edges[2:7])
-    after = np.diff(edges[6:])
+    first = len(loop_two_run.early_edges()) + 1
+    assert edges[first - 1] == loop_two_run.T_RELEASE
+    before = np.diff(edges[first:first + 5])
+    after = np.diff(edges[first + 4:])
     assert before == pytest.approx(np.full(4, loop_two_run.PERIOD))
     assert after == pytest.approx(np.full(4, loop_two_run.PERIOD / 1.02))
 
