@@ -264,24 +264,21 @@ def band_table(folder, vdd, tuned=None):
 
 # held band over temperature
 
-DRIFT_SPAN = 20.0
 DRIFT_READ = 40e-9
 DRIFT_PERIODS = 12
-# Each point reads two runs of DRIFT_PERIODS periods; they must agree within DRIFT_SETTLED. A
-# second difference of the three points below DRIFT_RESOLUTION times their largest disagreement
-# is not taken as curvature, because it would be extrapolated over the whole junction range.
+# each point reads two runs of DRIFT_PERIODS periods, which must agree within DRIFT_SETTLED
 DRIFT_SETTLED = 1e-3
-DRIFT_RESOLUTION = 4
 DRIFT_POINT = re.compile(rf"^drift point (\d+) at ({spice.NUMBER}) C$", re.M)
 
 
 def drift_temperatures(temp):
-    """The corner's temperature and DRIFT_SPAN either side, all three moved together inside the
-    junction range where the corner sits near an end of it, and whether they were moved."""
+    """Both ends of the junction range and the corner's temperature between them, or the range's
+    middle where the corner sits at an end."""
     low, high = TEMP_RANGE
-    points = np.array([temp - DRIFT_SPAN, temp, temp + DRIFT_SPAN])
-    shift = max(low - points[0], 0.0) - max(points[-1] - high, 0.0)
-    return [float(t) for t in points + shift], bool(shift)
+    if not low <= temp <= high:
+        raise MeasureFailure(f"the corner's {temp:g} C is outside the junction range")
+    middle = temp if low < temp < high else (low + high) / 2
+    return [low, middle, high]
 
 
 def drift_stimulus(code, vdd, temps, f_guess, netlist_text):
@@ -319,41 +316,42 @@ def drift_points(text, temps):
 
 
 def drift_term(temps, freqs, halves, temp):
-    """Drift from temp as a slope (1/C) and a curvature (1/C^2), from three equally spaced points.
-
-    The curvature is kept only where the second difference stands clear of the points' own
-    disagreement; otherwise the slope is the chord through the outer points."""
+    """Drift from temp as a slope (1/C) and a curvature (1/C^2): the parabola through the three
+    points, which span the junction range, so the term interpolates wherever it is used."""
     temps, freqs = np.asarray(temps, dtype=float), np.asarray(freqs, dtype=float)
     if temps.shape != (3,) or freqs.shape != (3,) or len(halves) != 3:
         raise MeasureFailure("the drift term needs three points")
-    if np.any(np.diff(temps) <= 0) or abs(temps[2] - 2 * temps[1] + temps[0]) > 1e-9:
-        raise MeasureFailure(f"drift points at {list(temps)} C are not equally spaced")
-    if not np.all(freqs > 0) or temp not in list(temps):
+    if np.any(np.diff(temps) <= 0) or (temps[0], temps[-1]) != TEMP_RANGE:
+        raise MeasureFailure(f"drift points at {list(temps)} C do not rise from {TEMP_RANGE[0]:g} "
+                             f"to {TEMP_RANGE[1]:g} C")
+    if not np.all(np.isfinite(freqs) & (freqs > 0)) or temp not in list(temps):
         raise MeasureFailure("drift points need positive frequencies and the corner's temperature among them")
-    worst = max(abs(h) for h in halves)
-    if worst > DRIFT_SETTLED:
+    worst = float(np.max(np.abs(halves)))
+    if not worst <= DRIFT_SETTLED:
         raise MeasureFailure(f"a drift point's two read windows differ by {1e6 * worst:.0f} ppm, "
                              f"{1e6 * DRIFT_SETTLED:.0f} allowed")
+
+    # y = per_c x + per_c2 x^2 passes through (0, 0), so the other two points fix both terms
     f0 = freqs[list(temps).index(temp)]
     x, y = temps - temp, freqs / f0 - 1
-    second = (freqs[2] - 2 * freqs[1] + freqs[0]) / freqs[1]
-    curved = abs(second) > DRIFT_RESOLUTION * worst
-    if curved:
-        per_c2, per_c, _ = np.polyfit(x, y, 2)
-    else:
-        per_c2, per_c = 0.0, (y[2] - y[0]) / (x[2] - x[0])
-    return {"per_c": float(per_c), "per_c2": float(per_c2), "curved": curved, "second_difference": float(second),
+    (x1, x2), (y1, y2) = x[x != 0], y[x != 0]
+    per_c2 = (y2 / x2 - y1 / x1) / (x2 - x1)
+    per_c = y1 / x1 - per_c2 * x1
+
+    # the middle point against the chord through the ends
+    chord = freqs[0] + (freqs[2] - freqs[0]) * (temps[1] - temps[0]) / (temps[2] - temps[0])
+    return {"per_c": float(per_c), "per_c2": float(per_c2), "bow": float(freqs[1] / chord - 1),
             "resolution": worst}
 
 
 def run_drift(folder, code, vdd, temp, f_guess):
-    temps, moved = drift_temperatures(temp)
+    temps = drift_temperatures(temp)
     stimulus = drift_stimulus(code, vdd, temps, f_guess, folder.netlist.read_text())
     _, log = folder.run("model_drift.spice", "drift", stimulus)
     freqs, halves = drift_points(log, temps)
     term = drift_term(temps, freqs, halves, temp)
-    return {"band": code, "temp": temp, "temps": temps, "moved": moved, "freqs": freqs, "halves": halves,
-            **term, "cost": spice.cost(log)}
+    return {"band": code, "temp": temp, "temps": temps, "freqs": freqs, "halves": halves, **term,
+            "cost": spice.cost(log)}
 
 
 def drift_range(per_c, per_c2, temp):
@@ -1128,10 +1126,8 @@ def drift_figures(drift):
     for k, (t, f) in enumerate(zip(drift["temps"], drift["freqs"])):
         figures[f"drift_temp{k}_c"] = t
         figures[f"drift_f{k}_mhz"] = f / 1e6
-    figures.update({"drift_points_moved": int(drift["moved"]), "drift_pct_per_c": 100 * drift["per_c"],
-                    "drift_curvature_ppm_per_c2": 1e6 * drift["per_c2"], "drift_curvature_kept": int(drift["curved"]),
-                    "drift_second_difference_ppm": 1e6 * drift["second_difference"],
-                    "drift_read_ppm": 1e6 * drift["resolution"],
+    figures.update({"drift_pct_per_c": 100 * drift["per_c"], "drift_curvature_ppm_per_c2": 1e6 * drift["per_c2"],
+                    "drift_bow_pct": 100 * drift["bow"], "drift_read_ppm": 1e6 * drift["resolution"],
                     "drift_whole_range_pct": 100 * drift_range(drift["per_c"], drift["per_c2"], drift["temp"])})
     return figures
 
@@ -1346,16 +1342,16 @@ def main(argv=None):
     print(text)
     print(extra)
     notes = []
-    if runs["drift"]["moved"]:
-        notes.append(f"The held band's temperature points were moved inside {TEMP_RANGE[0]:g} to "
-                     f"{TEMP_RANGE[1]:g} C, as the corner sits at an end: "
-                     + ", ".join(f"{t:g}" for t in runs["drift"]["temps"]) + " C.")
+    if runs["drift"]["temp"] not in runs["drift"]["temps"][1:-1]:
+        notes.append(f"The corner sits at an end of {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C, so the held band's "
+                     f"middle point was run at {runs['drift']['temps'][1]:g} C.")
     for note in notes:
         print(note)
     header = (f"Fitted by the model bench (benches/model.py) at {args.corner} from its block runs on the "
               "schematic;\nmake model-fit writes it here. Not measured by the bench: lockdet_window (the lock "
               "detector's sweep),\nvlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and "
-              "detector_tau (0, settled at once).\nThe drift_* keys come from the held band at vmid at three temperatures.")
+              "detector_tau (0, settled at once).\nThe drift_* keys come from the held band at vmid at both ends of the "
+              "junction range and\nthe corner's temperature, or the range's middle where the corner sits at an end.")
     fit.dump(workdir / f"fit_{args.corner}.toml", header=header)
     if args.fit_out:
         fit.dump(args.fit_out, header=header)

@@ -21,6 +21,7 @@ PUMP_WINDOW = (11 / 36, 25 / 36)
 # junction range (C), and the fit's keys of the held band's drift
 TEMP_RANGE = (-40.0, 125.0)
 DRIFT_KEYS = ("drift_band", "drift_temp", "drift_temps", "drift_freq", "drift_per_c", "drift_per_c2")
+DRIFT_POINT_TOLERANCE = 1e-9
 
 
 class DriftAbsent(ValueError):
@@ -166,9 +167,10 @@ class Fit:
     bias_tau_fast: float = 0.0
     detector_tau: float = 0.0
     source: str = ""
-    # The held band at vmid measured at the corner's temperature and 20 C either side: its drift
-    # from drift_temp as drift_per_c (1/C) and drift_per_c2 (1/C^2). None in a fit made before
-    # those runs, and drift() then fails instead of reading no drift.
+    # The held band at vmid measured at both ends of the junction range and at the corner's
+    # temperature (the range's middle where the corner sits at an end): its drift from drift_temp
+    # as drift_per_c (1/C) and drift_per_c2 (1/C^2), the parabola through the three points. None
+    # in a fit made before those runs, and drift() then fails instead of reading no drift.
     drift_band: int = None
     drift_temp: float = None
     drift_temps: list = None
@@ -219,8 +221,8 @@ class Fit:
         temps, freqs = np.asarray(self.drift_temps, dtype=float), np.asarray(self.drift_freq, dtype=float)
         if temps.shape != (3,) or freqs.shape != (3,):
             raise ValueError("drift_temps and drift_freq need three values each")
-        if np.any(np.diff(temps) <= 0) or temps[0] < TEMP_RANGE[0] or temps[-1] > TEMP_RANGE[1]:
-            raise ValueError(f"drift_temps must increase within {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
+        if np.any(np.diff(temps) <= 0) or (temps[0], temps[-1]) != TEMP_RANGE:
+            raise ValueError(f"drift_temps must increase from {TEMP_RANGE[0]:g} to {TEMP_RANGE[1]:g} C")
         if not np.all(freqs > 0) or not np.all(np.isfinite(freqs)):
             raise ValueError("drift_freq must be finite and positive")
         if self.drift_temp not in list(temps):
@@ -230,6 +232,13 @@ class Fit:
         for name in ("drift_per_c", "drift_per_c2"):
             if not math.isfinite(getattr(self, name)):
                 raise ValueError(f"{name} must be finite")
+
+        # the term must pass through its own points, to the twelve digits the file keeps
+        f0 = freqs[list(temps).index(self.drift_temp)]
+        for temp, freq in zip(temps, freqs):
+            if abs(self.drift(temp) - (freq / f0 - 1)) > DRIFT_POINT_TOLERANCE:
+                raise ValueError(f"the drift term misses its point at {temp:g} C by "
+                                 f"{1e6 * (self.drift(temp) - (freq / f0 - 1)):.3g} ppm")
 
     def drift(self, temp):
         """Fractional change of the held band's frequency from drift_temp to temp (C)."""

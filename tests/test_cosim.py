@@ -174,8 +174,9 @@ def test_normal_ring_counts_after_its_start():
 def test_static_span_of_a_linear_drift_on_the_typed_fit():
     from benches.logic_cases import static_span
     fit = dataclasses.replace(Fit.load(CASES / "fit_typed_tt.toml"), drift_band=5, drift_temp=27.0,
-                              drift_temps=[7.0, 27.0, 47.0], drift_freq=[590e6, 600e6, 610e6],
+                              drift_temps=[-40.0, 27.0, 125.0], drift_freq=[559.8e6, 600e6, 658.8e6],
                               drift_per_c=1e-3, drift_per_c2=0.0)
+    fit.check()
     ring = Ring(fit)
     rise = 600e6 / ring.frequency(5, fit.vlow) - 1
     fall = 1 - 600e6 / ring.frequency(5, fit.vhigh)

@@ -72,15 +72,24 @@ def test_garbled_fit_file_fails(tmp_path):
 
 # drift term
 
-DRIFT = {"drift_band": 6, "drift_temp": 27.0, "drift_temps": [7.0, 27.0, 47.0],
-         "drift_freq": [590e6, 600e6, 612e6], "drift_per_c": 1e-3, "drift_per_c2": 2e-6}
+# 600 MHz at 27 C, 1e-3/C and 2e-6/C^2: 1 - 0.067 + 0.008978 at -40 C, 1 + 0.098 + 0.019208 at 125 C
+DRIFT = {"drift_band": 6, "drift_temp": 27.0, "drift_temps": [-40.0, 27.0, 125.0],
+         "drift_freq": [565186800.0, 600e6, 670324800.0], "drift_per_c": 1e-3, "drift_per_c2": 2e-6}
+# the same kind of term from the cold end, its middle point at the range's middle
+DRIFT_COLD = {"drift_band": 2, "drift_temp": -40.0, "drift_temps": [-40.0, 42.5, 125.0],
+              "drift_freq": [594e6, 594e6 * (1 + 2e-4 * 82.5 - 5e-7 * 82.5 ** 2), 594e6 * (1 + 2e-4 * 165 - 5e-7 * 165 ** 2)],
+              "drift_per_c": 2e-4, "drift_per_c2": -5e-7}
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_committed_fits_carry_a_drift_term(corner):
+def test_committed_fits_carry_a_drift_term_over_the_range(corner):
     fit = measured(corner)
     fit.check()
     assert fit.drift(fit.drift_temp) == 0.0
+    assert (fit.drift_temps[0], fit.drift_temps[-1]) == (-40.0, 125.0)
+    f0 = fit.drift_freq[fit.drift_temps.index(fit.drift_temp)]
+    for temp, freq in zip(fit.drift_temps, fit.drift_freq):
+        assert fit.drift(temp) == pytest.approx(freq / f0 - 1, abs=1e-9)
 
 
 def test_a_fit_without_a_drift_term_fails_loudly():
@@ -100,6 +109,16 @@ def test_drift_term_known_answer_and_round_trip(tmp_path):
         fit.drift(126.0)
 
 
+def test_drift_term_from_the_cold_end_through_unequal_points(tmp_path):
+    fit = typed(**DRIFT_COLD)
+    fit.dump(tmp_path / "cold.toml")
+    fit = Fit.load(tmp_path / "cold.toml")
+    assert fit.drift(-40.0) == 0.0
+    assert fit.drift(42.5) == pytest.approx(2e-4 * 82.5 - 5e-7 * 82.5 ** 2, rel=1e-12)
+    assert fit.drift(125.0) == pytest.approx(2e-4 * 165 - 5e-7 * 165 ** 2, rel=1e-12)
+    assert fit.drift(0.0) == pytest.approx(2e-4 * 40 - 5e-7 * 1600, rel=1e-12)
+
+
 def test_plant_moves_the_bands_by_the_drift_term():
     fit = typed(**DRIFT)
     plant = Plant(fit)
@@ -114,13 +133,22 @@ def test_plant_moves_the_bands_by_the_drift_term():
 
 @pytest.mark.parametrize("changes, message", [
     ({"drift_per_c2": None}, "incomplete"),
-    ({"drift_temps": [7.0, 27.0]}, "three values"),
-    ({"drift_temps": [47.0, 27.0, 7.0]}, "increase"),
+    ({"drift_temps": [-40.0, 27.0]}, "three values"),
+    ({"drift_freq": [565186800.0, 600e6]}, "three values"),
+    ({"drift_temps": [125.0, 27.0, -40.0]}, "increase"),
     ({"drift_temps": [-60.0, -40.0, -20.0], "drift_temp": -40.0}, "increase"),
-    ({"drift_freq": [590e6, -1.0, 612e6]}, "positive"),
+    # a term read over part of the range only
+    ({"drift_temps": [7.0, 27.0, 47.0]}, "increase from -40 to 125"),
+    ({"drift_temps": [-40.0, 27.0, 85.0]}, "increase from -40 to 125"),
+    ({"drift_freq": [565186800.0, -1.0, 670324800.0]}, "positive"),
     ({"drift_temp": 30.0}, "one of drift_temps"),
     ({"drift_band": 32}, "band code"),
     ({"drift_per_c": math.nan}, "finite"),
+    # a garbled point, or a term that does not pass through its points
+    ({"drift_freq": [565186800.0, 600e6, 670424800.0]}, "misses its point at 125 C"),
+    ({"drift_freq": [565186800.0, 600.001e6, 670324800.0]}, "misses its point"),
+    ({"drift_per_c2": 2.1e-6}, "misses its point"),
+    ({"drift_temp": -40.0}, "misses its point"),
 ])
 def test_garbled_drift_term_fails(tmp_path, changes, message):
     fit = typed(**{**DRIFT, **changes})

@@ -349,75 +349,110 @@ def test_trim_slopes_refuses_a_wrong_node_count():
 
 # held band over temperature
 
-def test_drift_temperatures_keep_three_points_inside_the_range():
-    assert model.drift_temperatures(27.0) == ([7.0, 27.0, 47.0], False)
-    assert model.drift_temperatures(125.0) == ([85.0, 105.0, 125.0], True)
-    assert model.drift_temperatures(-40.0) == ([-40.0, -20.0, 0.0], True)
+def test_drift_temperatures_span_the_junction_range():
+    assert model.drift_temperatures(27.0) == [-40.0, 27.0, 125.0]
+    # at an end of the range the middle point moves to the range's middle
+    assert model.drift_temperatures(125.0) == [-40.0, 42.5, 125.0]
+    assert model.drift_temperatures(-40.0) == [-40.0, 42.5, 125.0]
+    with pytest.raises(model.MeasureFailure):
+        model.drift_temperatures(150.0)
 
 
-def test_drift_term_of_a_straight_line_and_a_parabola():
-    temps = [7.0, 27.0, 47.0]
-    line = model.drift_term(temps, [600e6 * (1 + 2e-3 * (t - 27)) for t in temps], [1e-5] * 3, 27.0)
-    assert line["per_c"] == pytest.approx(2e-3) and line["per_c2"] == 0.0 and not line["curved"]
-    bent = [600e6 * (1 + 2e-3 * (t - 27) + 5e-6 * (t - 27) ** 2) for t in temps]
-    curve = model.drift_term(temps, bent, [1e-5] * 3, 27.0)
-    assert curve["curved"]
-    assert curve["per_c"] == pytest.approx(2e-3, rel=1e-9) and curve["per_c2"] == pytest.approx(5e-6, rel=1e-9)
-    # the same bend under the points' own disagreement is not taken as curvature
-    slight = [600e6 * (1 + 2e-3 * (t - 27) + 2e-6 * (t - 27) ** 2) for t in temps]
-    loose = model.drift_term(temps, slight, [5e-4, 0.0, 0.0], 27.0)
-    assert not loose["curved"] and loose["per_c2"] == 0.0 and loose["per_c"] == pytest.approx(2e-3, rel=1e-9)
-    assert model.drift_term(temps, slight, [0.0, 0.0, -5e-4], 27.0)["resolution"] == pytest.approx(5e-4)
+def parabola(temps, temp, per_c, per_c2, f0=600e6):
+    return [f0 * (1 + per_c * (t - temp) + per_c2 * (t - temp) ** 2) for t in temps]
 
 
-def test_drift_term_from_the_hot_end():
-    temps = [85.0, 105.0, 125.0]
-    found = model.drift_term(temps, [560e6, 580e6, 600e6], [1e-5] * 3, 125.0)
-    assert found["per_c"] == pytest.approx(20e6 / 20 / 600e6)
+@pytest.mark.parametrize("temps, temp", [
+    ([-40.0, 27.0, 125.0], 27.0),
+    ([-40.0, 42.5, 125.0], -40.0),
+    ([-40.0, 42.5, 125.0], 125.0),
+])
+def test_drift_term_recovers_a_parabola_through_unequal_points(temps, temp):
+    found = model.drift_term(temps, parabola(temps, temp, 2e-4, 3e-6), [1e-5] * 3, temp)
+    assert found["per_c"] == pytest.approx(2e-4, rel=1e-9)
+    assert found["per_c2"] == pytest.approx(3e-6, rel=1e-9)
+    assert found["resolution"] == pytest.approx(1e-5)
+    line = model.drift_term(temps, parabola(temps, temp, -1e-4, 0.0), [0.0] * 3, temp)
+    assert line["per_c"] == pytest.approx(-1e-4, rel=1e-9)
+    assert abs(line["per_c2"]) < 1e-15 and abs(line["bow"]) < 1e-12
+
+
+def test_drift_range_of_a_band_that_rises_over_the_range_is_its_end_points():
+    # make osc-temp's ff at 1.89 V, with the middle point read between its 35 and 50 C figures
+    temps = [-40.0, 42.5, 125.0]
+    freqs = [594.22e6, 609.0e6, 617.61e6]
+    found = model.drift_term(temps, freqs, [1e-4] * 3, -40.0)
+    assert model.drift_range(found["per_c"], found["per_c2"], -40.0) == pytest.approx(617.61 / 594.22 - 1,
+                                                                                         rel=1e-9)
+    chord = 594.22 + (617.61 - 594.22) / 2
+    assert found["bow"] == pytest.approx(609.0 / chord - 1, rel=1e-9)
 
 
 @pytest.mark.parametrize("temps, freqs, halves, temp", [
-    ([7.0, 27.0, 47.0], [590e6, 600e6], [0.0] * 3, 27.0),
-    ([7.0, 27.0, 57.0], [590e6, 600e6, 610e6], [0.0] * 3, 27.0),
-    ([47.0, 27.0, 7.0], [590e6, 600e6, 610e6], [0.0] * 3, 27.0),
-    ([7.0, 27.0, 47.0], [590e6, 0.0, 610e6], [0.0] * 3, 27.0),
-    ([7.0, 27.0, 47.0], [590e6, 600e6, 610e6], [0.0] * 3, 30.0),
-    ([7.0, 27.0, 47.0], [590e6, 600e6, 610e6], [0.0, 2e-3, 0.0], 27.0),
+    # a point missing
+    ([-40.0, 27.0, 125.0], [590e6, 600e6], [0.0] * 3, 27.0),
+    ([-40.0, 125.0], [590e6, 610e6], [0.0] * 2, -40.0),
+    # points that do not span the range, or out of order
+    ([7.0, 27.0, 47.0], [590e6, 600e6, 610e6], [0.0] * 3, 27.0),
+    ([-40.0, 27.0, 100.0], [590e6, 600e6, 610e6], [0.0] * 3, 27.0),
+    ([125.0, 27.0, -40.0], [590e6, 600e6, 610e6], [0.0] * 3, 27.0),
+    ([-40.0, -40.0, 125.0], [590e6, 600e6, 610e6], [0.0] * 3, -40.0),
+    # a garbled frequency
+    ([-40.0, 27.0, 125.0], [590e6, 0.0, 610e6], [0.0] * 3, 27.0),
+    ([-40.0, 27.0, 125.0], [590e6, math.nan, 610e6], [0.0] * 3, 27.0),
+    ([-40.0, 27.0, 125.0], [590e6, 600e6, -610e6], [0.0] * 3, 27.0),
+    # the corner's temperature not among the points
+    ([-40.0, 27.0, 125.0], [590e6, 600e6, 610e6], [0.0] * 3, 30.0),
+    # the two read windows apart
+    ([-40.0, 27.0, 125.0], [590e6, 600e6, 610e6], [0.0, 2e-3, 0.0], 27.0),
+    ([-40.0, 27.0, 125.0], [590e6, 600e6, 610e6], [0.0, math.nan, 0.0], 27.0),
 ])
 def test_drift_term_rejects_bad_points(temps, freqs, halves, temp):
     with pytest.raises(model.MeasureFailure):
         model.drift_term(temps, freqs, halves, temp)
 
 
-DRIFT_LOG = """drift point 0 at 7 C
+DRIFT_LOG = """drift point 0 at -40 C
 first_half          =  2.000000e-08 targ=  7.0e-08 trig=  5.0e-08
 second_half         =  2.000000e-08 targ=  9.0e-08 trig=  7.0e-08
-drift point 1 at 27 C
+drift point 1 at 42.5 C
 first_half          =  1.900000e-08 targ=  6.9e-08 trig=  5.0e-08
 second_half         =  1.900000e-08 targ=  8.8e-08 trig=  6.9e-08
-drift point 2 at 47 C
+drift point 2 at 125 C
 first_half          =  1.800000e-08 targ=  6.8e-08 trig=  5.0e-08
 second_half         =  1.801800e-08 targ=  8.6e-08 trig=  6.8e-08
 """
+DRIFT_TEMPS = [-40.0, 42.5, 125.0]
 
 
 def test_drift_points_from_the_log():
-    freqs, halves = model.drift_points(DRIFT_LOG, [7.0, 27.0, 47.0])
+    freqs, halves = model.drift_points(DRIFT_LOG, DRIFT_TEMPS)
     assert freqs[0] == pytest.approx(model.DRIFT_PERIODS / 2e-8)
+    assert freqs[1] == pytest.approx(model.DRIFT_PERIODS / 1.9e-8)
     assert freqs[2] == pytest.approx(2 * model.DRIFT_PERIODS / (1.8e-8 + 1.8018e-8))
     assert halves[2] == pytest.approx(1e-3) and halves[0] == 0.0
 
 
 @pytest.mark.parametrize("log", [
     DRIFT_LOG.replace("second_half         =  1.900000e-08", "second_half = failed"),
-    DRIFT_LOG.replace("drift point 2 at 47 C\n", ""),
-    DRIFT_LOG.replace("at 27 C", "at 25 C"),
+    DRIFT_LOG.replace("drift point 2 at 125 C\n", ""),
+    DRIFT_LOG.replace("drift point 1 at 42.5 C\n", ""),
+    DRIFT_LOG.replace("at 42.5 C", "at 27 C"),
+    DRIFT_LOG.replace("point 1 at", "point 3 at"),
     DRIFT_LOG.replace("first_half          =  1.800000e-08", "first_half          =  -1.8e-08"),
+    DRIFT_LOG.replace("first_half          =  1.900000e-08 targ", "first_half          =  x targ"),
     "",
 ])
 def test_drift_points_reject_a_garbled_log(log):
     with pytest.raises(model.MeasureFailure):
-        model.drift_points(log, [7.0, 27.0, 47.0])
+        model.drift_points(log, DRIFT_TEMPS)
+
+
+def test_drift_points_reported_out_of_order_fail():
+    first, second, third = DRIFT_LOG.split("drift point ")[1:]
+    swapped = "drift point " + "drift point ".join([second, first, third])
+    with pytest.raises(model.MeasureFailure):
+        model.drift_points(swapped, DRIFT_TEMPS)
 
 
 def test_drift_range_over_the_junction_range():
@@ -429,9 +464,9 @@ def test_drift_range_over_the_junction_range():
 def test_drift_run_goes_into_the_fit_and_the_figures(tmp_path):
     import dataclasses
     from seiq.model import Fit
-    temps = [7.0, 27.0, 47.0]
-    freqs = np.array([556.468e6, 603.944e6, 650.379e6])
-    drift = {"band": 7, "temp": 27.0, "temps": temps, "moved": False, "freqs": list(freqs),
+    temps = [-40.0, 27.0, 125.0]
+    freqs = np.array([614.22e6, 603.944e6, 604.66e6])
+    drift = {"band": 7, "temp": 27.0, "temps": temps, "freqs": list(freqs),
              "halves": [5e-6] * 3, **model.drift_term(temps, freqs, [5e-6] * 3, 27.0)}
     fit = dataclasses.replace(Fit.load("tests/cases/fit_typed_tt.toml"), **model.drift_fields(drift))
     fit.dump(tmp_path / "fit.toml")
@@ -440,8 +475,14 @@ def test_drift_run_goes_into_the_fit_and_the_figures(tmp_path):
     assert again.drift_per_c == pytest.approx(fit.drift_per_c, rel=1e-11)
     assert again.drift_per_c2 == pytest.approx(fit.drift_per_c2, rel=1e-11)
     assert (again.drift_band, again.drift_temp, again.drift_temps) == (7, 27.0, temps)
-    assert again.drift(47.0) == pytest.approx(650.379 / 603.944 - 1, rel=1e-9)
-    assert again.drift(7.0) == pytest.approx(556.468 / 603.944 - 1, rel=1e-9)
+    assert again.drift(125.0) == pytest.approx(604.66 / 603.944 - 1, rel=1e-9)
+    assert again.drift(-40.0) == pytest.approx(614.22 / 603.944 - 1, rel=1e-9)
+    # the parabola by hand: y = a x + b x^2 through x = -67 and 98
+    y1, y2 = 614.22 / 603.944 - 1, 604.66 / 603.944 - 1
+    b = (y2 / 98 - y1 / -67) / (98 + 67)
     figures = model.drift_figures(drift)
-    assert figures["drift_pct_per_c"] == pytest.approx(100 * (650.379 - 556.468) / 40 / 603.944, rel=1e-6)
-    assert figures["drift_curvature_kept"] == 1 and figures["drift_f1_mhz"] == pytest.approx(603.944)
+    assert figures["drift_curvature_ppm_per_c2"] == pytest.approx(1e6 * b, rel=1e-9)
+    assert figures["drift_pct_per_c"] == pytest.approx(100 * (y2 / 98 - b * 98), rel=1e-9)
+    assert figures["drift_f1_mhz"] == pytest.approx(603.944) and figures["drift_temp2_c"] == 125.0
+    assert figures["drift_bow_pct"] == pytest.approx(100 * (603.944 / (614.22 + (604.66 - 614.22) * 67 / 165) - 1))
+    assert "drift_curvature_kept" not in figures

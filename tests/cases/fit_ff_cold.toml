@@ -1,7 +1,8 @@
 # Fitted by the model bench (benches/model.py) at ff_cold from its block runs on the schematic;
 # make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
 # vlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and detector_tau (0, settled at once).
-# The drift_* keys come from the held band at vmid at three temperatures.
+# The drift_* keys come from the held band at vmid at both ends of the junction range and
+# the corner's temperature, or the range's middle where the corner sits at an end.
 corner = "ff_cold"
 f_ref = 75000000.0
 n = 8
@@ -76,7 +77,7 @@ detector_tau = 0.0
 source = "model bench at ff_cold (schematic)"
 drift_band = 2
 drift_temp = -40.0
-drift_temps = [-40.0, -20.0, 0.0]
-drift_freq = [593005500.126, 596824149.495, 603791812.583]
-drift_per_c = 0.00018921768078
-drift_per_c2 = 6.63782570179e-06
+drift_temps = [-40.0, 42.5, 125.0]
+drift_freq = [593005500.126, 605714614.531, 615556181.941]
+drift_per_c = 0.000289084914442
+drift_per_c2 = -3.55233512262e-07

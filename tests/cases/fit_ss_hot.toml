@@ -1,7 +1,8 @@
 # Fitted by the model bench (benches/model.py) at ss_hot from its block runs on the schematic;
 # make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
 # vlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and detector_tau (0, settled at once).
-# The drift_* keys come from the held band at vmid at three temperatures.
+# The drift_* keys come from the held band at vmid at both ends of the junction range and
+# the corner's temperature, or the range's middle where the corner sits at an end.
 corner = "ss_hot"
 f_ref = 75000000.0
 n = 8
@@ -76,7 +77,7 @@ detector_tau = 0.0
 source = "model bench at ss_hot (schematic)"
 drift_band = 18
 drift_temp = 125.0
-drift_temps = [85.0, 105.0, 125.0]
-drift_freq = [608051976.283, 606926549.243, 604323176.927]
-drift_per_c = -0.000276536221198
-drift_per_c2 = -3.05702588663e-06
+drift_temps = [-40.0, 42.5, 125.0]
+drift_freq = [605771640.75, 609619181.058, 604323176.927]
+drift_per_c = -0.000197922924147
+drift_per_c2 = -1.11149480351e-06

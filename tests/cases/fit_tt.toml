@@ -1,7 +1,8 @@
 # Fitted by the model bench (benches/model.py) at tt from its block runs on the schematic;
 # make model-fit writes it here. Not measured by the bench: lockdet_window (the lock detector's sweep),
 # vlow and vhigh (the pump's divider of vdd), bias_tau, bias_tau_fast and detector_tau (0, settled at once).
-# The drift_* keys come from the held band at vmid at three temperatures.
+# The drift_* keys come from the held band at vmid at both ends of the junction range and
+# the corner's temperature, or the range's middle where the corner sits at an end.
 corner = "tt"
 f_ref = 75000000.0
 n = 8
@@ -76,7 +77,7 @@ detector_tau = 0.0
 source = "model bench at tt (schematic)"
 drift_band = 12
 drift_temp = 27.0
-drift_temps = [7.0, 27.0, 47.0]
-drift_freq = [603650576.864, 599976900.889, 596063151.898]
-drift_per_c = -0.000316154878414
-drift_per_c2 = 0.0
+drift_temps = [-40.0, 27.0, 125.0]
+drift_freq = [607433620.793, 599976900.889, 596208708.821]
+drift_per_c = -0.000136197738188
+drift_per_c2 = 7.35820120327e-07

@@ -316,7 +316,7 @@ command it waited for, from bash's `times`).
 | `make loop-two-run` | the earlier two-run loop script at three corners | `doc/runs/loop_two_run_*.txt` |
 | `make loop-step` | the whole transistor deck from near lock, then a 2% reference frequency step | `doc/runs/loop_step_tt.txt` |
 | `make loop-behavioural`, `make loop-swap` | the loop with behavioural stand-ins, and with transistor blocks swapped in | `doc/runs/loop_behavioural.txt`, `loop_swap_tt.txt` |
-| `make model`, `make model-fit` | the model bench at three corners, with the held band at the corner's temperature and 20 °C either side for the model's drift term; model-fit also writes `tests/cases/fit_*.toml` | `doc/runs/model_*.txt` |
+| `make model`, `make model-fit` | the model bench at three corners, with the held band at -40 °C, the corner's temperature (42.5 °C where the corner sits at an end of the range) and 125 °C for the model's drift term; model-fit also writes `tests/cases/fit_*.toml` | `doc/runs/model_*.txt` |
 | `make osc-bands` | oscillator band tables at three corners on the loads cut to what moves, against the whole loads | `doc/runs/osc_bands_*.txt` |
 | `make osc-bands-whole`, `make osc-frontcap` | the band tables on the whole trims, obufs, divider and lock detector, and what a trim loads its input stage with | `doc/runs/osc_bands_whole_*.txt`, `osc_frontcap.txt` |
 | `make osc-tuning` | tuning curves of the band nearest 600 MHz and its neighbours at ten vctrl levels of 80 ns | `doc/runs/osc_tuning_*.txt`, `doc/img/tuning_tt.png` |
