@@ -6,7 +6,8 @@ from types import SimpleNamespace
 
 import pytest
 
-from benches.logic import summarize
+from benches import logic
+from benches.logic import judge, summarize
 from seiq.cosim import CODES, Harness, best_band, drift_room, locked_in_frequency, residuals
 from seiq.model import Fit, Ring
 
@@ -135,6 +136,37 @@ def test_summary_rejects_garbled_input():
         summarize(["{case: a"], cases=("a",))
     with pytest.raises(ValueError):
         summarize(lines({"case": "z", "pass": True, "detail": ""}), cases=("a",))
+
+
+def test_judge_counts_only_the_cases_not_listed():
+    cases = ("a", "b", "c", "d")
+    listed = {"b": "reason b", "d": "reason d"}
+    # the failed cases come back in the order of the cases, whatever order they are given in
+    for failed in (["a", "b", "c"], ["c", "b", "a"]):
+        counted, missed, mended = judge(failed, cases, listed, known=cases)
+        assert (counted, missed, mended) == (["a", "c"], ["b"], ["d"])
+    assert judge(["d", "b"], cases, listed, known=cases) == ([], ["b", "d"], [])
+    assert judge(["b", "d"], cases, listed, known=cases) == ([], ["b", "d"], [])
+    assert judge([], cases, {}, known=cases) == ([], [], [])
+
+
+def test_judge_of_a_part_of_the_cases_leaves_the_other_listed_names_alone():
+    assert judge(["b"], ("a", "b"), {"b": "x", "d": "y"}, known=("a", "b", "c", "d")) == ([], ["b"], [])
+
+
+@pytest.mark.parametrize("failed, listed", [
+    (["a"], {"z": "not a case"}),
+    (["z"], {}),
+    (["a", "b", "z"], {"b": "x"}),
+])
+def test_judge_rejects_a_name_that_is_not_a_case(failed, listed):
+    with pytest.raises(ValueError, match="not a case"):
+        judge(failed, ("a", "b", "c"), listed, known=("a", "b", "c"))
+
+
+def test_the_bench_list_of_misses_names_its_cases():
+    assert set(logic.LISTED_MISSES) <= set(logic.CASES) and all(logic.LISTED_MISSES.values())
+    assert judge([], logic.CASES) == ([], [], list(logic.LISTED_MISSES))
 
 
 def ring_pins(osc_en):
