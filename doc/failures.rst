@@ -942,13 +942,20 @@ Logic bench: a band drift past the fine window at ff_cold ends in band_err
   listed miss.
 
 Model bench: a drift curvature carried far past its span at ff_cold
-  The ff_cold fit's drift term comes from the held band at -40, -20 and 0 C (593.0, 596.8 and
-  603.8 MHz on code 2), whose second difference of 5276 ppm keeps a curvature of 6.64 ppm/C^2. Over
-  -40 to 125 C that term moves the band by 21.2%, while make osc-temp, which ran the same corner's
-  process at 1.89 V over the whole range, found it within 3.94%. The logic bench's
-  temperature_ramp_ff_cold then lost lock at 62.5 C and did not lock again. The drift term should be
-  read over the range it is used on, or its curvature kept only inside the span it was read on; not
-  mended yet.
+  The ff_cold fit's drift term came from the held band at -40, -20 and 0 C (593.0, 596.8 and
+  603.8 MHz on code 2), whose second difference of 5276 ppm kept a curvature of 6.64 ppm/C^2.
+  Carried over -40 to 125 C, that term moved the band by 21.2%, while make osc-temp, which ran the
+  same process at 1.89 V over the whole range, found 3.94%, and the logic bench's
+  temperature_ramp_ff_cold lost lock at 62.5 C. The terms at tt and ss_hot, read over 7 to 47 C and
+  85 to 125 C, gave 5.2 and 4.4% over the range in the same way. The model bench now runs the held band at
+  both ends of the range and at the corner's temperature (42.5 C where the corner is itself an end)
+  and takes the parabola through the three points, so the term interpolates wherever it is used. A
+  fit whose points do not span the range, or whose term misses one of its points, fails to load.
+  make model-fit's command at each corner (python3 -m benches.model --corner C --record --fit-out
+  tests/cases/fit_C.toml, 2026-12-22, schematic) gave 1.87, 0.88 and 3.80% over the range at tt,
+  ss_hot and ff_cold (ff_cold's points 593.0, 605.7 and 615.6 MHz) and every other fitted value as
+  before. On these fits python3 -m benches.logic (the same day, model) passed all three temperature
+  ramps.
 
 Loop bench: a cycle slip in the ten transistor cycles at ss_hot
   In the clean-clone CI run of this session the loop bench at ss_hot, on the merged oscillator with
