@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CORNERS := tt ss_hot ff_cold
 
-.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step layout layout-gds osc-signoff osc-bands osc-bands-whole osc-frontcap osc-first-stage osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start \
+.PHONY: all install test tables model model-fit loop loop-whole loop-two-run loop-behavioural loop-swap loop-step layout layout-gds osc-signoff osc-bands osc-bands-whole osc-frontcap osc-first-stage osc-tuning fine-loops fine-step osc-headroom osc-temp pdcp-runs loop-sizing osc-start osc-wake pump-first \
         icp-temp lockdet-sweep lockdet-clear qed-ripple sacmp-runs clock-path loop-corners bias-noise logic logic-synth signoff clean
 
 all: test
@@ -116,6 +116,16 @@ osc-temp:
 
 osc-start:
 	$(PYTHON) -m benches.osc_start --record
+
+# the ring on the band nearest 600 MHz at vmid put in standby from lock and woken, and woken from a
+# settled standby: vbias's step, the frequency 100 ns after en, every period after en and the
+# supply currents per block, at three corners
+osc-wake:
+	$(PYTHON) -m benches.osc_wake --jobs 2 --record
+
+# the pump's first pulses after idling, and after its reference wakes with the ring, at three corners
+pump-first:
+	$(PYTHON) -m benches.pump_first --record
 
 pdcp-runs:
 	for c in $(CORNERS); do $(PYTHON) -m benches.pdcp --corner $$c --record || exit 1; done

@@ -162,14 +162,19 @@ XDF follow gate_follow vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10
 XDC centre gate_centre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 XDO sum gate_centre vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.5 ad=10.44 as=10.44 pd=72.58 ps=72.58
 
-* sinks, 14 dac units under centre and 16 under follow, each cut in standby
-* The centre sink is in the ring's current, so it sits on the filtered dac gate. The follow sink
-* only carries the follow driver's current, so it copies the reference and its switching in
-* standby stays off the band-bias filter. At code 31 (80 units) and ff_cold the port moves up to
-* about 33 uA over half the range, so each driver keeps at least about 13 uA; with nine and twelve
-* units the centre driver was cut off there and the follow driver fell to a few uA.
+* sinks, 14 dac units under centre and 16 under follow
+* The centre sink is in the ring's current, so it sits on the filtered dac gate and keeps
+* conducting in standby. The follow sink only carries the follow driver's current, so it copies
+* the reference and is cut in standby, where its switching stays off the band-bias filter. At
+* code 31 (80 units) and ff_cold the port moves up to about 33 uA over half the range, so each
+* driver keeps at least about 13 uA; with nine and twelve units the centre driver was cut off
+* there and the follow driver fell to a few uA.
 XTCS centre en tcd vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 ad=1.798 as=1.798 pd=12.98 ps=12.98
 XTC tcd vbias tc vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=14
+* In standby the centre sink draws from vdd instead, as the dac units draw from the dump, so it
+* stays in saturation and its gate keeps its charge. Cut, it handed that charge to the band-bias
+* filter at wake: vbias stepped 4.9 and 6.5 mV at ss_hot and ff_cold.
+XTCP tcd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XRTC tc vss vss sky130_fd_pr__res_high_po_1p41 l=20.93
 XTFS follow en tfd vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.15 ad=3.103 as=3.103 pd=21.98 ps=21.98
 XTF tfd ibp_osc tf vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=16
@@ -187,7 +192,7 @@ XCC gate_centre zero_centre sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XRZC zero_centre centre vss sky130_fd_pr__res_high_po_0p35 l=4
 
 * standby
-* Drivers off, and follow and centre held at vdd with their sinks cut, so each Miller capacitor
+* Drivers off, and follow and centre held at vdd with their sinks off them, so each Miller capacitor
 * waits near the voltage it holds in operation. With the nodes pulled to vss instead, each
 * capacitor had to swing about 2 V at the amplifier's tail current after en, and at ss_hot the
 * ring's period was still 13% long 95 ns after en.
@@ -271,8 +276,12 @@ XHP holdb hd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XGN hold holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XGP hold holdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XKS sum hold kick vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* 2.7 kohm for 220 uA with the sum node near 0.6 V
-XRK kick vss vss sky130_fd_pr__res_high_po_1p41 l=10.5
+* 2.7 kohm for 220 uA with the sum node near 0.6 V, with XKE's 40 ohm taken off its length, so
+* the kick is within 0.5% of its value before XKE at every corner
+XRK kick kick_foot vss sky130_fd_pr__res_high_po_1p41 l=10.32
+* hold is high through all of standby, so en cuts the kick there and it acts only in the 15 ns
+* after en; without it the kick drew about 0.17 mA from the sum node for the whole of standby
+XKE kick_foot en vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
 * reference
 * Seven dac units (20 uA). A unit is 1.3/2 at gm/ID about 10 (the L 1 table, W/L kept) over 70

@@ -905,7 +905,7 @@ BIAS_PORTS = ["vdd", "vss", "en", "enb", "hold", "holdb", "bias_fast", "ibp_osc"
          "vbn", "irep", "iband"]
 
 # resistors: first end, last end (None for vss), kind, total length, bars
-BIAS_RESISTORS = [("enb", "hd", "0p35", 60.0, 6), ("kick", None, "1p41", 10.5, 2),
+BIAS_RESISTORS = [("enb", "hd", "0p35", 60.0, 6), ("kick", "kick_foot", "1p41", 10.32, 2),
              ("refs", None, "1p41", 42.2, 4)]
 
 # Mirror of the sum current in 2 um fingers, the widths' common divisor, all in one row with a
@@ -992,12 +992,13 @@ def bias(name="osc_bias", labels=True):
     d.rect(VIA2, vx - 0.1, vss_y + TRACK / 2 - 0.1, vx + 0.1, vss_y + TRACK / 2 + 0.1)
     spines.reach("vss", vss_y + TRACK / 2)
 
-    # n devices: reference, vbn diode and clamp, kick switch, enable switch, bypass nfet, inverters
+    # n devices: reference, vbn diode and clamp, kick switches, enable switch, bypass nfet, inverters
     n_strip = [
         (["refs", "ibp_osc"] * 4, ["ibp_osc"] * 7, 1.3, 2.0),
         (["vss", "vbn"] * 6 + ["vss"], ["vbn"] * 12, 2.1, 0.5),
         (["vss", "vbn", "vss"], ["enb"] * 2, 1.9),
         (["kick", "sum"] * 4 + ["kick"], ["hold"] * 8, 2.25),
+        (["vss", "kick_foot"] * 4 + ["vss"], ["en"] * 8, 2.25),
         (["vbp", "sum"] * 2 + ["vbp"], ["en"] * 4, 1.625),
         (["ibp_osc", "vbias"], ["bias_fast"], 2.0),
         (["enb", "vss"], ["en"], 0.42),
@@ -1234,7 +1235,8 @@ def side_b(segment):
 
 CENTRE_N = CENTRE_TAIL + [PAIR_A, PAIR_B, PAIR_B, PAIR_A] + [side_b(s) for s in reversed(CENTRE_TAIL)]
 
-# pfets: the follow amplifier, the drivers, the centre mirror and the standby pull-ups
+# pfets: the follow amplifier, the drivers, the centre mirror, the standby pull-ups and the centre
+# sink's standby feed
 # Drivers in pairs of fingers, common centroid (sum, centre, follow, follow, centre, sum, twice),
 # because the current per volt rests on follow's and centre's drivers matching and sum copies centre.
 DRIVER_ORDER = ["sum", "centre", "follow", "follow", "centre", "sum"] * 2
@@ -1253,6 +1255,7 @@ P_ROW = [
     (["ac_drain", "vdd", "gate_centre", "vdd"] * 2 + ["ac_drain"], ["ac_drain"] * 8, 4.0, 1.0),
     (["gate_centre", "vdd", "follow"], ["en", "en"], 0.84, 0.15),
     (["centre", "vdd"], ["en"], 0.84, 0.15),
+    (["tcd", "vdd"], ["en"], 0.84, 0.15),
 ]
 
 STRIPS = [(SINKS, "n"), (SWITCHES, "n"), (FOLLOW_N, "n"), (CENTRE_N, "n"), (P_ROW, "p")]

@@ -1,6 +1,8 @@
 """Kit model cards, corners and the cells netlist for the project's own decks."""
+import datetime
 import os
 import re
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -165,3 +167,14 @@ def osc_lines(netlist_text, label):
         lines += ["* the pump's input diode on iband",
                   f"{label}_iband iband iband 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"]
     return lines
+
+
+def run_stamp():
+    """The date and the commit a run was made on, for a record; cells or benches changed since that
+    commit are named."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    commit = head.stdout.strip() or "unknown"
+    changed = subprocess.run(["git", "status", "--porcelain", "cells", "benches", "seiq"], cwd=ROOT,
+                             capture_output=True, text=True).stdout.strip()
+    stamp = f"{datetime.date.today().isoformat()}, commit {commit}"
+    return stamp + (" with uncommitted changes to cells, benches or seiq" if changed else "")
