@@ -55,13 +55,7 @@ def prepare(folder, corner, extra_lines=(), loads="fronts"):
     """Link the header, netlist and shared decks into the run folder, with ring_loads.spice on the
     loads asked for, and write the two small includes the decks expect: the kit cells the bench
     places, and the ring's added capacitance."""
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = kit.bench_inputs(corner, CELLS, workdir=folder)
-    for name, target in (("header.spice", header), ("cells.spice", netlist)):
-        link = folder / name
-        if link.resolve() != Path(target).resolve():
-            link.unlink(missing_ok=True)
-            link.symlink_to(Path(target).resolve())
+    netlist = kit.link_bench_inputs(folder, corner, CELLS)
     for name, deck in [(deck, deck) for deck in DECKS] + [("ring_loads.spice", LOADS[loads])]:
         link = folder / name
         link.unlink(missing_ok=True)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.pdcp import EDGE, clock, pwl, supply
 from seiq import kit, measure, spice
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
@@ -17,7 +18,6 @@ CELLS = ["bias", "pfd", "cp", "lf", "lockdet"]
 
 F_REF = 75e6
 PERIOD = 1 / F_REF
-EDGE = 100e-12
 IDLE = 100e-9                    # from the operating point to the first reference edge
 PRESET_IDLE = 6e-9               # the same with the dump node preset
 RESET_LEAD = 5e-9                # rst_n rises this long before it
@@ -51,23 +51,6 @@ WOKEN_FIRST = 36e-9
 
 class MeasureFailure(RuntimeError):
     pass
-
-
-def supply(corner):
-    env = os.environ.get("SIGNOFF_VDD")
-    return float(env) if env else float(kit.corner(corner)["vdd"])
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.6e} {v:.5g}" for t, v in points) + ")"
-
-
-def clock(rises, vdd):
-    """A 50% clock from its rising edges, low before the first."""
-    points = [(0.0, 0.0)]
-    for t in rises:
-        points += [(t, 0.0), (t + EDGE, vdd), (t + PERIOD / 2, vdd), (t + PERIOD / 2 + EDGE, 0.0)]
-    return pwl(points)
 
 
 def ref_edges(idle=IDLE):
@@ -107,13 +90,7 @@ def case_lines(corner, vdd, offset_ps, dump=None, woken=False):
 
 
 def prepare(folder, corner):
-    folder.mkdir(parents=True, exist_ok=True)
-    header, netlist = kit.bench_inputs(corner, CELLS, workdir=folder)
-    for name, target in (("header.spice", header), ("cells.spice", netlist)):
-        link = folder / name
-        if link.resolve() != Path(target).resolve():
-            link.unlink(missing_ok=True)
-            link.symlink_to(Path(target).resolve())
+    netlist = kit.link_bench_inputs(folder, corner, CELLS)
     deck = (BENCHES / "pump_first.spice").read_text()
     (folder / "bench_cells.spice").write_text("* kit cells placed by the bench\n" + kit.bench_cells(deck, netlist))
     return deck

@@ -124,6 +124,20 @@ def bench_inputs(corner_name, cells=None, workdir=None):
     return head, net
 
 
+def link_bench_inputs(folder, corner_name, cells):
+    """header.spice and cells.spice in a run folder, linked to signoff's or to ones written here;
+    returns the netlist's path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    head, netlist = bench_inputs(corner_name, cells, workdir=folder)
+    for name, target in (("header.spice", head), ("cells.spice", netlist)):
+        link = folder / name
+        if link.resolve() != Path(target).resolve():
+            link.unlink(missing_ok=True)
+            link.symlink_to(Path(target).resolve())
+    return netlist
+
+
 def verdict_lines(path, keep=("row ",)):
     """The lines of signoff sim's saved output that start with keep. At least one must be a row's
     verdict, or the output is not what the record says it is."""
