@@ -20,8 +20,11 @@ from seiq import kit, measure, spice
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 RECORDS = kit.ROOT / "doc" / "runs"
 
-# the band nearest 600 MHz at vctrl = vmid (code_600 of doc/runs/osc_tuning_<corner>.txt)
-CODES = {"tt": 11, "ss_hot": 17, "ff_cold": 2}
+# The band nearest 600 MHz in lock at vctrl = vmid. Before standby this bench reads 589.3 and 600.2
+# MHz on codes 11 and 12 at tt, and 582.4 and 604.2 MHz on codes 17 and 18 at ss_hot. The tuning
+# records put 600 MHz on codes 11, 17 and 2, but they wake the ring with the bypass open and were
+# made on cells whose wake left vbias 4.9 to 6.6 mV high, 1.2 to 1.9% of frequency.
+CODES = {"tt": 12, "ss_hot": 18, "ff_cold": 2}
 
 # lock run: running from the operating point, standby from T_OFF for STANDBY
 T_OFF = 150e-9
@@ -160,10 +163,10 @@ def after_wake(time, columns, vdd, wake, period_before, vbias_before):
     return values, (middles - wake, after)
 
 
-def run_corner(corner, reuse=False):
-    top = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"osc_wake_{corner}"))
+def run_corner(corner, reuse=False, code=None):
+    code = CODES[corner] if code is None else code
+    top = Path(os.environ.get("SIGNOFF_DIR", kit.ROOT / "build" / "runs" / f"osc_wake_{corner}_{code}"))
     vdd = osc.supply(corner)
-    code = CODES[corner]
     waves, cpu, steps = {}, 0.0, 0
     for run in RUNS:
         folder = top / run
@@ -211,12 +214,15 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="measure the waveforms of the last run again")
     parser.add_argument("--note", action="append", default=[], help="a line for the record")
     parser.add_argument("--jobs", type=int, default=1, help="corners run at once")
+    parser.add_argument("--code", action="append", default=[], metavar="CORNER:CODE",
+                        help="another band code at a corner than the band nearest 600 MHz")
     args = parser.parse_args(argv)
     corners = args.corner or CORNERS
+    codes = {corner: int(code) for corner, code in (item.split(":") for item in args.code)}
 
     results, periods, failed = {}, {}, False
     with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        runs = {corner: pool.submit(run_corner, corner, args.reuse) for corner in corners}
+        runs = {corner: pool.submit(run_corner, corner, args.reuse, codes.get(corner)) for corner in corners}
     for corner in corners:
         try:
             results[corner], periods[corner] = runs[corner].result()

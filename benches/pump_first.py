@@ -34,16 +34,17 @@ IBAND_UA = {"tt": 25.45, "ss_hot": 24.08, "ff_cold": 26.62}
 IREP_OVER_IBAND = 20 / 18
 
 # The same after en as the ring wakes from a settled standby, (ns after en, uA), from the settled
-# run's iband_Tns_ua in doc/runs/osc_wake.txt: zero in standby, where vbp is held at vdd, then a
-# peak from the wake kick. The woken case enables nothing at en; the pump runs from the operating
-# point as in the loop bench's ten cycles, and its first reference edge comes WOKEN_FIRST after en.
+# run's iband_Tns_ua in doc/runs/osc_wake.txt (the leakage read at 5 ns at tt and ss_hot taken as
+# zero): zero in standby, where vbp is held at vdd, then a peak from the wake kick. The woken case
+# enables nothing at en; the pump runs from the operating point as in the loop bench's ten cycles,
+# and its first reference edge comes WOKEN_FIRST after en.
 IBAND_WAKE = {
-    "tt": [(0, 0.0), (5, 0.0), (8, 18.64), (10, 40.60), (12, 55.99), (15, 64.32), (20, 55.04), (25, 34.23),
-           (30, 27.77), (40, 25.53), (60, 25.64), (100, 25.45)],
-    "ss_hot": [(0, 0.0), (5, 0.0), (8, 9.79), (10, 28.26), (12, 42.70), (15, 52.62), (20, 60.71), (25, 49.86),
-               (30, 31.90), (40, 24.72), (60, 24.16), (100, 24.08)],
-    "ff_cold": [(0, 0.0), (5, 0.59), (8, 37.21), (10, 62.46), (12, 76.96), (15, 70.99), (20, 37.24), (25, 28.62),
-                (30, 27.94), (40, 27.04), (60, 26.67), (100, 26.62)],
+    "tt": [(0, 0.0), (5, 0.0), (8, 19.65), (10, 41.69), (12, 56.79), (15, 64.93), (20, 55.78), (25, 34.31),
+           (30, 27.64), (40, 25.54), (60, 25.62), (100, 25.45)],
+    "ss_hot": [(0, 0.0), (5, 0.0), (8, 10.34), (10, 29.05), (12, 43.44), (15, 53.23), (20, 61.22), (25, 49.82),
+               (30, 31.86), (40, 24.72), (60, 24.21), (100, 24.08)],
+    "ff_cold": [(0, 0.0), (5, 0.74), (8, 38.56), (10, 63.99), (12, 77.82), (15, 72.15), (20, 37.40), (25, 28.62),
+                (30, 27.91), (40, 27.01), (60, 26.65), (100, 26.62)],
 }
 WAKE = 2e-9
 WOKEN_FIRST = 36e-9
