@@ -30,7 +30,7 @@ MAX_STEP = 20e-12
 
 # The ring's iband at vctrl = vmid on the band nearest 600 MHz (iband_run_ua of doc/runs/osc_wake.txt);
 # irep is 20/18 of it, as XRP and XIB are sized in osc.
-IBAND_UA = {"tt": 25.45, "ss_hot": 24.08, "ff_cold": 26.62}
+IBAND_UA = {"tt": 25.92, "ss_hot": 25.09, "ff_cold": 26.62}
 IREP_OVER_IBAND = 20 / 18
 
 # The same after en as the ring wakes from a settled standby, (ns after en, uA), from the settled
@@ -39,10 +39,10 @@ IREP_OVER_IBAND = 20 / 18
 # enables nothing at en; the pump runs from the operating point as in the loop bench's ten cycles,
 # and its first reference edge comes WOKEN_FIRST after en.
 IBAND_WAKE = {
-    "tt": [(0, 0.0), (5, 0.0), (8, 19.65), (10, 41.69), (12, 56.79), (15, 64.93), (20, 55.78), (25, 34.31),
-           (30, 27.64), (40, 25.54), (60, 25.62), (100, 25.45)],
-    "ss_hot": [(0, 0.0), (5, 0.0), (8, 10.34), (10, 29.05), (12, 43.44), (15, 53.23), (20, 61.22), (25, 49.82),
-               (30, 31.86), (40, 24.72), (60, 24.21), (100, 24.08)],
+    "tt": [(0, 0.0), (5, 0.0), (8, 20.52), (10, 42.49), (12, 57.27), (15, 65.25), (20, 56.41), (25, 34.55),
+           (30, 28.01), (40, 25.95), (60, 26.07), (100, 25.92)],
+    "ss_hot": [(0, 0.0), (5, 0.0), (8, 11.16), (10, 29.93), (12, 44.19), (15, 54.08), (20, 62.01), (25, 50.59),
+               (30, 32.59), (40, 25.65), (60, 25.18), (100, 25.09)],
     "ff_cold": [(0, 0.0), (5, 0.74), (8, 38.56), (10, 63.99), (12, 77.82), (15, 72.15), (20, 37.40), (25, 28.62),
                 (30, 27.91), (40, 27.01), (60, 26.65), (100, 26.62)],
 }
