@@ -121,7 +121,7 @@ osc-start:
 # settled standby: vbias's step, the frequency 100 ns after en, every period after en and the
 # supply currents per block, at three corners
 osc-wake:
-	$(PYTHON) -m benches.osc_wake --jobs 2 --record
+	$(PYTHON) -m benches.osc_wake --jobs 2 --record --plot doc/img/osc_wake.png
 
 # the pump's first pulses after idling, and after its reference wakes with the ring, at three corners
 pump-first:

@@ -48,10 +48,11 @@ STANDBY_WINDOW = 200e-9
 VBIAS_STEP_MAX_MV = 1.0
 FREQ_AFTER_MAX_PCT = 0.3
 SETTLE_BANDS_PCT = (0.3, 0.1)
+BEFORE_DRIFT_MAX_PCT = 0.05
+
 # iband after en, the pump's reference as the ring wakes: means over IBAND_WINDOW at these times
 IBAND_TIMES_NS = (5, 8, 10, 12, 15, 20, 25, 30, 40, 60, 100)
 IBAND_WINDOW = 1e-9
-BEFORE_DRIFT_MAX_PCT = 0.05
 
 RUNS = ("lock", "settled")
 
@@ -205,6 +206,29 @@ def period_table(periods):
     return lines
 
 
+def plot(path, periods, results):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(figsize=(5, 3.6), dpi=90)
+    for corner, runs in periods.items():
+        middles, values = runs["settled"]
+        before = 1e-6 / results[corner]["f_before_mhz"]
+        axes.plot(middles * 1e9, 100 * (values / before - 1), linewidth=0.9,
+                  label=f"{corner}, code {results[corner]['code']:.0f}")
+    for band in SETTLE_BANDS_PCT:
+        for sign in (-1, 1):
+            axes.axhline(sign * band, color="grey", linewidth=0.5, linestyle="--")
+    axes.set_ylim(-3, 3)
+    axes.set_xlabel("time after en (ns)")
+    axes.set_ylabel("period against before standby (%)")
+    axes.set_title("ring woken from a settled standby, schematic")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", action="append", choices=CORNERS,
@@ -214,6 +238,7 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="measure the waveforms of the last run again")
     parser.add_argument("--note", action="append", default=[], help="a line for the record")
     parser.add_argument("--jobs", type=int, default=1, help="corners run at once")
+    parser.add_argument("--plot", type=Path, help="plot the settled runs' periods after en")
     parser.add_argument("--code", action="append", default=[], metavar="CORNER:CODE",
                         help="another band code at a corner than the band nearest 600 MHz")
     args = parser.parse_args(argv)
@@ -234,6 +259,8 @@ def main(argv=None):
             print(f"{corner}.{name} = {value:.6g}")
         failed |= results[corner]["wake_ok"] != 1
 
+    if args.plot and results:
+        plot(args.plot, periods, results)
     if args.record and results:
         command = " ".join(["python3 -m benches.osc_wake"] + (sys.argv[1:] if argv is None else argv))
         lines = [

@@ -145,6 +145,11 @@ def run_case(corner, name, offset_ps, dump=None, woken=False, reuse=False):
     # the cycles until the charge stays within 1% of its steady value
     outside = np.flatnonzero(np.abs(charge / steady_charge - 1) > 0.01)
     values["cycles_to_1pct"] = 0 if outside.size == 0 else int(outside[-1]) + 1
+    values["first4_c1_mv"] = step[:4].sum()
+    pulsing = time > first_edge(dump, woken) - WINDOW_LEAD
+    swing = columns[pulsing, 7] - columns[pulsing, 4]
+    values["dump_offset_max_mv"] = 1e3 * swing.max()
+    values["dump_offset_min_mv"] = 1e3 * swing.min()
     values["steady_dump_v"] = float(np.mean(columns[time > time[-1] - STEADY * PERIOD, 7]))
     values.update(cost)
     return values, (charge, step, offset)
@@ -169,6 +174,27 @@ def run_corner(corner, reuse=False):
         results[name][f"cycle{k + 1}_charge_vs_idle"] = charge[k] / steady
     results[name]["first4_charge_vs_idle_fc"] = charge[:4].sum() - 4 * steady
     return results, tables
+
+
+def cause_lines(results):
+    """The first cycles against the dump node's move, corner by corner."""
+    first = OFFSETS_PS[0]
+    lines = ["cause: the pump's dump node, which its buffer holds at vctrl while the pump idles and the pulses "
+             "move; its offset from vctrl changes the charge the switched sources share at each edge. Woken, the "
+             "pump's vbp and its replica loop's vbn_rep start from their off levels as iband rises, the loop "
+             "overshoots, and the sources' difference drives the dump node far from vctrl"]
+    for corner, cases in results.items():
+        idle, preset = cases[f"late_{first}ps"], cases[f"late_{first}ps_dump_preset"]
+        woken = cases[f"late_{first}ps_woken"]
+        lines.append(
+            f"{corner}: after idling the first cycle brings {100 * (idle['cycle1_charge_ratio'] - 1):+.1f}% against "
+            f"steady while the dump node moves to {idle['steady_dump_offset_mv']:.0f} mV from vctrl, and "
+            f"{100 * (preset['cycle1_charge_ratio'] - 1):+.1f}% with the dump node preset there; woken with the "
+            f"ring's iband, the dump node swings from {woken['dump_offset_max_mv']:+.0f} to "
+            f"{woken['dump_offset_min_mv']:+.0f} mV, the first four cycles bring "
+            f"{woken['first4_charge_vs_idle_fc']:+.1f} fC against four idle steady cycles and C1 moves "
+            f"{woken['first4_c1_mv']:+.3f} mV in them (idle steady {4 * idle['steady_c1_step_mv']:+.3f} mV)")
+    return lines
 
 
 def main(argv=None):
@@ -217,6 +243,7 @@ def main(argv=None):
         for corner, cases in results.items():
             for case, values in cases.items():
                 lines += [f"{corner}.{case}.{name} = {value:.4g}" for name, value in values.items()]
+        lines += ["", *cause_lines(results)]
         lines += ["", "every cycle: corner, case, cycle, charge_fC, c1_step_uV, dump_offset_mV"]
         for corner, cases in tables.items():
             for case, (charge, step, offset) in cases.items():

@@ -173,7 +173,7 @@ XTCS centre en tcd vss sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 ad=1.798 as=1.798 pd
 XTC tcd vbias tc vss sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18 m=14
 * In standby the centre sink draws from vdd instead, as the dac units draw from the dump, so it
 * stays in saturation and its gate keeps its charge. Cut, it handed that charge to the band-bias
-* filter at wake: vbias stepped 4.9 and 6.5 mV at ss_hot and ff_cold.
+* filter: after a long standby vbias woke 4.9 to 6.6 mV high, 1.2 to 1.9% of frequency.
 XTCP tcd en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XRTC tc vss vss sky130_fd_pr__res_high_po_1p41 l=20.93
 XTFS follow en tfd vss sky130_fd_pr__nfet_01v8 w=10.7 l=0.15 ad=3.103 as=3.103 pd=21.98 ps=21.98
