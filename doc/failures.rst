@@ -1070,3 +1070,48 @@ Drawn oscillator: narrow fingers against the schematic's single wide devices
   that the schematic's single wide devices do. The drawing and the schematic must agree finger by
   finger: the mirror's fingers in XSP's finger width, and the schematic written as the drawn
   fingers (w of a finger and m) so that both see the same width effect. Not done yet.
+
+Oscillator: the centre sink's charge stepped vbias at wake
+  The fine port's centre sink (XTC, 14 dac units on vbias) was cut in standby by XTCS. Cut, its
+  channel charge moved onto the band-bias filter when en fell and back when it rose: vbias fell
+  5.5, 4.8 and 6.4 mV at the start of standby at tt, ss_hot and ff_cold. After a standby long
+  against the filter's 75 µs the filter has drained that, so at wake vbias stood 5.68, 4.87 and
+  6.59 mV high 100 ns after en and the ring ran 1.57, 1.23 and 1.85% fast (codes 11, 17 and 2,
+  settled run of ``make osc-wake``'s bench on the osc cell of commit 2646a2a, schematic,
+  2026-12-22). After a 1 µs standby the two steps still cancelled to within 0.1 mV, which is why
+  a short standby hid it. The tuning records, which wake the ring with the bypass open, carry the
+  same offset: their frequencies at vmid on codes 11, 17 and 2 (598.8, 589.5 and 605.2 MHz) are
+  this deck's woken ring (598.6, 589.6 and 605.1 MHz), not the ring in lock (589.3, 582.4 and
+  594.1 MHz). The sink now draws from vdd through XTCP while en is low, as the dac units draw from
+  the dump, so it never leaves saturation. In lock 600 MHz now lies nearest codes 12, 18 and 2,
+  and on them vbias moves 0.14, 0.10 and 0.14 mV and the frequency 100 ns after en 0.03, 0.03 and
+  0.06% (``doc/runs/osc_wake.txt``).
+
+Oscillator: the wake kick ran through all of standby
+  The kick's switch XKS is gated by hold, which is high for the whole of standby, so the kick's
+  2.7 kΩ drew current from the sum node all the time the ring was off, about 0.17 mA by the
+  review's figure. The oscillator drew
+  0.81, 0.66 and 1.08 mA in standby at tt, ss_hot and ff_cold (codes 11, 17 and 2, the bench and
+  cells of the entry above). XKE, gated by en, now cuts the kick's foot, so it acts only in the
+  15 ns after en while hold is still high, and XRK is 0.18 µm shorter for XKE's 40 Ω, which keeps
+  the kick current within 0.5% of its old value at every corner (a one-off dc operating point of
+  both paths with the sum node at 0.6 V, 2026-12-22, not kept as a bench; without the shorter XRK
+  the kick fell 1.0 to 1.8%). The oscillator draws 0.69, 0.56 and 0.94 mA in standby, 0.12, 0.11
+  and 0.14 mA less, with the centre sink's 14 units (about 40 µA at tt) now kept on. The bias has no standby input and draws 0.15, 0.12 and 0.18 mA in both states.
+
+Pump: first pulses after idling and after the reference wakes
+  The review's loop bench saw C1 fall 0.45 mV over the first four cycles at ff_cold while div was
+  late. With iband steady and the pump idle, the first pulses are not short: with div 100 ps late
+  the first cycle brings 15.2, 18.0 and 10.7% more charge than the steady cycles at tt, ss_hot and
+  ff_cold, and the excess falls under 1% after 10, 11 and 7 cycles (``make pump-first``,
+  schematic, 2026-12-23, commit 9b23ce8). Its cause is the pump's dump node. Its buffer holds it at vctrl while
+  the pump idles, and the pulses pull it 40, 30 and 30 mV below (94, 77 and 75 mV with div 200 ps
+  late), which changes the charge the switched sources share at each edge. Started at its pulsing
+  level, the dump node leaves 1.8 to 2.6% in the first cycle. The fall comes when iband wakes with
+  the ring, as it did in that bench. The pump's vbp and its replica loop's vbn_rep start from their
+  off levels, the loop overshoots, and the sources' difference swings the dump node by up to 0.66 V
+  from vctrl. With the first reference edge 36 ns after en, the first four cycles bring +29, +145
+  and -69 fC against four steady cycles of 8.8, 8.0 and 9.0 fC, and at ff_cold C1 falls 0.67 mV
+  over them although div is late. At ss_hot the charge is still 4% off after 24 cycles. This is a
+  fact for the relock, which must let the pump's bias and dump node settle before the cycles it
+  counts. No circuit change is made here.
