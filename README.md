@@ -103,6 +103,22 @@ cycle and searches again when a band search counts no edges, which the logic ben
 model with a ring that starts only after en is cycled (`ring_restart`) and one that never starts
 (`ring_never_starts`, which ends in band_err). The circuit case itself stays open.
 
+In standby the oscillator keeps its dac units and the fine port's centre sink conducting (the units
+into the dump, the sink from vdd through XTCP), so no gate charge lands on the band-bias filter at
+wake, and the wake kick is cut by en (XKE) so that it acts only in the 15 ns after en. After a
+standby long against the filter's 75 µs, vbias moves 0.14, 0.10 and 0.14 mV at wake and the
+frequency 100 ns after en is within 0.03, 0.03 and 0.06% of its value before standby at tt, ss_hot
+and ff_cold, where the cut sink gave 5.68, 4.87 and 6.59 mV and 1.57, 1.23 and 1.85% (`make
+osc-wake`, 22 December, schematic, bands 12, 18 and 2). The oscillator draws 0.69, 0.56 and 0.94 mA
+in standby and the bias 0.15, 0.12 and 0.18 mA, against 2.38, 2.24 and 2.55 mA for the oscillator
+running. The woken ring's period holds within 0.1% of its final value from 66 to 86 ns after en.
+The pump's first pulses after idling bring 11 to 18% more charge than its steady ones, because its
+dump node sits at vctrl while idle and 30 to 40 mV below it while pulsing, and when its reference
+current wakes with the ring the first four cycles are off by up to 18 steady cycles' charge (`make
+pump-first`, 23 December, schematic). The relock has to let both settle before it counts.
+
+![Periods after en](doc/img/osc_wake.png)
+
 The third cut's ring is the second cut's scaled 4.5 times in every device and node. In the model
 bench its own line of the jitter estimate is 2.75, 3.02 and 3.57 ps at tt, ss_hot and ff_cold, and the
 bias chain's 12.84, 12.76 and 16.88 ps, so the chain is what keeps the row from 10 ps. On the merged
@@ -333,6 +349,8 @@ command it waited for, from bash's `times`).
 | `make osc-first-stage` | the drawn stage and ring run in the schematic oscillator at tt | `doc/runs/osc_first_stage_tt.txt` |
 | `make osc-start` | oscillator start through en, also from the common-mode state | `doc/runs/osc_start.txt` |
 | `make osc-temp` | the band nearest 600 MHz held at vctrl = vmid from -40 to 125 °C at ss, tt and ff at 1.71 and 1.89 V, and on the headroom deck | `doc/runs/osc_temp.txt`, `doc/img/osc_temp.png` |
+| `make osc-wake` | bias and osc from lock through a 1 µs standby and from a settled standby at three corners: vbias step, frequency 100 ns after en, every period after en, supply current per block | `doc/runs/osc_wake.txt`, `doc/img/osc_wake.png` |
+| `make pump-first` | pfd, cp and lf idle then pulsing, with the dump node preset and with the pump's reference woken with the ring, at three corners | `doc/runs/pump_first_pulses.txt` |
 | `make bias-noise` | .noise of the bias chain at a ring stage's current, per device, at three corners | `doc/runs/bias_noise.txt` |
 | `make pdcp-runs` | static phase error, pump match and Kv at three corners | `doc/runs/pdcp_*.txt` |
 | `make loop-sizing` | Icp from the pump on iband, R, C1 and C2 from the impedance on vctrl, and the fn and ζ they give with each corner's tuning Kv | `doc/runs/loop_sizing_*.txt` |
