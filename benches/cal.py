@@ -211,13 +211,16 @@ def reanchored(fit, codes, views, offset_common):
 
 # the ring's own phases
 
-# en is high from the operating point and one charge kick on i starts the ring, which saves the
-# 30 ns of a start through en. Its phases are read over RING_CYCLES I cycles from RING_READ at 20 ps
-# steps, where a 10 ps run through en took 3 CPU minutes at tt.
-RING_READ = 20e-9
+# en is high from the operating point and the ring starts from the standby clamp's state, set by
+# .ic on its nodes, which saves the 30 ns of a start through en. A charge kick on i started it
+# before, until tt sample 8 of a new draw found the ring's operating point at its common-mode state
+# (every ring node near 0.27 V), which the kick on a phase output could not leave. From the clamp's
+# state the period still moves 0.8% between 20 and 25 ns at tt, so its phases are read over
+# RING_CYCLES I cycles from RING_READ at 20 ps steps, where a 10 ps run through en took 3 CPU
+# minutes at tt.
+RING_READ = 40e-9
 RING_CYCLES = 4
 RING_STEP = 20e-12
-RING_KICK = 180e-15
 RING_PHASES = ("i", "q", "ib", "qb")
 
 
@@ -227,7 +230,7 @@ def ring_stimulus(netlist_text, vdd, band, vctrl):
     lines += [f"Vband{bit} band{bit} 0 {vdd * ((band >> bit) & 1)}" for bit in range(5)]
     lines += [f"Vctrl vctrl_source 0 {vctrl:.4f}", "Rctrl vctrl_source vctrl 1k",
               f"Ven en_source 0 {vdd}", "Ren en_source en 50",
-              f"Istart 0 i pulse(0 {RING_KICK / 20e-12:.4e} 0.2n 10p 10p 10p 1)",
+              ".ic " + " ".join(f"v({node})={value:g}" for node, value in kit.clamp_state(vdd, "Xosc").items()),
               f"Vfast bias_fast 0 {vdd}",
               f".tran {RING_STEP:.3e} {stop:.6e} 0 {RING_STEP:.3e}"]
     return "\n".join(lines) + "\n"

@@ -117,12 +117,6 @@ def ramp(vdd, at):
     return f"pwl(0 0 {at - EDGE:.4e} 0 {at:.4e} {vdd})"
 
 
-def ring_start(vdd, osc="xosc"):
-    """The ring nodes in the standby clamp's state, as .ic values under the oscillator's instance."""
-    state = {"ri": vdd, "rib": 0.0, "rq": vdd, "rqb": 0.0, "s2b": vdd, "s2a": 0.0, "s4b": vdd, "s4a": 0.0}
-    return {f"{osc}.{node}": value for node, value in state.items()}
-
-
 def early_edges():
     """Reference edges before the release edge."""
     return [PERIOD * k for k in range(1, RELEASE_PERIODS)]
@@ -175,7 +169,7 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True, release=T_RE
               "* the pfd's div input: a buf_2 pin, as the full deck's status buffer",
               "xrdiv div 0 0 vdd vdd r_div sky130_fd_sc_hd__buf_2"]
     lines += ring_loads()
-    lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in ring_start(vdd).items()))
+    lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in kit.clamp_state(vdd, "xosc").items()))
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
     probes = "v(i) v(ref) v(div) i(viband)" if steps else "v(i) v(ref) v(div) v(ready) v(xdiv.ck)"
     control = spice.control([f"tran 35p {levels[-1][3]:.5e}", f"wrdata fit.txt {probes}"])
@@ -230,15 +224,27 @@ def fit_latency(corner, header, netlist, vdd, band, vctrl, workdir):
 
 
 def level_frequency(ring, level, index):
-    """Frequency over a level's last FIT_CYCLES periods, and the relative change between their halves."""
+    """Frequency over a level's last FIT_CYCLES periods, and the relative change of frequency
+    between their halves.
+
+    Single edges scatter by about 0.5 ps from the time step, and halves read from their end edges
+    alone then differ by about 180 ppm rms on a settled level, which the 300 ppm check failed at tt
+    in the CI run of 22 December. The change is read instead from a least-squares fit of every
+    edge time: a quadratic in the cycle count, which carries the drift, plus the divider's pattern
+    of eight, which repeats in every half."""
     _, _, read, end = level
     inside = ring[(ring >= read) & (ring <= end)]
     if inside.size < FIT_CYCLES + 1:
         raise CheckFailure(f"fit level {index}: {inside.size} ring edges, {FIT_CYCLES + 1} needed")
     inside = inside[-(FIT_CYCLES + 1):]
-    half = FIT_CYCLES // 2
-    first, second = measure.frequency(inside[:half + 1]), measure.frequency(inside[half:])
-    return measure.frequency(inside), second / first - 1
+    k = np.arange(FIT_CYCLES + 1, dtype=float)
+    columns = [np.ones_like(k), k, k * k, np.cos(np.pi * k)]
+    for harmonic in (1, 2, 3):
+        columns += [np.sin(2 * np.pi * harmonic * k / 8), np.cos(2 * np.pi * harmonic * k / 8)]
+    coeffs, *_ = np.linalg.lstsq(np.column_stack(columns), inside - inside[0], rcond=None)
+    trend = np.polyval(coeffs[2::-1], [0.0, FIT_CYCLES / 2, FIT_CYCLES])
+    first, second = trend[1] - trend[0], trend[2] - trend[1]
+    return measure.frequency(inside), first / second - 1
 
 
 def fit(corner, header, netlist, vdd, band, vctrl, workdir):
@@ -417,7 +423,7 @@ def transistor(corner, band, vctrl, lag, release, workdir):
     stop = edges[-1] + 0.6 * PERIOD
     window = (edges[-9], edges[-1])
     meas = [f".meas tran power_w avg par('-v(vdd)*i(vdd)') from={window[0]:.6e} to={window[1]:.6e}"]
-    ics = {"xtop.vctrl": vctrl, **loop.filter_nodes(vctrl), **ring_start(vdd, "xtop.xosc")}
+    ics = {"xtop.vctrl": vctrl, **loop.filter_nodes(vctrl), **kit.clamp_state(vdd, "xtop.xosc")}
     log, time, values = bench.run("ten", levels, waves, edges, stop, ics,
                                   ["ref", "div", "xtop.xlf.zero", "out_i", "xtop.vctrl"], meas)
     power = spice.measures(log, ["power_w"])["power_w"]

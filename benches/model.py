@@ -95,10 +95,12 @@ TRIM_CODES = [0, 8, 16, 24, 31]
 
 def ring_segments(points, settle_base=RING_SETTLE):
     """(code, vctrl, duty, delay, start, measure from, end) for each point of (code, vctrl, duty,
-    delay), long enough at a fifth below each code's rough frequency."""
+    delay), long enough at 0.6 of each code's rough frequency."""
     segments, t = [], 1e-9
     for code, vctrl, duty, delay in points:
-        guess = 0.8 * (430e6 + 20e6 * code)
+        # At ss_hot the middle codes run at 0.67 to 0.69 of the rough figure at 0.45 V, and at 0.8 of
+        # it the loop bench's tuning window on code 17 held 3 rising edges where it needs 4.
+        guess = 0.6 * (430e6 + 20e6 * code)
         if not segments:
             settle = RING_SETTLE + RING_START
         elif vctrl != segments[-1][1]:

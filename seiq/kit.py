@@ -192,3 +192,9 @@ def run_stamp():
                              capture_output=True, text=True).stdout.strip()
     stamp = f"{datetime.date.today().isoformat()}, commit {commit}"
     return stamp + (" with uncommitted changes to cells, benches or seiq" if changed else "")
+
+
+def clamp_state(vdd, label):
+    """The ring nodes in the standby clamp's state, as .ic values under the oscillator's instance."""
+    state = {"ri": vdd, "rib": 0.0, "rq": vdd, "rqb": 0.0, "s2b": vdd, "s2a": 0.0, "s4b": vdd, "s4a": 0.0}
+    return {f"{label}.{node}": value for node, value in state.items()}

@@ -109,6 +109,20 @@ def test_level_frequency_sees_a_moving_ring():
     assert drift == pytest.approx(FIT_CYCLES // 2 * 5e-5, rel=0.05)
 
 
+def test_level_frequency_reads_through_edge_scatter():
+    # 0.57 ps of white scatter on every edge of a settled ring, as the fit run's 35 ps steps give
+    rng = np.random.default_rng(7)
+    worst = 0.0
+    for _ in range(50):
+        ring = divider_pattern(40) + rng.normal(0.0, 0.57e-12, 41)
+        _, drift = level_frequency(ring, (0.9, 0.0, ring[3], ring[-1] + 0.1 * T_OUT), 0)
+        worst = max(worst, abs(drift))
+    assert worst < 150e-6
+    ring = divider_pattern(40, trend=-2e-5) + rng.normal(0.0, 0.57e-12, 41)
+    _, drift = level_frequency(ring, (0.9, 0.0, ring[3], ring[-1] + 0.1 * T_OUT), 0)
+    assert drift == pytest.approx(FIT_CYCLES // 2 * 2e-5, abs=100e-6)
+
+
 def test_level_frequency_short_level_fails():
     ring = divider_pattern(FIT_CYCLES - 2)
     with pytest.raises(CheckFailure):

@@ -488,3 +488,11 @@ def test_drift_run_goes_into_the_fit_and_the_figures(tmp_path):
     assert figures["drift_f1_mhz"] == pytest.approx(603.944) and figures["drift_temp2_c"] == 125.0
     assert figures["drift_bow_pct"] == pytest.approx(100 * (603.944 / (614.22 + (604.66 - 614.22) * 67 / 165) - 1))
     assert "drift_curvature_kept" not in figures
+
+
+def test_ring_window_holds_the_slow_middle_codes_of_ss_hot():
+    # code 15 at 0.45 V at ss_hot ran at 487.7 MHz, 0.668 of the rough 430 + 20 * code MHz
+    points = [(code, 0.45, 16, 16) for code in (0, 15, 17, 31)]
+    for segment in model.ring_segments(points):
+        slow = 0.66 * (430e6 + 20e6 * segment[0])
+        assert (segment[6] - segment[5]) * slow >= model.RING_CYCLES + 1
