@@ -39,11 +39,12 @@ FIT_STEP_V = 0.15               # fit levels: the preset and 0.15 V either side
 # The ring's bias follows a vctrl step with a time constant of about 7.5 ns at ss_hot, so each level
 # waits in proportion to its step and is read over its last 32 periods, whose two halves must agree
 # within FIT_DRIFT. After 6 ns a 0.15 V step still read 1.5% short at ss_hot. The running divider
-# moves single periods in a pattern of eight, so each half holds two whole patterns. Single periods
-# also scatter by about 300 ppm (rms) from the 35 ps time step: halves of eight periods then differed
-# by up to 385 ppm on a settled level at ff_cold, halves of sixteen by at most 268.
-# The third cut's ring at ss_hot gives its first edge about 22 ns after en and settles with a time
-# constant of about 6 ns, so the first level read from 50 ns moved by 1052 ppm over its window.
+# moves single periods in a pattern of eight, so each half holds two whole patterns.
+# At a 35 ps time step single periods scattered by about 500 ppm (rms), and means of eight periods
+# wandered by 0.6 ps on a settled level, so at tt the last level read 414 ppm against 300 in the CI
+# run of 22 December and 0.2% slow. At 20 ps the same level reads 12 ppm and its eight-period means
+# stay within 0.1 ps.
+FIT_MAX_STEP = 20e-12
 FIT_START = 60e-9
 # doubled on the third cut, as the model bench's tuning waits are
 FIT_SETTLE = 30e-9
@@ -172,7 +173,7 @@ def fit_deck(corner, header, netlist, vdd, band, vctrl, steps=True, release=T_RE
     lines.append(".ic " + " ".join(f"v({node})={value:.4f}" for node, value in kit.clamp_state(vdd, "xosc").items()))
     lines.insert(3, kit.bench_cells("\n".join(lines), netlist))
     probes = "v(i) v(ref) v(div) i(viband)" if steps else "v(i) v(ref) v(div) v(ready) v(xdiv.ck)"
-    control = spice.control([f"tran 35p {levels[-1][3]:.5e}", f"wrdata fit.txt {probes}"])
+    control = spice.control([f"tran {FIT_MAX_STEP:.3g} {levels[-1][3]:.5e}", f"wrdata fit.txt {probes}"])
     return "\n".join(lines) + "\n" + control + ".end\n", levels
 
 
@@ -227,11 +228,9 @@ def level_frequency(ring, level, index):
     """Frequency over a level's last FIT_CYCLES periods, and the relative change of frequency
     between their halves.
 
-    Single edges scatter by about 0.5 ps from the time step, and halves read from their end edges
-    alone then differ by about 180 ppm rms on a settled level, which the 300 ppm check failed at tt
-    in the CI run of 22 December. The change is read instead from a least-squares fit of every
-    edge time: a quadratic in the cycle count, which carries the drift, plus the divider's pattern
-    of eight, which repeats in every half."""
+    Halves read from their end edges alone carry the scatter of three edges. The change is read
+    instead from a least-squares fit of every edge time: a quadratic in the cycle count, which
+    carries the drift, plus the divider's pattern of eight, which repeats in every half."""
     _, _, read, end = level
     inside = ring[(ring >= read) & (ring <= end)]
     if inside.size < FIT_CYCLES + 1:

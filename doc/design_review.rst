@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the worst
 corner with real loads. The first table holds the faults found then, the second the cases of a later
 reading of the plan, the third the findings of the review of the first loop, the fourth those of the
-review after the logic, the model and the corners landed, and the fifth those met while drawing the oscillator. Each row gives the failing case, its severity, the fix taken into the design and
+review after the logic, the model and the corners landed, the fifth those met while drawing the oscillator, and the sixth those of the review after the oscillator's third cut. Each row gives the failing case, its severity, the fix taken into the design and
 the run or test that covers it, with its state in this repository. A run named here writes its record
 under ``doc/runs/``.
 
@@ -311,8 +311,8 @@ Findings of the review after the logic, the model and the corners
        ss at 1.71 and 1.89 V, 1.39 and 2.12% at tt, 1.69 and 3.94% at ff, and 7.95 and 1.81% on the
        headroom deck at ss and tt (schematic). The ring's own drift depends on the supply, so one
        temperature coefficient misses at 1.89 V at ss and ff and on the headroom deck at ss. The
-       logic bench's temperature-ramp cases take the drift term of each corner's new fit. Open
-       (pending rows osc-temp and seiq:spec:logic_bench).
+       logic bench's temperature-ramp cases take the drift term of each corner's fit, read over -40 to
+       125 °C since finding 44, and pass at three corners. Open (pending row osc-temp).
    * - 24
      - The fine port added a fixed (vctrl - vmid)/230 kΩ, so Kv went as 1/(R·I_band) and Icp as 1/R:
        fn 0.755 MHz at ss_hot, and a native pair with low-threshold folding devices outside the
@@ -479,3 +479,90 @@ Findings met while drawing the oscillator
      - Plan CI's time with the extraction in it, and cut the benches' longest parts first.
      - ``signoff/stage/osc.toml`` is run by ``make osc-signoff``, not by CI (pending rows
        osc-layout and model-time). Open.
+
+Findings of the review after the oscillator's third cut
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 39
+     - The ten transistor cycles did not start in lock. The ring was woken 1 ns into the deck and at
+       ss_hot its period was 1134 ps at 24 ns and still 2.6% short 110 ns after en, so div's error
+       ran from +215 to -897 ps and back, and the counts of nine and seven came from gates placed
+       from the fast first period. At ff_cold C1 fell while div was late, the pump's first pulses
+       after idling. The rows lock, lock_frequency, lock_start and model_agreement went unjudged at
+       two corners.
+     - high
+     - The ring runs from the operating point with en high in the fit, latency and ten-cycle decks,
+       the divider and pfd leave reset on the third reference edge, the loop runs three cycles in
+       lock, and the reference steps by 100 ps on the first counted edge. Every check is kept, out_i
+       is also counted between div edges, and div's error is printed in every cycle.
+     - The loop bench at three corners (``python3 -m benches.loop_two_run``, ``signoff sim ... loop``
+       at ss_hot, CI_FIGURES). The woken ring's settling and the pump's first pulses after idling are
+       recorded for the relock (``make osc-wake``, ``make pump-first``). Met.
+   * - 40
+     - Rows that were met (lock, lock_frequency and lock_start at ss_hot and ff_cold,
+       model_agreement there, logic_bench) stood in the pending list, three of them under a wildcard
+       key, so CI stayed green while the count of passed items fell from 15 to 10.
+     - high
+     - A met row never goes into the pending list. A self-made test case that fails stays in the
+       bench as a listed miss with its figures, printed and not counted (``LISTED_MISSES`` in
+       ``benches/logic.py``).
+     - The pending list holds no met row and no wildcard key. The logic bench prints failures = 0
+       and band_drift_ff_cold as its one listed miss. Met.
+   * - 41
+     - The fine port's centre sink was cut in standby, so at wake its gate charge stepped vbias by
+       4.87 and 6.53 mV at ss_hot and ff_cold (1.05 and 2.37% of frequency). The wake kick's 2.7 kΩ
+       stayed on the sum node through the whole of standby.
+     - medium
+     - The centre sink draws from vdd in standby (XTCP), as the dac units are steered, and the kick
+       is cut by en in standby (XKE).
+     - ``make osc-wake`` at three corners (22 December, schematic): after a standby long against the
+       band-bias filter vbias moves 0.14, 0.10 and 0.14 mV at wake, and the frequency 100 ns after
+       en is within 0.03, 0.03 and 0.06% of its value before standby at tt, ss_hot and ff_cold. In
+       standby the oscillator draws 0.69, 0.56 and 0.94 mA and the bias 0.15, 0.12 and 0.18 mA.
+       Met.
+   * - 42
+     - The bias mirror's sum diode and its copies are drawn in 2 µm fingers, which carry about 1.8
+       times the current per µm of XSP's 18 µm fingers, so on the extraction Icp and irep run about
+       1.75 times their design values against the ring.
+     - high
+     - Every mirror device drawn in the finger width of the device it feeds, and the schematic
+       written finger by finger as drawn.
+     - Belongs to the drawn oscillator's work (pending row osc-layout). Open.
+   * - 43
+     - The band counter's registered carry fed an 8-bit increment, 2.81 ns against 1.80 ns at
+       510 MHz at ss_100C_1v60, while cnt_clk reaches 525 MHz on ss_hot's top band and 831 MHz on
+       ff_cold's.
+     - medium
+     - The count is six 2-bit segments, each stepped by the registered carry of the one below, with
+       busy held until the last carry has landed. The resolution is unchanged.
+     - ``make counter-timing`` (Yosys and OpenSTA, ideal clock, no placement): +0.166 ns at 525 MHz
+       at ss_100C_1v60 and +0.688 ns at 831 MHz at ff_n40C_1v95, against -0.610 ns for the old
+       counter; the logic bench's case count_top_rate_ff_cold reads every window's count exactly
+       at 831 MHz. The flow's constraints are still to come (pending row
+       seiq:spec:logic_setup_slack). Met for the counter.
+   * - 44
+     - The model's drift term at ff_cold came from -40, -20 and 0 °C, and its curvature carried to
+       125 °C moved the band 21.2% where the circuit moves 3.94%, so temperature_ramp_ff_cold lost
+       lock at 62.5 °C.
+     - medium
+     - The drift term is the parabola through the held band at -40 °C, the corner's temperature
+       (42.5 °C where the corner sits at an end) and 125 °C, at the corner's process and supply.
+     - ``make model-fit``'s command at three corners (22 December): the held band moves 1.87, 0.88
+       and 3.80% over the range at tt, ss_hot and ff_cold, and the three temperature ramps of the
+       logic bench pass. Met.
+   * - 45
+     - CI took 3130 s and 21,038 CPU s on an 8-core machine, and the extraction, standby, the flow
+       and two faults are still to come.
+     - high
+     - CI at most 200 CPU minutes on the schematic, every row, corner, sample and check kept.
+     - CI prints its CPU time (CI_TIME). The cut itself is the next piece of work (pending row
+       model-time). Open.
