@@ -1003,6 +1003,35 @@ Loop bench: the ten transistor cycles judged the wake, not the loop
   and at ff_cold (C1 +0.31 mV against 149 ps, down to 73 ps), python3 -m benches.loop_two_run at
   each corner on 22 December, schematic.
 
+Cal bench: a new draw started tt sample 8's ring at its common-mode state
+  Adding XTCP and XKE to the oscillator moved every later device's mismatch draw, so the cal
+  bench's 24 samples were new ones in the clean-clone CI run of 22 December at bd5e38c. In tt sample
+  8 the ring deck's operating point, with en high, put every ring node near 0.27 V (the common-mode
+  state of the start-up finding), and the charge kick on the i phase output could not leave it: no
+  edge of i came after 20 ns. The ring now starts from the standby clamp's state set by .ic, the
+  state a wake starts from, and is read from 40 ns, because from that state the period still moved
+  0.8% between 20 and 25 ns at tt. With it every sample met both rows at three corners (spacing 0.14
+  to 1.25 deg, duty 0.15 to 0.59%, signoff sim signoff/seiq.toml cal --samples 8 at each corner on
+  23 December). The same run stopped ff_cold sample 6 on its repeat check (0.016 ps between the first
+  and the last run's mid-code edges against 0.01), and with the new start that sample repeats within
+  0.0003 ps, so the check is unchanged.
+
+Model bench: a tuning window too short for ss_hot's middle codes
+  The same CI run stopped the loop bench at ss_hot in its model runs: the tuning run on code 17 at
+  0.45 V held 3 rising edges where it needs 4. Each segment was long enough at 0.8 of a rough
+  frequency, 430 + 20 * code MHz, and at ss_hot codes 12 to 18 run at 0.67 to 0.69 of it at 0.45 V,
+  1.2% slower since the wake no longer leaves vbias high. Segments are now long enough at 0.6 of it.
+
+Loop bench: the fit run's 35 ps step at the edge of its drift check
+  In the same CI run the loop bench at tt stopped on its fit run: the last level (1.014 V) moved by
+  416 ppm over its window against 300. Run again with the oscillator of 2646a2a it read -137 ppm, but
+  neither level had settled to better than its numerical floor. At a 35 ps largest step single
+  periods scattered by about 500 ppm and means of eight periods wandered by 0.6 ps, so the check sat
+  near that floor, and the levels read about 0.2% slow. At 20 ps the same deck reads -63, -2 and
+  -12 ppm on its three levels and its eight-period means stay within 0.1 ps. The fit run now uses
+  20 ps, and a level's drift is read from a least-squares fit of every edge with the divider's
+  pattern of eight taken out, rather than from the two halves' end edges.
+
 Model bench: start kicks on the restorers' outputs, and a latch copy held at ss_hot
   After the phase restorers were merged, python3 -m benches.model --corner ss_hot stopped in its
   gate-offset run with no rising edges between 30 and 60 ns. The start kicks of that run and of the
