@@ -505,7 +505,9 @@ Findings of the review after the oscillator's third cut
        lock, and the reference steps by 100 ps on the first counted edge. Every check is kept, out_i
        is also counted between div edges, and div's error is printed in every cycle.
      - The loop bench at three corners (``python3 -m benches.loop_two_run``, ``signoff sim ... loop``
-       at ss_hot, CI_FIGURES). The woken ring's settling and the pump's first pulses after idling are
+       at ss_hot, and the clean-clone CI run at 3e787d8 on 23 December: lock 27.5, 32.0 and
+       28.8 ps, model agreement 6.7, 18.7 and 2.3%, the first counted C1 step +0.45, +0.29 and
+       +0.30 mV against starts of 230, 195 and 146 ps). The woken ring's settling and the pump's first pulses after idling are
        recorded for the relock (``make osc-wake``, ``make pump-first``). Met.
    * - 40
      - Rows that were met (lock, lock_frequency and lock_start at ss_hot and ff_cold,
@@ -564,5 +566,5 @@ Findings of the review after the oscillator's third cut
        and two faults are still to come.
      - high
      - CI at most 200 CPU minutes on the schematic, every row, corner, sample and check kept.
-     - CI prints its CPU time (CI_TIME). The cut itself is the next piece of work (pending row
+     - CI prints its CPU time (2928 s and 20,106 CPU s at 3e787d8 on 23 December). The cut itself is the next piece of work (pending row
        model-time). Open.

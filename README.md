@@ -24,38 +24,43 @@ The oscillator is in its third cut: the ring at 4.5 times the second cut's devic
 and current, phase restorers on its outputs, a temperature-compensated ibp_osc with a three-segment
 steered dac, a fine port on nfet_01v8 and pfet_01v8 whose current per volt follows the band current,
 the pump's current a copy of the band current, and the loop filter resized for it. The figures below
-come from clean-clone runs of `bash .ci/run` on the third cut: 6231 s at 0f77d7f on an earlier,
-slower machine, and 2754 and 2771 s at 25a6322 and 484dea2 on the 8-core machine of the later runs,
-all on 22 December, with the same figures (exit 0, SIGNOFF OPEN). The band,
-pump, calibration, cold-start, peaking and spur rows are met at every corner, and the loop rows at tt.
-At ss_hot and ff_cold the loop bench stops on its own ten-cycle checks, so its rows there stand in
-`signoff/pending` with the figures it printed before the stop.
+come from the clean-clone run of `bash .ci/run` at 3e787d8 on 23 December (exit 0, SIGNOFF OPEN, 15 of
+20 specification items passed, 2928 s of wall time and 20,106 CPU seconds on the 8-core machine). The
+band, pump, calibration, cold-start, peaking and spur rows and every loop row are met at every corner.
+The open items are jitter, relock from standby and the logic's flow.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
 model. None is from an extracted layout but the drawn ring's ratios, which say so.
 
 | Row of the specification | Limit | tt | ss_hot | ff_cold | Source and run |
 |---|---|---|---|---|---|
-| Band coverage, low end (MHz) | ≤ 570 | 422.7 | 366.7 | 509.7 | schematic, `osc` bench |
-| Band coverage, high end (MHz) | ≥ 630 | 1291.7 | 1050.4 | 1661.7 | schematic, `osc` bench |
-| Overlap of neighbouring bands (%) | ≥ 33.34 | 70.5 | 71.4 | 68.6 | schematic, `osc` bench |
-| Static phase error (ps) | ≤ 150 | 24.5 | 27.8 | 31.5 | schematic, `pdcp` bench (clean-clone CI run) |
-| Lock: phase error (ps), frequency (ppm), start (ps) | 300, 100, ≥ 1000 | 22.3, 5.2, 4149 | 28.1, 12.7, 5287 (not judged) | 27.1, 1.0, 2229 (not judged) | schematic, `loop` bench's settling run (clean-clone CI run); at ss_hot and ff_cold the bench then stops on its ten-cycle checks (`signoff/pending`) |
-| Power in lock (mW) | ≤ 16 | 9.24 | | | schematic, the `loop` bench's ten cycles on the whole transistor deck (clean-clone CI run) |
-| Model against transistors on a 2% step (%) | ≤ 20 | 2.3 | 17.6 (not judged) | 0.04 (not judged) | schematic and model, `loop` bench (clean-clone CI run) |
-| Cold start (µs) | ≤ 30 | 20.56 | 21.68 | 20.99 | model, `model` bench (logic in Icarus around the fitted loop) |
-| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 13.21 | 13.03 | 17.46 | model estimate, `model` bench: ring 2.73, 3.00 and 3.64, bias chain 12.78, 12.67 and 16.99, pump 1.88 (tt), R 0.24 to 0.32, trim and obuf 0.02 |
-| Reference spur (dBc), stretch | ≤ −35 | −135.6 | −122.1 | −139.0 | model estimate, `model` bench; from vctrl's ripple in the ten transistor cycles −48.8 at tt |
-| Closed-loop peaking (dB), stretch | ≤ 1.5 | 0.91 | 0.75 | 1.42 | model, `model` bench |
-| Bandwidth (MHz) and damping, reported | | 3.79, 1.31 (fn 1.12) | 3.73, 1.48 (fn 0.96) | 2.88, 0.97 (fn 1.11) | model, `model` bench |
-| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 0.97 | 1.29 | 0.80 | schematic with mismatch, `cal` bench from the ring's own phases (clean-clone CI run) |
-| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.29 | 0.53 | 0.59 | schematic with mismatch, `cal` bench (clean-clone CI run) |
+| Band coverage, low end (MHz) | ≤ 570 | 416.7 | 362.2 | 501.8 | schematic, `osc` bench |
+| Band coverage, high end (MHz) | ≥ 630 | 1290 | 1049 | 1660 | schematic, `osc` bench |
+| Overlap of neighbouring bands (%) | ≥ 33.34 | 70.4 | 71.4 | 68.5 | schematic, `osc` bench |
+| Static phase error (ps) | ≤ 150 | 23.5 | 27.7 | 32.4 | schematic, `pdcp` bench |
+| Lock: phase error (ps), frequency (ppm), start (ps) | 300, 100, ≥ 1000 | 27.5, 11.6, 2431 | 32.0, 20.0, 2516 | 28.8, 1.8, 2157 | schematic, `loop` bench's settling run; its ten cycles on the whole transistor deck, started in lock, count eight both ways and correct a 146 to 230 ps start with the right sign at every corner |
+| Power in lock (mW) | ≤ 16 | 9.26 | 8.59 | 10.09 | schematic, the `loop` bench's ten cycles on the whole transistor deck (the row is judged at tt) |
+| Model against transistors on a 2% step (%) | ≤ 20 | 6.7 | 18.7 | 2.3 | schematic and model, `loop` bench |
+| Cold start (µs) | ≤ 30 | 20.08 | 21.47 | 20.72 | model, `model` bench (logic in Icarus around the fitted loop) |
+| Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 13.57 | 12.60 | 16.81 | model estimate, `model` bench: ring 2.93, 2.97 and 3.56, bias chain 13.11, 12.25 and 16.33, pump 1.88 (tt), R 0.29, trim and obuf 0.02 |
+| Reference spur (dBc), stretch | ≤ −35 | −135.7 | −122.8 | −138.7 | model estimate, `model` bench; from vctrl's ripple in the ten transistor cycles −48.2, −55.1 and −54.7 |
+| Closed-loop peaking (dB), stretch | ≤ 1.5 | 0.93 | 0.73 | 1.37 | model, `model` bench |
+| Bandwidth (MHz) and damping, reported | | 3.72, 1.29 (fn 1.11) | 3.92, 1.52 (fn 0.98) | 3.02, 1.00 (fn 1.14) | model, `model` bench |
+| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 1.25 | 1.08 | 0.68 | schematic with mismatch, `cal` bench from the ring's own phases |
+| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.37 | 0.59 | 0.51 | schematic with mismatch, `cal` bench |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model (RTL in Icarus around the loop model, `python3 -m benches.logic` and `signoff sim ... logic` on 2026-12-22, on fits whose drift terms span -40 to 125 °C); band_drift_ff_cold is a listed miss, printed with its figures and not counted (`doc/runs/logic.txt`) |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model (RTL in Icarus around the loop model); band_drift_ff_cold is printed as the bench's one listed miss and not counted (row band-residual of `signoff/pending`) |
 
 The reference spur read from vctrl's component at f_ref in the ten transistor cycles is far above the
 model's estimate, which counts only the pump's up/dn mismatch and reset overlap (review finding 28).
 It still meets −35 dBc at every corner. The row is a stretch row judged on the model.
+
+The ten transistor cycles start in lock. The ring runs from the operating point with en high, started
+from the standby clamp's state, in the fit, latency and ten-cycle decks alike, the divider and pfd
+leave reset on the third reference edge, and the loop runs three cycles in lock before the reference
+steps by 100 ps on the first counted edge. In the CI run above the first counted C1 step was +0.45,
++0.29 and +0.30 mV against starts of 230, 195 and 146 ps at tt, ss_hot and ff_cold, and the error fell
+to 100, 60 and 48 ps within the ten cycles.
 
 On the second cut the `loop` bench met every loop row at the three corners in a clean-clone CI run of
 3629 s (`bash .ci/run`), with the ten cycles on the whole transistor deck starting 114 to 155 ps from
