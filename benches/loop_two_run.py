@@ -395,15 +395,15 @@ def vctrl_ripple(time, vctrl, ref):
 
 
 def transistor_edges(lag, release):
-    """Reference edges of the ten-cycle run and the index of the first counted one. Through the
-    pre-roll the reference sits where the latency run puts div's edges, and from the first counted
-    edge on it is TRANSISTOR_START_PS earlier, so div starts that much late."""
+    """Reference edges of the ten-cycle run. Through the pre-roll the reference sits where the
+    latency run puts div's edges, and from the first counted edge on it is TRANSISTOR_START_PS
+    earlier, so div starts that much late."""
     aligned = lag - PERIOD
     edges = early_edges() + [release]
     for k in range(PREROLL_CYCLES + TRANSISTOR_CYCLES + 1):
         step = TRANSISTOR_START_PS * 1e-12 if k >= PREROLL_CYCLES else 0.0
         edges.append(release + (1 + k) * PERIOD + aligned - step)
-    return edges, len(early_edges()) + 1 + PREROLL_CYCLES
+    return edges
 
 
 def div_counts(div, out):
@@ -416,7 +416,7 @@ def transistor(corner, band, vctrl, lag, release, workdir):
     vdd = bench.vdd
     levels = loop.base_levels(band)
     levels["cp_en"] = 1
-    edges, first = transistor_edges(lag, release)
+    edges = transistor_edges(lag, release)
     waves = {"rst_n": f"0 0 {T_RESET:.3e} 0 {T_RESET + 0.1e-9:.3e} {vdd}",
              "clr": loop.clear_pulses(vdd, len(edges) + 4)}
     stop = edges[-1] + 0.6 * PERIOD
@@ -437,7 +437,7 @@ def transistor(corner, band, vctrl, lag, release, workdir):
     every = measure.phase_error(ref, div, cycles=TRANSISTOR_CYCLES).errors
     errors = every[PREROLL_CYCLES:]
     counted = ref[PREROLL_CYCLES:]
-    paired = np.array([div[np.argmin(np.abs(div - r))] for r in counted])
+    paired = counted + errors
     counts = counts_per_cycle(counted, out)
     ring_counts = div_counts(paired, out)
     # C1's step over the first counted cycle: the start error's charge, before the loop moves on

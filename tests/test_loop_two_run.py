@@ -4,7 +4,7 @@ import pytest
 
 from benches.loop_two_run import (FIT_CYCLES, FIT_SETTLE, FIT_SETTLE_PER_V, FIT_STEP_V, F_TARGET,
                                   PREROLL_CYCLES, T_RELEASE, TRANSISTOR_CYCLES, TRANSISTOR_START_PS,
-                                  CheckFailure, counts_per_cycle, div_counts, fit_levels, level_frequency,
+                                  CheckFailure, counts_per_cycle, div_counts, early_edges, fit_levels, level_frequency,
                                   lock_vctrl, release_place, transistor_edges, vctrl_ripple)
 
 T_REF = 1 / 75e6
@@ -54,7 +54,8 @@ def test_div_counts_see_a_slip_between_div_edges():
 
 def test_transistor_edges_step_the_reference_on_the_first_counted_edge():
     lag, release = 13.5e-9, T_RELEASE + 0.3e-9
-    ref, first = transistor_edges(lag, release)
+    ref = transistor_edges(lag, release)
+    first = len(early_edges()) + 1 + PREROLL_CYCLES
     after = np.array(ref[first - PREROLL_CYCLES:])
     placed = after - release - T_REF * np.arange(1, after.size + 1) - (lag - T_REF)
     assert ref[first - PREROLL_CYCLES - 1] == release
