@@ -1,4 +1,5 @@
-"""Lock detector window: the up/dn skew sweep of benches/lockdet_sweep.spice with irep from the ring near 600 MHz."""
+"""Lock detector window: the up/dn skew sweep of benches/lockdet_sweep.spice with irep from the ring near 600 MHz,
+the kit cells taken from their own layouts with their parasitics."""
 import argparse
 import os
 import re
@@ -7,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from seiq import kit, lockdet, measure, spice
+from seiq import kit, kitcells, lockdet, measure, spice
 
 CORNERS = ["tt", "ss_hot", "ff_cold"]
 CELLS = ["bias", "osc", "trim", "lockdet"]
@@ -23,16 +24,19 @@ HOLD = 100e-12
 # run folder
 
 def place(corner, workdir):
-    """Link the corner's header, the cells netlist and the ring include into the run folder."""
+    """Link the corner's header and the ring include into the run folder, and write there the cells
+    netlist with each kit cell's extraction in place of its bare netlist."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    header, netlist = kit.bench_inputs(corner, CELLS, workdir / "inputs")
-    for name, target in (("header.spice", header), ("cells.spice", netlist),
-                         ("lockdet_ring.spice", BENCHES / "lockdet_ring.spice")):
+    header, bare = kit.bench_inputs(corner, CELLS, workdir / "inputs")
+    for name, target in (("header.spice", header), ("lockdet_ring.spice", BENCHES / "lockdet_ring.spice")):
         link = workdir / name
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(Path(target).resolve())
+    netlist = workdir / "cells.spice"
+    netlist.unlink(missing_ok=True)
+    netlist.write_text(kitcells.with_parasitics(Path(bare).read_text(), workdir / "kitcells"))
     return workdir, netlist
 
 
@@ -134,7 +138,8 @@ def write_corner(command, corner, r):
              f"command: {command}",
              "decks: benches/lockdet_band.spice (band pick), benches/lockdet_sweep.spice (sweep), both on"
              " benches/lockdet_ring.spice",
-             "source: schematic (transistor netlist with estimated wire loads)",
+             "source: schematic (transistor netlist with estimated wire loads), the kit cells extracted from the"
+             " kit's own layouts in Magic (capacitance, junction areas and perimeters)",
              "irep: from the osc free-running on vmid at the band code nearest 600 MHz (bisection in the same"
              " command), bias from the real bias cell, ring phases loaded by trims at mid-code",
              "pulses: up and dn through 50 ohm with 100 ps edges, the later one skew after the earlier,"
