@@ -868,9 +868,10 @@ def run_trim(folder, vdd, temp_c):
 
 # fit
 
-# Not measured here: the lock detector's window from its own sweep (lockdet bench record, 250 to 310 ps
-# over the corners), and vlow and vhigh as the pump's 11:14:11 divider of vdd.
-LOCKDET_WINDOW = 280e-12
+# Not measured here: the lock detector's window from its own sweep (the mean of the two leads in
+# make lockdet-sweep's records, with the kit cells extracted), and vlow and vhigh as the pump's
+# 11:14:11 divider of vdd.
+LOCKDET_WINDOW = {"tt": 260e-12, "ss_hot": 275e-12, "ff_cold": 260e-12}
 VLOW_SHARE, VHIGH_SHARE = PUMP_WINDOW
 
 
@@ -898,7 +899,7 @@ def make_fit(corner, vdd, bands, static, timing, drift=None):
                vlow=VLOW_SHARE * vdd, vhigh=VHIGH_SHARE * vdd,
                icp=static["icp"], r=static["r"], c1=static["c1"], c2=static["c2"],
                updn_mismatch=static["updn_mismatch"], reset_delay=timing["reset_delay"],
-               div_delay=timing["div_delay"], lockdet_window=LOCKDET_WINDOW,
+               div_delay=timing["div_delay"], lockdet_window=LOCKDET_WINDOW[corner],
                band_vctrl=[float(v) for v in bands["levels"]],
                band_freq=[[float(f) for f in row] for row in bands["table"]],
                count_divide=2, duty_code=[duty] * 4, delay_code=[delay] * 3,

@@ -63,44 +63,55 @@ XDP vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 p
 XKN vss irep vss vss sky130_fd_pr__nfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XKP vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=3 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* first edge and skew
+* first and second edges
 Xfirst up dn vss vss vdd vdd first sky130_fd_sc_hd__or2_1
 Xfirstb up dn vss vss vdd vdd firstb sky130_fd_sc_hd__nor2_1
-Xskew up dn vss vss vdd vdd skew sky130_fd_sc_hd__xor2_1
+Xbothb up dn vss vss vdd vdd bothb sky130_fd_sc_hd__nand2_1
 
 * window
-* One replica stage, loaded as a ring node, delays the first edge, and buf_2 on its output is the
-* short fixed part. The flop samples skew, high while one pulse has started and the other has not.
-* Clocked straight from the stage, the window was 250, 260 and 250 ps at tt, ss_hot and ff_cold on
-* the first-cut ring, but 190 ps at tt on the second cut, whose stage is faster against its load
-* (make lockdet-sweep, schematic). With buf_2 it is 240, 270 and 230 ps at tt, ss_hot and ff_cold
-* on the second cut, and 230, 260 and 220 to 230 ps on the third cut, whose ring is 4.5 times wider
-* with the replica unchanged at a ninth of it (make lockdet-sweep, schematic).
+* One replica stage, loaded as a ring node, delays the first edge, and an inverter turns its rising
+* output into lateb, falling, on the fast part of the stage's edge. The arbiter sets the window
+* against the second edge, so the kit gates before it (nor2 on one side, nand2 on the other) take
+* each other's corner out, and no flop's setup is in it.
 XS vdd vss vbp irep firstb first rise fall lockdet_stage
-* two gate loads on fall for the two on rise (buf_2 and the one-shot's clock)
-Xfallload1 fall vss vss vdd vdd fallload1 sky130_fd_sc_hd__inv_1
-Xfallload2 fall vss vss vdd vdd fallload2 sky130_fd_sc_hd__inv_1
+* 4/0.5 trips well below vdd/2, before the stage's slow tail; a wider nfet shortens the window
+XLP lateb rise vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLN lateb rise vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the same inverter's gates on fall
+XFP vdd fall vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XFN vss fall vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* arbiter
+* qa rises when lateb falls before bothb (a miss), qb when bothb falls first. Both inputs carry
+* one nor2 input and one inv_1.
+Xqa lateb qb vss vss vdd vdd qa sky130_fd_sc_hd__nor2_1
+Xqb bothb qa vss vss vdd vdd qb sky130_fd_sc_hd__nor2_1
+Xlate0 lateb vss vss vdd vdd late0 sky130_fd_sc_hd__inv_1
+Xboth bothb vss vss vdd vdd both sky130_fd_sc_hd__inv_1
 
 * hit
-* skew sampled once a reference cycle; it stands until the next sample
-Xclk rise vss vss vdd vdd clk sky130_fd_sc_hd__buf_2
-Xhit clk skew vss vss vdd vdd hit sky130_fd_sc_hd__dfxtp_1
+* qa sampled once a reference cycle while both pulses are still high, so the arbiter has settled
+* and holds; it stands until the next sample
+Xhclk both vss vss vdd vdd hclk sky130_fd_sc_hd__buf_2
+Xhit hclk qa vss vss vdd vdd hit sky130_fd_sc_hd__dfxtp_1
 
 * late set
-* A hit is added to miss about 2 ns after the sample (3 ns at ss_hot), well clear of the clear
+* A hit is added to miss about 2 ns after the window ends (3 ns at ss_hot), well clear of the clear
 * pulse and of the logic's sampling edge, which both sit near a reference edge as the pulses do.
-* A one-shot: armed rises with rise and falls when its delayed copy arrives, so the chain carries
-* a wide pulse. Delaying the short sampling pulse itself lost it at ss_hot.
-Xarm rise vdd lateb vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
+* A one-shot: armed rises with late0 and falls when its delayed copy arrives, so the chain carries
+* a wide pulse. Delaying a short pulse itself lost it at ss_hot.
+Xarm late0 vdd lateb_n vss vss vdd vdd armed sky130_fd_sc_hd__dfrtp_1
 Xlate1 armed vss vss vdd vdd late1 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xlate2 late1 vss vss vdd vdd late2 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xlate3 late2 vss vss vdd vdd late3 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xlate4 late3 vss vss vdd vdd late4 sky130_fd_sc_hd__clkdlybuf4s50_1
 Xlate5 late4 vss vss vdd vdd late sky130_fd_sc_hd__clkdlybuf4s50_1
-Xlateb late vss vss vdd vdd lateb sky130_fd_sc_hd__inv_1
+Xlaten late vss vss vdd vdd lateb_n sky130_fd_sc_hd__inv_1
 
 * flag
-Xhold hit miss vss vss vdd vdd held sky130_fd_sc_hd__or2_1
+* A pulse still alone when late comes (no second edge, so no sample) is a miss too.
+Xalone first bothb vss vss vdd vdd alone sky130_fd_sc_hd__and2_1
+Xhold hit miss alone vss vss vdd vdd held sky130_fd_sc_hd__or3_1
 Xflag late held clearb vss vss vdd vdd miss sky130_fd_sc_hd__dfrtp_1
 
 * clear pulse
@@ -114,7 +125,10 @@ Xclear clr cdb vss vss vdd vdd clearb sky130_fd_sc_hd__nand2_1
 * wire estimates
 Cwfirst first vss 3f
 Cwfirstb firstb vss 3f
-Cwskew skew vss 3f
+Cwbothb bothb vss 3f
+Cwlateb lateb vss 2f
+Cwqa qa vss 2f
+Cwqb qb vss 2f
 Cwhit hit vss 2f
 Cwarmed armed vss 2f
 Cwlate late vss 2f

@@ -568,3 +568,21 @@ Findings of the review after the oscillator's third cut
      - CI at most 200 CPU minutes on the schematic, every row, corner, sample and check kept.
      - CI prints its CPU time (2928 s and 20,106 CPU s at 3e787d8 on 23 December). The cut itself is the next piece of work (pending row
        model-time). Open.
+
+Findings of the project's own runs after the third cut
+------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, and state
+   * - 46
+     - With the kit cells extracted, the lock detector's window read 350 and 360 ps at ss_hot.
+     - high
+     - An arbiter sets the window: replica-delayed first edge against the second edge.
+     - Rows lockdet_window_up and _dn: 260, 280 and 260 ps. Met.

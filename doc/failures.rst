@@ -1188,3 +1188,18 @@ Pump: first pulses after idling and after the reference wakes
   over them although div is late. At ss_hot the charge is still 4% off after 24 cycles. This is a
   fact for the relock, which must let the pump's bias and dump node settle before the cycles it
   counts. No circuit change is made here.
+
+Lock detector: window over 300 ps at ss_hot with the kit cells' parasitics
+  Every bench took the kit cells from the kit's bare netlists, whose devices carry no junctions and
+  no wire. With each kit cell extracted from its own layout the window read 290/290, 350/360 and
+  280/270 ps (up/dn leading) at tt, ss_hot and ff_cold (python3 -m benches.lockdet_sweep, 23 December)
+  against 230, 260 and 220 to 230 ps on the bare netlists. The flop that sampled the XOR of up and dn
+  was clocked through a buf_2 on the replica stage's slow tail: in a deck with irep a DC current, that
+  buffer took 190, 259 and 127 ps at tt, ss_hot and ff_cold while the stage's edge reached vdd/2 within
+  40 ps of the same time, and the flop's setup and the or2 driving the stage added the rest at ss_hot.
+  A fast inverter on the stage in place of the buf_2 still read 340 to 350 ps at ss_hot from the or2's
+  side, and from the nor2's side it never set miss at ss_hot, because the XOR's rising edge then came
+  inside the flop's setup. An inverter that trips below vdd/2 on the stage's fast part now meets the
+  second edge (a nand2 of up and dn) in a NOR arbiter, and the flop only stores the settled decision:
+  260/260, 280/270 and 260/260 ps (make lockdet-sweep, 23 December, kit cells extracted). The bench
+  takes the kit cells from their layouts, and the window stands as two rows in signoff/seiq.toml.

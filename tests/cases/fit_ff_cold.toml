@@ -17,7 +17,7 @@ c2 = 1.08754919397e-12
 updn_mismatch = 6.54971087479e-05
 reset_delay = 4.60270887894e-10
 div_delay = -9.43350960695e-10
-lockdet_window = 2.8e-10
+lockdet_window = 2.6e-10
 band_vctrl = [0.45, 0.6, 0.75, 0.9, 0.945, 1.05, 1.2, 1.35]
 band_freq = [
   [513955238.955, 531308912.714, 548849299.109, 566668305.881, 571983085.873, 584399831.212, 603108999.048, 622106189.165],

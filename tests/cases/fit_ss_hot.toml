@@ -17,7 +17,7 @@ c2 = 1.36252719076e-12
 updn_mismatch = 0.00019728504378
 reset_delay = 7.78889722339e-10
 div_delay = 9.74835979204e-10
-lockdet_window = 2.8e-10
+lockdet_window = 2.75e-10
 band_vctrl = [0.45, 0.6, 0.75, 0.855, 0.9, 1.05, 1.2, 1.35]
 band_freq = [
   [377127061.976, 390726529.567, 403424785.141, 412068258.378, 415586153.758, 428205885.088, 440243127.439, 452205137.404],
