@@ -8,13 +8,15 @@
 
 vdd vdd 0 {vdd}
 
-* pfd with ref and div rising together, the pump's switches and lockdet's input gate as its load
+* pfd with ref and div rising together, the pump's switches and lockdet's input gates as its load
 xbias vdd 0 0 ibp_osc ibp_cp vmid ref_lost bias
 xnosc ibp_osc ibp_osc 0 0 sky130_fd_pr__nfet_01v8 w=16.4 l=1 ad=4.76 as=4.76 pd=33.38 ps=33.38
 xpfd vdd 0 pref pdiv vdd up dn upb dnb pfd
 xcp vdd 0 up dn upb dnb vdd vctrl vlow vhigh ibp_cp vmid cp
 vctrl vctrl 0 {vdd / 2}
-xlock_skew up dn 0 0 vdd vdd lock_skew sky130_fd_sc_hd__xor2_1
+xlock_first up dn 0 0 vdd vdd lock_first sky130_fd_sc_hd__or2_1
+xlock_firstb up dn 0 0 vdd vdd lock_firstb sky130_fd_sc_hd__nor2_1
+xlock_bothb up dn 0 0 vdd vdd lock_bothb sky130_fd_sc_hd__nand2_1
 
 * divider on a 600 MHz clock, released by rst_n on a ref edge
 xdiv vdd 0 dclk dref drst div ready cnt div8

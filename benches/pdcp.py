@@ -105,7 +105,7 @@ def up_dn_load(netlist):
     return ["* lockdet's input gates (the netlist has no lockdet)",
             "xlock_first up dn 0 0 vdd vdd lock_first sky130_fd_sc_hd__or2_1",
             "xlock_firstb up dn 0 0 vdd vdd lock_firstb sky130_fd_sc_hd__nor2_1",
-            "xlock_skew up dn 0 0 vdd vdd lock_skew sky130_fd_sc_hd__xor2_1"]
+            "xlock_bothb up dn 0 0 vdd vdd lock_bothb sky130_fd_sc_hd__nand2_1"]
 
 
 def deck(corner, header, netlist, vdd, level, code):
