@@ -586,3 +586,9 @@ Findings of the project's own runs after the third cut
      - high
      - An arbiter sets the window: replica-delayed first edge against the second edge.
      - Rows lockdet_window_up and _dn: 260, 280 and 260 ps. Met.
+   * - 47
+     - README called cold start and calibration met at every corner, but the drawn oscillator fails
+       them at tt and ff_cold; the agreement row named the wrong run.
+     - medium
+     - README and pending rows say so; the agreement row names the settling run.
+     - Documents only. Open on the drawn oscillator.

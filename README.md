@@ -26,7 +26,11 @@ steered dac, a fine port on nfet_01v8 and pfet_01v8 whose current per volt follo
 the pump's current a copy of the band current, and the loop filter resized for it. The figures below
 come from the clean-clone run of `bash .ci/run` at 3e787d8 on 23 December (exit 0, SIGNOFF OPEN, 15 of
 20 specification items passed, 2928 s of wall time and 20,106 CPU seconds on the 8-core machine). The
-band, pump, calibration, cold-start, peaking and spur rows and every loop row are met at every corner.
+band, pump, calibration, cold-start, peaking and spur rows and every loop row are met at every corner
+on the schematic oscillator. On the drawn oscillator the tt cold start fails (band_err), because its
+7.9% step leaves 600 MHz more than 3.1% from both neighbouring codes, and the calibration fails at
+ff_cold (duty outside 1.5%, cal_err) and sets cal_err at tt, because its phases leave the ring further
+from 50% duty than the duty trims can correct.
 The open items are jitter, relock from standby and the logic's flow.
 
 Every figure is from the schematic (transistor netlists with estimated wire loads) unless it says
@@ -40,14 +44,14 @@ model. None is from an extracted layout but the drawn ring's ratios, which say s
 | Static phase error (ps) | ≤ 150 | 23.5 | 27.7 | 32.4 | schematic, `pdcp` bench |
 | Lock: phase error (ps), frequency (ppm), start (ps) | 300, 100, ≥ 1000 | 27.5, 11.6, 2431 | 32.0, 20.0, 2516 | 28.8, 1.8, 2157 | schematic, `loop` bench's settling run; its ten cycles on the whole transistor deck, started in lock, count eight both ways and correct a 146 to 230 ps start with the right sign at every corner |
 | Power in lock (mW) | ≤ 16 | 9.26 | 8.59 | 10.09 | schematic, the `loop` bench's ten cycles on the whole transistor deck (the row is judged at tt) |
-| Model against transistors on a 2% step (%) | ≤ 20 | 6.7 | 18.7 | 2.3 | schematic and model, `loop` bench |
-| Cold start (µs) | ≤ 30 | 20.08 | 21.47 | 20.72 | model, `model` bench (logic in Icarus around the fitted loop) |
+| Model against transistors on a 2% step (%) | ≤ 20 | 6.7 | 18.7 | 2.3 | model against the settling run (transistor bias, pfd, cp and lf; behavioural oscillator and divider fitted at the corner), `loop` bench |
+| Cold start (µs) | ≤ 30 | 20.08 | 21.47 | 20.72 | model, `model` bench (logic in Icarus around the fitted loop); on the drawn oscillator the tt cold start fails (band_err), because its 7.9% step leaves 600 MHz more than 3.1% from both neighbouring codes |
 | Integrated jitter, 10 kHz to 30 MHz (ps rms) | ≤ 10 | 13.57 | 12.60 | 16.81 | model estimate, `model` bench: ring 2.93, 2.97 and 3.56, bias chain 13.11, 12.25 and 16.33, pump 1.88 (tt), R 0.29, trim and obuf 0.02 |
 | Reference spur (dBc), stretch | ≤ −35 | −135.7 | −122.8 | −138.7 | model estimate, `model` bench; from vctrl's ripple in the ten transistor cycles −48.2, −55.1 and −54.7 |
 | Closed-loop peaking (dB), stretch | ≤ 1.5 | 0.93 | 0.73 | 1.37 | model, `model` bench |
 | Bandwidth (MHz) and damping, reported | | 3.72, 1.29 (fn 1.11) | 3.92, 1.52 (fn 0.98) | 3.02, 1.00 (fn 1.14) | model, `model` bench |
-| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 1.25 | 1.08 | 0.68 | schematic with mismatch, `cal` bench from the ring's own phases |
-| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.37 | 0.59 | 0.51 | schematic with mismatch, `cal` bench |
+| I/Q spacing after calibration (°), 8 samples | ≤ 3 | 1.25 | 1.08 | 0.68 | schematic with mismatch, `cal` bench from the ring's own phases; on the drawn oscillator the calibration fails at ff_cold (duty outside 1.5%, cal_err) and sets cal_err at tt, because its phases leave the ring further from 50% duty than the duty trims can correct |
+| Duty after calibration (% from 50), 8 samples | ≤ 1.5 | 0.37 | 0.59 | 0.51 | schematic with mismatch, `cal` bench; on the drawn oscillator the calibration fails at ff_cold (duty outside 1.5%, cal_err) and sets cal_err at tt, because its phases leave the ring further from 50% duty than the duty trims can correct |
 | Relock from standby | ≤ 2.5 µs | not built | | | standby is later work |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | model (RTL in Icarus around the loop model); band_drift_ff_cold is printed as the bench's one listed miss and not counted (row band-residual of `signoff/pending`) |
 
@@ -175,7 +179,7 @@ kit standard cells, with the reason for each device's size beside it. `cells/sei
 | pfd | vdd vss ref div rst_n up dn upb dnb | Two kit flip-flops behind matched kit buffers, reset through our own gates with a 217 to 337 ps delay. |
 | cp | vdd vss up dn upb dnb en vctrl vlow vhigh ibp_cp vmid | ibp_cp takes the oscillator's iband, a quarter of the selected band current, and the steered sources are six copies of it, so Icp is 1.5 times the band current: 150.1, 143.1 and 156.6 µA near 600 MHz at tt, ss_hot and ff_cold (`make loop-sizing`, records of 22 December at 9f5438c, schematic). Off currents are dumped on a node held at vctrl, and a replica amplifier sits on the dn sources, which keeps up and dn within 0.18% of each other from 0.45 to 1.35 V at tt (`doc/runs/pdcp_tt.txt`). vlow and vhigh at 0.54 and 1.26 V at tt (they scale with vdd). |
 | lf | vctrl vss pre vmid | R = 6.5 kΩ, C1 = 55 pF, C2 = 1.13 pF (1.23 pF on vctrl with the pump, the fine port's amplifier and wire, C1/45). R was 5.6 kΩ until the model bench read 1.60 dB of peaking and ζ 0.90 at ff_cold, where res_high_po is low and the native fine pair's Kv high; with 6.5 kΩ the fitted loops of those runs give ζ 1.17 at tt and 1.04 at ff_cold (doc/failures.rst). C1 sets fn, about 1.0 MHz at tt. The precharge switch sits on C1's plate. |
-| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep iband | Four differential starved stages at 4.5 times the second cut's devices (inverters 18/36 µm at L 0.15, latch a quarter of the inverter, starve devices 360/252 µm at L 0.5), each output brought to 164 fF by a MIM capacitor. Each phase is the inverse of the opposite ring node through a p/n 1.6 inverter, which puts its switching point near the ring's own crossing (about 0.82 V), so the phases leave the ring near 50% duty at every corner; the divider's input is copied on ib, q and qb. The sum diode (72/0.5 µm) feeds each stage five times the band current. The dac is built of degenerated units (1.3/2 µm over 70 kΩ, 2.86 µA at tt) in three segments chosen by band4 and band3 through series switches: a base of 42 units less the fine port's 14-unit sink, then steps of 2/3 unit (codes 0 to 15), 1.8 units (16 to 23) and 3.6 units (24 to 31), each source steered between the sum node and a dump diode so that it never leaves saturation. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a transmission gate while bias_fast is high. The fine port (osc_fine) holds one node at vctrl and one at vmid, each with an amplifier loop on a pfet driver, and a res_high_po ladder between them whose branches are switched as the dac's sources, so its current per volt is 21.6 to 25.1% of the sum current per volt at every code and corner and within 1% of its value at vmid from vlow to vhigh; every amplifier loop keeps at least 73.2° of phase margin at codes 0, 16 and 31 from 0.45 to 1.35 V at every corner (`make fine-loops`). iband sources a quarter of the band current and irep 5/18 of it. Near 600 MHz (codes 12, 17 and 2) Kv is 141, 128 and 135 MHz/V at tt, ss_hot and ff_cold, the band step 1.78, 3.75 and 2.33%, and the osc draws 4.32, 3.76 and 4.87 mW (`signoff sim ... osc`, records of 22 December at 98d55a5, schematic). The clamps release about 15 ns after en, with a 220 µA kick until then. |
+| osc | vdd vss vctrl vmid ibp_osc band0..band4 en bias_fast i ib q qb irep iband | Four differential starved stages at 4.5 times the second cut's devices (inverters 18/36 µm at L 0.15, latch a quarter of the inverter, starve devices 360/252 µm at L 0.5), each output brought to 164 fF by a MIM capacitor. Each phase is the inverse of the opposite ring node through a p/n 1.6 inverter, which puts its switching point near the ring's own crossing (about 0.82 V), so on the schematic the phases leave the ring near 50% duty at every corner; the divider's input is copied on ib, q and qb. The sum diode (72/0.5 µm) feeds each stage five times the band current. The dac is built of degenerated units (1.3/2 µm over 70 kΩ, 2.86 µA at tt) in three segments chosen by band4 and band3 through series switches: a base of 42 units less the fine port's 14-unit sink, then steps of 2/3 unit (codes 0 to 15), 1.8 units (16 to 23) and 3.6 units (24 to 31), each source steered between the sum node and a dump diode so that it never leaves saturation. Its gate line is low-passed by 5 MΩ and 15.5 pF, shorted by a transmission gate while bias_fast is high. The fine port (osc_fine) holds one node at vctrl and one at vmid, each with an amplifier loop on a pfet driver, and a res_high_po ladder between them whose branches are switched as the dac's sources, so its current per volt is 21.6 to 25.1% of the sum current per volt at every code and corner and within 1% of its value at vmid from vlow to vhigh; every amplifier loop keeps at least 73.2° of phase margin at codes 0, 16 and 31 from 0.45 to 1.35 V at every corner (`make fine-loops`). iband sources a quarter of the band current and irep 5/18 of it. Near 600 MHz (codes 12, 17 and 2) Kv is 141, 128 and 135 MHz/V at tt, ss_hot and ff_cold, the band step 1.78, 3.75 and 2.33%, and the osc draws 4.32, 3.76 and 4.87 mW (`signoff sim ... osc`, records of 22 December at 98d55a5, schematic). The clamps release about 15 ns after en, with a 220 µA kick until then. |
 | div8 | vdd vss clk ref rst_n div ready cnt | Three TSPC stages. A kit flip-flop on ref releases the chain, and the first div edge comes one reference period later, on the next ref edge. cnt is the first stage's output (f_vco/2) through two inverters, and clocks the logic's band counter. |
 | trim | vdd vss in duty0..4 delay0..4 out | Four inverter stages with binary MIM banks. Delay LSB 0.98 to 2.06 ps, duty LSB 0.11 to 0.20%, both monotonic. |
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
