@@ -96,7 +96,7 @@ Xhclk both vss vss vdd vdd hclk sky130_fd_sc_hd__buf_2
 Xhit hclk qa vss vss vdd vdd hit sky130_fd_sc_hd__dfxtp_1
 
 * late set
-* A hit is added to miss about 2 ns after the window ends (3 ns at ss_hot), well clear of the clear
+* A hit is added to miss about 3.5 ns after the window ends (4.5 ns at ss_hot), well clear of the clear
 * pulse and of the logic's sampling edge, which both sit near a reference edge as the pulses do.
 * A one-shot: armed rises with late0 and falls when its delayed copy arrives, so the chain carries
 * a wide pulse. Delaying a short pulse itself lost it at ss_hot.

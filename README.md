@@ -185,7 +185,7 @@ kit standard cells, with the reason for each device's size beside it. `cells/sei
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
 | qed | vdd vss i ib q qb vmid mode0..2 en avg_p avg_n | Two inverters on each phase, the first gated by its header and held low while idle, four XORs of our own on 2.9/4.5 µm devices with inputs ordered so the skew cancels, nine averages of two 15 ns RC sections, a transmission-gate mux. The devices are sized for matching, and the duty balance is centred for the obuf's edges (+0.23, +0.12 and −0.27% at ss_hot, tt and ff_cold without mismatch). 1.74 mW while calibrating and about 10 fF on each phase at tt, ripple at the sampling edge at most 0.30 mV (`make qed-ripple`). |
 | sacmp | vdd vss clk chop inp inn out | Static preamplifier, StrongARM latch, chop on both sides, NOR SR latch. Offset sigma 3.4 to 3.8 mV from 8 samples at tt. |
-| lockdet | vdd vss up dn irep clr miss | One replica ring stage at a ninth of the ring's widths on twice irep delays the first edge (nor2 and or2 of up and dn), an inverter tripping below vdd/2 sharpens it, and a NOR arbiter sets it against the second edge (nand2 of up and dn); a kit flip-flop stores the arbiter's decision while both pulses are high, and a one-shot sets the held miss about 3 ns after the reference edge, or for a pulse still alone then. clr acts on its rising edge through a pulse of about 1 ns. Window 260/260, 280/270 and 260/260 ps (up/dn leading) at tt, ss_hot and ff_cold, with the kit cells extracted from their own layouts (`make lockdet-sweep`, 23 December, schematic; rows lockdet_window_up and lockdet_window_dn of the `lockdet` bench). |
+| lockdet | vdd vss up dn irep clr miss | One replica ring stage at a ninth of the ring's widths on twice irep delays the first edge (nor2 and or2 of up and dn), an inverter tripping below vdd/2 sharpens it, and a NOR arbiter sets it against the second edge (nand2 of up and dn); a kit flip-flop stores the arbiter's decision while both pulses are high, and a one-shot sets the held miss 4.1 and 5.3 ns after the reference edge at tt and ss_hot (`make lockdet-clear`, 23 December), or for a pulse still alone then. clr acts on its rising edge through a pulse of about 1 ns. Window 260/260, 280/270 and 260/260 ps (up/dn leading) at tt, ss_hot and ff_cold, with the kit cells extracted from their own layouts (`make lockdet-sweep`, 23 December, schematic; rows lockdet_window_up and lockdet_window_dn of the `lockdet` bench). |
 
 ## Logic
 
@@ -233,7 +233,7 @@ off the later codes of the same kind.
 
 | Port | Dir | Meaning |
 |---|---|---|
-| `ref_clk` | in | 75 MHz reference, high for at least 4.5 ns; the logic clock is ref/4 |
+| `ref_clk` | in | 75 MHz reference, high for at least 5.5 ns; the logic clock is ref/4 |
 | `por_n` | in | power-on reset, active low, asynchronous |
 | `enable`, `stby` | in | level pins, synchronized |
 | `cnt_clk` | in | div8's `cnt` port (f_vco/2, up to 525 MHz on the top band at ss_hot and 831 MHz at ff_cold), counted during the band search |
@@ -264,16 +264,16 @@ The states in STATUS bits 7:4 are 0 OFF, 1 BIAS, 2 RING, 3 SEARCH, 4 CLOSE, 5 AC
 
 lockdet holds a miss until `clr` rises, and `clr` rises on the ref edge that starts a logic cycle. A
 flip-flop on the falling edge of `ref_clk` takes `miss` half a reference cycle before `clr` can clear it
-and after lockdet has set it (3.1 and 3.9 ns after the reference edge at tt and ss_hot), and the logic
+and after lockdet has set it (4.1 and 5.3 ns after the reference edge at tt and ss_hot), and the logic
 reads that flip-flop through its two synchronizer flops. So a miss in any of the four reference cycles
 of a logic cycle is read once, and the order of the read and the clear does not depend on the logic's
 clock tree. By this timing the logic edge may come up to about 6 ns late before a read goes wrong,
 because the falling-edge flop holds its value until the next falling edge. The flow must time the path
 from that flop to the first synchronizer flop as a half-cycle path of `ref_clk`, and `ref_clk` must stay
-high for at least 4.5 ns.
+high for at least 5.5 ns.
 
-We ran the handshake on the schematic with the logic edge 0, 1 and 3 ns later than `clr` at tt and
-ss_hot (`make lockdet-clear`). These delays stand in for the clock-tree delay of the flow, which is not
+The handshake was run on the schematic, with the kit cells extracted, with the logic edge 0, 1 and 3 ns
+later than `clr` at tt and ss_hot (`make lockdet-clear`'s command a corner at a time, 23 December). These delays stand in for the clock-tree delay of the flow, which is not
 built yet, and ff_cold was not run. Every skewed cycle was read exactly once at every delay, while a
 read straight from `miss` at the same edges lost every skewed cycle at 1 ns (and at 3 ns at ss_hot).
 
