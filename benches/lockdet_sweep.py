@@ -14,6 +14,8 @@ CORNERS = ["tt", "ss_hot", "ff_cold"]
 CELLS = ["bias", "osc", "trim", "lockdet"]
 BENCHES = kit.ROOT / "benches"
 RECORD = kit.ROOT / "doc" / "runs" / "lockdet_sweep_{corner}.txt"
+# the cells netlist with the kit cells extracted, which the decks include in place of cells.spice
+EXTRACTED = "cells_extracted.spice"
 
 LIMIT_PS = (200.0, 300.0)
 TARGET_MHZ = 600.0
@@ -25,17 +27,19 @@ HOLD = 100e-12
 
 def place(corner, workdir):
     """Link the corner's header and the ring include into the run folder, and write there the cells
-    netlist with each kit cell's extraction in place of its bare netlist."""
+    netlist with each kit cell's extraction in place of its bare netlist (beside signoff's own
+    cells.spice, which may sit in the same folder)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     header, bare = kit.bench_inputs(corner, CELLS, workdir / "inputs")
     for name, target in (("header.spice", header), ("lockdet_ring.spice", BENCHES / "lockdet_ring.spice")):
         link = workdir / name
+        if Path(target).resolve() == link.resolve():
+            continue
         if link.is_symlink() or link.exists():
             link.unlink()
         link.symlink_to(Path(target).resolve())
-    netlist = workdir / "cells.spice"
-    netlist.unlink(missing_ok=True)
+    netlist = workdir / EXTRACTED
     netlist.write_text(kitcells.with_parasitics(Path(bare).read_text(), workdir / "kitcells"))
     return workdir, netlist
 
@@ -52,7 +56,7 @@ def deck(name, **params):
 
 
 def run(name, workdir, netlist, **params):
-    text = deck(name, **params)
+    text = deck(name, **params).replace(".include cells.spice", f".include {Path(netlist).name}")
     missing = kit.bench_cells(text, netlist)
     if missing:
         raise ValueError(f"{name}.spice places kit cells that the netlist lacks")
