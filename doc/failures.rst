@@ -1203,3 +1203,9 @@ Lock detector: window over 300 ps at ss_hot with the kit cells' parasitics
   second edge (a nand2 of up and dn) in a NOR arbiter, and the flop only stores the settled decision:
   260/260, 280/270 and 260/260 ps (make lockdet-sweep, 23 December, kit cells extracted). The bench
   takes the kit cells from their layouts, and the window stands as two rows in signoff/seiq.toml.
+
+Lock detector bench: signoff's netlist removed by the bench
+  The first clean-clone CI run with the lockdet bench (23 December, at 54ded81) stopped it at every
+  corner: under signoff the run folder is signoff's own, and its netlist is that folder's cells.spice,
+  which the bench unlinked before reading it to write the extracted netlist in its place. The extracted
+  netlist is now cells_extracted.spice beside it, put into the decks' include by the bench.
