@@ -24,8 +24,10 @@ def extract(names, folder):
     script = [f"load {LAYOUTS / name}.mag\nselect top cell\nextract path .\nextract all\n"
               f"ext2spice cthresh 0\next2spice subcircuit top on\next2spice -o {name}.spice" for name in names]
     (folder / "extract.tcl").write_text("\n".join(script) + "\nquit -noprompt\n")
+    for name in names:
+        (folder / f"{name}.spice").unlink(missing_ok=True)
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "extract.tcl"],
-                          cwd=folder, capture_output=True, text=True, timeout=600)
+                          cwd=folder, capture_output=True, text=True)
     (folder / "magic.log").write_text(done.stdout + done.stderr)
     bare = kit.std_cell_text(names)
     texts = []
