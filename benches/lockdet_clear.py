@@ -144,8 +144,7 @@ def write_record(command, results, notes=()):
              f"command: {command}",
              "deck: benches/lockdet_clear.spice on benches/lockdet_ring.spice, band code from"
              " benches/lockdet_band.spice in the same command",
-             "source: schematic (transistor netlist with estimated wire loads), the kit cells extracted from the"
-             " kit's own layouts in Magic (capacitance, junction areas and perimeters)",
+             lockdet_sweep.SOURCE,
              "stimulus: 75 MHz reference through 50 ohm with 100 ps edges; clr from a two-bit Johnson counter of"
              " kit flip-flops on the reference; up 400 ps after each reference edge, dn with it except in"
              " cycles 5 to 20 (every fifth, 400 ps late) and 25 to 40 (400 ps early)",

@@ -16,6 +16,8 @@ BENCHES = kit.ROOT / "benches"
 RECORD = kit.ROOT / "doc" / "runs" / "lockdet_sweep_{corner}.txt"
 # the cells netlist with the kit cells extracted, which the decks include in place of cells.spice
 EXTRACTED = "cells_extracted.spice"
+SOURCE = ("source: schematic (transistor netlist with estimated wire loads), the kit cells extracted from the"
+          " kit's own layouts in Magic (capacitance, junction areas and perimeters)")
 
 LIMIT_PS = (200.0, 300.0)
 TARGET_MHZ = 600.0
@@ -72,29 +74,48 @@ def band(workdir, netlist, code):
 
 
 def pick_band(workdir, netlist):
-    """Bisection for the lowest code at or above 600 MHz, then the nearer of it and the code below.
-
-    Returns the code, MHz and irep of every code run, and their CPU minutes.
+    """The code nearest 600 MHz, from codes run until two neighbours bracket it (or an end code is
+    the nearest), each next code interpolated on log frequency. This picks the code a bisection
+    would, in fewer runs. Returns the code, MHz and irep of every code run, and their CPU minutes.
     """
     found, minutes = {}, []
-
-    def frequency(code):
-        if code not in found:
-            f_mhz, irep_ua, cpu_min = band(workdir, netlist, code)
-            found[code] = (f_mhz, irep_ua)
-            minutes.append(cpu_min)
-        return found[code][0]
-
-    low, high = 0, 31
-    while low < high:
-        middle = (low + high) // 2
-        if frequency(middle) < TARGET_MHZ:
-            low = middle + 1
-        else:
-            high = middle
-    codes = [c for c in (low - 1, low) if 0 <= c <= 31]
-    code = min(codes, key=lambda c: abs(frequency(c) - TARGET_MHZ))
+    for _ in range(32):
+        below = [c for c in found if found[c][0] < TARGET_MHZ]
+        above = [c for c in found if found[c][0] >= TARGET_MHZ]
+        low, high = max(below, default=None), min(above, default=None)
+        if high == 0 or low == 31 or (low is not None and high == low + 1):
+            break
+        code = next_code(found, low, high)
+        f_mhz, irep_ua, cpu_min = band(workdir, netlist, code)
+        found[code] = (f_mhz, irep_ua)
+        minutes.append(cpu_min)
+    else:
+        raise ValueError("the band pick ran 32 codes without bracketing 600 MHz")
+    codes = [c for c in (low, high) if c is not None]
+    code = min(codes, key=lambda c: abs(found[c][0] - TARGET_MHZ))
     return code, found, sum(minutes)
+
+
+def next_code(found, low, high, step=0.025):
+    """The code to run next: interpolated inside the bracket, or stepped out from the nearest code
+    run by the slope of the two nearest, or by step a code when only one code has run."""
+    if not found:
+        return 16
+    target = np.log(TARGET_MHZ)
+    if low is not None and high is not None:
+        f_low, f_high = np.log(found[low][0]), np.log(found[high][0])
+        guess = low + (target - f_low) / (f_high - f_low) * (high - low)
+        return int(min(max(round(guess), low + 1), high - 1))
+    near = low if low is not None else high
+    ordered = sorted(found, key=lambda c: abs(c - near))
+    if len(ordered) > 1 and ordered[1] != near:
+        slope = (np.log(found[near][0]) - np.log(found[ordered[1]][0])) / (near - ordered[1])
+    else:
+        slope = np.log(1 + step)
+    guess = near + (target - np.log(found[near][0])) / max(slope, 1e-3)
+    if low is not None:
+        return int(min(max(round(guess), low + 1), 31))
+    return int(max(min(round(guess), high - 1), 0))
 
 
 # sweep
@@ -142,10 +163,9 @@ def write_corner(command, corner, r):
              f"command: {command}",
              "decks: benches/lockdet_band.spice (band pick), benches/lockdet_sweep.spice (sweep), both on"
              " benches/lockdet_ring.spice",
-             "source: schematic (transistor netlist with estimated wire loads), the kit cells extracted from the"
-             " kit's own layouts in Magic (capacitance, junction areas and perimeters)",
-             "irep: from the osc free-running on vmid at the band code nearest 600 MHz (bisection in the same"
-             " command), bias from the real bias cell, ring phases loaded by trims at mid-code",
+             SOURCE,
+             "irep: from the osc free-running on vmid at the band code nearest 600 MHz (found by interpolation"
+             " in the same command), bias from the real bias cell, ring phases loaded by trims at mid-code",
              "pulses: up and dn through 50 ohm with 100 ps edges, the later one skew after the earlier,"
              " both ending 350 ps after the later; clr rises before each case and reads the case before",
              f"limit: threshold within {LIMIT_PS[0]:.0f} to {LIMIT_PS[1]:.0f} ps at every corner",

@@ -1,4 +1,5 @@
-* lockdet sweep: up/dn skew from 100 to 400 ps in 10 ps steps, up leading, then dn leading
+* lockdet sweep: up/dn skew at 100, 150 and 190 ps, 200 to 300 ps in 10 ps steps, then 350 and 400 ps,
+* up leading, then dn leading
 .include header.spice
 .include cells.spice
 .param code=4
@@ -6,7 +7,7 @@
 
 * One case a cycle. clr rises at the start of each case (the read of the case before), the pulses
 * start 1.5 ns later, and the detector sets miss late in the cycle.
-.param settle=8n cycle=8n steps=31 skew_first=100p skew_step=10p
+.param settle=8n cycle=8n steps=16
 .param edge=100p overlap=350p start=1.5n clr_width=1n
 .param cases={2*steps} stop={settle+cases*cycle+0.5n}
 .func ramp(x) {min(max(x/edge, 0), 1)}
@@ -17,7 +18,9 @@ Vref ref 0 0
 * The case index sits half way between integers, so the solver's tolerance can't move its floor.
 Bcase case 0 v=floor(max(time-settle, 0)/cycle)+0.5
 Bphase phase 0 v=time-settle-floor(v(case))*cycle
-Bskew skew 0 v=(v(case) < steps ? 1 : -1)*(skew_first+skew_step*(floor(v(case))-steps*floor(floor(v(case))/steps)))
+* 10 ps steps only where a threshold would pass the window's 200 to 300 ps, coarse steps outside it
+Bindex index 0 v=floor(v(case))-steps*floor(floor(v(case))/steps)+0.5
+Bskew skew 0 v=(v(case) < steps ? 1 : -1)*(v(index) < 2 ? 100p+50p*floor(v(index)) : (v(index) < 14 ? 190p+10p*(floor(v(index))-2) : 350p+50p*(floor(v(index))-14)))
 
 * sources through 50 ohm; both pulses end overlap after the later one
 Bup up_source 0 v=(time > settle && v(case) < cases) ? vdd*(ramp(v(phase)-start-max(-v(skew), 0))-ramp(v(phase)-start-abs(v(skew))-overlap)) : 0

@@ -27,7 +27,7 @@ def extract(names, folder):
     for name in names:
         (folder / f"{name}.spice").unlink(missing_ok=True)
     done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "extract.tcl"],
-                          cwd=folder, capture_output=True, text=True)
+                          cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     (folder / "magic.log").write_text(done.stdout + done.stderr)
     bare = kit.std_cell_text(names)
     texts = []

@@ -318,3 +318,22 @@ def test_replica_bias_is_the_rings_at_its_density():
     assert replica["XDP"][0] == pytest.approx(ring["XDP"][0] * 5 / 18 / 4, rel=0.01)
     assert replica["XMN"][0] == pytest.approx(replica["XDN"][0] / 4)
     assert devices("lockdet", "lockdet_stage")[0]["XSP"][0] == pytest.approx(8 * replica["XDP"][0])
+
+
+# band pick
+
+@pytest.mark.parametrize("f0, step", [(422.7, 0.02), (480.0, 0.037), (560.0, 0.023), (610.0, 0.02),
+                                      (300.0, 0.02), (150.0, 0.045)])
+def test_band_pick_finds_the_nearest_code(monkeypatch, f0, step):
+    table = {code: f0 * (1 + step) ** code * (1 + 0.004 * np.sin(code)) for code in range(32)}
+    runs = []
+
+    def band(workdir, netlist, code):
+        runs.append(code)
+        return table[code], 30.0, 1.0
+
+    monkeypatch.setattr(lockdet_sweep, "band", band)
+    code, found, minutes = lockdet_sweep.pick_band(None, None)
+    assert code == min(table, key=lambda c: abs(table[c] - 600.0))
+    assert len(runs) == len(set(runs)) == len(found) == minutes
+    assert len(runs) <= 6
