@@ -871,7 +871,7 @@ def run_trim(folder, vdd, temp_c):
 # Not measured here: the lock detector's window from its own sweep (the mean of the two leads in
 # make lockdet-sweep's records, with the kit cells extracted), and vlow and vhigh as the pump's
 # 11:14:11 divider of vdd.
-LOCKDET_WINDOW = {"tt": 260e-12, "ss_hot": 275e-12, "ff_cold": 260e-12}
+LOCKDET_WINDOW = {"tt": 255e-12, "ss_hot": 275e-12, "ff_cold": 260e-12}
 VLOW_SHARE, VHIGH_SHARE = PUMP_WINDOW
 
 

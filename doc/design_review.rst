@@ -585,7 +585,7 @@ Findings of the project's own runs after the third cut
      - With the kit cells extracted, the lock detector's window read 350 and 360 ps at ss_hot.
      - high
      - An arbiter sets the window: replica-delayed first edge against the second edge.
-     - Rows lockdet_window_up and _dn: 260, 280 and 260 ps. Met.
+     - Rows lockdet_window_up and _dn: 260/250, 280/270 and 260/260 ps (up/dn leading). Met.
    * - 47
      - README called cold start and calibration met at every corner, but the drawn oscillator fails
        them at tt and ff_cold; the agreement row named the wrong run.

@@ -17,7 +17,7 @@ c2 = 1.22213648195e-12
 updn_mismatch = 5.30879664327e-05
 reset_delay = 5.84989489289e-10
 div_delay = -8.42122022386e-10
-lockdet_window = 2.6e-10
+lockdet_window = 2.55e-10
 band_vctrl = [0.45, 0.6, 0.75, 0.9, 1.05, 1.2, 1.35]
 band_freq = [
   [429550879.916, 444541806.807, 459137248.227, 474036885.633, 489503781.495, 504796164.201, 520252136.754],

@@ -185,7 +185,7 @@ kit standard cells, with the reason for each device's size beside it. `cells/sei
 | obuf | vdd vss in out | Two inverters. 10-90% edges of 32 to 69 ps into two mux2i_2 select pins and 50 fF. |
 | qed | vdd vss i ib q qb vmid mode0..2 en avg_p avg_n | Two inverters on each phase, the first gated by its header and held low while idle, four XORs of our own on 2.9/4.5 µm devices with inputs ordered so the skew cancels, nine averages of two 15 ns RC sections, a transmission-gate mux. The devices are sized for matching, and the duty balance is centred for the obuf's edges (+0.23, +0.12 and −0.27% at ss_hot, tt and ff_cold without mismatch). 1.74 mW while calibrating and about 10 fF on each phase at tt, ripple at the sampling edge at most 0.30 mV (`make qed-ripple`). |
 | sacmp | vdd vss clk chop inp inn out | Static preamplifier, StrongARM latch, chop on both sides, NOR SR latch. Offset sigma 3.4 to 3.8 mV from 8 samples at tt. |
-| lockdet | vdd vss up dn irep clr miss | One replica ring stage at a ninth of the ring's widths on twice irep delays the first edge (nor2 and or2 of up and dn), an inverter tripping below vdd/2 sharpens it, and a NOR arbiter sets it against the second edge (nand2 of up and dn); a kit flip-flop stores the arbiter's decision while both pulses are high, and a one-shot sets the held miss 4.1 and 5.3 ns after the reference edge at tt and ss_hot (`make lockdet-clear`, 23 December), or for a pulse still alone then. clr acts on its rising edge through a pulse of about 1 ns. Window 260/260, 280/270 and 260/260 ps (up/dn leading) at tt, ss_hot and ff_cold, with the kit cells extracted from their own layouts (`make lockdet-sweep`, 23 December, schematic; rows lockdet_window_up and lockdet_window_dn of the `lockdet` bench). |
+| lockdet | vdd vss up dn irep clr miss | One replica ring stage at a ninth of the ring's widths on twice irep delays the first edge (nor2 and or2 of up and dn), an inverter tripping below vdd/2 sharpens it, and a NOR arbiter sets it against the second edge (nand2 of up and dn); a kit flip-flop stores the arbiter's decision while both pulses are high, and a one-shot sets the held miss 4.1 and 5.3 ns after the reference edge at tt and ss_hot (`make lockdet-clear`, 23 December), or for a pulse still alone then. clr acts on its rising edge through a pulse of about 1 ns. Window 260/250, 280/270 and 260/260 ps (up/dn leading) at tt, ss_hot and ff_cold, with the kit cells extracted from their own layouts (`make lockdet-sweep`, 23 December, schematic, 10 ps steps from 190 to 300 ps; rows lockdet_window_up and lockdet_window_dn of the `lockdet` bench). |
 
 ## Logic
 
@@ -367,7 +367,7 @@ command it waited for, from bash's `times`).
 | `make qed-ripple`, `make sacmp-runs` | detector ripple and balance at tt, comparator decisions and offset | `doc/runs/qed_ripple.txt`, `sacmp.txt` |
 | `make cal` | the cal bench, 8 mismatch samples at three corners | `doc/runs/cal_*.txt` |
 | `make icp-temp` | Icp and the bias outputs from -40 to 125 °C, refdet delay | `doc/runs/icp_temp.txt` |
-| `make lockdet-sweep`, `make lockdet-clear` | lock window over 100 to 400 ps of skew, and the clear handshake, at three corners | `doc/runs/lockdet_sweep_*.txt`, `lockdet_clear.txt` |
+| `make lockdet-sweep`, `make lockdet-clear` | lock window over 100 to 400 ps of skew (10 ps steps from 190 to 300 ps), and the clear handshake, at three corners | `doc/runs/lockdet_sweep_*.txt`, `lockdet_clear.txt` |
 | `make logic`, `make logic-synth` | the logic bench in Icarus around the model, and a Yosys synthesis check | `doc/runs/logic.txt` |
 | `make counter-timing` | the band counter alone through Yosys and OpenSTA (no placement, resizing or wires) at cnt_clk's top rate, slow and fast Liberty corners, beside the counter it replaced | `doc/runs/counter_timing.txt` |
 
