@@ -33,8 +33,7 @@ CHARACTERISATION = [("mid", 16, 16), ("duty4", 4, 16), ("duty28", 28, 16), ("del
                     ("delay28", 16, 28)]
 # the deck's own analysis line; the later runs keep its steps and stop earlier
 TRAN = "tran 2p 19.7n 0 10p"
-FINAL_TRAN = "tran 2p 13.05n 0 10p"
-CHECK_TRAN = "tran 2p 9.72n 0 10p"
+LATER_TRAN = "tran 2p 9.72n 0 10p"
 
 PHASE_NODES = {"i": "v(oi)", "q": "v(oq)", "ib": "v(oib)", "qb": "v(oqb)"}
 AVERAGES = {"i": "xai", "ib": "xaib", "q": "xaq", "qb": "xaqb", "iq": "xaiq", "iqb": "xaiqb",
@@ -369,8 +368,10 @@ def comparator_offsets(bench):
     """Trip point of the comparator in each chop state, in mode 7 with the phases stopped: each decision
     is a short run from the operating point, clock high, then low (chop taken), then high."""
     session = bench.session
+    # A stopped phase source still breaks the time step at every corner of its pulse, so its period
+    # is put beyond the decision run. At 2 ns those corners made a third of a decision's steps.
     for source in ("vi", "vq", "vib", "vqb"):
-        session.command(f"alter @{source}[pulse] = [ 0 0 0 {EDGE:g} {EDGE:g} 1n 2n ]")
+        session.command(f"alter @{source}[pulse] = [ 0 0 0 {EDGE:g} {EDGE:g} 1 2 ]")
     for bit in range(3):
         session.command(f"alter vm{bit} dc={bench.vdd}")
     bench.set_codes([0.0], [MID_CODES])
@@ -413,25 +414,26 @@ def comparator_offsets(bench):
     return offsets, count[0]
 
 
-def final_run(bench, codes):
-    """Mid-code as in the first run, then the final codes with the detector on, then off."""
-    starts = [0.0] + [MID_START + k * SEGMENT for k in (1, 2)]
-    bench.set_codes(starts, [MID_CODES, codes, codes])
-    bench.levels("ven", [0.0, EN_ON, starts[2]], [0.0, bench.vdd, 0.0])
-    bench.session.command(FINAL_TRAN)
+def first_pass_run(bench, codes):
+    """Mid-code as in the first run, then the first pass's codes with the detector on."""
+    starts = [0.0, MID_START + SEGMENT]
+    bench.set_codes(starts, [MID_CODES, codes])
+    # en falls as the on segment ends, as in the check run, because that edge shapes the last steps
+    # of the segment's window
+    bench.levels("ven", [0.0, EN_ON, starts[1] + SEGMENT], [0.0, bench.vdd, 0.0])
+    bench.session.command(LATER_TRAN)
     time, waves = bench.vectors(node_list(True))
     mid = segment_figures(time, waves, True, MID_START, bench.vdd)
     on = segment_figures(time, waves, True, starts[1], bench.vdd)
-    off = segment_figures(time, waves, False, starts[2], bench.vdd)
     bench.done()
-    return mid, on, off
+    return mid, on
 
 
 def check_run(bench, codes):
-    """The codes of the second pass from the start: the detector on, then off."""
+    """The final codes from the start: the detector on, then off."""
     bench.set_codes([0.0], [codes])
     bench.levels("ven", [0.0, EN_ON, MID_START + SEGMENT], [0.0, bench.vdd, 0.0])
-    bench.session.command(CHECK_TRAN)
+    bench.session.command(LATER_TRAN)
     time, waves = bench.vectors(node_list(True))
     on = segment_figures(time, waves, True, MID_START, bench.vdd)
     off = segment_figures(time, waves, False, MID_START + SEGMENT, bench.vdd)
@@ -574,23 +576,23 @@ def run_sample(corner, seed, workdir, vdd, mismatch=True):
     first_codes = {name: int(calibration.codes[name]) for name in CODE_SOURCES}
     spent["cpu_s_logic"], mark = cpu_seconds() - mark, cpu_seconds()
 
-    mid, on, off = final_run(bench, first_codes)
+    mid, first_on = first_pass_run(bench, first_codes)
     repeat = max(abs(mid[kind][p] - segments["mid"][kind][p]) for kind in ("rise", "fall")
                  for p in PHASES)
     if repeat > REPEAT_TOLERANCE:
         raise MeasureFailure(f"the mid-code edges moved by {repeat * 1e12:.3f} ps between the first "
-                             "and the last run, so the runs do not share one sample")
+                             "run and the first pass's, so the runs do not share one sample")
     offset_common = (offsets[0] + offsets[1]) / 2
-    first_residual = max(residual_lsb(seen, first_codes, on["views"], offset_common))
+    first_residual = max(residual_lsb(seen, first_codes, first_on["views"], offset_common))
 
     # Second pass: the plant is moved onto the detector's outputs at the first pass's codes, which
     # takes in what the fit leaves out near them (a delay code's pull on duty, for one), and the
-    # logic calibrates again from mid-code.
-    anchored = reanchored(seen, first_codes, on["views"], offset_common)
+    # logic calibrates again from mid-code. The final codes always get their own run, because the
+    # second pass moved some code in every recorded sample.
+    anchored = reanchored(seen, first_codes, first_on["views"], offset_common)
     calibration = run_calibration(anchored, seed=seed)
     codes = {name: int(calibration.codes[name]) for name in CODE_SOURCES}
-    if codes != first_codes:
-        on, off = check_run(bench, codes)
+    on, off = check_run(bench, codes)
     bench.session.close()
     spent["cpu_s_final"] = cpu_seconds() - mark
 
@@ -667,11 +669,11 @@ NOTES = [
     "its output in every mode and segment. The comparator's trip point is bisected in mode 7, six decisions",
     "in chop 0 and three in chop 1 about the mirror image (0.5 mV). The logic (rtl/, Icarus) calibrates from",
     "mid-code in its own order against a plant that gives the measured detector outputs and comparator",
-    "offsets. The last run repeats the first run's mid-code segment (repeat_delta_ps: largest edge",
-    "difference, same sample), then runs the codes found with the qed on and off. The plant is then moved",
-    "onto the qed's outputs at those codes and the logic calibrates once more from mid-code; its codes, run",
-    "again if they changed, are the final ones. spacing_error_deg and duty_error_pct are taken at the final",
-    "codes with the qed off, as in service, the uncal figures at mid-code with the qed on;",
+    "offsets. The next run repeats the first run's mid-code segment (repeat_delta_ps: largest edge",
+    "difference, same sample), then runs the codes found with the qed on. The plant is then moved onto the",
+    "qed's outputs at those codes and the logic calibrates once more from mid-code; its codes, run from the",
+    "start with the qed on and then off, are the final ones. spacing_error_deg and duty_error_pct are",
+    "taken at the final codes with the qed off, as in service, the uncal figures at mid-code with the qed on;",
     "detector_on_shift_ps is the largest edge shift between the qed on and off at the final codes, and",
     "fit_residual_lsb the plant's distance from the qed's outputs there, in code steps.",
 ]

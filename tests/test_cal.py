@@ -186,7 +186,8 @@ def test_deck_schedule_matches_the_bench():
     assert re.search(r"^\.param first=0\.2n$", text, re.M) and cal.FIRST == 0.2e-9
     assert "Ven en 0 pwl(0 0 2n 0" in text and cal.EN_ON == 2e-9
     assert re.search(rf"^{cal.TRAN}$", text, re.M)
-    assert 3 * cal.SEGMENT + cal.MID_START < 13.05e-9
+    later_stop = float(re.search(r"^tran \S+ (\S+)n ", cal.LATER_TRAN).group(1)) * 1e-9
+    assert cal.MID_START + 2 * cal.SEGMENT < later_stop
 
 
 def test_record_reads_samples_and_keeps_failures(tmp_path, monkeypatch):
