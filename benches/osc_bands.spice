@@ -20,6 +20,9 @@
 
 .option klu
 
+* only the vectors the bench reads: the run's other 2600 vectors took about 0.65 GB
+.save v(i) i(Vosc) v(xosc.vbias) v(ibp_osc)
+
 * fine port
 Vctrl vctrl_src 0 {level}
 
