@@ -229,39 +229,64 @@ def code_rows(f_mid, codes, f_tune, levels, vmid):
     return table
 
 
-def band_table(folder, vdd, tuned=None):
-    """Every code at vmid, then the two codes either side of 600 MHz (or the code tuned) over the
-    fine range, then the q trim's codes.
+def tuning_run(folder, codes, levels, vdd, trims=True):
+    """The codes over the tuning levels in one run, checked for settling, and with trims the q trim's
+    codes at the first code's vmid after them. Returns the frequencies (a row a code), the trim
+    response (None without trims), the time the ring starts and the run's cost."""
+    vmid = vdd / 2
+    points = [(c, v, MID_CODE, MID_CODE) for c in codes for v in levels]
+    if trims:
+        points += [(codes[0], vmid, d, MID_CODE) for d in TRIM_CODES]
+        points += [(codes[0], vmid, MID_CODE, d) for d in TRIM_CODES]
+    freqs, _, first, (time, values, segments), cost = run_ring(folder, "tuning", points, vdd, TUNING_SETTLE)
+    count = len(codes) * len(levels)
+    check_settled(time, values, segments[:count], vdd, TUNING_DRIFT)
+    response = trim_response(time, values, segments[count:], vdd) if trims else None
+    return freqs[:count].reshape(len(codes), len(levels)), response, first, cost
+
+
+def mid_level(levels, vdd):
+    return levels.index(min(levels, key=lambda v: abs(v - vdd / 2)))
+
+
+def band_table(folder, vdd):
+    """Every code at vmid, then the two codes either side of 600 MHz over the fine range, then the q
+    trim's codes.
 
     Codes outside the tuning set take the relative tuning curve of the nearest code in it, scaled to
     their own frequency at vmid."""
     vmid = vdd / 2
     f_mid, i_mid, first_edge, _, cost_mid = run_ring(
         folder, "bands", [(c, vmid, MID_CODE, MID_CODE) for c in range(CODES)], vdd)
-    if tuned is None:
-        below = int(np.clip(np.count_nonzero(f_mid < F_TARGET) - 1, 0, CODES - TUNING_CODES))
-        codes = list(range(below, below + TUNING_CODES))
-    else:
-        codes = [tuned]
+    below = int(np.clip(np.count_nonzero(f_mid < F_TARGET) - 1, 0, CODES - TUNING_CODES))
+    codes = list(range(below, below + TUNING_CODES))
     levels = tuning_points(vdd)
-    points = [(c, v, MID_CODE, MID_CODE) for c in codes for v in levels]
-    trims = [(codes[0], vmid, d, MID_CODE) for d in TRIM_CODES] + [(codes[0], vmid, MID_CODE, d) for d in TRIM_CODES]
-    freqs, amps, _, (time, values, segments), cost_tune = run_ring(folder, "tuning", points + trims, vdd,
-                                                                   TUNING_SETTLE)
-    count = len(points)
-    check_settled(time, values, segments[:count], vdd, TUNING_DRIFT)
-    f_tune = freqs[:count].reshape(len(codes), len(levels))
-    duty, delay, intervals = trim_response(time, values, segments[count:], vdd)
+    f_tune, (duty, delay, intervals), _, cost_tune = tuning_run(folder, codes, levels, vdd)
 
     table = code_rows(f_mid, codes, f_tune, levels, vmid)
-    at_mid = levels.index(min(levels, key=lambda v: abs(v - vmid)))
-    nearest = int(np.argmin(np.abs(table[:, at_mid] - F_TARGET))) if tuned is None else tuned
+    at_mid = mid_level(levels, vdd)
+    nearest = int(np.argmin(np.abs(table[:, at_mid] - F_TARGET)))
     repeat = float(np.max(np.abs(f_tune[:, at_mid] / f_mid[codes] - 1)))
     return {"levels": levels, "table": table, "f_mid": f_mid, "i_mid": i_mid, "codes": codes,
             "f_tune": f_tune, "nearest": nearest, "repeat_error": repeat, "ring_start": first_edge - 1e-9,
             "trim_duty": duty[:len(TRIM_CODES)], "trim_delay": delay[len(TRIM_CODES):],
             "trim_duty_delay": delay[:len(TRIM_CODES)], "intervals": intervals,
-            "cost": [cost_mid, cost_tune]}
+            "cost": {"bands": cost_mid, "tuning": cost_tune}}
+
+
+def band_curve(folder, vdd, code):
+    """The tuning curve of one code alone, for the loop bench's step, which reads no other code and
+    no trim: their rows and the trim response stay NaN, not measured, and the model refuses to read
+    them. The run is the model bench's tuning run up to the end of this code's levels. The ring's
+    start comes from the same run, at the code's lowest level."""
+    levels = tuning_points(vdd)
+    curve, _, first, cost = tuning_run(folder, [code], levels, vdd, trims=False)
+    table = np.full((CODES, len(levels)), np.nan)
+    table[code] = curve[0]
+    unmeasured = np.full(len(TRIM_CODES), np.nan)
+    return {"levels": levels, "table": table, "codes": [code], "f_tune": curve, "nearest": code,
+            "ring_start": first - 1e-9, "trim_duty": unmeasured, "trim_delay": unmeasured,
+            "trim_duty_delay": unmeasured, "intervals": [math.nan] * 4, "cost": {"tuning": cost}}
 
 
 # held band over temperature
@@ -620,8 +645,8 @@ def stage_core(netlist_text):
             + "\n".join(body).strip("\n") + "\n.ends model_stage_core\n")
 
 
-def static_stimulus(code, vctrl, isf, netlist_text):
-    lines = [f".param vctrl={vctrl:.5f}"]
+def static_stimulus(code, vctrl, isf, netlist_text, noise=True):
+    lines = [f".param vctrl={vctrl:.5f}", f".csparam noise_runs={int(noise)}"]
     lines.append(".param " + " ".join(f"b{bit}={(code >> bit) & 1}" for bit in range(5)))
     for k, (outp, outn, inp, inn, vp, vn) in enumerate(isf["bias_points"]):
         lines.append(f".param inp{k}={inp:.5f} inn{k}={inn:.5f} outp{k}={outp:.5f} outn{k}={outn:.5f} "
@@ -687,8 +712,10 @@ def stage_gm(text):
     return result
 
 
-def run_static(folder, code, vctrl, isf):
-    stimulus = static_stimulus(code, vctrl, isf, folder.netlist.read_text())
+def run_static(folder, code, vctrl, isf, noise=True):
+    """Pump currents, the vctrl network and the detector's swings; with noise, the pump's, the
+    comparator's and the stage points' noise too, for the jitter estimate."""
+    stimulus = static_stimulus(code, vctrl, isf, folder.netlist.read_text(), noise)
     path, log = folder.run("model_static.spice", "static", stimulus)
     text = (path / "model_static_op.txt").read_text()
     numbers = {}
@@ -704,12 +731,6 @@ def run_static(folder, code, vctrl, isf):
     z = read_columns(path / "model_static_z.txt", 3)
     r, c1, c2, worst = vctrl_network(z[:, 0], z[:, 1] + 1j * z[:, 2])
 
-    # the pump's spectrum comes as a density per root hertz, squared here
-    pump = read_columns(path / "model_static_pump.txt", 2)
-    block = (path / "model_static_stages.txt").read_text()
-    stages = [stage_shares(block, k) for k in range(BIAS_POINTS)]
-    gm = stage_gm((path / "model_static_gm.txt").read_text())
-    cmp = read_columns(path / "model_static_cmp.txt", 3)
     # the averages' swing for a phase and for an XOR: duty in V per %, spacing in V per s of the
     # model's half-period measure
     duty_swing = numbers["v(xqed.a_i)"] - numbers["v(xqed.a_ib)"]
@@ -717,11 +738,19 @@ def run_static(folder, code, vctrl, isf):
     if duty_swing <= 0 or xor_swing <= 0:
         raise MeasureFailure(f"detector swings {duty_swing:.3f} and {xor_swing:.3f} V")
     gain = [duty_swing / 100, xor_swing * 2 * F_TARGET]
-    return {"icp": (up + dn) / 2, "updn_mismatch": (up - dn) / ((up + dn) / 2), "detector_gain": gain,
-            "r": r, "c1": c1, "c2": c2, "network_error": worst,
-            "pump_freq": pump[:, 0], "pump_noise": pump[:, 1] ** 2,
-            "stage_noise": stages, "stage_gm": gm,
-            "cmp": cmp, "cost": spice.cost(log)}
+    found = {"icp": (up + dn) / 2, "updn_mismatch": (up - dn) / ((up + dn) / 2), "detector_gain": gain,
+             "r": r, "c1": c1, "c2": c2, "network_error": worst, "cost": spice.cost(log)}
+    if not noise:
+        return found
+
+    # the pump's spectrum comes as a density per root hertz, squared here
+    pump = read_columns(path / "model_static_pump.txt", 2)
+    block = (path / "model_static_stages.txt").read_text()
+    found.update({"pump_freq": pump[:, 0], "pump_noise": pump[:, 1] ** 2,
+                  "stage_noise": [stage_shares(block, k) for k in range(BIAS_POINTS)],
+                  "stage_gm": stage_gm((path / "model_static_gm.txt").read_text()),
+                  "cmp": read_columns(path / "model_static_cmp.txt", 3)})
+    return found
 
 
 # pfd overlap, divider latency, detector gain, comparator offset, bias start-up
@@ -749,10 +778,10 @@ def source(name, node, points):
     return f"v{name} {node}_source 0 pwl(\n+ {body} )\nr{name} {node}_source {node} {SOURCE_OHMS}\n"
 
 
-def timing_stimulus(vdd, netlist):
+def timing_stimulus(vdd, netlist, start=True):
     period = 1 / F_TARGET
     half_ref = 0.5 / F_REF
-    text = f".param ramp={BIAS_RAMP:.3e}\n"
+    text = f".param ramp={BIAS_RAMP:.3e}\n.csparam start_run={int(start)}\n"
     for name in ("pref", "pdiv", "dref"):
         text += source(name, name, clock_points(TIMING_REF, half_ref, vdd, EDGE))
     clocks = 2e-9 + period * np.arange(int((TIMING_STOP - 3e-9) / period))
@@ -768,8 +797,9 @@ def timing_stimulus(vdd, netlist):
     return text, decisions
 
 
-def run_timing(folder, vdd):
-    stimulus, decisions = timing_stimulus(vdd, folder.netlist)
+def run_timing(folder, vdd, start=True):
+    """pfd overlap, divider latency and comparator offset; with start, the bias start-up too."""
+    stimulus, decisions = timing_stimulus(vdd, folder.netlist, start)
     path, log = folder.run("model_timing.spice", "timing", stimulus)
     half = vdd / 2
     time, fast = spice.read_wrdata(path / "timing_fast.txt")
@@ -806,10 +836,12 @@ def run_timing(folder, vdd):
         raise MeasureFailure(f"the comparator's decisions flipped {flips.size} times over the ramp")
     offset = -0.5 * (diff[flips[0]] + diff[flips[0] + 1])
 
-    time_s, start = spice.read_wrdata(path / "timing_start.txt")
-    current = np.abs(start[:, 0])
-    below = np.nonzero(current < BIAS_SETTLED * current[-1])[0]
-    bias_start = float(time_s[below[-1] + 1]) if below.size else 0.0
+    bias_start = math.nan
+    if start:
+        time_s, wave = spice.read_wrdata(path / "timing_start.txt")
+        current = np.abs(wave[:, 0])
+        below = np.nonzero(current < BIAS_SETTLED * current[-1])[0]
+        bias_start = float(time_s[below[-1] + 1]) if below.size else 0.0
     return {"reset_delay": float(np.mean(widths)), "ref_slope": slope, "div_delay": div_delay,
             "comparator_offset": float(offset),
             "bias_start": bias_start, "cost": spice.cost(log)}
@@ -891,6 +923,10 @@ def comparator_sigma(cmp):
 
 
 def make_fit(corner, vdd, bands, static, timing, drift=None):
+    """The loop model's parameters from the block runs. The loop bench's runs leave the codes other
+    than its preset band, the trims, the comparator's noise and the bias start-up NaN, which the
+    step never reads."""
+    sigma = comparator_sigma(static["cmp"]) if "cmp" in static else math.nan
     trim_codes = np.array(TRIM_CODES, dtype=float)
     duty = code_table(trim_codes, bands["trim_duty"])
     delay = np.interp(np.arange(CODES), trim_codes, bands["trim_delay"])
@@ -904,7 +940,7 @@ def make_fit(corner, vdd, bands, static, timing, drift=None):
                band_freq=[[float(f) for f in row] for row in bands["table"]],
                count_divide=2, duty_code=[duty] * 4, delay_code=[delay] * 3,
                interval_uncal=bands["intervals"], detector_gain=static["detector_gain"],
-               comparator_offset=timing["comparator_offset"], comparator_sigma=comparator_sigma(static["cmp"]),
+               comparator_offset=timing["comparator_offset"], comparator_sigma=sigma,
                bias_start=timing["bias_start"], ring_start=bands["ring_start"],
                source=f"model bench at {corner} (schematic)", **drift_fields(drift))
 
@@ -1052,15 +1088,16 @@ def temperature(corner):
 
 def block_runs(corner, workdir, jitter_runs=True, band=None, label=MODEL_BENCH):
     """Every block run the model needs at the corner, each deck in its own folder, the decks that
-    need nothing from each other side by side. With band, the tuning curve and the lock point are
-    taken on that band instead of the one nearest 600 MHz. Without the jitter runs the held band's
-    temperature runs and the trim run are left out too."""
+    need nothing from each other side by side. With band, that band's tuning curve alone is run, and
+    the lock point is taken on it instead of the band nearest 600 MHz. Without the jitter runs the
+    held band's temperature runs, the trim run, the static run's noise runs and the bias start-up
+    are left out too, none of which the loop's step reads."""
     from benches import bias_noise
     header, netlist = kit.bench_inputs(corner, workdir=workdir / "inputs")
     vdd = supply(corner)
     folder = RunFolder(workdir, header, netlist)
-    first = {"timing run": lambda: run_timing(folder, vdd),
-             "band and tuning runs": lambda: band_table(folder, vdd, band)}
+    tuning = (lambda: band_table(folder, vdd)) if band is None else (lambda: band_curve(folder, vdd, band))
+    first = {"timing run": lambda: run_timing(folder, vdd, start=jitter_runs), "band and tuning runs": tuning}
     if jitter_runs:
         first["trim and obuf run"] = lambda: run_trim(folder, vdd, temperature(corner))
     done = progress.concurrent(label, first)
@@ -1078,7 +1115,7 @@ def block_runs(corner, workdir, jitter_runs=True, band=None, label=MODEL_BENCH):
         isf, offsets = done["impulse sensitivity run"], done["gate offset run"]
     # the static deck takes its stage bias points from the impulse sensitivity run
     with progress.stage(label, "static run"):
-        static = run_static(folder, code, vctrl, isf or dummy_points(vdd))
+        static = run_static(folder, code, vctrl, isf or dummy_points(vdd), noise=jitter_runs)
     return {"vdd": vdd, "band": code, "vctrl": vctrl, "bands": bands, "isf": isf, "offsets": offsets,
             "static": static, "timing": timing, "bias": bias, "drift": drift, "trim": trim}
 
@@ -1092,8 +1129,8 @@ def dummy_points(vdd):
 
 def block_cpu(runs):
     """CPU minutes of each block run, as ngspice reports its analyses."""
-    costs = {"bands": runs["bands"]["cost"][0]["cpu_min"], "tuning": runs["bands"]["cost"][1]["cpu_min"],
-             "static": runs["static"]["cost"]["cpu_min"], "timing": runs["timing"]["cost"]["cpu_min"]}
+    costs = {name: cost["cpu_min"] for name, cost in runs["bands"]["cost"].items()}
+    costs.update({"static": runs["static"]["cost"]["cpu_min"], "timing": runs["timing"]["cost"]["cpu_min"]})
     if runs["isf"]:
         costs.update({"isf": runs["isf"]["cost"]["cpu_min"], "offset": runs["offsets"]["cost"]["cpu_min"],
                       "bias_noise": runs["bias"]["cpu_s"] / 60, "trim": runs["trim"]["cost"]["cpu_min"]})
@@ -1281,7 +1318,8 @@ def loop_main(corner, workdir, plot=None, record=False):
             f"Written by `{command}`.\n"
             "Schematic (transistor netlists with estimated wire loads). The runs:\n"
             + "".join(f"  {name}: {about}\n" for name, about in loop_two_run.RUNS.items())
-            + "  model: the loop model fitted to the model bench's block runs at this corner (no jitter runs)\n"
+            + "  model: the loop model fitted at this corner to the model bench's timing and static decks and the\n"
+            "         preset band's tuning curve (no band run, trims, jitter runs, noise runs or bias start-up)\n"
             "start_error_ps, lock_error_ps and lock_ppm come from the settling run before the step;\n"
             "step_settle_run_ns from its divider after the 2% reference step and step_settle_model_ns\n"
             "from the model's, both the time until the divider's per-period frequency stays within 1% of\n"

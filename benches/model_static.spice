@@ -1,7 +1,7 @@
 * seiq model bench: operating points, vctrl impedance and noise at the lock point
 * Run in its run folder, which holds header.spice and cells.spice (linked) and stimulus.spice
-* (.param lines for the lock point and the ring stage's bias points, and the stage's core taken
-* from cells/osc.spice, written by benches/model.py).
+* (.param lines for the lock point and the ring stage's bias points, whether the noise runs go,
+* and the stage's core taken from cells/osc.spice, written by benches/model.py).
 .include header.spice
 .include cells.spice
 .include stimulus.spice
@@ -89,29 +89,33 @@ op
 print i(vpump_up) i(vpump_dn) i(vpump_both) v(xqed.a_i) v(xqed.a_ib) v(xqed.a_iq) v(xqed.a_iqb) > model_static_op.txt
 ac dec 20 1k 3g
 wrdata model_static_z.txt v(vz)
-noise v(pump_noise) vlock_both dec 2 10k 100meg
-* each analysis leaves its spectrum in the plot before the current one
-setplot noise1
-wrdata model_static_pump.txt onoise_spectrum
-noise v(xcmp.pa1, xcmp.pa2) vcmp_p dec 5 1k 10g
-setplot noise3
-wrdata model_static_cmp.txt onoise_spectrum inoise_spectrum
+* the noise runs and the stage points' gm serve the jitter estimate alone, so the loop bench's
+* fit leaves them out (noise_runs = 0 in stimulus.spice)
+if noise_runs > 0
+  noise v(pump_noise) vlock_both dec 2 10k 100meg
+  * each analysis leaves its spectrum in the plot before the current one
+  setplot noise1
+  wrdata model_static_pump.txt onoise_spectrum
+  noise v(xcmp.pa1, xcmp.pa2) vcmp_p dec 5 1k 10g
+  setplot noise3
+  wrdata model_static_cmp.txt onoise_spectrum inoise_spectrum
 
-* every stage point's devices at 1 MHz, thermal and flicker apart, in V^2/Hz of the sensed currents
-set sqrnoise
-noise v(sense7) vnoise_in lin 1 1meg 1meg 1
-print all > model_static_stages.txt
+  * every stage point's devices at 1 MHz, thermal and flicker apart, in V^2/Hz of the sensed currents
+  set sqrnoise
+  noise v(sense7) vnoise_in lin 1 1meg 1meg 1
+  print all > model_static_stages.txt
 
-* gm of each stage point's outp devices, to refer their flicker to the gate
-setplot op1
-print @m.xpoint0.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint0.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint0.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint0.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] > model_static_gm.txt
-print @m.xpoint1.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint1.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint1.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint1.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
-print @m.xpoint2.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint2.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint2.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint2.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
-print @m.xpoint3.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint3.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint3.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint3.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
-print @m.xpoint4.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint4.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint4.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint4.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
-print @m.xpoint5.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint5.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint5.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint5.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
-print @m.xpoint6.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint6.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint6.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint6.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
-print @m.xpoint7.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint7.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint7.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint7.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+  * gm of each stage point's outp devices, to refer their flicker to the gate
+  setplot op1
+  print @m.xpoint0.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint0.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint0.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint0.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] > model_static_gm.txt
+  print @m.xpoint1.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint1.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint1.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint1.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+  print @m.xpoint2.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint2.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint2.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint2.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+  print @m.xpoint3.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint3.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint3.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint3.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+  print @m.xpoint4.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint4.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint4.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint4.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+  print @m.xpoint5.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint5.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint5.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint5.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+  print @m.xpoint6.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint6.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint6.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint6.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+  print @m.xpoint7.xst.xmna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint7.xst.xmpa.msky130_fd_pr__pfet_01v8[gm] @m.xpoint7.xst.xlna.msky130_fd_pr__nfet_01v8[gm] @m.xpoint7.xst.xlpa.msky130_fd_pr__pfet_01v8[gm] >> model_static_gm.txt
+end
 rusage accept time
 quit
 .endc

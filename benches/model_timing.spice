@@ -1,6 +1,7 @@
 * seiq model bench: pfd overlap, divider latency, comparator offset, bias start-up
 * Run in its run folder, which holds header.spice and cells.spice (linked) and stimulus.spice
-* (the clock and ramp sources and the kit cells the deck places, written by benches/model.py).
+* (the clock and ramp sources, whether the start-up run goes, and the kit cells the deck places,
+* written by benches/model.py).
 .include header.spice
 .include cells.spice
 .include stimulus.spice
@@ -38,10 +39,13 @@ set noaskquit
 tran 20p 60n 0 20p
 wrdata timing_fast.txt v(pref) v(pdiv) v(up) v(dn) v(xpfd.ref_buf) v(dclk) v(dref) v(div) v(cclk) v(cout) v(cinp) v(cinn)
 rusage accept time
-* the bias start-up on its own, with long steps
-tran 2n 1.3u 0 10n
-wrdata timing_start.txt i(vsense_s)
-rusage accept time
+* the bias start-up on its own, with long steps, which the loop bench's fit leaves out
+* (start_run = 0 in stimulus.spice)
+if start_run > 0
+  tran 2n 1.3u 0 10n
+  wrdata timing_start.txt i(vsense_s)
+  rusage accept time
+end
 quit
 .endc
 .end

@@ -189,7 +189,16 @@ class Fit:
             raise ValueError(f"{path}: unknown keys {sorted(unknown)}, missing keys {sorted(missing)}")
         fit = cls(**table)
         fit.check()
+        fit._check_measured(path)
         return fit
+
+    def _check_measured(self, where):
+        """A fit read from a file holds measured values only. A fit that leaves codes or trims
+        unmeasured (NaN), as the loop bench's does, is used in its own bench alone."""
+        for f in fields(self):
+            value = getattr(self, f.name)
+            if isinstance(value, (int, float, list)) and not np.all(np.isfinite(np.asarray(value, dtype=float))):
+                raise ValueError(f"{where}: {f.name} holds values that were not measured")
 
     def check(self):
         if len(self.band_freq) != 32 or any(len(row) != len(self.band_vctrl) for row in self.band_freq):
@@ -293,28 +302,36 @@ class Ring:
     def _piece(self, vctrl):
         return int(np.clip(np.searchsorted(self.v, vctrl) - 1, 0, self.v.size - 2))
 
-    def frequency(self, band, vctrl):
-        """band may be fractional while the band bias settles; the bands are blended linearly."""
+    def _rows(self, band):
+        """The table's rows that a band reads and their weights. A row of NaN was not measured (the
+        loop bench's fit holds its preset band alone), and reading it fails."""
         low = int(np.clip(math.floor(band), 0, 31))
         high = min(low + 1, 31)
         weight = band - low if high != low else 0.0
+        codes, weights = ([low, high], (1 - weight, weight)) if weight else ([low], (1.0,))
+        rows = self.f[codes]
+        if not np.all(np.isfinite(rows)):
+            raise ValueError(f"band {codes[int(np.argmin(np.all(np.isfinite(rows), axis=1)))]} was not "
+                             "measured in this fit")
+        return rows, weights
+
+    def frequency(self, band, vctrl):
+        """band may be fractional while the band bias settles; the bands are blended linearly."""
+        rows, weights = self._rows(band)
         k = self._piece(vctrl)
         v0, v1 = self.v[k], self.v[k + 1]
-        rows = self.f[[low, high]]
         at = rows[:, k] + (rows[:, k + 1] - rows[:, k]) * (vctrl - v0) / (v1 - v0)
-        return max(0.0, float((1 - weight) * at[0] + weight * at[1]))
+        return max(0.0, float(sum(w * f for w, f in zip(weights, at))))
 
     def vctrl_at(self, band, frequency):
         """vctrl where the band runs at frequency, on the table's straight pieces and end slopes."""
         return optimize.brentq(lambda v: self.frequency(band, v) - frequency, -10.0, 10.0)
 
     def kv(self, band, vctrl):
-        low = int(np.clip(math.floor(band), 0, 31))
-        high = min(low + 1, 31)
-        weight = band - low if high != low else 0.0
+        rows, weights = self._rows(band)
         k = self._piece(vctrl)
-        slopes = (self.f[[low, high], k + 1] - self.f[[low, high], k]) / (self.v[k + 1] - self.v[k])
-        return float((1 - weight) * slopes[0] + weight * slopes[1])
+        slopes = (rows[:, k + 1] - rows[:, k]) / (self.v[k + 1] - self.v[k])
+        return float(sum(w * s for w, s in zip(weights, slopes)))
 
 
 @dataclass

@@ -51,6 +51,27 @@ def test_fit_with_a_missing_key_fails(tmp_path):
         Fit.load(tmp_path / "short.toml")
 
 
+def test_one_band_fit_steps_as_the_whole_table_and_refuses_other_bands(tmp_path):
+    # the loop bench's fit: the preset band's row alone, every other row and the trims not measured
+    whole = measured("tt")
+    band = 12
+    rows = np.full((32, len(whole.band_vctrl)), np.nan)
+    rows[band] = whole.band_freq[band]
+    nan = [[math.nan] * 32]
+    alone = dataclasses.replace(whole, band_freq=rows.tolist(), duty_code=nan * 4, delay_code=nan * 3)
+    alone.check()
+    assert alone.loop(band).kv == whole.loop(band).kv
+    assert step_run(alone, 0.02, band=band, lock_cycles=50, cycles=50)["div_edges"] == \
+        pytest.approx(step_run(whole, 0.02, band=band, lock_cycles=50, cycles=50)["div_edges"], rel=0, abs=0)
+    with pytest.raises(ValueError, match="band 13 was not measured"):
+        Ring(alone).frequency(12.5, 0.9)
+    with pytest.raises(ValueError, match="not measured"):
+        alone.loop()
+    alone.dump(tmp_path / "alone.toml")
+    with pytest.raises(ValueError, match="band_freq holds values that were not measured"):
+        Fit.load(tmp_path / "alone.toml")
+
+
 def test_fit_with_a_short_band_table_fails(tmp_path):
     fit = typed(band_freq=typed().band_freq[:31])
     fit.dump(tmp_path / "bands.toml")

@@ -223,7 +223,7 @@ def test_band_table_tunes_the_codes_either_side_of_600_mhz(monkeypatch):
             freqs = 0.987 * true_mid
         else:
             freqs = np.array([true_mid[c] * (1 + 0.15 * (v - vdd / 2)) for c, v, _, _ in points])
-        return freqs, np.ones(len(points)), 30e-9, (None, None, []), {"cpu_min": 0.0}
+        return freqs, np.ones(len(points)), 30e-9, (None, None, [None] * len(points)), {"cpu_min": 0.0}
 
     monkeypatch.setattr(model, "run_ring", fake_run_ring)
     monkeypatch.setattr(model, "check_settled", lambda *args: None)
@@ -233,8 +233,32 @@ def test_band_table_tunes_the_codes_either_side_of_600_mhz(monkeypatch):
     assert bands["codes"] == [6, 7]
     assert bands["nearest"] == 6
     assert bands["table"][20][3] == pytest.approx(true_mid[20], rel=1e-9)
+    assert bands["table"][6] == pytest.approx(true_mid[6] * (1 + 0.15 * (np.array(bands["levels"]) - 0.9)))
     assert model.lock_point(bands)[0] == 6
-    assert model.band_table(None, 1.8, tuned=9)["codes"] == [9]
+    # both tuning codes in one run, then the trims at the lower code's vmid
+    assert [name for name, _ in runs] == ["bands", "tuning"]
+    tuned = runs[1][1]
+    assert [p[0] for p in tuned[:14]] == [6] * 7 + [7] * 7
+    assert [p[2:] for p in tuned[14:]] == [(d, 16) for d in model.TRIM_CODES] + [(16, d) for d in model.TRIM_CODES]
+
+
+def test_band_curve_runs_the_preset_code_alone(monkeypatch):
+    runs = []
+
+    def fake_run_ring(folder, name, points, vdd, settle_base=model.RING_SETTLE):
+        runs.append((name, points))
+        return np.array([600e6 + 140e6 * (v - 0.9) for _, v, _, _ in points]), np.ones(len(points)), 28e-9, \
+            (None, None, [None] * len(points)), {"cpu_min": 0.0}
+
+    monkeypatch.setattr(model, "run_ring", fake_run_ring)
+    monkeypatch.setattr(model, "check_settled", lambda *args: None)
+    bands = model.band_curve(None, 1.8, 9)
+    assert [name for name, _ in runs] == ["tuning"]
+    assert [p[0] for p in runs[0][1]] == [9] * len(bands["levels"])
+    assert np.all(np.isnan(np.delete(bands["table"], 9, axis=0)))
+    assert model.lock_point(bands) == (9, pytest.approx(0.9))
+    assert bands["ring_start"] == pytest.approx(27e-9)
+    assert np.all(np.isnan(bands["trim_duty"]))
 
 
 OSC = """.subckt osc_stage vdd vss vbp vbn en enb inp inn outp outn
