@@ -51,15 +51,6 @@ class Session:
         if status != 0:
             raise SimulationError(f"ngSpice_Init returned {status}")
 
-        # The library reads a .spiceinit from its working folder but not from SPICE_USERINIT_DIR,
-        # where signoff puts the one that batch ngspice reads (ngbehavior=hsa for SKY130 among its
-        # lines), so its lines are run here.
-        folder = os.environ.get("SPICE_USERINIT_DIR")
-        if folder:
-            for line in (Path(folder) / ".spiceinit").read_text().splitlines():
-                if line.strip() and not line.lstrip().startswith("*"):
-                    self.command(line.strip())
-
     def _print(self, text, ident, user):
         line = text.decode(errors="replace")
         self.lines.append(line)
