@@ -1209,3 +1209,12 @@ Lock detector bench: signoff's netlist removed by the bench
   corner: under signoff the run folder is signoff's own, and its netlist is that folder's cells.spice,
   which the bench unlinked before reading it to write the extracted netlist in its place. The extracted
   netlist is now cells_extracted.spice beside it, put into the decks' include by the bench.
+
+Cal bench: the shared library's session without signoff's start-up lines
+  The cal bench keeps one mismatch sample loaded in ngspice's shared library while it changes codes.
+  That library reads a .spiceinit from its working folder but not from SPICE_USERINIT_DIR, where
+  signoff puts the one that batch runs read, so under signoff the cal decks ran without
+  ngbehavior=hsa while every batch deck ran with it. Run with those lines, the mid-code edges of tt
+  sample 1 moved by 6 ps and its duties by 0.3%, and the bench stopped at ss_hot sample 2 on its own
+  check that two runs share one sample (edges 0.012 ps apart against 0.01 ps). The session stays as
+  it was until that check's cause in this mode is found (pending row cal-session).
