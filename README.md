@@ -26,6 +26,9 @@ steered dac, a fine port on nfet_01v8 and pfet_01v8 whose current per volt follo
 the pump's current a copy of the band current, and the loop filter resized for it. The figures below
 come from the clean-clone run of `bash .ci/run` at 3e787d8 on 23 December (exit 0, SIGNOFF OPEN, 15 of
 20 specification items passed, 2928 s of wall time and 20,106 CPU seconds on the 8-core machine). The
+clean-clone run at 3f9a63a on 24 December (exit 0, SIGNOFF OPEN, 17 of 22 items passed, with the two
+lock detector window rows, 3244 s and 21,093 CPU seconds) gave the same figures, within the last
+printed digit, except the cold start at ff_cold (20.77 µs) and the cal bench's ff_cold duty (0.48%). The
 band, pump, calibration, cold-start, peaking and spur rows and every loop row are met at every corner
 on the schematic oscillator. On the drawn oscillator the tt cold start fails (band_err), because its
 7.9% step leaves 600 MHz more than 3.1% from both neighbouring codes, and the calibration fails at
