@@ -28,7 +28,9 @@ come from the clean-clone run of `bash .ci/run` at 3e787d8 on 23 December (exit 
 20 specification items passed, 2928 s of wall time and 20,106 CPU seconds on the 8-core machine). The
 clean-clone run at 3f9a63a on 24 December (exit 0, SIGNOFF OPEN, 17 of 22 items passed, with the two
 lock detector window rows, 3244 s and 21,093 CPU seconds) gave the same figures, within the last
-printed digit, except the cold start at ff_cold (20.77 µs) and the cal bench's ff_cold duty (0.48%). The
+printed digit, except the static phase error (24.9, 26.6 and 30.8 ps at tt, ss_hot and ff_cold, with
+the lock detector's new input gates on up and dn), the cold start at ff_cold (20.77 µs), the cal
+bench's ff_cold duty (0.48%) and the power (9.27 mW), all still met. The
 band, pump, calibration, cold-start, peaking and spur rows and every loop row are met at every corner
 on the schematic oscillator. On the drawn oscillator the tt cold start fails (band_err), because its
 7.9% step leaves 600 MHz more than 3.1% from both neighbouring codes, and the calibration fails at
