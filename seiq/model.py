@@ -298,6 +298,7 @@ class Ring:
     def __init__(self, fit):
         self.v = np.asarray(fit.band_vctrl, dtype=float)
         self.f = np.asarray(fit.band_freq, dtype=float)
+        self.measured = np.all(np.isfinite(self.f), axis=1)
 
     def _piece(self, vctrl):
         return int(np.clip(np.searchsorted(self.v, vctrl) - 1, 0, self.v.size - 2))
@@ -309,11 +310,10 @@ class Ring:
         high = min(low + 1, 31)
         weight = band - low if high != low else 0.0
         codes, weights = ([low, high], (1 - weight, weight)) if weight else ([low], (1.0,))
-        rows = self.f[codes]
-        if not np.all(np.isfinite(rows)):
-            raise ValueError(f"band {codes[int(np.argmin(np.all(np.isfinite(rows), axis=1)))]} was not "
-                             "measured in this fit")
-        return rows, weights
+        missing = [c for c in codes if not self.measured[c]]
+        if missing:
+            raise ValueError(f"band {missing[0]} was not measured in this fit")
+        return self.f[codes], weights
 
     def frequency(self, band, vctrl):
         """band may be fractional while the band bias settles; the bands are blended linearly."""
