@@ -212,12 +212,16 @@ def tuning_points(vdd):
     return sorted(points)
 
 
+def mid_level(levels, vmid):
+    return levels.index(min(levels, key=lambda v: abs(v - vmid)))
+
+
 def code_rows(f_mid, codes, f_tune, levels, vmid):
     """Frequency of every code at every tuning level. Every code of the band run reads low by about
     the same fraction, because it follows its neighbour's step for only 2.5 ns, so a code outside
     the tuning set takes its band-run frequency times the tuning codes' mean ratio at vmid, and
     the shape of the nearest tuning code."""
-    at_mid = levels.index(min(levels, key=lambda v: abs(v - vmid)))
+    at_mid = mid_level(levels, vmid)
     lag = float(np.mean(f_tune[:, at_mid] / f_mid[codes]))
     table = np.empty((len(f_mid), len(levels)))
     for code in range(len(f_mid)):
@@ -245,10 +249,6 @@ def tuning_run(folder, codes, levels, vdd, trims=True):
     return freqs[:count].reshape(len(codes), len(levels)), response, first, cost
 
 
-def mid_level(levels, vdd):
-    return levels.index(min(levels, key=lambda v: abs(v - vdd / 2)))
-
-
 def band_table(folder, vdd):
     """Every code at vmid, then the two codes either side of 600 MHz over the fine range, then the q
     trim's codes.
@@ -264,7 +264,7 @@ def band_table(folder, vdd):
     f_tune, (duty, delay, intervals), _, cost_tune = tuning_run(folder, codes, levels, vdd)
 
     table = code_rows(f_mid, codes, f_tune, levels, vmid)
-    at_mid = mid_level(levels, vdd)
+    at_mid = mid_level(levels, vmid)
     nearest = int(np.argmin(np.abs(table[:, at_mid] - F_TARGET)))
     repeat = float(np.max(np.abs(f_tune[:, at_mid] / f_mid[codes] - 1)))
     return {"levels": levels, "table": table, "f_mid": f_mid, "i_mid": i_mid, "codes": codes,
