@@ -1218,3 +1218,10 @@ Cal bench: the shared library's session without signoff's start-up lines
   sample 1 moved by 6 ps and its duties by 0.3%, and the bench stopped at ss_hot sample 2 on its own
   check that two runs share one sample (edges 0.012 ps apart against 0.01 ps). The session stays as
   it was until that check's cause in this mode is found (pending row cal-session).
+
+CI: the landing with the lock detector bench over CI's 120 minutes
+  The landing at 57e07d4 did not finish within CI's 7200 s. The lock detector bench had added about
+  54 CPU minutes (16 to 21 a corner) to a CI that already took 335, against the plan's 200. Its sweep
+  now steps by 10 ps only where a threshold could pass the window and its band pick interpolates, and
+  the loop, cal and osc benches lost runs that nothing read; the clean-clone run at 3f9a63a took
+  3244 s and 21,093 CPU seconds on the 8-core machine, still over the budget (pending row model-time).
